@@ -1,0 +1,138 @@
+divider bench: N = 14 to 18 at N x 250 MHz, restart on c0, division ratio and timing
+
+.include $ROOT/spice/divider.spice
+
+* One lane per N: clock and reference through a source resistor and two inverters, and c0 from a
+* flop on a second clock that lags clk by a quarter period, as ph_s lags ph_d in the core.
+* fb and fb_b drive the detector's input gates.
+.subckt divider_lane restart p4 s0 s1 clk c0 fb fb_b vdd_div vdd vss period=250p
+.param edge=10p ref_delay={(floor(0.3n/period) + 1.75)*period}
+Vclk clk_src vss PWL(0 0 {edge} {vdd} {period/2} {vdd} {period/2 + edge} 0 {period} 0) r=0
+Rclk clk_src clk_in {200*rscale}
+Np1 clk_n clk_in vdd vdd pmos_lvt l=20n nfin=3
+Nn1 clk_n clk_in vss vss nmos_lvt l=20n nfin=3
+Np2 clk clk_n vdd vdd pmos_lvt l=20n nfin=6
+Nn2 clk clk_n vss vss nmos_lvt l=20n nfin=6
+Vphs phs_src vss PWL(0 0 {edge} {vdd} {period/2} {vdd} {period/2 + edge} 0 {period} 0) r=0 td={period/4}
+Rphs phs_src phs_in {200*rscale}
+Np3 phs_n phs_in vdd vdd pmos_lvt l=20n nfin=3
+Nn3 phs_n phs_in vss vss nmos_lvt l=20n nfin=3
+Np4 ph_s phs_n vdd vdd pmos_lvt l=20n nfin=6
+Nn4 ph_s phs_n vss vss nmos_lvt l=20n nfin=6
+Vref ref_src vss PWL(0 0 {edge} {vdd} 2n {vdd} {2n + edge} 0 4n 0) r=0 td={ref_delay}
+Rref ref_src ref_in {200*rscale}
+Np5 ref_n ref_in vdd vdd pmos_lvt l=20n nfin=3
+Nn5 ref_n ref_in vss vss nmos_lvt l=20n nfin=3
+Np6 ref ref_n vdd vdd pmos_lvt l=20n nfin=3
+Nn6 ref ref_n vss vss nmos_lvt l=20n nfin=3
+Xc0 ref ph_s c0 c0_b vdd vss tspc_dff
+Xdut clk c0 restart p4 s0 s1 fb fb_b vdd_div vss divider
+
+* wires and the next stages: c0 feeds the next chain flop, fb and fb_b the StrongARM input pair
+Cclk clk vss {(cwire + 0.2f*4)*wire_scale}
+Cphs ph_s vss {(cwire + 0.2f*8)*wire_scale}
+Cc0 c0 vss {(cwire + 0.2f*12)*wire_scale}
+Nn7 vss c0 vss vss nmos_lvt l=20n nfin=2
+Np7 vdd c0 vdd vdd pmos_lvt l=20n nfin=3
+Cfb fb vss {(cwire + 0.2f*12)*wire_scale}
+Cfb_b fb_b vss {(cwire + 0.2f*12)*wire_scale}
+Nn8 vss fb vss vss nmos_lvt l=20n nfin=6
+Nn9 vss fb_b vss vss nmos_lvt l=20n nfin=6
+.ends
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vhalf half 0 {vdd/2}
+
+* restart from a logic gate: high over the first c0 edge, low before the second
+Vrestart restart_src 0 PWL(0 {vdd} 2n {vdd} 2.02n 0)
+Rrestart restart_src restart_in {1k*rscale}
+Np1 restart_n restart_in vdd vdd pmos_lvt l=20n nfin=2
+Nn1 restart_n restart_in vss vss nmos_lvt l=20n nfin=2
+Np2 restart restart_n vdd vdd pmos_lvt l=20n nfin=3
+Nn2 restart restart_n vss vss nmos_lvt l=20n nfin=3
+
+* lanes: (P, S) = (3,2) (3,3) (4,0) (4,1) (4,2)
+Vdiv14 vdd vdd_div14 0
+X14 restart vss vss vdd clk14 c014 fb14 fbb14 vdd_div14 vdd vss divider_lane period={4n/14}
+Vdiv15 vdd vdd_div15 0
+X15 restart vss vdd vdd clk15 c015 fb15 fbb15 vdd_div15 vdd vss divider_lane period={4n/15}
+Vdiv16 vdd vdd_div16 0
+X16 restart vdd vss vss clk16 c016 fb16 fbb16 vdd_div16 vdd vss divider_lane period={4n/16}
+Vdiv17 vdd vdd_div17 0
+X17 restart vdd vdd vss clk17 c017 fb17 fbb17 vdd_div17 vdd vss divider_lane period={4n/17}
+Vdiv18 vdd vdd_div18 0
+X18 restart vdd vss vdd clk18 c018 fb18 fbb18 vdd_div18 vdd vss divider_lane period={4n/18}
+
+.options method=trap
+.control
+set stop = 25n
+tran 1p 25n 0 2p uic
+let reached = time[length(time) - 1]
+let lanes_ok = 0
+
+* Every figure starts at zero, so a failed measure reads as a failure and not as the last lane's value.
+foreach n 14 15 16 17 18
+  let period = 0
+  let ratio = 0
+  let t_div = 0
+  let duty = 0
+  let restart_ns = 0
+  let restart_cycles = 0
+  let skew = 0
+  let power = 0
+  meas tran tclk_a_$n when v(clk$n)=v(half) rise=10
+  meas tran tclk_b_$n when v(clk$n)=v(half) rise=60
+  meas tran trel_$n when v(c0$n)=v(half) rise=1 td=2.1n
+  meas tran tfb1_$n when v(fb$n)=v(half) rise=1 td=1.5n
+  meas tran tfb2_$n when v(fb$n)=v(half) rise=2 td=1.5n
+  meas tran tfb3_$n when v(fb$n)=v(half) rise=3 td=1.5n
+  meas tran tfb4_$n when v(fb$n)=v(half) rise=4 td=1.5n
+  meas tran tfb5_$n when v(fb$n)=v(half) rise=5 td=1.5n
+  meas tran tfbfall_$n when v(fb$n)=v(half) fall=2 td=1.5n
+  meas tran tfbb_$n when v(fbb$n)=v(half) fall=1 td=1.5n
+  let window_start = tfb2_$n
+  let window_end = tfb4_$n
+  meas tran idiv_$n avg i(vdiv$n) from=$&window_start to=$&window_end
+  meas tran vsupply_$n avg v(vdd) from=$&window_start to=$&window_end
+
+  let period = (tclk_b_$n - tclk_a_$n)/50
+  let edge1 = floor((tfb1_$n - tclk_a_$n)/period)
+  let edge2 = floor((tfb2_$n - tclk_a_$n)/period)
+  let edge3 = floor((tfb3_$n - tclk_a_$n)/period)
+  let edge4 = floor((tfb4_$n - tclk_a_$n)/period)
+  let edge5 = floor((tfb5_$n - tclk_a_$n)/period)
+  let ratio_low = min(edge2 - edge1, min(edge3 - edge2, min(edge4 - edge3, edge5 - edge4)))
+  let ratio_high = max(edge2 - edge1, max(edge3 - edge2, max(edge4 - edge3, edge5 - edge4)))
+  if ratio_high = ratio_low
+    let ratio = ratio_low
+  end
+  if ratio = $n
+    let lanes_ok = lanes_ok + 1
+  end
+  let t_div = (tfb1_$n - tclk_a_$n - edge1*period)*1e12
+  let duty = 100*(tfbfall_$n - tfb1_$n)/(tfb2_$n - tfb1_$n)
+  let restart_ns = (tfb1_$n - trel_$n)*1e9
+  let restart_cycles = (tfb1_$n - trel_$n)/period
+  let skew = (tfbb_$n - tfb1_$n)*1e12
+  let power = idiv_$n*vsupply_$n*1e6
+  echo "div_ratio_N$n = $&ratio"
+  echo "t_div_ps_N$n = $&t_div"
+  echo "fb_duty_pct_N$n = $&duty"
+  echo "restart_fb_ns_N$n = $&restart_ns"
+  echo "restart_fb_cycles_N$n = $&restart_cycles"
+  echo "fb_b_skew_ps_N$n = $&skew"
+  echo "power_uw_N$n = $&power"
+end
+let divide_ok = 0
+if lanes_ok = 5
+  let divide_ok = 1
+end
+if reached < 24.99n
+  echo "divider bench stopped early at $&reached"
+  let divide_ok = 0
+end
+echo "divide_ok = $&divide_ok"
+rusage cputime
+.endc
+.end

@@ -1,0 +1,6 @@
+# project library: own cells first, then xschem's devices
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+set netlist_type spice
+set top_subckt 1
+set spiceprefix 1

@@ -1,0 +1,51 @@
+# Coverage and overlap of the DCO bands
+package provide bands 1.0
+
+namespace eval ::bands {}
+
+# One band: dict with f_low and f_high in Hz, f_low < f_high
+proc ::bands::check {band} {
+    foreach key {f_low f_high} {
+        if {![dict exists $band $key]} { error "band has no $key: $band" }
+        set value [dict get $band $key]
+        if {![string is double -strict $value] || !($value > 0 && $value < 1e30)} { error "band $key is not a positive number: $value" }
+    }
+    if {[dict get $band f_low] >= [dict get $band f_high]} {
+        error "band f_low is not below f_high: $band"
+    }
+}
+
+# Overlap of two bands, as a share of the narrower band in %; negative for a gap
+proc ::bands::pair_overlap {lower upper} {
+    set span [expr {min([dict get $lower f_high] - [dict get $lower f_low], [dict get $upper f_high] - [dict get $upper f_low])}]
+    return [expr {100.0 * ([dict get $lower f_high] - [dict get $upper f_low]) / $span}]
+}
+
+# Summary of a band table (any order): f_low_ghz, f_high_ghz, overlap_pct (least adjacent overlap),
+# pairs (overlap of each adjacent pair, lowest frequency first), order (input indices by frequency)
+proc ::bands::summary {table} {
+    if {[llength $table] < 2} { error "band table needs at least two bands, got [llength $table]" }
+    set index 0
+    set keyed {}
+    foreach band $table {
+        check $band
+        lappend keyed [list [dict get $band f_low] [dict get $band f_high] $index]
+        incr index
+    }
+    set sorted [lsort -real -index 0 $keyed]
+
+    set pairs {}
+    for {set i 1} {$i < [llength $sorted]} {incr i} {
+        lassign [lindex $sorted [expr {$i - 1}]] low_a high_a
+        lassign [lindex $sorted $i] low_b high_b
+        lappend pairs [pair_overlap [dict create f_low $low_a f_high $high_a] [dict create f_low $low_b f_high $high_b]]
+    }
+    set highest 0.0
+    foreach band $sorted { set highest [expr {max($highest, [lindex $band 1])}] }
+    return [dict create \
+        f_low_ghz [expr {[lindex $sorted 0 0] / 1e9}] \
+        f_high_ghz [expr {$highest / 1e9}] \
+        overlap_pct [tcl::mathfunc::min {*}$pairs] \
+        pairs $pairs \
+        order [lmap band $sorted {lindex $band 2}]]
+}

@@ -1,0 +1,495 @@
+# Behavioural SEAR loop: deck writer, runner and settled-state readout
+
+namespace eval ::model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Parameters of one model run. Times are in seconds, codes are integers.
+proc ::model::defaults {} {
+    variable root
+    return [dict create \
+        dir [file join $root build model run] \
+        name loop \
+        header "" \
+        osdi_extra {} \
+        vdd 0.7 \
+        t0 161.2e-12 tc 10e-12 tm 1.8e-12 tf 50e-15 td 50e-15 \
+        dco_rise 10e-12 \
+        fref 250e6 ref_rise 20e-12 t_first 1e-9 \
+        pm_amp 0.0 pm_freq 1e6 \
+        n 16 ph_div 0 ph_rss auto \
+        t_div 60e-12 t_cq 20e-12 t_mux 30e-12 t_reg 25e-12 t_code 10e-12 \
+        t_decide 40e-12 t_early 30e-12 t_pre 30e-12 t_logic 50e-12 \
+        rss_en 1 \
+        coarse auto mid auto integ auto sd 0 prbs 1 kp_shift 3 ki_shift 6 early 0 \
+        fine auto dither auto \
+        phase_error 3e-12 \
+        cycles 200 \
+        step_past 20e-15 \
+        wave loop.dat state sear_state.txt preset_file sear_preset.txt]
+}
+
+# Defaults overlaid with the caller's values; unknown names are refused.
+proc ::model::merge {params} {
+    set merged [defaults]
+    dict for {key value} $params {
+        if {![dict exists $merged $key]} { error "model: unknown parameter $key" }
+        dict set merged $key $value
+    }
+    return $merged
+}
+
+# DCO period for a code; fine counts whole units and frac is the dither duty
+proc ::model::period {params coarse mid fine {frac 0.0}} {
+    foreach key {t0 tc tm tf td} { set $key [dict get $params $key] }
+    return [expr {$t0 + $tc*$coarse + $tm*$mid + $tf*$fine + $td*$frac}]
+}
+
+# Band, mid code and integrator (1/64 LSB) that put the DCO at N x fref with the
+# fine code nearest the middle of its range
+proc ::model::preset_codes {params} {
+    dict with params {}
+    set target [expr {1.0 / ($n * $fref)}]
+    set best {}
+    set best_distance 1e9
+    for {set c 0} {$c < 16} {incr c} {
+        for {set m 0} {$m < 8} {incr m} {
+            set rest [expr {$target - [period $params $c $m 0]}]
+            # fine units plus the dither's share, dither weight td against tf
+            set fine [expr {$rest / $tf}]
+            if {$fine < 4.0 || $fine > 60.0} continue
+            set distance [expr {abs($fine - 32.0)}]
+            if {$distance < $best_distance} {
+                set best_distance $distance
+                set best [list $c $m $fine]
+            }
+        }
+    }
+    if {$best eq ""} { error "model: no code reaches [expr {$n*$fref/1e9}] GHz" }
+    lassign $best c m fine
+    set whole [expr {int(floor($fine))}]
+    set frac [expr {($fine - $whole) * $tf / $td}]
+    set eighths [expr {min(7, int(round($frac * 8)))}]
+    return [dict create coarse $c mid $m integ [expr {$whole*64 + $eighths*8}]]
+}
+
+# Code register contents in code_reg bit order. Without fine and dither they are those the
+# output bank takes from a preset integrator.
+proc ::model::bank_bits {coarse mid integ sd {fine auto} {dither auto}} {
+    if {$fine eq "auto"} { set fine [expr {$integ >> 6}] }
+    if {$dither eq "auto"} { set dither [expr {($sd + (($integ >> 3) & 7)) >= 8}] }
+    set rows [expr {$fine >> 3}]
+    set cols [expr {$fine & 7}]
+    set bits {}
+    for {set k 0} {$k < 4} {incr k} { lappend bits [expr {($coarse >> $k) & 1}] }
+    for {set k 0} {$k < 3} {incr k} { lappend bits [expr {($mid >> $k) & 1}] }
+    for {set k 0} {$k < 8} {incr k} { lappend bits [expr {$k < $rows}] }
+    for {set k 0} {$k < 7} {incr k} { lappend bits [expr {$k < $cols}] }
+    lappend bits $dither
+    return $bits
+}
+
+proc ::model::resolve {params} {
+    set params [merge $params]
+    if {[dict get $params coarse] eq "auto" || [dict get $params mid] eq "auto" ||
+        [dict get $params integ] eq "auto"} {
+        set codes [preset_codes $params]
+        foreach key {coarse mid integ} {
+            if {[dict get $params $key] eq "auto"} { dict set params $key [dict get $codes $key] }
+        }
+    }
+    set n [dict get $params n]
+    if {$n < 14 || $n > 18} { error "model: N = $n is outside 14 to 18" }
+    return $params
+}
+
+# Start-up alignment: initial DCO phase (cycles) and divider state so that the first fb
+# edge lands phase_error after the first reference edge
+proc ::model::alignment {params} {
+    dict with params {}
+    if {$fine eq "auto"} {
+        set period [period $params $coarse $mid [expr {$integ >> 6}] [expr {(($integ >> 3) & 7) / 8.0}]]
+    } else {
+        set period [period $params $coarse $mid $fine [expr {$dither eq "auto" ? 0 : $dither}]]
+    }
+    # the detector sees the reference 1 ps late, after its bridge
+    set target [expr {$t_first + 1e-12 + $phase_error - $t_div}]
+    set offset [expr {$ph_div / 8.0}]
+    set phase_at_target [expr {$target / $period}]
+    set phi0 [expr {$offset - $phase_at_target}]
+    set phi0 [expr {$phi0 - floor($phi0)}]
+    set start [expr {$phi0 - $offset}]
+    set edges [expr {int(round($phase_at_target + $start)) - int(floor($start))}]
+    if {$edges < 1 || $edges > $n} { error "model: $edges DCO edges before the first fb edge" }
+    set rss $ph_rss
+    if {$rss eq "auto"} {
+        set rss [expr {($ph_div + int(round(($t_div / $period + 0.5) * 8))) % 8}]
+    }
+    return [dict create phi0 $phi0 divider_state [expr {($n - $edges) % $n}] period $period ph_rss $rss]
+}
+
+proc ::model::divider_table {n} {
+    set high [expr {$n / 2}]
+    set lines [list "* divide by $n, fb high in states 0 to [expr {$high - 1}], input hold"]
+    for {set state 0} {$state < $n} {incr state} {
+        set fb [expr {$state < $high ? "1s" : "0s"}]
+        set fb_b [expr {$state < $high ? "0s" : "1s"}]
+        lappend lines "$state $fb $fb_b 0 -> [expr {($state + 1) % $n}]"
+        lappend lines "$state $fb $fb_b 1 -> 0"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc ::model::preset_text {params} {
+    set lines [list "# loop start state"]
+    foreach key {coarse mid integ sd prbs kp_shift ki_shift} {
+        lappend lines "$key [dict get $params $key]"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc ::model::seconds {value} {
+    return [format %.6g $value]
+}
+
+# Deck text for resolved parameters
+proc ::model::deck {params} {
+    variable root
+    set params [resolve $params]
+    set align [alignment $params]
+    dict with params {}
+    set rss [dict get $align ph_rss]
+    set guard [expr {(1 << 0) | (1 << $ph_div) | (1 << $rss)}]
+    set stop [expr {$t_first + $cycles / $fref + 0.5 / $fref}]
+    set bits [bank_bits $coarse $mid $integ $sd $fine $dither]
+    set code_nets {coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3 row4 row5
+        row6 row7 col0 col1 col2 col3 col4 col5 col6 dither}
+    set code_nets [join $code_nets]
+    set bank [lmap k [lsearch -all $code_nets *] {format bank%d $k}]
+    set regs [lmap k [lsearch -all $code_nets *] {format q%d $k}]
+    set sels {sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7}
+    set chain {c0 c1 c2 c3 c4 c5 c6 c7 c8 c9}
+    set vvp [file join $root build model sear_cosim.vvp]
+    set adc 1e-12
+
+    set d {}
+    lappend d "SEAR behavioural loop, N = $n, rss_en = $rss_en"
+    if {$header ne ""} {
+        lappend d ".include $header"
+    } else {
+        lappend d ".param vdd=$vdd"
+    }
+    lappend d ".include [file join $root model digital.cir]"
+    lappend d ""
+    lappend d "* Supply and reference"
+    lappend d "vsupply vdd 0 {vdd}"
+    lappend d ".model reference refclk fref=[seconds $fref] tfirst=[seconds $t_first]\
+        trise=[seconds $ref_rise] pm_amp=[seconds $pm_amp] pm_freq=[seconds $pm_freq]\
+        step_past=[seconds $step_past]"
+    lappend d "Nref ref vdd 0 reference"
+    lappend d ""
+    lappend d "* DCO"
+    lappend d ".model oscillator dco t0=[seconds $t0] tc=[seconds $tc] tm=[seconds $tm]\
+        tf=[seconds $tf] td=[seconds $td] fnom=[seconds [expr {$n * $fref}]]\
+        phi0=[format %.12f [dict get $align phi0]] trise=[seconds $dco_rise] guard=$guard\
+        step_past=[seconds $step_past]"
+    lappend d "Ndco $code_nets vdd [join {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}] vdd 0 oscillator"
+    lappend d ""
+    lappend d "* Bridges"
+    lappend d ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}\
+        rise_delay=[seconds $adc] fall_delay=[seconds $adc]"
+    lappend d ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}\
+        t_rise=[seconds $t_code] t_fall=[seconds $t_code]"
+    # fb_a only tells which ph_div edges made fb; its own edge time is off by up to a step.
+    lappend d ".model fb_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}\
+        t_rise=1p t_fall=1p"
+    lappend d "abridge_in \[ref ph$ph_div ph$rss\] \[ref_d clk_d phs_d\] to_digital"
+    lappend d "abridge_code \[$regs\]"
+    lappend d "+ \[$code_nets\] to_analog"
+    lappend d "abridge_probe \[fb\] \[fb_a\] fb_analog"
+    lappend d ""
+    lappend d "* Divider, prescaler, RSS chain and mux, code register, detector"
+    lappend d "Xdivider clk_d c0 restart fb fb_b sear_divider t_div=[seconds [expr {$t_div - $adc}]]\
+        t_cq=[seconds $t_cq] initial=[dict get $align divider_state]"
+    lappend d "Xprescale clk_d clk_cnt sear_prescale t_pre=[seconds $t_pre]"
+    lappend d "Xchain ref_d phs_d $chain sear_rss_chain t_cq=[seconds $t_cq]"
+    lappend d "Xmux [lrange $chain 0 8] $sels rm_clk sear_rss_mux t_mux=[seconds $t_mux]"
+    set ics [join [lmap k [lsearch -all $bits *] {format ic%d=%d $k [lindex $bits $k]}]]
+    lappend d "Xregister rm_clk $bank"
+    lappend d "+ $regs"
+    lappend d "+ sear_code_reg t_reg=[seconds [expr {$t_reg - $t_code / 2.0}]] $ics"
+    lappend d "Xbbpd ref_d fb early_q sear_bbpd t_decide=[seconds $t_decide]\
+        t_early=[seconds $t_early] ic=$early"
+    lappend d ".model tie_low d_pulldown load=1f"
+    lappend d ".model tie_high d_pullup load=1f"
+    lappend d "arestart restart tie_low"
+    lappend d "arss rss_en [expr {$rss_en ? "tie_high" : "tie_low"}]"
+    lappend d ""
+    # Three clk_ref pulses release the reset and load the preset, and one upd_clk pulse
+    # fills the output bank, all before the first reference edge.
+    lappend d "* Start-up of the logic"
+    lappend d "vrst rst_a 0 pwl(0 0 20p 0 21p {vdd})"
+    lappend d "vpreset preset_a 0 pwl(0 {vdd} 240p {vdd} 241p 0)"
+    lappend d "vbootclk bootclk_a 0 pwl(0 0 40p 0 41p {vdd} 60p {vdd} 61p 0 120p 0 121p {vdd}\
+        140p {vdd} 141p 0 200p 0 201p {vdd} 220p {vdd} 221p 0)"
+    lappend d "vbootupd bootupd_a 0 pwl(0 0 300p 0 301p {vdd} 320p {vdd} 321p 0)"
+    lappend d "abridge_boot \[rst_a preset_a bootclk_a bootupd_a\] \[rst_n preset bootclk bootupd\]\
+        to_digital"
+    lappend d ".model merge d_or rise_delay=1p fall_delay=1p"
+    lappend d "aclkref \[ref_d bootclk\] clk_ref merge"
+    lappend d "aupdclk \[c9 bootupd\] upd_clk merge"
+    lappend d ""
+    lappend d "* Logic"
+    lappend d "alogic \[clk_ref rst_n upd_clk early_q rss_en preset\]"
+    lappend d "+ \[$bank $sels\] sear_logic"
+    lappend d ".model sear_logic d_cosim simulation=\"ivlng\" delay=[seconds $t_logic]"
+    lappend d "+ sim_args=\[\"$vvp\" \"+preset_file+$preset_file\" \"+state_file+$state\"\]"
+    lappend d ""
+    lappend d ".options method=trap"
+    lappend d ".tran 1p [seconds $stop] 0 100p"
+    lappend d ".control"
+    lappend d "set numdgt=14"
+    lappend d "set wr_singlescale"
+    lappend d "run"
+    lappend d "let reached = time\[length(time) - 1\]"
+    lappend d "echo \"stop_time = \$&reached\""
+    lappend d "wrdata $wave v(ref) v(ph0) v(ph$ph_div) v(fb_a)"
+    lappend d ".endc"
+    lappend d ".end"
+    return "[join $d \n]\n"
+}
+
+# OSDI models and the logic, rebuilt when a source is newer
+proc ::model::build {} {
+    variable root
+    set out [file join $root build model]
+    file mkdir $out
+    foreach name {dco refclk} {
+        set source [file join $root model $name.va]
+        set target [file join $out $name.osdi]
+        if {![file exists $target] || [file mtime $source] > [file mtime $target]} {
+            exec openvaf $source -o $target 2>@1
+        }
+    }
+    set sources [concat [list [file join $root model cosim sear_cosim.sv]] \
+        [lsort [glob -directory [file join $root rtl] *.sv]]]
+    set vvp [file join $out sear_cosim.vvp]
+    set stale [expr {![file exists $vvp]}]
+    foreach source $sources {
+        if {!$stale && [file mtime $source] > [file mtime $vvp]} { set stale 1 }
+    }
+    if {$stale} {
+        exec iverilog -g2012 -o $vvp -s sear_cosim {*}$sources 2>@1
+    }
+}
+
+# Writes the run folder and runs ngspice. Returns the resolved parameters with dir, wave,
+# state, log, alignment and cpu_s added. A run that stops short of its stop time is an error.
+proc ::model::run {params} {
+    variable root
+    build
+    set params [resolve $params]
+    set align [alignment $params]
+    set dir [file normalize [dict get $params dir]]
+    file mkdir $dir
+    set name [dict get $params name]
+
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set num_threads=1"
+    foreach osdi [concat [list [file join $root build model dco.osdi] \
+        [file join $root build model refclk.osdi]] [dict get $params osdi_extra]] {
+        puts $init "osdi $osdi"
+    }
+    close $init
+    foreach {file text} [list divider.state [divider_table [dict get $params n]] \
+        [dict get $params preset_file] [preset_text $params] $name.cir [deck $params]] {
+        set handle [open [file join $dir $file] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    foreach file [list [dict get $params wave] [dict get $params state] $name.log] {
+        file delete -force [file join $dir $file]
+    }
+
+    # CPU time from the shell's times builtin, children's user and system
+    set script "cd [list $dir] && ngspice -b $name.cir > $name.log 2>&1; echo status=\$?; times"
+    set output [exec bash -c $script]
+    if {![regexp {status=(\d+)} $output -> status] || $status != 0} {
+        error "model: ngspice failed in $dir, see $name.log"
+    }
+    set lines [split [string trim $output] \n]
+    set children [lindex $lines end]
+    if {![regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} $children -> um us sm ss]} {
+        error "model: no CPU time in '$children'"
+    }
+    set cpu [expr {60*$um + $us + 60*$sm + $ss}]
+
+    set log [read [set handle [open [file join $dir $name.log]]]]
+    close $handle
+    set stop [expr {[dict get $params t_first] + ([dict get $params cycles] + 0.5) / [dict get $params fref]}]
+    if {![regexp {stop_time = ([-+0-9.eE]+)} $log -> reached] || $reached < $stop * (1 - 1e-9)} {
+        error "model: run in $dir did not reach its stop time"
+    }
+    if {[regexp -line {^.*(ERROR|sear_cosim: ERROR).*$} $log line]} {
+        error "model: $line"
+    }
+    foreach file [list [dict get $params wave] [dict get $params state]] {
+        if {![file exists [file join $dir $file]]} { error "model: $file missing in $dir" }
+    }
+    dict set params dir $dir
+    dict set params wave [file join $dir [dict get $params wave]]
+    dict set params state [file join $dir [dict get $params state]]
+    dict set params log [file join $dir $name.log]
+    dict set params alignment $align
+    dict set params cpu_s $cpu
+    return $params
+}
+
+# Logic state lines of a run: a list of dicts, one for every clk_ref edge
+proc ::model::states {file} {
+    set handle [open $file]
+    set rows {}
+    set names {integ sd prbs coarse mid fine dither decisions time_ps}
+    while {[gets $handle line] >= 0} {
+        if {[string match "#*" $line] || [string trim $line] eq ""} continue
+        if {[string match "ERROR*" $line]} { close $handle; error "model: $line" }
+        if {[llength $line] != 9} { close $handle; error "model: unparsed state line '$line'" }
+        set row {}
+        foreach key $names value $line { dict set row $key $value }
+        lappend rows $row
+    }
+    close $handle
+    return $rows
+}
+
+# Edge times of a run as the detector and the output see them: ref is the reference after
+# its bridge, out the rising edges of ph0, fb the ph_div edges that clocked fb plus t_div.
+proc ::model::edges {result} {
+    set wave [dict get $result wave]
+    set half [expr {[dict get $result vdd] / 2.0}]
+    set adc 1e-12
+    set t_div [dict get $result t_div]
+    set refs [lmap edge [::measure::crossings $wave 1 $half rise] {expr {$edge + $adc}}]
+    set outs [::measure::crossings $wave 2 $half rise]
+    set clocks [::measure::crossings $wave 3 $half rise]
+    set fbs {}
+    foreach probe [::measure::crossings $wave 4 $half rise] {
+        set clock [::measure::nearest $clocks [expr {$probe - $t_div}]]
+        if {abs($probe - $t_div - $clock) > 5e-12} { error "model: fb at $probe has no clock edge" }
+        lappend fbs [expr {$clock + $t_div}]
+    }
+    return [dict create ref $refs out $outs fb $fbs]
+}
+
+# Settled state at reference edge k (0 = first real edge): the logic state after it, the
+# decision registered from it, the fb error at it and at edge k + 1, and the DCO phase at it
+# in cycles of ph0 past its last rising edge
+proc ::model::settled_state {result k} {
+    set edges [edges $result]
+    set refs [dict get $edges ref]
+    set outs [dict get $edges out]
+    set fbs [dict get $edges fb]
+    if {$k < 0 || $k >= [llength $refs] - 1} { error "model: reference edge $k not in the run" }
+    set tref [lindex $refs $k]
+
+    set rows [states [dict get $result state]]
+    set chosen {}
+    set before {}
+    foreach row $rows {
+        if {[dict get $row time_ps] * 1e-12 > $tref} { set chosen $row; break }
+        set before $row
+    }
+    if {$chosen eq "" || $before eq ""} { error "model: no logic state around reference edge $k" }
+
+    set fb [::measure::nearest $fbs $tref]
+    set tnext [lindex $refs [expr {$k + 1}]]
+    set next_error [expr {[::measure::nearest $fbs $tnext] - $tnext}]
+    set previous [::measure::last_before $outs $tref]
+    set next [::measure::first_after $outs $tref]
+    set phase [expr {($tref - $previous) / ($next - $previous)}]
+    return [dict merge $chosen [dict create edge $k time $tref \
+        early [expr {$fb < $tref}] phase_error [expr {$fb - $tref}] \
+        next_phase_error $next_error dco_phase $phase \
+        register_fine [dict get $before fine] register_dither [dict get $before dither] \
+        dco_period [expr {$next - $previous}]]]
+}
+
+# Figures of a settled run: TIE peak-to-peak over the last window cycles, static phase error
+# and reference spur from cycle settle to the end
+proc ::model::figures {result {settle 100} {window 20}} {
+    set edges [edges $result]
+    set refs [dict get $edges ref]
+    set n [dict get $result n]
+    set fref [dict get $result fref]
+    if {[llength $refs] < $settle + $window + 2} { error "model: run too short for its figures" }
+    set start [lindex $refs $settle]
+    set stop [lindex $refs end-1]
+    set last [lindex $refs end-[expr {$window + 1}]]
+    return [dict create \
+        tie_pp [::measure::tie [dict get $edges out] $n $fref $last $window] \
+        static_phase_error [::measure::static_phase_error [dict get $edges fb] $refs $start $stop] \
+        spur_dbc [::measure::spur_dbc [dict get $edges out] $n $fref $start $stop]]
+}
+
+# Phase transfer at fm from a run with sinusoidal reference modulation of the given peak
+# displacement, taken over three modulation periods after settle cycles
+proc ::model::transfer_point {params fm amplitude {settle 100}} {
+    set fref [dict get [merge $params] fref]
+    set cycles [expr {int($settle + ceil(3 * $fref / $fm)) + 2}]
+    dict set params cycles $cycles
+    dict set params pm_amp $amplitude
+    dict set params pm_freq $fm
+    set result [run $params]
+    set edges [edges $result]
+    set refs [dict get $edges ref]
+    set gain [::measure::transfer [dict get $edges out] $refs [dict get $result n] $fref $fm \
+        [lindex $refs $settle] [lindex $refs end-1]]
+    return [dict create gain $gain cpu_s [dict get $result cpu_s]]
+}
+
+# Closed-loop -3 dB bandwidth from transfer points at the given modulation frequencies
+proc ::model::bandwidth {params frequencies amplitude} {
+    set points {}
+    set cpu 0.0
+    foreach fm $frequencies {
+        set point [transfer_point $params $fm $amplitude]
+        lappend points [list $fm [dict get $point gain]]
+        set cpu [expr {$cpu + [dict get $point cpu_s]}]
+    }
+    return [dict create bandwidth [::measure::bandwidth $points] points $points cpu_s $cpu]
+}
+
+# State file for a start from settled_state: one "name value" line each
+proc ::model::write_state {file state} {
+    set handle [open $file w]
+    foreach key {edge time integ sd prbs coarse mid fine dither early phase_error next_phase_error
+            dco_phase dco_period register_fine register_dither} {
+        if {![dict exists $state $key]} { close $handle; error "model: state has no $key" }
+        puts $handle "$key [dict get $state $key]"
+    }
+    close $handle
+}
+
+# Parameters that restart the model from a settled state at edge k: the new run's first
+# edge plays edge k + 1, so it starts with that edge's phase error
+proc ::model::restart_params {state} {
+    set params {}
+    foreach key {coarse mid integ sd prbs early} {
+        dict set params $key [dict get $state $key]
+    }
+    # the code registers still hold the code of edge k - 1 until the first rm_clk
+    dict set params fine [dict get $state register_fine]
+    dict set params dither [dict get $state register_dither]
+    dict set params phase_error [dict get $state next_phase_error]
+    return $params
+}
+
+# Edge times of a run, one "kind time" line an edge (kinds ref, out, fb)
+proc ::model::write_edges {result file} {
+    set edges [edges $result]
+    set handle [open $file w]
+    foreach kind {ref out fb} {
+        foreach time [dict get $edges $kind] { puts $handle "$kind [format %.15e $time]" }
+    }
+    close $handle
+}

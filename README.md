@@ -1,0 +1,69 @@
+# SEAR
+
+SEAR is a 3.5 to 4.5 GHz bang-bang all-digital PLL for the transmit clock of a quarter-rate 14 to 18 Gb/s serial
+link on ASAP7. It multiplies a 250 MHz reference by N = 14 to 18 and gives the serializer four of the eight phases
+of a four-stage differential ring DCO. A StrongARM detector compares the reference with the divided clock once per
+reference cycle, the logic filters the decisions into a DCO code, and the code reaches the oscillator through
+registers clocked at one of eight DCO-retimed copies of the reference, picked at random by a PRBS. This random
+sampling spreads the update disturbance away from the reference frequency (RSS). SEAR is a pre-layout design on
+the kit's predictive models, at 0.7 V ±5% over -40 to 125 °C.
+
+## Block diagram
+
+```
+ ref_in ─► ref_buf ─┬──────────────────────────────► bbpd ─► early_q (on ref fall) ──┐
+                    │                                  ▲ fb, fb_b                     │
+                    ├─► rss_chain (10 TSPC on ph_s)    │                              ▼
+                    │     c0..c8 ─► rss_mux ─► rm_clk  │                   sear_ctrl (SystemVerilog)
+                    │     c0 ─► divider restart        │                    clk_ref, upd_clk
+                    │     c9 = upd_clk ─────────────────────────────────────► output bank
+                    │                │                 │                              │ code, sel
+                    │                ▼                 │                              ▼
+                    │          code_reg (on rm_clk) ─► coarse[3:0] mid[2:0] row[7:0] col[6:0] dither ─► dco
+                    │                                  │                              │ ph[7:0]
+                    └─► sear_ctrl clk_ref         divider (TSPC, N = 14..18) ◄─ ph_d   ▼
+                                                  prescale ÷4 ─► clk_cnt        out_buf ─► clk_out[3:0]
+```
+
+| Block | Source | Devices |
+|---|---|---|
+| dco | `spice/dco.spice`, leaves `dco_stage`, `cap_bank`, `cap_unit`, `fine_unit`, `code_inv`, `dco_hold` | 416 |
+| out_buf | `cells/out_buf.sch`, eight copies | 64 |
+| divider | `spice/divider.spice`, leaves `dm45`, `div_ctl`, `tspc_dff` | DIVIDER_DEVICES |
+| prescale | `spice/prescale.spice` | 26 |
+| bbpd | `spice/bbpd.spice`, leaves `strongarm`, `sr_latch`, `bbpd_in_buf`, `bbpd_clk_inv`, `tspc_dff` | 41 |
+| ref_buf | `cells/ref_buf.sch` | 4 |
+| rss_chain | `spice/rss_chain.spice` | 114 |
+| rss_mux | `cells/rss_mux.sch` | 68 |
+| code_reg | `spice/code_reg.spice` | 261 |
+| sear_ctrl | `rtl/sear_ctrl.sv` and its submodules | 74 flops after Yosys |
+
+The whole analog core is `spice/sear_analog.spice`. The design of each block is in `doc/`, and the design review
+with its cases is in `doc/design_review.rst`.
+
+## Results
+
+RESULTS_TABLE
+
+Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+
+## Running
+
+The typical-corner locked loop, with its figures and the lock-transient plot `doc/plots/lock_transient.png`:
+
+    make loop
+
+The tests, which build everything from source, run the unit tests and the whole sign-off, print the open list and
+end with a line `N passed, N failed`:
+
+    make check
+
+`.ci/run` installs what the checks use and runs `make check`.
+
+## Tools
+
+The project needs ngspice 45 with OSDI and XSPICE (`d_cosim` with Icarus), OpenVAF, xschem, Icarus Verilog, Yosys
+with `read_slang`, Tcl with tcllib, gnuplot, and the ASAP7 kit under `$PDK_ROOT`. It also needs `signoff`, the
+project's sign-off tool, which runs every bench at the typical, slow and fast corners and holds each figure to the
+specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands on `signoff/pending`.

@@ -1,0 +1,108 @@
+# Bang-bang phase detector and reference buffer
+
+## Design
+
+The detector compares the divided clock with the reference once per reference cycle. A StrongARM latch,
+clocked by the buffered reference, decides on the rising edge whether `fb` was already high. An SR latch
+holds that decision through the low half of the reference, and a TSPC flop clocked by the inverted
+reference registers it as `early_q` on the falling edge, 2 ns after the decision. The logic reads
+`early_q` on the next rising reference edge, so every decision reaches the logic with a latency of exactly
+one reference cycle, however long the latch took to resolve. The flop and its clock inverter are what
+the plan review asked for in finding R6.
+
+`early_q` = 1 means the feedback edge came before the reference edge (the DCO is ahead).
+
+| Port | Direction | Description |
+|---|---|---|
+| ref | in | buffered reference from `ref_buf` |
+| fb, fb_b | in | divider output and its complement |
+| early_q | out | decision of the last rising reference edge, valid from the falling edge |
+| vdd, vss | supply | |
+
+The subcircuit line is `.subckt bbpd ref fb fb_b early_q vdd vss`, in `spice/bbpd.spice`.
+
+| Instance | Cell | Devices | Function |
+|---|---|---|---|
+| Xin | bbpd_in_buf | 4 | one 3-fin inverter on each input, crossed so that `fb_b` drives the positive side |
+| Xsa | strongarm | 12 | the latch (12-fin input pair, 8-fin tail), with a 1-fin always-on device between its internal nodes |
+| Xsr | sr_latch | 12 | input inverters and a NOR latch |
+| Xinv | bbpd_clk_inv | 2 | falling-edge clock for the flop |
+| Xff | tspc_dff | 11 | output flop (shared cell) |
+
+The block holds 41 devices. `ref_buf` (`.subckt ref_buf in out vdd vss`) is two inverters of 4 and 16 fins.
+It drives the detector, the data input of the RSS chain's first flop and the logic's `clk_ref`.
+
+Three details of the latch are not textbook and each fixes a failure seen in simulation:
+
+- The latch integrates its inputs over a window whose centre lies about 8 ps after the reference crosses
+  half supply. Without correction the loop would settle with `fb` 8 ps late. The input inverters delay
+  both inputs by about one gate delay, which cancels most of that, and both delays move together over
+  corners (see `doc/notes/bbpd-aperture-offset.md`).
+- `fb` and `fb_b` swing rail to rail. When the losing input falls during regeneration, its side loses
+  its only path to the tail and a plain StrongARM can stop between the rails. The 1-fin device with its
+  gate at vdd keeps a path open (see `doc/notes/strongarm-stuck-output.md`).
+- The latch outputs drive two identical inverters instead of the SR latch gates. The load that each latch
+  output sees is then the same whatever the SR latch holds, which removed 0.6 ps of hysteresis
+  (see `doc/notes/bbpd-hysteresis.md`).
+
+## Bench
+
+`benches/bbpd.tcl` drives the reference from a PWL source with 20 ps edges through 200 Ω and kit x1 and
+x4 inverters into `ref_buf`, and loads the buffered reference with the detector, a TSPC flop data input
+(the RSS chain), a 6-fin inverter (the logic clock) and 18 µm of wire. `fb` and `fb_b` come from two
+complementary PWL sources, each through 200 Ω and a 3-fin and a 4-fin inverter, as from the divider's
+output stage, with 12 µm of wire. `early_q` drives a 3-fin inverter and 4 µm of wire.
+
+The time error is the half-supply crossing of `fb` rising minus that of `ref` rising, both at the
+detector's ports. A first run finds the source skew that gives zero port error. The sweep is one run of
+18 reference cycles at 250 MHz: a starting cycle, the 16 points (0.05, 0.1, 0.3, 1, 3, 10, 30 and 50 ps,
+late and early, alternating so that every correct decision toggles `early_q`) and a last cycle whose rising
+edge reads the final point. For each point the bench prints the measured error, the `fb`/`fb_b` crossing
+skew, the latch resolve time (until its outputs differ by half supply), the decision, the value read at
+the next rising edge, the flop delay after the falling edge, and the slack to the next rising edge.
+The offset is the error at which the decision flips, found by bisection to 0.02 ps, once after a late and
+once after an early decision; their difference is printed as hysteresis.
+
+| Figure | Meaning |
+|---|---|
+| latency_cycles | 1 when every point is decided right and read at the next rising edge, else -1 |
+| read_latency_cycles | 1 when every decision, right or wrong, is read at the next rising edge and not before its falling edge, with at least 100 ps to spare |
+| wrong_decisions | points decided against the sign of their error |
+| min_resolved_ps | least swept magnitude decided right in both signs, with every larger one |
+| offset_ps | error at which the decision flips, mean of both starting decisions |
+| hysteresis_ps | flip point after a late decision minus that after an early one |
+| resolve_small_ps | latch resolve time at ±0.05 ps, the slower |
+| flop_delay_ps, read_slack_ns | worst flop delay after the falling edge, least time from `early_q` settling to the read |
+| fb_skew_ps | `fb_b` falling crossing minus `fb` rising crossing at the first point |
+
+Run it with `tclsh benches/bbpd.tcl --corner tt` after `tclsh scripts/netlist.tcl`. Under signoff it takes
+the corner, header and netlists from the `SIGNOFF_*` variables.
+
+## Results
+
+The table holds the figures of `tclsh benches/bbpd.tcl --corner C` on schematic netlists with wire loads
+(`wire_scale` = 1), one run per corner, no mismatch. At tt and slow, min_resolved_ps was recomputed from the
+same runs' waveforms after its definition was settled.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| latency_cycles | -1 | -1 | -1 |
+| read_latency_cycles | 1 | 1 | 1 |
+| wrong_decisions | 2 (+0.05, +0.1 ps) | 2 (-0.05, -0.1 ps) | 2 (+0.05, +0.1 ps) |
+| min_resolved_ps | 0.3 | 0.3 | 0.3 |
+| offset_ps | 0.20 | -0.26 | 0.30 |
+| hysteresis_ps | -0.004 | 0.006 | -0.004 |
+| resolve_small_ps | 35.6 | 49.6 | 24.0 |
+| resolve time at ±50 ps (ps) | 11.8 | 15.9 | 8.9 |
+| flop_delay_ps | 24.3 | 32.6 | 18.4 |
+| read_slack_ns | 1.975 | 1.966 | 1.981 |
+| fb_skew_ps | -0.10 | -1.24 | 0.54 |
+| rate_ns_per_cpu_min | 37.6 | 38.9 | 39.8 |
+
+A run takes under 5 CPU minutes, most of it in the two bisections.
+
+Every point is read with the same one-cycle latency at every corner. The points that are decided wrong
+all lie inside the detector's offset, which is a fixed shift of the lock point and is part of the static
+phase error. A decision right at 0.05 ps would need an offset under 0.05 ps, which neither the
+compensation nor device mismatch allows. From the threshold sigma of the 12-fin input pair (12 mV) and the
+3-fin input inverters, we estimate about 0.5 ps sigma of offset, most of it from the inverters, not yet simulated with `delvtrand`.

@@ -1,0 +1,155 @@
+# Behavioural loop model
+
+The model is an ngspice deck of the whole SEAR loop in which only the logic is the real design. The DCO and the
+reference are Verilog-A modules compiled by OpenVAF, the divider, prescaler, RSS chain, RSS mux, code register
+and detector are XSPICE digital models, and `sear_ctrl` itself runs in Icarus under `d_cosim`. It settles the
+loop from a preset near lock in a few CPU seconds, so it carries the long runs (settling, bandwidth, spur) and
+hands the transistor run its start state. `scripts/model.tcl` writes and runs the deck from a parameter dict,
+and `scripts/measure.tcl` turns the waveform into figures.
+
+## DCO
+
+`model/dco.va` has the ports of `spice/dco.spice`. Each code line is read as a bit with a smooth threshold at
+vdd/2, and the fine units are decoded as the array does it, unit (r, c) on when `row[r] | (row[r-1] & col[c])`.
+The period is linear in the bank codes, because the ring's delay is proportional to its load capacitance:
+
+    T = t0 + tc*coarse + tm*mid + tf*fine + td*dither
+
+t0, tc, tm, tf and td are instance parameters, fitted per corner to the transistor DCO bench (`::dco::fit`
+returns them under these names). The phase in cycles is `phi0 + fnom*t + idt(1/T - fnom)`. Carrying the
+large part as `fnom*t` keeps the integrated residue to a few cycles, so the integrator's tolerances never act on
+thousands of cycles. With `fnom` = N x fref the residue is the DCO phase against the ideal clock. `dco_en` low
+stops the phase. Phase k is `vdd/2 (1 + tanh(a sin(2 pi (phi - k/8))))`, with `a` set for a 10 to 90% edge of
+`trise` (10 ps). The module uses no `cross`, `timer`, `transition`, `idtmod` or `absdelay`.
+
+`adc_bridge` reports a crossing at the first time point past it, so a bridge edge can be up to a whole step late.
+The DCO therefore bounds its steps so that time points land `step_before` (2 ps) ahead of and `step_past`
+(20 fs) after the next rising edge of the phases in `guard`, which it computes from its own phase. Every rising
+edge of the phases that feed bridges (ph0, ph_div and ph_rss) is then seen within 20 fs, and the written
+waveform interpolates the crossing over the nearly straight middle of the edge, to within a few fs. Between
+edges the step grows to `step_max` (25 ps). A shorter `step_before` costs time, because ngspice restarts with a
+tenth of the last step after every digital event.
+`model/refclk.va` does the same for the reference, a 250 MHz clock with a finite edge (`trise` 20 ps) and an
+optional sinusoidal phase modulation of peak edge displacement `pm_amp` at `pm_freq`.
+
+## Digital blocks
+
+`model/digital.cir` holds the XSPICE subcircuits. Every model sets its delays, because the code-model defaults
+of 1 ns would otherwise apply. Flops use `clk_delay` plus 1 ps of rise or fall delay.
+
+| Subcircuit | Function | Delay parameters |
+|---|---|---|
+| `sear_divider clk c0 restart fb fb_b` | N = 4P + S as a `d_state` table written per N (`divider.state`); `restart` sampled on `c0` holds the count in state 0, and fb rises again N clk edges after the `c0` edge that reads it low | `t_div` clk to fb, `t_cq` |
+| `sear_prescale clk clk_cnt` | clk divided by 4 | `t_pre` |
+| `sear_rss_chain ref ph_s c0 .. c9` | `c0` = reference retimed on ph_s, then nine flops | `t_cq` |
+| `sear_rss_mux c0 .. c8 sel0 .. sel7 rm_clk` | `p_k = c_k & !c_(k+1) & sel_k`, OR of the eight | `t_mux` |
+| `sear_code_reg rm_clk d0 .. d22 q0 .. q22` | 23 flops in code_reg bit order, `ic_k` the starting code | `t_reg` |
+| `sear_bbpd ref fb early_q` | fb sampled on the rising reference edge, `early_q` registered on the falling edge | `t_decide`, `t_early` |
+
+The deck drives the 23 code lines of the DCO through one `dac_bridge` with a `t_code` (10 ps) ramp and adds
+the bridge's 1 ps to the reference, so the model's reference is the buffered reference at the detector.
+
+## Starting from a preset
+
+A run starts near lock. `::model::preset_codes` picks the band and mid code that put N x fref nearest the
+middle of the fine range, unless the caller gives coarse, mid and integ. The logic is released and preset before
+the first reference edge: three `clk_ref` pulses in the first 250 ps release the reset and load
+`sear_preset.txt` (coarse, mid, integ, sd, prbs and the final gains), and one `upd_clk` pulse fills the output
+bank. The code register starts at the preset code, the detector flops at `early`, and the RSS chain at zero.
+`::model::alignment` sets the DCO's initial phase and the divider's initial state so that the first fb edge comes
+`phase_error` after the first reference edge at `t_first` (1 ns). The ph_s phase is chosen, unless given, so that
+the first RSS flop samples the reference half a DCO period away from its edge.
+
+## Running it
+
+`::model::run PARAMS` writes the run folder (`.spiceinit`, deck, divider table, preset file), runs ngspice once
+on one thread, fails if the run stopped short of its stop time or the logic reported an error, and returns the
+resolved parameters with `wave`, `state`, `log`, `alignment` and `cpu_s` added. A run replaces the files of
+an earlier run in the same folder, so runs whose results are still needed get folders of their own. `::model::build` rebuilds the
+OSDI models and the Icarus image under build/model when a source is newer.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `t0 tc tm tf td` | 161.2, 10, 1.8, 0.05, 0.05 ps | DCO period fit (T = 250 ps at band 8, mid 4, fine 32, a fine LSB of 0.8 MHz) |
+| `n`, `fref` | 16, 250 MHz | divide ratio and reference |
+| `t_div t_cq t_mux t_reg t_decide t_early t_pre t_logic` | 60, 20, 30, 25, 40, 30, 30, 50 ps | block delays, to be filled from the transistor blocks |
+| `ph_div`, `ph_rss` | 0, auto | DCO phases of the divider and the RSS chain |
+| `rss_en` | 1 | RSS on |
+| `coarse mid integ sd prbs kp_shift ki_shift early` | auto, auto, auto, 0, 1, 3, 6, 0 | logic and register start state |
+| `phase_error` | 3 ps | fb minus reference at the first edge |
+| `cycles` | 200 | reference cycles after the first edge |
+| `pm_amp`, `pm_freq` | 0, 1 MHz | reference phase modulation |
+| `header`, `osdi_extra`, `vdd` | none, none, 0.7 V | corner header to include, extra OSDI files, supply |
+
+The wave file (`wrdata`, one time column) holds `v(ref) v(ph0) v(ph_div) v(fb_a)`. `::model::edges` returns the
+reference edges as the detector sees them, the rising edges of ph0 (the output), and the fb edges as the ph_div
+edges that clocked the divider plus `t_div`. `::model::settled_state RESULT K` gives the state at reference edge
+K: the logic's integrator, sigma-delta, PRBS and codes after the edge from `sear_state.txt`, the decision that
+edge registers, the fb error, and the DCO phase as the fraction of a ph0 period since its last rising edge.
+`::model::write_state` and `::model::write_edges` write these as text, and `::model::restart_params` turns a
+state back into run parameters.
+
+## Measurements
+
+| Procedure | Result |
+|---|---|
+| `::measure::crossings FILE COLUMN THRESHOLD DIRECTION` | crossing times, linearly interpolated, `rise`, `fall` or `both` |
+| `::measure::frequency EDGES` | mean frequency of edges of one direction |
+| `::measure::tie EDGES N FREF START CYCLES` | peak-to-peak TIE against an ideal clock at exactly N x fref with a least-squares phase, over CYCLES reference cycles from START |
+| `::measure::static_phase_error FB REF START STOP` | mean of fb minus the nearest reference edge over the reference edges in the window |
+| `::measure::spur_dbc EDGES N FREF START STOP` | reference spur from the phase deviation sampled once a DCO cycle, 20 log10(amplitude/2) at fref |
+| `::measure::transfer OUT REF N FREF FM START STOP` | ratio of output to reference edge displacement at FM |
+| `::measure::bandwidth POINTS` | -3 dB frequency of (frequency, gain) pairs, the highest fall through -3 dB, interpolated in log frequency and dB |
+
+A missing, empty or garbled file, a row without the column, or time running backwards is an error. The
+tests are in tests/measure.test.
+
+## Results
+
+All figures below come from the model alone, at the default DCO parameters above (not yet the transistor
+fit), with Kp = 1/8 and Ki = 1/64 LSB, noiseless. Each settling run starts 3 ps late from the fitted preset
+code and runs 600 reference cycles (2.4 µs). CPU times are single-thread ngspice time.
+
+| Figure | RSS on | RSS off | Run |
+|---|---|---|---|
+| CPU time | 44 s | 40 s | settling run, N = 16 |
+| TIE, last 20 cycles | 0.95 ps pp | 0.80 ps pp | settling run, N = 16 |
+| Static phase error, cycles 100 to 599 | 0.01 ps | 0.18 ps | settling run, N = 16 |
+| Reference spur, cycles 100 to 599 | -98 dBc | -113 dBc | settling run, N = 16 |
+
+The bandwidth runs modulate the reference at 1, 2, 3, 4, 6, 8 and 12 MHz, each for 100 settling cycles and
+three modulation periods, and take the -3 dB point of the output-to-reference transfer. One sweep costs about
+three CPU minutes.
+
+| N | Modulation (peak) | Bandwidth | Peaking | Run |
+|---|---|---|---|---|
+| 16 | 2 ps | 4.6 MHz | 3.6 dB at 3 MHz | bandwidth sweep, RSS on |
+| 16 | 5 ps | 2.7 MHz | 2.2 dB at 2 MHz | bandwidth sweep, RSS on |
+| 14 | 2 ps | 4.3 MHz | 2.2 dB at 3 MHz | bandwidth sweep, RSS on |
+| 18 | 2 ps | 5.5 MHz | 3.7 dB at 3 MHz | bandwidth sweep, RSS on |
+
+The spur figures do not predict the circuit's spur. The model has no disturbance source at register clocking,
+so the only 250 MHz content is the small change of DCO frequency when the code steps within a reference cycle,
+far below the specification's -35 dBc either way. That RSS raises this residue from -113 to -98 dBc says
+nothing about RSS in the circuit. The circuit's spur comes from the charge and supply disturbance of the code registers and the
+RSS chain, which the model does not contain, and RSS can only be judged on the model once such a source is
+added.
+
+Without random noise a bang-bang loop has no fixed gain. Its tracking is set by the modulation itself, so the
+bandwidth depends on the modulation amplitude (4.6 MHz at 2 ps, 2.7 MHz at 5 ps at N = 16), and the response
+is not smooth above the corner (at N = 14 and 16 the 8 MHz point lies above the 6 MHz one). The limit cycle
+is about ±1 ps, so a 2 ps modulation is the smallest that stands clear of it. The bandwidth grows with N
+because the fine unit is a fixed step of period, so the phase step per reference cycle grows with the output
+frequency. The specification's bandwidth must be measured with the seeded DCO noise present, which this model
+does not have yet.
+
+## Open points
+
+The gear shifting and the searches are not in the logic yet, so every run starts near lock, and the deck ties
+the divider's restart low. The restart is modelled as a hold in state 0 and must be checked against the
+transistor divider. The logic's preset loads the code as the integrator without the proportional step, so a
+restarted run differs from the run it continues by up to 1/8 LSB for one cycle; the next four edges repeat
+within 0.05 ps (tests/model.test).
+The bridges add 1 ps to each crossing and the fb edge is as late as `t_div` says, so the static phase error of
+the model is zero by construction apart from the limit cycle; the transistor detector's offset must be added
+as a delay if it is to be modelled.

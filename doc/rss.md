@@ -1,0 +1,129 @@
+# RSS timing blocks
+
+The random-sampling update path turns the reference into eight copies one DCO period apart, picks one of them each
+reference cycle, and clocks the DCO code registers on it. It is built from one shared flop, `tspc_dff`, plus the
+`rss_mux` leaf. The same flop also serves the count prescaler, the divider and the detector's output register.
+
+## Shared flop
+
+`tspc_dff` is a rising-edge true single-phase clock flop: a p-type input stage that follows d while the clock is low,
+a precharged n-type stage (node b) that evaluates on the rising edge, an n-type output latch (node qb) and an output
+inverter for q. It has 11 devices, all `lvt` at 20 nm.
+
+| Device | Fins | Role |
+|---|---|---|
+| NP1, NP2 | 3, 3 | input stack, d and clk |
+| NN1 | 2 | input pull-down, d |
+| NP3 | 2 | precharge of b |
+| NN2, NN3 | 4, 4 | evaluate stack, a and clk |
+| NP4 | 3 | qb pull-up, b |
+| NN4, NN5 | 3, 3 | qb pull-down, b on top, clk at the foot |
+| NP5, NN6 | 4, 3 | q inverter |
+
+The evaluate stack is stronger than the qb pull-down, so the precharged b falls before the qb pull-down conducts and
+q stays quiet when it holds a low (see `doc/notes/tspc-output-glitch.md`). qb itself still dips to about 0.42 V for
+a few picoseconds after each edge, so every load that must not see the dip takes q. qb is fine as the d input of
+another flop, for example in a toggle or a Johnson counter.
+
+Stage 3 is dynamic while the clock is low and stage 2 while it is high. A deck with these flops needs an `.ic` on
+every qb node, because the operating point has no defined value for them (see `doc/notes/tspc-operating-point.md`).
+
+| Figure | tt | slow | Run |
+|---|---|---|---|
+| Toggles correctly, fan-out of four | at 4.5 GHz | at 4.5, 7 and 7.5 GHz | toggle deck of the flop, outside the benches |
+| clk-to-q, fan-out of four, 4.5 GHz | 18 ps | 25 ps | same deck |
+| q disturbance on a held low | | 16 mV | hold deck, 4.5 GHz, fan-out of four |
+| qb droop after 4 ns with the clock low | | 71 mV | same deck |
+| q disturbance after 4 ns with the clock high | | 4 mV | same deck, clock held high |
+| setup, rising / falling d | -1.2 / 7.0 ps | -1.5 / 8.5 ps | `benches/tspc_window.sp` |
+| hold, rising / falling d | 1.4 / -6.5 ps | 1.9 / -7.1 ps | same |
+| sampling window | 8.4 ps | 10.4 ps | same |
+
+Setup is the least time from d to the clock edge at which the new value reaches q within 60 ps. Hold is the least
+time from the edge to a d change at which q keeps the old value, without crossing mid-supply, until just before the
+next edge. Both are taken pin to pin at the flop with 300-ohm sources and two-inverter buffers on d and clk.
+
+## Copies and pulses
+
+`rss_chain` retimes the reference with one flop on the buffered phase `ph_s` (`c0`), then shifts it through nine more
+flops on the same clock (`c1` to `c9`). Since every copy is launched by the same clock net from an identical flop,
+copy k rises kT after `c0`. `c9` is `upd_clk` for the logic's output bank. The phase enters through a 4-fin inverter
+and a 14/12-fin inverter that drives the ten clock pins (120 fins) and 10 um of wire. The block has 114 devices.
+
+`rss_mux` forms every pulse `p_k = c_k & !c_(k+1)` before the selection. Eight 2-fin inverters give `!c_1` to `!c_8`,
+two AND-OR-invert halves of four 3-device branches (sel_k, c_k, !c_(k+1)) pull `low_b` or `high_b` down during
+the selected pulse, and a NAND of the two halves gives `rm_clk`. The pull-ups are four series groups of three
+parallel devices. The block has 68 devices.
+
+Every `c_k` falls a period before `c_(k+1)`, so no `p_k` is ever high on the falling wave of the copies. `sel`
+changes just after `upd_clk`, when pulse 7 has ended and pulse 0 of the next cycle is at least 1.4 ns away, so a
+sel change can never reach `rm_clk`, whatever the skew between the sel bits. A pulse-after-select design with two
+pass-gate selectors was tried first and has a runt on some sel changes (see `doc/notes/rss-mux-select-hazard.md`).
+
+The copies see equal loads inside the mux for k = 1 to 7. `c0` also clocks the divider's restart flop through
+12 um of wire, which makes it the latest of the copies relative to its neighbour.
+
+## Code registers and prescaler
+
+`code_reg` holds 23 flops on `rm_clk` in the bit order of the interface (coarse 0 to 3, mid 4 to 6, row 7 to 14,
+col 15 to 21, dither 22). `rm_clk` enters a 6-fin inverter that drives three 10/8-fin inverters, each clocking
+seven or eight flops (about 96 clock fins) over 8 um of wire. The block has 261 devices. Each q drives its DCO code
+line directly. The coarse lines carry eight capacitor banks each (coarse3 is 8 x 176 fins at 40 nm), so their
+clk-to-q is several times that of the fine lines.
+
+`prescale` is a two-flop Johnson counter on a 2/6-fin clock buffer, giving `clk_cnt` at a quarter of `clk` with
+50% duty. It has 26 devices.
+
+## Ports
+
+| Block | Ports |
+|---|---|
+| tspc_dff | `d clk q qb vdd vss` |
+| rss_chain | `ref ph_s c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vdd vss` |
+| rss_mux | `c0 .. c8 sel0 .. sel7 rm_clk vdd vss` |
+| code_reg | `rm_clk d0 .. d22 q0 .. q22 vdd vss` |
+| prescale | `clk clk_cnt vdd vss` |
+
+## Measured timing
+
+`benches/rss.sp` drives `ph_s` and the reference from 300-ohm sources through two-inverter buffers, with the
+reference edge half a period off the phase edge. `c0` clocks a divider restart flop, `rm_clk` drives the code
+register's input inverter, and `c9` drives a clock root buffer and an eight-flop one-hot ring that stands in for the
+logic's sel outputs and steps sel through 0 3 6 1 4 7 2 5 on every `upd_clk`. The deck runs 8 reference cycles at
+4 GHz and 4 cycles each at 3.5 and 4.5 GHz. For every cycle it checks that exactly one `rm_clk` edge falls in the
+cycle and at the selected copy, and it prints nothing for the figures when any cycle fails.
+
+| Figure (`benches/rss.sp`) | tt | slow | Worst case |
+|---|---|---|---|
+| copy spacing error, c0 to c8, max abs(c_k - c_(k-1) - T) | 3.8 ps | 5.5 ps | c0 to c1 |
+| upd_clk spacing error (c9 - c8 - T) | 1.5 ps | 2.1 ps | |
+| rm_clk edges per reference cycle | exactly 1 | exactly 1 | every cycle |
+| narrowest rm_clk pulse | 227 ps | 230 ps | 4.5 GHz |
+| selected copy to rm_clk | 48 ps | 63 ps | |
+| upd_clk to the next c0 | 1.435 ns | 1.437 ns | 3.5 GHz |
+| reference edge to the sampling clock edge | 121 to 153 ps | 127 to 159 ps | |
+
+Each column comes from the 3.5, 4 and 4.5 GHz settings of one `rss.sp` run at that corner (BSIM-CMG transistors,
+`wire_scale` 1). The fast corner has not been run yet. An earlier 4 GHz run (first mux, sel ring directly on `c9`,
+20 um of wire on `c0`) gave 12 ps on c0 and 21 ps on c9, which is why the bench now puts the logic's root buffer
+on `upd_clk`.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| code_reg bits loaded, both levels | 23 | 23 | 23 | `benches/code_reg.sp` |
+| code_reg clk-to-q, fastest / slowest bit | 38 / 212 ps | 52 / 317 ps | 28 / 165 ps | same |
+| code_reg disturbance on held bits | 1.0 mV | 1.7 mV | 1.2 mV | same |
+| prescale ratio, duty | 4.000, 50.3% at 4 GHz | 4.000, 50.4% at 4.5 GHz | 4.000, 50.2% at 4.5 GHz | `benches/prescale.sp` |
+
+The code register bench holds the capacitor banks at mid-supply, so the ring's swing on the code lines is not in it.
+
+## Simulation rate
+
+All runs are single-threaded ngspice with a 1 ps step limit.
+
+| Deck | Devices | CPU per simulated ns |
+|---|---|---|
+| `rss.sp` | about 300 | 9.3 s at tt (709 s for 76 ns), 10.6 s at slow (804 s) |
+| `code_reg.sp` | about 370, 56 of them large bank capacitors | 8.6 s at tt, 9.7 s at slow, 9.0 s at fast |
+| `prescale.sp` | about 35 | under 1 s |
+| `tspc_window.sp` | about 70, 48 short runs | 104 s in all at tt, 121 s at slow |
