@@ -81,22 +81,28 @@ foreach n 14 15 16 17 18
   let restart_cycles = 0
   let skew = 0
   let power = 0
+  let fb_first = 0
+  let fb_b_from = 0
+  let ratio_low = 0
+  let ratio_high = -1
   meas tran tclk_a_$n when v(clk$n)=v(half) rise=10
   meas tran tclk_b_$n when v(clk$n)=v(half) rise=60
+  let period = (tclk_b_$n - tclk_a_$n)/50
   meas tran trel_$n when v(c0$n)=v(half) rise=1 td=2.1n
   meas tran tfb1_$n when v(fb$n)=v(half) rise=1 td=1.5n
   meas tran tfb2_$n when v(fb$n)=v(half) rise=2 td=1.5n
   meas tran tfb3_$n when v(fb$n)=v(half) rise=3 td=1.5n
   meas tran tfb4_$n when v(fb$n)=v(half) rise=4 td=1.5n
   meas tran tfb5_$n when v(fb$n)=v(half) rise=5 td=1.5n
-  meas tran tfbfall_$n when v(fb$n)=v(half) fall=2 td=1.5n
-  meas tran tfbb_$n when v(fbb$n)=v(half) fall=1 td=1.5n
+  let fb_first = tfb1_$n
+  let fb_b_from = tfb1_$n - period/2
+  meas tran tfbfall_$n when v(fb$n)=v(half) fall=1 td=$&fb_first
+  meas tran tfbb_$n when v(fbb$n)=v(half) fall=1 td=$&fb_b_from
   let window_start = tfb2_$n
   let window_end = tfb4_$n
   meas tran idiv_$n avg i(vdiv$n) from=$&window_start to=$&window_end
   meas tran vsupply_$n avg v(vdd) from=$&window_start to=$&window_end
 
-  let period = (tclk_b_$n - tclk_a_$n)/50
   let edge1 = floor((tfb1_$n - tclk_a_$n)/period)
   let edge2 = floor((tfb2_$n - tclk_a_$n)/period)
   let edge3 = floor((tfb3_$n - tclk_a_$n)/period)

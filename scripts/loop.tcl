@@ -130,8 +130,9 @@ proc run_transistors {folder settings state} {
 
 # Mean of column (i(vdd)) between two times, trapezoidal
 proc mean_current {file from to} {
-    set times [::measure::column $file 6]
-    set values [::measure::column $file 7]
+    set current [::measure::column $file 7]
+    set times [dict get $current times]
+    set values [dict get $current values]
     set sum 0.0
     set previous_time {}
     foreach time $times value $values {
@@ -195,14 +196,22 @@ if {$mode eq "model"} {
     figure spur_dbc $worst_spur
     figure rss_gain_db $worst_gain
 
-    # closed-loop bandwidth at N = 16 from a small sinusoidal reference phase modulation
-    set params [model_params $local 16 1 [file join $dir model bandwidth] bandwidth]
-    set band [::model::bandwidth $params {1e6 2e6 3e6 4e6 6e6} 2e-12]
-    foreach point [dict get $band points] {
-        lassign $point fm gain
-        figure model_transfer_[expr {int($fm / 1e6)}]mhz_db [expr {20 * log10($gain)}]
+    # closed-loop bandwidth from a small sinusoidal reference phase modulation; the figure is the
+    # ratio whose bandwidth lies closest to either end of the 2 to 5 MHz window
+    set worst {}
+    set worst_margin 1e9
+    foreach ratio {14 16 18} {
+        set params [model_params $local $ratio 1 [file join $dir model bandwidth$ratio] bandwidth]
+        set band [::model::bandwidth $params {1e6 2e6 3e6 4e6 6e6 8e6} 2e-12]
+        set value [expr {[dict get $band bandwidth] / 1e6}]
+        figure model_bandwidth_n${ratio}_mhz $value
+        set margin [expr {min($value - 2.0, 5.0 - $value)}]
+        if {$margin < $worst_margin} {
+            set worst_margin $margin
+            set worst $value
+        }
     }
-    figure bandwidth_mhz [expr {[dict get $band bandwidth] / 1e6}]
+    figure bandwidth_mhz $worst
     note "lock_time_us and rj_ps are not printed: the sequencer and the jitter budget are not built"
     exit 0
 }

@@ -29,7 +29,7 @@ the kit's predictive models, at 0.7 V ±5% over -40 to 125 °C.
 |---|---|---|
 | dco | `spice/dco.spice`, leaves `dco_stage`, `cap_bank`, `cap_unit`, `fine_unit`, `code_inv`, `dco_hold` | 416 |
 | out_buf | `cells/out_buf.sch`, eight copies | 64 |
-| divider | `spice/divider.spice`, leaves `dm45`, `div_ctl`, `tspc_dff` | DIVIDER_DEVICES |
+| divider | `spice/divider.spice`, leaves `dm45`, `div_ctl`, `tspc_dff` | 108 |
 | prescale | `spice/prescale.spice` | 26 |
 | bbpd | `spice/bbpd.spice`, leaves `strongarm`, `sr_latch`, `bbpd_in_buf`, `bbpd_clk_inv`, `tspc_dff` | 41 |
 | ref_buf | `cells/ref_buf.sch` | 4 |
@@ -43,7 +43,38 @@ with its cases is in `doc/design_review.rst`.
 
 ## Results
 
-RESULTS_TABLE
+Figures at the typical corner (tt, 0.70 V, 25 °C, `wire_scale` = 1) from one run of each bench through
+`signoff sim`, transistors unless the row says model. CI runs every bench at tt, slow and fast, and the slow and
+fast figures are in `signoff/pending` where they miss.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Output range, lowest band | 3.5 GHz or lower | 2.99 GHz | `dco` bench, tt, transistors |
+| Output range, highest band | 4.5 GHz or higher | 5.23 GHz | `dco` bench, tt, transistors |
+| Band overlap, least adjacent pair | 20% or more | 37.0% | `dco` bench, tt, transistors |
+| Fine LSB at 4 GHz | budget 0.8 MHz | 0.75 MHz | `loop` bench DCO fit, tt, transistors |
+| Loop locked, RSS on, N = 16 | 1 | 1 | `loop` bench, tt, transistors |
+| Time-interval error, last 20 cycles | 12 ps pp or less | 6.2 ps pp | `loop` bench, tt, transistors |
+| Static phase error | 10 ps or less | 1.3 ps | `loop` bench, tt, transistors |
+| Power of the analog core | 12 mW or less | 0.90 mW | `loop` bench, tt, transistors |
+| Reference spur, RSS on, worst N | -35 dBc or lower | -91.5 dBc | `model` bench, tt, model (code path only) |
+| Loop bandwidth, N = 14, 16, 18 | 2 to 5 MHz | 4.16, 4.59, 4.50 MHz | `model` bench, tt, model, 2 ps reference modulation |
+| RSS spur reduction (stretch) | 10 dB or more | -7.0 dB | `model` bench, tt, model (code path only) |
+| Unknown outputs after reset | 0 | 0 | `logic` bench, Icarus |
+| Divider count, N = 14 to 18 | all correct | all correct | `divider` bench, tt, slow and fast, transistors |
+| Detector latency, 0.05 to 50 ps | one fixed cycle | 1 cycle | `bbpd` bench, tt, slow and fast, transistors |
+
+The transistor loop starts from the model's settled state with the feedback 3.5 ps early, crosses zero at
+cycle 10 and ends 4.2 ps late after 24 cycles. It ran at 4.6 simulated ns per CPU minute on one thread
+(1,341 CPU seconds for 103 ns). The model's spur is the code path alone, because the model does not yet
+carry the DCO disturbance at register clocking, so the spur and RSS figures say nothing about the circuit.
+The range rows miss at the slow and fast corners, where the unregulated ring spreads by 0.71 and 1.3 to 1.38
+times its typical frequency (`doc/notes/dco-corner-coverage.md`).
+
+![Lock transient](doc/plots/lock_transient.png)
+
+The plot shows the phase error by reference cycle in the `loop` bench at tt, on transistors and in the model
+started from the same state. `scripts/plot_lock.tcl` made it from that run's `lock_transient.txt`.
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 

@@ -58,8 +58,8 @@ matter.
 
 The modulus control changes at the `q1` edge that starts a prescaler cycle, and the prescaler reads it at
 the edge that leaves 001, three `clk` periods later. The counter and the gate therefore have three
-periods to settle, not one, and a late `mc` cannot make the prescaler stay at 4 before it stops being a
-margin of hundreds of picoseconds. At the slow corner at 4.5 GHz, `mc_b` settles 55 ps after the `clk`
+periods to settle, not one, so `mc` would have to be several hundred picoseconds late before the
+prescaler stayed at 4. At the slow corner at 4.5 GHz, `mc_b` settles 55 ps after the `clk`
 edge and is read 667 ps after it (the run is listed under Results).
 
 ### Outputs
@@ -103,8 +103,11 @@ The ratio is the number of `clk` rising edges between consecutive rising edges o
 four intervals after the first `fb` edge. A lane reports its N only when all four agree, and
 `divide_ok = 1` only when every lane reports its own N and the run reached its stop time. t_div is
 the delay from the last `clk` edge to `fb`, both at vdd/2. The restart figure is the delay from the
-`c0` edge that found `restart` low to the first `fb` edge, and the power is the divider's own supply
-current over two `fb` periods.
+`c0` edge that found `restart` low to the first `fb` edge, the duty cycle runs from that `fb` edge to
+the next falling one, and the power is the divider's own supply current over two `fb` periods.
+`tests/divider_bench.test` runs the bench with a digital divide-by-16 and with an `fb` that never moves
+in place of the divider, and checks that the first reads 16 in every lane with a 25% duty cycle and the
+second fails every lane.
 
 ## Results
 
@@ -137,6 +140,10 @@ The delay from `c0` to the first `fb` edge is N - 0.245 periods at every corner 
 The divider draws 9.9 to 11.8 uW from its own supply at typical and 11.4 to 13.6 uW at fast, rising
 with N from 14 to 18. This leaves out the charge of the `clk` input, which the phase buffer supplies.
 
+With every wire load doubled (`wire_scale = 2`) at the slow corner all five lanes still divided
+correctly. t_div grew to 34.1 to 34.3 ps, `fb_b` fell 9.7 to 9.8 ps after `fb` rose, and the first `fb`
+edge came N - 0.253 periods after `c0`.
+
 The timing margins quoted in the design sections come from a single-lane copy of the bench at the slow
 corner and N = 18 with the internal nodes written out. The same single-lane copy with `clk` at 7 GHz and at
 9 GHz still divided by 18 at the slow corner, so the prescaler has about twice the speed it needs.
@@ -144,8 +151,8 @@ corner and N = 18 with the internal nodes written out. The same single-lane copy
 The bench runs the five lanes in one simulation. At typical it took 564 s and 642 s of CPU in two runs on
 the shared machine for 25 ns (one thread, 1 ps step with a 2 ps ceiling), or 12 to 13 ns of one lane per
 CPU minute. A single lane on its own (108
-divider devices and 26 bench devices) runs at 23 ns per CPU minute, which is the figure to use for the
-divider inside the transistor loop.
+divider devices and 26 bench devices, tt, N = 16) ran at 23 and 33 ns per CPU minute in two runs, which
+is the figure to use for the divider inside the transistor loop.
 
 ## Open items
 
