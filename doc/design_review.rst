@@ -48,22 +48,25 @@ First review
      - critical
      - The mid bank frees the fine LSB from coverage, the LSB is set from the model's measured closed-loop
        bandwidth with the noise present.
-     - ``model`` bench prints the closed-loop bandwidth at N = 16. The runs at N = 14 and 18, slow and fast,
-       and with the DCO noise are not built yet; listed.
+     - ``model`` bench prints the closed-loop bandwidth at N = 14, 16 and 18 at every corner (4.16, 4.59 and
+       4.50 MHz at tt with 2 ps of reference modulation), and the row takes the one nearest a limit. The run
+       with the DCO noise present is not built yet; listed.
    * - R5
      - A transistor run from a large phase error does not settle within any affordable window, so its TIE and
        static phase error come from the injected offset.
      - major
      - The model settles, and the transistors start from its settled state with 3 ps of error.
      - ``loop`` bench prints the model's TIE from the transistor run's start and window beside the model's own
-       steady-state TIE.
+       steady-state TIE. At tt they read 3.7 and 1.4 ps, so the 24-cycle window still holds the start transient
+       and the 1 ps check is not met; listed as ``model_start_window``.
    * - R6
      - ``early`` read on the edge that launches the next decision has a data-dependent latency and can go
        metastable.
      - major
      - One falling-edge flop in ``bbpd`` registers ``early_q``, and the logic reads only ``early_q``.
-     - ``bbpd`` bench sweeps the input error from 0.05 to 50 ps in both signs and prints the latency at every
-       point.
+     - ``bbpd`` bench sweeps the input error from 0.05 to 50 ps in both signs at every corner, and the row
+       ``detector_latency`` holds one fixed read latency. The two smallest errors fall inside the detector's
+       0.2 to 0.3 ps offset and are decided by it.
    * - R7
      - Consecutive 3-bit selections of a once-stepped LFSR are shifted copies, so updates never span the full
        1 ± 7/N.
@@ -118,8 +121,9 @@ Second review
      - Divide-by-5 is never run on transistors, so N = 14, 15, 17 and 18 can miscount unseen.
      - major
      - Clock the transistor divider at N x 250 MHz for all five N at each corner.
-     - ``divider`` bench, all five N, at every corner in CI. Folding it into ``locked`` and the model at all
-       five N are not built yet; listed.
+     - ``divider`` bench, all five N, at every corner in CI as the row ``divider_ratios``, with a planted
+       modulus-gate slip that it must catch. Folding the count into ``locked`` and the model at all five N are
+       not built yet; listed.
    * - S4
      - Acquisition can hang when the mid search leaves the target near a fine end stop.
      - major
@@ -131,7 +135,8 @@ Second review
        correction, and ``locked`` accepts an error that never moves.
      - major
      - Run ``step`` at a higher gear, and make ``locked`` require the initial error to cross zero.
-     - ``locked`` requires the zero crossing. The ``step`` bench is not built yet; listed.
+     - ``locked`` requires the initial 3 ps error to cross zero, which it does at cycle 10 at tt. The ``step``
+       bench is not built yet; listed.
    * - S6
      - 64-cycle mid counts can leave the target outside the fine range.
      - major

@@ -72,7 +72,12 @@ proc fit_dco {header netlist folder target} {
     set m_next [expr {$m < 7 ? $m + 1 : $m - 1}]
     set local [list [code $c $m 32 0] [code $c $m 16 0] [code $c $m 48 0] [code $c $m 32 1] \
         [code $c $m_next 32 0] [code $c_next $m 32 0]]
-    set points [::dco::measure $header $netlist [file join $folder local] $local]
+
+    # The operating point at coarse 15 fails to converge at the fast corner, so the sweep starts at
+    # the first global code, whose window is dropped.
+    set points [::dco::measure $header $netlist [file join $folder local] \
+        [linsert $local 0 [lindex $global 0]]]
+    set points [lrange $points 1 end]
     set local_fit [::dco::fit $points]
     return [dict create global $coarse_fit local $local_fit points $points]
 }
