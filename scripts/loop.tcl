@@ -120,7 +120,8 @@ proc run_transistors {folder settings state} {
     set cpu [run_ngspice $folder loop.sp loop.log]
     set log [read_text [file join $folder loop.log]]
     set stop [dict get $settings tstop]
-    if {![regexp {stop_time = ([-+0-9.eE]+)} $log -> reached] || $reached < $stop * (1 - 1e-9)} {
+    # echo prints five digits, so the deck prints how far short of its stop time the run ended
+    if {![regexp {stop_short_ps = ([-+0-9.eE]+)} $log -> short] || abs($short) > 0.01} {
         error "transistor run in $folder did not reach [format %.4g $stop] s"
     }
     if {[regexp -line {^.*sear_cosim: ERROR.*$} $log line]} { error $line }
@@ -240,7 +241,7 @@ proc scaled {fit factor} {
 set settings [transistor_settings $dir $n]
 dict set settings tstop 6.43e-9
 dict set settings ref_delay 1.0e-9
-dict set settings release_at 1.0
+dict set settings release_at 1e-6
 set params [model_params $local $n 1 [file join $dir model settle0] settle]
 dict set params cycles 300
 set handover [::model::settled_state [::model::run $params] 280]

@@ -43,8 +43,9 @@ with its cases is in `doc/design_review.rst`.
 
 ## Results
 
-Figures at the typical corner (tt, 0.70 V, 25 °C, `wire_scale` = 1) from one run of each bench through
-`signoff sim`, transistors unless the row says model. CI runs every bench at tt, slow and fast, and the slow and
+Figures at the typical corner (tt, 0.70 V, 25 °C, `wire_scale` = 1) from one run of each bench at that
+corner, transistors unless the row says model. The `loop` figures come from `scripts/loop.tcl loop` run with
+the corner's signoff header, the others from `signoff sim`. CI runs every bench at tt, slow and fast, and the slow and
 fast figures are in `signoff/pending` where they miss.
 
 | Row | Limit | Figure | Run |
