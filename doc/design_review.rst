@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build. Each finding below was worked as a concrete
-failing case. The table keeps the case, its severity, the fix that went into the plan or the design, and the
+The plan went through two reviews, before and during the first build, which worked each finding below as a
+concrete failing case by reading and arithmetic. The table keeps the case, its severity, the fix that went into the plan or the design, and the
 test or run that covers it. Where that test or run is not built yet, the entry says so and the item stands on
 ``signoff/pending``.
 
@@ -48,8 +48,9 @@ First review
      - critical
      - The mid bank frees the fine LSB from coverage, the LSB is set from the model's measured closed-loop
        bandwidth with the noise present.
-     - ``model`` bench prints the closed-loop bandwidth at N = 14, 16 and 18 at every corner (4.16, 4.59 and
-       4.50 MHz at tt with 2 ps of reference modulation), and the row takes the one nearest a limit. The run
+     - ``model`` bench prints the closed-loop bandwidth at N = 14, 16 and 18 at every corner (4.46, 4.18 and
+       5.75 MHz at tt with 2 ps of reference modulation), and the row takes the one nearest a limit, so
+       N = 18 misses 5 MHz; listed. The run
        with the DCO noise present is not built yet; listed.
    * - R5
      - A transistor run from a large phase error does not settle within any affordable window, so its TIE and
@@ -57,7 +58,7 @@ First review
      - major
      - The model settles, and the transistors start from its settled state with 3 ps of error.
      - ``loop`` bench prints the model's TIE from the transistor run's start and window beside the model's own
-       steady-state TIE. At tt they read 3.7 and 1.4 ps, so the 24-cycle window still holds the start transient
+       steady-state TIE. At tt they read 3.4 and 1.3 ps, so the 24-cycle window still holds the start transient
        and the 1 ps check is not met; listed as ``model_start_window``.
    * - R6
      - ``early`` read on the edge that launches the next decision has a data-dependent latency and can go
@@ -135,7 +136,7 @@ Second review
        correction, and ``locked`` accepts an error that never moves.
      - major
      - Run ``step`` at a higher gear, and make ``locked`` require the initial error to cross zero.
-     - ``locked`` requires the initial 3 ps error to cross zero, which it does at cycle 10 at tt. The ``step``
+     - ``locked`` requires the initial 3 ps error to cross zero, which it does at cycle 12 at tt. The ``step``
        bench is not built yet; listed.
    * - S6
      - 64-cycle mid counts can leave the target outside the fine range.

@@ -43,34 +43,37 @@ with its cases is in `doc/design_review.rst`.
 
 ## Results
 
-Figures at the typical corner (tt, 0.70 V, 25 °C, `wire_scale` = 1) from one run of each bench at that
-corner, transistors unless the row says model. The `loop` figures come from `scripts/loop.tcl loop` run with
-the corner's signoff header, the others from `signoff sim`. CI runs every bench at tt, slow and fast, and the slow and
-fast figures are in `signoff/pending` where they miss.
+Figures at the typical corner (tt, 0.70 V, 25 °C, `wire_scale` = 1) from one whole `signoff run` of CI on a
+clean clone, transistors unless the row says model. The same run covers slow and fast, and the figures that miss
+there are in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Output range, lowest band | 3.5 GHz or lower | 2.99 GHz | `dco` bench, tt, transistors |
 | Output range, highest band | 4.5 GHz or higher | 5.23 GHz | `dco` bench, tt, transistors |
 | Band overlap, least adjacent pair | 20% or more | 37.0% | `dco` bench, tt, transistors |
-| Fine LSB at 4 GHz | budget 0.8 MHz | 0.75 MHz | `loop` bench DCO fit, tt, transistors |
+| Fine LSB at 4 GHz | budget 0.8 MHz | 0.75 MHz | `dco` bench, tt, transistors |
 | Loop locked, RSS on, N = 16 | 1 | 1 | `loop` bench, tt, transistors |
-| Time-interval error, last 20 cycles | 12 ps pp or less | 6.2 ps pp | `loop` bench, tt, transistors |
-| Static phase error | 10 ps or less | 1.3 ps | `loop` bench, tt, transistors |
+| Time-interval error, last 20 cycles | 12 ps pp or less | 5.0 ps pp | `loop` bench, tt, transistors |
+| Static phase error | 10 ps or less | 0.18 ps | `loop` bench, tt, transistors |
 | Power of the analog core | 12 mW or less | 0.90 mW | `loop` bench, tt, transistors |
-| Reference spur, RSS on, worst N | -35 dBc or lower | -91.5 dBc | `model` bench, tt, model (code path only) |
-| Loop bandwidth, N = 14, 16, 18 | 2 to 5 MHz | 4.16, 4.59, 4.50 MHz | `model` bench, tt, model, 2 ps reference modulation |
-| RSS spur reduction (stretch) | 10 dB or more | -7.0 dB | `model` bench, tt, model (code path only) |
+| Reference spur, RSS on, worst N | -35 dBc or lower | -94.7 dBc | `model` bench, tt, model (code path only) |
+| Loop bandwidth, N = 14, 16, 18 | 2 to 5 MHz | 4.46, 4.18, 5.75 MHz (missed at N = 18) | `model` bench, tt, model, 2 ps reference modulation |
+| RSS spur reduction (stretch) | 10 dB or more | -10.6 dB | `model` bench, tt, model (code path only) |
 | Unknown outputs after reset | 0 | 0 | `logic` bench, Icarus |
 | Divider count, N = 14 to 18 | all correct | all correct | `divider` bench, tt, slow and fast, transistors |
 | Detector latency, 0.05 to 50 ps | one fixed cycle | 1 cycle | `bbpd` bench, tt, slow and fast, transistors |
+| One rm_clk edge per reference cycle | exactly 1 | 1 | `rss` bench, tt, slow and fast, transistors |
 
-The transistor loop starts from the model's settled state with the feedback 3.5 ps early, crosses zero at
-cycle 10 and ends 4.2 ps late after 24 cycles. It ran at 4.6 simulated ns per CPU minute on one thread
-(1,341 CPU seconds for 103 ns). The model's spur is the code path alone, because the model does not yet
+The transistor loop starts from the model's settled state with the feedback 3.6 ps early, crosses zero at
+cycle 12 and ends 2.8 ps late after 24 cycles. It ran at 4.0 simulated ns per CPU minute on one thread
+(1,540 CPU seconds for 103 ns). The model's spur is the code path alone, because the model does not yet
 carry the DCO disturbance at register clocking, so the spur and RSS figures say nothing about the circuit.
-The range rows miss at the slow and fast corners, where the unregulated ring spreads by 0.71 and 1.3 to 1.38
-times its typical frequency (`doc/notes/dco-corner-coverage.md`).
+A bang-bang loop has no fixed gain without noise, and the bandwidth read from a 2 ps modulation moves from
+run to run (4.50 MHz at N = 18 in an earlier run of the same bench). The range rows miss at the slow and fast
+corners, where the unregulated ring spreads by 0.71 and 1.3 to 1.38 times its typical frequency
+(`doc/notes/dco-corner-coverage.md`), and the loop and model rows that need a code at N x 250 MHz fail there
+with them.
 
 ![Lock transient](doc/plots/lock_transient.png)
 

@@ -63,7 +63,7 @@ every leaf net gets.
 ## Measured figures
 
 Bench `dco` (`tclsh benches/dco.tcl`), transistors, with the eight out_buf copies each driving 10 fF, code lines driven
-by PWL edges of 20 ps through 1 kΩ, `wire_scale = 1`, 4 ps maximum step. The runs were started by hand with a header
+by PWL edges of 20 ps through 1 kΩ, `wire_scale = 1`, 4 ps maximum step. The runs were started directly with a header
 like signoff's. Fine LSB, mid step and power are taken in the band whose middle is nearest 4 GHz, at mid 3; fine LSB
 is the fine span from code 0 to 64 over 64, and the mid step is mid 3 to mid 4 at fine 0.
 

@@ -1,7 +1,7 @@
 # DCO band overlap at the three corners
 
 Run: `tclsh benches/dco.tcl` on the transistor DCO with its eight out_buf loads, one run at each of `tt`, `slow` and
-`fast` with `wire_scale = 1`, started by hand with a header like signoff's (corner models, `.temp` and the corner
+`fast` with `wire_scale = 1`, started directly with a header like signoff's (corner models, `.temp` and the corner
 parameters) and the leaf netlists from `scripts/netlist.tcl`. The bench steps the code in one ngspice run with a 4 ps
 maximum step. Each band is measured at mid 0 with fine 0 (its top) and at mid 7 with fine 64 (its bottom), the ends that
 the logic can reach. Overlap is the upper end of the lower band less the lower end of the upper band, as a share of the

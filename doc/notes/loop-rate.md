@@ -8,6 +8,7 @@ static device costs as much as a switching one, so the code registers and the fi
 
 The bench uses KLU and a 4 ps maximum step. The step reads the DCO period 0.13% long against the DCO bench at
 2 ps, which the calibration run on the whole deck absorbs. The full `loop` run at tt then took 1,341 CPU
-seconds for 103 ns (4.6 ns per CPU minute) on a loaded machine, so 24 reference cycles after the lead-in cost
-about 22 CPU minutes, and the whole bench with the DCO fit, the model and the calibration about 31. TIE and
+seconds for 103 ns (4.6 ns per CPU minute) when run directly, and 1,540 (4.0 ns per CPU minute) inside the whole
+`signoff run` of CI, so 24 reference cycles after the lead-in cost 22 to 26 CPU minutes, and the whole bench with
+the DCO fit, the model and the calibration about 32. The CI run took 49 minutes on 8 cores. TIE and
 static phase error come from the last 20 of the 24 cycles.

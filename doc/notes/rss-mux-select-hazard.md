@@ -1,7 +1,7 @@
 # RSS mux: selector hazard on a sel change
 
 The first `rss_mux` picked `cur = c_sel` and `nxt = c_(sel+1)` with two one-hot pass-gate selectors and made
-`rm_clk = cur & !nxt` (54 devices). Working the sel change through by hand at N = 14 and 16 (not simulated) showed a hazard: `upd_clk`
+`rm_clk = cur & !nxt` (54 devices). Working the sel change through cycle by cycle at N = 14 and 16 (not simulated) showed a hazard: `upd_clk`
 rises while the falling wave of the copies is still running, so the old pair can be high while the new pair is
 already low. Both selector outputs then fall together, `nxt` reaches the NOR at once and `cur` one inverter later,
 and `rm_clk` gives a runt pulse of about one inverter delay (the opposite case, old pair low and new pair high, is
