@@ -34,7 +34,7 @@ test logic-reset-dropped {a copy without the sigma-delta reset shows unknown out
     file delete -force $work
     file mkdir [file join $work bench] [file join $work rtl]
     foreach source [glob -directory [file join $root rtl] *.sv] { file copy $source [file join $work rtl] }
-    exec patch -p1 -d [file join $work rtl] -i [file join $root tests cases logic_reset_drop.patch]
+    exec patch -p2 -d [file join $work rtl] -i [file join $root tests faults logic_reset_drop.patch]
 } -body {
     lassign [run_bench --rtl [file join $work rtl]] status log
     list $status [expr {[unknown_outputs $log] > 0}] [regexp {sd_state x} $log]
