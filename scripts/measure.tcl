@@ -73,11 +73,29 @@ proc ::measure::window {edges start stop} {
     return [lmap edge $edges {expr {$edge >= $start && $edge < $stop ? $edge : [continue]}}]
 }
 
+# A clock at another frequency, a missing edge or a window of two edges would read a small TIE,
+# because each edge is matched to its nearest ideal cycle. The window must therefore hold one edge
+# a cycle of fout, and as many edges as its span holds cycles, within one.
+proc ::measure::check_clock {edges fout start stop} {
+    set expected [expr {($stop - $start) * $fout}]
+    if {abs([llength $edges] - $expected) > 1} {
+        error "measure: window holds [llength $edges] edges,\
+            [format %.1f $expected] expected at [format %.6g $fout] Hz"
+    }
+    foreach t0 [lrange $edges 0 end-1] t1 [lrange $edges 1 end] {
+        set steps [expr {round(($t1 - $t0) * $fout)}]
+        if {$steps != 1} {
+            error "measure: edges at $t0 and $t1 s are $steps cycles apart at [format %.6g $fout] Hz"
+        }
+    }
+}
+
 # Time-interval error of edges against an ideal clock at fout with a least-squares phase.
 # Returns the list of errors in the window [start, stop).
 proc ::measure::tie_values {edges fout start stop} {
     set edges [window $edges $start $stop]
     require_edges $edges 2 TIE
+    check_clock $edges $fout $start $stop
     set first [lindex $edges 0]
     set residues {}
     foreach edge $edges {
@@ -128,6 +146,96 @@ proc ::measure::static_phase_error {fb_edges ref_edges start stop} {
         set sum [expr {$sum + [nearest $fb_edges $ref] - $ref}]
     }
     return [expr {$sum / [llength $refs]}]
+}
+
+proc ::measure::require_finite {values what} {
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "measure: $what value '$value' is not a number"
+        }
+    }
+}
+
+# Lock judgement of a loop run started in lock, one entry a reference cycle: the DCO edges in each
+# fb cycle, the error (fb less reference at the detector, seconds), the model's error from the
+# same start state, and the detector decisions (early_q). A loop with no feedback, a wrong sign or
+# an offset that the model lacks may still cross zero and stay small for 24 cycles at the final
+# gear, so the drift is taken against the model and not against zero.
+proc ::measure::lock_judgement {counts n errors model_errors decisions} {
+    set error_limit 15e-12
+    set drift_limit 1e-12
+    set window 20
+
+    # input
+    if {![string is integer -strict $n] || $n < 1} {
+        error "measure: divide ratio '$n' is not a positive integer"
+    }
+    set cycles [llength $counts]
+    foreach name {errors model_errors decisions} {
+        if {[llength [set $name]] != $cycles} {
+            error "measure: lock judgement has [llength [set $name]] $name for $cycles edge counts"
+        }
+    }
+    if {$cycles < $window} { error "measure: lock judgement needs $window cycles, got $cycles" }
+    foreach count $counts {
+        if {![string is integer -strict $count]} { error "measure: edge count '$count' is not an integer" }
+    }
+    require_finite $errors "phase error"
+    require_finite $model_errors "model phase error"
+    foreach decision $decisions {
+        if {$decision ni {0 1}} { error "measure: decision '$decision' is not 0 or 1" }
+    }
+    set reasons {}
+
+    # N DCO edges every cycle
+    set count_ok 1
+    set cycle 0
+    foreach count $counts {
+        if {$count != $n} {
+            set count_ok 0
+            lappend reasons "cycle $cycle holds $count DCO edges, not $n"
+        }
+        incr cycle
+    }
+
+    # error bound
+    set worst_error 0.0
+    foreach value $errors { set worst_error [expr {max($worst_error, abs($value))}] }
+    if {$worst_error > $error_limit} {
+        lappend reasons [format "error reaches %.2f ps, over %.0f ps" [expr {$worst_error * 1e12}] \
+            [expr {$error_limit * 1e12}]]
+    }
+
+    # decisions turn
+    set sign_changes 0
+    foreach previous [lrange $decisions 0 end-1] decision [lrange $decisions 1 end] {
+        if {$decision != $previous} { incr sign_changes }
+    }
+    if {$sign_changes < 2} {
+        lappend reasons "the decisions [lindex {{never change sign} {change sign only once}} $sign_changes]"
+    }
+
+    # drift against the model, last cycles
+    set differences [lmap value [lrange $errors end-[expr {$window - 1}] end] \
+        model [lrange $model_errors end-[expr {$window - 1}] end] {expr {$value - $model}}]
+    set middle [expr {($window - 1) / 2.0}]
+    set mean [expr {[tcl::mathop::+ {*}$differences] / $window}]
+    set covariance 0.0
+    set variance 0.0
+    set index 0
+    foreach difference $differences {
+        set covariance [expr {$covariance + ($index - $middle) * ($difference - $mean)}]
+        set variance [expr {$variance + ($index - $middle) ** 2}]
+        incr index
+    }
+    set drift [expr {$covariance / $variance * ($window - 1)}]
+    if {abs($drift) >= $drift_limit} {
+        set text "error less the model's drifts %.2f ps over the last %d cycles, %.0f ps allowed"
+        lappend reasons [format $text [expr {$drift * 1e12}] $window [expr {$drift_limit * 1e12}]]
+    }
+
+    return [dict create locked [expr {[llength $reasons] == 0}] count_ok $count_ok \
+        worst_error $worst_error sign_changes $sign_changes drift $drift reasons $reasons]
 }
 
 # Least-squares fit of values = a cos(2 pi f t) + b sin(2 pi f t) + c + d t.

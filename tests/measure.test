@@ -26,6 +26,12 @@ proc clock_edges {f count {displacement {}}} {
     return $edges
 }
 
+proc indices {count} {
+    set result {}
+    for {set k 0} {$k < $count} {incr k} { lappend result $k }
+    return $result
+}
+
 set pi [expr {acos(-1)}]
 
 # Crossings
@@ -80,6 +86,38 @@ test tie-frequency-error {a clock 1 ppm off N x fref shows a ramp} -body {
     near [::measure::tie $edges 16 250e6 1e-9 20] [expr {320 * 250e-12 * 1e-6}] 1e-15
 } -result ok
 
+# A window must hold one edge a cycle at N x fref
+test tie-half-frequency {a 2 GHz clock judged at 16 x 250 MHz is refused} -body {
+    ::measure::tie [clock_edges 2e9 200] 16 250e6 1e-9 20
+} -returnCodes error -match glob -result {*window holds 16? edges, 320.0 expected*}
+
+test tie-missing-fourth {a 4 GHz clock missing every fourth edge is refused} -body {
+    set edges [lmap edge [clock_edges 4e9 400] k [indices 400] {
+        expr {$k % 4 == 3 ? [continue] : $edge}
+    }]
+    ::measure::tie $edges 16 250e6 1e-9 20
+} -returnCodes error -match glob -result {*window holds 24? edges, 320.0 expected*}
+
+test tie-two-edges {two edges in a 20-cycle window are refused} -body {
+    ::measure::tie [clock_edges 4e9 2] 16 250e6 1e-9 20
+} -returnCodes error -match glob -result {*window holds 2 edges*}
+
+test tie-stopped {a clock that stops two edges short has the right steps but too few edges} -body {
+    ::measure::tie [clock_edges 4e9 318] 16 250e6 1e-9 20
+} -returnCodes error -match glob -result {*window holds 318 edges, 320.0 expected*}
+
+test tie-gap-and-extra {one edge missing and one extra keep the count but not the steps} -body {
+    set edges [clock_edges 4e9 400]
+    set edges [lreplace $edges 200 200]
+    set edges [lsort -real [linsert $edges 0 [expr {[lindex $edges 100] + 60e-12}]]]
+    ::measure::tie $edges 16 250e6 1e-9 20
+} -returnCodes error -match glob -result {*are 0 cycles apart at 4e+09 Hz*}
+
+test spur-half-edges {the spur of a clock with every second edge gone is refused} -body {
+    set edges [clock_edges 4e9 1700 [list k "expr {1e-12 * sin(2*$pi*250e6*\$k/4e9)}"]]
+    ::measure::spur_dbc [lmap {even odd} $edges {set even}] 16 250e6 1e-9 401e-9
+} -returnCodes error -match glob -result {*window holds 800 edges, 1600.0 expected*}
+
 # Edge searches
 test nearest-both-sides {nearest picks the closer neighbour on either side} -body {
     set edges {1.0 2.0 3.0 4.0}
@@ -114,6 +152,171 @@ test static-window {mean over the window only} -body {
     set fbs [lmap edge $refs {expr {$edge + ($edge < 80e-9 ? 10e-12 : 2e-12)}}]
     near [::measure::static_phase_error $fbs $refs 80e-9 1] 2e-12 1e-16
 } -result ok
+
+# Lock judgement on a bang-bang loop at the final gear, phase error in ps. The fine LSB is 0.75 MHz
+# at 4 GHz, so one LSB held for the 16 DCO cycles of a reference cycle moves fb by 16 x 250 ps x
+# 0.75 / 4000 = 0.75 ps, and Kp 1/8 LSB gives 0.094 ps and Ki 1/64 LSB 0.0117 ps a cycle. The
+# decision at edge n is read by the logic at edge n + 1 and first moves the phase at edge n + 3.
+# The detector reads early below its offset, and a polarity of -1 makes a loop of the wrong sign.
+set proportional 0.09375
+set integral 0.01171875
+
+proc bang_bang {state cycles {polarity 1} {offset 0.0}} {
+    lassign $state error integ pending
+    set errors {}
+    set decisions {}
+    for {set n 0} {$n < $cycles} {incr n} {
+        set early [expr {$error < $offset}]
+        set step [expr {$early ? $polarity : -$polarity}]
+        set integ [expr {$integ + $step * $::integral}]
+        lappend pending [expr {$integ + $step * $::proportional}]
+        lappend errors $error
+        lappend decisions $early
+        set error [expr {$error + [lindex $pending 0]}]
+        set pending [lrange $pending 1 end]
+    }
+    return [list $errors $decisions [list $error $integ $pending]]
+}
+
+# State in the limit cycle after 300 cycles from 3 ps early, and the correct loop from there
+lassign [bang_bang {-3.0 0.0 {0.0 0.0}} 300] - - in_lock
+lassign [bang_bang $in_lock 24] model_ps model_decisions
+
+proc seconds {values} { lmap value $values {expr {$value * 1e-12}} }
+
+proc judge {errors_ps decisions {counts {}}} {
+    if {$counts eq ""} { set counts [lrepeat [llength $errors_ps] 16] }
+    ::measure::lock_judgement $counts 16 [seconds $errors_ps] [seconds $::model_ps] $decisions
+}
+
+proc figures {judgement} {
+    list [dict get $judgement locked] [dict get $judgement count_ok] \
+        [format %.2f [expr {[dict get $judgement worst_error] * 1e12}]] \
+        [dict get $judgement sign_changes] [format %.2f [expr {[dict get $judgement drift] * 1e12}]]
+}
+
+test lock-correct {the correct loop with a small perturbation is locked} -body {
+    expr {srand(11)}
+    set errors [lmap value $model_ps {expr {$value + 0.4 * (rand() - 0.5)}}]
+    set judgement [judge $errors $model_decisions]
+    # six early and six late decisions in each 12-cycle limit cycle
+    list [dict get $judgement locked] [dict get $judgement reasons] [dict get $judgement sign_changes] \
+        [expr {abs([dict get $judgement drift]) < 0.2e-12}] [expr {[dict get $judgement worst_error] < 0.5e-12}]
+} -result {1 {} 4 1 1}
+
+test lock-other-phase {the same limit cycle at any other phase is locked} -body {
+    lassign [bang_bang $in_lock 36] errors decisions
+    set drifts {}
+    set locked {}
+    for {set shift 1} {$shift < 12} {incr shift} {
+        set judgement [judge [lrange $errors $shift $shift+23] [lrange $decisions $shift $shift+23]]
+        lappend locked [dict get $judgement locked]
+        lappend drifts [expr {abs([dict get $judgement drift])}]
+    }
+    list [lsort -unique $locked] [expr {[tcl::mathfunc::max {*}$drifts] < 0.25e-12}]
+} -result {1 1}
+
+test lock-open-ramp {a 0.28 ps a cycle ramp with no feedback drifts 19 x 0.28 ps} -body {
+    set errors [lmap k [indices 24] {expr {[lindex $model_ps 0] + 0.28 * $k}}]
+    set judgement [judge $errors [lmap value $errors {expr {$value < 0}}]]
+    list [lrange [figures $judgement] 0 3] [near [dict get $judgement drift] 5.32e-12 0.1e-12]
+} -result {{0 1 6.31 1} ok}
+
+test lock-wrong-sign {a loop of the wrong sign runs away early} -body {
+    lassign [bang_bang $in_lock 24 -1] errors decisions
+    set judgement [judge $errors $decisions]
+    list [dict get $judgement locked] [dict get $judgement sign_changes] \
+        [expr {[dict get $judgement drift] < -3e-12}]
+} -result {0 0 1}
+
+test lock-offset {a 10 ps detector offset that the model lacks pulls the error late} -body {
+    lassign [bang_bang $in_lock 24 1 10.0] errors decisions
+    set judgement [judge $errors $decisions]
+    list [dict get $judgement locked] [dict get $judgement sign_changes] \
+        [expr {[dict get $judgement drift] > 3e-12}]
+} -result {0 0 1}
+
+test lock-first-build {the first build's recorded trajectory is not locked} -body {
+    set handle [open [file join $cases loop_first_build.txt]]
+    set errors {}
+    set model {}
+    foreach line [split [read $handle] \n] {
+        if {[string match "#*" $line] || [string trim $line] eq ""} continue
+        if {[llength $line] != 3} { error "unparsed line '$line'" }
+        lappend errors [lindex $line 1]
+        lappend model [lindex $line 2]
+    }
+    close $handle
+    set judgement [::measure::lock_judgement [lrepeat 24 16] 16 [seconds $errors] [seconds $model] \
+        [lmap value $errors {expr {$value < 0}}]]
+    list [llength $errors] [figures $judgement] [llength [dict get $judgement reasons]]
+} -result {24 {0 1 3.60 1 1.86} 2}
+
+test lock-drift-window {drift is slope times 19 cycles over the last 20, against the model} -body {
+    lmap rate {0.05 0.055 -0.055} {
+        set errors [lmap value $model_ps k [indices 24] {expr {$value + $rate * $k}}]
+        lrange [figures [judge $errors $model_decisions]] 0 end
+    }
+} -result {{1 1 1.29 4 0.95} {0 1 1.38 4 1.04} {0 1 1.28 4 -1.04}}
+
+test lock-drift-early-cycles {a difference in the first four cycles is not drift} -body {
+    set errors [lmap value $model_ps k [indices 24] {expr {$k < 4 ? $value + 2.0 : $value}}]
+    figures [judge $errors $model_decisions]
+} -result {1 1 1.89 4 0.00}
+
+test lock-sign-changes {two changes of decision are needed} -body {
+    list [dict get [judge $model_ps [concat [lrepeat 10 1] [lrepeat 14 0]]] locked] \
+        [dict get [judge $model_ps [concat [lrepeat 10 1] [lrepeat 10 0] [lrepeat 4 1]]] locked]
+} -result {0 1}
+
+test lock-edge-count {a cycle with N - 1 or N + 1 DCO edges is not locked} -body {
+    set judgement [judge $model_ps $model_decisions [lreplace [lrepeat 24 16] 7 7 15]]
+    set more [judge $model_ps $model_decisions [lreplace [lrepeat 24 16] 23 23 17]]
+    list [lrange [figures $judgement] 0 1] [dict get $judgement reasons] [lrange [figures $more] 0 1]
+} -result {{0 0} {{cycle 7 holds 15 DCO edges, not 16}} {0 0}}
+
+# The large errors sit before the drift window, so that the bound alone decides.
+test lock-error-bound {an error of 16 ps in one cycle is not locked, worst of either sign} -body {
+    set late [lreplace $model_ps 2 2 16.0]
+    set late_first [lreplace [lreplace $model_ps 1 1 16.0] 3 3 -17.0]
+    set early_first [lreplace [lreplace $model_ps 1 1 -17.0] 3 3 16.0]
+    set inside [lreplace $model_ps 2 2 -14.9]
+    list [figures [judge $late $model_decisions]] [dict get [judge $late $model_decisions] reasons] \
+        [figures [judge $late_first $model_decisions]] [figures [judge $early_first $model_decisions]] \
+        [figures [judge $inside $model_decisions]]
+} -result [list {0 1 16.00 4 0.00} {{error reaches 16.00 ps, over 15 ps}} \
+    {0 1 17.00 4 0.00} {0 1 17.00 4 0.00} {1 1 14.90 4 0.00}]
+
+test lock-lengths {lists of different lengths are an error} -body {
+    ::measure::lock_judgement [lrepeat 24 16] 16 [seconds $model_ps] [seconds [lrange $model_ps 0 end-1]] \
+        $model_decisions
+} -returnCodes error -match glob -result {*has 23 model_errors for 24 edge counts*}
+
+test lock-short {fewer than 20 cycles are an error} -body {
+    ::measure::lock_judgement [lrepeat 19 16] 16 [seconds [lrange $model_ps 0 18]] \
+        [seconds [lrange $model_ps 0 18]] [lrange $model_decisions 0 18]
+} -returnCodes error -match glob -result {*needs 20 cycles, got 19*}
+
+test lock-garbled {a non-numeric value is an error} -body {
+    ::measure::lock_judgement [lrepeat 24 16] 16 [lreplace [seconds $model_ps] 3 3 1.2e-12x] \
+        [seconds $model_ps] $model_decisions
+} -returnCodes error -match glob -result {*measure: phase error value '1.2e-12x' is not a number*}
+
+test lock-garbled-other {a missing model error, a decision of 2 or a fractional count are errors} -body {
+    lmap case {model decision count} {
+        set counts [lrepeat 24 16]
+        set model [seconds $model_ps]
+        set decisions $model_decisions
+        switch $case {
+            model { lset model 20 NaN }
+            decision { lset decisions 4 2 }
+            count { lset counts 2 15.5 }
+        }
+        catch {::measure::lock_judgement $counts 16 [seconds $model_ps] $model $decisions} message
+        set message
+    }
+} -result [list "measure: model phase error value 'NaN' is not a number" "measure: decision '2' is not 0 or 1" \
+    "measure: edge count '15.5' is not an integer"]
 
 # Reference spur: 1 ps of displacement at 250 MHz is 2 pi 4 GHz 1 ps rad, -38.02 dBc
 test spur-known {spur of a sinusoidal displacement at fref} -body {
