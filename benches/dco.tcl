@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
-# dco bench: 16 bands at the ends of mid and fine, then the 4 GHz band's fine LSB, mid step and power
+# dco bench: the PVT settings, the 16 bands at one setting, and the codes the calibration picks for N = 14, 16, 18
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts dco.tcl]
 source [file join $root scripts bands.tcl]
+
+set fref 250e6
 
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
@@ -12,34 +14,126 @@ proc setting {name} {
 
 proc figure {name value} { puts [format "%s = %.6g" $name $value] }
 
+proc code {pvt coarse mid fine args} {
+    dict merge [dict create pvt $pvt coarse $coarse mid $mid fine $fine dither 0] $args
+}
+
+proc frequency {result} { dict get $result frequency }
+
+# The PVT lines and coarse3 are the heaviest code lines (the switch gates of all four stages, and
+# 1,472 capacitor fins) and take about 0.3 ns to settle through 1 kOhm, so a window that changes
+# either waits longer before it measures
+proc settles {codes} {
+    set previous {}
+    lmap code $codes {
+        set heavy [list [dict get $code pvt] [expr {[dict get $code coarse] >> 3}]]
+        set settle [expr {$previous ne "" && $heavy ne $previous ? 0.45e-9 : 0.25e-9}]
+        set previous $heavy
+        set settle
+    }
+}
+
 proc main {} {
     set header [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
     set folder [file join [setting SIGNOFF_DIR] dco]
     set corner [setting SIGNOFF_CORNER]
+    set start [clock milliseconds]
 
-    # band ends at the codes the logic reaches: mid 0..7, fine 0..64, no dither
+    # run 1: every setting at the ends of the coarse range and at the PVT search probe, with a start
+    # from dco_en at the weakest and the strongest setting
+    set codes [list [code 0 15 7 64 enable 0]]
+    # each window measures two whole periods at the slow corner, with a tenth to spare
+    set lengths {
+        0 {1.55e-9 1.25e-9 0.95e-9} 1 {1.55e-9 1.05e-9 0.95e-9} 2 {1.15e-9 0.85e-9 0.75e-9}
+        3 {1.15e-9 0.85e-9 0.75e-9} 4 {0.85e-9 0.75e-9 0.75e-9} 5 {0.85e-9 0.75e-9 0.75e-9}
+        6 {0.85e-9 0.75e-9 0.75e-9} 7 {0.85e-9 0.75e-9 0.75e-9}
+    }
+    # the held windows show a stopped ring as neither edges nor swing
+    set measured {0.3e-9}
+    for {set pvt 0} {$pvt < 8} {incr pvt} {
+        lappend codes [code $pvt 15 7 64] [code $pvt 8 4 16] [code $pvt 0 0 0]
+        lappend measured {*}[dict get $lengths $pvt]
+    }
+    lappend codes [code 7 0 0 0 enable 0] [code 7 0 0 0]
+    lappend measured 0.3e-9 0.75e-9
+    set settles [settles $codes]
+    set results [dco::measure $header $netlist [file join $folder settings] $codes -step 4e-12 \
+        -window [lmap settle $settles length $measured {expr {$settle + $length}}] -settle $settles]
+
+    set weak_start [dict get [lindex $results 1] start_periods]
+    set strong_start [dict get [lindex $results end] start_periods]
+    set held_edges [expr {[dict get [lindex $results 0] edges] + [dict get [lindex $results end-1] edges]}]
+    set held_swing [expr {max([dict get [lindex $results 0] swing], [dict get [lindex $results end-1] swing])}]
+    set ends {}
+    set points {}
+    for {set pvt 0} {$pvt < 8} {incr pvt} {
+        lassign [lrange $results [expr {1 + 3 * $pvt}] [expr {3 + 3 * $pvt}]] low probe high
+        dict set ends $pvt [dict create f_low [frequency $low] f_high [frequency $high] probe [frequency $probe]]
+        lappend points $low $high
+    }
+    set scales [dco::pvt_scale $points 0]
+
+    puts "# corner $corner, settings (pvt, GHz at coarse 15 mid 7 fine 64, at coarse 8 mid 4 fine 16, at coarse 0 mid 0 fine 0)"
+    dict for {pvt end} $ends {
+        puts [format "# setting %d  %.4f  %.4f  %.4f" $pvt [expr {[dict get $end f_low] / 1e9}] \
+            [expr {[dict get $end probe] / 1e9}] [expr {[dict get $end f_high] / 1e9}]]
+    }
+    figure f_low_ghz [expr {[dict get $ends 0 f_low] / 1e9}]
+    figure f_high_ghz [expr {[dict get $ends 7 f_high] / 1e9}]
+    set spread 0.0
+    dict for {pvt end} $ends {
+        figure probe_pvt${pvt}_ghz [expr {[dict get $end probe] / 1e9}]
+        figure coarse_ratio_pvt$pvt [expr {[dict get $end f_high] / [dict get $end f_low]}]
+        if {$pvt > 0} {
+            set previous [dict get $scales [expr {$pvt - 1}] scale]
+            figure pvt_step_$pvt [expr {$previous / [dict get $scales $pvt scale]}]
+        }
+        set spread [expr {max($spread, [dict get $scales $pvt spread])}]
+    }
+    figure pvt_ratio [expr {1.0 / [dict get $scales 7 scale]}]
+    figure pvt_scale_spread_pct [expr {100 * $spread}]
+
+    # the calibration's choice for each N: setting, then band, mid and fine
+    set choices {}
+    foreach n {14 16 18} {
+        lassign [bands::nearest_setting $ends [expr {$n * $::fref}]] pvt position
+        dict set choices $n [dict merge [dict create pvt $pvt position $position] \
+            [bands::code_for [dict get $ends $pvt] [expr {$n * $::fref}]]]
+    }
+
+    # run 2: the 16 bands at the setting chosen for N = 16, then each N's fine span, the mid step and
+    # power at N = 16, and the top band's search probe at the setting chosen for N = 18
+    set pvt [dict get $choices 16 pvt]
     set codes {}
     for {set coarse 0} {$coarse < 16} {incr coarse} {
-        lappend codes [dict create coarse $coarse mid 0 fine 0 dither 0]
-        lappend codes [dict create coarse $coarse mid 7 fine 64 dither 0]
+        lappend codes [code $pvt $coarse 0 0] [code $pvt $coarse 7 64]
     }
-    # 4 ps steps read 0.1 to 0.2% low against 2 ps, at half the CPU time
-    set run {-step 4e-12 -window 1.3e-9 -settle 0.25e-9}
-    set start [clock milliseconds]
-    set ends [dco::measure $header $netlist [file join $folder bands] $codes {*}$run]
+    foreach n {14 16 18} {
+        lassign [lmap key {pvt coarse mid} {dict get $choices $n $key}] chosen coarse mid
+        lappend codes [code $chosen $coarse $mid 0] [code $chosen $coarse $mid 64]
+    }
+    lassign [lmap key {coarse mid fine} {dict get $choices 16 $key}] coarse mid fine
+    lappend codes [code $pvt $coarse [expr {min($mid + 1, 7)}] 0] [code $pvt $coarse $mid $fine]
+    lappend codes [code [dict get $choices 18 pvt] 0 4 16]
+    set settles [settles $codes]
+    set results [dco::measure $header $netlist [file join $folder bands] $codes -step 4e-12 \
+        -window [lmap settle $settles {expr {$settle + 0.75e-9}}] -settle $settles]
+    # ngspice's own CPU time, and the bench's time outside ngspice
+    set outside [expr {([clock milliseconds] - $start) / 1000.0 - $dco::run_seconds}]
+    set cpu [expr {($dco::cpu_seconds + $outside) / 60.0}]
+
     set table {}
-    foreach {high low} $ends {
-        lappend table [dict create f_low [dict get $low frequency] f_high [dict get $high frequency]]
+    foreach {high low} [lrange $results 0 31] {
+        lappend table [dict create f_low [frequency $low] f_high [frequency $high]]
     }
     set summary [bands::summary $table]
-    puts "# corner $corner, bands in frequency order (coarse, f_low GHz, f_high GHz)"
+    puts "# bands at setting $pvt in frequency order (coarse, f_low GHz, f_high GHz)"
     foreach index [dict get $summary order] {
         set band [lindex $table $index]
         puts [format "# band %2d  %.4f  %.4f" $index [expr {[dict get $band f_low] / 1e9}] [expr {[dict get $band f_high] / 1e9}]]
     }
-    figure f_low_ghz [dict get $summary f_low_ghz]
-    figure f_high_ghz [dict get $summary f_high_ghz]
+    figure bands_pvt $pvt
     figure overlap_pct [dict get $summary overlap_pct]
     set pair 0
     foreach overlap [dict get $summary pairs] {
@@ -47,31 +141,39 @@ proc main {} {
         incr pair
     }
 
-    # the band whose middle is nearest 4 GHz
-    set best {}
-    set coarse 0
-    foreach band $table {
-        set middle [expr {sqrt([dict get $band f_low] * [dict get $band f_high])}]
-        set distance [expr {abs(log($middle / 4e9))}]
-        if {$best eq "" || $distance < [lindex $best 1]} { set best [list $coarse $distance] }
-        incr coarse
+    set index 32
+    foreach n {14 16 18} {
+        lassign [lrange $results $index [expr {$index + 1}]] fine_low fine_high
+        incr index 2
+        set choice [dict get $choices $n]
+        set position [dict get $choice position]
+        set lsb [expr {([frequency $fine_low] - [frequency $fine_high]) / 64}]
+        set target [expr {$n * $::fref}]
+        figure pvt_n$n [dict get $choice pvt]
+        figure coarse_position_n${n}_pct [expr {100 * $position}]
+        figure inside_n$n [expr {$position >= 0.15 && $position <= 0.85}]
+        figure band_n$n [dict get $choice coarse]
+        figure mid_n$n [dict get $choice mid]
+        figure fine_lsb_n${n}_mhz [expr {$lsb / 1e6}]
+        # fine units from the fine-0 end to N x 250 MHz; 0 to 64 means the target is within the span
+        figure fine_at_n$n [expr {([frequency $fine_low] - $target) / $lsb}]
+        if {$n == 16} { set lsb16 $lsb; set fine_top16 [frequency $fine_low] }
     }
-    set coarse [lindex $best 0]
-    set codes [list \
-        [dict create coarse $coarse mid 3 fine 0 dither 0] \
-        [dict create coarse $coarse mid 3 fine 64 dither 0] \
-        [dict create coarse $coarse mid 4 fine 0 dither 0] \
-        [dict create coarse $coarse mid 3 fine 32 dither 0]]
-    lassign [dco::measure $header $netlist [file join $folder middle] $codes {*}$run] fine_low fine_high mid_up centre
-    set cpu [expr {([clock milliseconds] - $start) / 60000.0}]
-
-    figure fine_lsb_mhz [expr {([dict get $fine_low frequency] - [dict get $fine_high frequency]) / 64 / 1e6}]
-    figure fine_span_mhz [expr {([dict get $fine_low frequency] - [dict get $fine_high frequency]) / 1e6}]
-    figure mid_step_mhz [expr {([dict get $fine_low frequency] - [dict get $mid_up frequency]) / 1e6}]
-    figure centre_coarse $coarse
-    figure centre_ghz [expr {[dict get $centre frequency] / 1e9}]
+    lassign [lrange $results $index end] mid_up centre probe_top
+    figure midstep_lsb_n16 [expr {($fine_top16 - [frequency $mid_up]) / $lsb16}]
+    figure centre_ghz [expr {[frequency $centre] / 1e9}]
     figure dco_power_mw [expr {[dict get $centre power] * 1e3}]
     figure out_buf_power_mw [expr {[dict get $centre power_buf] * 1e3}]
+
+    figure probe_top_ghz [expr {[frequency $probe_top] / 1e9}]
+    figure f_probe_max_ghz [expr {max([dict get $ends 7 probe], [frequency $probe_top]) / 1e9}]
+
+    figure start_weak_periods $weak_start
+    figure start_strong_periods $strong_start
+    figure held_edges $held_edges
+    figure held_swing_pct [expr {100 * $held_swing}]
+    figure start_ok [expr {$weak_start > 0 && $weak_start <= 4 && $strong_start > 0 && $strong_start <= 4
+        && $held_edges == 0 && $held_swing < 0.05}]
     figure bench_minutes $cpu
 }
 

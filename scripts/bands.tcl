@@ -49,3 +49,39 @@ proc ::bands::summary {table} {
         pairs $pairs \
         order [lmap band $sorted {lindex $band 2}]]
 }
+
+# Position of a target frequency in a coarse range, 0 at f_low and 1 at f_high
+proc ::bands::position {range target} {
+    check $range
+    if {![string is double -strict $target] || !($target > 0)} { error "target is not a positive number: $target" }
+    return [expr {($target - [dict get $range f_low]) / ([dict get $range f_high] - [dict get $range f_low])}]
+}
+
+# The PVT setting whose coarse range puts the target nearest its middle; ranges is a dict by
+# setting of dicts with f_low and f_high. Returns the setting and the target's position there.
+proc ::bands::nearest_setting {ranges target} {
+    if {[dict size $ranges] == 0} { error "no settings to choose from" }
+    set best {}
+    dict for {setting range} $ranges {
+        set position [position $range $target]
+        if {$best eq "" || abs($position - 0.5) < abs([lindex $best 1] - 0.5)} {
+            set best [list $setting $position]
+        }
+    }
+    return $best
+}
+
+# Coarse, mid and fine code for a target within one setting's coarse range. The period is linear in
+# the fine units switched on: a band step is 184 units, a mid step 32, and a band spans 288, so the
+# range's ends (units 0 and 3048) give the units for the target. The band is the one whose middle
+# is nearest, and the mid step the one that leaves the fine code nearest 32.
+proc ::bands::code_for {range target} {
+    check $range
+    set t_top [expr {1.0 / [dict get $range f_high]}]
+    set t_bottom [expr {1.0 / [dict get $range f_low]}]
+    set units [expr {(1.0 / $target - $t_top) / ($t_bottom - $t_top) * 3048}]
+    set coarse [expr {max(0, min(15, round(($units - 144) / 184.0)))}]
+    set mid [expr {max(0, min(7, round(($units - 184 * $coarse - 32) / 32.0)))}]
+    set fine [expr {max(0, min(64, round($units - 184 * $coarse - 32 * $mid)))}]
+    return [dict create coarse $coarse mid $mid fine $fine]
+}

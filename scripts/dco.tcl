@@ -7,18 +7,22 @@ namespace eval ::dco {
     if {[info exists ::env(PDK_ROOT)]} {
         variable osdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
     }
-    variable code_lines {coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3 row4 row5 row6 row7
-        col0 col1 col2 col3 col4 col5 col6 dither}
+    # CPU and wall-clock seconds of every ngspice run so far
+    variable cpu_seconds 0.0
+    variable run_seconds 0.0
+    variable code_lines {pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2
+        row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither}
 }
 
 # Code to line levels
 proc ::dco::levels {code} {
-    foreach key {coarse mid fine dither} {
+    foreach key {pvt coarse mid fine dither} {
         if {![dict exists $code $key]} { error "code has no $key: $code" }
         set value [dict get $code $key]
         if {![string is integer -strict $value]} { error "code $key is not an integer: $value" }
         set $key $value
     }
+    if {$pvt < 0 || $pvt > 7} { error "pvt out of range: $pvt" }
     if {$coarse < 0 || $coarse > 15} { error "coarse out of range: $coarse" }
     if {$mid < 0 || $mid > 7} { error "mid out of range: $mid" }
     if {$fine < 0 || $fine > 64} { error "fine out of range: $fine" }
@@ -27,6 +31,7 @@ proc ::dco::levels {code} {
     set rows [expr {$fine / 8}]
     set columns [expr {$fine % 8}]
     set result {}
+    foreach bit {0 1 2} { dict set result pvt$bit [expr {($pvt >> $bit) & 1}] }
     foreach bit {0 1 2 3} { dict set result coarse$bit [expr {($coarse >> $bit) & 1}] }
     foreach bit {0 1 2} { dict set result mid$bit [expr {($mid >> $bit) & 1}] }
     foreach r {0 1 2 3 4 5 6 7} { dict set result row$r [expr {$r < $rows}] }
@@ -50,14 +55,48 @@ proc ::dco::units_on {code} {
     return $count
 }
 
+# An option given once or once per code, as a list of one value per code
+proc ::dco::per_code {codes options key} {
+    set values [dict get $options $key]
+    if {[llength $values] == 1} {
+        return [lrepeat [llength $codes] $values]
+    } elseif {[llength $values] != [llength $codes]} {
+        error "[llength $values] values of $key for [llength $codes] codes"
+    }
+    return $values
+}
+
+# Window bounds: the lead-in, then one window per code, each of its own length when window is a list
+proc ::dco::schedule {codes options} {
+    set window [per_code $codes $options window]
+    set t [dict get $options start]
+    set bounds {}
+    foreach length $window {
+        if {![string is double -strict $length] || $length <= 0} { error "window length is not positive: $length" }
+        lappend bounds [list $t [expr {$t + $length}]]
+        set t [expr {$t + $length}]
+    }
+    return $bounds
+}
+
+# Enable of each window: a code may carry enable 0 to hold the ring for its window
+proc ::dco::enables {codes} {
+    lmap code $codes {
+        set enable [expr {[dict exists $code enable] ? [dict get $code enable] : 1}]
+        if {$enable ni {0 1}} { error "enable out of range: $enable" }
+        set enable
+    }
+}
+
 # Deck text
 proc ::dco::deck {header netlist codes options} {
     variable root
     variable code_lines
-    set start [dict get $options start]
-    set window [dict get $options window]
     set edge [dict get $options edge]
-    set stop [expr {$start + [llength $codes] * $window}]
+    set bounds [schedule $codes $options]
+    set stop [lindex $bounds end 1]
+    set levels [lmap code $codes {levels $code}]
+    set enables [enables $codes]
 
     set text "* dco code sweep\n"
     append text ".include $header\n.include $netlist\n.include [file join $root spice dco.spice]\n\n"
@@ -70,41 +109,60 @@ proc ::dco::deck {header netlist codes options} {
         append text "Xbuf$k ph$k out$k vdd_buf 0 out_buf\n"
         append text "Cload$k out$k 0 {[dict get $options load]*cscale}\n"
     }
+
     append text "\n* code lines: PWL edges through the register's output resistance\n"
-    set previous {}
-    set times {}
-    set index 0
-    foreach code $codes {
-        lappend previous [levels $code]
-    }
     foreach line [concat $code_lines dco_en] {
-        set points {}
-        if {$line eq "dco_en"} {
-            set points [list 0 0 [dict get $options enable] 0 [expr {[dict get $options enable] + $edge}] 1]
+        if {$line ne "dco_en"} {
+            set steps [lmap window $levels {dict get $window $line}]
+            set level [lindex $steps 0]
+            set points [list 0 $level]
         } else {
-            set level [dict get [lindex $previous 0] $line]
-            lappend points 0 $level
-            for {set i 1} {$i < [llength $codes]} {incr i} {
-                set next [dict get [lindex $previous $i] $line]
-                if {$next != $level} {
-                    set t [expr {$start + $i * $window}]
-                    lappend points $t $level [expr {$t + $edge}] $next
-                    set level $next
-                }
+            # held from time zero, and released in the lead-in when the first window runs
+            set steps $enables
+            set level 0
+            set points {0 0}
+            if {[lindex $steps 0]} {
+                set t [dict get $options enable]
+                lappend points $t 0 [expr {$t + $edge}] 1
+                set level 1
+            }
+        }
+        for {set i 1} {$i < [llength $steps]} {incr i} {
+            set next [lindex $steps $i]
+            if {$next != $level} {
+                set t [lindex $bounds $i 0]
+                lappend points $t $level [expr {$t + $edge}] $next
+                set level $next
             }
         }
         set pwl {}
-        foreach {t v} $points { append pwl " [format %.4g $t] {[expr {$v}]*vdd}" }
+        foreach {t v} $points { append pwl " [format %.6g $t] {[expr {$v}]*vdd}" }
         append text "V_$line ${line}_src 0 PWL($pwl)\n"
         append text "R_$line ${line}_src $line {[dict get $options resistance]*rscale}\n"
     }
 
-    append text "\n.options method=trap klu\n"
+    # Newton from zero does not reliably find the held ring's state at the fast corner, so the run
+    # starts from the held levels (uic) with the code lines at their first values.
+    append text "\n.ic v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)={vdd} v(ph5)={vdd} v(ph6)={vdd} v(ph7)={vdd}\n"
+    foreach k {0 1 2 3} {
+        append text ".ic v(xbuf$k.n1)={vdd} v(xbuf$k.n2)=0 v(xbuf$k.n3)={vdd} v(out$k)=0\n"
+    }
+    foreach k {4 5 6 7} {
+        append text ".ic v(xbuf$k.n1)=0 v(xbuf$k.n2)={vdd} v(xbuf$k.n3)=0 v(out$k)={vdd}\n"
+    }
+    append text ".ic"
+    foreach line $code_lines {
+        append text " v($line)={[dict get [lindex $levels 0] $line]*vdd}"
+    }
+    append text " v(dco_en)=0\n"
+    append text ".options method=trap klu\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append text "tran [format %.4g [dict get $options step]] [format %.6g $stop] 0 [format %.4g [dict get $options step]]\n"
+    append text "tran [format %.4g [dict get $options step]] [format %.6g $stop] 0 [format %.4g [dict get $options step]] uic\n"
     append text "let diff = v(ph0) - v(ph4)\n"
     append text "wrdata wave.txt diff i(vdco) i(vbuf) v(vdd_dco)\n"
-    append text "let stop_time = time\[length(time) - 1\]\necho \"stop_time = \$&stop_time\"\n"
+    # echo prints five digits, so the run reports how far short of its stop time it ended
+    append text "let stop_short = ([format %.12g $stop] - time\[length(time) - 1\]) * 1e12\n"
+    append text "echo \"stop_short_ps = \$&stop_short\"\n"
     append text "quit\n.endc\n.end\n"
     return [list $text $stop]
 }
@@ -149,17 +207,56 @@ proc ::dco::mean {rows column from to} {
     return [expr {$area / ($to - $from)}]
 }
 
-# Period, frequency and supply power of each window
+# Peak-to-peak of column 1 between two times
+proc ::dco::swing {rows from to} {
+    set low {}
+    set high {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $from} continue
+        if {$t > $to} break
+        set v [lindex $row 1]
+        if {$low eq "" || $v < $low} { set low $v }
+        if {$high eq "" || $v > $high} { set high $v }
+    }
+    if {$low eq ""} { error "no samples between $from and $to" }
+    return [expr {$high - $low}]
+}
+
+# Start from dco_en at time t_enable: periods until the end of the first cycle of full swing
+# (at least 90% of twice the supply in ph0 - ph4), or -1 when no such cycle comes
+proc ::dco::start_periods {rows t_enable to period supply} {
+    set edges [crossings $rows $t_enable $to]
+    for {set i 1} {$i < [llength $edges]} {incr i} {
+        set a [lindex $edges [expr {$i - 1}]]
+        set b [lindex $edges $i]
+        if {[swing $rows $a $b] >= 0.9 * 2 * $supply} {
+            return [expr {($b - $t_enable) / $period}]
+        }
+    }
+    return -1
+}
+
+# Period, frequency and supply power of each window, measured after its settling time (settle, once
+# or per code). A held window (enable 0) gives held 1, the number of rising edges after its settling,
+# and the swing of ph0 - ph4 there as a share of twice the supply; a window that releases the ring
+# also gives start_periods.
 proc ::dco::windows {rows codes options} {
-    set start [dict get $options start]
-    set window [dict get $options window]
-    set settle [dict get $options settle]
+    set bounds [schedule $codes $options]
+    set enables [enables $codes]
     set results {}
     set i 0
-    foreach code $codes {
-        set from [expr {$start + $i * $window + $settle}]
-        set to [expr {$start + ($i + 1) * $window}]
-        set edges [crossings $rows $from $to]
+    foreach code $codes bound $bounds enable $enables settle [per_code $codes $options settle] {
+        lassign $bound begin end
+        set from [expr {$begin + $settle}]
+        set edges [crossings $rows $from $end]
+        if {!$enable} {
+            set supply [mean $rows 4 $from $end]
+            lappend results [dict create code $code held 1 edges [llength $edges] \
+                swing [expr {[swing $rows $from $end] / (2 * $supply)}]]
+            incr i
+            continue
+        }
         if {[llength $edges] < 2} {
             error "window $i ($code): [llength $edges] rising edges of ph0 - ph4, the period is not measured"
         }
@@ -169,8 +266,13 @@ proc ::dco::windows {rows codes options} {
         set supply [mean $rows 4 $first $last]
         set power [expr {-[mean $rows 2 $first $last] * $supply}]
         set power_buf [expr {-[mean $rows 3 $first $last] * $supply}]
-        lappend results [dict create code $code period $period frequency [expr {1.0 / $period}] \
+        set result [dict create code $code held 0 period $period frequency [expr {1.0 / $period}] \
             power $power power_buf $power_buf cycles [expr {[llength $edges] - 1}]]
+        if {$i == 0 || ![lindex $enables [expr {$i - 1}]]} {
+            set t_enable [expr {$i == 0 ? [dict get $options enable] : $begin}]
+            dict set result start_periods [start_periods $rows $t_enable $end $period $supply]
+        }
+        lappend results $result
         incr i
     }
     return $results
@@ -222,15 +324,27 @@ proc ::dco::measure {header netlist folder codes args} {
 
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b dco_sweep.sp >& dco_sweep.log} message]
+    file delete -force cpu.txt
+    set began [clock milliseconds]
+    set status [catch {exec /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b dco_sweep.sp >& dco_sweep.log} message]
     cd $here
+    variable run_seconds
+    set run_seconds [expr {$run_seconds + ([clock milliseconds] - $began) / 1000.0}]
     set log [file join $folder dco_sweep.log]
     set handle [open $log]
     set text [read $handle]
     close $handle
     if {$status} { error "ngspice failed ($message), see $log" }
+    variable cpu_seconds
+    set handle [open [file join $folder cpu.txt]]
+    set times [string trim [read $handle]]
+    close $handle
+    if {[llength $times] != 2 || ![string is double -strict [lindex $times 0]] || ![string is double -strict [lindex $times 1]]} {
+        error "no CPU time for the run: $times"
+    }
+    set cpu_seconds [expr {$cpu_seconds + [lindex $times 0] + [lindex $times 1]}]
     if {[regexp -line {^.*(?:[Ee]rror|aborted|[Tt]imestep too small).*$} $text line]} { error "ngspice: $line (see $log)" }
-    if {![regexp {stop_time = (\S+)} $text -> reached] || ![string is double -strict $reached] || $reached < $stop * (1 - 1e-6)} {
+    if {![regexp {stop_short_ps = (\S+)} $text -> short] || ![string is double -strict $short] || $short > 0.01} {
         error "ngspice stopped before [format %.4g $stop] s (see $log)"
     }
     set wave [file join $folder wave.txt]
@@ -239,7 +353,7 @@ proc ::dco::measure {header netlist folder codes args} {
 }
 
 # Least-squares fit of T = t0 + tc*coarse + tm*mid + tf*fine + td*dither over measured points
-# (dicts with code and period); returns dict t0 tc tm tf td rms
+# (dicts with code and period) that share one PVT setting; returns dict pvt t0 tc tm tf td rms
 proc ::dco::fit {points} {
     set names {t0 tc tm tf td}
     set n 5
@@ -253,6 +367,10 @@ proc ::dco::fit {points} {
         }
         set code [dict get $point code]
         levels $code
+        if {![info exists pvt]} { set pvt [dict get $code pvt] }
+        if {[dict get $code pvt] != $pvt} {
+            error "fit points mix PVT settings $pvt and [dict get $code pvt]: fit one setting at a time"
+        }
         set x [list 1.0 [dict get $code coarse] [dict get $code mid] [dict get $code fine] [dict get $code dither]]
         set y [dict get $point period]
         for {set i 0} {$i < $n} {incr i} {
@@ -285,7 +403,7 @@ proc ::dco::fit {points} {
             }
         }
     }
-    set result {}
+    set result [dict create pvt $pvt]
     for {set i 0} {$i < $n} {incr i} { dict set result [lindex $names $i] [expr {$a($i,$n) / $a($i,$i)}] }
 
     set sum 0.0
@@ -297,5 +415,40 @@ proc ::dco::fit {points} {
         set sum [expr {$sum + ($model - [dict get $point period]) ** 2}]
     }
     dict set result rms [expr {sqrt($sum / [llength $points])}]
+    return $result
+}
+
+# Period scale of each PVT setting against a reference setting, from points measured at the same
+# codes in every setting. Returns a dict by setting of {scale S spread D}: S is the geometric mean of
+# the period ratios and D the largest relative departure of one code's ratio from S, which stays
+# small while the legs change drive and not load.
+proc ::dco::pvt_scale {points reference} {
+    set periods {}
+    foreach point $points {
+        if {![dict exists $point period] || ![string is double -strict [dict get $point period]]
+                || [dict get $point period] <= 0} {
+            error "point has no period: $point"
+        }
+        set code [dict get $point code]
+        levels $code
+        set key [list [dict get $code coarse] [dict get $code mid] [dict get $code fine] [dict get $code dither]]
+        dict set periods [dict get $code pvt] $key [dict get $point period]
+    }
+    if {![dict exists $periods $reference]} { error "no points at the reference setting $reference" }
+    set codes [lsort [dict keys [dict get $periods $reference]]]
+    set result {}
+    foreach setting [lsort -integer [dict keys $periods]] {
+        set these [dict get $periods $setting]
+        if {[lsort [dict keys $these]] ne $codes} {
+            error "setting $setting is not measured at the codes of the reference setting"
+        }
+        set ratios [lmap key $codes {expr {[dict get $these $key] / [dict get $periods $reference $key]}}]
+        set sum 0.0
+        foreach ratio $ratios { set sum [expr {$sum + log($ratio)}] }
+        set scale [expr {exp($sum / [llength $ratios])}]
+        set spread 0.0
+        foreach ratio $ratios { set spread [expr {max($spread, abs($ratio / $scale - 1))}] }
+        dict set result $setting [dict create scale $scale spread $spread]
+    }
     return $result
 }

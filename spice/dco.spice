@@ -1,11 +1,16 @@
-* dco: four differential stages, coarse, mid and fine banks on all eight nodes
-.subckt dco coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither dco_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+* dco: four differential stages with a PVT bank of drive legs, coarse, mid and fine banks on all eight nodes
+.subckt dco pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither dco_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * ring, crossed at the end: stage 4 drives ph4 from ph7 and ph0 from ph3
-Xstage1 ph0 ph4 ph5 ph1 vdd vss dco_stage
-Xstage2 ph5 ph1 ph2 ph6 vdd vss dco_stage
-Xstage3 ph2 ph6 ph7 ph3 vdd vss dco_stage
-Xstage4 ph7 ph3 ph4 ph0 vdd vss dco_stage
+Xstage1 ph0 ph4 ph5 ph1 pvt0 pvt1 pvt2 pvt_b0 pvt_b1 pvt_b2 vdd vss dco_stage
+Xstage2 ph5 ph1 ph2 ph6 pvt0 pvt1 pvt2 pvt_b0 pvt_b1 pvt_b2 vdd vss dco_stage
+Xstage3 ph2 ph6 ph7 ph3 pvt0 pvt1 pvt2 pvt_b0 pvt_b1 pvt_b2 vdd vss dco_stage
+Xstage4 ph7 ph3 ph4 ph0 pvt0 pvt1 pvt2 pvt_b0 pvt_b1 pvt_b2 vdd vss dco_stage
+
+* PVT bank complements for the pmos leg switches
+Xpvt_inv0 pvt0 pvt_b0 vdd vss code_inv
+Xpvt_inv1 pvt1 pvt_b1 vdd vss code_inv
+Xpvt_inv2 pvt2 pvt_b2 vdd vss code_inv
 
 * start: dco_en low holds ph0 low and ph4 high; every node carries the same hold pair
 Xen_inv dco_en en_b vdd vss code_inv
@@ -113,7 +118,7 @@ Xdummy4 ph4 vss vdd vss cap_unit
 Xdummy5 ph5 vss vdd vss cap_unit
 Xdummy6 ph6 vss vdd vss cap_unit
 
-* wires: ring nodes 6 um, code lines 20 um across the banks and fine array
+* wires: ring nodes 6 um, code lines 20 um across the stages, banks and fine array
 Cwire_ph0 ph0 vss {(cwire + 0.2f*6)*wire_scale}
 Cwire_ph1 ph1 vss {(cwire + 0.2f*6)*wire_scale}
 Cwire_ph2 ph2 vss {(cwire + 0.2f*6)*wire_scale}
@@ -122,6 +127,12 @@ Cwire_ph4 ph4 vss {(cwire + 0.2f*6)*wire_scale}
 Cwire_ph5 ph5 vss {(cwire + 0.2f*6)*wire_scale}
 Cwire_ph6 ph6 vss {(cwire + 0.2f*6)*wire_scale}
 Cwire_ph7 ph7 vss {(cwire + 0.2f*6)*wire_scale}
+Cwire_pvt0 pvt0 vss {(cwire + 0.2f*20)*wire_scale}
+Cwire_pvt1 pvt1 vss {(cwire + 0.2f*20)*wire_scale}
+Cwire_pvt2 pvt2 vss {(cwire + 0.2f*20)*wire_scale}
+Cwire_pvt_b0 pvt_b0 vss {(cwire + 0.2f*20)*wire_scale}
+Cwire_pvt_b1 pvt_b1 vss {(cwire + 0.2f*20)*wire_scale}
+Cwire_pvt_b2 pvt_b2 vss {(cwire + 0.2f*20)*wire_scale}
 Cwire_coarse0 coarse0 vss {(cwire + 0.2f*20)*wire_scale}
 Cwire_coarse1 coarse1 vss {(cwire + 0.2f*20)*wire_scale}
 Cwire_coarse2 coarse2 vss {(cwire + 0.2f*20)*wire_scale}

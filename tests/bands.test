@@ -59,4 +59,55 @@ test bands-single {one band has no overlap to report} -body {
     bands::summary [list [band 3.0 3.2]]
 } -returnCodes error -match glob -result {*at least two bands*}
 
+test bands-position {position of a target in a coarse range} -body {
+    list [format %.3f [bands::position [band 3.0 5.0] 3.5e9]] [format %.3f [bands::position [band 3.0 5.0] 5.5e9]]
+} -result {0.250 1.250}
+
+test bands-position-garbled {a target that is not a frequency fails} -body {
+    bands::position [band 3.0 5.0] fast
+} -returnCodes error -match glob -result {target is not a positive number*}
+
+# settings 0 to 2 with ranges a step of 1.2 apart; 4 GHz sits at 0.75, 0.44 and 0.18
+proc ranges {} {
+    dict create 0 [band 2.5 4.5] 1 [band 3.0 5.4] 2 [band 3.6 6.48]
+}
+
+test bands-setting {the setting that puts the target nearest the middle} -body {
+    lassign [bands::nearest_setting [ranges] 4e9] setting position
+    list $setting [format %.3f $position]
+} -result {1 0.417}
+
+test bands-setting-order {the same choice with the settings listed in reverse} -body {
+    set reversed [dict create 2 [dict get [ranges] 2] 1 [dict get [ranges] 1] 0 [dict get [ranges] 0]]
+    lindex [bands::nearest_setting $reversed 4e9] 0
+} -result 1
+
+test bands-setting-ends {a target beyond every range picks the end setting, either side} -body {
+    list [lindex [bands::nearest_setting [ranges] 2e9] 0] [lindex [bands::nearest_setting [ranges] 8e9] 0]
+} -result {0 2}
+
+test bands-setting-empty {no settings fails} -body {
+    bands::nearest_setting {} 4e9
+} -returnCodes error -match glob -result {no settings*}
+
+# a range of 100 ps at unit 0 and 0.1 ps more per unit up to unit 3048
+proc range_units {} { dict create f_low [expr {1 / 404.8e-12}] f_high [expr {1 / 100e-12}] }
+proc at_units {units} { expr {1 / (100e-12 + 0.1e-12 * $units)} }
+
+test bands-code {coarse 5, mid 3, fine 20 is unit 1036} -body {
+    bands::code_for [range_units] [at_units 1036]
+} -result {coarse 5 mid 3 fine 20}
+
+test bands-code-low {unit 2900 is coarse 15, mid 3, fine 44} -body {
+    bands::code_for [range_units] [at_units 2900]
+} -result {coarse 15 mid 3 fine 44}
+
+test bands-code-ends {targets beyond the range clip to its end codes} -body {
+    list [bands::code_for [range_units] 20e9] [bands::code_for [range_units] 1e9]
+} -result {{coarse 0 mid 0 fine 0} {coarse 15 mid 7 fine 64}}
+
+test bands-code-garbled {a range without f_low fails} -body {
+    bands::code_for [dict create f_high 5e9] 4e9
+} -returnCodes error -match glob -result {band has no f_low*}
+
 cleanupTests

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts dco.tcl]
 
-proc code {coarse mid fine {dither 0}} { dict create coarse $coarse mid $mid fine $fine dither $dither }
+proc code {coarse mid fine {dither 0} {pvt 3}} { dict create pvt $pvt coarse $coarse mid $mid fine $fine dither $dither }
 
 test dco-decode {every fine code turns on exactly that many units} -body {
     set wrong {}
@@ -13,17 +13,31 @@ test dco-decode {every fine code turns on exactly that many units} -body {
 } -result {}
 
 test dco-lines {fine 19 sets rows 0 and 1 and columns 0 to 2} -body {
-    set lines [dco::levels [code 5 6 19 1]]
+    set lines [dco::levels [code 5 6 19 1 6]]
     list [lmap r {0 1 2 3} {dict get $lines row$r}] [lmap c {0 1 2 3} {dict get $lines col$c}] \
-        [lmap b {0 1 2 3} {dict get $lines coarse$b}] [lmap b {0 1 2} {dict get $lines mid$b}] [dict get $lines dither]
-} -result {{1 1 0 0} {1 1 1 0} {1 0 1 0} {0 1 1} 1}
+        [lmap b {0 1 2 3} {dict get $lines coarse$b}] [lmap b {0 1 2} {dict get $lines mid$b}] [dict get $lines dither] \
+        [lmap b {0 1 2} {dict get $lines pvt$b}]
+} -result {{1 1 0 0} {1 1 1 0} {1 0 1 0} {0 1 1} 1 {0 1 1}}
+
+test dco-pvt-bits {pvt 1 sets only pvt0, pvt 4 only pvt2} -body {
+    list [lmap b {0 1 2} {dict get [dco::levels [code 0 0 0 0 1]] pvt$b}] \
+        [lmap b {0 1 2} {dict get [dco::levels [code 0 0 0 0 4]] pvt$b}]
+} -result {{1 0 0} {0 0 1}}
+
+test dco-pvt-range {a pvt setting beyond 7 fails} -body {
+    dco::levels [code 0 0 0 0 8]
+} -returnCodes error -match glob -result {pvt out of range*}
+
+test dco-pvt-missing {a code without pvt fails} -body {
+    dco::levels [dict create coarse 1 mid 0 fine 3 dither 0]
+} -returnCodes error -match glob -result {code has no pvt*}
 
 test dco-range {a fine code beyond 64 fails} -body {
     dco::levels [code 0 0 65]
 } -returnCodes error -match glob -result {fine out of range*}
 
 test dco-garbled-code {a code without mid fails} -body {
-    dco::levels [dict create coarse 1 fine 3 dither 0]
+    dco::levels [dict create pvt 0 coarse 1 fine 3 dither 0]
 } -returnCodes error -match glob -result {code has no mid*}
 
 # sine of 250 ps period, rising zero crossings at 0, 250, 500 ps ...
@@ -44,13 +58,13 @@ test dco-windows {two windows of known period and power, in order} -body {
     set rows [concat [sine 250e-12 1.0e-9] [lmap row [sine 200e-12 1.0e-9] {
         lassign $row t v i j s
         list [expr {$t + 1.001e-9}] $v -2e-3 $j $s }]]
-    set options [dict create start 0 window 1.0e-9 settle 0.1e-9]
+    set options [dict create start 0 window 1.0e-9 settle 0.1e-9 enable 0]
     set result [dco::windows $rows [list [code 0 0 0] [code 1 0 0]] $options]
     lmap w $result {list [format %.2f [expr {[dict get $w period] * 1e12}]] [format %.3f [expr {[dict get $w power] * 1e3}]]}
 } -result {{250.00 0.700} {200.00 1.400}}
 
 test dco-window-short {a window with too few edges fails} -body {
-    set options [dict create start 0 window 0.45e-9 settle 0.1e-9]
+    set options [dict create start 0 window 0.45e-9 settle 0.1e-9 enable 0]
     dco::windows [sine 250e-12 0.45e-9] [list [code 0 0 0]] $options
 } -returnCodes error -match glob -result {*period is not measured*}
 
@@ -64,10 +78,17 @@ proc points {} {
     return $points
 }
 
-test dco-fit {the fit returns the known law} -body {
+test dco-fit {the fit returns the known law and its setting} -body {
     set fit [dco::fit [points]]
-    lmap key {t0 tc tm tf td} {format %.4f [expr {[dict get $fit $key] * 1e12}]}
-} -result {200.0000 8.0000 1.5000 0.0500 0.0300}
+    list [dict get $fit pvt] [lmap key {t0 tc tm tf td} {format %.4f [expr {[dict get $fit $key] * 1e12}]}]
+} -result {3 {200.0000 8.0000 1.5000 0.0500 0.0300}}
+
+test dco-fit-mixed {points of two PVT settings fail, whichever comes first} -body {
+    set points [points]
+    set other [dict create code [code 1 0 0 0 5] period 210e-12]
+    list [catch {dco::fit [concat $points [list $other]]} a] [string match {*mix PVT settings 3 and 5*} $a] \
+        [catch {dco::fit [concat [list $other] $points]} b] [string match {*mix PVT settings 5 and 3*} $b]
+} -result {1 1 1 1}
 
 test dco-fit-rms {the fit residual of an exact law is nil} -body {
     expr {[dict get [dco::fit [points]] rms] < 1e-18}
@@ -80,6 +101,108 @@ test dco-fit-singular {points that never move the dither fail} -body {
 test dco-fit-garbled {a point without a period fails} -body {
     dco::fit [lreplace [points] 0 0 [dict create code [code 0 0 0]]]
 } -returnCodes error -match glob -result {point has no period*}
+
+# periods of three settings at two codes: setting 0 slower by 2.4, setting 7 is the reference
+proc scaled {} {
+    set points {}
+    foreach {pvt factor} {7 1.0 0 2.4 4 1.5} {
+        foreach {coarse period} {0 140e-12 15 230e-12} {
+            lappend points [dict create code [code $coarse 0 0 0 $pvt] period [expr {$period * $factor}]]
+        }
+    }
+    return $points
+}
+
+test dco-pvt-scale {known period scales against the reference setting} -body {
+    set table [dco::pvt_scale [scaled] 7]
+    lmap setting {0 4 7} {list $setting [format %.4f [dict get $table $setting scale]] \
+        [expr {[dict get $table $setting spread] < 1e-12}]}
+} -result {{0 2.4000 1} {4 1.5000 1} {7 1.0000 1}}
+
+test dco-pvt-spread {a code whose ratio departs shows as spread} -body {
+    set points [scaled]
+    lset points 2 [dict create code [code 0 0 0 0 0] period [expr {140e-12 * 2.4 * 1.1}]]
+    set table [dco::pvt_scale $points 7]
+    list [format %.4f [dict get $table 0 scale]] [format %.4f [dict get $table 0 spread]]
+} -result {2.5171 0.0488}
+
+test dco-pvt-scale-codes {a setting missing a code of the reference fails} -body {
+    dco::pvt_scale [lrange [scaled] 0 end-1] 7
+} -returnCodes error -match glob -result {setting 4 is not measured*}
+
+test dco-pvt-scale-reference {a reference setting with no points fails} -body {
+    dco::pvt_scale [scaled] 2
+} -returnCodes error -match glob -result {no points at the reference setting 2}
+
+test dco-schedule {windows of their own lengths follow the lead-in} -body {
+    set options [dict create start 0.3e-9 window {1e-9 0.5e-9 2e-9}]
+    lmap bound [dco::schedule [list [code 0 0 0] [code 1 0 0] [code 2 0 0]] $options] {
+        lmap t $bound {format %.2f [expr {$t * 1e9}]}
+    }
+} -result {{0.30 1.30} {1.30 1.80} {1.80 3.80}}
+
+test dco-schedule-count {a list of window lengths that does not match the codes fails} -body {
+    dco::schedule [list [code 0 0 0] [code 1 0 0]] [dict create start 0 window {1e-9 1e-9 1e-9}]
+} -returnCodes error -match glob -result {3 values of window for 2 codes}
+
+test dco-enable-edges {dco_en falls for a held window and rises at the next} -body {
+    set codes [list [dict merge [code 15 7 64 0 0] {enable 0}] [code 15 7 64 0 0] \
+        [dict merge [code 0 0 0 0 7] {enable 0}] [code 0 0 0 0 7]]
+    set options [dict create start 0.3e-9 window 1e-9 edge 20e-12 enable 50e-12 step 4e-12 resistance 1000 load 10e-15]
+    lassign [dco::deck header.spice netlist.spice $codes $options] text stop
+    regexp -line {^V_dco_en .*$} $text line
+    list [format %.2f [expr {$stop * 1e9}]] [regexp -all -inline {[0-9.e+-]+ \{[01]\*vdd\}} $line] [string match {*uic*} $text]
+} -result {4.30 {{0 {0*vdd}} {1.3e-09 {0*vdd}} {1.32e-09 {1*vdd}} {2.3e-09 {1*vdd}} {2.32e-09 {0*vdd}} {3.3e-09 {0*vdd}} {3.32e-09 {1*vdd}}} 1}
+
+test dco-enable-first {a first window that runs releases the ring in the lead-in} -body {
+    set options [dict create start 0.3e-9 window 1e-9 edge 20e-12 enable 50e-12 step 4e-12 resistance 1000 load 10e-15]
+    lassign [dco::deck header.spice netlist.spice [list [code 15 7 64] [code 0 0 0]] $options] text stop
+    regexp -line {^V_dco_en .*$} $text line
+    regexp -all -inline {[0-9.e+-]+ \{[01]\*vdd\}} $line
+} -result {{0 {0*vdd}} {5e-11 {0*vdd}} {7e-11 {1*vdd}}}
+
+test dco-enable-range {an enable other than 0 or 1 fails} -body {
+    dco::enables [list [dict merge [code 0 0 0] {enable 2}]]
+} -returnCodes error -match glob -result {enable out of range*}
+
+# ring released at 0.2 ns: half swing until 0.45 ns, then full swing, at a 250 ps period
+proc release {} {
+    set rows {}
+    for {set t 0.0} {$t <= 1.5e-9} {set t [expr {$t + 1e-12}]} {
+        if {$t < 0.2e-9} {
+            set v -0.7
+        } else {
+            set amplitude [expr {$t < 0.45e-9 ? 0.35 : 0.7}]
+            set v [expr {-$amplitude * cos(2 * acos(-1) * ($t - 0.2e-9) / 250e-12)}]
+        }
+        lappend rows [list $t $v -1e-3 -2e-4 0.7]
+    }
+    return $rows
+}
+
+test dco-start {the first full-swing cycle ends 2.25 periods after the release} -body {
+    format %.3f [dco::start_periods [release] 0.2e-9 1.5e-9 250e-12 0.7]
+} -result 2.250
+
+test dco-start-none {a ring that never reaches full swing gives -1} -body {
+    set rows [lmap row [release] { lassign $row t v i j s; list $t [expr {$v / 2}] $i $j $s }]
+    dco::start_periods $rows 0.2e-9 1.5e-9 250e-12 0.7
+} -result -1
+
+test dco-held-window {a held window counts its edges and measures no period} -body {
+    set options [dict create start 0 window {0.2e-9 1.3e-9} settle 0.1e-9 enable 0]
+    set result [dco::windows [release] [list [dict merge [code 0 0 0] {enable 0}] [code 0 0 0]] $options]
+    list [dict get [lindex $result 0] held] [dict get [lindex $result 0] edges] \
+        [format %.3f [dict get [lindex $result 0] swing]] \
+        [format %.2f [expr {[dict get [lindex $result 1] period] * 1e12}]] \
+        [format %.3f [dict get [lindex $result 1] start_periods]]
+} -result {1 0 0.000 250.00 2.250}
+
+test dco-held-running {a ring that runs through a held window shows edges and full swing} -body {
+    set options [dict create start 0 window {0.8e-9 0.7e-9} settle 0.1e-9 enable 0]
+    set result [dco::windows [release] [list [dict merge [code 0 0 0] {enable 0}] [code 0 0 0]] $options]
+    list [dict get [lindex $result 0] edges] [format %.2f [dict get [lindex $result 0] swing]]
+} -result {3 1.00}
 
 test dco-missing {a missing header fails before simulating} -body {
     dco::measure /nonexistent/header.spice /nonexistent/netlist.spice [makeDirectory dco_missing] [list [code 0 0 0]]

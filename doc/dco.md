@@ -16,7 +16,7 @@ which gives the odd inversion, and each stage delays by T/8, so the eight nodes 
 
 Every capacitor in the three banks is the same device, a pmos_lvt gate capacitor with l = 40 nm, its gate on the ring
 node and its source and drain on the control line. With the line high the channel inverts over most of the swing; with
-it low only the overlap capacitance is left. One fin adds about 45 aF on a node, about 0.75 MHz at 4 GHz for a single
+it low only the overlap capacitance is left. One fin adds about 45 aF on a node, about 0.7 MHz at 4 GHz for a single
 unit, and the corners move all banks together because they share the device.
 
 | Bank | Per node | Code |
@@ -43,56 +43,130 @@ The output buffer (`cells/out_buf.sch`) is four inverters of 2, 4, 8 and 16 fins
 input is the only load it puts on a ring node, and all eight phases get the same buffer, so the ring sees equal loads
 whatever each buffer drives.
 
+## PVT bank
+
+The unregulated ring runs at about 0.73 times its typical frequency at the slow corner and 1.26 to 1.32 times at
+the fast one, so the capacitor banks alone can't hold 3.5 to 4.5 GHz at every corner. The PVT bank scales the
+ring's drive instead. Every driver and every cross-coupled device of a stage is a fixed part plus three binary legs,
+and each leg device has its own source switch, a pmos on `pvt_b<k>` or an nmos on `pvt<k>`. The cross-coupled legs
+are half the driver legs beside them, so the pair's strength ratio is the same at every setting. A disabled leg
+keeps its gate on the previous node and its drain on the output, so the legs change drive and not load, and the
+band ratios are the same at every setting. The `dco` bench finds the period scale of each setting equal at the
+two ends of the coarse range to within 0.6%. `spice/dco.spice` makes `pvt_b0..2` with three `code_inv` cells.
+
+| Setting | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Legs on | none | 4 | 8 | 4, 8 | 16 | 4, 16 | 8, 16 | 4, 8, 16 |
+| Step from the setting below, tt | | 1.201 | 1.168 | 1.145 | 1.126 | 1.113 | 1.101 | 1.093 |
+
+The eight settings span 2.42:1 at typical. The calibration picks the setting that puts N × 250 MHz nearest the
+middle of the coarse range, and the bench reports that setting, the target's place in the range and the fine LSB
+there for N = 14, 16 and 18.
+
 ## Sizes
 
 | Device | Model | l | nfin | Reason |
 |---|---|---|---|---|
-| stage drivers | nmos_lvt, pmos_lvt | 66 nm | 32 | top band near 5.2 GHz at typical; the long channel lowers flicker and mismatch |
-| cross-coupled pair | nmos_lvt, pmos_lvt | 66 nm | 12 | holds antiphase without stalling the drivers |
-| capacitor unit | pmos_lvt | 40 nm | 1 | fine LSB near 0.8 MHz at 4 GHz |
+| stage drivers, fixed part | nmos_lvt, pmos_lvt | 40 nm | 16 | the weakest setting reaches 3.5 GHz near the middle of its coarse range at the fast corner |
+| stage driver legs | nmos_lvt, pmos_lvt | 40 nm | 4, 8, 16 | a quarter of the fixed part and its doubles: steps of 1.20 at the weakest setting and 1.09 at the strongest, 2.4:1 in all |
+| cross-coupled pair, fixed part | nmos_lvt, pmos_lvt | 40 nm | 8 | half the drivers; holds antiphase at every setting |
+| cross-coupled legs | nmos_lvt, pmos_lvt | 40 nm | 2, 4, 8 | half the driver legs, so the ratio holds at every setting |
+| leg source switches | nmos_lvt, pmos_lvt | 20 nm | twice the leg | a leg keeps about 80% of the drive of its fins |
+| capacitor unit | pmos_lvt | 40 nm | 1 | fine LSB near 0.7 MHz at 4 GHz |
 | transmission gates | nmos_lvt, pmos_lvt | 20 nm | 1 | only hold a unit's control node |
-| column and enable inverters | lvt | 20 nm | 2 | |
+| column, enable and PVT inverters | lvt | 20 nm | 2 | |
 | hold switches | nmos_slvt, pmos_slvt | 20 nm | 32 | overcome stage 4 while held |
 | out_buf | lvt | 20 nm | 2, 4, 8, 16 | light ring load, fanout 2 up to the 10 fF clk_out |
 
-The DCO holds 416 devices: 32 in the stages, 56 in the coarse and mid banks, 280 in the 56 fine units with their
-gates, 16 bare units (column 7, dither and dummies), 16 hold switches and 16 in the inverters. The eight output buffers
-hold 64. Ring nodes carry a 6 µm wire and the code lines a 20 µm wire inside the block, on top of the 0.15 fF that
-every leaf net gets.
+The ring devices are 40 nm (twice the minimum length). At 66 nm the legs' own gate and drain load held the
+strongest setting to 4.9 GHz at typical, well short of the 6.3 GHz that 4.5 GHz at the slow corner needs
+(`doc/notes/dco-pvt-channel-length.md`).
+
+The DCO holds 614 devices: 224 in the stages, 56 in the coarse and mid banks, 280 in the 56 fine units with their
+gates, 16 bare units (column 7, dither and dummies), 16 hold switches and 22 in the inverters. The eight output
+buffers hold 64. Ring nodes carry a 6 µm wire and the code lines (the PVT lines and their complements included) a
+20 µm wire inside the block, on top of the 0.15 fF that every leaf net gets.
 
 ## Measured figures
 
-Bench `dco` (`tclsh benches/dco.tcl`), transistors, with the eight out_buf copies each driving 10 fF, code lines driven
-by PWL edges of 20 ps through 1 kΩ, `wire_scale = 1`, 4 ps maximum step. The runs were started directly with a header
-like signoff's. Fine LSB, mid step and power are taken in the band whose middle is nearest 4 GHz, at mid 3; fine LSB
-is the fine span from code 0 to 64 over 64, and the mid step is mid 3 to mid 4 at fine 0.
+Bench `dco` (`signoff sim signoff/sear.toml dco --corner X`), transistors, with the eight out_buf copies each driving
+10 fF, code lines driven by PWL edges of 20 ps through 1 kΩ, `wire_scale = 1`, 4 ps maximum step. The first run
+measures every setting at coarse 15 mid 7 fine 64 (the slowest code), at coarse 8 mid 4 fine 16 (the PVT search
+probe) and at coarse 0 mid 0 fine 0 (the fastest code), and starts the ring from `dco_en` at the weakest and the
+strongest setting. The second run measures the 16 bands at the setting chosen for N = 16 and, for each N, fine 0
+and fine 64 at the band and mid step that the period law gives for N × 250 MHz. The fine LSB is that span over 64.
+The target's place is linear in frequency across the setting's coarse range, and it counts as inside when it lies
+within the middle 70%.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| f_low_ghz | 2.989 | 2.173 | 3.881 |
-| f_high_ghz | 5.230 | 3.699 | 7.193 |
-| overlap_pct | 37.0 | 37.0 | 36.9 |
-| band nearest 4 GHz (coarse, GHz at fine 32) | 6, 4.012 | 0, 3.593 | 15, 3.977 |
-| fine_lsb_mhz | 0.751 | 0.800 | 0.608 |
-| fine_span_mhz | 48.1 | 51.2 | 38.9 |
-| mid_step_mhz | 24.4 | 26.0 | 19.7 |
-| dco_power_mw | 0.61 | 0.37 | 1.07 |
-| out_buf power, eight copies (mW) | 0.25 | 0.21 | 0.26 |
-| bench CPU (min) | 4.4 | 4.3 | 5.1 |
+| f_low_ghz (setting 0, slowest code) | 1.888 | 1.395 | 2.386 |
+| f_high_ghz (setting 7, fastest code) | 7.685 | 5.595 | 10.155 |
+| PVT ratio, setting 7 to 0 | 2.418 | 2.456 | 2.376 |
+| PVT step at the weakest, strongest setting | 1.201, 1.093 | 1.205, 1.094 | 1.196, 1.090 |
+| coarse range ratio, every setting | 1.68 | 1.63 to 1.64 | 1.79 |
+| overlap_pct (bands at the N = 16 setting) | 36.8 | 36.8 | 36.8 |
+| N = 14: setting, place in coarse range, band, mid | 2, 47%, 6, 2 | 4, 60%, 4, 4 | 0, 59%, 4, 3 |
+| N = 16: setting, place in coarse range, band, mid | 3, 47%, 6, 3 | 6, 44%, 6, 6 | 1, 51%, 5, 4 |
+| N = 18: setting, place in coarse range, band, mid | 4, 47%, 6, 3 | 7, 50%, 5, 6 | 2, 45%, 6, 3 |
+| fine_lsb_n14_mhz | 0.615 | 0.609 | 0.734 |
+| fine_lsb_n16_mhz | 0.696 | 0.647 | 0.801 |
+| fine_lsb_n18_mhz | 0.780 | 0.750 | 0.878 |
+| mid step at N = 16 (fine LSB) | 32.7 | 32.7 | 32.5 |
+| f_probe_max_ghz | 5.633 | 5.431 | 7.150 |
+| start from dco_en, weakest and strongest (periods to full swing) | 1.13, 1.26 | 1.12, 1.25 | 1.13, 1.26 |
+| start_ok | 1 | 1 | 1 |
+| dco_power_mw at the N = 16 code (4.00 GHz) | 0.70 | 0.58 | 0.89 |
+| out_buf power, eight copies (mW) | 0.25 | 0.23 | 0.27 |
+| bench CPU (min) | 7.1 | 6.4 | 7.2 |
 
-Without mismatch the eight phases are evenly spaced to within 0.01 ps at typical (coarse 6, mid 3, fine 0, 4.04 GHz,
-2 ps step); the mismatch spread is the `phases` bench's. Every adjacent pair and the band ends are in `doc/notes/dco-band-overlap.md`. The range row is met at typical but not
-at `slow` or `fast`, as `doc/notes/dco-corner-coverage.md` explains. The power is a quarter of the plan's 2.5 mW,
-because the fine LSB fixes the node capacitance near 30 fF at 4 GHz. The crossings (slow and cold, fast and hot at low
-supply) and `wire_scale = 2` have not been run.
+`start_ok` is 1 when both starts reach full swing within 4 periods of the `dco_en` edge and both held windows, at the
+weakest and the strongest setting, show no edge and under 5% of full swing.
+
+Every N sits inside the middle 70% of its coarse range at all three corners, between 44% and 60%. The slow corner
+uses the strongest setting for N = 18 and the fast corner the weakest for N = 14, each near the middle of the range,
+so about one setting step is left at each end for the crossings. The fine LSB at N = 16 is -7% at slow and +15% at
+fast against typical. The coarse range is wider at fast (1.79) because the capacitor device gains more against the
+ring's own load there, and that is most of the fast corner's larger LSB.
+
+The PVT search probe (GHz, coarse 8, mid 4, fine 16) at each setting:
+
+| Setting | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.330 | 2.799 | 3.266 | 3.739 | 4.207 | 4.682 | 5.156 | 5.633 |
+| slow | 1.701 | 2.049 | 2.397 | 2.750 | 3.100 | 3.457 | 3.813 | 4.174 |
+| fast | 3.009 | 3.599 | 4.188 | 4.781 | 5.368 | 5.963 | 6.555 | 7.150 |
+
+`f_probe_max_ghz` is the larger of the probe at setting 7 and the band search's top probe (coarse 0, mid 4, fine
+16) at the setting chosen for N = 18, and the prescaler and the count logic must count it. The probe code sits at
+about 35% of the coarse range in frequency, below the middle that the setting choice aims at. A search that takes
+the setting whose probe is nearest N × 250 MHz picks one setting stronger for N = 16 and 18 at typical, which puts
+the target near 25% of the range, still inside the middle 70%.
+
+Without mismatch the eight phases were evenly spaced to within 0.01 ps with the earlier 66 nm ring; the 40 nm ring's
+mismatch spread is the `phases` bench's. Every adjacent band pair is in `doc/notes/dco-band-overlap.md`. The
+crossings (slow and cold, fast and hot at low supply) and `wire_scale = 2` have not been run.
 
 ## Simulation
 
 `scripts/dco.tcl` (package `dco`) writes one deck for a list of codes and steps the code lines window by window through
-PWL sources behind the register's output resistance. Each window is measured after 0.25 to 0.3 ns of settling, from the
-rising zero crossings of ph0 - ph4, and its power from the DCO's own supply over the same whole periods. `dco::fit` gives
-the least-squares period law T = t0 + tc·coarse + tm·mid + tf·fine + td·dither for the behavioural model.
+PWL sources behind the register's output resistance. A code is a dict of pvt, coarse, mid, fine and dither, and may
+carry `enable 0` to hold the ring for its window. Each window has its own length and settling time. A window that
+changes a PVT bit or coarse3, the heaviest code lines, settles for 0.45 ns and any other for 0.25 ns, and is then
+measured from the rising zero crossings of ph0 - ph4, with its power from the DCO's own supply over the same whole
+periods. A window that releases the ring also gives the periods from the `dco_en` edge to the end of the first cycle
+of full swing (90% of twice the supply in ph0 - ph4). The run starts from the held state with `uic`
+(`doc/notes/dco-held-operating-point.md`).
 
-With KLU the DCO with its buffers runs at about 10 ns of simulated time per CPU minute with a 4 ps maximum step and about
-5.6 ns per minute with 2 ps (tt, one thread, operating point included). The sparse default solver spent 60% of its time
-in factoring and ran three times slower. A 4 ps step reads frequencies 0.1 to 0.2% lower than 2 ps at typical.
+`dco::fit` gives the least-squares period law T = t0 + tc·coarse + tm·mid + tf·fine + td·dither for the behavioural
+model, over points of one PVT setting, and refuses points of mixed settings. `dco::pvt_scale` gives each setting's
+period scale against a reference setting from the same codes, with the largest departure of one code from that
+scale (0.06% to 0.6% over the coarse range in the bench). `bands::nearest_setting` and `bands::code_for` make the
+calibration's choice for each N from the measured ends of each setting's coarse range. The period is linear in the
+fine units switched on (a band step is 184 units, a mid step 32), which puts the fine code for N × 250 MHz within
+18 to 44 of the measured span.
+
+With KLU the DCO with its buffers (678 devices) runs at 11 to 13 ns of simulated time per CPU minute with a 4 ps
+maximum step (tt, one thread). The bench's two runs simulate 76.1 ns and report ngspice's own CPU time. The sparse
+default solver spent 60% of its time in factoring and ran three times slower. A 4 ps step reads frequencies 0.1 to
+0.2% lower than 2 ps at typical.
