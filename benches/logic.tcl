@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
-# logic bench: the Icarus reset test of sear_ctrl
-
-# The self-checking bench around the model, with its calibration-fails case, is not built, so no failures figure is printed.
+# logic bench: the Icarus reset test of sear_ctrl, then the Verilator bench around the DCO law
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set rtl [file join $root rtl]
+set cases {}
 foreach {option value} $argv {
     switch -- $option {
         --rtl { set rtl [file normalize $value] }
+        --cases { set cases $value }
         default { error "unknown option $option" }
     }
 }
@@ -40,8 +40,8 @@ set status [catch {exec vvp -n $image 2>@1} log]
 set handle [open [file join $work reset_tb.log] w]
 puts $handle $log
 close $handle
-if {$temporary} { file delete -force $work }
 if {$status} {
+    if {$temporary} { file delete -force $work }
     puts stderr "vvp failed:\n$log"
     exit 1
 }
@@ -53,7 +53,57 @@ foreach line [split $log \n] {
 if {![regexp -line {^unknown_outputs = (\d+)$} $log -> unknown]
     || ![regexp -line {^reset_checks = (\d+)$} $log -> checks] || $checks == 0} {
     puts stderr "the reset test printed no result:\n$log"
+    if {$temporary} { file delete -force $work }
     exit 1
 }
 puts "reset test: $checks samples of every output"
 puts "unknown_outputs = $unknown"
+
+# Verilator bench
+# Any failure to build or run, or a log without its summary, ends the bench without a failures figure.
+proc give_up {message} {
+    global temporary work
+    puts stderr $message
+    if {$temporary} { file delete -force $work }
+    exit 1
+}
+
+set objects [file join $work logic_obj]
+file delete -force $objects
+set started [clock milliseconds]
+set status [catch {
+    exec verilator --cc --exe --build -j 2 --top-module sear_ctrl -Wno-fatal --Mdir $objects -o logic_bench \
+        -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" {*}$sources [file join $root benches logic logic_bench.cpp] 2>@1
+} log]
+set handle [open [file join $work logic_build.log] w]
+puts $handle $log
+close $handle
+set binary [file join $objects logic_bench]
+if {$status || ![file executable $binary]} { give_up "Verilator build failed:\n[string range $log end-3000 end]" }
+set built [expr {([clock milliseconds] - $started) / 1000.0}]
+
+# The watchdog only guards against a hung run; the bench itself stops every run by simulated time.
+set status [catch {exec timeout 1800 $binary {*}$cases 2>@1} log]
+set handle [open [file join $work logic_bench.log] w]
+puts $handle $log
+close $handle
+if {$status} { give_up "logic bench run failed:\n[string range $log end-3000 end]" }
+
+set listed 0
+set failed 0
+foreach line [split $log \n] {
+    if {[regexp {^case \S+ (pass|FAIL)} $line -> verdict]} {
+        incr listed
+        if {$verdict eq "FAIL"} { incr failed }
+    }
+    if {![regexp {^(cases \d+, failed \d+|failures = \d+|run cpu \S+ s)$} $line]} { puts $line }
+}
+if {![regexp -line {^cases (\d+), failed (\d+)$} $log -> count reported]
+    || ![regexp -line {^failures = (\d+)$} $log -> figure]
+    || ![regexp -line {^run cpu (\S+) s$} $log -> cpu]
+    || $count != $listed || $reported != $failed || $figure != $failed || $listed == 0} {
+    give_up "the logic bench printed no complete summary"
+}
+if {$temporary} { file delete -force $work }
+puts "logic bench: $listed cases, build $built s, run $cpu s of CPU"
+puts "failures = $failed"

@@ -1,53 +1,79 @@
-// Bang-bang loop filter of SEAR in fine-LSB fixed point with six fractional bits.
-// Every reference edge moves the integrator by Ki towards the decision and sets the code
-// to the integrator plus or minus Kp, both clamped to the fine range 0 to 64 LSB.
-// While preset is high the integrator and the code load preset_integ and no decision is applied.
+// Bang-bang loop filter of SEAR in fine-LSB fixed point with six fractional bits (4096 = 64 LSB).
+// A decision moves the integrator by Ki and sets the code to the integrator plus or minus Kp, both
+// clamped to 0..64 LSB; a gain is 16 LSB shifted right by its index. In tracking, an integrator
+// within 4 LSB of an end hands over to the mid bank: mid steps by one toward that end and the
+// integrator moves back by MIDSTEP in the same update.
 `timescale 1ps/1ps
 
 module sear_filter (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        early_q,
-  input  logic [3:0]  kp_shift,
-  input  logic [3:0]  ki_shift,
-  input  logic        preset,
-  input  logic [12:0] preset_integ,
+  input  logic        apply,
+  input  logic [3:0]  kp_index,
+  input  logic [3:0]  ki_index,
+  input  logic        handover,
+  input  logic [2:0]  mid,
+  input  logic [8:0]  midstep,
+  input  logic        load,
+  input  logic [12:0] load_value,
   output logic [12:0] integ,
-  output logic [12:0] code
+  output logic [12:0] code,
+  output logic        clipped,
+  output logic        mid_up,
+  output logic        mid_down
 );
 
-  localparam logic [12:0] FULL_SCALE = 13'd4096;
-  localparam logic [12:0] MID_SCALE = 13'd2048;
+  localparam logic signed [15:0] FULL_SCALE = 16'sd4096;
+  localparam logic signed [15:0] START_VALUE = 16'sd1024;
+  localparam logic signed [15:0] NEAR_END = 16'sd256;
 
-  // Shifts above 6 are below the 1/64 LSB resolution and give a gain of zero.
-  function automatic logic [12:0] gain(input logic [3:0] shift);
-    return (shift > 4'd6) ? 13'd0 : (13'd64 >> shift);
+  function automatic logic signed [15:0] gain(input logic [3:0] index);
+    return (index > 4'd10) ? 16'sd0 : $signed({5'd0, 11'd1024 >> index});
   endfunction
 
-  function automatic logic [12:0] move(input logic [12:0] base, input logic [12:0] size,
-                                       input logic up);
-    if (up)
-      return (base + size > FULL_SCALE) ? FULL_SCALE : base + size;
+  function automatic logic signed [15:0] clamp(input logic signed [15:0] value);
+    if (value < 0)
+      return 16'sd0;
+    else if (value > FULL_SCALE)
+      return FULL_SCALE;
     else
-      return (base < size) ? 13'd0 : base - size;
+      return value;
   endfunction
 
-  logic [12:0] integ_next;
-  logic [12:0] preset_clamped;
+  logic signed [15:0] moved;
+  logic signed [15:0] held;
+  logic signed [15:0] offset;
+  logic signed [15:0] integ_next;
+  logic signed [15:0] code_raw;
 
-  assign integ_next = move(integ, gain(ki_shift), early_q);
-  assign preset_clamped = (preset_integ > FULL_SCALE) ? FULL_SCALE : preset_integ;
+  always_comb begin
+    moved = early_q ? $signed({3'd0, integ}) + gain(ki_index)
+                    : $signed({3'd0, integ}) - gain(ki_index);
+    held = clamp(moved);
+    offset = $signed({4'd0, midstep, 3'd0});
+    mid_up = handover && held >= FULL_SCALE - NEAR_END && mid != 3'd7;
+    mid_down = handover && held <= NEAR_END && mid != 3'd0;
+    if (mid_up)
+      integ_next = clamp(held - offset);
+    else if (mid_down)
+      integ_next = clamp(held + offset);
+    else
+      integ_next = held;
+    code_raw = early_q ? integ_next + gain(kp_index) : integ_next - gain(kp_index);
+    clipped = code_raw < 0 || code_raw > FULL_SCALE;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      integ <= MID_SCALE;
-      code <= MID_SCALE;
-    end else if (preset) begin
-      integ <= preset_clamped;
-      code <= preset_clamped;
-    end else begin
-      integ <= integ_next;
-      code <= move(integ_next, gain(kp_shift), early_q);
+      integ <= 13'(START_VALUE);
+      code <= 13'(START_VALUE);
+    end else if (load) begin
+      integ <= load_value;
+      code <= load_value;
+    end else if (apply) begin
+      integ <= 13'(integ_next);
+      code <= 13'(clamp(code_raw));
     end
   end
 

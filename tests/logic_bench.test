@@ -22,13 +22,14 @@ proc unknown_outputs {log} {
     return $count
 }
 
-test logic-reset-clean {the RTL shows no unknown output after reset} -setup {
+# The reset cases run one short case of the Verilator bench, which follows the reset test.
+test logic-reset-clean {the RTL shows no unknown output or register read-back after reset} -setup {
     file delete -force $work
     file mkdir [file join $work bench]
 } -body {
-    lassign [run_bench] status log
-    list $status [unknown_outputs $log] [regexp -line {^failures} $log]
-} -result {0 0 0}
+    lassign [run_bench --cases R8_code] status log
+    list $status [unknown_outputs $log] [regexp -line {^reset test: \d+ samples of every output$} $log]
+} -result {0 0 1}
 
 test logic-reset-dropped {a copy without the sigma-delta reset shows unknown outputs} -setup {
     file delete -force $work
@@ -36,7 +37,7 @@ test logic-reset-dropped {a copy without the sigma-delta reset shows unknown out
     foreach source [glob -directory [file join $root rtl] *.sv] { file copy $source [file join $work rtl] }
     exec patch -p2 -d [file join $work rtl] -i [file join $root tests faults logic_reset_drop.patch]
 } -body {
-    lassign [run_bench --rtl [file join $work rtl]] status log
+    lassign [run_bench --rtl [file join $work rtl] --cases R8_code] status log
     list $status [expr {[unknown_outputs $log] > 0}] [regexp {sd_state x} $log]
 } -result {0 1 1}
 
@@ -47,5 +48,88 @@ test logic-reset-no-rtl {an empty RTL folder fails the bench} -setup {
     lassign [run_bench --rtl [file join $work empty]] status log
     list $status [regexp -line {^unknown_outputs} $log]
 } -result {1 0}
+
+# Verilator bench around the DCO law
+
+# Runs benches/logic.tcl with extra environment settings and returns its exit code and output
+proc run_logic_bench {settings args} {
+    global root work
+    set here [pwd]
+    cd $root
+    set status [catch {
+        exec env SIGNOFF_DIR=[file join $work bench] {*}$settings [info nameofexecutable] benches/logic.tcl {*}$args 2>@1
+    } log]
+    cd $here
+    return [list $status $log]
+}
+
+proc case_lines {log} { return [regexp -all -line {^case \S+ (pass|FAIL)} $log] }
+proc fail_lines {log} { return [regexp -all -line {^case \S+ FAIL} $log] }
+
+proc failures_figure {log} {
+    if {![regexp -line {^failures = (\d+)$} $log -> count]} { error "no failures figure in:\n$log" }
+    return $count
+}
+
+# The only folder on PATH for a run: Icarus, and either no verilator or one that builds nothing
+proc tool_folder {name fake} {
+    global work
+    set folder [file join $work $name]
+    file mkdir $folder
+    foreach tool {iverilog vvp} { file link -symbolic [file join $folder $tool] [auto_execok $tool] }
+    if {$fake} {
+        set handle [open [file join $folder verilator] w]
+        puts $handle "#!/bin/sh\nexit 0"
+        close $handle
+        file attributes [file join $folder verilator] -permissions 0755
+    }
+    return $folder
+}
+
+test logic-bench-rtl {the bench on the RTL prints one line per case and a failures figure that counts the misses} -setup {
+    file delete -force $work
+    file mkdir [file join $work bench]
+} -body {
+    lassign [run_logic_bench {}] status log
+    list $status [case_lines $log] [expr {[failures_figure $log] == [fail_lines $log]}] \
+        [regexp -line {^envelope corner scale} $log]
+} -result {0 13 1 1}
+
+test logic-bench-prbs-slip {a PRBS stepped once a cycle fails R7 and only R7} -setup {
+    file delete -force $work
+    file mkdir [file join $work bench] [file join $work rtl]
+    foreach source [glob -directory [file join $root rtl] *.sv] { file copy $source [file join $work rtl] }
+    exec patch -p2 -d [file join $work rtl] -i [file join $root tests cases logic_prbs_single_step.patch]
+} -body {
+    lassign [run_logic_bench {} --rtl [file join $work rtl] --cases {R7_selection R8_code}] status log
+    list $status [failures_figure $log] [regexp -line {^case R7_selection FAIL \d+ of 64 selection pairs} $log] \
+        [regexp -line {^case R8_code pass$} $log]
+} -result {0 1 1 1}
+
+test logic-bench-no-verilator {without Verilator the bench fails and prints no failures figure} -setup {
+    file delete -force $work
+    file mkdir [file join $work bench]
+    set folder [tool_folder bin 0]
+} -body {
+    lassign [run_logic_bench [list PATH=$folder]] status log
+    list $status [regexp -line {^failures} $log] [regexp -line {^unknown_outputs} $log]
+} -result {1 0 1}
+
+test logic-bench-empty-build {a Verilator that builds nothing fails the bench} -setup {
+    file delete -force $work
+    file mkdir [file join $work bench]
+    set folder [tool_folder fake 1]
+} -body {
+    lassign [run_logic_bench [list PATH=$folder]] status log
+    list $status [regexp -line {^failures} $log] [regexp {Verilator build failed} $log]
+} -result {1 0 1}
+
+test logic-bench-unknown-case {a case the bench does not know fails the bench} -setup {
+    file delete -force $work
+    file mkdir [file join $work bench]
+} -body {
+    lassign [run_logic_bench {} --cases {R7_selection R9_nothing}] status log
+    list $status [regexp -line {^failures} $log] [regexp {unknown case R9_nothing} $log]
+} -result {1 0 1}
 
 cleanupTests

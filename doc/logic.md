@@ -1,140 +1,430 @@
 # Loop logic
 
-`sear_ctrl` (rtl/sear_ctrl.sv) is the digital half of the loop. On every rising edge of `clk_ref` it reads the
-registered detector output `early_q`, updates the bang-bang filter, the sigma-delta and the PRBS, and a separate
-output bank on `upd_clk` passes the new code and copy selection to the code registers and the RSS mux. The
-start-up sequencer, the band and mid searches, gear shifting, lock detection and the register block are not
-built yet. Until they are, the band and mid codes and the filter gains come from the preset inputs.
+`sear_ctrl` (rtl/sear_ctrl.sv) is the digital half of the loop. After reset it starts the DCO, calibrates it by
+three counted binary searches (PVT setting, band and mid code), restarts the divider and acquires phase with a
+bang-bang filter whose gains step down by halves. It then tracks at the final gear, declares and drops lock, and
+hands the fine code over to the mid bank before it reaches an end. Most of it runs on `clk_ref`. The frequency
+counter and the reference watchdog run on `clk_cnt` (the DCO divided by 4), and the output bank that drives the
+code registers and the RSS mux runs on `upd_clk`. A register block on `clk_ref` controls and observes it all.
 
-## Loop filter
+| File | Content |
+|---|---|
+| rtl/sear_ctrl.sv | reset synchroniser, register block, sequencer, gears, lock detection, divider control, output bank |
+| rtl/sear_counter.sv | Gray counter and watchdog on `clk_cnt`, their synchronisers into `clk_ref` |
+| rtl/sear_filter.sv | integrator and code with gains up to 16 LSB, clamps, mid handover |
+| rtl/sear_sigma_delta.sv | first-order sigma-delta on the three fractional bits below the fine code |
+| rtl/sear_prbs.sv | x^7 + x^6 + 1 PRBS stepped three times a cycle |
 
-The filter works in fine LSB with six fractional bits (Q7.6, 13 bits, 4096 = 64 LSB). With d = +1 for
-`early_q` = 1 (DCO ahead, code up, slower) and d = -1 otherwise, each edge does
+## Sequence
+
+With CTRL.enable set (the reset value), SEAR runs the sequence below by itself after reset. The state number is
+the one read in STATUS and written to the co-simulation state file.
+
+| State | Name | What happens | Length |
+|---|---|---|---|
+| 0 | idle | DCO held (`dco_en` low), code at the first PVT probe | while CTRL.enable is 0 |
+| 1 | start | `dco_en` rises | 1 cycle |
+| 2 | PVT search | 3 binary steps on `pvt` at band 8, mid 4, fine 16 | 3 × (4 + 16) cycles |
+| 3 | band search | 4 binary steps on `coarse` at mid 1, fine 6 | 4 × (4 + 48) cycles |
+| 4 | mid search | 3 binary steps on `mid` at fine 10 | 3 × (4 + 128) cycles |
+| 5 | reach check | one count at the band's far end, only when the mid search ends at mid 0 or 7 | 4 + 64 cycles |
+| 6 | divider restart | integrator to fine 32, divider released | 2 cycles |
+| 7 | acquisition | bang-bang filter, gears from Kp 16 and Ki 2 LSB down to the final gear | 16- and 32-cycle windows |
+| 8 | tracking | final gear, lock detection, mid handover | |
+| 9 | manual | code from the CODE register, loop open | while CTRL.manual is 1 |
+| 10 | failed | `cal_fail` set, code held, sequencer stopped | until a restart |
+
+Each search step sets a trial code, waits 4 settling cycles and then adds the counts of L reference cycles
+(L = 16, 48, 128 or 64). The code of cycle n reaches the DCO at the random RSS pulse of cycle n+1, and a
+clk_cnt sample takes three more edges to reach the count, so the first counted cycle is the first one that runs
+wholly at the new code. The target is L·N/4 counts (4N, 12N, 32N and 16N). A step reads as faster only when its
+count exceeds the target and as slower only when it falls short.
+
+More drive is faster, so the PVT search keeps a trial bit whose count was short. More capacitance is slower, so the
+band and mid searches keep a trial bit whose count was over. A binary search of this kind leaves the target
+between the last kept probe and one step beyond it, and an integer count moves each decision by half a count.
+The probes are therefore placed half a step and half a count faster than the middle of the range that the next
+stage can reach:
+
+| Search | Probe | Reason |
+|---|---|---|
+| band | mid 1, fine 6 (38 LSB from the fast end of the band) | the band centre is at 144 of 288 LSB, a band step is 23 of 36 fins a node (184 LSB), half a 48-cycle count is 11 to 18 LSB |
+| mid | fine 10 | the fine centre is fine 32, a mid step is 32 LSB, half a 128-cycle count is 6 to 8 LSB |
+
+A band probed at its centre (mid 4, fine 16) would leave the target up to a whole band step below the centre,
+40 LSB beyond the band's slow end at 36% overlap. With the probes above, the logic bench's 5,611 starts at
+N = 14 to 18 over its envelope of fits left the target at fine 10.1 to 57.2 after the mid search, inside the 4 to
+60 LSB that tracking keeps clear of the ends.
+
+When the mid search ends at mid 7, the reach check counts the band at mid 7, fine 64 (its slowest code), and at
+mid 0 it counts mid 0, fine 0. A target beyond that end moves the band by one and repeats the mid search, once.
+A second miss, or a miss in band 0 or 15, sets `cal_fail` and stops the sequencer, with lock low and the divider
+held. `cal_fail` therefore means that the target is beyond what the banks can reach, and it is right for
+targets 1% inside and outside the end bands.
+
+The divider is held by `div_restart` through the searches. Entering the restart state sets the integrator to
+fine 32 and drops `div_restart` on the following falling edge of the reference. The divider samples it on the next
+`c0` and its first `fb` edge meets the reference edge after that, within one DCO period, so the first decision is
+read two edges after the restart state was entered.
+
+## Loop filter and gears
+
+The filter works in fine LSB with six fractional bits (13 bits, 4096 = 64 LSB). With d = +1 for `early_q` = 1 (DCO
+ahead, code up, slower) and d = -1 otherwise, each decision does
 
     integ <= clamp(integ + d*Ki)
     code  <= clamp(integ_new + d*Kp)
 
-with Kp = 2^-kp_shift and Ki = 2^-ki_shift LSB and both values clamped to 0..64 LSB. The final gear is
-kp_shift = 3 (1/8 LSB) and ki_shift = 6 (1/64 LSB). A shift above 6 is below the resolution and gives a gain of
-zero, which holds the code. The integer part of the code, F = 0..64, drives the fine array as F = 8R + C with
-row[0..R-1] and col[0..C-1] high, so F = 64 sets every row and no column.
+with both values clamped to 0..64 LSB. A gain is 16 LSB shifted right by its index (0 to 10). Gear g has
+Kp = 16 LSB >> g and Ki = 2 LSB >> g, each held once it reaches its final value from the GEAR register
+(defaults Kp 1/8 and Ki 1/64 LSB), so with the defaults the gears are
 
-The next three fractional bits feed a first-order sigma-delta, a 3-bit accumulator at the reference rate whose
-carry is the `dither` bit. The carry is formed from the accumulator and the code now in the register, so dither
-and row/col always describe the same code. Over 8 cycles of a held code the dither is high frac times.
+| Gear | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 (final) |
+|---|---|---|---|---|---|---|---|---|
+| Kp (LSB) | 16 | 8 | 4 | 2 | 1 | 1/2 | 1/4 | 1/8 |
+| Ki (LSB) | 2 | 1 | 1/2 | 1/4 | 1/8 | 1/16 | 1/32 | 1/64 |
+| Window (cycles) | 16 | 16 | 16 | 16 | 32 | 32 | 32 | |
 
-## Copy selection
+At the end of each window the gear steps down when the decision balance (early less late decisions) is within
+a quarter of the window, or when the fine code clipped in the window and the decisions changed sign, whatever
+the balance. It steps up when the balance exceeds three quarters of the window, and otherwise holds. Reaching the
+final gear enters tracking, where the gains stay final. A GEAR write with a shift above 6 is refused, so a gain
+can never silently become zero. The final gear is the larger of Kp shift + 4 and Ki shift + 1.
 
-The PRBS is x^7 + x^6 + 1, seeded with all ones, and steps three times per reference cycle while `rss_en` is
-high. Its three low bits, all fresh each cycle, pick the copy, and `sel` is their one-hot form. With `rss_en` low
-the PRBS holds and `sel` stays at copy 0. The sequence of selections repeats after 127 cycles, and every ordered
-pair of consecutive selections occurs in it.
+The integer part of the code, F = 0..64, drives the fine array as F = 8R + C with row[0..R-1] and col[0..C-1] high,
+so F = 64 sets every row and no column. The next three fractional bits feed the sigma-delta.
 
-## Preset
+## Tracking, lock and loss of lock
 
-While `preset` is high on a `clk_ref` edge, the integrator and code load `preset_integ` (clamped to 4096), the
-sigma-delta accumulator loads `preset_sd`, the PRBS loads `preset_prbs`, and coarse and mid load their presets.
-No decision is applied on those edges. A PRBS preset of zero would lock the LFSR, so the seed is loaded instead.
-This is how a transistor run starts from the settled state of the model.
+In tracking, an integrator within 4 LSB of either end (at most 256 or at least 3840) steps the mid code by one
+toward that end and moves the integrator back by MIDSTEP in the same update, so the mid step and the offset reach
+the DCO through the same output bank load. MIDSTEP resets to 32.5 LSB (260), the mid step that the `dco` bench
+measures at every corner (32.4 to 32.5). There is no handover beyond mid 0 or 7.
+
+Lock is judged over 64-cycle windows built from four 16-cycle blocks and evaluated at every block end once four
+blocks exist, so the window may reach back into acquisition.
+
+| Condition | Lock rises (all) | Lock falls (any) |
+|---|---|---|
+| counted `clk_cnt` edges against 16N | within 1 | 2 or more away |
+| decision balance over the 64 cycles | within ±16 | beyond ±48 |
+| fine code at an end stop (F = 0 or 64) | no cycle in the window | held 64 cycles, or 256 before the first lock |
+| state | tracking | |
+
+A loss restarts the mid search, or the band search when the count error exceeds a band (N/2 counts). The
+end-stop rule also applies in acquisition. An NDIV write clears lock and restarts the PVT search. The reference
+watchdog counts `clk_cnt` cycles since the last reference edge it saw. After 64 it clears `lock` at once, from
+the `clk_cnt` side, and the sequencer restarts the PVT search when the reference returns. STATUS.slips counts the
+losses of a set lock. In manual mode a loss clears lock but starts no search.
+
+## Sigma-delta and copy selection
+
+The sigma-delta is a 3-bit accumulator at the reference rate whose carry is the `dither` bit. The carry is formed
+from the accumulator and the code now in the register, so dither and row/col always describe the same code. Over 8
+cycles of a held code the dither is high frac times.
+
+The PRBS is x^7 + x^6 + 1, seeded with all ones, and steps three times per reference cycle while CTRL.rss_en is set.
+Its three low bits, all fresh each cycle, pick the copy, and `sel` is their one-hot form. With rss_en low the PRBS
+holds and `sel` stays at copy 0. Every ordered pair of consecutive selections occurs in the 127-cycle sequence.
+
+## Registers
+
+The register port is synchronous on `clk_ref`: a write takes `reg_wdata` on the rising edge at which `reg_we` is
+high, and `reg_rdata` shows the addressed register combinationally. Bits not listed read 0.
+
+| Address | Register | Bits | Reset | Content |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 rss_en, 2 manual, 3 restart | 0x3 | restart is a strobe and reads 0 |
+| 1 | NDIV | 4:0 | 16 | N, 14 to 18; other values are refused |
+| 2 | GEAR | 3:0 final Kp shift, 7:4 final Ki shift | 0x63 | shifts above 6 are refused |
+| 3 | CODE | 2:0 frac, 9:3 fine, 12:10 mid, 16:13 coarse, 19:17 pvt | 4, 8, 4, 32.0 | written: the manual code; read: the live code |
+| 4 | STATE | 2:0 sigma-delta, 9:3 PRBS, 12:10 integrator 1/64 LSB bits | 0, 0x7F, 0 | write: loads the loop state; read: the live state |
+| 5 | MIDSTEP | 8:0 | 260 | mid step in fine LSB with three fractional bits |
+| 6 | STATUS | 0 lock, 1 cal_fail, 5:2 state, 13:6 slips | 0 | a write clears slips |
+| 7 | | | | reads 0 |
+
+CTRL actions: enable 0 idles the sequencer and stops the DCO. Setting enable or the restart bit, or clearing
+manual, starts the sequence at the PVT search; setting manual (or restart with manual set) enters the manual state.
+A CTRL write that changes none of these leaves the sequencer running.
+
+A STATE write loads the integrator and the code with CODE's fine and frac fields and its own three low bits
+(fine·64 + frac·8 + low bits, clamped to 4096), pvt, coarse and mid from CODE, the sigma-delta and PRBS from its own
+fields (a PRBS of 0 loads the seed), and puts the loop in tracking at the final gear. No decision is applied on the
+loading edge, and the PRBS does not step on it. This is how a transistor run starts from the model's settled state.
+The live CODE and STATE read back exactly what was written until the first decision.
 
 ## Clocks and reset
 
 | Clock | Edge | Registers |
 |---|---|---|
-| clk_ref | rising | reset synchroniser, filter, sigma-delta, PRBS, coarse, mid, rss_en |
-| upd_clk | rising | output bank: coarse, mid, row, col, dither, sel |
+| clk_ref | rising | reset synchroniser, registers, sequencer, filter, sigma-delta, PRBS, counter samples |
+| clk_ref | falling | `div_restart`, `div_p4`, `div_s` |
+| clk_cnt | rising | its reset synchroniser, Gray counter, watchdog |
+| upd_clk | rising | output bank: pvt, coarse, mid, row, col, dither, sel |
 
-`rst_n` is asserted asynchronously and released through a two-flop synchroniser on `clk_ref`. The output bank is
-cleared asynchronously by the synchronised reset, because `upd_clk` comes from the DCO and does not run while the
-ring is held. Its reset release is launched by `clk_ref`, 2 to 2.6 ns away from any `upd_clk` edge. The reset
-state is band 8, mid 4, fine 32.0, dither 0, copy 0 and the PRBS seed.
+`rst_n` is asserted asynchronously and released through two-flop synchronisers on `clk_ref` and on `clk_cnt`.
+The output bank is cleared asynchronously by the `clk_ref` reset, because `upd_clk` comes from the DCO and does not
+run while the ring is held. Its reset release is launched by `clk_ref`, 2 to 2.6 ns away from any `upd_clk` edge.
+The divider samples its inputs on `c0`, one DCO period after the reference edge, so they are launched from the
+falling edge, 2 ns away. The counter crosses into `clk_ref` as a 5-bit Gray word through two flops, so a sample
+taken during a change is off by one count at most; `clk_cnt` makes at most about 9 edges a reference cycle. The
+watchdog's alarm and its acknowledge are toggles through two-flop synchronisers. The reset state is the first PVT
+probe (pvt 4, band 8, mid 4, fine 16, dither 0, copy 0), DCO held, divider held at N = 16.
 
 ## Ports
 
 | Port | Dir | Bits | Description |
 |---|---|---|---|
 | clk_ref | in | 1 | buffered reference |
+| clk_cnt | in | 1 | DCO divided by 4 |
 | upd_clk | in | 1 | output bank clock (`c9` of the RSS chain) |
 | rst_n | in | 1 | asynchronous reset, active low |
 | early_q | in | 1 | detector decision, 1 = feedback ahead |
-| rss_en | in | 1 | random copy selection on |
-| kp_shift, ki_shift | in | 4 each | gain shifts |
-| preset | in | 1 | synchronous load of the preset values |
-| preset_coarse, preset_mid | in | 4, 3 | band and mid codes |
-| preset_integ | in | 13 | integrator, Q7.6 fine LSB |
-| preset_sd, preset_prbs | in | 3, 7 | sigma-delta accumulator, PRBS state |
-| coarse, mid, row, col, dither, sel | out | 4, 3, 8, 7, 1, 8 | output bank |
-| fine, integ, sd_state, prbs_state | out | 7, 13, 3, 7 | live state for observation |
+| reg_addr, reg_wdata, reg_we | in | 3, 24, 1 | register write port |
+| reg_rdata | out | 24 | register read data |
+| pvt, coarse, mid, row, col, dither | out | 3, 4, 3, 8, 7, 1 | DCO code from the output bank |
+| sel | out | 8 | one-hot copy selection from the output bank |
+| dco_en | out | 1 | DCO running |
+| div_restart | out | 1 | divider held while high |
+| div_p4, div_s | out | 1, 2 | divider (P, S): N = 4P + S, P = 4 when div_p4 |
+| lock, cal_fail | out | 1, 1 | status |
 
 ## Co-simulation
 
-The model runs the RTL itself in ngspice through `d_cosim` with Icarus (`simulation="ivlng"`). The wrapper
-model/cosim/sear_cosim.sv has one input vector and one output vector, because that keeps the port order fixed.
-d_cosim lists a vector from its left index and both vectors are declared [0:N], so list position k is element k.
+The model and the transistor deck run the RTL itself in ngspice through `d_cosim` with Icarus
+(`simulation="ivlng"`). The wrapper model/cosim/sear_cosim.sv has one input vector and one output vector in the
+netlist, because that keeps the port order fixed. d_cosim lists a vector from its left index, so list position k is
+element k. The Icarus shim keeps the value of each port in one 32-bit word and stalls on a wider port, so the
+output vector is declared as `out[0:31]` and `out_tail[32:40]`; the two follow each other in the list and the
+netlist sees one list of 41 outputs.
 
 | Vector | Position | Signal |
 |---|---|---|
-| in | 0 | clk_ref |
-| in | 1 | rst_n |
-| in | 2 | upd_clk |
-| in | 3 | early_q |
-| in | 4 | rss_en |
-| in | 5 | preset |
-| out | 0..3 | coarse0..coarse3 |
-| out | 4..6 | mid0..mid2 |
-| out | 7..14 | row0..row7 |
-| out | 15..21 | col0..col6 |
-| out | 22 | dither |
-| out | 23..30 | sel0..sel7 |
+| in | 0 to 5 | clk_ref, rst_n, upd_clk, early_q, clk_cnt, preset |
+| out | 0..2, 3..6, 7..9 | pvt0..2, coarse0..3, mid0..2 |
+| out | 10..17, 18..24, 25 | row0..7, col0..6, dither |
+| out | 26..33 | sel0..7 |
+| out | 34, 35, 36, 37, 38 | dco_en, div_restart, div_p4, div_s0, div_s1 |
+| out | 39, 40 | lock, cal_fail |
 
-Output positions 0 to 22 follow the bit order of `code_reg`. The wrapper is built with
+Positions 0 to 25 follow the bit order of `code_reg`. The wrapper is built by scripts/build_rtl.tcl, or by hand with
 
-    iverilog -g2012 -o build/cosim/sear_cosim.vvp -s sear_cosim model/cosim/sear_cosim.sv rtl/sear_ctrl.sv rtl/sear_filter.sv rtl/sear_sigma_delta.sv rtl/sear_prbs.sv
+    iverilog -g2012 -o build/cosim/sear_cosim.vvp -s sear_cosim model/cosim/sear_cosim.sv rtl/*.sv
 
 and loaded with
 
     .model sear_logic d_cosim simulation="ivlng" sim_args=["sear_cosim.vvp" "+preset_file+NAME" "+state_file+NAME"]
 
-The file names are optional and default to `sear_preset.txt` and `sear_state.txt` in the working directory of
-ngspice. ngspice reads `=` inside a model string as a parameter, so the plusargs use `+` as the separator.
+The file names default to `sear_preset.txt` and `sear_state.txt` in the working directory of ngspice. ngspice
+reads `=` inside a model string as a parameter, so the plusargs use `+` as the separator.
 
-The preset file holds one `name value` pair a line in decimal, `#` starting a comment. Every name is required:
+### Start file
 
+The start file holds `mode reset` or `mode state` on its first line and then one `name value` pair a line, in
+decimal, with `#` starting a comment. The wrapper writes the registers through the register port, one write on
+each `clk_ref` rising edge at which `preset` is high, once the reset synchroniser has released (two edges with
+`rst_n` high).
+
+| Mode | Names (required) | Optional | Writes, in order | Edges with preset high |
+|---|---|---|---|---|
+| reset | ndiv, rss_en | kp_final, ki_final (default 3, 6), midstep (260) | CTRL, GEAR, MIDSTEP, NDIV | 6 |
+| state | ndiv, pvt, coarse, mid, integ, sd, prbs, kp_shift, ki_shift, rss_en | midstep (260) | CTRL (manual), NDIV, GEAR, MIDSTEP, CODE, STATE | 8 |
+
+The edge counts include the two synchroniser edges, so a deck holds `preset` high over at least 8 `clk_ref` rising
+edges counted from the first one with `rst_n` high. In reset mode the NDIV write on the sixth edge starts the
+sequence, and later edges with `preset` high write nothing. In state mode the STATE write on the eighth edge loads
+the loop, and it is repeated on every later edge with `preset` high, which holds the integrator, sigma-delta and
+PRBS at the written state. The first decision is applied on the first edge with `preset` low.
+
+Values: ndiv 14 to 18, rss_en 0 or 1, pvt 0 to 7, coarse 0 to 15, mid 0 to 7, integ 0 to 4096 (1/64 fine LSB), sd 0
+to 7, prbs 1 to 127, kp_shift, ki_shift, kp_final and ki_final 0 to 6, midstep 0 to 511. kp_shift and ki_shift are
+the final gear that the state is handed over at. In state mode the wrapper drives its outputs from the start file
+(that code, the sigma-delta carry of sd and frac, the copy of prbs, `dco_en` high, divider running at ndiv) from time
+zero until `preset` has fallen and the output bank has taken the loaded state on `upd_clk`, so a transistor run
+started in lock never sees the reset code. An example:
+
+    mode state
+    ndiv 16
+    pvt 4
     coarse 8
     mid 4
-    integ 2048
+    integ 2000
     sd 0
-    prbs 127
+    prbs 1
     kp_shift 3
     ki_shift 6
+    rss_en 1
 
-The state file gets a header line and then one line 1 ps after every `clk_ref` edge with
-`integ sd prbs coarse mid fine dither decisions time_ps`, the values held in the `clk_ref` domain after that edge.
-`decisions` counts the edges at which a decision was applied. Its last line is the state a transistor run is
-preset to.
+A missing start file, no mode line at the top, an unknown, missing or repeated name, an unparsed line (three
+fields, for example), a value that is not plain decimal digits (`12abc`, `1.5e3`, `-3`), a value out of range, or
+`preset` falling before the writes are done stops the wrapper. ngspice itself keeps running, so the wrapper prints
+`sear_cosim: ERROR:` with the reason, writes `ERROR` and the reason into the state file, and drives every output
+unknown, which the dac bridges show as half the supply. A script that runs the model must treat either mark as a
+failure.
 
-A missing preset file, a missing, repeated or unknown name, an unparsed line or a value out of range (including
-a PRBS state of 0) stops the wrapper. ngspice itself keeps running, so the wrapper prints `sear_cosim: ERROR:` with
-the reason, writes `ERROR` and the reason into the state file, and drives every output unknown, which the dac
-bridges show as half the supply. A script that runs the model must treat either mark as a failure.
+### State file
 
-model/cosim/smoke.cir shows the codes following `early_q` over 300 ns with gains of 1 and 1/4 LSB:
+The state file gets a header line and then one line 1 ps after every `clk_ref` rising edge, with the values held
+in the `clk_ref` domain after that edge:
+
+| Column | Content |
+|---|---|
+| integ | integrator, 1/64 fine LSB |
+| sd | sigma-delta accumulator |
+| prbs | PRBS state |
+| coarse, mid | band and mid code |
+| fine | integer fine code F of the code register |
+| dither | sigma-delta carry for the code now in the register |
+| decisions | running count of edges at which a decision was applied with `early_q` = 1 |
+| time_ps | time of the line |
+| pvt | PVT setting |
+| lock, cal_fail | status outputs |
+| state | sequencer state number |
+| kp_shift, ki_shift | live gains as shifts of 1 LSB (-4 is Kp 16 LSB, -1 is Ki 2 LSB) |
+
+Its last line is the state that a transistor run is started from: integ, sd, prbs, coarse, mid, pvt, and the
+final gear as kp_shift and ki_shift.
+
+model/cosim/smoke.cir shows the codes following `early_q` over 300 ns with gains of 1 and 1/4 LSB from a state
+start file:
 
     cd build/cosim && ngspice -b ../../model/cosim/smoke.cir
 
 ## Tests
 
-tests/rtl/sear_ctrl_tb.sv checks the filter arithmetic, the clamps, the thermometer decode, the sigma-delta,
-the PRBS and the preset path, and tests/rtl/sear_cosim_tb.sv checks the wrapper's vector order, preset file and
-state file. `tclsh tests/all.tcl rtl.test` builds and runs both under Icarus, runs Yosys synthesis of
-`sear_ctrl` through read_slang, and fails on any failure or build error.
+tests/rtl/sear_ctrl_tb.sv closes a loop around `sear_ctrl` in Icarus with a behavioural DCO (the period law with
+a 184-LSB band step and a 32.4-LSB mid step, PVT steps of 1.09 to 1.19), RSS chain, divider and detector. It checks
+the reset value and read-back of every register, the refusal of bad NDIV and GEAR values, manual codes of fine 0,
+9.5 and 64, the STATE handover (exact integrator, code, sigma-delta, PRBS, output bank, final gear, no decision on
+the loading edge although one is offered), the mid handover in both directions and none below mid 0, the searches
+and lock at N = 14 to 18 over corner scales of 0.72 to 1.40, the gear rules (clipping at gear 0 holds it, a clipped
+window with a sign change steps down, a large balance steps up, balanced decisions step down every 16 and then 32
+cycles with Ki halving each time), the reference watchdog, slips, the NDIV restart, a loss from a large balance into
+the mid search, and `cal_fail` for targets 1% outside either end of the range against lock 1% inside.
+tests/rtl/sear_cosim_tb.sv checks the wrapper's vector order, both start-file modes, that the outputs do not change
+between reset and the first decision in state mode, and the state file. `tclsh tests/all.tcl rtl.test` builds and
+runs both, the bad start files in tests/cases/sear_preset_*.txt, Verilator lint, Yosys synthesis and the smoke deck.
+
+benches/logic/reset_tb.sv (run by benches/logic.tcl) resets the logic with every input unknown at five phases of
+the clocks, from idle, tracking, a search, manual and a STATE load, with `clk_cnt` running or stopped, and counts
+unknown bits on every output and on the read-back of all eight addresses.
 
 ## Results
 
 | Run | Result |
 |---|---|
-| tests/rtl/sear_ctrl_tb.sv, Icarus 13 | 873 checks, 0 failures |
-| tests/rtl/sear_cosim_tb.sv, Icarus 13, good preset and seven bad ones | 0 failures, state 1238 0 96 9 6 19 0 4 after four decisions |
-| model/cosim/smoke.cir, ngspice 45 with d_cosim | fine 31 after preset (integ 31.25), 38 after 25 early decisions, 30 after 25 late ones |
-| Yosys read_slang synthesis of sear_ctrl | 74 flops, no latch, `check -assert` clean |
+| tests/rtl/sear_ctrl_tb.sv, Icarus 13 | 413 checks, 0 failures; lock 3.38 to 3.78 µs after reset at N = 14 to 18 |
+| tests/rtl/sear_cosim_tb.sv, Icarus 13, both modes, 14 bad start files, two short presets | 0 failures, state 1238 0 96 9 6 19 0 4 after four decisions |
+| model/cosim/smoke.cir, ngspice 45 with d_cosim | fine 31 after the load (integ 31.25), 38 after 25 early decisions, 30 after 25 late ones |
+| benches/logic/reset_tb.sv, Icarus 13 | 277 samples, 0 unknown bits; 312 with the sigma-delta reset dropped |
+| Yosys 0.69 read_slang synthesis of sear_ctrl | 298 flops (4 on the falling edge), 2490 cells, no latch, `check -assert` clean |
 | Verilator 5.046 lint, -Wall | clean |
+
+## Logic bench
+
+The `logic` bench (`benches/logic.tcl`) runs the Icarus reset test and then a self-checking Verilator bench,
+`benches/logic/logic_bench.cpp`, which closes the loop around `sear_ctrl` with a behavioural DCO and checks the
+calibration, lock and tracking itself. Verilator builds the RTL and the harness into the bench's work folder
+(`verilator --cc --exe --build`, two jobs, -O2). The bench prints one line per case, `case NAME pass` or
+`case NAME FAIL reason`, and then `failures = N`. A failed build, a crash, a run stopped by the 30-minute
+watchdog or a log without its summary ends the bench with a non-zero exit and no failures figure. Each run is
+limited by simulated time, so the watchdog only guards against a hung process.
+
+    tclsh benches/logic.tcl [--rtl FOLDER] [--cases "R7_selection R8_code"]
+
+The harness itself takes the case names as arguments, and `--trace` prints every sequencer state change of every
+start with its time and codes, which is how a failing start is followed.
+
+### Loop model
+
+Everything happens event by event in double-precision seconds. The RTL is clocked only by these events.
+
+| Part | Model |
+|---|---|
+| Reference | 250 MHz from a random phase, with an optional stop during which `clk_ref` stays low |
+| DCO | T = scale · s[pvt] · (t0 + tc·coarse + tm·mid + tf·F + td·dither), F the fine units on for the row and column words (unit (r, c) on for `row[r] \| (row[r-1] & col[c])`), plus optional white period jitter |
+| Ring start | the first edge comes 0.2 to 1.2 ns (random) after `dco_en` rises, from the code in the output bank |
+| RSS chain | `c0` to `c9` sample the reference half a DCO period before the divider's edge, so in lock the sampling instant is mid-period. Copy k rises k periods after `c0`, and `upd_clk` is `c9` |
+| Code registers | load the output bank on every selected copy k of `sel`, and the period from that edge on uses the new code |
+| Divider | N = 4P + S from `div_p4` and `div_s`. `fb` rises every N edges and stays high for the counter states 10 and 11 (9, 10, 8, 9 and 9 periods at N = 14 to 18). A `restart` sampled high on `c0` holds `fb` high, and after the `c0` that finds it low `fb` rises on the N-th edge |
+| Prescaler | `clk_cnt` = DCO ÷ 4, 50% duty |
+| Detector | `fb` sampled at the reference's rising edge, high when the feedback is ahead. `early_q` changes on the falling edge and is read at the next rising edge, so a decision first moves the sampled phase three edges later |
+
+Each start draws the reference phase, the ring's start delay and the flops' power-up state from its fixed seed, so
+the counting windows fall at a different phase in every start. Registers are written on a falling edge of
+`clk_ref` and taken on the next rising edge; between writes `reg_addr` rests on STATUS, whose state field marks the
+end of the band search and the start of the divider restart.
+
+### Envelope
+
+The DCO law has no corner, so the bench sweeps its parameters over an envelope that contains the first estimates
+of the three corners with margin. The table at the top of the harness holds them and is where the `dco` bench's
+fits go once measured. Each fit is normalised so that band 8, mid 4, fine 16 runs at 4.0 GHz with s = 1 and
+scale = 1. Since every bank is built from one capacitor device, the overlap (13 of 36 fins a node) and the mid
+step in fine LSB hold over corners, and the band ratio, the overlap and the mid step set the fine LSB.
+
+| Fit | Band ratio | Overlap | Band step (LSB) | Mid step (LSB) | Mid step at 4 GHz | Fine LSB at 4 GHz |
+|---|---|---|---|---|---|---|
+| typical | 1.60 | 36% | 186 | 32.4 | 21.1 MHz | 0.651 MHz |
+| small_lsb | 1.48 | 36% | 186 | 32.4 | 17.7 MHz | 0.548 MHz |
+| large_lsb | 1.85 | 36% | 186 | 32.4 | 27.2 MHz | 0.838 MHz |
+| low_overlap | 1.60 | 33% | 197 | 32.8 | 20.2 MHz | 0.616 MHz |
+| high_overlap | 1.60 | 41% | 170 | 32.1 | 22.8 MHz | 0.712 MHz |
+
+The band ratio is the period of the band 15 centre over that of band 0 (mid 4, fine 16). The PVT settings step by
+1.19 at the weakest and 1.09 at the strongest, s[0..7] = 1.549, 1.301, 1.117, 0.976, 0.863, 0.774, 0.704 and
+0.646 (2.40:1), and a higher `pvt` code is faster. The corner scale runs from 0.686 to 1.470, which is 0.72 to 1.40
+against typical with 5% margin; a few cases go beyond it where the PVT search has only an end setting left. Where
+noise is on, each period gets 70 fs rms of white jitter, which stands for a ring of about -95 dBc/Hz at 1 MHz from
+4 GHz until the `model` bench measures the DCO noise.
+
+### Cases
+
+| Case | Starts | Passes when |
+|---|---|---|
+| R1_bands | 5,611 starts over every fit, N = 14 to 18, every PVT setting and every pair of neighbouring bands, with the target at random points between the two band centres (three at N = 14, two otherwise) and scales inside the envelope, or beyond it at the end settings | the band at the end of the band search reaches the target with 4 fine LSB to spare (mid 0 fine 4 to mid 7 fine 60), no `cal_fail`, and targets fall between every pair of band centres at the chosen setting |
+| S6_P4 | the N = 14 starts of R1_bands, and the mid code of every start | at N = 14 the band reaches as in R1, and at every N the calibrated mid code leaves the target within fine 4 to 60 |
+| sequence | the starts of R1_bands | every start locks within 12 us; the worst lock time at each N inside the envelope is printed |
+| R1_cal_fail | every fit and N, targets 1% inside and 1% outside the fastest (pvt 7, band 0, mid 0, fine 0) and the slowest (pvt 0, band 15, mid 7, fine 64) codes | a target inside locks without `cal_fail`, and one outside sets `cal_fail` without lock, within 12 us |
+| cal_fail_stop | N = 14, 16, 18, targets 10% beyond either end | `cal_fail` rises and stays, `lock` stays low, and codes and state hold still for 2 us |
+| R2_lock_hold | N = 14, 16, 18, noiseless and with noise, typical fit | lock, once high, stays high for 500 us |
+| R2_pattern | N = 16, in lock, then 5000 cycles of five early and five late decisions in place of the detector | lock stays high throughout |
+| R2_ndiv | NDIV 16 to 14 and 16 to 15 in lock, scales 1.0 (two starts), 0.72 and 1.40 | lock drops within 0.1 us of the write and rises again within 5 us of it |
+| R2_ref_stop | N = 16, in lock, reference stopped for 1 us | lock drops during the stop and rises again within 10 us of the reference's return |
+| R7_selection | N = 14, 16, 18, 4000 cycles in lock | all 64 pairs of consecutive copies occur, every `sel` is one-hot with one update a cycle, and update intervals span 1 ± 7/N reference periods within 0.25/N |
+| R8_code | manual mode, CODE written with fine 0, 64 and 37 | CODE reads back the same codes and the code registers drive that many fine units |
+| S2_P2_drift | N = 16, fits typical, low_overlap, high_overlap, typical with noise, and typical with MIDSTEP written to the fit's 259 | a period ramp of 1/2048 LSB a cycle toward the end with more room, 8 LSB short of it, then back past the start, 10 us held after each, hands over to the mid bank at least once in each direction with no loss of lock |
+| S4_end_stop | N = 14 and 16, targets at fine 3 and 6 of the fastest code and fine 58 and 61 of the slowest | lock within 12 us, no `cal_fail`, and lock held for 20 us |
+
+We count lock over 500 us because with noise a false loss comes every few hundred microseconds, and a window of
+100 us would pass or fail by the seed. The drift of S2_P2_drift, about 20 ppm a
+microsecond, is far faster than any temperature drift and still slow against the loop: its integrator follows it
+with a bias of 2 in 64 decisions.
+
+### Results
+
+Logic bench on the RTL in the tree, behavioural DCO law, no corner; Verilator 5.046, 13 cases, 38 s of CPU for the
+run and 10 s for the build.
+
+| Case | Result | Figures |
+|---|---|---|
+| R1_bands | pass | 15 of 15 band boundaries crossed |
+| S6_P4 | FAIL | after the mid search the target needs fine 16.5 to 62.1 at N = 14 and 16.9 to 57.7 at N = 18; 9 starts beyond fine 60 (`doc/notes/logic-mid-search-bias.md`) |
+| sequence | pass | worst lock time 4.55 us at N = 14, 4.29 at 15, 4.17 at 16 to 18 |
+| R1_cal_fail | pass | 100 starts |
+| cal_fail_stop | pass | `cal_fail` 2.95 us after reset at the latest |
+| R2_lock_hold | FAIL | locked 500 of 500 us at every N without noise, with 0.32 to 0.42 ps rms error. With noise, locked throughout at N = 14, lost once at N = 16 and three times at N = 18 (`doc/notes/logic-noise-lock-loss.md`) |
+| R2_pattern | pass | 20 of 20 us locked |
+| R2_ndiv | pass | relock 4.08 us after the write at worst |
+| R2_ref_stop | pass | lock fell 0.066 us into the stop and returned 3.70 us after the reference |
+| R7_selection | pass | 64 of 64 pairs, intervals 1 - 7.00/N to 1 + 7.00/N at every N |
+| R8_code | pass | |
+| S2_P2_drift | FAIL | lock lost after handovers with the MIDSTEP default of 32.0 LSB at the typical and low_overlap fits, and without a handover under noise; with MIDSTEP written to 259, seven handovers and 1.6 ps of phase error at worst (`doc/notes/logic-midstep-default.md`) |
+| S4_end_stop | pass | 8 starts |
+
+### Tests
+
+`tests/logic_bench.test` runs the bench on the RTL and checks that it prints one line for each of the 13 cases and
+a failures figure equal to the failed lines. A copy of the RTL with `tests/cases/logic_prbs_single_step.patch`,
+a PRBS stepped once a cycle, must fail R7_selection and pass R8_code. A PATH with no Verilator, a Verilator that
+builds nothing and an unknown case name must each end the bench with a non-zero exit and no failures figure.
