@@ -41,6 +41,8 @@ set period 4000.0
 set high 2000.0
 set edge 20.0
 set first 300.0
+set dco_period 250.0
+set data_lead 150.0
 set setup 100e-12
 set magnitudes {0.05 0.1 0.3 1 3 10 30 50}
 
@@ -81,16 +83,44 @@ proc clock_pwl {starts invert} {
     return "PWL([join $points { }])"
 }
 
-# Deck with one reference edge per cycle; skews are the fb source offsets in ps
+# PWL of the divider's clock: DCO periods, each reference cycle's run of edges aligned to its
+# launching edge. The runs join 1 ns before each reference edge, away from both edges of fb, where
+# one period stretches or shrinks by the change of skew.
+proc divider_clock_pwl {starts launches stop} {
+    global period dco_period edge vdd
+    set points [list 0 0]
+    set last_rise -1e9
+    set k 0
+    foreach start $starts launch $launches {
+        set from [expr {$start - $period / 4.0}]
+        set to [expr {$k == [llength $starts] - 1 ? $stop : $start + 3.0 * $period / 4.0}]
+        set t [expr {$launch - floor(($launch - $from) / $dco_period) * $dco_period}]
+        for {} {$t < $to} {set t [expr {$t + $dco_period}]} {
+            if {$t < 50.0 || $t < $last_rise + 0.6 * $dco_period} continue
+            foreach {time level} [list $t 0 [expr {$t + $edge}] $vdd \
+                    [expr {$t + $dco_period / 2.0}] $vdd [expr {$t + $dco_period / 2.0 + $edge}] 0] {
+                lappend points [format %.4fp $time] $level
+            }
+            set last_rise $t
+        }
+        incr k
+    }
+    return "PWL([join $points { }])"
+}
+
+# Deck with one reference edge per cycle; skews are the offsets in ps of the divider clock edge
+# that launches fb
 proc write_deck {name skews stop} {
-    global root work period first rscale
+    global root work period first rscale data_lead
     set ref_starts {}
-    set fb_starts {}
+    set launches {}
+    set data_starts {}
     set k 0
     foreach skew $skews {
         set start [expr {$first + $k * $period}]
         lappend ref_starts $start
-        lappend fb_starts [expr {$start + $skew}]
+        lappend launches [expr {$start + $skew}]
+        lappend data_starts [expr {$start + $skew - $data_lead}]
         incr k
     }
     set deck "bbpd bench $name\n[header]"
@@ -118,13 +148,20 @@ Xrss_load ref ph_s rss_q rss_qb vdd vss tspc_dff
 Vph_s ph_s vss {vdd}
 Xclk_load ref clk_ref_b vdd vss bench_inv fins=6
 
-* feedback: divider-like drivers, 4-fin output stage as in the TSPC flop
-Rfb fb_src fb_r {200*rscale}
-Xfb1 fb_r fb_a vdd vss bench_inv fins=3
-Xfb2 fb_a fb vdd vss bench_inv fins=4
-Rfbb fbb_src fbb_r {200*rscale}
-Xfbb1 fbb_r fbb_a vdd vss bench_inv fins=3
-Xfbb2 fbb_a fb_b vdd vss bench_inv fins=4
+* feedback: the divider's output, counter bit a and its complement retimed on the DCO phase by two
+* flops, so that the skew between fb and fb_b comes from the flops themselves
+Rclk clk_src clk_r {200*rscale}
+Xclk1 clk_r clk_a vdd vss bench_inv fins=3
+Xclk2 clk_a clk vdd vss bench_inv fins=16
+Cw_clk clk vss {(cwire + 0.2f*4)*wire_scale}
+Rbit bit_src bit_r {200*rscale}
+Xbit1 bit_r bit_a vdd vss bench_inv fins=2
+Xbit2 bit_a a vdd vss bench_inv fins=3
+Xbit_b a a_b vdd vss bench_inv fins=2
+Ca a vss {(cwire + 0.2f*2)*wire_scale}
+Ca_b a_b vss {(cwire + 0.2f*2)*wire_scale}
+Xretime a clk fb retime_qb vdd vss tspc_dff
+Xretime_b a_b clk fb_b retime_b_qb vdd vss tspc_dff
 Cw_fb fb vss {(cwire + 0.2f*12)*wire_scale}
 Cw_fbb fb_b vss {(cwire + 0.2f*12)*wire_scale}
 
@@ -138,10 +175,13 @@ Xq_load early_q early_q_b vdd vss bench_inv fins=3
 * flops is held by off devices only, so it is given its level.
 .nodeset v(xdut.early)=0 v(xdut.early_b)={vdd}
 .ic v(xdut.xff.a)={vdd} v(xrss_load.a)={vdd}
+
+* fb starts low and fb_b high
+.ic v(retime_qb)={vdd} v(retime_b_qb)=0
 }
     append deck "Vref_src ref_src 0 [clock_pwl $ref_starts 0]\n"
-    append deck "Vfb_src fb_src 0 [clock_pwl $fb_starts 0]\n"
-    append deck "Vfbb_src fbb_src 0 [clock_pwl $fb_starts 1]\n"
+    append deck "Vclk_src clk_src 0 [divider_clock_pwl $ref_starts $launches $stop]\n"
+    append deck "Vbit_src bit_src 0 [clock_pwl $data_starts 0]\n"
     append deck ".options method=trap reltol=1e-4\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
     append deck "tran 0.2p [format %.4fp $stop] 0 1p\n"
@@ -176,7 +216,7 @@ proc run_deck {name stop} {
     return $data
 }
 
-# Two-cycle run: a far preset cycle, then the test edge with the given fb source skew
+# Two-cycle run: a far preset cycle, then the test edge with the given launching-edge skew
 proc probe {name preset skew} {
     global first period vdd
     set stop [expr {$first + $period + 400}]
@@ -189,12 +229,12 @@ proc probe {name preset skew} {
     return $cycle
 }
 
-# Calibration: the port time error that a zero source skew gives
+# Calibration: the port time error that a zero launching-edge skew gives
 set calibration [probe calibrate 50 0]
 set port_offset [expr {[dict get $calibration error] * 1e12}]
 puts [format "source_to_port_ps = %.3f" $port_offset]
 
-# Offset: bisection on the source skew, from both starting decisions
+# Offset: bisection on the launching-edge skew, from both starting decisions
 proc bisect {preset center span} {
     global port_offset
     set low [expr {$center - $span - $port_offset}]

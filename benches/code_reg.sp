@@ -1,114 +1,238 @@
-Code registers: clk-to-q and load of all 23 bits on rm_clk
+Code registers: all 26 bits load and hold on rm_clk, with the DCO code-line loads
 .include $ROOT/spice/code_reg.spice
 
-.param tref=4n tfirst=1n twidth=250p
-.param tstop={tfirst + 4*tref}
-.csparam tref={tref} tfirst={tfirst} tstop={tstop}
+* rm_clk edges: a long update interval (N = 14, copy 0 then copy 7), a short one (copy 7 then copy 0), twice
+.param tlong=6n tshort=2n twidth=250p tdata=600p
+.param e1=1n e2={e1+tlong} e3={e2+tshort} e4={e3+tlong} e5={e4+tshort} tstop={e5+1n}
+.param tring=250p tring_edge=40p
+.csparam e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} tstop={tstop}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* rm_clk: one pulse a reference cycle, driven like the mux output
-vclock clock_src 0 pulse(0 {vdd} {tfirst-30p} 20p 20p {twidth-20p} {tref})
+* rm_clk: one DCO period wide, driven like the mux output
+vclock clock_src 0 pwl(0 0 {e1-30p} 0 {e1-10p} {vdd} {e1+twidth-30p} {vdd} {e1+twidth-10p} 0
++ {e2-30p} 0 {e2-10p} {vdd} {e2+twidth-30p} {vdd} {e2+twidth-10p} 0
++ {e3-30p} 0 {e3-10p} {vdd} {e3+twidth-30p} {vdd} {e3+twidth-10p} 0
++ {e4-30p} 0 {e4-10p} {vdd} {e4+twidth-30p} {vdd} {e4+twidth-10p} 0
++ {e5-30p} 0 {e5-10p} {vdd} {e5+twidth-30p} {vdd} {e5+twidth-10p} 0
++ )
 rclock clock_src clock_r {300*rscale}
 Nclock_p1 clock_i clock_r vdd vdd pmos_lvt l=20n nfin=2
 Nclock_n1 clock_i clock_r vss vss nmos_lvt l=20n nfin=2
 Nclock_p2 rm_clk clock_i vdd vdd pmos_lvt l=20n nfin=6
 Nclock_n2 rm_clk clock_i vss vss nmos_lvt l=20n nfin=3
-Crm_clk rm_clk vss {(cwire + 0.2f*10)*wire_scale}
+Crm_clk rm_clk vss {(cwire + 0.2f*14)*wire_scale}
 
-* data halfway between clock edges: even bits 1 0 1 0, odd bits 0 1 1 0
-vdata_even even_src 0 pwl(0 0 {tfirst-2n} 0 {tfirst-2n+20p} {vdd} {tfirst+tref/2} {vdd} {tfirst+tref/2+20p} 0
-+ {tfirst+3*tref/2} 0 {tfirst+3*tref/2+20p} {vdd} {tfirst+5*tref/2} {vdd} {tfirst+5*tref/2+20p} 0)
-vdata_odd odd_src 0 pwl(0 0 {tfirst+tref/2} 0 {tfirst+tref/2+20p} {vdd} {tfirst+5*tref/2} {vdd} {tfirst+5*tref/2+20p} 0)
-reven even_src even_r {300*rscale}
-rodd odd_src odd_r {300*rscale}
-Neven_p1 even_i even_r vdd vdd pmos_lvt l=20n nfin=2
-Neven_n1 even_i even_r vss vss nmos_lvt l=20n nfin=2
-Neven_p2 even even_i vdd vdd pmos_lvt l=20n nfin=8
-Neven_n2 even even_i vss vss nmos_lvt l=20n nfin=8
-Nodd_p1 odd_i odd_r vdd vdd pmos_lvt l=20n nfin=2
-Nodd_n1 odd_i odd_r vss vss nmos_lvt l=20n nfin=2
-Nodd_p2 odd odd_i vdd vdd pmos_lvt l=20n nfin=8
-Nodd_n2 odd odd_i vss vss nmos_lvt l=20n nfin=8
-Ceven even vss {(cwire + 0.2f*30)*wire_scale}
-Codd odd vss {(cwire + 0.2f*30)*wire_scale}
+* data, changed 0.6 ns after each edge as by upd_clk. Bits on data_a load 1 1 0 1 0 at the five
+* edges from a held 0; bits on data_b load the complement from a held 1.
+vdata_a a_src 0 pwl(0 {vdd} {e2+tdata} {vdd} {e2+tdata+20p} 0 {e3+tdata} 0 {e3+tdata+20p} {vdd}
++ {e4+tdata} {vdd} {e4+tdata+20p} 0)
+vdata_b b_src 0 pwl(0 0 {e2+tdata} 0 {e2+tdata+20p} {vdd} {e3+tdata} {vdd} {e3+tdata+20p} 0
++ {e4+tdata} 0 {e4+tdata+20p} {vdd})
+ra a_src a_r {300*rscale}
+Na_p1 a_i a_r vdd vdd pmos_lvt l=20n nfin=2
+Na_n1 a_i a_r vss vss nmos_lvt l=20n nfin=2
+Na_p2 data_a a_i vdd vdd pmos_lvt l=20n nfin=8
+Na_n2 data_a a_i vss vss nmos_lvt l=20n nfin=8
+Cdata_a data_a vss {(cwire + 0.2f*30)*wire_scale}
+rb b_src b_r {300*rscale}
+Nb_p1 b_i b_r vdd vdd pmos_lvt l=20n nfin=2
+Nb_n1 b_i b_r vss vss nmos_lvt l=20n nfin=2
+Nb_p2 data_b b_i vdd vdd pmos_lvt l=20n nfin=8
+Nb_n2 data_b b_i vss vss nmos_lvt l=20n nfin=8
+Cdata_b data_b vss {(cwire + 0.2f*30)*wire_scale}
 
-Xreg rm_clk even odd even odd even odd even odd even odd even odd even odd even odd even odd even odd even odd even
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 vdd vss code_reg
+* even bits on data_a, odd bits on data_b
+Xreg rm_clk data_a data_b data_a data_b data_a data_b data_a data_b data_a data_b data_a data_b data_a
++ data_b data_a data_b data_a data_b data_a data_b data_a data_b data_a data_b data_a data_b
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 vdd vss code_reg
 
-* DCO code lines, 16 um each; coarse and mid carry the eight capacitor banks, held at mid-supply here
-Cq0 q0 vss {(cwire + 0.2f*16)*wire_scale}
-Cq1 q1 vss {(cwire + 0.2f*16)*wire_scale}
-Cq2 q2 vss {(cwire + 0.2f*16)*wire_scale}
-Cq3 q3 vss {(cwire + 0.2f*16)*wire_scale}
-Cq4 q4 vss {(cwire + 0.2f*16)*wire_scale}
-Cq5 q5 vss {(cwire + 0.2f*16)*wire_scale}
-Cq6 q6 vss {(cwire + 0.2f*16)*wire_scale}
-Cq7 q7 vss {(cwire + 0.2f*16)*wire_scale}
-Cq8 q8 vss {(cwire + 0.2f*16)*wire_scale}
-Cq9 q9 vss {(cwire + 0.2f*16)*wire_scale}
-Cq10 q10 vss {(cwire + 0.2f*16)*wire_scale}
-Cq11 q11 vss {(cwire + 0.2f*16)*wire_scale}
-Cq12 q12 vss {(cwire + 0.2f*16)*wire_scale}
-Cq13 q13 vss {(cwire + 0.2f*16)*wire_scale}
-Cq14 q14 vss {(cwire + 0.2f*16)*wire_scale}
-Cq15 q15 vss {(cwire + 0.2f*16)*wire_scale}
-Cq16 q16 vss {(cwire + 0.2f*16)*wire_scale}
-Cq17 q17 vss {(cwire + 0.2f*16)*wire_scale}
-Cq18 q18 vss {(cwire + 0.2f*16)*wire_scale}
-Cq19 q19 vss {(cwire + 0.2f*16)*wire_scale}
-Cq20 q20 vss {(cwire + 0.2f*16)*wire_scale}
-Cq21 q21 vss {(cwire + 0.2f*16)*wire_scale}
-Cq22 q22 vss {(cwire + 0.2f*16)*wire_scale}
-vring ring vss {vdd/2}
-Xbank0 ring q0 q1 q2 q3 q4 q5 q6 vdd vss cap_bank
-Xbank1 ring q0 q1 q2 q3 q4 q5 q6 vdd vss cap_bank
-Xbank2 ring q0 q1 q2 q3 q4 q5 q6 vdd vss cap_bank
-Xbank3 ring q0 q1 q2 q3 q4 q5 q6 vdd vss cap_bank
-Xbank4 ring q0 q1 q2 q3 q4 q5 q6 vdd vss cap_bank
-Xbank5 ring q0 q1 q2 q3 q4 q5 q6 vdd vss cap_bank
-Xbank6 ring q0 q1 q2 q3 q4 q5 q6 vdd vss cap_bank
-Xbank7 ring q0 q1 q2 q3 q4 q5 q6 vdd vss cap_bank
-* row, col and dither lines see two 2-fin inverters each
-Ncode_p7 code_b7 q7 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n7 code_b7 q7 vss vss nmos_lvt l=20n nfin=4
-Ncode_p8 code_b8 q8 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n8 code_b8 q8 vss vss nmos_lvt l=20n nfin=4
-Ncode_p9 code_b9 q9 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n9 code_b9 q9 vss vss nmos_lvt l=20n nfin=4
-Ncode_p10 code_b10 q10 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n10 code_b10 q10 vss vss nmos_lvt l=20n nfin=4
-Ncode_p11 code_b11 q11 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n11 code_b11 q11 vss vss nmos_lvt l=20n nfin=4
-Ncode_p12 code_b12 q12 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n12 code_b12 q12 vss vss nmos_lvt l=20n nfin=4
-Ncode_p13 code_b13 q13 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n13 code_b13 q13 vss vss nmos_lvt l=20n nfin=4
-Ncode_p14 code_b14 q14 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n14 code_b14 q14 vss vss nmos_lvt l=20n nfin=4
-Ncode_p15 code_b15 q15 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n15 code_b15 q15 vss vss nmos_lvt l=20n nfin=4
-Ncode_p16 code_b16 q16 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n16 code_b16 q16 vss vss nmos_lvt l=20n nfin=4
-Ncode_p17 code_b17 q17 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n17 code_b17 q17 vss vss nmos_lvt l=20n nfin=4
-Ncode_p18 code_b18 q18 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n18 code_b18 q18 vss vss nmos_lvt l=20n nfin=4
-Ncode_p19 code_b19 q19 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n19 code_b19 q19 vss vss nmos_lvt l=20n nfin=4
-Ncode_p20 code_b20 q20 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n20 code_b20 q20 vss vss nmos_lvt l=20n nfin=4
-Ncode_p21 code_b21 q21 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n21 code_b21 q21 vss vss nmos_lvt l=20n nfin=4
-Ncode_p22 code_b22 q22 vdd vdd pmos_lvt l=20n nfin=4
-Ncode_n22 code_b22 q22 vss vss nmos_lvt l=20n nfin=4
+* ring nodes: eight phases of 4 GHz, ph_k rising k/8 of a period after ph0
+vph0 ph0 vss pulse(0 {vdd} {0*tring/8} {tring_edge} {tring_edge} {tring/2-tring_edge} {tring})
+vph1 ph1 vss pulse(0 {vdd} {1*tring/8} {tring_edge} {tring_edge} {tring/2-tring_edge} {tring})
+vph2 ph2 vss pulse(0 {vdd} {2*tring/8} {tring_edge} {tring_edge} {tring/2-tring_edge} {tring})
+vph3 ph3 vss pulse(0 {vdd} {3*tring/8} {tring_edge} {tring_edge} {tring/2-tring_edge} {tring})
+vph4 ph4 vss pulse(0 {vdd} {4*tring/8} {tring_edge} {tring_edge} {tring/2-tring_edge} {tring})
+vph5 ph5 vss pulse(0 {vdd} {5*tring/8} {tring_edge} {tring_edge} {tring/2-tring_edge} {tring})
+vph6 ph6 vss pulse(0 {vdd} {6*tring/8} {tring_edge} {tring_edge} {tring/2-tring_edge} {tring})
+vph7 ph7 vss pulse(0 {vdd} {7*tring/8} {tring_edge} {tring_edge} {tring/2-tring_edge} {tring})
 
-* Stage-3 nodes of the flops float at DC, so the operating point holds them here.
-.ic v(xreg.q_b0)={vdd} v(xreg.q_b1)={vdd} v(xreg.q_b2)={vdd} v(xreg.q_b3)={vdd} v(xreg.q_b4)={vdd} v(xreg.q_b5)={vdd}
-.ic v(xreg.q_b6)={vdd} v(xreg.q_b7)={vdd} v(xreg.q_b8)={vdd} v(xreg.q_b9)={vdd} v(xreg.q_b10)={vdd} v(xreg.q_b11)={vdd}
-.ic v(xreg.q_b12)={vdd} v(xreg.q_b13)={vdd} v(xreg.q_b14)={vdd} v(xreg.q_b15)={vdd} v(xreg.q_b16)={vdd} v(xreg.q_b17)={vdd}
-.ic v(xreg.q_b18)={vdd} v(xreg.q_b19)={vdd} v(xreg.q_b20)={vdd} v(xreg.q_b21)={vdd} v(xreg.q_b22)={vdd}
+* code lines: 16 um from the register to the DCO and 20 um across its banks
+Cline0 q0 vss {(cwire + 0.2f*36)*wire_scale}
+Cline1 q1 vss {(cwire + 0.2f*36)*wire_scale}
+Cline2 q2 vss {(cwire + 0.2f*36)*wire_scale}
+Cline3 q3 vss {(cwire + 0.2f*36)*wire_scale}
+Cline4 q4 vss {(cwire + 0.2f*36)*wire_scale}
+Cline5 q5 vss {(cwire + 0.2f*36)*wire_scale}
+Cline6 q6 vss {(cwire + 0.2f*36)*wire_scale}
+Cline7 q7 vss {(cwire + 0.2f*36)*wire_scale}
+Cline8 q8 vss {(cwire + 0.2f*36)*wire_scale}
+Cline9 q9 vss {(cwire + 0.2f*36)*wire_scale}
+Cline10 q10 vss {(cwire + 0.2f*36)*wire_scale}
+Cline11 q11 vss {(cwire + 0.2f*36)*wire_scale}
+Cline12 q12 vss {(cwire + 0.2f*36)*wire_scale}
+Cline13 q13 vss {(cwire + 0.2f*36)*wire_scale}
+Cline14 q14 vss {(cwire + 0.2f*36)*wire_scale}
+Cline15 q15 vss {(cwire + 0.2f*36)*wire_scale}
+Cline16 q16 vss {(cwire + 0.2f*36)*wire_scale}
+Cline17 q17 vss {(cwire + 0.2f*36)*wire_scale}
+Cline18 q18 vss {(cwire + 0.2f*36)*wire_scale}
+Cline19 q19 vss {(cwire + 0.2f*36)*wire_scale}
+Cline20 q20 vss {(cwire + 0.2f*36)*wire_scale}
+Cline21 q21 vss {(cwire + 0.2f*36)*wire_scale}
+Cline22 q22 vss {(cwire + 0.2f*36)*wire_scale}
+Cline23 q23 vss {(cwire + 0.2f*36)*wire_scale}
+Cline24 q24 vss {(cwire + 0.2f*36)*wire_scale}
+Cline25 q25 vss {(cwire + 0.2f*36)*wire_scale}
+
+* coarse and mid banks on all eight nodes, as in the DCO
+Xbank0 ph0 q3 q4 q5 q6 q7 q8 q9 vdd vss cap_bank
+Xbank1 ph1 q3 q4 q5 q6 q7 q8 q9 vdd vss cap_bank
+Xbank2 ph2 q3 q4 q5 q6 q7 q8 q9 vdd vss cap_bank
+Xbank3 ph3 q3 q4 q5 q6 q7 q8 q9 vdd vss cap_bank
+Xbank4 ph4 q3 q4 q5 q6 q7 q8 q9 vdd vss cap_bank
+Xbank5 ph5 q3 q4 q5 q6 q7 q8 q9 vdd vss cap_bank
+Xbank6 ph6 q3 q4 q5 q6 q7 q8 q9 vdd vss cap_bank
+Xbank7 ph7 q3 q4 q5 q6 q7 q8 q9 vdd vss cap_bank
+
+* PVT leg switches, a heavier stand-in than the stage's own: on each node two n and two p legs per bit
+* (4 stages x 8 devices), each switch of its leg's fins (4, 8, 16) at 66 nm with its gate on the line
+Npvt0_n0 ph0 q0 vss vss nmos_lvt l=66n nfin=8
+Npvt0_p0 ph0 q0 vdd vdd pmos_lvt l=66n nfin=8
+Npvt0_n1 ph1 q0 vss vss nmos_lvt l=66n nfin=8
+Npvt0_p1 ph1 q0 vdd vdd pmos_lvt l=66n nfin=8
+Npvt0_n2 ph2 q0 vss vss nmos_lvt l=66n nfin=8
+Npvt0_p2 ph2 q0 vdd vdd pmos_lvt l=66n nfin=8
+Npvt0_n3 ph3 q0 vss vss nmos_lvt l=66n nfin=8
+Npvt0_p3 ph3 q0 vdd vdd pmos_lvt l=66n nfin=8
+Npvt0_n4 ph4 q0 vss vss nmos_lvt l=66n nfin=8
+Npvt0_p4 ph4 q0 vdd vdd pmos_lvt l=66n nfin=8
+Npvt0_n5 ph5 q0 vss vss nmos_lvt l=66n nfin=8
+Npvt0_p5 ph5 q0 vdd vdd pmos_lvt l=66n nfin=8
+Npvt0_n6 ph6 q0 vss vss nmos_lvt l=66n nfin=8
+Npvt0_p6 ph6 q0 vdd vdd pmos_lvt l=66n nfin=8
+Npvt0_n7 ph7 q0 vss vss nmos_lvt l=66n nfin=8
+Npvt0_p7 ph7 q0 vdd vdd pmos_lvt l=66n nfin=8
+Npvt1_n0 ph0 q1 vss vss nmos_lvt l=66n nfin=16
+Npvt1_p0 ph0 q1 vdd vdd pmos_lvt l=66n nfin=16
+Npvt1_n1 ph1 q1 vss vss nmos_lvt l=66n nfin=16
+Npvt1_p1 ph1 q1 vdd vdd pmos_lvt l=66n nfin=16
+Npvt1_n2 ph2 q1 vss vss nmos_lvt l=66n nfin=16
+Npvt1_p2 ph2 q1 vdd vdd pmos_lvt l=66n nfin=16
+Npvt1_n3 ph3 q1 vss vss nmos_lvt l=66n nfin=16
+Npvt1_p3 ph3 q1 vdd vdd pmos_lvt l=66n nfin=16
+Npvt1_n4 ph4 q1 vss vss nmos_lvt l=66n nfin=16
+Npvt1_p4 ph4 q1 vdd vdd pmos_lvt l=66n nfin=16
+Npvt1_n5 ph5 q1 vss vss nmos_lvt l=66n nfin=16
+Npvt1_p5 ph5 q1 vdd vdd pmos_lvt l=66n nfin=16
+Npvt1_n6 ph6 q1 vss vss nmos_lvt l=66n nfin=16
+Npvt1_p6 ph6 q1 vdd vdd pmos_lvt l=66n nfin=16
+Npvt1_n7 ph7 q1 vss vss nmos_lvt l=66n nfin=16
+Npvt1_p7 ph7 q1 vdd vdd pmos_lvt l=66n nfin=16
+Npvt2_n0 ph0 q2 vss vss nmos_lvt l=66n nfin=32
+Npvt2_p0 ph0 q2 vdd vdd pmos_lvt l=66n nfin=32
+Npvt2_n1 ph1 q2 vss vss nmos_lvt l=66n nfin=32
+Npvt2_p1 ph1 q2 vdd vdd pmos_lvt l=66n nfin=32
+Npvt2_n2 ph2 q2 vss vss nmos_lvt l=66n nfin=32
+Npvt2_p2 ph2 q2 vdd vdd pmos_lvt l=66n nfin=32
+Npvt2_n3 ph3 q2 vss vss nmos_lvt l=66n nfin=32
+Npvt2_p3 ph3 q2 vdd vdd pmos_lvt l=66n nfin=32
+Npvt2_n4 ph4 q2 vss vss nmos_lvt l=66n nfin=32
+Npvt2_p4 ph4 q2 vdd vdd pmos_lvt l=66n nfin=32
+Npvt2_n5 ph5 q2 vss vss nmos_lvt l=66n nfin=32
+Npvt2_p5 ph5 q2 vdd vdd pmos_lvt l=66n nfin=32
+Npvt2_n6 ph6 q2 vss vss nmos_lvt l=66n nfin=32
+Npvt2_p6 ph6 q2 vdd vdd pmos_lvt l=66n nfin=32
+Npvt2_n7 ph7 q2 vss vss nmos_lvt l=66n nfin=32
+Npvt2_p7 ph7 q2 vdd vdd pmos_lvt l=66n nfin=32
+
+* column complements and the fine array, as in the DCO
+Xcol_inv0 q18 col_b0 vdd vss code_inv
+Ccol_b0 col_b0 vss {(cwire + 0.2f*20)*wire_scale}
+Xcol_inv1 q19 col_b1 vdd vss code_inv
+Ccol_b1 col_b1 vss {(cwire + 0.2f*20)*wire_scale}
+Xcol_inv2 q20 col_b2 vdd vss code_inv
+Ccol_b2 col_b2 vss {(cwire + 0.2f*20)*wire_scale}
+Xcol_inv3 q21 col_b3 vdd vss code_inv
+Ccol_b3 col_b3 vss {(cwire + 0.2f*20)*wire_scale}
+Xcol_inv4 q22 col_b4 vdd vss code_inv
+Ccol_b4 col_b4 vss {(cwire + 0.2f*20)*wire_scale}
+Xcol_inv5 q23 col_b5 vdd vss code_inv
+Ccol_b5 col_b5 vss {(cwire + 0.2f*20)*wire_scale}
+Xcol_inv6 q24 col_b6 vdd vss code_inv
+Ccol_b6 col_b6 vss {(cwire + 0.2f*20)*wire_scale}
+Xfine0_0 ph0 vdd q10 q18 col_b0 vdd vss fine_unit
+Xfine0_1 ph4 vdd q10 q19 col_b1 vdd vss fine_unit
+Xfine0_2 ph2 vdd q10 q20 col_b2 vdd vss fine_unit
+Xfine0_3 ph6 vdd q10 q21 col_b3 vdd vss fine_unit
+Xfine0_4 ph1 vdd q10 q22 col_b4 vdd vss fine_unit
+Xfine0_5 ph5 vdd q10 q23 col_b5 vdd vss fine_unit
+Xfine0_6 ph3 vdd q10 q24 col_b6 vdd vss fine_unit
+Xfine0_7 ph7 q10 vdd vss cap_unit
+Xfine1_0 ph0 q10 q11 q18 col_b0 vdd vss fine_unit
+Xfine1_1 ph4 q10 q11 q19 col_b1 vdd vss fine_unit
+Xfine1_2 ph2 q10 q11 q20 col_b2 vdd vss fine_unit
+Xfine1_3 ph6 q10 q11 q21 col_b3 vdd vss fine_unit
+Xfine1_4 ph1 q10 q11 q22 col_b4 vdd vss fine_unit
+Xfine1_5 ph5 q10 q11 q23 col_b5 vdd vss fine_unit
+Xfine1_6 ph3 q10 q11 q24 col_b6 vdd vss fine_unit
+Xfine1_7 ph7 q11 vdd vss cap_unit
+Xfine2_0 ph0 q11 q12 q18 col_b0 vdd vss fine_unit
+Xfine2_1 ph4 q11 q12 q19 col_b1 vdd vss fine_unit
+Xfine2_2 ph2 q11 q12 q20 col_b2 vdd vss fine_unit
+Xfine2_3 ph6 q11 q12 q21 col_b3 vdd vss fine_unit
+Xfine2_4 ph1 q11 q12 q22 col_b4 vdd vss fine_unit
+Xfine2_5 ph5 q11 q12 q23 col_b5 vdd vss fine_unit
+Xfine2_6 ph3 q11 q12 q24 col_b6 vdd vss fine_unit
+Xfine2_7 ph7 q12 vdd vss cap_unit
+Xfine3_0 ph0 q12 q13 q18 col_b0 vdd vss fine_unit
+Xfine3_1 ph4 q12 q13 q19 col_b1 vdd vss fine_unit
+Xfine3_2 ph2 q12 q13 q20 col_b2 vdd vss fine_unit
+Xfine3_3 ph6 q12 q13 q21 col_b3 vdd vss fine_unit
+Xfine3_4 ph1 q12 q13 q22 col_b4 vdd vss fine_unit
+Xfine3_5 ph5 q12 q13 q23 col_b5 vdd vss fine_unit
+Xfine3_6 ph3 q12 q13 q24 col_b6 vdd vss fine_unit
+Xfine3_7 ph7 q13 vdd vss cap_unit
+Xfine4_0 ph0 q13 q14 q18 col_b0 vdd vss fine_unit
+Xfine4_1 ph4 q13 q14 q19 col_b1 vdd vss fine_unit
+Xfine4_2 ph2 q13 q14 q20 col_b2 vdd vss fine_unit
+Xfine4_3 ph6 q13 q14 q21 col_b3 vdd vss fine_unit
+Xfine4_4 ph1 q13 q14 q22 col_b4 vdd vss fine_unit
+Xfine4_5 ph5 q13 q14 q23 col_b5 vdd vss fine_unit
+Xfine4_6 ph3 q13 q14 q24 col_b6 vdd vss fine_unit
+Xfine4_7 ph7 q14 vdd vss cap_unit
+Xfine5_0 ph0 q14 q15 q18 col_b0 vdd vss fine_unit
+Xfine5_1 ph4 q14 q15 q19 col_b1 vdd vss fine_unit
+Xfine5_2 ph2 q14 q15 q20 col_b2 vdd vss fine_unit
+Xfine5_3 ph6 q14 q15 q21 col_b3 vdd vss fine_unit
+Xfine5_4 ph1 q14 q15 q22 col_b4 vdd vss fine_unit
+Xfine5_5 ph5 q14 q15 q23 col_b5 vdd vss fine_unit
+Xfine5_6 ph3 q14 q15 q24 col_b6 vdd vss fine_unit
+Xfine5_7 ph7 q15 vdd vss cap_unit
+Xfine6_0 ph0 q15 q16 q18 col_b0 vdd vss fine_unit
+Xfine6_1 ph4 q15 q16 q19 col_b1 vdd vss fine_unit
+Xfine6_2 ph2 q15 q16 q20 col_b2 vdd vss fine_unit
+Xfine6_3 ph6 q15 q16 q21 col_b3 vdd vss fine_unit
+Xfine6_4 ph1 q15 q16 q22 col_b4 vdd vss fine_unit
+Xfine6_5 ph5 q15 q16 q23 col_b5 vdd vss fine_unit
+Xfine6_6 ph3 q15 q16 q24 col_b6 vdd vss fine_unit
+Xfine6_7 ph7 q16 vdd vss cap_unit
+Xfine7_0 ph0 q16 q17 q18 col_b0 vdd vss fine_unit
+Xfine7_1 ph4 q16 q17 q19 col_b1 vdd vss fine_unit
+Xfine7_2 ph2 q16 q17 q20 col_b2 vdd vss fine_unit
+Xfine7_3 ph6 q16 q17 q21 col_b3 vdd vss fine_unit
+Xfine7_4 ph1 q16 q17 q22 col_b4 vdd vss fine_unit
+Xfine7_5 ph5 q16 q17 q23 col_b5 vdd vss fine_unit
+Xfine7_6 ph3 q16 q17 q24 col_b6 vdd vss fine_unit
+Xfine7_7 ph7 q17 vdd vss cap_unit
+Xdither ph7 q25 vdd vss cap_unit
+
+* start: data_a bits hold 0 and data_b bits hold 1
+.ic v(xreg.q_b0)={vdd} v(xreg.q_b1)={0} v(xreg.q_b2)={vdd} v(xreg.q_b3)={0} v(xreg.q_b4)={vdd} v(xreg.q_b5)={0} v(xreg.q_b6)={vdd}
+.ic v(xreg.q_b7)={0} v(xreg.q_b8)={vdd} v(xreg.q_b9)={0} v(xreg.q_b10)={vdd} v(xreg.q_b11)={0} v(xreg.q_b12)={vdd} v(xreg.q_b13)={0}
+.ic v(xreg.q_b14)={vdd} v(xreg.q_b15)={0} v(xreg.q_b16)={vdd} v(xreg.q_b17)={0} v(xreg.q_b18)={vdd} v(xreg.q_b19)={0} v(xreg.q_b20)={vdd}
+.ic v(xreg.q_b21)={0} v(xreg.q_b22)={vdd} v(xreg.q_b23)={0} v(xreg.q_b24)={vdd} v(xreg.q_b25)={0}
 
 .options method=trap
 .tran 1p {tstop}
@@ -124,54 +248,111 @@ if reached < tstop - 1p
   let failures = failures + 1
 end
 
-* expected levels after edges 0..3
-let even_expected = vector(4)
-let odd_expected = vector(4)
-let even_expected[0] = 1
-let even_expected[1] = 0
-let even_expected[2] = 1
-let even_expected[3] = 0
-let odd_expected[0] = 0
-let odd_expected[1] = 1
-let odd_expected[2] = 1
-let odd_expected[3] = 0
+* levels loaded at edges 1..5 on data_a; data_b bits load the complement
+let a_expected = vector(5)
+let a_expected[0] = 1
+let a_expected[1] = 1
+let a_expected[2] = 0
+let a_expected[3] = 1
+let a_expected[4] = 0
+let edge_times = vector(5)
+let edge_times[0] = e1
+let edge_times[1] = e2
+let edge_times[2] = e3
+let edge_times[3] = e4
+let edge_times[4] = e5
+
+* rm_clk edges and the clock tree delay
+let t_edges = vector(5)
+let tree_max = 0
+let edge = 0
+while edge < 5
+  let edge_count = edge + 1
+  let t_rm = -1
+  meas tran t_rm when v(rm_clk)=$&vh rise=$&edge_count
+  if t_rm < 0
+    let failures = failures + 1
+  end
+  let t_edges[edge] = t_rm
+  let branch = 0
+  while branch < 4
+    let t_branch = -1
+    meas tran t_branch when v(xreg.clock$&branch)=$&vh rise=1 from=$&t_rm
+    if t_branch < 0
+      let failures = failures + 1
+    end
+    if t_branch - t_rm > tree_max
+      let tree_max = t_branch - t_rm
+    end
+    let branch = branch + 1
+  end
+  let edge = edge + 1
+end
 
 let delay_max = 0
 let delay_min = 1
+let fine_delay_max = 0
 let wrong_bits = 0
 let disturb_max = 0
+let droop_max = 0
+let qb_droop_max = 0
+let ripple_max = 0
 let edge = 0
-while edge < 4
-  let t_edge = -1
-  let edge_count = edge + 1
-  meas tran t_edge when v(rm_clk)=$&vh rise=$&edge_count
-  if t_edge < 0
-    let failures = failures + 1
+while edge < 5
+  let edge_number = edge + 1
+  let t_edge = t_edges[edge]
+  let t_check = tstop - 10p
+  if edge < 4
+    let t_check = t_edges[edge+1] - 20p
   end
-  let t_check = t_edge + tref - 60p
-  if edge = 3
-    let t_check = tstop - 10p
+  let long_interval = 0
+  if edge = 0 | edge = 2
+    let long_interval = 1
   end
   let bit = 0
-  while bit < 23
-    let expected = even_expected[edge]
+  while bit < 26
+    let expected = a_expected[edge]
     let previous = 0
     if edge > 0
-      let previous = even_expected[edge-1]
+      let previous = a_expected[edge-1]
     end
     if bit % 2 = 1
-      let expected = odd_expected[edge]
-      if edge > 0
-        let previous = odd_expected[edge-1]
-      end
+      let expected = 1 - expected
+      let previous = 1 - previous
     end
 
     * level held until the next edge
     let level = -1
     meas tran level find v(q$&bit) at=$&t_check
-    if abs(level - expected*vdd_level) > 0.2*vdd_level
+    if abs(level - expected*vdd_level) > 0.1*vdd_level
       let wrong_bits = wrong_bits + 1
-      echo edge $&edge bit $&bit: $&level V, expected $&expected
+      echo edge $&edge_number bit $&bit: $&level V, expected $&expected
+    end
+
+    * droop of both storage nodes and the largest excursion over the last 4 ns of a long interval
+    if long_interval = 1
+      let droop = abs(level - expected*vdd_level)
+      if droop > droop_max
+        let droop_max = droop
+      end
+      let qb_level = -1
+      meas tran qb_level find v(xreg.q_b$&bit) at=$&t_check
+      let qb_droop = abs(qb_level - (1 - expected)*vdd_level)
+      if qb_droop > qb_droop_max
+        let qb_droop_max = qb_droop
+      end
+      let t_settled = t_check - 4n
+      let hold_max = -1
+      let hold_min = -1
+      meas tran hold_max max v(q$&bit) from=$&t_settled to=$&t_check
+      meas tran hold_min min v(q$&bit) from=$&t_settled to=$&t_check
+      let ripple = hold_max
+      if expected = 1
+        let ripple = vdd_level - hold_min
+      end
+      if ripple > ripple_max
+        let ripple_max = ripple
+      end
     end
 
     * clk-to-q where the bit changes, disturbance where it holds
@@ -188,8 +369,11 @@ while edge < 4
       if delay < delay_min
         let delay_min = delay
       end
+      if bit > 9 & delay > fine_delay_max
+        let fine_delay_max = delay
+      end
     else
-      let t_end = t_edge + 200p
+      let t_end = t_edge + 300p
       let q_max = -1
       let q_min = -1
       meas tran q_max max v(q$&bit) from=$&t_edge to=$&t_end
@@ -208,11 +392,17 @@ while edge < 4
 end
 
 if failures = 0 & wrong_bits = 0
-  let bits_loaded = 23
+  let bits_loaded = 26
   let clk_to_q_max_ps = delay_max*1e12
   let clk_to_q_min_ps = delay_min*1e12
+  let clk_to_q_fine_max_ps = fine_delay_max*1e12
+  let clock_tree_ps = tree_max*1e12
+  let hold_droop_mv = droop_max*1e3
+  let qb_droop_mv = qb_droop_max*1e3
+  let hold_ripple_mv = ripple_max*1e3
   let hold_disturb_mv = disturb_max*1e3
-  print bits_loaded clk_to_q_max_ps clk_to_q_min_ps hold_disturb_mv
+  print bits_loaded clk_to_q_max_ps clk_to_q_min_ps clk_to_q_fine_max_ps clock_tree_ps
+  print hold_droop_mv qb_droop_mv hold_ripple_mv hold_disturb_mv
 else
   echo code_reg failed: $&failures missing measures, $&wrong_bits wrong bits
 end

@@ -1,32 +1,75 @@
-Prescaler: clk_cnt = clk/4
+Prescaler: clk_cnt = clk/4 from 3.5 GHz up to the fastest search probe of the corner
 .include $ROOT/spice/prescale.spice
 
-.param fclk=4e9 tclk={1/fclk} ncycles=24
-.param tstop={(ncycles+1)*tclk}
-.csparam tclk={tclk} tstop={tstop}
+* The PVT and band searches visit the highest DCO frequencies, up to about 7 GHz at tt, 6 at slow and
+* 9 at fast, so each corner is judged up to its own top. The corner is known here by its capacitor spread.
+.param ncycles=24 tstop={(ncycles+1)/3.5e9}
+.csparam vdd_level={vdd} corner_cscale={cscale} tstop={tstop}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* DCO phase through 300 ohm and a two-inverter buffer
-vphase phase_src 0 pulse(0 {vdd} {tclk/2} 10p 10p {tclk/2-10p} {tclk})
-rphase phase_src phase_r {300*rscale}
+* one prescaler per frequency, each on a DCO phase through 300 ohm and a two-inverter buffer
+.subckt phase_buffer src clk vdd vss
+rphase src phase_r {300*rscale}
 Nphase_p1 phase_i phase_r vdd vdd pmos_lvt l=20n nfin=4
 Nphase_n1 phase_i phase_r vss vss nmos_lvt l=20n nfin=4
 Nphase_p2 clk phase_i vdd vdd pmos_lvt l=20n nfin=8
 Nphase_n2 clk phase_i vss vss nmos_lvt l=20n nfin=8
 Cclk clk vss {(cwire + 0.2f*20)*wire_scale}
-
-Xprescale clk clk_cnt vdd vss prescale
+.ends
 
 * clock root buffer of the frequency counter
+.subckt count_load clk_cnt vdd vss
 Ncount_p count_b clk_cnt vdd vdd pmos_lvt l=20n nfin=2
 Ncount_n count_b clk_cnt vss vss nmos_lvt l=20n nfin=2
 Cclk_cnt clk_cnt vss {(cwire + 0.2f*20)*wire_scale}
 Ccount_b count_b vss {cwire*wire_scale}
+.ends
+
+vphase0 phase0 0 pulse(0 {vdd} {0.5/3.5e9} 10p 10p {0.5/3.5e9-10p} {1/3.5e9})
+Xbuffer0 phase0 clk0 vdd vss phase_buffer
+Xprescale0 clk0 clk_cnt0 vdd vss prescale
+Xload0 clk_cnt0 vdd vss count_load
+
+vphase1 phase1 0 pulse(0 {vdd} {0.5/4.5e9} 10p 10p {0.5/4.5e9-10p} {1/4.5e9})
+Xbuffer1 phase1 clk1 vdd vss phase_buffer
+Xprescale1 clk1 clk_cnt1 vdd vss prescale
+Xload1 clk_cnt1 vdd vss count_load
+
+vphase2 phase2 0 pulse(0 {vdd} {0.5/5.5e9} 10p 10p {0.5/5.5e9-10p} {1/5.5e9})
+Xbuffer2 phase2 clk2 vdd vss phase_buffer
+Xprescale2 clk2 clk_cnt2 vdd vss prescale
+Xload2 clk_cnt2 vdd vss count_load
+
+vphase3 phase3 0 pulse(0 {vdd} {0.5/6e9} 10p 10p {0.5/6e9-10p} {1/6e9})
+Xbuffer3 phase3 clk3 vdd vss phase_buffer
+Xprescale3 clk3 clk_cnt3 vdd vss prescale
+Xload3 clk_cnt3 vdd vss count_load
+
+vphase4 phase4 0 pulse(0 {vdd} {0.5/7e9} 10p 10p {0.5/7e9-10p} {1/7e9})
+Xbuffer4 phase4 clk4 vdd vss phase_buffer
+Xprescale4 clk4 clk_cnt4 vdd vss prescale
+Xload4 clk_cnt4 vdd vss count_load
+
+vphase5 phase5 0 pulse(0 {vdd} {0.5/8e9} 10p 10p {0.5/8e9-10p} {1/8e9})
+Xbuffer5 phase5 clk5 vdd vss phase_buffer
+Xprescale5 clk5 clk_cnt5 vdd vss prescale
+Xload5 clk_cnt5 vdd vss count_load
+
+vphase6 phase6 0 pulse(0 {vdd} {0.5/9e9} 10p 10p {0.5/9e9-10p} {1/9e9})
+Xbuffer6 phase6 clk6 vdd vss phase_buffer
+Xprescale6 clk6 clk_cnt6 vdd vss prescale
+Xload6 clk_cnt6 vdd vss count_load
 
 * Stage-3 nodes of the flops float at DC, so the operating point holds them here.
-.ic v(xprescale.first_b)={vdd} v(xprescale.second_b)={vdd}
+.ic v(xprescale0.first_b)={vdd} v(xprescale0.second_b)={vdd}
+.ic v(xprescale1.first_b)={vdd} v(xprescale1.second_b)={vdd}
+.ic v(xprescale2.first_b)={vdd} v(xprescale2.second_b)={vdd}
+.ic v(xprescale3.first_b)={vdd} v(xprescale3.second_b)={vdd}
+.ic v(xprescale4.first_b)={vdd} v(xprescale4.second_b)={vdd}
+.ic v(xprescale5.first_b)={vdd} v(xprescale5.second_b)={vdd}
+.ic v(xprescale6.first_b)={vdd} v(xprescale6.second_b)={vdd}
 
 .options method=trap
 .tran 1p {tstop}
@@ -34,44 +77,107 @@ Ccount_b count_b vss {cwire*wire_scale}
 .control
 run
 let reached = time[length(time)-1]
-let vh = mean(v(vdd))/2
+let vh = vdd_level/2
 let failures = 0
 if reached < tstop - 1p
   echo prescale failed: run stopped at $&reached
   let failures = failures + 1
 end
 
-* clk and clk_cnt edges after the first two output cycles
-let t_start = 8*tclk
-let t_clk_first = -1
-let t_clk_last = -1
-meas tran t_clk_first when v(clk)=$&vh rise=1 from=$&t_start
-meas tran t_clk_last when v(clk)=$&vh rise=13 from=$&t_start
-let t_cnt_first = -1
-let t_cnt_last = -1
-let t_cnt_fall = -1
-meas tran t_cnt_first when v(clk_cnt)=$&vh rise=1 from=$&t_start
-meas tran t_cnt_fall when v(clk_cnt)=$&vh fall=1 from=$&t_cnt_first
-meas tran t_cnt_last when v(clk_cnt)=$&vh rise=4 from=$&t_start
-if t_clk_first < 0 | t_clk_last < 0 | t_cnt_first < 0 | t_cnt_last < 0 | t_cnt_fall < 0
-  let failures = failures + 1
+let frequencies = vector(7)
+let frequencies[0] = 3.5e9
+let frequencies[1] = 4.5e9
+let frequencies[2] = 5.5e9
+let frequencies[3] = 6e9
+let frequencies[4] = 7e9
+let frequencies[5] = 8e9
+let frequencies[6] = 9e9
+let f_top = 7e9
+if corner_cscale > 1.05
+  let f_top = 6e9
+end
+if corner_cscale < 0.95
+  let f_top = 9e9
 end
 
-* rising edges counted sample by sample over the window
 let npoints = length(time)
-let high = v(clk_cnt) gt vh
-let rising = high[1,npoints-1] * (1 - high[0,npoints-2])
-let window = (time[1,npoints-1] ge t_start) * (time[1,npoints-1] lt t_start + 16*tclk)
-let edges = floor(mean(rising*window)*length(rising) + 0.5)
+let tested = 0
+let f_max_ok = 0
+let all_right = 1
+let index = 0
+while index < length(frequencies)
+  let fclk = frequencies[index]
+  let f_ghz = fclk/1e9
+  let tclk = 1/fclk
+  let right = 1
 
-let ratio = ((t_cnt_last - t_cnt_first)/3) / ((t_clk_last - t_clk_first)/12)
-if failures = 0 & edges = 4 & abs(ratio - 4) < 0.01
-  let divide_ratio = ratio
-  let clk_cnt_edges_per_16 = edges
-  let clk_cnt_duty_pct = 100*(t_cnt_fall - t_cnt_first)/(4*tclk)
-  print divide_ratio clk_cnt_edges_per_16 clk_cnt_duty_pct
+  * clk and clk_cnt edges after the first two output cycles
+  let t_start = 8*tclk
+  let t_end = t_start + 16*tclk
+  let t_clk_first = -1
+  let t_clk_last = -1
+  meas tran t_clk_first when v(clk$&index)=$&vh rise=1 from=$&t_start
+  meas tran t_clk_last when v(clk$&index)=$&vh rise=13 from=$&t_start
+  let t_cnt_first = -1
+  let t_cnt_last = -1
+  let t_cnt_fall = -1
+  meas tran t_cnt_first when v(clk_cnt$&index)=$&vh rise=1 from=$&t_start
+  meas tran t_cnt_fall when v(clk_cnt$&index)=$&vh fall=1 from=$&t_cnt_first
+  meas tran t_cnt_last when v(clk_cnt$&index)=$&vh rise=4 from=$&t_start
+  if t_clk_first < 0 | t_clk_last < 0 | t_cnt_first < 0 | t_cnt_last < 0 | t_cnt_fall < 0
+    let right = 0
+  end
+
+  * rising edges counted sample by sample over 16 clk cycles, and the full swing over them
+  let high = v(clk_cnt$&index) gt vh
+  let rising = high[1,npoints-1] * (1 - high[0,npoints-2])
+  let window = (time[1,npoints-1] ge t_start) * (time[1,npoints-1] lt t_end)
+  let edges = floor(mean(rising*window)*length(rising) + 0.5)
+  let cnt_max = -1
+  let cnt_min = -1
+  meas tran cnt_max max v(clk_cnt$&index) from=$&t_start to=$&t_end
+  meas tran cnt_min min v(clk_cnt$&index) from=$&t_start to=$&t_end
+  if cnt_max < 0.9*vdd_level | cnt_min > 0.1*vdd_level
+    let right = 0
+  end
+  let ratio = ((t_cnt_last - t_cnt_first)/3) / ((t_clk_last - t_clk_first)/12)
+  if edges ne 4 | abs(ratio - 4) > 0.01
+    let right = 0
+  end
+
+  if right = 0
+    let all_right = 0
+  end
+  if all_right = 1
+    let f_max_ok = fclk
+  end
+
+  * judged up to the corner's top, reported beyond it
+  if fclk < f_top + 1e6
+    let tested = tested + 1
+    if right = 1
+      let clk_cnt_edges_per_16 = edges
+      let divide_ratio = ratio
+      let clk_cnt_duty_pct = 100*(t_cnt_fall - t_cnt_first)/(4*tclk)
+      print f_ghz clk_cnt_edges_per_16 divide_ratio clk_cnt_duty_pct
+    else
+      echo prescale failed at $&f_ghz GHz: $&edges edges in 16 clk cycles, ratio $&ratio, swing $&cnt_min to $&cnt_max V
+      let clk_cnt_edges_per_16 = -1
+      print f_ghz clk_cnt_edges_per_16
+      let failures = failures + 1
+    end
+  else
+    echo above the searches of this corner at $&f_ghz GHz: $&edges edges in 16 clk cycles, ratio $&ratio
+  end
+  let index = index + 1
+end
+
+if failures = 0 & tested > 3
+  let f_top_ghz = f_top/1e9
+  let f_max_ok_ghz = f_max_ok/1e9
+  print f_top_ghz f_max_ok_ghz
 else
-  echo prescale failed: $&edges edges in 16 clk cycles, ratio $&ratio
+  echo prescale failed: $&failures of $&tested frequencies counted wrong
 end
 .endc
 .end

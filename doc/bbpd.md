@@ -49,12 +49,17 @@ Three details of the latch are not textbook and each fixes a failure seen in sim
 
 `benches/bbpd.tcl` drives the reference from a PWL source with 20 ps edges through 200 Ω and kit x1 and
 x4 inverters into `ref_buf`, and loads the buffered reference with the detector, a TSPC flop data input
-(the RSS chain), a 6-fin inverter (the logic clock) and 18 µm of wire. `fb` and `fb_b` come from two
-complementary PWL sources, each through 200 Ω and a 3-fin and a 4-fin inverter, as from the divider's
-output stage, with 12 µm of wire. `early_q` drives a 3-fin inverter and 4 µm of wire.
+(the RSS chain), a 6-fin inverter (the logic clock) and 18 µm of wire. `fb` and `fb_b` are made as in the
+divider: two `tspc_dff` flops on one DCO-phase clock retime a counter bit `a` (from a 3-fin inverter) and
+its complement (from a 2-fin inverter on `a`), and each output carries 12 µm of wire. So the skew between
+`fb` and `fb_b` comes from the flops themselves. The clock is a 4 GHz PWL source through 200 Ω and a 3-fin
+and a 16-fin inverter. In each reference cycle its edges are aligned to the edge that launches `fb`, which
+the test moves, and the cycles join 1 ns before each reference edge, where one clock period stretches or
+shrinks by the change. `a` rises 150 ps before the launching edge and falls eight clock periods later.
+`early_q` drives a 3-fin inverter and 4 µm of wire.
 
 The time error is the half-supply crossing of `fb` rising minus that of `ref` rising, both at the
-detector's ports. A first run finds the source skew that gives zero port error. The sweep is one run of
+detector's ports. A first run finds the launching-edge offset that gives zero port error. The sweep is one run of
 18 reference cycles at 250 MHz: a starting cycle, the 16 points (0.05, 0.1, 0.3, 1, 3, 10, 30 and 50 ps,
 late and early, alternating so that every correct decision toggles `early_q`) and a last cycle whose rising
 edge reads the final point. For each point the bench prints the measured error, the `fb`/`fb_b` crossing
@@ -80,29 +85,34 @@ the corner, header and netlists from the `SIGNOFF_*` variables.
 
 ## Results
 
-The table holds the figures of `tclsh benches/bbpd.tcl --corner C` on schematic netlists with wire loads
-(`wire_scale` = 1), one run per corner, no mismatch. At tt and slow, min_resolved_ps was recomputed from the
-same runs' waveforms after its definition was settled.
+The table holds the figures of `signoff sim signoff/sear.toml bbpd --corner C` on schematic netlists with
+wire loads (`wire_scale` = 1), one run per corner, no mismatch.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | latency_cycles | -1 | -1 | -1 |
 | read_latency_cycles | 1 | 1 | 1 |
-| wrong_decisions | 2 (+0.05, +0.1 ps) | 2 (-0.05, -0.1 ps) | 2 (+0.05, +0.1 ps) |
-| min_resolved_ps | 0.3 | 0.3 | 0.3 |
-| offset_ps | 0.20 | -0.26 | 0.30 |
-| hysteresis_ps | -0.004 | 0.006 | -0.004 |
-| resolve_small_ps | 35.6 | 49.6 | 24.0 |
+| wrong_decisions | 1 (-0.003 ps) | 4 (-0.02 to -0.37 ps) | 2 (+0.006, +0.057 ps) |
+| min_resolved_ps | 0.1 | 1 | 0.3 |
+| offset_ps | -0.06 | -0.89 | 0.17 |
+| hysteresis_ps | 0.007 | 0.002 | 0.013 |
+| fb_skew_ps | 4.62 | 5.73 | 3.72 |
+| resolve_small_ps | 48.8 | 47.8 | 29.4 |
 | resolve time at ±50 ps (ps) | 11.8 | 15.9 | 8.9 |
-| flop_delay_ps | 24.3 | 32.6 | 18.4 |
+| flop_delay_ps | 24.1 | 32.6 | 18.4 |
 | read_slack_ns | 1.975 | 1.966 | 1.981 |
-| fb_skew_ps | -0.10 | -1.24 | 0.54 |
-| rate_ns_per_cpu_min | 37.6 | 38.9 | 39.8 |
+| rate_ns_per_cpu_min | 35.3 | 33.2 | 36.2 |
 
 A run takes under 5 CPU minutes, most of it in the two bisections.
 
 Every point is read with the same one-cycle latency at every corner. The points that are decided wrong
-all lie inside the detector's offset, which is a fixed shift of the lock point and is part of the static
-phase error. A decision right at 0.05 ps would need an offset under 0.05 ps, which neither the
+all lie between zero and the detector's offset, which is a fixed shift of the lock point and is part of the
+static phase error. A decision right at 0.05 ps would need an offset under 0.05 ps, which neither the
 compensation nor device mismatch allows. From the threshold sigma of the 12-fin input pair (12 mV) and the
 3-fin input inverters, we estimate about 0.5 ps sigma of offset, most of it from the inverters, not yet simulated with `delvtrand`.
+
+`fb_b` falls 3.7 to 5.7 ps after `fb` rises, one flop output stage later. The offset moves much less than
+half of that skew. With the earlier drive from two ideal complementary sources, the offsets were 0.20, -0.26
+and 0.30 ps, and delaying `fb_b` alone by 4.7 ps at tt moved the offset by only -0.17 ps (a run outside the
+benches with that drive). The latch decides mostly on `inn`, the side that follows `fb`, so the offset
+stays under 0.9 ps at every corner, not the 2.3 ps that half the skew would give.

@@ -3,6 +3,7 @@
 The random-sampling update path turns the reference into eight copies one DCO period apart, picks one of them each
 reference cycle, and clocks the DCO code registers on it. It is built from one shared flop, `tspc_dff`, plus the
 `rss_mux` leaf. The same flop also serves the count prescaler, the divider and the detector's output register.
+The code registers use `code_dff`, the same flop with a static keeper (see `doc/code_reg.md`).
 
 ## Shared flop
 
@@ -65,14 +66,17 @@ The copies see equal loads inside the mux for k = 1 to 7. `c0` also clocks the d
 
 ## Code registers and prescaler
 
-`code_reg` holds 23 flops on `rm_clk` in the bit order of the interface (coarse 0 to 3, mid 4 to 6, row 7 to 14,
-col 15 to 21, dither 22). `rm_clk` enters a 6-fin inverter that drives three 10/8-fin inverters, each clocking
-seven or eight flops (about 96 clock fins) over 8 um of wire. The block has 261 devices. Each q drives its DCO code
-line directly. The coarse lines carry eight capacitor banks each (coarse3 is 8 x 176 fins at 40 nm), so their
-clk-to-q is several times that of the fine lines.
+`code_reg` holds 26 `code_dff` flops on `rm_clk` in the bit order of the interface (pvt 0 to 2, coarse 3 to 6,
+mid 7 to 9, row 10 to 17, col 18 to 24, dither 25). `rm_clk` enters a 6-fin inverter that drives four 10/8-fin
+inverters, each clocking six or seven flops. The block has 426 devices. Its storage, start state, bench and
+figures are in `doc/code_reg.md`.
 
 `prescale` is a two-flop Johnson counter on a 2/6-fin clock buffer, giving `clk_cnt` at a quarter of `clk` with
-50% duty. It has 26 devices.
+50% duty. It has 26 devices. The PVT and band searches count `clk_cnt` while the DCO runs well above 4.5 GHz,
+so `benches/prescale.sp` runs one prescaler at each of 3.5, 4.5, 5.5, 6, 7, 8 and 9 GHz and judges those up to
+the corner's highest search frequency (7 GHz at tt, 6 at slow, 9 at fast, told apart by `cscale`). Each prints
+`clk_cnt_edges_per_16`, or -1 when its count, ratio or full swing is wrong, and `f_max_ok_ghz` is the highest
+frequency of the list counted right with every lower one.
 
 ## Ports
 
@@ -81,7 +85,7 @@ clk-to-q is several times that of the fine lines.
 | tspc_dff | `d clk q qb vdd vss` |
 | rss_chain | `ref ph_s c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vdd vss` |
 | rss_mux | `c0 .. c8 sel0 .. sel7 rm_clk vdd vss` |
-| code_reg | `rm_clk d0 .. d22 q0 .. q22 vdd vss` |
+| code_reg | `rm_clk d0 .. d25 q0 .. q25 vdd vss` |
 | prescale | `clk clk_cnt vdd vss` |
 
 ## Measured timing
@@ -110,12 +114,12 @@ on `upd_clk`.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| code_reg bits loaded, both levels | 23 | 23 | 23 | `benches/code_reg.sp` |
-| code_reg clk-to-q, fastest / slowest bit | 38 / 212 ps | 52 / 317 ps | 28 / 165 ps | same |
-| code_reg disturbance on held bits | 1.0 mV | 1.7 mV | 1.2 mV | same |
-| prescale ratio, duty | 4.000, 50.3% at 4 GHz | 4.000, 50.4% at 4.5 GHz | 4.000, 50.2% at 4.5 GHz | `benches/prescale.sp` |
+| prescale edges per 16 clk cycles | 4 at 3.5 to 7 GHz | 4 at 3.5 to 6 GHz | 4 at 3.5 to 9 GHz | `benches/prescale.sp` |
+| prescale f_max_ok_ghz, judged top | 9, 7 | 9, 6 | 9, 9 | same |
+| prescale ratio, duty | 4.000, 50.2 to 50.4% | 4.000, 50.3 to 50.5% | 4.000, 50.2 to 50.5% | same |
 
-The code register bench holds the capacitor banks at mid-supply, so the ring's swing on the code lines is not in it.
+The prescaler also counts right at the frequencies above its corner's top that the bench runs, up to 9 GHz at
+every corner, so it needs no change for the searches.
 
 ## Simulation rate
 
@@ -124,6 +128,6 @@ All runs are single-threaded ngspice with a 1 ps step limit.
 | Deck | Devices | CPU per simulated ns |
 |---|---|---|
 | `rss.sp` | about 300 | 9.3 s at tt (709 s for 76 ns), 10.6 s at slow (804 s) |
-| `code_reg.sp` | about 370, 56 of them large bank capacitors | 8.6 s at tt, 9.7 s at slow, 9.0 s at fast |
-| `prescale.sp` | about 35 | under 1 s |
+| `code_reg.sp` | 845, 426 of them the register | about 21 s at fast and fast-hot (383 s and 374 s for 18 ns) |
+| `prescale.sp` | about 250, seven prescalers | about 5 s at tt (38 s for 7.1 ns) |
 | `tspc_window.sp` | about 70, 48 short runs | 104 s in all at tt, 121 s at slow |
