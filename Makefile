@@ -19,10 +19,13 @@ rtl:
 test: all
 	tclsh tests/all.tcl
 
-# the typical-corner locked loop, with its figures and the lock-transient plot
+# the typical-corner locked loop, with its figures and the lock-transient plot; the bench's log,
+# progress lines included, is shown while it runs
+LOOP_RUN := build/signoff/sear.sim.loop/spec/loop/$(CORNER)
 loop: all
-	signoff sim signoff/sear.toml loop --corner $(CORNER)
-	tclsh scripts/plot_lock.tcl build/signoff/sear.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	signoff sim signoff/sear.toml loop --corner $(CORNER) & pid=$$!; \
+	tail -F --pid=$$pid $(LOOP_RUN)/command.log 2>/dev/null; wait $$pid
+	tclsh scripts/plot_lock.tcl $(LOOP_RUN) doc/plots/lock_transient.png
 
 signoff: all
 	signoff run signoff/sear.toml

@@ -1,11 +1,14 @@
 #!/usr/bin/env tclsh
-# The model and loop benches: blocks measured at the corner, model fitted and settled, then the
-# transistor loop started from the model's settled state.
+# model and loop benches: the DCO measured at the corner, the model run from reset and settled,
+# then the transistor loop started in lock from the model's settled state
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {measure dco model core} {
+foreach library {measure dco bands model core} {
     source [file join $root scripts $library.tcl]
 }
+
+set fref 250e6
+set tref [expr {1.0 / $fref}]
 
 proc required {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
@@ -22,20 +25,6 @@ proc note {text} {
     flush stdout
 }
 
-proc run_ngspice {folder deck log} {
-    set script "cd [list $folder] && ngspice -b [list $deck] > [list $log] 2>&1; echo status=\$?; times"
-    set started [clock milliseconds]
-    set output [exec bash -c $script]
-    if {![regexp {status=(\d+)} $output -> status] || $status != 0} {
-        error "ngspice failed in $folder, see $log"
-    }
-    set children [lindex [split [string trim $output] \n] end]
-    if {![regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} $children -> um us sm ss]} {
-        error "no CPU time in '$children'"
-    }
-    return [expr {60*$um + $us + 60*$sm + $ss}]
-}
-
 proc read_text {file} {
     set handle [open $file]
     set text [read $handle]
@@ -49,108 +38,182 @@ proc write_text {file text} {
     close $handle
 }
 
-# DCO fit at the corner
-
-proc code {coarse mid fine dither} {
-    return [dict create coarse $coarse mid $mid fine $fine dither $dither]
-}
-
-# Two sweeps of the transistor DCO with its buffers: a coarse one to place the band, then a local
-# one around the chosen code for the gains. The local fit is what the loop model uses.
-proc fit_dco {header netlist folder target} {
-    set global {}
-    foreach coarse {0 5 10 15} { lappend global [code $coarse 4 32 0] }
-    lappend global [code 8 0 32 0] [code 8 7 32 0] [code 8 4 0 0] [code 8 4 64 0] [code 8 4 32 1]
-    set points [::dco::measure $header $netlist [file join $folder global] $global]
-    set coarse_fit [::dco::fit $points]
-
-    set chosen [::model::preset_codes [dict merge [::model::defaults] $coarse_fit \
-        [dict create n [expr {round($target / 250e6)}]]]]
-    set c [dict get $chosen coarse]
-    set m [dict get $chosen mid]
-    set c_next [expr {$c < 15 ? $c + 1 : $c - 1}]
-    set m_next [expr {$m < 7 ? $m + 1 : $m - 1}]
-    set local [list [code $c $m 32 0] [code $c $m 16 0] [code $c $m 48 0] [code $c $m 32 1] \
-        [code $c $m_next 32 0] [code $c_next $m 32 0]]
-
-    # The operating point at coarse 15 fails to converge at the fast corner, so the sweep starts at
-    # the first global code, whose window is dropped.
-    set points [::dco::measure $header $netlist [file join $folder local] \
-        [linsert $local 0 [lindex $global 0]]]
-    set points [lrange $points 1 end]
-    set local_fit [::dco::fit $points]
-    return [dict create global $coarse_fit local $local_fit points $points]
-}
-
-# Model settling at N from a preset near lock
-
-proc model_params {fit n rss_en folder name} {
-    set params [dict create dir $folder name $name header $::env(SIGNOFF_HEADER) \
-        vdd $::env(SIGNOFF_VDD) n $n rss_en $rss_en]
-    foreach key {t0 tc tm tf td} { dict set params $key [dict get $fit $key] }
-    return $params
-}
-
-# Transistor loop
-
-proc transistor_settings {dir n} {
-    global root
-    return [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) root $root \
-        vdd $::env(SIGNOFF_VDD) tstep 1p maxstep 4p tref 4e-9 n $n rss_en 1 \
-        vvp [file join $root build cosim sear_cosim.vvp] preset_file preset.txt state_file state.txt \
-        wave_file wave.txt dco_en_at 0.2e-9]
-}
-
-proc preset_text {state} {
-    set lines {}
-    foreach key {coarse mid integ sd prbs} { lappend lines "$key [dict get $state $key]" }
-    lappend lines "kp_shift 3" "ki_shift 6" "start 1"
-    return "[join $lines \n]\n"
-}
-
-proc run_transistors {folder settings state} {
-    file mkdir $folder
-    write_text [file join $folder .spiceinit] \
-        "set num_threads=1\nosdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]\n"
-    write_text [file join $folder preset.txt] [preset_text $state]
-    dict set settings code_bits [::model::bank_bits [dict get $state coarse] [dict get $state mid] \
-        [dict get $state integ] [dict get $state sd]]
-    write_text [file join $folder loop.sp] [::core::deck $settings]
-    foreach file {wave.txt state.txt loop.log} { file delete -force [file join $folder $file] }
-    set cpu [run_ngspice $folder loop.sp loop.log]
-    set log [read_text [file join $folder loop.log]]
-    set stop [dict get $settings tstop]
-    # echo prints five digits, so the deck prints how far short of its stop time the run ended
-    if {![regexp {stop_short_ps = ([-+0-9.eE]+)} $log -> short] || abs($short) > 0.01} {
-        error "transistor run in $folder did not reach [format %.4g $stop] s"
-    }
-    if {[regexp -line {^.*sear_cosim: ERROR.*$} $log line]} { error $line }
-    set wave [file join $folder wave.txt]
-    set half [expr {$::env(SIGNOFF_VDD) / 2.0}]
-    return [dict create cpu_s $cpu wave $wave \
-        out [::measure::crossings $wave 1 $half rise] \
-        fb [::measure::crossings $wave 3 $half rise] \
-        ref [::measure::crossings $wave 5 $half rise] \
-        states [::model::states [file join $folder state.txt]]]
-}
-
-# Mean of column (i(vdd)) between two times, trapezoidal
-proc mean_current {file from to} {
-    set current [::measure::column $file 7]
-    set times [dict get $current times]
-    set values [dict get $current values]
-    set sum 0.0
-    set previous_time {}
-    foreach time $times value $values {
-        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
-            set a [expr {max($previous_time, $from)}]
-            set b [expr {min($time, $to)}]
-            set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($b - $a)}]
+# Runs ngspice in the background and reports the simulated time on stderr once a minute, so that a
+# long transistor run shows progress; the figures on stdout are untouched.
+proc run_ngspice {folder deck log {stop {}}} {
+    set done [file join $folder $deck.done]
+    file delete -force $done
+    set script "cd [list $folder] && ngspice -b [list $deck] > [list $log] 2>&1; echo status=\$? > [list $done.tmp];\
+        times >> [list $done.tmp]; mv [list $done.tmp] [list $done]"
+    exec bash -c $script &
+    set reported [clock seconds]
+    while {![file exists $done]} {
+        after 1000
+        if {[clock seconds] - $reported >= 60} {
+            set reported [clock seconds]
+            progress $folder $deck [file join $folder $log] $stop
         }
-        set previous_time $time
-        set previous_value $value
     }
-    return [expr {$sum / ($to - $from)}]
+    set output [read_text $done]
+    if {![regexp {status=(\d+)} $output -> status] || $status != 0} {
+        error "ngspice failed in $folder, see $log"
+    }
+    set children [lindex [split [string trim $output] \n] end]
+    if {![regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} $children -> um us sm ss]} {
+        error "no CPU time in '$children'"
+    }
+    return [expr {60*$um + $us + 60*$sm + $ss}]
+}
+
+proc progress {folder deck log stop} {
+    set reached ""
+    if {[file exists $log]} {
+        set handle [open $log]
+        seek $handle [expr {max(0, [file size $log] - 4096)}]
+        set tail [read $handle]
+        close $handle
+        foreach {-> value} [regexp -all -inline {Reference value :\s+(\S+)} $tail] { set reached $value }
+    }
+    set where [file tail $folder]/$deck
+    if {$reached eq "" || ![string is double -strict $reached]} {
+        puts stderr "# $where: running, no simulated time reported yet"
+    } elseif {$stop ne ""} {
+        puts stderr [format "# %s: %.2f of %.2f ns simulated" $where [expr {$reached * 1e9}] [expr {$stop * 1e9}]]
+    } else {
+        puts stderr [format "# %s: %.2f ns simulated" $where [expr {$reached * 1e9}]]
+    }
+}
+
+# Model runs report their progress as they finish
+proc model_run {params} {
+    set result [::model::run $params]
+    puts stderr [format "# model %s/%s: %d cycles, %.0f CPU s" [file tail [dict get $result dir]] \
+        [dict get $result name] [dict get $result cycles] [dict get $result cpu_s]]
+    incr ::model_cpu [expr {round([dict get $result cpu_s])}]
+    return $result
+}
+set model_cpu 0
+
+# DCO law at the corner
+
+proc code {pvt coarse mid fine {dither 0}} {
+    return [dict create pvt $pvt coarse $coarse mid $mid fine $fine dither $dither]
+}
+
+# The PVT lines and coarse3 take about 0.3 ns to settle through the register's output resistance,
+# so a window that moves either waits longer before it measures
+proc settles {codes} {
+    set previous {}
+    lmap code $codes {
+        set heavy [list [dict get $code pvt] [expr {[dict get $code coarse] >> 3}]]
+        set settle [expr {$previous ne "" && $heavy ne $previous ? 0.45e-9 : 0.25e-9}]
+        set previous $heavy
+        set settle
+    }
+}
+
+proc measure_codes {folder codes lengths args} {
+    set settles [settles $codes]
+    if {[llength $lengths] == 1} { set lengths [lrepeat [llength $codes] $lengths] }
+    return [::dco::measure $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $folder $codes \
+        -window [lmap settle $settles length $lengths {expr {$settle + $length}}] -settle $settles {*}$args]
+}
+
+# Ends of the coarse range at every PVT setting; each setting's period scale against setting 0
+proc setting_sweep {folder} {
+    set codes {}
+    set lengths {}
+    for {set pvt 0} {$pvt < 8} {incr pvt} {
+        lappend codes [code $pvt 15 7 64] [code $pvt 0 0 0]
+        # two whole periods of the lowest band at the slow corner
+        lappend lengths [expr {$pvt < 2 ? 1.55e-9 : ($pvt < 4 ? 1.15e-9 : 0.85e-9)}] 0.75e-9
+    }
+    set results [measure_codes $folder $codes $lengths -step 4e-12]
+    set ranges {}
+    foreach {low high} $results {
+        dict set ranges [dict get $low code pvt] \
+            [dict create f_low [dict get $low frequency] f_high [dict get $high frequency]]
+    }
+    set scales [lmap pvt {0 1 2 3 4 5 6 7} {dict get [::dco::pvt_scale $results 0] $pvt scale}]
+    return [dict create ranges $ranges scales $scales]
+}
+
+# Law over the whole coarse range at one setting, for the searches
+proc band_fit {folder pvt} {
+    set codes {}
+    foreach coarse {0 5 10 15} { lappend codes [code $pvt $coarse 4 32] }
+    # the dither point follows the code it differs from by the dither alone
+    lappend codes [code $pvt 8 0 32] [code $pvt 8 7 32] [code $pvt 8 4 0] [code $pvt 8 4 64] \
+        [code $pvt 8 4 32] [code $pvt 8 4 32 1]
+    return [with_dither [measure_codes $folder $codes 0.85e-9 -step 4e-12]]
+}
+
+# Law around one code, for the loop's gain; 2 ps steps, as the gains are small differences. The fine
+# units' control nodes settle through their transmission gates, so every window waits 0.45 ns, and the
+# dither point follows the code it differs from by the dither alone: after a 16-unit step and 0.25 ns
+# the dither read 1.9 fine LSB against 1.0 measured after a one-unit step.
+proc local_fit {folder pvt coarse mid} {
+    set c_next [expr {$coarse < 15 ? $coarse + 1 : $coarse - 1}]
+    set m_next [expr {$mid < 7 ? $mid + 1 : $mid - 1}]
+    set codes [list [code $pvt $coarse $mid 32] [code $pvt $coarse $mid 32 1] [code $pvt $coarse $mid 16] \
+        [code $pvt $coarse $mid 48] [code $pvt $coarse $m_next 32] [code $pvt $c_next $mid 32]]
+    set settle 0.45e-9
+    return [with_dither [::dco::measure $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $folder $codes \
+        -window [expr {$settle + 1.2e-9}] -settle $settle -step 2e-12]]
+}
+
+# Fit with the dither gain taken from the one pair of codes that differ by the dither alone. In the
+# least-squares fit the dither point is the only one with the dither on, so td would also take up the
+# law's residual at that code: 1.8 fine LSB at tt, against 1.0 from the pair.
+proc with_dither {points} {
+    set fit [::dco::fit $points]
+    set index [lsearch -exact [lmap point $points {dict get $point code dither}] 1]
+    if {$index < 1} { error "no dither point after its pair" }
+    set on [lindex $points $index]
+    set off [lindex $points [expr {$index - 1}]]
+    if {[dict replace [dict get $on code] dither 0] ne [dict get $off code]} {
+        error "the dither point does not follow the code it differs from"
+    }
+    dict set fit td [expr {[dict get $on period] - [dict get $off period]}]
+    return $fit
+}
+
+# Model law from a fit at its setting and the setting scales against setting 0
+proc law {fit scales} {
+    set reference [lindex $scales [dict get $fit pvt]]
+    set law [dict create scales [lmap scale $scales {expr {$scale / $reference}}]]
+    foreach key {t0 tc tm tf td} { dict set law $key [dict get $fit $key] }
+    return $law
+}
+
+proc model_params {law n folder name args} {
+    set params [dict merge [dict create dir $folder name $name header $::env(SIGNOFF_HEADER) \
+        vdd $::env(SIGNOFF_VDD) n $n rss_en 1] $law]
+    return [dict merge $params $args]
+}
+
+# Integrator that puts the law at N x fref at a given setting, band and mid code
+proc integrator_for {law n pvt coarse mid} {
+    set params [::model::merge [dict merge $law [dict create n $n]]]
+    set unit [expr {[lindex [dict get $params scales] $pvt] * [dict get $params tf]}]
+    set fine [expr {($::tref / $n - [::model::period $params $pvt $coarse $mid 0]) / $unit}]
+    if {$fine < 2 || $fine > 62} {
+        error "the local law puts N = $n at fine [format %.1f $fine], outside the fine range"
+    }
+    return [expr {int(round($fine * 64))}]
+}
+
+# Logic rows of a model run from reset: the code it settled at and the time lock first rose
+proc from_reset {result} {
+    set rows [::model::states [dict get $result state]]
+    set locked_at ""
+    foreach row $rows {
+        if {$locked_at eq "" && [dict get $row lock]} { set locked_at [expr {[dict get $row time_ps] * 1e-12}] }
+    }
+    set last [lindex $rows end]
+    if {![dict get $last lock]} { set locked_at "" }
+    return [dict create locked_at $locked_at pvt [dict get $last pvt] coarse [dict get $last coarse] \
+        mid [dict get $last mid] state [dict get $last state] cal_fail [dict get $last cal_fail]]
 }
 
 # Main
@@ -163,199 +226,338 @@ foreach {option value} [lrange $argv 1 end] {
         default { error "unknown option $option" }
     }
 }
-if {$mode ni {model loop} || ![string is integer -strict $cycles] || $cycles < 4} {
-    error "usage: loop.tcl model|loop ?--cycles N?"
+if {$mode ni {model loop} || ![string is integer -strict $cycles] || $cycles < 20} {
+    error "usage: loop.tcl model|loop ?--cycles N? (N at least 20)"
 }
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER PDK_ROOT} {
     required $name
 }
 set dir [file normalize $::env(SIGNOFF_DIR)]
-set fref 250e6
-set n 16
+set started [clock milliseconds]
 
 # blocks at the corner
-set fit [fit_dco $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file join $dir dco] [expr {$n * $fref}]]
-set local [dict get $fit local]
-note "DCO fit at $::env(SIGNOFF_CORNER): [dict map {key value} $local {format %.4g $value}]"
-figure dco_fine_lsb_mhz [expr {[dict get $local tf] * ($n * $fref) ** 2 / 1e6}]
-figure dco_fit_rms_fs [expr {[dict get $local rms] * 1e15}]
+set sweep [setting_sweep [file join $dir dco settings]]
+set ranges [dict get $sweep ranges]
+lassign [::bands::nearest_setting $ranges [expr {16 * $fref}]] setting16
+set global [law [band_fit [file join $dir dco bands] $setting16] [dict get $sweep scales]]
+note "DCO law at $::env(SIGNOFF_CORNER), setting $setting16: [dict map {key value} $global {
+    expr {$key eq "scales" ? [lmap x $value {format %.4f $x}] : [format %.4g $value]}}]"
+figure pvt_ratio [expr {[lindex [dict get $sweep scales] 0] / [lindex [dict get $sweep scales] 7]}]
+
+# From reset through the sequencer; the DCO starts at two phases against the reference
+proc reset_run {law n phase folder} {
+    set params [model_params $law $n $folder reset start reset cycles 1500 dco_phase $phase]
+    return [from_reset [model_run $params]]
+}
 
 if {$mode eq "model"} {
-    # settle at N = 14, 16 and 18, RSS on and off
-    set worst_spur -1e9
-    set worst_gain 1e9
-    foreach ratio {14 16 18} {
-        set spur($ratio) {}
-        foreach rss {1 0} {
-            set params [model_params $local $ratio $rss [file join $dir model n$ratio.rss$rss] settle]
-            dict set params cycles 400
-            set result [::model::run $params]
-            set figures [::model::figures $result 200 20]
-            set spur($ratio,$rss) [dict get $figures spur_dbc]
-            figure model_spur_n${ratio}_rss${rss}_dbc $spur($ratio,$rss)
-            figure model_tie_n${ratio}_rss${rss}_ps [expr {[dict get $figures tie_pp] * 1e12}]
-            figure model_cpu_n${ratio}_rss${rss}_s [dict get $result cpu_s]
+    set worst_lock 0.0
+    set all_locked 1
+    set settled {}
+    foreach n {14 15 16 17 18} {
+        foreach phase {0.0 0.5} {
+            set run [reset_run $global $n $phase [file join $dir model reset_n${n}_$phase]]
+            set at [dict get $run locked_at]
+            if {$at eq ""} {
+                set all_locked 0
+                note "N = $n, start phase $phase: no lock in 1500 cycles (sequencer state [dict get $run state],\
+                    cal_fail [dict get $run cal_fail])"
+                continue
+            }
+            figure lock_time_n${n}_phase${phase}_us [expr {$at * 1e6}]
+            set worst_lock [expr {max($worst_lock, $at)}]
+            if {$phase == 0.0} { dict set settled $n $run }
         }
-        set worst_spur [expr {max($worst_spur, $spur($ratio,1))}]
-        set worst_gain [expr {min($worst_gain, $spur($ratio,0) - $spur($ratio,1))}]
     }
-    figure spur_dbc $worst_spur
-    figure rss_gain_db $worst_gain
+    if {$all_locked} {
+        figure lock_time_us [expr {$worst_lock * 1e6}]
+    } else {
+        note "lock_time_us is not printed: a run from reset did not lock"
+    }
 
-    # closed-loop bandwidth from a small sinusoidal reference phase modulation; the figure is the
-    # ratio whose bandwidth lies closest to either end of the 2 to 5 MHz window
+    # closed-loop bandwidth at N = 14, 16 and 18 from the law fitted where the sequencer settled, at
+    # two reference modulation amplitudes
     set worst {}
     set worst_margin 1e9
-    foreach ratio {14 16 18} {
-        set params [model_params $local $ratio 1 [file join $dir model bandwidth$ratio] bandwidth]
-        set band [::model::bandwidth $params {1e6 2e6 3e6 4e6 6e6 8e6} 2e-12]
-        set value [expr {[dict get $band bandwidth] / 1e6}]
-        figure model_bandwidth_n${ratio}_mhz $value
-        set margin [expr {min($value - 2.0, 5.0 - $value)}]
+    set agree 1
+    foreach n {14 16 18} {
+        if {![dict exists $settled $n]} { set agree 0; continue }
+        lassign [lmap key {pvt coarse mid} {dict get $settled $n $key}] pvt coarse mid
+        set local [law [local_fit [file join $dir dco local$n] $pvt $coarse $mid] [dict get $sweep scales]]
+        figure fine_lsb_n${n}_mhz [expr {[dict get $local tf] * ($n * $fref) ** 2 / 1e6}]
+        figure dither_weight_n${n}_lsb [expr {[dict get $local td] / [dict get $local tf]}]
+        set integ [integrator_for $local $n $pvt $coarse $mid]
+        set values {}
+        foreach amplitude {2e-12 4e-12} {
+            set params [model_params $local $n [file join $dir model bandwidth${n}_[expr {round($amplitude * 1e12)}]] \
+                bandwidth pvt $pvt coarse $coarse mid $mid integ $integ]
+            set band [::model::bandwidth $params {1e6 2e6 3e6 4e6 6e6 8e6} $amplitude]
+            incr ::model_cpu [expr {round([dict get $band cpu_s])}]
+            set value [expr {[dict get $band bandwidth] / 1e6}]
+            figure model_bandwidth_n${n}_[expr {round($amplitude * 1e12)}]ps_mhz $value
+            lappend values $value
+        }
+        lassign $values small large
+        set difference [expr {abs($large - $small) / $small}]
+        figure bandwidth_amplitude_difference_n${n}_pct [expr {100 * $difference}]
+        if {$difference > 0.10} { set agree 0 }
+        set margin [expr {min($small - 2.0, 5.0 - $small)}]
         if {$margin < $worst_margin} {
             set worst_margin $margin
-            set worst $value
+            set worst $small
         }
     }
-    figure bandwidth_mhz $worst
-    note "lock_time_us and rj_ps are not printed: the sequencer and the jitter budget are not built"
+    if {$agree} {
+        figure bandwidth_mhz $worst
+    } else {
+        note "bandwidth_mhz is not printed: the two modulation amplitudes disagree by more than 10%,\
+            so the figure is set by the test signal; the DCO noise that linearises the loop is not in\
+            the model yet"
+    }
+    note "spur_dbc and rss_gain_db are not printed: the DCO disturbances at the update, divider and\
+        reference edges are not in the model yet, and the code path alone says nothing of the circuit"
+    note "rj_ps is not printed: the random-jitter estimate is not built"
+    figure model_cpu_min [expr {$::model_cpu / 60.0}]
+    figure dco_cpu_min [expr {$::dco::cpu_seconds / 60.0}]
+    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds) / 60.0}]
     exit 0
 }
 
-# Period of the code held during a preset, where the dither bit stays at its preset carry
-proc held_period {params state} {
-    set fine [expr {[dict get $state integ] >> 6}]
-    set dither [lindex [::model::bank_bits [dict get $state coarse] [dict get $state mid] \
-        [dict get $state integ] [dict get $state sd]] 22]
-    return [::model::period $params [dict get $state coarse] [dict get $state mid] $fine $dither]
-}
+# Loop bench
 
-proc scaled {fit factor} {
-    foreach key {t0 tc tm tf td} { dict set fit $key [expr {[dict get $fit $key] * $factor}] }
-    return $fit
+# the model from reset finds the code, a law fitted there settles, and its state is handed over
+set n 16
+set run [reset_run $global $n 0.0 [file join $dir model reset]]
+if {[dict get $run locked_at] eq ""} { error "the model from reset did not lock at N = $n" }
+lassign [lmap key {pvt coarse mid} {dict get $run $key}] pvt coarse mid
+set local [law [local_fit [file join $dir dco local] $pvt $coarse $mid] [dict get $sweep scales]]
+note "local law at pvt $pvt coarse $coarse mid $mid: [dict map {key value} [dict remove $local scales] {format %.4g $value}]"
+figure dco_fine_lsb_mhz [expr {[dict get $local tf] * ($n * $fref) ** 2 / 1e6}]
+figure dither_weight_lsb [expr {[dict get $local td] / [dict get $local tf]}]
+set integ [integrator_for $local $n $pvt $coarse $mid]
+set params [model_params $local $n [file join $dir model settle] settle pvt $pvt coarse $coarse \
+    mid $mid integ $integ cycles 300]
+set settle [model_run $params]
+set handover [::model::settled_state $settle 280]
+foreach key {pvt coarse mid} {
+    if {[dict get $handover $key] != [set $key]} { error "the settled model left its $key code" }
 }
-
-# The DCO runs slower in place than in its bench (code-line drive, leakage, step), so the model is
-# scaled to the period measured on the whole transistor deck at the handed-over code. A settle that
-# then moves to another band or mid code is calibrated again.
-set settings [transistor_settings $dir $n]
-dict set settings tstop 6.43e-9
-dict set settings ref_delay 1.0e-9
-dict set settings release_at 1e-6
-set params [model_params $local $n 1 [file join $dir model settle0] settle]
-dict set params cycles 300
-set handover [::model::settled_state [::model::run $params] 280]
-for {set attempt 1} {1} {incr attempt} {
-    if {$attempt > 3} { error "the model's band did not settle after three calibrations" }
-    set calibration [run_transistors [file join $dir calibration$attempt] $settings $handover]
-    set outs [::measure::window [dict get $calibration out] 1.5e-9 6.43e-9]
-    ::measure::require_edges $outs 8 "calibration period"
-    set period [expr {([lindex $outs end] - [lindex $outs 0]) / ([llength $outs] - 1)}]
-    set factor [expr {$period / [held_period $params $handover]}]
-    figure calibration${attempt}_period_ps [expr {$period * 1e12}]
-    figure calibration${attempt}_scale [expr {$factor}] %.5f
-    figure calibration${attempt}_cpu_s [dict get $calibration cpu_s]
-    set local [scaled $local $factor]
-    set params [model_params $local $n 1 [file join $dir model settle$attempt] settle]
-    dict set params cycles 300
-    set settle [::model::run $params]
-    set previous $handover
-    set handover [::model::settled_state $settle 280]
-    if {[dict get $handover coarse] == [dict get $previous coarse] &&
-        [dict get $handover mid] == [dict get $previous mid]} break
-}
-note "model settled: coarse [dict get $handover coarse] mid [dict get $handover mid] integ [dict get $handover integ] sd [dict get $handover sd] prbs [dict get $handover prbs]"
+note "model settled: pvt $pvt coarse $coarse mid $mid integ [dict get $handover integ]\
+    sd [dict get $handover sd] prbs [dict get $handover prbs]"
 set steady [::model::figures $settle 200 20]
 figure model_tie_steady_pp_ps [expr {[dict get $steady tie_pp] * 1e12}]
 
-# fb timing from the calibration, moved by the small period change to the final code
-set fbs [dict get $calibration fb]
+# Transistor runs
+
+proc transistor_settings {dir n} {
+    global root
+    return [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) root $root \
+        vdd $::env(SIGNOFF_VDD) tstep 1p maxstep 4p tref $::tref n $n \
+        vvp [file join $root build model sear_cosim.vvp] preset_file preset.txt state_file state.txt \
+        wave_file wave.txt dco_en_at 0.2e-9]
+}
+
+proc start_text {state law n} {
+    set lines [list "mode state" "ndiv $n" "rss_en 1" "midstep [expr {round(8.0 * [dict get $law tm] / [dict get $law tf])}]"]
+    foreach key {pvt coarse mid integ sd prbs} { lappend lines "$key [dict get $state $key]" }
+    lappend lines "kp_shift 3" "ki_shift 6"
+    return "[join $lines \n]\n"
+}
+
+proc run_transistors {folder settings state law} {
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] \
+        "set num_threads=1\nosdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]\n"
+    write_text [file join $folder preset.txt] [start_text $state $law [dict get $settings n]]
+    dict set settings code_bits [::model::bank_bits [dict get $state pvt] [dict get $state coarse] \
+        [dict get $state mid] [dict get $state integ] [dict get $state sd]]
+    dict set settings held_stop 150e-12
+    dict set settings held_file held.ic
+    dict set settings start_file start.ic
+    foreach file {wave.txt state.txt loop.log held.ic start.ic held.log} {
+        file delete -force [file join $folder $file]
+    }
+
+    # held state first, then the run from its node voltages
+    write_text [file join $folder held.sp] [::core::deck $settings held]
+    set cpu [run_ngspice $folder held.sp held.log]
+    if {![regexp {stop_short_ps = ([-+0-9.eE]+)} [read_text [file join $folder held.log]] -> short]
+        || abs($short) > 0.01} {
+        error "held start in $folder did not reach its stop time"
+    }
+    ::core::start_conditions [file join $folder held.ic] [file join $folder start.ic]
+    write_text [file join $folder loop.sp] [::core::deck $settings]
+    set stop [dict get $settings tstop]
+    set cpu [expr {$cpu + [run_ngspice $folder loop.sp loop.log $stop]}]
+    set log [read_text [file join $folder loop.log]]
+    # echo prints five digits, so the deck prints how far short of its stop time the run ended
+    if {![regexp {stop_short_ps = ([-+0-9.eE]+)} $log -> short] || abs($short) > 0.01} {
+        error "transistor run in $folder did not reach [format %.4g $stop] s"
+    }
+    if {[regexp -line {^.*sear_cosim: ERROR.*$} $log line]} { error $line }
+    set wave [file join $folder wave.txt]
+    set half [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    return [dict create cpu_s $cpu wave $wave \
+        out [::measure::crossings $wave 1 $half rise] \
+        fb [::measure::crossings $wave 3 $half rise] \
+        ref [::measure::crossings $wave 5 $half rise] \
+        rss_clock [::measure::crossings $wave 9 $half rise] \
+        states [::model::states [file join $folder state.txt]]]
+}
+
+# Mean of column (i(vdd)) between two times, trapezoidal
+proc mean_current {file from to} {
+    set current [::measure::column $file 7]
+    set sum 0.0
+    set previous_time {}
+    foreach time [dict get $current times] value [dict get $current values] {
+        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
+            set a [expr {max($previous_time, $from)}]
+            set b [expr {min($time, $to)}]
+            set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($b - $a)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [expr {$sum / ($to - $from)}]
+}
+
+# Period of the code the logic holds while the start file is loaded, dither at its carry
+proc held_period {params state} {
+    set bits [::model::bank_bits [dict get $state pvt] [dict get $state coarse] [dict get $state mid] \
+        [dict get $state integ] [dict get $state sd]]
+    return [::model::period $params [dict get $state pvt] [dict get $state coarse] [dict get $state mid] \
+        [expr {[dict get $state integ] >> 6}] [lindex $bits end]]
+}
+
+# In-place calibration. The DCO in the whole deck runs at another period than in its bench (code-line
+# drive, switching at the update instants, the time step), so the logic holds the handed-over code
+# with the loop open, the period is measured, and the integrator is moved by the difference from
+# the model's period at the same code.
+set settings [transistor_settings $dir $n]
+dict set settings tstop 10.4313e-9
+dict set settings ref_delay 1.0e-9
+dict set settings release_at 1e-6
+set law_params [::model::merge [dict merge $local [dict create n $n]]]
+set calibration [run_transistors [file join $dir calibration] $settings $handover $local]
+set outs [::measure::window [dict get $calibration out] 1.5e-9 10.43e-9]
+::measure::require_edges $outs 30 "calibration period"
+set period [expr {([lindex $outs end] - [lindex $outs 0]) / ([llength $outs] - 1)}]
+set model_period [held_period $law_params $handover]
+set unit [expr {[lindex [dict get $law_params scales] $pvt] * [dict get $law_params tf]}]
+set correction [expr {int(round(64 * ($model_period - $period) / $unit))}]
+figure calibration_period_ps [expr {$period * 1e12}]
+figure calibration_model_period_ps [expr {$model_period * 1e12}]
+figure calibration_correction_lsb [expr {$correction / 64.0}]
+figure calibration_cpu_s [dict get $calibration cpu_s]
+if {abs($correction) > 8 * 64} {
+    error "the DCO in place is [format %.1f [expr {$correction / 64.0}]] fine LSB off its bench law"
+}
+set start [dict replace $handover integ [expr {[dict get $handover integ] + $correction}]]
+if {([dict get $start integ] >> 6) < 1 || ([dict get $start integ] >> 6) > 63} {
+    error "the corrected integrator [dict get $start integ] leaves the fine range"
+}
+
+# Reference placement: the calibration's first fb edge after 4.7 ns, moved by the period change of the
+# corrected code, lands on a reference edge with the model's error at the edge after the handover,
+# and the edge before it is the last one the logic holds. There is no added error.
+set fbs [::measure::window [dict get $calibration fb] 4.7e-9 10.43e-9]
 set refs [dict get $calibration ref]
 if {[llength $fbs] < 1 || [llength $refs] < 1} { error "calibration run shows no fb or reference edge" }
-set start_at [dict get $settings dco_en_at]
-set elapsed_cycles [expr {([lindex $fbs end] - $start_at) / $period}]
-set final_period [held_period $params $handover]
-set fb_anchor [expr {[lindex $fbs end] + $elapsed_cycles * ($final_period - $period)}]
+set fb_at [lindex $fbs 0]
+set elapsed [expr {($fb_at - [dict get $settings dco_en_at]) / $period}]
+set final_period [expr {$period + [held_period $law_params $start] - $model_period}]
+set fb_anchor [expr {$fb_at + $elapsed * ($final_period - $period)}]
 set ref_latency [expr {[lindex $refs 0] - 1.0e-9}]
-
-# reference placed so that the first compared fb edge is 3 ps early
-set error_start -3e-12
-set tref [expr {1.0 / $fref}]
-set k0 [expr {int(floor(($fb_anchor - $ref_latency - 0.5e-9) / $tref))}]
-set ref_delay [expr {$fb_anchor - $error_start - $ref_latency - $k0 * $tref}]
-set first_compared [expr {$ref_delay + $ref_latency + $k0 * $tref}]
+set error_start [dict get $handover next_phase_error]
+set ref_delay [expr {$fb_anchor - $error_start - $ref_latency - $tref}]
+set first_compared [expr {$ref_delay + $ref_latency + $tref}]
 dict set settings ref_delay $ref_delay
-dict set settings release_at [expr {$first_compared + 2e-9}]
-dict set settings tstop [expr {$first_compared + ($cycles + 0.5) * $tref}]
-set loop [run_transistors [file join $dir transistors] $settings $handover]
+dict set settings release_at [expr {$first_compared - 0.5 * $tref}]
+dict set settings tstop [expr {$first_compared + ($cycles + 0.6) * $tref}]
+set loop [run_transistors [file join $dir transistors] $settings $start $local]
 set simulated [dict get $settings tstop]
 figure transistor_cpu_s [dict get $loop cpu_s]
 figure rate_ns_per_cpu_min [expr {$simulated * 1e9 / ([dict get $loop cpu_s] / 60.0)}]
 
-# cycle by cycle: one fb edge a reference cycle, N output edges between fb edges, error fb - ref
+# the model from the same state
+set params [dict merge [model_params $local $n [file join $dir model replay] replay] \
+    [::model::restart_params $handover] [dict create cycles [expr {$cycles + 1}]]]
+set replay [model_run $params]
+set replay_edges [::model::edges $replay]
+
+# cycle by cycle: error fb - ref, DCO edges in each fb cycle, decisions, RSS first-flop margin
 set refs [::measure::window [dict get $loop ref] [expr {$first_compared - 0.1e-9}] $simulated]
+set refs [lrange $refs 0 [expr {$cycles - 1}]]
+if {[llength $refs] < $cycles} { error "the transistor run holds [llength $refs] of $cycles compared cycles" }
 set fbs [dict get $loop fb]
 set outs [dict get $loop out]
 set errors {}
-set counts_ok 1
-foreach ref [lrange $refs 0 end-1] next [lrange $refs 1 end] {
-    set near [::measure::window $fbs [expr {$ref - 0.5 * $tref}] [expr {$ref + 0.5 * $tref}]]
-    if {[llength $near] != 1} { set counts_ok 0; note "cycle at $ref s has [llength $near] fb edges"; continue }
-    lappend errors [expr {[lindex $near 0] - $ref}]
+set counts {}
+set margins {}
+foreach ref $refs {
+    set fb [::measure::nearest $fbs $ref]
+    if {abs($fb - $ref) > 0.5 * $tref} { error "no fb edge near the reference edge at $ref s" }
+    lappend errors [expr {$fb - $ref}]
+    lappend counts [llength [::measure::window $outs $fb [::measure::first_after $fbs $fb]]]
+    set before [::measure::last_before [dict get $loop rss_clock] $ref]
+    set after [::measure::first_after [dict get $loop rss_clock] $ref]
+    lappend margins [expr {min($ref - $before, $after - $ref)}]
 }
-foreach fb [lrange $fbs 0 end-1] fb_next [lrange $fbs 1 end] {
-    if {$fb < $first_compared - 0.1e-9} continue
-    set count [llength [::measure::window $outs $fb $fb_next]]
-    if {$count != $n} { set counts_ok 0; note "fb cycle at $fb s holds $count output edges" }
-}
-set compared [llength $errors]
-if {$compared < $cycles} { set counts_ok 0; note "only $compared compared cycles" }
-set worst_late 0.0
-foreach error [lrange $errors 10 end] { set worst_late [expr {max($worst_late, abs($error))}] }
-set crossed 0
-foreach error $errors { if {$error * $error_start < 0} { set crossed 1 } }
-set locked [expr {$counts_ok && $worst_late <= 15e-12 && $crossed}]
-figure first_error_ps [expr {[lindex $errors 0] * 1e12}]
-figure worst_error_after_10_ps [expr {$worst_late * 1e12}]
-figure error_crossed_zero $crossed %d
-figure counts_ok $counts_ok %d
-figure locked $locked %d
-note "the lock flag of the logic is not built, so locked is read from the waveform alone"
+set replay_refs [lrange [dict get $replay_edges ref] 0 [expr {$cycles - 1}]]
+set model_errors [lmap ref $replay_refs {expr {[::measure::nearest [dict get $replay_edges fb] $ref] - $ref}}]
 
-# last 20 cycles: TIE, static phase error, power
-set window_start [lindex $refs end-21]
-set window_stop [lindex $refs end-1]
-set tie [::measure::tie $outs $n $fref $window_start 20]
-figure tie_pp_ps [expr {$tie * 1e12}]
-set mean [::measure::static_phase_error $fbs $refs $window_start $window_stop]
-figure static_phase_error_signed_ps [expr {$mean * 1e12}]
-figure static_phase_error_ps [expr {abs($mean) * 1e12}]
+# decisions applied at the compared edges, from the logic's running count
+set decisions {}
+set previous {}
+foreach row [dict get $loop states] {
+    set time [expr {[dict get $row time_ps] * 1e-12}]
+    if {$time < [lindex $refs 0] - 0.5 * $tref} continue
+    if {$previous ne ""} { lappend decisions [expr {[dict get $row decisions] - $previous}] }
+    set previous [dict get $row decisions]
+}
+set decisions [lrange $decisions 0 [expr {$cycles - 1}]]
+if {[llength $decisions] < $cycles} { error "the logic's state file holds [llength $decisions] decisions" }
+
+set judgement [::measure::lock_judgement $counts $n $errors $model_errors $decisions]
+figure first_error_ps [expr {[lindex $errors 0] * 1e12}]
+figure model_first_error_ps [expr {[lindex $model_errors 0] * 1e12}]
+figure worst_error_ps [expr {[dict get $judgement worst_error] * 1e12}]
+figure decision_sign_changes [dict get $judgement sign_changes] %d
+figure drift_against_model_ps [expr {[dict get $judgement drift] * 1e12}]
+figure counts_ok [dict get $judgement count_ok] %d
+figure rss_sample_margin_ps [expr {[tcl::mathfunc::min {*}$margins] * 1e12}]
+foreach reason [dict get $judgement reasons] { note "not locked: $reason" }
+set locked [dict get $judgement locked]
+figure locked $locked %d
+set lock_rows [lmap row [dict get $loop states] {
+    expr {[dict get $row time_ps] * 1e-12 > [lindex $refs end-19] ? [dict get $row lock] : [continue]}
+}]
+figure logic_lock_flag [expr {[llength $lock_rows] > 0 && [tcl::mathfunc::min {*}$lock_rows]}] %d
+
+# last 20 cycles: TIE, static phase error and power, only when the loop holds lock
+set window_start [lindex $refs end-19]
+set window_stop [expr {[lindex $refs end] + $tref}]
 set current [mean_current [dict get $loop wave] $window_start $window_stop]
 figure power_mw [expr {-$current * $::env(SIGNOFF_VDD) * 1e3}]
-
-# the model from exactly the transistor run's start and window
-set params [model_params $local $n 1 [file join $dir model replay] replay]
-foreach key {coarse mid integ sd prbs} { dict set params $key [dict get $handover $key] }
-dict set params phase_error $error_start
-dict set params cycles [expr {$cycles + 1}]
-set replay [::model::run $params]
-set replay_edges [::model::edges $replay]
-set replay_refs [dict get $replay_edges ref]
-set replay_tie [::measure::tie [dict get $replay_edges out] $n $fref [lindex $replay_refs end-21] 20]
-figure model_tie_window_pp_ps [expr {$replay_tie * 1e12}]
-figure model_tie_difference_ps [expr {abs($replay_tie - [dict get $steady tie_pp]) * 1e12}]
-
-# phase error by cycle, transistors against the model from the same start
-set replay_errors {}
-foreach ref [lrange $replay_refs 0 end-1] {
-    lappend replay_errors [expr {[::measure::nearest [dict get $replay_edges fb] $ref] - $ref}]
+if {$locked} {
+    set tie [::measure::tie $outs $n $fref $window_start 20]
+    figure tie_pp_ps [expr {$tie * 1e12}]
+    set mean [::measure::static_phase_error $fbs $refs $window_start $window_stop]
+    figure static_phase_error_signed_ps [expr {$mean * 1e12}]
+    figure static_phase_error_ps [expr {abs($mean) * 1e12}]
+} else {
+    note "tie_pp_ps and static_phase_error_ps are not printed: the loop does not hold lock"
 }
-set lines [list "# cycle transistor_error_ps model_error_ps"]
-set index 0
-foreach error $errors {
-    set model_error [lindex $replay_errors $index]
-    if {$model_error eq ""} { set model_error NaN } else { set model_error [format %.4f [expr {$model_error * 1e12}]] }
-    lappend lines "$index [format %.4f [expr {$error * 1e12}]] $model_error"
-    incr index
+set replay_tie [::measure::tie [dict get $replay_edges out] $n $fref [lindex $replay_refs end-19] 20]
+figure model_tie_window_pp_ps [expr {$replay_tie * 1e12}]
+
+# phase error by cycle, transistors against the model from the same state
+set lines [list "# cycle transistor_error_ps model_error_ps rss_margin_ps decision"]
+foreach error $errors model_error $model_errors margin $margins decision $decisions index [lsearch -all $errors *] {
+    lappend lines [format "%d %.4f %.4f %.2f %d" $index [expr {$error * 1e12}] [expr {$model_error * 1e12}] \
+        [expr {$margin * 1e12}] $decision]
 }
 write_text [file join $dir lock_transient.txt] "[join $lines \n]\n"
+set transistor_cpu [expr {[dict get $calibration cpu_s] + [dict get $loop cpu_s]}]
+figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $transistor_cpu) / 60.0}]

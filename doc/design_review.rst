@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan went through two reviews, before and during the first build, which worked each finding below as a
-concrete failing case by reading and arithmetic. The table keeps the case, its severity, the fix that went into the plan or the design, and the
-test or run that covers it. Where that test or run is not built yet, the entry says so and the item stands on
-``signoff/pending``.
+The design went through three reviews: one before any design work, one before the first loop closed, and one
+of the first closed loop's netlists, benches, waveforms, logic and model. Each worked its findings as concrete
+failing cases by reading and arithmetic. The tables keep the case, its severity, the fix that went into the
+design, and the test or run that covers it. Where that test or run is not built yet, the entry says so and the
+item stands on ``signoff/pending``.
 
 First review
 ------------
@@ -24,34 +25,38 @@ First review
      - critical
      - Count ``clk_cnt`` (DCO divided by 4), a 3-step mid search replaces a fine search, a fine end stop returns
        to the search, ``cal_fail`` from reach.
-     - Logic bench over every band, N and corner fit. Not built yet (the searches and the sequencer are later
-       work); listed.
+     - ``logic`` bench cases R1_bands (5,611 starts over every band boundary at N = 14 to 18, every fit of
+       the envelope: the chosen band reaches the target with 4 LSB to spare) and R1_cal_fail (targets 1%
+       inside and outside the end bands), both passing.
    * - R2
      - Lock declared on short decision runs never rises with three cycles of latency, sigma-delta and RSS, and
        loss of lock fires every few microseconds.
      - critical
      - Lock from the counted frequency, the decision balance and a fine code off its stops; loss on a count
        error, a held end stop or a large balance; NDIV writes and a reference watchdog restart the search.
-     - Logic bench cases for lock, NDIV changes and a stopped reference. Not built yet; listed.
+     - ``logic`` bench cases R2_pattern, R2_ndiv and R2_ref_stop pass. R2_lock_hold fails with 70 fs of
+       white period jitter (lock falls once to three times in 500 µs at N = 14 to 18, on the ±48 balance
+       limit) and is a listed miss on the row ``logic_bench``: the noise of the ring is not measured yet, and
+       with it the fine LSB and the loss threshold are to be set.
    * - R3
      - Ideal coarse capacitors follow ``cscale`` while gate-capacitor units do not, so band overlap falls to 12%
        at the slow corner and the top band misses 4.5 GHz.
      - critical
      - Every bank is built from one FinFET gate-capacitor device, a 3-bit mid bank widens each band, overlap is
        measured at the codes the logic can reach.
-     - ``dco`` bench at every corner in CI, overlap of every adjacent pair printed; the three-corner figures are
-       in ``doc/notes/dco-band-overlap.md``. The wire-doubling run and the slow-cold and fast-hot crossings are
-       not run yet; listed.
+     - ``dco`` bench at every corner in CI, overlap of every adjacent pair printed (36.8% at tt, slow and
+       fast, ``doc/dco.md``). The wire-doubling run and the slow-cold and fast-hot crossings are not run yet;
+       listed.
    * - R4
      - With the proportional path alone the bandwidth looked like 3 MHz, but the integral zero and three cycles
        of latency give 8 to 10 MHz with peaking at a 2 MHz fine LSB.
      - critical
      - The mid bank frees the fine LSB from coverage, the LSB is set from the model's measured closed-loop
        bandwidth with the noise present.
-     - ``model`` bench prints the closed-loop bandwidth at N = 14, 16 and 18 at every corner (4.46, 4.18 and
-       5.75 MHz at tt with 2 ps of reference modulation), and the row takes the one nearest a limit, so
-       N = 18 misses 5 MHz; listed. The run
-       with the DCO noise present is not built yet; listed.
+     - ``model`` bench measures the closed-loop bandwidth at N = 14, 16 and 18 at every corner, from the law
+       fitted where the sequencer settled, at 2 and 4 ps of modulation, and prints ``bandwidth_mhz`` only when
+       the two agree within 10%. Without the DCO noise they do not, so the row is listed until the noise is
+       in the model.
    * - R5
      - A transistor run from a large phase error does not settle within any affordable window, so its TIE and
        static phase error come from the injected offset.
@@ -73,24 +78,27 @@ First review
        1 ± 7/N.
      - minor
      - The PRBS steps three times per reference cycle.
-     - RTL bench checks that all 64 ordered selection pairs occur. The model's histogram of update intervals
-       is not built yet.
+     - ``logic`` bench case R7_selection: all 64 ordered pairs occur and the update intervals span exactly
+       1 ± 7/N; passing, and a planted once-stepped PRBS (``tests/cases/logic_prbs_single_step.patch``) fails
+       it in ``tests/logic_bench.test``.
    * - R8
      - A 6-bit fine field cannot hold 64.
      - minor
      - 7 bits.
-     - The register block is not built yet; the RTL bench decodes codes 0 and 64.
+     - ``logic`` bench case R8_code writes and reads CODE with fine 0, 37 and 64 and counts the units the DCO
+       sees; passing.
    * - R9
      - Eight uniformly chosen copies lower the update spur by only 3 to 5 dB, so the 10 dB stretch row is
        probably out of reach.
      - minor
      - None now. The row stays a printed stretch.
-     - ``model`` bench prints ``rss_gain_db``.
+     - ``model`` bench, once the disturbances are in the model (S1); listed.
    * - R10
      - At odd N ``fb`` is not 50% duty, which biases the sampling detector from large errors.
      - minor
      - Restart the divider on ``c0`` before phase acquisition.
-     - Model acquisition at N = 15 and 17 from the restart. Not built yet; listed.
+     - ``model`` bench runs every N from reset through the sequencer, the divider restart included, at two
+       start phases of the DCO, and prints the lock time of each.
 
 Second review
 -------------
@@ -116,8 +124,9 @@ Second review
        the mid search, dropping the transmit clock.
      - major
      - In tracking, step the mid bank by one near a fine end and offset the fine code by the measured step.
-     - Not built yet (tracking handover is part of the sequencer); the rule is in the plan of the logic and
-       the case is listed.
+     - ``logic`` bench case S2_P2_drift: noiseless, seven handovers in both directions with no loss of lock
+       and 1.6 ps of worst error. With 70 fs of period jitter lock falls up to 12 times in 2 ms on the balance
+       limit, a listed miss on ``logic_bench`` with the same cause as R2.
    * - S3
      - Divide-by-5 is never run on transistors, so N = 14, 15, 17 and 18 can miscount unseen.
      - major
@@ -130,7 +139,7 @@ Second review
      - major
      - Allow 256 cycles at an end stop before lock, and step the gear down after a clipped window whose
        decisions changed sign.
-     - Not built yet (gear shifting); the rule is in the plan of the logic and the case is listed.
+     - ``logic`` bench case S4_end_stop: targets 3 to 6 LSB from either end of the whole range lock; passing.
    * - S5
      - At the final gear a short transistor run corrects too little to prove the loop gain or the sign of
        correction, and ``locked`` accepts an error that never moves.
@@ -142,4 +151,144 @@ Second review
      - 64-cycle mid counts can leave the target outside the fine range.
      - major
      - Count 128 cycles in all three mid steps, threshold half a mid step from the target.
-     - Not built yet (mid search); the rule is in the plan of the logic and the case is listed.
+     - ``logic`` bench case S6_P4: after the mid search every target lies at fine 10.1 to 57.2 at N = 14 over
+       the envelope; passing. The probes sit half a count from the threshold
+       (``doc/notes/logic-mid-search-bias.md``).
+
+Review of the first loop
+------------------------
+
+The third review read the first closed loop's netlists, benches, waveforms, logic and model, and then the revised
+design once more. It worked cases from the committed files and plots with cycle recurrences and probes of the
+measurement code; no circuit was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The ``loop`` bench judged lock on a window that still held its start: the transistor error climbed from
+       -3.6 to +2.8 ps over all 24 cycles, and a 0.28 ps-a-cycle ramp with no feedback reads locked, 5.3 ps
+       of TIE and 0.2 ps of static phase error.
+     - critical
+     - The transistors start in lock from the model's settled state with no added error, after an in-place
+       calibration of the integrator; ``::measure::lock_judgement`` needs N edges every cycle, the error within
+       15 ps, two sign changes of the decisions and under 1 ps of drift of transistor less model over the last
+       20 cycles. TIE and static phase error are printed only when it holds.
+     - ``tests/measure.test``: an open-loop ramp, a wrong-sign loop, a 10 ps offset the model lacks and the
+       first build's recorded trajectory (``tests/cases/loop_first_build.txt``) all read 0, and a correct loop
+       at every phase of its limit cycle reads 1. ``loop`` bench at every corner: LOOP_RESULT
+   * - L2
+     - TIE and spur extraction read a 2 GHz clock judged at 4 GHz, a clock missing every fourth edge, or two
+       edges as a small TIE.
+     - major
+     - Every TIE, spur and transfer window must hold one edge a cycle of the expected clock and as many edges
+       as its span holds cycles.
+     - The three cases and three more are tests in ``tests/measure.test`` that must fail; they do.
+   * - L3
+     - ``spur_dbc`` and ``rss_gain_db`` came from the code path alone, so the spur row passed whatever the
+       circuit does.
+     - major
+     - Neither is printed until the measured disturbances are in the model (S1).
+     - ``model`` bench prints neither and says why; ``reference_spur`` stands on ``signoff/pending`` at every
+       corner.
+   * - L4
+     - The noiseless bandwidth depends on the test amplitude and moved between two runs.
+     - major
+     - Measure at two amplitudes with the DCO noise present; a difference over 10% withholds the figure.
+     - ``model`` bench measures at 2 and 4 ps at N = 14, 16 and 18 and prints the difference. The noise is not
+       in the model yet, so the figures disagree and ``loop_bandwidth`` is listed.
+   * - L5
+     - Only the DCO was fitted at the corner; the model's divider delay, clock phases, detector offset and
+       ``fb_b`` skew were not the circuit's.
+     - major
+     - Every block figure measured at the corner in the same script run and passed to the model.
+     - The DCO law, the PVT scales, a local fit where each N settles and the mid step come from the corner in
+       the same run. The block delays, clock phases, duty, offset and skew do not yet; listed as
+       ``model_block_figures``.
+   * - L6
+     - A 4 ps maximum step lengthens the period by 0.13%, and the calibration absorbs only its mean.
+     - major
+     - Keep 4 ps only if one run at 2 ps moves the trajectory by under 0.5 ps.
+     - Not run yet; listed as ``step_size_check``. The first build's core stopped with a time step too small
+       at 17.5 ns when run at 2 ps.
+   * - L7
+     - The code registers held their outputs dynamically for up to 5.7 ns, with 71 mV of droop after 4 ns at
+       slow; a flipped coarse bit moves the DCO by a band.
+     - major
+     - Static flops (``cells/code_dff.sch``) with a clock-gated keeper fed from its own inverter.
+     - ``code_reg`` bench at 6 and 2 ns spacing with the DCO's cells as loads at every corner, and once at
+       fast-hot outside CI: at most 8.8 mV of droop after 6 ns (``doc/code_reg.md``).
+   * - L8
+     - The unregulated ring runs at 0.71 to 1.38 times its typical frequency over the corners, so no code
+       reaches the range at slow or fast.
+     - critical
+     - PVT bank of driver and cross-coupled legs, 2.4:1 in eight settings, found by a counted search.
+     - ``dco`` bench: 1.89 to 7.69 GHz at tt, 1.40 to 5.60 at slow, 2.39 to 10.16 at fast, 36.8% overlap at
+       each (``doc/dco.md``); the crossings are not run yet (listed).
+   * - L9
+     - The transistor deck's ``uic`` start stopped with a time step too small at 34 ps at the fast corner.
+     - major
+     - A 150 ps held start with gear integration, whose core node voltages start the trap run.
+     - ``loop`` bench at fast.
+   * - L10
+     - The detector bench drove ``fb`` and ``fb_b`` without the divider's skew.
+     - minor
+     - Drive them from two flops as the divider does.
+     - ``bbpd`` bench at every corner prints ``offset_ps`` (-0.06, -0.89 and +0.17 ps) and ``fb_skew_ps``
+       (4.6, 5.7 and 3.7 ps at tt, slow and fast); the skew moves the offset by far less than half its size.
+   * - L11
+     - The RSS first flop's in-lock sampling margin was never printed.
+     - minor
+     - Print it every cycle.
+     - ``loop`` bench prints ``rss_sample_margin_ps`` and the margin of every cycle in ``lock_transient.txt``.
+   * - L12
+     - The code and select lines came from ideal bridges, and the logic's inputs loaded nothing.
+     - minor
+     - Kit-device stand-ins for the logic's cells.
+     - Transistor deck: every logic output drives its line through an x2 inverter of kit devices, and
+       ``clk_ref``, ``upd_clk``, ``early_q`` and ``clk_cnt`` each load a cell input.
+   * - L13
+     - The filter's gains could not exceed 1 LSB, and a Ki shift of 7 gave zero silently.
+     - minor
+     - Gains up to 16 LSB; shifts outside the table are refused.
+     - ``tests/rtl/sear_ctrl_tb.sv`` checks the gear rules and the 16 LSB top gear; GEAR refuses shifts
+       outside 0 to 6.
+   * - L14
+     - Presets were test-only ports, and ``12abc`` loaded as 12.
+     - minor
+     - Presets are register writes (CODE and STATE); a garbled start file is an error.
+     - ``tests/rtl.test`` runs 13 bad start files from ``tests/cases`` and one missing file; each gives an
+       ERROR line and unknown outputs.
+   * - P1
+     - A loop started 3 ps off at the final gear needs 20 to 26 cycles to cross zero, so a drift bound on the
+       transistor error alone fails a good loop.
+     - critical
+     - Start in lock with no added error and bound the drift of transistor less model.
+     - As L1; the ``step`` bench that shows the correction's sign is not built yet (listed).
+   * - P2
+     - A mid step counted during the search is known only to 7 to 10 LSB, and a handover with 1 LSB of error
+       costs lock.
+     - major
+     - MIDSTEP register in fine LSB with three fractional bits; the model writes 8 tm/tf from the corner's fit.
+     - ``logic`` bench S2_P2_drift, noiseless: seven handovers in both directions without loss of lock.
+   * - P3
+     - The CPU budgets were short by 1.3 to 4 times.
+     - major
+     - Budgets recomputed, bands swept at one setting, CI bound 90 minutes on 8 cores.
+     - CI log prints every bench's run time at every corner beside its budget.
+   * - P4
+     - A 32-cycle band count at N = 14 could leave the target 25 LSB past the chosen band.
+     - major
+     - Band search with 48-cycle counts, probed half a band step and half a count off the threshold.
+     - ``logic`` bench S6_P4 and R1_bands at every band boundary at N = 14; passing.
+   * - P5
+     - Integrator windup at the top gears made acquisition take up to 670 cycles.
+     - major
+     - 16-cycle windows at the four top gears, 16-cycle PVT counts.
+     - ``model`` bench runs every N from reset at two start phases; worst lock time LOCK_RESULT.

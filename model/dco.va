@@ -2,16 +2,16 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module dco(coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2,
+module dco(pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2,
            row0, row1, row2, row3, row4, row5, row6, row7,
            col0, col1, col2, col3, col4, col5, col6, dither, dco_en,
            ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss);
-  input coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2;
+  input pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2;
   input row0, row1, row2, row3, row4, row5, row6, row7;
   input col0, col1, col2, col3, col4, col5, col6, dither, dco_en;
   output ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7;
   inout vdd, vss;
-  electrical coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2;
+  electrical pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2;
   electrical row0, row1, row2, row3, row4, row5, row6, row7;
   electrical col0, col1, col2, col3, col4, col5, col6, dither, dco_en;
   electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss;
@@ -22,6 +22,16 @@ module dco(coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2,
   parameter real tm = 4e-12;
   parameter real tf = 50e-15;
   parameter real td = 50e-15;
+
+  // period scale of each PVT setting against the setting of the fit
+  parameter real s0 = 1.0 from (0:inf);
+  parameter real s1 = 1.0 from (0:inf);
+  parameter real s2 = 1.0 from (0:inf);
+  parameter real s3 = 1.0 from (0:inf);
+  parameter real s4 = 1.0 from (0:inf);
+  parameter real s5 = 1.0 from (0:inf);
+  parameter real s6 = 1.0 from (0:inf);
+  parameter real s7 = 1.0 from (0:inf);
 
   // The phase is carried as fnom*t plus a small integrated residue, so the
   // integrator never holds thousands of cycles and its tolerances stay tight.
@@ -39,7 +49,7 @@ module dco(coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2,
   parameter real step_before = 2e-12 from (0:inf);
   parameter real step_max = 25e-12 from (0:inf);
 
-  real half, width, en;
+  real half, width, en, p0b, p1b, p2b, scale;
   real c0b, c1b, c2b, c3b, m0b, m1b, m2b, db;
   real r[0:7], c[0:7];
   real rowprev, on, fine, coarse, mid, period, phi, x, dist, dmin, steep, wait_time;
@@ -58,6 +68,9 @@ module dco(coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2,
     width = 0.05 * half + 1e-3;
 
     // code lines
+    p0b = bit(V(pvt0, vss), half, width);
+    p1b = bit(V(pvt1, vss), half, width);
+    p2b = bit(V(pvt2, vss), half, width);
     c0b = bit(V(coarse0, vss), half, width);
     c1b = bit(V(coarse1, vss), half, width);
     c2b = bit(V(coarse2, vss), half, width);
@@ -97,7 +110,9 @@ module dco(coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2,
 
     coarse = c0b + 2.0 * c1b + 4.0 * c2b + 8.0 * c3b;
     mid = m0b + 2.0 * m1b + 4.0 * m2b;
-    period = t0 + tc * coarse + tm * mid + tf * fine + td * db;
+    scale = (1 - p2b) * ((1 - p1b) * ((1 - p0b) * s0 + p0b * s1) + p1b * ((1 - p0b) * s2 + p0b * s3))
+          + p2b * ((1 - p1b) * ((1 - p0b) * s4 + p0b * s5) + p1b * ((1 - p0b) * s6 + p0b * s7));
+    period = scale * (t0 + tc * coarse + tm * mid + tf * fine + td * db);
 
     phi = phi0 + fnom * $abstime + idt(en / period - fnom, 0.0);
 

@@ -57,10 +57,10 @@ aand7 [c7 cb8 sel7] p7 mux_and
 aor [p0 p1 p2 p3 p4 p5 p6 p7] rm_clk mux_or
 .ends
 
-* Code register, bit order coarse0..3 mid0..2 row0..7 col0..6 dither; ic_k is the code at start
-.subckt sear_code_reg rm_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22
-+ params: t_reg=25p ic0=0 ic1=0 ic2=0 ic3=0 ic4=0 ic5=0 ic6=0 ic7=0 ic8=0 ic9=0 ic10=0 ic11=0 ic12=0 ic13=0 ic14=0 ic15=0 ic16=0 ic17=0 ic18=0 ic19=0 ic20=0 ic21=0 ic22=0
+* Code register, bit order pvt0..2 coarse0..3 mid0..2 row0..7 col0..6 dither; ic_k is the code at start
+.subckt sear_code_reg rm_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25
++ params: t_reg=25p ic0=0 ic1=0 ic2=0 ic3=0 ic4=0 ic5=0 ic6=0 ic7=0 ic8=0 ic9=0 ic10=0 ic11=0 ic12=0 ic13=0 ic14=0 ic15=0 ic16=0 ic17=0 ic18=0 ic19=0 ic20=0 ic21=0 ic22=0 ic23=0 ic24=0 ic25=0
 .model reg0 d_dff clk_delay={t_reg-1p} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={ic0}
 areg0 d0 rm_clk NULL NULL q0 NULL reg0
 .model reg1 d_dff clk_delay={t_reg-1p} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={ic1}
@@ -107,6 +107,12 @@ areg20 d20 rm_clk NULL NULL q20 NULL reg20
 areg21 d21 rm_clk NULL NULL q21 NULL reg21
 .model reg22 d_dff clk_delay={t_reg-1p} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={ic22}
 areg22 d22 rm_clk NULL NULL q22 NULL reg22
+.model reg23 d_dff clk_delay={t_reg-1p} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={ic23}
+areg23 d23 rm_clk NULL NULL q23 NULL reg23
+.model reg24 d_dff clk_delay={t_reg-1p} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={ic24}
+areg24 d24 rm_clk NULL NULL q24 NULL reg24
+.model reg25 d_dff clk_delay={t_reg-1p} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={ic25}
+areg25 d25 rm_clk NULL NULL q25 NULL reg25
 .ends
 
 * Bang-bang detector: fb sampled on the rising reference edge after t_decide, early_q

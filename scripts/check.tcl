@@ -45,6 +45,36 @@ if {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
     incr failed
 }
 
+# run time of each bench at each corner, from its run folder: every bench is one thread, so on a
+# machine with a core for each run this is its CPU time
+proc bench_minutes {folder} {
+    set files [glob -nocomplain -directory $folder -type f *]
+    if {$files eq ""} { return "" }
+    set first [tcl::mathfunc::min {*}[lmap file $files {file mtime $file}]]
+    set last $first
+    foreach file [glob -nocomplain -directory $folder -type f *.log] {
+        set last [expr {max($last, [file mtime $file])}]
+    }
+    return [expr {($last - $first) / 60.0}]
+}
+
+set budgets {dco 10 phases 10 model 35 loop 46 step 50 logic 5 flow 15}
+puts "\nBench run time, minutes on one thread (budget a corner where one is set):"
+set total 0.0
+foreach bench_folder [lsort [glob -nocomplain -directory build/signoff/sear/spec -type d *]] {
+    set bench [file tail $bench_folder]
+    set cells {}
+    foreach corner_folder [lsort [glob -nocomplain -directory $bench_folder -type d *]] {
+        set minutes [bench_minutes $corner_folder]
+        if {$minutes eq ""} continue
+        set total [expr {$total + $minutes}]
+        lappend cells "[file tail $corner_folder] [format %.1f $minutes]"
+    }
+    set budget [expr {[dict exists $budgets $bench] ? "budget [dict get $budgets $bench]" : ""}]
+    puts [format "  %-12s %-40s %s" $bench [join $cells ", "] $budget]
+}
+puts [format "  all benches: %.0f minutes" $total]
+
 # open items
 puts "\nOpen items (signoff/pending):"
 set handle [open signoff/pending]

@@ -2,18 +2,11 @@
 
 namespace eval ::core {
     variable blocks {dco divider prescale bbpd rss_chain code_reg sear_analog}
-    variable code_lines {coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2
+    variable code_lines {pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2
         row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither}
 }
 
-# divider controls for N = 4P + S
-proc ::core::ratio_bits {n} {
-    set table {14 {0 0 1} 15 {0 1 1} 16 {1 0 0} 17 {1 1 0} 18 {1 0 1}}
-    if {![dict exists $table $n]} { error "divide ratio $n is outside 14..18" }
-    return [dict get $table $n]
-}
-
-# Instances of tspc_dff in a block file: list of {instance qb_net}
+# Instances of tspc_dff or code_dff in a block file: list of {instance qb_net}
 proc ::core::flops {file} {
     set handle [open $file]
     set text [read $handle]
@@ -21,7 +14,7 @@ proc ::core::flops {file} {
     set found {}
     foreach line [split $text \n] {
         set tokens [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $tokens end] eq "tspc_dff" && [string index [lindex $tokens 0] 0] eq "x"} {
+        if {[lindex $tokens end] in {tspc_dff code_dff} && [string index [lindex $tokens 0] 0] eq "x"} {
             lappend found [list [lindex $tokens 0] [lindex $tokens 4]]
         }
     }
@@ -35,7 +28,7 @@ proc ::core::flop_conditions {root code_bits level} {
     set conditions {}
     foreach {block instance} $instances {
         set flops [flops [file join $root spice $block.spice]]
-        if {$flops eq ""} { error "no tspc_dff found in spice/$block.spice" }
+        if {$flops eq ""} { error "no flop found in spice/$block.spice" }
         foreach flop $flops {
             lassign $flop name qb
             set value 0
@@ -45,6 +38,8 @@ proc ::core::flop_conditions {root code_bits level} {
             }
             set qb_level [expr {$value ? 0 : $level}]
             set condition "v(xcore.$instance.$name.b)=$level v(xcore.$instance.$qb)=$qb_level"
+            # the code flops' keeper inverter must agree with qb, or the keeper fights the state
+            if {$block eq "code_reg"} { append condition " v(xcore.$instance.$name.qk)=[expr {$level - $qb_level}]" }
             # the detector's flop runs on the inverted reference, high at the start, where a floats
             if {$block eq "bbpd"} { append condition " v(xcore.$instance.$name.a)=$level" }
             lappend conditions $condition
@@ -53,13 +48,12 @@ proc ::core::flop_conditions {root code_bits level} {
     return $conditions
 }
 
-# settings: header netlist root vdd tstop tstep maxstep tref ref_delay dco_en_at release_at n rss_en
-#           vvp preset_file state_file wave_file
-proc ::core::deck {settings} {
+# settings: header netlist root vdd tstop tstep maxstep tref ref_delay dco_en_at release_at n
+#           vvp preset_file state_file wave_file held_stop held_file start_file; phase is held or run
+proc ::core::deck {settings {phase run}} {
     variable blocks
     variable code_lines
     dict with settings {}
-    lassign [ratio_bits $n] p4 s0 s1
     set level [expr {$vdd}]
     set lines {}
     lappend lines "SEAR transistor loop, N = $n"
@@ -92,55 +86,108 @@ proc ::core::deck {settings} {
     lappend lines "ren en_src en_drive 200"
     lappend lines "xendrv en_drive dco_en vbench 0 bench_buf"
     lappend lines ""
-    lappend lines "* divide ratio and restart: the register block is not built, so these are tied"
-    foreach {net value} [list p4 $p4 s0 $s0 s1 $s1 restart 0] {
-        lappend lines "v$net ${net}_src 0 [expr {$value ? "{vdd}" : "0"}]"
-        lappend lines "r$net ${net}_src $net 1k"
-    }
-    lappend lines ""
-    lappend lines "* logic"
+    lappend lines "* logic: reset released, start file written while preset is high"
     lappend lines "vrst rst_src 0 {vdd}"
-    lappend lines "vrss rss_src 0 [expr {$rss_en ? "{vdd}" : "0"}]"
     lappend lines "vpreset preset_src 0 pwl(0 {vdd} [format %.12g $release_at] {vdd} [format %.12g [expr {$release_at + 20e-12}]] 0)"
-    lappend lines "abridge_in \[clk_ref rst_src upd_clk early_q rss_src preset_src\]"
-    lappend lines "+ \[d_clk_ref d_rst_n d_upd_clk d_early_q d_rss_en d_preset\] to_digital"
+    lappend lines "abridge_in \[clk_ref rst_src upd_clk early_q clk_cnt preset_src boot_src\]"
+    lappend lines "+ \[d_ref d_rst_n d_upd_clk d_early_q d_clk_cnt d_preset d_boot\] to_digital"
     lappend lines ".model to_digital adc_bridge in_low=[expr {$level / 2}] in_high=[expr {$level / 2}] rise_delay=1p fall_delay=1p"
-    set digital_out {}
-    set analog_out {}
-    foreach line $code_lines {
-        lappend digital_out d_$line
-        lappend analog_out d_${line}_a
+    # The register writes of the start file take eight clk_ref edges. Twelve boot pulses give them
+    # before the first reference edge, so the run needs no reference cycles spent on them.
+    set boot {0 0}
+    for {set k 0} {$k < 12} {incr k} {
+        set rise [expr {20 + 30 * $k}]
+        lappend boot ${rise}p 0 [expr {$rise + 1}]p {{vdd}} [expr {$rise + 12}]p {{vdd}} [expr {$rise + 13}]p 0
     }
-    foreach k {0 1 2 3 4 5 6 7} {
-        lappend digital_out d_sel$k
-        lappend analog_out sel$k
-    }
-    lappend lines "alogic \[d_clk_ref d_rst_n d_upd_clk d_early_q d_rss_en d_preset\]"
-    lappend lines "+ \[$digital_out\] sear_logic"
+    lappend lines "vboot boot_src 0 pwl([join $boot])"
+    lappend lines ".model merge d_or rise_delay=1p fall_delay=1p"
+    lappend lines "aclock \[d_ref d_boot\] d_clk_ref merge"
+    set driven [concat $code_lines {sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7} {restart p4 s0 s1}]
+    set digital_out [lmap line $driven {string cat logic_ $line}]
+    lappend lines "alogic \[d_clk_ref d_rst_n d_upd_clk d_early_q d_clk_cnt d_preset\]"
+    lappend lines "+ \[[lrange $digital_out 0 33] logic_dco_en [lrange $digital_out 34 end] logic_lock logic_cal_fail\]"
+    lappend lines "+ sear_logic"
     lappend lines ".model sear_logic d_cosim simulation=\"ivlng\""
     lappend lines "+ sim_args=\[\"$vvp\" \"+preset_file+$preset_file\" \"+state_file+$state_file\"\]"
+    lappend lines ""
+    # The bridges drive the complement into one kit inverter each, the output stage of an x2 cell,
+    # so the core sees a cell's source impedance and edges.
+    lappend lines "* logic outputs through cell output stages, logic inputs loading cell input pins"
+    lappend lines ".subckt cell_out in out vdd vss"
+    lappend lines "Np out in vdd vdd pmos_lvt l=20n nfin=3"
+    lappend lines "Nn out in vss vss nmos_lvt l=20n nfin=2"
+    lappend lines ".ends cell_out"
+    lappend lines ".subckt cell_in in vdd vss"
+    lappend lines "Np out in vdd vdd pmos_lvt l=20n nfin=2"
+    lappend lines "Nn out in vss vss nmos_lvt l=20n nfin=2"
+    lappend lines ".ends cell_in"
     lappend lines "abridge_out \[$digital_out\]"
-    lappend lines "+ \[$analog_out\] to_analog"
-    lappend lines ".model to_analog dac_bridge out_low=0 out_high=$level out_undef=[expr {$level / 2}] input_load=1f t_rise=15p t_fall=15p"
+    lappend lines "+ \[[lmap line $driven {string cat $line _b}]\] to_complement"
+    lappend lines ".model to_complement dac_bridge out_low=$level out_high=0 out_undef=[expr {$level / 2}] input_load=1f t_rise=15p t_fall=15p"
+    foreach line $driven {
+        set net [expr {$line in $code_lines ? "d_$line" : $line}]
+        lappend lines "xdrive_$line ${line}_b $net vbench 0 cell_out"
+    }
+    foreach net {clk_ref upd_clk early_q clk_cnt} {
+        lappend lines "xload_$net $net vbench 0 cell_in"
+    }
     lappend lines ""
     lappend lines "* analog core"
-    set code_inputs [lmap line $code_lines {string cat d_ $line _a}]
+    set code_inputs [lmap line $code_lines {string cat d_ $line}]
     lappend lines "xcore ref_in dco_en restart p4 s0 s1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 $code_inputs"
     lappend lines "+ clk_ref early_q upd_clk clk_cnt clk_out0 clk_out1 clk_out2 clk_out3 fb c0 vdd 0 sear_analog"
     lappend lines ""
-    lappend lines "* every TSPC flop starts precharged and holding; the code registers hold the handed-over code"
-    foreach condition [flop_conditions $root $code_bits $level] { lappend lines ".ic $condition" }
+    # The held run powers up from the set flop states with gear, which damps the first picoseconds of a
+    # thousand devices switching on at once; trap stops there at the fast corner. The main run starts
+    # from the held run's core node voltages.
+    if {$phase eq "held"} {
+        lappend lines "* every TSPC flop starts precharged and holding; the code registers hold the handed-over code"
+        foreach condition [flop_conditions $root $code_bits $level] { lappend lines ".ic $condition" }
+        lappend lines ""
+        lappend lines ".options method=gear"
+        lappend lines ".control"
+        lappend lines "tran $tstep $held_stop 0 $maxstep uic"
+        lappend lines "let stop_time = time\[length(time) - 1\]"
+        lappend lines "let stop_short_ps = ($held_stop - stop_time) * 1e12"
+        lappend lines "echo \"stop_short_ps = \$&stop_short_ps\""
+        lappend lines "wrnodev $held_file"
+        lappend lines ".endc"
+        lappend lines ".end"
+        return [join $lines \n]\n
+    }
+    lappend lines "* the core as the held run left it"
+    lappend lines ".include $start_file"
     lappend lines ""
-    lappend lines ".options method=trap klu"
-    lappend lines ".save v(clk_out0) v(fb) v(clk_ref) v(early_q) v(upd_clk) i(vdd)"
+    lappend lines ".options method=trap"
+    lappend lines ".save v(clk_out0) v(fb) v(clk_ref) v(early_q) v(upd_clk) i(vdd) v(xcore.xrss.ck)"
     lappend lines ".control"
     lappend lines "tran $tstep $tstop 0 $maxstep uic"
     lappend lines "let stop_time = time\[length(time) - 1\]"
     lappend lines "let stop_short_ps = ($tstop - stop_time) * 1e12"
     lappend lines "echo \"stop_short_ps = \$&stop_short_ps\""
-    lappend lines "wrdata $wave_file v(clk_out0) v(fb) v(clk_ref) i(vdd)"
+    lappend lines "wrdata $wave_file v(clk_out0) v(fb) v(clk_ref) i(vdd) v(xcore.xrss.ck)"
     lappend lines "rusage time"
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n
+}
+
+# Initial conditions for the main run from the held run's node voltages. Only the core's nodes are
+# kept; the bench's sources, bridges and stand-ins start from their own drive.
+proc ::core::start_conditions {held_file start_file} {
+    set handle [open $held_file]
+    set text [read $handle]
+    close $handle
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.ic v\((xcore\.[^)]+)\) = (\S+)$} $line -> node value]} {
+            if {![string is double -strict $value]} { error "held run: garbled node voltage '$line'" }
+            lappend kept ".ic v($node)=$value"
+        }
+    }
+    if {[llength $kept] < 100} { error "held run: only [llength $kept] core node voltages in $held_file" }
+    set handle [open $start_file w]
+    puts $handle [join $kept \n]
+    close $handle
+    return [llength $kept]
 }

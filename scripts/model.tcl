@@ -13,7 +13,7 @@ proc ::model::defaults {} {
         header "" \
         osdi_extra {} \
         vdd 0.7 \
-        t0 161.2e-12 tc 10e-12 tm 1.8e-12 tf 50e-15 td 50e-15 \
+        t0 161.2e-12 tc 10e-12 tm 1.8e-12 tf 50e-15 td 50e-15 scales {1 1 1 1 1 1 1 1} \
         dco_rise 10e-12 \
         fref 250e6 ref_rise 20e-12 t_first 1e-9 \
         pm_amp 0.0 pm_freq 1e6 \
@@ -21,7 +21,8 @@ proc ::model::defaults {} {
         t_div 60e-12 t_cq 20e-12 t_mux 30e-12 t_reg 25e-12 t_code 10e-12 \
         t_decide 40e-12 t_early 30e-12 t_pre 30e-12 t_logic 50e-12 \
         rss_en 1 \
-        coarse auto mid auto integ auto sd 0 prbs 1 kp_shift 3 ki_shift 6 early 0 \
+        start state pvt 4 coarse auto mid auto integ auto sd 0 prbs 1 kp_shift 3 ki_shift 6 early 0 \
+        midstep auto dco_phase 0.0 \
         fine auto dither auto \
         phase_error 3e-12 \
         cycles 200 \
@@ -40,23 +41,24 @@ proc ::model::merge {params} {
 }
 
 # DCO period for a code; fine counts whole units and frac is the dither duty
-proc ::model::period {params coarse mid fine {frac 0.0}} {
+proc ::model::period {params pvt coarse mid fine {frac 0.0}} {
     foreach key {t0 tc tm tf td} { set $key [dict get $params $key] }
-    return [expr {$t0 + $tc*$coarse + $tm*$mid + $tf*$fine + $td*$frac}]
+    set scale [lindex [dict get $params scales] $pvt]
+    return [expr {$scale * ($t0 + $tc*$coarse + $tm*$mid + $tf*$fine + $td*$frac)}]
 }
 
-# Band, mid code and integrator (1/64 LSB) that put the DCO at N x fref with the
-# fine code nearest the middle of its range
+# Band, mid code and integrator (1/64 LSB) that put the DCO at N x fref at the given PVT setting
+# with the fine code nearest the middle of its range
 proc ::model::preset_codes {params} {
     dict with params {}
     set target [expr {1.0 / ($n * $fref)}]
+    set unit [expr {[lindex $scales $pvt] * $tf}]
     set best {}
     set best_distance 1e9
     for {set c 0} {$c < 16} {incr c} {
         for {set m 0} {$m < 8} {incr m} {
-            set rest [expr {$target - [period $params $c $m 0]}]
-            # fine units plus the dither's share, dither weight td against tf
-            set fine [expr {$rest / $tf}]
+            set rest [expr {$target - [period $params $pvt $c $m 0]}]
+            set fine [expr {$rest / $unit}]
             if {$fine < 4.0 || $fine > 60.0} continue
             set distance [expr {abs($fine - 32.0)}]
             if {$distance < $best_distance} {
@@ -65,7 +67,7 @@ proc ::model::preset_codes {params} {
             }
         }
     }
-    if {$best eq ""} { error "model: no code reaches [expr {$n*$fref/1e9}] GHz" }
+    if {$best eq ""} { error "model: no code reaches [expr {$n*$fref/1e9}] GHz at PVT setting $pvt" }
     lassign $best c m fine
     set whole [expr {int(floor($fine))}]
     set frac [expr {($fine - $whole) * $tf / $td}]
@@ -75,12 +77,13 @@ proc ::model::preset_codes {params} {
 
 # Code register contents in code_reg bit order. Without fine and dither they are those the
 # output bank takes from a preset integrator.
-proc ::model::bank_bits {coarse mid integ sd {fine auto} {dither auto}} {
+proc ::model::bank_bits {pvt coarse mid integ sd {fine auto} {dither auto}} {
     if {$fine eq "auto"} { set fine [expr {$integ >> 6}] }
     if {$dither eq "auto"} { set dither [expr {($sd + (($integ >> 3) & 7)) >= 8}] }
     set rows [expr {$fine >> 3}]
     set cols [expr {$fine & 7}]
     set bits {}
+    for {set k 0} {$k < 3} {incr k} { lappend bits [expr {($pvt >> $k) & 1}] }
     for {set k 0} {$k < 4} {incr k} { lappend bits [expr {($coarse >> $k) & 1}] }
     for {set k 0} {$k < 3} {incr k} { lappend bits [expr {($mid >> $k) & 1}] }
     for {set k 0} {$k < 8} {incr k} { lappend bits [expr {$k < $rows}] }
@@ -91,6 +94,13 @@ proc ::model::bank_bits {coarse mid integ sd {fine auto} {dither auto}} {
 
 proc ::model::resolve {params} {
     set params [merge $params]
+    if {[dict get $params start] ni {state reset}} { error "model: start must be state or reset" }
+    if {[dict get $params start] eq "reset"} {
+        # the code registers start at the logic's reset code and the sequencer takes it from there
+        foreach {key value} {coarse 8 mid 4 integ 1024} {
+            if {[dict get $params $key] eq "auto"} { dict set params $key $value }
+        }
+    }
     if {[dict get $params coarse] eq "auto" || [dict get $params mid] eq "auto" ||
         [dict get $params integ] eq "auto"} {
         set codes [preset_codes $params]
@@ -108,9 +118,9 @@ proc ::model::resolve {params} {
 proc ::model::alignment {params} {
     dict with params {}
     if {$fine eq "auto"} {
-        set period [period $params $coarse $mid [expr {$integ >> 6}] [expr {(($integ >> 3) & 7) / 8.0}]]
+        set period [period $params $pvt $coarse $mid [expr {$integ >> 6}] [expr {(($integ >> 3) & 7) / 8.0}]]
     } else {
-        set period [period $params $coarse $mid $fine [expr {$dither eq "auto" ? 0 : $dither}]]
+        set period [period $params $pvt $coarse $mid $fine [expr {$dither eq "auto" ? 0 : $dither}]]
     }
     # the detector sees the reference 1 ps late, after its bridge
     set target [expr {$t_first + 1e-12 + $phase_error - $t_div}]
@@ -118,12 +128,18 @@ proc ::model::alignment {params} {
     set phase_at_target [expr {$target / $period}]
     set phi0 [expr {$offset - $phase_at_target}]
     set phi0 [expr {$phi0 - floor($phi0)}]
-    set start [expr {$phi0 - $offset}]
-    set edges [expr {int(round($phase_at_target + $start)) - int(floor($start))}]
-    if {$edges < 1 || $edges > $n} { error "model: $edges DCO edges before the first fb edge" }
+    set first_phase [expr {$phi0 - $offset}]
+    set edges [expr {int(round($phase_at_target + $first_phase)) - int(floor($first_phase))}]
+    if {$start eq "state" && ($edges < 1 || $edges > $n)} {
+        error "model: $edges DCO edges before the first fb edge"
+    }
     set rss $ph_rss
     if {$rss eq "auto"} {
         set rss [expr {($ph_div + int(round(($t_div / $period + 0.5) * 8))) % 8}]
+    }
+    # from reset the ring is held until dco_en, and the divider waits for its restart
+    if {$start eq "reset"} {
+        return [dict create phi0 $dco_phase divider_state 0 period $period ph_rss $rss]
     }
     return [dict create phi0 $phi0 divider_state [expr {($n - $edges) % $n}] period $period ph_rss $rss]
 }
@@ -140,10 +156,17 @@ proc ::model::divider_table {n} {
     return "[join $lines \n]\n"
 }
 
+# Start file of the logic: a settled state to continue from, or a start from reset
 proc ::model::preset_text {params} {
-    set lines [list "# loop start state"]
-    foreach key {coarse mid integ sd prbs kp_shift ki_shift} {
-        lappend lines "$key [dict get $params $key]"
+    dict with params {}
+    if {$midstep eq "auto"} { set midstep [expr {round(8.0 * $tm / $tf)}] }
+    if {$start eq "reset"} {
+        set lines [list "mode reset" "ndiv $n" "rss_en $rss_en" "midstep $midstep"]
+    } else {
+        set lines [list "mode state" "ndiv $n" "rss_en $rss_en" "midstep $midstep"]
+        foreach key {pvt coarse mid integ sd prbs kp_shift ki_shift} {
+            lappend lines "$key [dict get $params $key]"
+        }
     }
     return "[join $lines \n]\n"
 }
@@ -161,9 +184,9 @@ proc ::model::deck {params} {
     set rss [dict get $align ph_rss]
     set guard [expr {(1 << 0) | (1 << $ph_div) | (1 << $rss)}]
     set stop [expr {$t_first + $cycles / $fref + 0.5 / $fref}]
-    set bits [bank_bits $coarse $mid $integ $sd $fine $dither]
-    set code_nets {coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3 row4 row5
-        row6 row7 col0 col1 col2 col3 col4 col5 col6 dither}
+    set bits [bank_bits $pvt $coarse $mid $integ $sd $fine $dither]
+    set code_nets {pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3
+        row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither}
     set code_nets [join $code_nets]
     set bank [lmap k [lsearch -all $code_nets *] {format bank%d $k}]
     set regs [lmap k [lsearch -all $code_nets *] {format q%d $k}]
@@ -189,11 +212,14 @@ proc ::model::deck {params} {
     lappend d "Nref ref vdd 0 reference"
     lappend d ""
     lappend d "* DCO"
+    set scale_params [join [lmap k {0 1 2 3 4 5 6 7} {format s%d=%.6f $k [lindex $scales $k]}]]
     lappend d ".model oscillator dco t0=[seconds $t0] tc=[seconds $tc] tm=[seconds $tm]\
-        tf=[seconds $tf] td=[seconds $td] fnom=[seconds [expr {$n * $fref}]]\
+        tf=[seconds $tf] td=[seconds $td] $scale_params fnom=[seconds [expr {$n * $fref}]]\
         phi0=[format %.12f [dict get $align phi0]] trise=[seconds $dco_rise] guard=$guard\
         step_past=[seconds $step_past]"
-    lappend d "Ndco $code_nets vdd [join {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}] vdd 0 oscillator"
+    # a start from reset runs the ring from the logic's dco_en; a settled start has it running
+    set enable [expr {$start eq "reset" ? "dco_en_a" : "vdd"}]
+    lappend d "Ndco $code_nets $enable [join {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}] vdd 0 oscillator"
     lappend d ""
     lappend d "* Bridges"
     lappend d ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}\
@@ -207,6 +233,7 @@ proc ::model::deck {params} {
     lappend d "abridge_code \[$regs\]"
     lappend d "+ \[$code_nets\] to_analog"
     lappend d "abridge_probe \[fb\] \[fb_a\] fb_analog"
+    lappend d "abridge_enable \[dco_en\] \[dco_en_a\] to_analog"
     lappend d ""
     lappend d "* Divider, prescaler, RSS chain and mux, code register, detector"
     lappend d "Xdivider clk_d c0 restart fb fb_b sear_divider t_div=[seconds [expr {$t_div - $adc}]]\
@@ -220,19 +247,19 @@ proc ::model::deck {params} {
     lappend d "+ sear_code_reg t_reg=[seconds [expr {$t_reg - $t_code / 2.0}]] $ics"
     lappend d "Xbbpd ref_d fb early_q sear_bbpd t_decide=[seconds $t_decide]\
         t_early=[seconds $t_early] ic=$early"
-    lappend d ".model tie_low d_pulldown load=1f"
-    lappend d ".model tie_high d_pullup load=1f"
-    lappend d "arestart restart tie_low"
-    lappend d "arss rss_en [expr {$rss_en ? "tie_high" : "tie_low"}]"
     lappend d ""
-    # Three clk_ref pulses release the reset and load the preset, and one upd_clk pulse
-    # fills the output bank, all before the first reference edge.
+    # Twelve clk_ref pulses release the reset and make the register writes, and one upd_clk
+    # pulse fills the output bank, all before the first reference edge.
     lappend d "* Start-up of the logic"
     lappend d "vrst rst_a 0 pwl(0 0 20p 0 21p {vdd})"
-    lappend d "vpreset preset_a 0 pwl(0 {vdd} 240p {vdd} 241p 0)"
-    lappend d "vbootclk bootclk_a 0 pwl(0 0 40p 0 41p {vdd} 60p {vdd} 61p 0 120p 0 121p {vdd}\
-        140p {vdd} 141p 0 200p 0 201p {vdd} 220p {vdd} 221p 0)"
-    lappend d "vbootupd bootupd_a 0 pwl(0 0 300p 0 301p {vdd} 320p {vdd} 321p 0)"
+    lappend d "vpreset preset_a 0 pwl(0 {vdd} 780p {vdd} 781p 0)"
+    set boot {0 0}
+    for {set k 0} {$k < 12} {incr k} {
+        set rise [expr {40 + 60 * $k}]
+        lappend boot ${rise}p 0 [expr {$rise + 1}]p {{vdd}} [expr {$rise + 20}]p {{vdd}} [expr {$rise + 21}]p 0
+    }
+    lappend d "vbootclk bootclk_a 0 pwl([join $boot])"
+    lappend d "vbootupd bootupd_a 0 pwl(0 0 820p 0 821p {vdd} 840p {vdd} 841p 0)"
     lappend d "abridge_boot \[rst_a preset_a bootclk_a bootupd_a\] \[rst_n preset bootclk bootupd\]\
         to_digital"
     lappend d ".model merge d_or rise_delay=1p fall_delay=1p"
@@ -240,8 +267,8 @@ proc ::model::deck {params} {
     lappend d "aupdclk \[c9 bootupd\] upd_clk merge"
     lappend d ""
     lappend d "* Logic"
-    lappend d "alogic \[clk_ref rst_n upd_clk early_q rss_en preset\]"
-    lappend d "+ \[$bank $sels\] sear_logic"
+    lappend d "alogic \[clk_ref rst_n upd_clk early_q clk_cnt preset\]"
+    lappend d "+ \[$bank $sels dco_en restart div_p4 div_s0 div_s1 lock cal_fail\] sear_logic"
     lappend d ".model sear_logic d_cosim simulation=\"ivlng\" delay=[seconds $t_logic]"
     lappend d "+ sim_args=\[\"$vvp\" \"+preset_file+$preset_file\" \"+state_file+$state\"\]"
     lappend d ""
@@ -349,11 +376,15 @@ proc ::model::run {params} {
 proc ::model::states {file} {
     set handle [open $file]
     set rows {}
-    set names {integ sd prbs coarse mid fine dither decisions time_ps}
+    set names {integ sd prbs coarse mid fine dither decisions time_ps pvt lock cal_fail state
+        kp_shift ki_shift}
     while {[gets $handle line] >= 0} {
         if {[string match "#*" $line] || [string trim $line] eq ""} continue
         if {[string match "ERROR*" $line]} { close $handle; error "model: $line" }
-        if {[llength $line] != 9} { close $handle; error "model: unparsed state line '$line'" }
+        if {[llength $line] != [llength $names]} {
+            close $handle
+            error "model: unparsed state line '$line'"
+        }
         set row {}
         foreach key $names value $line { dict set row $key $value }
         lappend rows $row
@@ -462,7 +493,7 @@ proc ::model::bandwidth {params frequencies amplitude} {
 # State file for a start from settled_state: one "name value" line each
 proc ::model::write_state {file state} {
     set handle [open $file w]
-    foreach key {edge time integ sd prbs coarse mid fine dither early phase_error next_phase_error
+    foreach key {edge time integ sd prbs pvt coarse mid fine dither early phase_error next_phase_error
             dco_phase dco_period register_fine register_dither} {
         if {![dict exists $state $key]} { close $handle; error "model: state has no $key" }
         puts $handle "$key [dict get $state $key]"
@@ -474,7 +505,7 @@ proc ::model::write_state {file state} {
 # edge plays edge k + 1, so it starts with that edge's phase error
 proc ::model::restart_params {state} {
     set params {}
-    foreach key {coarse mid integ sd prbs early} {
+    foreach key {pvt coarse mid integ sd prbs early} {
         dict set params $key [dict get $state $key]
     }
     # the code registers still hold the code of edge k - 1 until the first rm_clk

@@ -1,6 +1,6 @@
 * SEAR analog core: every block on transistors, with the floorplan's wire loads between blocks
 
-.subckt sear_analog ref_in dco_en restart p4 s0 s1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_mid0 d_mid1 d_mid2 d_row0 d_row1 d_row2 d_row3 d_row4 d_row5 d_row6 d_row7 d_col0 d_col1 d_col2 d_col3 d_col4 d_col5 d_col6 d_dither
+.subckt sear_analog ref_in dco_en restart p4 s0 s1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 d_pvt0 d_pvt1 d_pvt2 d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_mid0 d_mid1 d_mid2 d_row0 d_row1 d_row2 d_row3 d_row4 d_row5 d_row6 d_row7 d_col0 d_col1 d_col2 d_col3 d_col4 d_col5 d_col6 d_dither
 + clk_ref early_q upd_clk clk_cnt clk_out0 clk_out1 clk_out2 clk_out3 fb c0 vdd vss
 
 * wire lengths in um, from the floorplan sketch in the datasheet
@@ -11,7 +11,7 @@ xref ref_in clk_ref vdd vss ref_buf
 Cw_ref clk_ref vss {(cwire + 0.2f*len_ref)*wire_scale}
 
 * oscillator and phase buffers; the buffers sit on the ring, whose node wires are inside dco
-xdco coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither dco_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss dco
+xdco pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither dco_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss dco
 xbuf0 ph0 clk_out0 vdd vss out_buf
 xbuf1 ph1 ph_d vdd vss out_buf
 xbuf2 ph2 clk_out1 vdd vss out_buf
@@ -62,7 +62,10 @@ xmux c0 c1 c2 c3 c4 c5 c6 c7 c8 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 rm_clk v
 Cw_rm rm_clk vss {(cwire + 0.2f*len_rm)*wire_scale}
 
 * code registers
-xreg rm_clk d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_mid0 d_mid1 d_mid2 d_row0 d_row1 d_row2 d_row3 d_row4 d_row5 d_row6 d_row7 d_col0 d_col1 d_col2 d_col3 d_col4 d_col5 d_col6 d_dither coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither vdd vss code_reg
+xreg rm_clk d_pvt0 d_pvt1 d_pvt2 d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_mid0 d_mid1 d_mid2 d_row0 d_row1 d_row2 d_row3 d_row4 d_row5 d_row6 d_row7 d_col0 d_col1 d_col2 d_col3 d_col4 d_col5 d_col6 d_dither pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither vdd vss code_reg
+Cw_pvt0 pvt0 vss {(cwire + 0.2f*len_code)*wire_scale}
+Cw_pvt1 pvt1 vss {(cwire + 0.2f*len_code)*wire_scale}
+Cw_pvt2 pvt2 vss {(cwire + 0.2f*len_code)*wire_scale}
 Cw_coarse0 coarse0 vss {(cwire + 0.2f*len_code)*wire_scale}
 Cw_coarse1 coarse1 vss {(cwire + 0.2f*len_code)*wire_scale}
 Cw_coarse2 coarse2 vss {(cwire + 0.2f*len_code)*wire_scale}

@@ -12,9 +12,21 @@ test divider-table {divide by 16: fb high in states 0 to 7, hold returns to 0} -
     list [llength $lines] [lindex $lines 15] [lindex $lines 17] [lindex $lines 31] [lindex $lines 32]
 } -result {33 {7 1s 0s 0 -> 8} {8 0s 1s 0 -> 9} {15 0s 1s 0 -> 0} {15 0s 1s 1 -> 0}}
 
-test bank-bits {coarse 5, mid 3, fine 29 with a fraction of 4/8 and sd 4} -body {
-    ::model::bank_bits 5 3 [expr {29 * 64 + 4 * 8}] 4
-} -result {1 0 1 0 1 1 0 1 1 1 0 0 0 0 0 1 1 1 1 1 0 0 1}
+test bank-bits {setting 6, coarse 5, mid 3, fine 29 with a fraction of 4/8 and sd 4} -body {
+    ::model::bank_bits 6 5 3 [expr {29 * 64 + 4 * 8}] 4
+} -result {0 1 1 1 0 1 0 1 1 0 1 1 1 0 0 0 0 0 1 1 1 1 1 0 0 1}
+
+test preset-codes-setting {a setting that runs 2% slower picks a faster code} -body {
+    set params [dict replace [::model::defaults] scales {1 1 1 1 1.02 1 1 1}]
+    set slower [::model::preset_codes $params]
+    # in fine units of the default law: a band is 200 units, a mid step 36
+    expr {[dict get $slower coarse] * 200 + [dict get $slower mid] * 36 + [dict get $slower integ] / 64.0 <
+        8 * 200 + 4 * 36 + 32 - 30}
+} -result 1
+
+test start-file-reset {a start from reset writes only the ratio, RSS and the mid step} -body {
+    ::model::preset_text [::model::resolve {start reset n 15 tm 1.6e-12 tf 50e-15}]
+} -result "mode reset\nndiv 15\nrss_en 1\nmidstep 256\n"
 
 test preset-codes {the default fit reaches 4 GHz at band 8, mid 4, fine 32} -body {
     ::model::preset_codes [::model::defaults]

@@ -25,9 +25,9 @@ namespace {
 // ratio is the period of the band 15 centre over the band 0 centre, the overlap is the share of a band's span
 // (7 mid steps and 64 fine LSB) that the next band repeats, and midToFine is the mid step in fine LSB. Since
 // every bank is built from one capacitor, the overlap (13 of 36 fins a node) and the mid step (32 units) hold
-// over corners, and the fine LSB follows from the three. The fits span the first estimates (band ratio about
-// 1.6, overlap 35 to 37%, fine LSB 0.6 to 0.8 MHz and mid step 19.7 to 26 MHz at 4 GHz, mid step 32.4 to 32.5
-// LSB) with margin; replace them with the dco bench's fits.
+// over corners, and the fine LSB follows from the three. The fits contain the dco bench's figures at tt,
+// slow and fast with margin: coarse range 1.68 to 1.79 at one setting, overlap 36.8% at all three, mid step
+// 32.5 to 32.7 LSB, fine LSB 0.61 to 0.88 MHz over N = 14 to 18.
 struct Fit {
     const char* name;
     double bandRatio;
@@ -40,10 +40,12 @@ const Fit fits[] = {
     {"low_overlap", 1.60, 0.33, 32.8}, {"high_overlap", 1.60, 0.41, 32.1},
 };
 
-// PVT bank, step from setting k to k + 1, weakest first; s is normalised to a geometric centre of 1
+// PVT bank, step from setting k to k + 1, weakest first (dco bench at tt: 1.201 1.168 1.145 1.126 1.113
+// 1.101 1.093); s is normalised to a geometric centre of 1
 const double pvtSteps[7] = {1.19, 1.165, 1.145, 1.13, 1.115, 1.10, 1.09};
 
-// Corner scale of every period against typical, 0.72 to 1.40 with 5% margin
+// Corner scale of every period against typical, 0.72 to 1.40 with 5% margin; the dco bench reads 0.73 at
+// slow and 1.26 to 1.32 at fast
 const double scaleLow = 0.72 / 1.05;
 const double scaleHigh = 1.40 * 1.05;
 

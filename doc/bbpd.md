@@ -7,8 +7,9 @@ clocked by the buffered reference, decides on the rising edge whether `fb` was a
 holds that decision through the low half of the reference, and a TSPC flop clocked by the inverted
 reference registers it as `early_q` on the falling edge, 2 ns after the decision. The logic reads
 `early_q` on the next rising reference edge, so every decision reaches the logic with a latency of exactly
-one reference cycle, however long the latch took to resolve. The flop and its clock inverter are what
-the plan review asked for in finding R6.
+one reference cycle, however long the latch took to resolve. Without the flop the logic would read the
+latch on the edge that starts the next decision, where a small error resolves late and the latency
+depends on the data (`doc/design_review.rst`, R6).
 
 `early_q` = 1 means the feedback edge came before the reference edge (the DCO is ahead).
 

@@ -357,9 +357,11 @@ end of the band search and the start of the divider restart.
 
 ### Envelope
 
-The DCO law has no corner, so the bench sweeps its parameters over an envelope that contains the first estimates
-of the three corners with margin. The table at the top of the harness holds them and is where the `dco` bench's
-fits go once measured. Each fit is normalised so that band 8, mid 4, fine 16 runs at 4.0 GHz with s = 1 and
+The DCO law has no corner, so the bench sweeps its parameters over an envelope that contains the `dco` bench's
+figures at tt, slow and fast with margin: a coarse range of 1.68 to 1.79 at one setting, 36.8% overlap, a mid step
+of 32.5 to 32.7 LSB, a fine LSB of 0.65 to 0.80 MHz at 4 GHz, PVT steps of 1.20 down to 1.09, and a corner spread of
+0.73 to 1.32 against typical (`doc/dco.md` holds the corner table). The table at the top of the harness holds the
+envelope. Each fit is normalised so that band 8, mid 4, fine 16 runs at 4.0 GHz with s = 1 and
 scale = 1. Since every bank is built from one capacitor device, the overlap (13 of 36 fins a node) and the mid
 step in fine LSB hold over corners, and the band ratio, the overlap and the mid step set the fine LSB.
 

@@ -1,49 +1,77 @@
-# Loop bench
+# Loop and model benches
 
-`scripts/loop.tcl` is both the `model` and the `loop` bench. It runs in the folder that signoff gives it, takes the
+`benches/loop.tcl` is both the `model` and the `loop` bench. It runs in the folder that signoff gives it, takes the
 corner from `$SIGNOFF_HEADER` and the leaf netlists from `$SIGNOFF_NETLIST`, and measures everything it needs at
 that corner itself, so the two benches share no results.
 
-## Blocks and model
+## DCO law at the corner
 
-The transistor DCO with its eight buffers is stepped through two sets of codes (`::dco::measure`). The first set
-spans the coarse bank and places the band for N x 250 MHz. The second set sits around the chosen code, and its
-least-squares fit of the period against the codes gives the model's t0, tc, tm, tf and td. At tt the fine LSB
-comes to 0.75 MHz at 4 GHz.
+Three sweeps of the transistor DCO with its eight buffers (`::dco::measure`) give the model its law:
 
-As the `model` bench it settles the model at N = 14, 16 and 18 with RSS on and off for the spur, and measures the
-closed-loop bandwidth at each N from a 2 ps sinusoidal reference modulation at 1 to 8 MHz. It prints `spur_dbc`,
-`rss_gain_db` and `bandwidth_mhz`. The sequencer and the jitter budget are not built, so `lock_time_us` and
-`rj_ps` are not printed.
+1. The two ends of the coarse range at each of the eight PVT settings give each setting's period scale
+   (`::dco::pvt_scale`) and its coarse range.
+2. At the setting that puts 4 GHz nearest the middle of its coarse range, nine codes over the whole range give
+   the band law (t0, tc, tm, tf, td) that the searches see.
+3. Around the code where the loop settles, six codes give the local law that sets the loop's gain. Every window
+   waits 0.45 ns, because the fine units' control nodes settle through their transmission gates, and the
+   dither point follows the code it differs from by the dither alone.
 
-## Transistor run
+The model writes MIDSTEP as 8 tm/tf from the law it runs, so its tracking handover uses the corner's mid step.
 
-As the `loop` bench it goes on at N = 16 with RSS on. The whole analog core is `spice/sear_analog.spice`, with the
-logic as the RTL under `d_cosim` and the divide ratio tied, because the register block is not built.
+## Model bench
 
-1. The model settles from its fitted preset code, and its state 280 reference cycles in (codes, integrator,
-   sigma-delta and PRBS) is the handover.
-2. A 6.4 ns calibration run of the whole transistor deck, with the logic held in preset at the handover code,
-   measures the DCO period in place. The model is scaled to it and settled again. If the band or mid code moves,
-   the calibration is repeated at the new code.
-3. The reference is placed so that the calibration's last feedback edge, moved by the small change of period,
-   lands 3 ps before a reference edge. The logic leaves preset 2 ns after that edge.
-4. The transistor run goes on for 24 reference cycles. The model is run again from the same state and error.
+The model runs from reset through the real sequencer at N = 14 to 18, with the DCO started at two phases of its
+period, and prints the time at which `lock` first rises in each run and their worst as `lock_time_us`. At N =
+14, 16 and 18 it then fits the local law where the sequencer settled and measures the closed-loop bandwidth at
+1 to 8 MHz with 2 and 4 ps of sinusoidal reference modulation. `bandwidth_mhz` is printed only when the two
+amplitudes agree within 10%. They do not yet, because without the DCO noise a bang-bang loop's gain is set by
+the test signal, and the noise is not in the model yet. `spur_dbc` and `rss_gain_db` are not printed until the
+DCO's disturbances are in the model, and `rj_ps` until the random-jitter estimate is built.
 
-Every flop of the core starts from a set state with `uic` (`doc/notes/loop-start-state.md`).
+## Loop bench
+
+The loop bench runs N = 16 with RSS on. The whole analog core is `spice/sear_analog.spice`, and the logic is the
+RTL under `d_cosim`, started through its register port.
+
+1. The model runs from reset with the band law and settles at a PVT setting, band and mid code. The local law is
+   fitted there, and the model settles again from that code for 300 cycles. Its state 280 cycles in (code,
+   integrator, sigma-delta, PRBS, final gear) is the handover.
+2. In-place calibration. The DCO in the whole deck runs at a slightly different period than in its bench
+   (code-line drive, switching at the update instants, the time step), so a 10.4 ns run of the whole deck holds
+   the logic at the handed-over code with the loop open, and the integrator is moved by the difference between
+   the measured period and the model's period at the same code.
+3. The reference is placed so that the calibration's feedback edge after 4.7 ns, moved by the small change of
+   period of the corrected code, lands on a reference edge with the model's own error at the edge after the
+   handover. No error is added. The logic holds the loaded state until half a reference period before that
+   edge, and the run goes on for 24 reference cycles.
+4. The model runs again from the handover state for the same cycles.
+
+The transistor deck starts in two runs. A 150 ps run with gear integration powers the core up from the set flop
+states with the ring held, and its core node voltages start the trap run (`doc/notes/loop-fast-start.md`). Every
+logic output drives its line through an x2 inverter of kit devices, and the logic's clock and data inputs load a
+cell input each. Twelve boot pulses on the logic's `clk_ref` carry the start file's register writes before the
+first reference edge.
+
+`locked` comes from `::measure::lock_judgement`: every cycle has exactly N output edges between feedback edges,
+the error never exceeds 15 ps, the detector's decisions change sign at least twice, and the least-squares drift of
+the transistor error less the model's error over the last 20 cycles is under 1 ps. A loop with no feedback, a
+wrong sign or a detector offset that the model lacks drifts against the model and reads 0
+(`tests/measure.test`). TIE and static phase error are printed only when `locked` holds.
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| locked | 1 when every cycle holds one fb edge and N output edges between fb edges, the error stays within 15 ps after cycle 10, and the initial error crosses zero |
+| locked | lock judgement of the transistor run against the model |
 | tie_pp_ps | peak-to-peak TIE of `clk_out0` against an ideal N x 250 MHz clock with a fitted phase, last 20 cycles |
 | static_phase_error_ps | magnitude of the mean of fb less `clk_ref` at the detector, last 20 cycles |
 | power_mw | mean supply power of the analog core, last 20 cycles |
-| model_tie_window_pp_ps | the model's TIE over the same start and window |
-| model_tie_steady_pp_ps | the model's TIE in its settled run |
+| drift_against_model_ps | least-squares drift of the transistor error less the model's, last 20 cycles |
+| decision_sign_changes | sign changes of the detector decisions over the run |
+| rss_sample_margin_ps | least time between a reference edge at the first RSS flop and a clock edge of that flop |
+| calibration_correction_lsb | integrator correction of the in-place calibration, fine LSB |
+| model_tie_window_pp_ps, model_tie_steady_pp_ps | the model's TIE over the same window and in its settled run |
 | rate_ns_per_cpu_min | simulated ns per CPU minute of the transistor run |
 
-The logic's lock flag is not built, so `locked` is read from the waveform alone. The run also writes
-`lock_transient.txt`, the error by cycle on transistors and in the model, from which `make loop` draws
-`doc/plots/lock_transient.png`.
+The run also writes `lock_transient.txt`, the error, the RSS margin and the decision of every cycle on transistors
+and in the model, from which `make loop` draws `doc/plots/lock_transient.png`.

@@ -11,12 +11,14 @@ and `scripts/measure.tcl` turns the waveform into figures.
 
 `model/dco.va` has the ports of `spice/dco.spice`. Each code line is read as a bit with a smooth threshold at
 vdd/2, and the fine units are decoded as the array does it, unit (r, c) on when `row[r] | (row[r-1] & col[c])`.
-The period is linear in the bank codes, because the ring's delay is proportional to its load capacitance:
+The period is linear in the bank codes, because the ring's delay is proportional to its load capacitance, and the
+PVT setting scales it, because the legs change the ring's drive and not its load:
 
-    T = t0 + tc*coarse + tm*mid + tf*fine + td*dither
+    T = s[pvt] * (t0 + tc*coarse + tm*mid + tf*fine + td*dither)
 
-t0, tc, tm, tf and td are instance parameters, fitted per corner to the transistor DCO bench (`::dco::fit`
-returns them under these names). The phase in cycles is `phi0 + fnom*t + idt(1/T - fnom)`. Carrying the
+t0, tc, tm, tf and td are instance parameters fitted at one setting (`::dco::fit` returns them under these names),
+and s0 to s7 are the period scales of the eight settings against that setting (`::dco::pvt_scale`), all measured
+on the transistor DCO at the corner by the bench that runs the model. The phase in cycles is `phi0 + fnom*t + idt(1/T - fnom)`. Carrying the
 large part as `fnom*t` keeps the integrated residue to a few cycles, so the integrator's tolerances never act on
 thousands of cycles. With `fnom` = N x fref the residue is the DCO phase against the ideal clock. `dco_en` low
 stops the phase. Phase k is `vdd/2 (1 + tanh(a sin(2 pi (phi - k/8))))`, with `a` set for a 10 to 90% edge of
@@ -43,22 +45,31 @@ of 1 ns would otherwise apply. Flops use `clk_delay` plus 1 ps of rise or fall d
 | `sear_prescale clk clk_cnt` | clk divided by 4 | `t_pre` |
 | `sear_rss_chain ref ph_s c0 .. c9` | `c0` = reference retimed on ph_s, then nine flops | `t_cq` |
 | `sear_rss_mux c0 .. c8 sel0 .. sel7 rm_clk` | `p_k = c_k & !c_(k+1) & sel_k`, OR of the eight | `t_mux` |
-| `sear_code_reg rm_clk d0 .. d22 q0 .. q22` | 23 flops in code_reg bit order, `ic_k` the starting code | `t_reg` |
+| `sear_code_reg rm_clk d0 .. d25 q0 .. q25` | 26 flops in code_reg bit order, `ic_k` the starting code | `t_reg` |
 | `sear_bbpd ref fb early_q` | fb sampled on the rising reference edge, `early_q` registered on the falling edge | `t_decide`, `t_early` |
 
-The deck drives the 23 code lines of the DCO through one `dac_bridge` with a `t_code` (10 ps) ramp and adds
+The deck drives the 26 code lines of the DCO through one `dac_bridge` with a `t_code` (10 ps) ramp and adds
 the bridge's 1 ps to the reference, so the model's reference is the buffered reference at the detector.
 
-## Starting from a preset
+## Starting
 
-A run starts near lock. `::model::preset_codes` picks the band and mid code that put N x fref nearest the
-middle of the fine range, unless the caller gives coarse, mid and integ. The logic is released and preset before
-the first reference edge: three `clk_ref` pulses in the first 250 ps release the reset and load
-`sear_preset.txt` (coarse, mid, integ, sd, prbs and the final gains), and one `upd_clk` pulse fills the output
-bank. The code register starts at the preset code, the detector flops at `early`, and the RSS chain at zero.
-`::model::alignment` sets the DCO's initial phase and the divider's initial state so that the first fb edge comes
-`phase_error` after the first reference edge at `t_first` (1 ns). The ph_s phase is chosen, unless given, so that
-the first RSS flop samples the reference half a DCO period away from its edge.
+The logic starts through its register port. `::model::preset_text` writes a start file that the co-simulation
+wrapper turns into register writes (`doc/logic.md`), and twelve `clk_ref` boot pulses in the first 780 ps release
+the reset and carry the writes before the first reference edge at `t_first` (1 ns). One `upd_clk` pulse then
+fills the output bank.
+
+A run from reset (`start reset`) writes only NDIV, RSS on and MIDSTEP, and the sequencer takes the loop from
+`dco_en` through the PVT, band and mid searches, the divider restart and acquisition into tracking. The DCO
+starts held and runs from the logic's `dco_en` at the phase `dco_phase`. These runs give the lock time and the
+code at which each N settles.
+
+A settled start (`start state`) writes CODE and STATE as well, so the loop continues in tracking at the final
+gear from a given code, integrator, sigma-delta and PRBS. `::model::preset_codes` picks the band and mid code
+that put N x fref nearest the middle of the fine range at the given setting, unless the caller gives them. The
+code register starts at that code, the detector flops at `early`, and the RSS chain at zero, and
+`::model::alignment` sets the DCO's initial phase and the divider's state so that the first fb edge comes
+`phase_error` after the first reference edge. The ph_s phase is chosen, unless given, so that the first RSS flop
+samples the reference half a DCO period away from its edge.
 
 ## Running it
 
@@ -71,11 +82,14 @@ OSDI models and the Icarus image under build/model when a source is newer.
 | Parameter | Default | Meaning |
 |---|---|---|
 | `t0 tc tm tf td` | 161.2, 10, 1.8, 0.05, 0.05 ps | DCO period fit (T = 250 ps at band 8, mid 4, fine 32, a fine LSB of 0.8 MHz) |
+| `scales` | eight ones | period scale of each PVT setting against the setting of the fit |
+| `start`, `dco_phase` | state, 0 | settled start or start from reset, and the DCO's phase at `dco_en` from reset |
+| `midstep` | auto | MIDSTEP written to the logic, 8 tm/tf unless given |
 | `n`, `fref` | 16, 250 MHz | divide ratio and reference |
 | `t_div t_cq t_mux t_reg t_decide t_early t_pre t_logic` | 60, 20, 30, 25, 40, 30, 30, 50 ps | block delays, to be filled from the transistor blocks |
 | `ph_div`, `ph_rss` | 0, auto | DCO phases of the divider and the RSS chain |
 | `rss_en` | 1 | RSS on |
-| `coarse mid integ sd prbs kp_shift ki_shift early` | auto, auto, auto, 0, 1, 3, 6, 0 | logic and register start state |
+| `pvt coarse mid integ sd prbs kp_shift ki_shift early` | 4, auto, auto, auto, 0, 1, 3, 6, 0 | logic and register start state |
 | `phase_error` | 3 ps | fb minus reference at the first edge |
 | `cycles` | 200 | reference cycles after the first edge |
 | `pm_amp`, `pm_freq` | 0, 1 MHz | reference phase modulation |
@@ -100,9 +114,12 @@ state back into run parameters.
 | `::measure::spur_dbc EDGES N FREF START STOP` | reference spur from the phase deviation sampled once a DCO cycle, 20 log10(amplitude/2) at fref |
 | `::measure::transfer OUT REF N FREF FM START STOP` | ratio of output to reference edge displacement at FM |
 | `::measure::bandwidth POINTS` | -3 dB frequency of (frequency, gain) pairs, the highest fall through -3 dB, interpolated in log frequency and dB |
+| `::measure::lock_judgement COUNTS N ERRORS MODEL_ERRORS DECISIONS` | 1 when every cycle holds N DCO edges, the error stays within 15 ps, the decisions change sign twice or more, and the least-squares drift of the error less the model's over the last 20 cycles is under 1 ps; with each criterion's figure and the reasons it failed |
 
-A missing, empty or garbled file, a row without the column, or time running backwards is an error. The
-tests are in tests/measure.test.
+A missing, empty or garbled file, a row without the column, or time running backwards is an error. A TIE,
+spur or transfer window whose edges are not one a cycle of the expected clock, or whose edge count does not
+match its span, is refused, so a clock at the wrong frequency or with missing edges never reads as a small TIE.
+The tests are in tests/measure.test.
 
 ## Results
 

@@ -5,7 +5,7 @@ The first `rss_mux` picked `cur = c_sel` and `nxt = c_(sel+1)` with two one-hot 
 rises while the falling wave of the copies is still running, so the old pair can be high while the new pair is
 already low. Both selector outputs then fall together, `nxt` reaches the NOR at once and `cur` one inverter later,
 and `rm_clk` gives a runt pulse of about one inverter delay (the opposite case, old pair low and new pair high, is
-covered by the same inverter). The fix is the structure of the plan itself: every pulse `p_k = c_k & !c_(k+1)` is
-formed before the selection, in two four-branch AND-OR-invert halves and a NAND (68 devices). A falling wave never
+covered by the same inverter). The fix is to form every pulse `p_k = c_k & !c_(k+1)`
+before the selection, in two four-branch AND-OR-invert halves and a NAND (68 devices). A falling wave never
 raises any `p_k`, because `c_k` always falls a period before `c_(k+1)`, so a sel change between pulses cannot
 reach `rm_clk` whatever its timing.
