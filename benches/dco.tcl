@@ -20,19 +20,6 @@ proc code {pvt coarse mid fine args} {
 
 proc frequency {result} { dict get $result frequency }
 
-# The PVT lines and coarse3 are the heaviest code lines (the switch gates of all four stages, and
-# 1,472 capacitor fins) and take about 0.3 ns to settle through 1 kOhm, so a window that changes
-# either waits longer before it measures
-proc settles {codes} {
-    set previous {}
-    lmap code $codes {
-        set heavy [list [dict get $code pvt] [expr {[dict get $code coarse] >> 3}]]
-        set settle [expr {$previous ne "" && $heavy ne $previous ? 0.45e-9 : 0.25e-9}]
-        set previous $heavy
-        set settle
-    }
-}
-
 proc main {} {
     set header [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
@@ -57,7 +44,7 @@ proc main {} {
     }
     lappend codes [code 7 0 0 0 enable 0] [code 7 0 0 0]
     lappend measured 0.3e-9 0.75e-9
-    set settles [settles $codes]
+    set settles [dco::settles $codes]
     set results [dco::measure $header $netlist [file join $folder settings] $codes -step 4e-12 \
         -window [lmap settle $settles length $measured {expr {$settle + $length}}] -settle $settles]
 
@@ -116,7 +103,7 @@ proc main {} {
     lassign [lmap key {coarse mid fine} {dict get $choices 16 $key}] coarse mid fine
     lappend codes [code $pvt $coarse [expr {min($mid + 1, 7)}] 0] [code $pvt $coarse $mid $fine]
     lappend codes [code [dict get $choices 18 pvt] 0 4 16]
-    set settles [settles $codes]
+    set settles [dco::settles $codes]
     set results [dco::measure $header $netlist [file join $folder bands] $codes -step 4e-12 \
         -window [lmap settle $settles {expr {$settle + 0.75e-9}}] -settle $settles]
     # ngspice's own CPU time, and the bench's time outside ngspice

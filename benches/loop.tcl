@@ -100,20 +100,8 @@ proc code {pvt coarse mid fine {dither 0}} {
     return [dict create pvt $pvt coarse $coarse mid $mid fine $fine dither $dither]
 }
 
-# The PVT lines and coarse3 take about 0.3 ns to settle through the register's output resistance,
-# so a window that moves either waits longer before it measures
-proc settles {codes} {
-    set previous {}
-    lmap code $codes {
-        set heavy [list [dict get $code pvt] [expr {[dict get $code coarse] >> 3}]]
-        set settle [expr {$previous ne "" && $heavy ne $previous ? 0.45e-9 : 0.25e-9}]
-        set previous $heavy
-        set settle
-    }
-}
-
 proc measure_codes {folder codes lengths args} {
-    set settles [settles $codes]
+    set settles [::dco::settles $codes]
     if {[llength $lengths] == 1} { set lengths [lrepeat [llength $codes] $lengths] }
     return [::dco::measure $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $folder $codes \
         -window [lmap settle $settles length $lengths {expr {$settle + $length}}] -settle $settles {*}$args]

@@ -94,12 +94,7 @@ proc ::core::deck {settings {phase run}} {
     lappend lines ".model to_digital adc_bridge in_low=[expr {$level / 2}] in_high=[expr {$level / 2}] rise_delay=1p fall_delay=1p"
     # The register writes of the start file take eight clk_ref edges. Twelve boot pulses give them
     # before the first reference edge, so the run needs no reference cycles spent on them.
-    set boot {0 0}
-    for {set k 0} {$k < 12} {incr k} {
-        set rise [expr {20 + 30 * $k}]
-        lappend boot ${rise}p 0 [expr {$rise + 1}]p {{vdd}} [expr {$rise + 12}]p {{vdd}} [expr {$rise + 13}]p 0
-    }
-    lappend lines "vboot boot_src 0 pwl([join $boot])"
+    lappend lines "vboot boot_src 0 pwl([::model::pulse_train 12 20 30 12])"
     lappend lines ".model merge d_or rise_delay=1p fall_delay=1p"
     lappend lines "aclock \[d_ref d_boot\] d_clk_ref merge"
     set driven [concat $code_lines {sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7} {restart p4 s0 s1}]

@@ -167,6 +167,19 @@ proc ::dco::deck {header netlist codes options} {
     return [list $text $stop]
 }
 
+# Settling time of each window. The PVT lines and coarse3 are the heaviest code lines (the switch
+# gates of all four stages, and 1,472 capacitor fins) and take about 0.3 ns to settle through 1 kOhm,
+# so a window that changes either waits longer before it measures.
+proc ::dco::settles {codes} {
+    set previous {}
+    lmap code $codes {
+        set heavy [list [dict get $code pvt] [expr {[dict get $code coarse] >> 3}]]
+        set settle [expr {$previous ne "" && $heavy ne $previous ? 0.45e-9 : 0.25e-9}]
+        set previous $heavy
+        set settle
+    }
+}
+
 # Rising zero crossings of column 1 in a table, interpolated, within [from, to]
 proc ::dco::crossings {rows from to} {
     set result {}

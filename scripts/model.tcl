@@ -171,6 +171,17 @@ proc ::model::preset_text {params} {
     return "[join $lines \n]\n"
 }
 
+# PWL points of count pulses to vdd, in ps: the first rising at first, one every spacing, each width wide
+proc ::model::pulse_train {count first spacing width} {
+    set points {0 0}
+    for {set k 0} {$k < $count} {incr k} {
+        set rise [expr {$first + $spacing * $k}]
+        lappend points ${rise}p 0 [expr {$rise + 1}]p {{vdd}} [expr {$rise + $width}]p {{vdd}} \
+            [expr {$rise + $width + 1}]p 0
+    }
+    return [join $points]
+}
+
 proc ::model::seconds {value} {
     return [format %.6g $value]
 }
@@ -253,12 +264,7 @@ proc ::model::deck {params} {
     lappend d "* Start-up of the logic"
     lappend d "vrst rst_a 0 pwl(0 0 20p 0 21p {vdd})"
     lappend d "vpreset preset_a 0 pwl(0 {vdd} 780p {vdd} 781p 0)"
-    set boot {0 0}
-    for {set k 0} {$k < 12} {incr k} {
-        set rise [expr {40 + 60 * $k}]
-        lappend boot ${rise}p 0 [expr {$rise + 1}]p {{vdd}} [expr {$rise + 20}]p {{vdd}} [expr {$rise + 21}]p 0
-    }
-    lappend d "vbootclk bootclk_a 0 pwl([join $boot])"
+    lappend d "vbootclk bootclk_a 0 pwl([pulse_train 12 40 60 20])"
     lappend d "vbootupd bootupd_a 0 pwl(0 0 820p 0 821p {vdd} 840p {vdd} 841p 0)"
     lappend d "abridge_boot \[rst_a preset_a bootclk_a bootupd_a\] \[rst_n preset bootclk bootupd\]\
         to_digital"
