@@ -232,9 +232,11 @@ note "DCO law at $::env(SIGNOFF_CORNER), setting $setting16: [dict map {key valu
     expr {$key eq "scales" ? [lmap x $value {format %.4f $x}] : [format %.4g $value]}}]"
 figure pvt_ratio [expr {[lindex [dict get $sweep scales] 0] / [lindex [dict get $sweep scales] 7]}]
 
-# From reset through the sequencer; the DCO starts at two phases against the reference
+# From reset through the sequencer; the DCO starts at two phases against the reference. The run
+# ends 5 us after the reset, the specification's lock time.
+set reset_cycles 1250
 proc reset_run {law n phase folder} {
-    set params [model_params $law $n $folder reset start reset cycles 1500 dco_phase $phase]
+    set params [model_params $law $n $folder reset start reset cycles $::reset_cycles dco_phase $phase]
     return [from_reset [model_run $params]]
 }
 
@@ -248,7 +250,7 @@ if {$mode eq "model"} {
             set at [dict get $run locked_at]
             if {$at eq ""} {
                 set all_locked 0
-                note "N = $n, start phase $phase: no lock in 1500 cycles (sequencer state [dict get $run state],\
+                note "N = $n, start phase $phase: no lock in $::reset_cycles cycles (sequencer state [dict get $run state],\
                     cal_fail [dict get $run cal_fail])"
                 continue
             }
@@ -279,7 +281,7 @@ if {$mode eq "model"} {
         foreach amplitude {2e-12 4e-12} {
             set params [model_params $local $n [file join $dir model bandwidth${n}_[expr {round($amplitude * 1e12)}]] \
                 bandwidth pvt $pvt coarse $coarse mid $mid integ $integ]
-            set band [::model::bandwidth $params {1e6 2e6 3e6 4e6 6e6 8e6} $amplitude]
+            set band [::model::bandwidth $params {1e6 2e6 3.5e6 5e6 8e6} $amplitude]
             incr ::model_cpu [expr {round([dict get $band cpu_s])}]
             set value [expr {[dict get $band bandwidth] / 1e6}]
             figure model_bandwidth_n${n}_[expr {round($amplitude * 1e12)}]ps_mhz $value

@@ -182,7 +182,9 @@ measurement code; no circuit was simulated for it.
        20 cycles. TIE and static phase error are printed only when it holds.
      - ``tests/measure.test``: an open-loop ramp, a wrong-sign loop, a 10 ps offset the model lacks and the
        first build's recorded trajectory (``tests/cases/loop_first_build.txt``) all read 0, and a correct loop
-       at every phase of its limit cycle reads 1. ``loop`` bench at every corner: LOOP_RESULT
+       at every phase of its limit cycle reads 1. The ``loop`` bench at every corner does not reach its
+       judgement yet: the transistor deck stops on the detector's evaluation (``doc/notes/loop-time-step.md``),
+       so the loop rows are listed.
    * - L2
      - TIE and spur extraction read a 2 GHz clock judged at 4 GHz, a clock missing every fourth edge, or two
        edges as a small TIE.
@@ -235,7 +237,7 @@ measurement code; no circuit was simulated for it.
      - The transistor deck's ``uic`` start stopped with a time step too small at 34 ps at the fast corner.
      - major
      - A 150 ps held start with gear integration, whose core node voltages start the trap run.
-     - ``loop`` bench at fast.
+     - ``loop`` bench at fast gets through the start; it stops later on the detector's evaluation (L1).
    * - L10
      - The detector bench drove ``fb`` and ``fb_b`` without the divider's skew.
      - minor
@@ -246,7 +248,8 @@ measurement code; no circuit was simulated for it.
      - The RSS first flop's in-lock sampling margin was never printed.
      - minor
      - Print it every cycle.
-     - ``loop`` bench prints ``rss_sample_margin_ps`` and the margin of every cycle in ``lock_transient.txt``.
+     - ``loop`` bench prints ``rss_sample_margin_ps`` and the margin of every cycle in ``lock_transient.txt``;
+       not yet run through, as L1.
    * - L12
      - The code and select lines came from ideal bridges, and the logic's inputs loaded nothing.
      - minor
@@ -291,4 +294,5 @@ measurement code; no circuit was simulated for it.
      - Integrator windup at the top gears made acquisition take up to 670 cycles.
      - major
      - 16-cycle windows at the four top gears, 16-cycle PVT counts.
-     - ``model`` bench runs every N from reset at two start phases; worst lock time LOCK_RESULT.
+     - ``model`` bench runs every N from reset at two start phases: every run locks within 3.3 to 3.9 µs at
+       tt and slow; at fast N = 17 does not (``doc/notes/model-fast-n17-search.md``), listed.

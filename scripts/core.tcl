@@ -102,7 +102,7 @@ proc ::core::deck {settings {phase run}} {
     lappend lines "alogic \[d_clk_ref d_rst_n d_upd_clk d_early_q d_clk_cnt d_preset\]"
     lappend lines "+ \[[lrange $digital_out 0 33] logic_dco_en [lrange $digital_out 34 end] logic_lock logic_cal_fail\]"
     lappend lines "+ sear_logic"
-    lappend lines ".model sear_logic d_cosim simulation=\"ivlng\""
+    lappend lines ".model sear_logic d_cosim simulation=\"ivlng\" delay=50e-12"
     lappend lines "+ sim_args=\[\"$vvp\" \"+preset_file+$preset_file\" \"+state_file+$state_file\"\]"
     lappend lines ""
     # The bridges drive the complement into one kit inverter each, the output stage of an x2 cell,

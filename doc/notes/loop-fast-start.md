@@ -9,4 +9,5 @@ which trap integration did not get through at fast. An operating point with a 1 
 The deck now starts in two runs. A 150 ps run from the same set states uses gear integration, which damps the
 power-up, while `dco_en` holds the ring; ngspice's `wrnodev` writes its node voltages, and the core's nodes
 (`xcore.*`) start the trap run as `.ic` values. The gear run costs about 2 CPU seconds, and the fast corner's
-deck starts cleanly (`scripts/core.tcl`).
+deck gets through its start (`scripts/core.tcl`). It now stops later, on the detector's evaluation at the first
+reference edge (`doc/notes/loop-time-step.md`).
