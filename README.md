@@ -48,11 +48,41 @@ with its cases is in `doc/design_review.rst`.
 
 ## Results
 
-RESULTS_TABLE
+Figures at the typical corner (tt, 0.70 V, 25 °C, `wire_scale` = 1) from one whole `signoff run` of `.ci/run` on a
+clean clone of this design. The same run covers slow and fast; the block documents hold their corner tables, and
+what misses or is not measured there is in `signoff/pending`.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Output range, lowest frequency | 3.5 GHz or lower | 1.89 GHz | `dco` bench, tt, transistors |
+| Output range, highest frequency | 4.5 GHz or higher | 7.69 GHz | `dco` bench, tt, transistors |
+| Band overlap, least adjacent pair | 20% or more | 36.8% | `dco` bench, tt, transistors |
+| Fine LSB at 4 GHz, setting 3 | set from the bandwidth with noise | 0.70 MHz | `dco` bench, tt, transistors |
+| Lock time from reset, worst of N = 14 to 18 and two start phases | 5 µs or less | 3.67 µs | `model` bench, tt, model |
+| Loop bandwidth, N = 14, 16, 18 | 2 to 5 MHz | not printed: 3.76, 4.70, 3.44 MHz at 2 ps and 2.86, 3.24, 3.18 MHz at 4 ps of modulation | `model` bench, tt, model without DCO noise |
+| Reference spur, RSS on | -35 dBc or lower | not printed: the DCO's disturbances are not in the model | `model` bench |
+| Loop locked on transistors, TIE, static phase error, power | 1, 12 ps, 10 ps, 12 mW | not measured: the deck stops on the detector's evaluation | `loop` bench, tt |
+| Logic bench cases | no failure | 2 of 13 fail, both on noise | `logic` bench, Verilator |
+| Unknown outputs after reset | 0 | 0 | `logic` bench, Icarus |
+| Divider count, N = 14 to 18 | all correct | all correct | `divider` bench, tt, slow and fast, transistors |
+| Detector latency, 0.05 to 50 ps | one fixed cycle | 1 cycle | `bbpd` bench, tt, slow and fast, transistors |
+| One rm_clk edge per reference cycle | exactly 1 | 1 | `rss` bench, tt, slow and fast, transistors |
+| Code register bits holding over 6 ns | 26 | 26 | `code_reg` bench, tt, slow and fast, transistors |
+| Count clock, up to 7 GHz at tt | DCO divided by 4 | 4 | `prescale` bench, tt, slow and fast, transistors |
+
+The PVT bank makes the range and the overlap hold at slow (1.40 to 5.59 GHz) and fast (2.39 to 10.15 GHz) as
+well (`doc/dco.md`). The model runs from reset through the real sequencer and locks at every N at tt and slow; at
+fast N = 17 does not lock within 5 µs (`doc/notes/model-fast-n17-search.md`). Without the DCO noise a bang-bang
+loop's gain is set by the test signal, so the two modulation amplitudes disagree and the bandwidth is withheld.
+The transistor loop deck stops with a time step too small on the StrongARM's evaluation at every corner, so the
+loop rows are not measured in this build (`doc/notes/loop-time-step.md`). The logic bench's two failures are
+losses of lock under 70 fs of white period jitter (`doc/notes/logic-noise-lock-loss.md`).
 
 ## Running
 
-The typical-corner locked loop, with its figures and the lock-transient plot `doc/plots/lock_transient.png`:
+The typical-corner loop bench, which shows its log and progress while it runs and draws the lock-transient plot
+`doc/plots/lock_transient.png` from its run (the plot in the repository is the first build's, from which
+`tests/cases/loop_first_build.txt` was read):
 
     make loop
 
@@ -65,8 +95,8 @@ end with a line `N passed, N failed`:
 
 ## Tools
 
-The project needs ngspice 45 with OSDI and XSPICE (`d_cosim` with Icarus), OpenVAF, xschem, Icarus Verilog, Yosys
-with `read_slang`, Tcl with tcllib, gnuplot, and the ASAP7 kit under `$PDK_ROOT`. It also needs `signoff`, the
+The project needs ngspice 45 with OSDI and XSPICE (`d_cosim` with Icarus), OpenVAF, xschem, Icarus Verilog,
+Verilator, Yosys with `read_slang`, Tcl with tcllib, gnuplot, and the ASAP7 kit under `$PDK_ROOT`. It also needs `signoff`, the
 project's sign-off tool, which runs every bench at the typical, slow and fast corners and holds each figure to the
 specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands on `signoff/pending`.

@@ -123,50 +123,32 @@ The tests are in tests/measure.test.
 
 ## Results
 
-All figures below come from the model alone, at the default DCO parameters above (not yet the transistor
-fit), with Kp = 1/8 and Ki = 1/64 LSB, noiseless. Each settling run starts 3 ps late from the fitted preset
-code and runs 600 reference cycles (2.4 µs). CPU times are single-thread ngspice time.
+Figures of the `model` bench in one `.ci/run` on a clean clone, model with the DCO law fitted at each corner,
+noiseless, RSS on. Lock times run from reset to the first rise of `lock`, worst of N = 14 to 18 and two DCO
+start phases; the bandwidths are at the code where the sequencer settled, at 2 and 4 ps of modulation.
 
-| Figure | RSS on | RSS off | Run |
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| CPU time | 44 s | 40 s | settling run, N = 16 |
-| TIE, last 20 cycles | 0.95 ps pp | 0.80 ps pp | settling run, N = 16 |
-| Static phase error, cycles 100 to 599 | 0.01 ps | 0.18 ps | settling run, N = 16 |
-| Reference spur, cycles 100 to 599 | -98 dBc | -113 dBc | settling run, N = 16 |
-
-The bandwidth runs modulate the reference at 1, 2, 3, 4, 6, 8 and 12 MHz, each for 100 settling cycles and
-three modulation periods, and take the -3 dB point of the output-to-reference transfer. One sweep costs about
-three CPU minutes.
-
-| N | Modulation (peak) | Bandwidth | Peaking | Run |
-|---|---|---|---|---|
-| 16 | 2 ps | 4.6 MHz | 3.6 dB at 3 MHz | bandwidth sweep, RSS on |
-| 16 | 5 ps | 2.7 MHz | 2.2 dB at 2 MHz | bandwidth sweep, RSS on |
-| 14 | 2 ps | 4.3 MHz | 2.2 dB at 3 MHz | bandwidth sweep, RSS on |
-| 18 | 2 ps | 5.5 MHz | 3.7 dB at 3 MHz | bandwidth sweep, RSS on |
-
-The spur figures do not predict the circuit's spur. The model has no disturbance source at register clocking,
-so the only 250 MHz content is the small change of DCO frequency when the code steps within a reference cycle,
-far below the specification's -35 dBc either way. That RSS raises this residue from -113 to -98 dBc says
-nothing about RSS in the circuit. The circuit's spur comes from the charge and supply disturbance of the code registers and the
-RSS chain, which the model does not contain, and RSS can only be judged on the model once such a source is
-added.
+| lock time, worst | 3.67 µs | 3.75 µs | N = 17 no lock in 5 µs; others 3.73 µs |
+| lock time, best | 3.35 µs | 3.35 µs | 3.41 µs |
+| fine LSB where N = 16 settled | 0.62 MHz | 0.65 MHz | 0.81 MHz |
+| bandwidth N = 14, 2 / 4 ps | 3.76 / 2.86 MHz | 4.15 / 3.18 MHz | 4.98 / 3.49 MHz |
+| bandwidth N = 16, 2 / 4 ps | 4.70 / 3.24 MHz | 3.54 / 3.45 MHz | 5.38 / 3.15 MHz |
+| bandwidth N = 18, 2 / 4 ps | 3.44 / 3.18 MHz | 4.49 / 3.15 MHz | 4.45 / 3.23 MHz |
+| bench CPU | 32 min | 31 min | 32 min |
 
 Without random noise a bang-bang loop has no fixed gain. Its tracking is set by the modulation itself, so the
-bandwidth depends on the modulation amplitude (4.6 MHz at 2 ps, 2.7 MHz at 5 ps at N = 16), and the response
-is not smooth above the corner (at N = 14 and 16 the 8 MHz point lies above the 6 MHz one). The limit cycle
-is about ±1 ps, so a 2 ps modulation is the smallest that stands clear of it. The bandwidth grows with N
-because the fine unit is a fixed step of period, so the phase step per reference cycle grows with the output
-frequency. The specification's bandwidth must be measured with the seeded DCO noise present, which this model
-does not have yet.
+bandwidth at 4 ps of modulation is up to 41% below the one at 2 ps (3% at N = 16 slow, 8% at N = 18 tt), and
+`bandwidth_mhz` is withheld while any N disagrees by more than 10%. The
+specification's bandwidth must be measured with the seeded DCO noise present, which this model does not have
+yet. The spur figures are withheld too: the model has no disturbance source at register clocking, so its only
+250 MHz content is the small change of DCO frequency when the code steps within a reference cycle, which says
+nothing about the circuit's spur or about RSS.
 
 ## Open points
 
-The gear shifting and the searches are not in the logic yet, so every run starts near lock, and the deck ties
-the divider's restart low. The restart is modelled as a hold in state 0 and must be checked against the
-transistor divider. The logic's preset loads the code as the integrator without the proportional step, so a
-restarted run differs from the run it continues by up to 1/8 LSB for one cycle; the next four edges repeat
-within 0.05 ps (tests/model.test).
-The bridges add 1 ps to each crossing and the fb edge is as late as `t_div` says, so the static phase error of
-the model is zero by construction apart from the limit cycle; the transistor detector's offset must be added
-as a delay if it is to be modelled.
+The model takes the DCO law, the PVT scales and the mid step from the corner, but the divider and RSS delays,
+the clock phases, the divider's duty at each N, the detector's offset and the skew of `fb_b` are still the
+defaults in the table above. The bridges add 1 ps to each crossing and the fb edge is as late as `t_div` says,
+so the static phase error of the model is zero by construction apart from the limit cycle. At the fast corner
+N = 17 fails its PVT search from reset (`doc/notes/model-fast-n17-search.md`).

@@ -17,7 +17,15 @@ from 1e9 to 1e12, `chgtol`, `trtol`, `itl4`, trap damping (`xmu`), backward Eule
 `abstol` and `vntol`, and maximum steps of 2 to 5 ps all stop too. Gear with `reltol` = 1e-4 ran past 2.9 ns at
 fast but at 0.8 ns of simulated time per CPU minute, a quarter of the 3.4 the run needs.
 
-Not fixed. The detector bench runs the same StrongARM cleanly from an operating point with 1 ps steps and
-`reltol` = 1e-4, so the next steps are that start and step for the detector's evaluation window only, or finding
-which state of the StrongARM's internal nodes the model cannot converge from. The loop rows stay on
-`signoff/pending` until then.
+The step is what matters. With a maximum step of 1 or 1.5 ps the fast deck runs 3 ns without a stop, and with 2 ps
+it stops at 1.026 ns, so Newton does not converge on the StrongARM's regeneration from the predictor of a longer
+step. The detector bench runs the same StrongARM cleanly with 1 ps steps. A 1.5 ps step for the whole run costs
+1.3 ns of simulated time per CPU minute at fast, about 80 CPU minutes for the 24 cycles, which does not fit CI. Time
+points every 1 ps for 60 ps around each reference edge, from a paced source, carried the fast deck past its first
+reference edge at 4 ps elsewhere, but the tt deck then stopped at 1.44 ns, away from any reference edge, with the
+StrongARM latched and its tail, dp and dn nodes all at 0 V behind devices that are on with no drain-source
+voltage. The capacitor-bank devices that KLU named sit with no drain-source voltage too.
+
+Not fixed. The next step is to pace the steps around every event of the detector (both reference edges and the
+feedback edges, which the model predicts), or to find which state of the StrongARM the device model cannot
+converge from. The loop rows stay on `signoff/pending` until then.
