@@ -8,6 +8,12 @@ slower than N x 250 MHz, although the band law at fast puts that probe (band 8, 
 setting 4 even band 15 stays above 4.25 GHz, so the band search ended at band 15, the mid search at mid 7, the
 reach check failed and `cal_fail` was set.
 
-Not fixed. The count of the PVT search's first probe and the acquisition at N = 17 are the places to look: the
-model's `clk_cnt` runs at about 1.34 GHz there, and the logic bench, whose envelope covers the fast corner,
-passes the same search.
+The CI run shows the same search at N = 17 and 18: setting 4, then 6, 5 and back to 4, while N = 16 goes to 2 and
+then 1. The model's DCO runs at 5.37 GHz during that first probe in both runs (rising edges of ph0 from 20 to
+60 ns), which is 86 counts of `clk_cnt` in the 16-cycle window against targets of 64, 68 and 72. N = 16 reads
+faster and N = 17 and 18 read slower, so the logic counted between 64 and 68, about 20 counts short, with
+`clk_cnt` at 1.34 GHz.
+
+Not fixed. The frequency counter's path in the model (the XSPICE prescaler into `d_cosim`, the Gray counter and
+its synchroniser) at 1.34 GHz is the place to look; the logic bench, whose envelope covers the fast corner,
+passes the same search with its own count clock.
