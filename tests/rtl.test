@@ -62,6 +62,16 @@ test rtl-bench {sear_ctrl testbench: registers, STATE handover, gears, searches 
     list $code [expr {$checks >= 400}] $failures $fail_lines
 } -result {0 1 0 0}
 
+test rtl-counter {frequency counter: 16-cycle counts at count clocks of 0.34 to 2.5 GHz} -body {
+    lassign [run $build iverilog -g2012 -o sear_counter_tb.vvp -s sear_counter_tb \
+        [file join $root tests rtl sear_counter_tb.sv] [file join $root rtl sear_counter.sv]] code log
+    if {$code} { error "build failed:\n$log" }
+    lassign [run $build vvp -n sear_counter_tb.vvp] code log
+    lassign [summary sear_counter_tb $log] checks failures fail_lines
+    if {$failures || $fail_lines} { puts $log }
+    list $code $checks $failures $fail_lines
+} -result {0 6 0 0}
+
 test cosim-build {wrapper builds as the only top module} -body {
     lassign [run $root iverilog -g2012 -o [file join $cosim_build sear_cosim.vvp] -s sear_cosim \
         $wrapper {*}$rtl_files] code log

@@ -14,6 +14,7 @@ then 1. The model's DCO runs at 5.37 GHz during that first probe in both runs (r
 faster and N = 17 and 18 read slower, so the logic counted between 64 and 68, about 20 counts short, with
 `clk_cnt` at 1.34 GHz.
 
-Not fixed. The frequency counter's path in the model (the XSPICE prescaler into `d_cosim`, the Gray counter and
-its synchroniser) at 1.34 GHz is the place to look; the logic bench, whose envelope covers the fast corner,
-passes the same search with its own count clock.
+The counter itself counts right: `tests/rtl/sear_counter_tb.sv` runs `sear_counter` alone in Icarus and reads 86
+counts at 1.34 GHz and 160 at 2.5 GHz in 16 reference cycles. The shortfall is therefore in the model's path from
+the XSPICE prescaler into `d_cosim`. Not fixed; the logic bench, whose envelope covers the fast corner, passes the
+same search with its own count clock.
