@@ -259,12 +259,15 @@ proc ::model::deck {params} {
     lappend d "Xbbpd ref_d fb early_q sear_bbpd t_decide=[seconds $t_decide]\
         t_early=[seconds $t_early] ic=$early"
     lappend d ""
-    # Twelve clk_ref pulses release the reset and make the register writes, and one upd_clk
-    # pulse fills the output bank, all before the first reference edge.
+    # Boot pulses on clk_ref release the reset and make the register writes, and one upd_clk pulse
+    # fills the output bank, all before the first reference edge. From reset there are exactly the
+    # six the writes need, because the sequencer counts every clk_ref edge after the NDIV write as a
+    # reference cycle: with twelve, the first PVT probe counted six cycles without the DCO running.
+    set boot_count [expr {$start eq "reset" ? 6 : 12}]
     lappend d "* Start-up of the logic"
     lappend d "vrst rst_a 0 pwl(0 0 20p 0 21p {vdd})"
     lappend d "vpreset preset_a 0 pwl(0 {vdd} 780p {vdd} 781p 0)"
-    lappend d "vbootclk bootclk_a 0 pwl([pulse_train 12 40 60 20])"
+    lappend d "vbootclk bootclk_a 0 pwl([pulse_train $boot_count 40 60 20])"
     lappend d "vbootupd bootupd_a 0 pwl(0 0 820p 0 821p {vdd} 840p {vdd} 841p 0)"
     lappend d "abridge_boot \[rst_a preset_a bootclk_a bootupd_a\] \[rst_n preset bootclk bootupd\]\
         to_digital"
