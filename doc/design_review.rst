@@ -294,5 +294,5 @@ measurement code; no circuit was simulated for it.
      - Integrator windup at the top gears made acquisition take up to 670 cycles.
      - major
      - 16-cycle windows at the four top gears, 16-cycle PVT counts.
-     - ``model`` bench runs every N from reset at two start phases: every run locks within 3.3 to 3.8 µs at
-       tt and slow; at fast N = 17 does not lock within 5 µs (``doc/notes/model-fast-n17-search.md``), listed.
+     - ``model`` bench runs every N from reset at two start phases: every run locks within 3.37 to 3.63 µs
+       at tt, slow and fast.

@@ -58,8 +58,8 @@ what misses or is not measured there is in `signoff/pending`.
 | Output range, highest frequency | 4.5 GHz or higher | 7.69 GHz | `dco` bench, tt, transistors |
 | Band overlap, least adjacent pair | 20% or more | 36.8% | `dco` bench, tt, transistors |
 | Fine LSB at 4 GHz, setting 3 | set from the bandwidth with noise | 0.70 MHz | `dco` bench, tt, transistors |
-| Lock time from reset, worst of N = 14 to 18 and two start phases | 5 µs or less | 3.67 µs | `model` bench, tt, model |
-| Loop bandwidth, N = 14, 16, 18 | 2 to 5 MHz | not printed: 3.76, 4.70, 3.44 MHz at 2 ps and 2.86, 3.24, 3.18 MHz at 4 ps of modulation | `model` bench, tt, model without DCO noise |
+| Lock time from reset, worst of N = 14 to 18 and two start phases | 5 µs or less | 3.63 µs | `model` bench, tt, model |
+| Loop bandwidth, N = 14, 16, 18 | 2 to 5 MHz | not printed: 4.32, 4.86, 3.44 MHz at 2 ps and 3.05, 3.23, 3.18 MHz at 4 ps of modulation | `model` bench, tt, model without DCO noise |
 | Reference spur, RSS on | -35 dBc or lower | not printed: the DCO's disturbances are not in the model | `model` bench |
 | Loop locked on transistors, TIE, static phase error, power | 1, 12 ps, 10 ps, 12 mW | not measured: the deck stops on the detector's evaluation | `loop` bench, tt |
 | Logic bench cases | no failure | 2 of 13 fail, both on noise | `logic` bench, Verilator |
@@ -71,8 +71,8 @@ what misses or is not measured there is in `signoff/pending`.
 | Count clock, up to 7 GHz at tt | DCO divided by 4 | 4 | `prescale` bench, tt, slow and fast, transistors |
 
 The PVT bank makes the range and the overlap hold at slow (1.40 to 5.59 GHz) and fast (2.39 to 10.15 GHz) as
-well (`doc/dco.md`). The model runs from reset through the real sequencer and locks at every N at tt and slow; at
-fast N = 17 does not lock within 5 µs (`doc/notes/model-fast-n17-search.md`). Without the DCO noise a bang-bang
+well (`doc/dco.md`). The model runs from reset through the real sequencer and locks at every N and both start
+phases at all three corners, within 3.37 to 3.63 µs (`doc/model.md`). Without the DCO noise a bang-bang
 loop's gain is set by the test signal, so the two modulation amplitudes disagree and the bandwidth is withheld.
 The transistor loop deck stops with a time step too small on the StrongARM's evaluation at every corner, so the
 loop rows are not measured in this build (`doc/notes/loop-time-step.md`). The logic bench's two failures are

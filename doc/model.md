@@ -129,13 +129,13 @@ start phases; the bandwidths are at the code where the sequencer settled, at 2 a
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock time, worst | 3.67 µs | 3.75 µs | N = 17 no lock in 5 µs; others 3.73 µs |
-| lock time, best | 3.35 µs | 3.35 µs | 3.41 µs |
-| fine LSB where N = 16 settled | 0.62 MHz | 0.65 MHz | 0.81 MHz |
-| bandwidth N = 14, 2 / 4 ps | 3.76 / 2.86 MHz | 4.15 / 3.18 MHz | 4.98 / 3.49 MHz |
-| bandwidth N = 16, 2 / 4 ps | 4.70 / 3.24 MHz | 3.54 / 3.45 MHz | 5.38 / 3.15 MHz |
-| bandwidth N = 18, 2 / 4 ps | 3.44 / 3.18 MHz | 4.49 / 3.15 MHz | 4.45 / 3.23 MHz |
-| bench CPU | 32 min | 31 min | 32 min |
+| lock time, worst | 3.63 µs | 3.56 µs | 3.63 µs |
+| lock time, best | 3.37 µs | 3.37 µs | 3.37 µs |
+| fine LSB where N = 16 settled | 0.70 MHz | 0.65 MHz | 0.81 MHz |
+| bandwidth N = 14, 2 / 4 ps | 4.32 / 3.05 MHz | 4.44 / 3.25 MHz | 5.89 / 3.53 MHz |
+| bandwidth N = 16, 2 / 4 ps | 4.86 / 3.23 MHz | 3.54 / 3.45 MHz | 5.38 / 3.15 MHz |
+| bandwidth N = 18, 2 / 4 ps | 3.44 / 3.18 MHz | 4.46 / 3.12 MHz | 5.39 / 3.33 MHz |
+| bench CPU | 32 min | 30 min | 32 min |
 
 Without random noise a bang-bang loop has no fixed gain. Its tracking is set by the modulation itself, so the
 bandwidth at 4 ps of modulation is up to 41% below the one at 2 ps (3% at N = 16 slow, 8% at N = 18 tt), and
@@ -150,5 +150,4 @@ nothing about the circuit's spur or about RSS.
 The model takes the DCO law, the PVT scales and the mid step from the corner, but the divider and RSS delays,
 the clock phases, the divider's duty at each N, the detector's offset and the skew of `fb_b` are still the
 defaults in the table above. The bridges add 1 ps to each crossing and the fb edge is as late as `t_div` says,
-so the static phase error of the model is zero by construction apart from the limit cycle. At the fast corner
-N = 17 fails its PVT search from reset (`doc/notes/model-fast-n17-search.md`).
+so the static phase error of the model is zero by construction apart from the limit cycle.
