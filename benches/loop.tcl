@@ -214,12 +214,28 @@ foreach {option value} [lrange $argv 1 end] {
         default { error "unknown option $option" }
     }
 }
-if {$mode ni {model loop} || ![string is integer -strict $cycles] || $cycles < 20} {
-    error "usage: loop.tcl model|loop ?--cycles N? (N at least 20)"
+if {$mode ni {model loop step} || ![string is integer -strict $cycles] || $cycles < 20} {
+    error "usage: loop.tcl model|loop|step ?--cycles N? (N at least 20)"
+}
+
+# The step bench runs at Kp 1 and Ki 1/8 LSB, two cycles before a 20 ps reference step and 30 after it
+set gains {kp_shift 3 ki_shift 6}
+set step_lead 2
+set step_cycles 30
+set step_size 20e-12
+if {$mode eq "step"} {
+    set gains {kp_shift 0 ki_shift 3}
+    set cycles [expr {$step_lead + $step_cycles}]
 }
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER PDK_ROOT} {
     required $name
 }
+
+# Maximum time step outside the paced windows. At the fast corner the stronger devices make a diverging
+# Newton step likelier: its runs stopped at 23 and 26 ns with 4 ps and ran 40 ns with 2 ps. SEAR_MAXSTEP
+# sets another step for the step-size check outside CI (make step-size-check).
+set maxstep [expr {$::env(SIGNOFF_CORNER) eq "fast" ? "2p" : "4p"}]
+if {[info exists env(SEAR_MAXSTEP)]} { set maxstep $env(SEAR_MAXSTEP) }
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set started [clock milliseconds]
 
@@ -342,7 +358,7 @@ figure model_tie_steady_pp_ps [expr {[dict get $steady tie_pp] * 1e12}]
 proc transistor_settings {dir n} {
     global root
     return [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) root $root \
-        vdd $::env(SIGNOFF_VDD) tstep 1p maxstep 4p tref $::tref n $n \
+        vdd $::env(SIGNOFF_VDD) tstep 1p maxstep $::maxstep tref $::tref n $n \
         vvp [file join $root build model sear_cosim.vvp] preset_file preset.txt state_file state.txt \
         wave_file wave.txt dco_en_at 0.2e-9]
 }
@@ -350,14 +366,16 @@ proc transistor_settings {dir n} {
 proc start_text {state law n} {
     set lines [list "mode state" "ndiv $n" "rss_en 1" "midstep [expr {round(8.0 * [dict get $law tm] / [dict get $law tf])}]"]
     foreach key {pvt coarse mid integ sd prbs} { lappend lines "$key [dict get $state $key]" }
-    lappend lines "kp_shift 3" "ki_shift 6"
+    dict for {key value} $::gains { lappend lines "$key $value" }
     return "[join $lines \n]\n"
 }
 
 proc run_transistors {folder settings state law} {
     file mkdir $folder
+    ::model::build
     write_text [file join $folder .spiceinit] \
-        "set num_threads=1\nosdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]\n"
+        "set num_threads=1\nosdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]\nosdi\
+        [file join $::root build model step_pacer.osdi]\n"
     write_text [file join $folder preset.txt] [start_text $state $law [dict get $settings n]]
     dict set settings code_bits [::model::bank_bits [dict get $state pvt] [dict get $state coarse] \
         [dict get $state mid] [dict get $state integ] [dict get $state sd]]
@@ -440,7 +458,9 @@ figure calibration_period_ps [expr {$period * 1e12}]
 figure calibration_model_period_ps [expr {$model_period * 1e12}]
 figure calibration_correction_lsb [expr {$correction / 64.0}]
 figure calibration_cpu_s [dict get $calibration cpu_s]
-if {abs($correction) > 8 * 64} {
+# The deck's 4 ps steps lengthen the period by about 0.16% (8.4 LSB at N = 16) against the DCO bench, so
+# the bound is twice that; a wrong code or band would be hundreds of LSB off.
+if {abs($correction) > 16 * 64} {
     error "the DCO in place is [format %.1f [expr {$correction / 64.0}]] fine LSB off its bench law"
 }
 set start [dict replace $handover integ [expr {[dict get $handover integ] + $correction}]]
@@ -465,14 +485,22 @@ set first_compared [expr {$ref_delay + $ref_latency + $tref}]
 dict set settings ref_delay $ref_delay
 dict set settings release_at [expr {$first_compared - 0.5 * $tref}]
 dict set settings tstop [expr {$first_compared + ($cycles + 0.6) * $tref}]
+if {$mode eq "step"} {
+    dict set settings ref_step $step_size
+    dict set settings ref_step_edge [expr {$step_lead + 1}]
+}
 set loop [run_transistors [file join $dir transistors] $settings $start $local]
 set simulated [dict get $settings tstop]
 figure transistor_cpu_s [dict get $loop cpu_s]
 figure rate_ns_per_cpu_min [expr {$simulated * 1e9 / ([dict get $loop cpu_s] / 60.0)}]
 
 # the model from the same state
-set params [dict merge [model_params $local $n [file join $dir model replay] replay] \
+set params [dict merge [model_params $local $n [file join $dir model replay] replay {*}$gains] \
     [::model::restart_params $handover] [dict create cycles [expr {$cycles + 1}]]]
+if {$mode eq "step"} {
+    dict set params ref_step $step_size
+    dict set params ref_step_at [expr {[dict get [::model::merge $params] t_first] + ($step_lead - 0.4) / $fref}]
+}
 set replay [model_run $params]
 set replay_edges [::model::edges $replay]
 
@@ -508,6 +536,24 @@ foreach row [dict get $loop states] {
 }
 set decisions [lrange $decisions 0 [expr {$cycles - 1}]]
 if {[llength $decisions] < $cycles} { error "the logic's state file holds [llength $decisions] decisions" }
+
+# step response, transistors against the model from the same state
+if {$mode eq "step"} {
+    set count_ok [expr {[lsort -unique $counts] eq $n}]
+    figure counts_ok $count_ok %d
+    set step [::measure::step_error $errors $model_errors $step_size $step_lead $step_cycles]
+    figure step_shown_ps [expr {[dict get $step step_shown] * 1e12}]
+    figure model_step_shown_ps [expr {[dict get $step model_step_shown] * 1e12}]
+    figure step_error_pct [expr {100 * [dict get $step share]}]
+    set lines [list "# cycle transistor_error_ps model_error_ps"]
+    foreach error $errors model_error $model_errors index [lsearch -all $errors *] {
+        lappend lines [format "%d %.4f %.4f" $index [expr {$error * 1e12}] [expr {$model_error * 1e12}]]
+    }
+    write_text [file join $dir step_response.txt] "[join $lines \n]\n"
+    set transistor_cpu [expr {[dict get $calibration cpu_s] + [dict get $loop cpu_s]}]
+    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $transistor_cpu) / 60.0}]
+    exit 0
+}
 
 set judgement [::measure::lock_judgement $counts $n $errors $model_errors $decisions]
 figure first_error_ps [expr {[lindex $errors 0] * 1e12}]

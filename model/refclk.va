@@ -12,17 +12,28 @@ module refclk(out, vdd, vss);
   parameter real trise = 20e-12 from (0:inf);
   parameter real pm_amp = 0.0;
   parameter real pm_freq = 1e6 from (0:inf);
+  parameter real step_size = 0.0;
+  parameter real step_at = 0.0;
+  parameter real step_ramp = 1e-9 from (0:inf);
   parameter real step_past = 20e-15 from (0:inf);
   parameter real step_before = 2e-12 from (0:inf);
   parameter real step_max = 100e-12 from (0:inf);
 
-  real half, phi, steep, dist;
+  real half, phi, steep, dist, ramp;
 
   analog begin
     half = 0.5 * V(vdd, vss);
 
     // pm_amp is the peak time displacement of the edges
-    phi = fref * ($abstime - tfirst) + fref * pm_amp * sin(2.0 * `M_PI * pm_freq * $abstime);
+    // step_size delays every edge after step_at; the raised-cosine ramp must lie between two edges
+    if ($abstime <= step_at)
+      ramp = 0.0;
+    else if ($abstime >= step_at + step_ramp)
+      ramp = 1.0;
+    else
+      ramp = 0.5 * (1.0 - cos(`M_PI * ($abstime - step_at) / step_ramp));
+    phi = fref * ($abstime - tfirst) + fref * pm_amp * sin(2.0 * `M_PI * pm_freq * $abstime)
+        - fref * step_size * ramp;
     steep = 1.0986 / sin(`M_PI * min(trise * fref, 0.25));
     V(out, vss) <+ half * (1.0 + tanh(steep * sin(2.0 * `M_PI * phi)));
 

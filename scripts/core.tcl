@@ -49,7 +49,8 @@ proc ::core::flop_conditions {root code_bits level} {
 }
 
 # settings: header netlist root vdd tstop tstep maxstep tref ref_delay dco_en_at release_at n
-#           vvp preset_file state_file wave_file held_stop held_file start_file; phase is held or run
+#           vvp preset_file state_file wave_file held_stop held_file start_file ?ref_step ref_step_edge?;
+#           phase is held or run
 proc ::core::deck {settings {phase run}} {
     variable blocks
     variable code_lines
@@ -77,13 +78,29 @@ proc ::core::deck {settings {phase run}} {
     lappend lines ""
     lappend lines "* reference through a source resistance and a buffer"
     set high [expr {$tref / 2.0}]
-    lappend lines "vref ref_src 0 pulse(0 {vdd} $ref_delay 15p 15p [format %.6g [expr {$high - 15e-12}]] $tref)"
+    if {![info exists ref_step] || $ref_step == 0} {
+        lappend lines "vref ref_src 0 pulse(0 {vdd} $ref_delay 15p 15p [format %.6g [expr {$high - 15e-12}]] $tref)"
+    } else {
+        # edges from number ref_step_edge on come ref_step later
+        set points "0 0"
+        for {set k 0} {$ref_delay + $k * $tref < $tstop} {incr k} {
+            set edge [expr {$ref_delay + $k * $tref + ($k >= $ref_step_edge ? $ref_step : 0.0)}]
+            foreach {offset level} [list 0 0 15e-12 1 $high 1 [expr {$high + 15e-12}] 0] {
+                append points [format " %.12g %s" [expr {$edge + $offset}] [expr {$level ? "{vdd}" : "0"}]]
+            }
+        }
+        lappend lines "vref ref_src 0 pwl($points)"
+    }
     lappend lines "rref ref_src ref_drive 200"
+    # The input wire's 10 fF. Without it the 200 ohm node's time constant is 20 fs, and trap integration
+    # leaves it ringing at 4 ps steps until Newton fails there.
+    lappend lines "cref ref_drive 0 10f"
     lappend lines "xrefdrv ref_drive ref_in vbench 0 bench_buf"
     lappend lines ""
     lappend lines "* oscillator start"
     lappend lines "ven en_src 0 pwl(0 0 $dco_en_at 0 [format %.6g [expr {$dco_en_at + 15e-12}]] {vdd})"
     lappend lines "ren en_src en_drive 200"
+    lappend lines "cen en_drive 0 10f"
     lappend lines "xendrv en_drive dco_en vbench 0 bench_buf"
     lappend lines ""
     lappend lines "* logic: reset released, start file written while preset is high"
@@ -115,6 +132,7 @@ proc ::core::deck {settings {phase run}} {
     lappend lines ".subckt cell_in in vdd vss"
     lappend lines "Np out in vdd vdd pmos_lvt l=20n nfin=2"
     lappend lines "Nn out in vss vss nmos_lvt l=20n nfin=2"
+    lappend lines "Cout out vss 1f"
     lappend lines ".ends cell_in"
     lappend lines "abridge_out \[$digital_out\]"
     lappend lines "+ \[[lmap line $driven {string cat $line _b}]\] to_complement"
@@ -138,6 +156,14 @@ proc ::core::deck {settings {phase run}} {
     if {$phase eq "held"} {
         lappend lines "* every TSPC flop starts precharged and holding; the code registers hold the handed-over code"
         foreach condition [flop_conditions $root $code_bits $level] { lappend lines ".ic $condition" }
+        # The RSS mux's NAND and the code registers' clock tree start idle, and the code lines at their
+        # bits. From 0 V the NAND output rises first, and at the slow corner that pulse clocked the code
+        # flops while the logic's lines were still low, so the DCO ran at code 0 for the first 4 ns.
+        lappend lines ".ic v(xcore.xmux.low_b)=$level v(xcore.xmux.high_b)=$level v(xcore.rm_clk)=0"
+        lappend lines ".ic v(xcore.xreg.clock_b)=$level [join [lmap k {0 1 2 3} {format v(xcore.xreg.clock%d)=0 $k}]]"
+        foreach line $code_lines bit $code_bits {
+            lappend lines ".ic v(xcore.$line)=[expr {$bit ? $level : 0}]"
+        }
         lappend lines ""
         lappend lines ".options method=gear"
         lappend lines ".control"
@@ -152,6 +178,15 @@ proc ::core::deck {settings {phase run}} {
     }
     lappend lines "* the core as the held run left it"
     lappend lines ".include $start_file"
+    lappend lines ""
+    # The detector's devices have no voltage limiting, and ngspice restarts a failed step of an OSDI device
+    # from the failed iterate, so one Newton step that diverges through the StrongARM's regeneration stops
+    # the run. Steps of 1 ps from 20 ps ahead of each reference edge to 400 ps past it, through the
+    # regeneration and the precharge, avoid that.
+    lappend lines "* time steps around the reference edges"
+    lappend lines ".model pacing step_pacer tfirst=$ref_delay period=$tref offset=[format %.6g $high]\
+        before=20p after=400p step_in=1p step_out=$maxstep"
+    lappend lines "Npace pace pacing"
     lappend lines ""
     lappend lines ".options method=trap"
     lappend lines ".save v(clk_out0) v(fb) v(clk_ref) v(early_q) v(upd_clk) i(vdd) v(xcore.xrss.ck)"

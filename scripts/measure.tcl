@@ -350,3 +350,43 @@ proc ::measure::bandwidth {points} {
     if {$found eq ""} { error "measure: the response does not cross -3 dB between the points" }
     return $found
 }
+
+# Step response against the model: errors (fb less reference, seconds) of the transistor and model runs
+# from the same state, one a cycle, with the reference delayed by step from cycle first on. Returns the
+# largest difference over the count cycles from first, as a share of the step, and the step each run
+# shows at cycle first. A step that either run does not show within a quarter is refused, because the
+# comparison would then measure the stimulus and not the loop.
+proc ::measure::step_error {errors model_errors step first count} {
+    if {![string is double -strict $step] || $step <= 0} { error "measure: step '$step' is not positive" }
+    if {![string is integer -strict $first] || $first < 1} {
+        error "measure: the step must follow at least one cycle, got first '$first'"
+    }
+    if {![string is integer -strict $count] || $count < 1} { error "measure: cycle count '$count' is not positive" }
+    foreach name {errors model_errors} {
+        if {[llength [set $name]] < $first + $count} {
+            error "measure: step response has [llength [set $name]] $name, needs [expr {$first + $count}]"
+        }
+    }
+    require_finite $errors "phase error"
+    require_finite $model_errors "model phase error"
+
+    # the reference comes later, so fb less reference falls by the step
+    set shown {}
+    foreach name {errors model_errors} {
+        set list [set $name]
+        set jump [expr {[lindex $list [expr {$first - 1}]] - [lindex $list $first]}]
+        if {abs($jump - $step) > 0.25 * $step} {
+            error [format "measure: the %s show a step of %.2f ps, not %.2f ps" \
+                [string map {_ " "} $name] [expr {$jump * 1e12}] [expr {$step * 1e12}]]
+        }
+        lappend shown $jump
+    }
+
+    set worst 0.0
+    foreach error [lrange $errors $first [expr {$first + $count - 1}]] \
+            model [lrange $model_errors $first [expr {$first + $count - 1}]] {
+        set worst [expr {max($worst, abs($error - $model))}]
+    }
+    return [dict create share [expr {$worst / $step}] step_shown [lindex $shown 0] \
+        model_step_shown [lindex $shown 1]]
+}

@@ -16,7 +16,7 @@ proc ::model::defaults {} {
         t0 161.2e-12 tc 10e-12 tm 1.8e-12 tf 50e-15 td 50e-15 scales {1 1 1 1 1 1 1 1} \
         dco_rise 10e-12 \
         fref 250e6 ref_rise 20e-12 t_first 1e-9 \
-        pm_amp 0.0 pm_freq 1e6 \
+        pm_amp 0.0 pm_freq 1e6 ref_step 0.0 ref_step_at 0.0 \
         n 16 ph_div 0 ph_rss auto \
         t_div 60e-12 t_cq 20e-12 t_mux 30e-12 t_reg 25e-12 t_code 10e-12 \
         t_decide 40e-12 t_early 30e-12 t_pre 30e-12 t_logic 50e-12 \
@@ -219,7 +219,7 @@ proc ::model::deck {params} {
     lappend d "vsupply vdd 0 {vdd}"
     lappend d ".model reference refclk fref=[seconds $fref] tfirst=[seconds $t_first]\
         trise=[seconds $ref_rise] pm_amp=[seconds $pm_amp] pm_freq=[seconds $pm_freq]\
-        step_past=[seconds $step_past]"
+        step_size=[seconds $ref_step] step_at=[seconds $ref_step_at] step_past=[seconds $step_past]"
     lappend d "Nref ref vdd 0 reference"
     lappend d ""
     lappend d "* DCO"
@@ -300,7 +300,7 @@ proc ::model::build {} {
     variable root
     set out [file join $root build model]
     file mkdir $out
-    foreach name {dco refclk} {
+    foreach name {dco refclk step_pacer} {
         set source [file join $root model $name.va]
         set target [file join $out $name.osdi]
         if {![file exists $target] || [file mtime $source] > [file mtime $target]} {

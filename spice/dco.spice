@@ -108,15 +108,19 @@ Xfine7_5 ph5 row6 row7 col5 col_b5 vdd vss fine_unit
 Xfine7_6 ph3 row6 row7 col6 col_b6 vdd vss fine_unit
 Xfine7_7 ph7 row7 vdd vss cap_unit
 
-* dither on ph7, which no partial row loads; off dummies keep the other nodes equal
+* dither on ph7, which no partial row loads; off dummies keep the other nodes equal. The dummies take
+* their low control from a tie-low inverter, as the bank units take theirs from the code lines: with
+* source and drain on the ground node itself, the device model leaves the unit's internal drain node
+* without a defined conductance, and the transient stops (doc/notes/loop-time-step.md).
 Xdither ph7 dither vdd vss cap_unit
-Xdummy0 ph0 vss vdd vss cap_unit
-Xdummy1 ph1 vss vdd vss cap_unit
-Xdummy2 ph2 vss vdd vss cap_unit
-Xdummy3 ph3 vss vdd vss cap_unit
-Xdummy4 ph4 vss vdd vss cap_unit
-Xdummy5 ph5 vss vdd vss cap_unit
-Xdummy6 ph6 vss vdd vss cap_unit
+Xtie vdd dummy_low vdd vss code_inv
+Xdummy0 ph0 dummy_low vdd vss cap_unit
+Xdummy1 ph1 dummy_low vdd vss cap_unit
+Xdummy2 ph2 dummy_low vdd vss cap_unit
+Xdummy3 ph3 dummy_low vdd vss cap_unit
+Xdummy4 ph4 dummy_low vdd vss cap_unit
+Xdummy5 ph5 dummy_low vdd vss cap_unit
+Xdummy6 ph6 dummy_low vdd vss cap_unit
 
 * wires: ring nodes 6 um, code lines 20 um across the stages, banks and fine array
 Cwire_ph0 ph0 vss {(cwire + 0.2f*6)*wire_scale}
@@ -165,4 +169,5 @@ Cwire_col_b6 col_b6 vss {(cwire + 0.2f*20)*wire_scale}
 Cwire_dither dither vss {(cwire + 0.2f*20)*wire_scale}
 Cwire_dco_en dco_en vss {(cwire + 0.2f*20)*wire_scale}
 Cwire_en_b en_b vss {(cwire + 0.2f*20)*wire_scale}
+Cwire_dummy_low dummy_low vss {(cwire + 0.2f*6)*wire_scale}
 .ends

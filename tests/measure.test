@@ -388,4 +388,66 @@ test file-backwards {time going back is an error} -body {
     ::measure::crossings [file join $cases measure_backwards.dat] 1 0.35 rise
 } -returnCodes error -match glob -result {*back in time*}
 
+# Step response: a bang-bang loop that slews 0.75 ps a cycle back after a 20 ps reference step at cycle 2
+proc slewing {cycles first slew {sign 1}} {
+    set errors {}
+    set error 0.3
+    for {set k 0} {$k < $cycles} {incr k} {
+        if {$k == $first} { set error [expr {$error - 20.0}] }
+        lappend errors $error
+        set error [expr {$error + ($error < 0 ? $sign : -$sign) * $slew}]
+    }
+    return $errors
+}
+set step_model [slewing 32 2 0.75]
+
+test step-same {identical trajectories differ by nothing} -body {
+    near [dict get [::measure::step_error [seconds $step_model] [seconds $step_model] 20e-12 2 30] share] 0.0 1e-9
+} -result ok
+
+test step-known {a 2 ps difference in one cycle is a tenth of the step, in both orders} -body {
+    set shifted [lreplace $step_model 7 7 [expr {[lindex $step_model 7] + 2.0}]]
+    list [near [dict get [::measure::step_error [seconds $shifted] [seconds $step_model] 20e-12 2 30] share] 0.10 1e-6] \
+        [near [dict get [::measure::step_error [seconds $step_model] [seconds $shifted] 20e-12 2 30] share] 0.10 1e-6]
+} -result {ok ok}
+
+test step-shown {the step each run shows at its first cycle is returned} -body {
+    near [dict get [::measure::step_error [seconds $step_model] [seconds $step_model] 20e-12 2 30] step_shown] 19.25e-12 1e-15
+} -result ok
+
+test step-open-loop {a loop that does not correct differs by most of the step} -body {
+    set open [slewing 32 2 0.0]
+    expr {[dict get [::measure::step_error [seconds $open] [seconds $step_model] 20e-12 2 30] share] > 0.9}
+} -result 1
+
+test step-wrong-sign {a loop that moves away from the step differs by over the step} -body {
+    set wrong [slewing 32 2 0.75 -1]
+    expr {[dict get [::measure::step_error [seconds $wrong] [seconds $step_model] 20e-12 2 30] share] > 1.0}
+} -result 1
+
+test step-half-gain {half the slew rate differs by over a fifth of the step} -body {
+    set slow [slewing 32 2 0.375]
+    expr {[dict get [::measure::step_error [seconds $slow] [seconds $step_model] 20e-12 2 30] share] > 0.2}
+} -result 1
+
+test step-missing {a run whose reference did not step is refused} -body {
+    ::measure::step_error [seconds [lrepeat 32 0.3]] [seconds $step_model] 20e-12 2 30
+} -returnCodes error -match glob -result {*show a step of*}
+
+test step-short {fewer cycles than asked is an error} -body {
+    ::measure::step_error [seconds [lrange $step_model 0 20]] [seconds $step_model] 20e-12 2 30
+} -returnCodes error -match glob -result {*needs 32*}
+
+test step-garbled {a non-numeric error is refused} -body {
+    ::measure::step_error [lreplace [seconds $step_model] 5 5 x1] [seconds $step_model] 20e-12 2 30
+} -returnCodes error -match glob -result {*not a number*}
+
+test step-no-step {a zero step is refused} -body {
+    ::measure::step_error [seconds $step_model] [seconds $step_model] 0 2 30
+} -returnCodes error -match glob -result {*not positive*}
+
+test step-no-lead {a step at the first cycle is refused} -body {
+    ::measure::step_error [seconds $step_model] [seconds $step_model] 20e-12 0 30
+} -returnCodes error -match glob -result {*at least one cycle*}
+
 cleanupTests

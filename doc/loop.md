@@ -1,6 +1,6 @@
 # Loop and model benches
 
-`benches/loop.tcl` is both the `model` and the `loop` bench. It runs in the folder that signoff gives it, takes the
+`benches/loop.tcl` is the `model`, the `loop` and the `step` bench. It runs in the folder that signoff gives it, takes the
 corner from `$SIGNOFF_HEADER` and the leaf netlists from `$SIGNOFF_NETLIST`, and measures everything it needs at
 that corner itself, so the two benches share no results.
 
@@ -52,11 +52,29 @@ logic output drives its line through an x2 inverter of kit devices, and the logi
 cell input each. Twelve boot pulses on the logic's `clk_ref` carry the start file's register writes before the
 first reference edge.
 
+The deck's time step is at most 4 ps, and 1 ps from 20 ps ahead of each reference edge, rising and falling, to
+200 ps past it (`model/step_pacer.va`). The StrongARM's devices have no voltage limiting, and a Newton step through
+its regeneration or its precharge that diverges at 4 ps stops the run, because ngspice restarts a rejected step of
+an OSDI device from the failed iterate (`doc/notes/loop-time-step.md`). The steps are bounded by the pacer rather
+than forced by breakpoints, which ngspice follows with much shorter steps.
+
 `locked` comes from `::measure::lock_judgement`: every cycle has exactly N output edges between feedback edges,
 the error never exceeds 15 ps, the detector's decisions change sign at least twice, and the least-squares drift of
 the transistor error less the model's error over the last 20 cycles is under 1 ps. A loop with no feedback, a
 wrong sign or a detector offset that the model lacks drifts against the model and reads 0
 (`tests/measure.test`). TIE and static phase error are printed only when `locked` holds.
+
+## Step bench
+
+The step bench repeats the loop bench's steps 1 to 3 and then runs at Kp 1 and Ki 1/8 LSB, written through the
+start file, for two reference cycles and 30 more after a 20 ps delay of every later reference edge. The model runs
+from the same state with the same gains and the same step, which its reference makes as a phase ramp between two
+edges. `step_error_pct` is the largest difference between the two phase-error trajectories over the 30 cycles, as
+a share of the step, from `::measure::step_error`. At that gear each decision moves the phase by about 0.75 ps,
+so the 30 cycles show the loop's gain and sign well beyond its limit cycle, although the step is not fully
+corrected. A run whose error does not fall by the step at the step's cycle, within a quarter, is an error, and a
+loop with no feedback, with the wrong sign or with half the gain reads well over 20% (`tests/measure.test`). The
+run writes `step_response.txt` with both trajectories.
 
 ## Figures
 
@@ -72,6 +90,8 @@ wrong sign or a detector offset that the model lacks drifts against the model an
 | calibration_correction_lsb | integrator correction of the in-place calibration, fine LSB |
 | model_tie_window_pp_ps, model_tie_steady_pp_ps | the model's TIE over the same window and in its settled run |
 | rate_ns_per_cpu_min | simulated ns per CPU minute of the transistor run |
+| step_error_pct | step bench: largest difference of transistor and model error after the step, share of the step |
+| step_shown_ps, model_step_shown_ps | step bench: the fall of the error at the step's cycle in each run |
 
 The run also writes `lock_transient.txt`, the error, the RSS margin and the decision of every cycle on transistors
 and in the model, from which `make loop` draws `doc/plots/lock_transient.png`.

@@ -1,31 +1,27 @@
-# Transistor loop stops on the detector's evaluation
+# Transistor loop stops with "Timestep too small"
 
-With the PVT bank, the static code flops and the register-driven logic in the core, the transistor loop deck stops
-with "Timestep too small" at every corner, 0.4 to 8 ns into the calibration run, so the `loop` bench prints no
-`locked`, TIE, static phase error or power. Under KLU the stop comes after "singular matrix" warnings at the
-internal drain node of a gate-capacitor device (`xcore.xdco.xbank6.n1#di` and other bank and dummy units); with
-the default sparse solver it comes with the cause unrecorded, and the step has collapsed to 1.25e-12 of the
-maximum step, so Newton fails at every step size rather than a breakpoint clash.
+With the PVT bank, the static code flops and the register-driven logic in the core, the transistor loop deck stopped
+with "Timestep too small" at every corner, 0.4 to 8 ns into the calibration run, with a 4 ps maximum step. Solver
+options (gmin, rshunt, chgtol, trtol, itl4, xmu, gear, KLU, pivtol, minbreak, tighter tolerances) only moved the
+stop or left it where it was.
 
-At the fast corner the stop is reproducible at 1.02511 ns, on the first reference edge, and moves by a third of
-any shift of that edge. The same deck runs 3 ns without a stop at fast with the StrongARM removed from `bbpd`, and
-6 ns at tt and slow with the whole detector removed. It still stops with the detector's SR latch, its output
-flop or the StrongARM's bridging device removed, with the logic replaced by tied inputs, with the stand-in loads
-removed, with the divider's controls tied as in the first build, and with the held start or the first build's
-start from the flop states. Lower `gmin`, `rshunt`
-from 1e9 to 1e12, `chgtol`, `trtol`, `itl4`, trap damping (`xmu`), backward Euler, `minbreak`, tighter `reltol`,
-`abstol` and `vntol`, and maximum steps of 2 to 5 ps all stop too. Gear with `reltol` = 1e-4 ran past 2.9 ns at
-fast but at 0.8 ns of simulated time per CPU minute, a quarter of the 3.4 the run needs.
+The common cause is in the simulator. The BSIM-CMG model has no voltage limiting, and ngspice restarts a rejected
+step of an OSDI device from the failed iterate, not from the accepted state as it does for its built-in devices. So
+one Newton step that diverges is never recovered, however short the retried step. The StrongARM alone reproduces
+it in half a second: with an ideal clock at the fast corner and 4 ps steps, the accepted solution of one step has
+the internal node of a precharge PMOS at -4343 V, and the run stops at the next evaluation.
 
-The step is what matters. With a maximum step of 1 or 1.5 ps the fast deck runs 3 ns without a stop, and with 2 ps
-it stops at 1.026 ns, so Newton does not converge on the StrongARM's regeneration from the predictor of a longer
-step. The detector bench runs the same StrongARM cleanly with 1 ps steps. A 1.5 ps step for the whole run costs
-1.3 ns of simulated time per CPU minute at fast, about 80 CPU minutes for the 24 cycles, which does not fit CI. Time
-points every 1 ps for 60 ps around each reference edge, from a paced source, carried the fast deck past its first
-reference edge at 4 ps elsewhere, but the tt deck then stopped at 1.44 ns, away from any reference edge, with the
-StrongARM latched and its tail, dp and dn nodes all at 0 V behind devices that are on with no drain-source
-voltage. The capacitor-bank devices that KLU named sit with no drain-source voltage too.
+Three things in the deck made such steps likely, and each is fixed:
 
-Not fixed. The next step is to pace the steps around every event of the detector (both reference edges and the
-feedback edges, which the model predicts), or to find which state of the StrongARM the device model cannot
-converge from. The loop rows stay on `signoff/pending` until then.
+- The StrongARM's regeneration and precharge. `model/step_pacer.va` bounds the step to 1 ps from 20 ps ahead of
+  each reference edge, rising and falling, to 400 ps past it, and leaves 4 ps elsewhere. With 100 or 200 ps the
+  fast deck still stopped 130 to 350 ps after an edge, and with the rising edge alone 50 ps after the falling
+  one. The pacer bounds the step rather than placing breakpoints, because ngspice restarts at a tenth of the
+  spacing after every breakpoint and a source of breakpoints in the same windows ran about five times slower.
+- The bench's stimulus nodes. The reference and enable sources drive the bench buffers through 200 ohm into a
+  gate alone, a 20 fs time constant that trap integration leaves ringing at 4 ps steps; the run stopped at tt
+  with Newton failing there. The deck now gives each the input wire's 10 fF, and each cell-input stand-in 1 fF
+  on its output.
+- The DCO's dummy cap units had source and drain on the ground node itself. KLU reported their internal drain
+  nodes singular, and without the logic the deck stopped at 0.47 ns. The dummies now take their low control from
+  a tie-low inverter (`spice/dco.spice`), as the bank units take theirs from the code lines.
