@@ -3,7 +3,7 @@
 # then the transistor loop started in lock from the model's settled state
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {measure dco bands model core} {
+foreach library {measure dco dco_noise bands model core} {
     source [file join $root scripts $library.tcl]
 }
 
@@ -201,7 +201,8 @@ proc from_reset {result} {
     set last [lindex $rows end]
     if {![dict get $last lock]} { set locked_at "" }
     return [dict create locked_at $locked_at pvt [dict get $last pvt] coarse [dict get $last coarse] \
-        mid [dict get $last mid] state [dict get $last state] cal_fail [dict get $last cal_fail]]
+        mid [dict get $last mid] fine [dict get $last fine] state [dict get $last state] \
+        cal_fail [dict get $last cal_fail]]
 }
 
 # Main
@@ -265,8 +266,34 @@ if {$mode eq "model"} {
         note "lock_time_us is not printed: a run from reset did not lock"
     }
 
+    # Random noise of the transistor ring at the code where N = 16 settled, or at the law's code for
+    # N = 16 when it did not settle. The model's DCO carries its white period jitter at every N.
+    if {[dict exists $settled 16]} {
+        set noise_code [code {*}[lmap key {pvt coarse mid fine} {dict get $settled 16 $key}]]
+    } else {
+        set preset [::model::preset_codes [::model::merge [dict merge $global [dict create n 16 pvt $setting16]]]]
+        set noise_code [code $setting16 [dict get $preset coarse] [dict get $preset mid] \
+            [expr {[dict get $preset integ] >> 6}]]
+    }
+    set before $::dco::cpu_seconds
+    set noise [::dco_noise::measure $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file join $dir dco noise] \
+        $noise_code -period [expr {$tref / 16}]]
+    set jitter [dict get $noise sigma]
+    note "DCO noise at code $noise_code: [llength [dict get $noise points]] kicks of\
+        [format %.2g [dict get $noise charge]] C and twice that, [llength [dict get $noise noise]] bias points"
+    figure dco_period_jitter_fs [expr {$jitter * 1e15}]
+    figure dco_pn_1mhz_dbc [::dco_noise::phase_noise $noise [expr {16 * $fref}] 1e6]
+    figure dco_flicker_corner_khz [expr {[dict get $noise corner] / 1e3}]
+    figure dco_kick_nonlinearity_pct [expr {100 * [dict get $noise nonlinearity]}]
+    figure dco_noise_cpu_min [expr {($::dco::cpu_seconds - $before) / 60.0}]
+    note "model DCO: white period jitter of [format %.1f [expr {$jitter * 1e15}]] fs at every N, trrandom\
+        seeded with .option seed=[dict get [::model::defaults] seed]"
+    if {[dict get $noise nonlinearity] > 0.05} {
+        error "the edge shift of a 2q kick is not twice that of q within 5%: the kicks are too large"
+    }
+
     # closed-loop bandwidth at N = 14, 16 and 18 from the law fitted where the sequencer settled, at
-    # two reference modulation amplitudes
+    # two reference modulation amplitudes, with the DCO noise present
     set worst {}
     set worst_margin 1e9
     set agree 1
@@ -280,9 +307,11 @@ if {$mode eq "model"} {
         set values {}
         foreach amplitude {2e-12 4e-12} {
             set params [model_params $local $n [file join $dir model bandwidth${n}_[expr {round($amplitude * 1e12)}]] \
-                bandwidth pvt $pvt coarse $coarse mid $mid integ $integ]
+                bandwidth pvt $pvt coarse $coarse mid $mid integ $integ jitter $jitter]
             set band [::model::bandwidth $params {1e6 2e6 3.5e6 5e6 8e6} $amplitude]
             incr ::model_cpu [expr {round([dict get $band cpu_s])}]
+            note "N = $n, [expr {round($amplitude * 1e12)}] ps: transfer [join [lmap point [dict get $band points] {
+                format "%.3g at %.3g MHz" [lindex $point 1] [expr {[lindex $point 0] / 1e6}]}] {, }]"
             set value [expr {[dict get $band bandwidth] / 1e6}]
             figure model_bandwidth_n${n}_[expr {round($amplitude * 1e12)}]ps_mhz $value
             lappend values $value
@@ -300,9 +329,8 @@ if {$mode eq "model"} {
     if {$agree} {
         figure bandwidth_mhz $worst
     } else {
-        note "bandwidth_mhz is not printed: the two modulation amplitudes disagree by more than 10%,\
-            so the figure is set by the test signal; the DCO noise that linearises the loop is not in\
-            the model yet"
+        note "bandwidth_mhz is not printed: with the DCO noise present the two modulation amplitudes\
+            disagree by more than 10%, so the figure is set by the test signal"
     }
     note "spur_dbc and rss_gain_db are not printed: the DCO disturbances at the update, divider and\
         reference edges are not in the model yet, and the code path alone says nothing of the circuit"

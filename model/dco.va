@@ -4,16 +4,16 @@
 
 module dco(pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2,
            row0, row1, row2, row3, row4, row5, row6, row7,
-           col0, col1, col2, col3, col4, col5, col6, dither, dco_en,
+           col0, col1, col2, col3, col4, col5, col6, dither, dco_en, wander,
            ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss);
   input pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2;
   input row0, row1, row2, row3, row4, row5, row6, row7;
-  input col0, col1, col2, col3, col4, col5, col6, dither, dco_en;
+  input col0, col1, col2, col3, col4, col5, col6, dither, dco_en, wander;
   output ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7;
   inout vdd, vss;
   electrical pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2;
   electrical row0, row1, row2, row3, row4, row5, row6, row7;
-  electrical col0, col1, col2, col3, col4, col5, col6, dither, dco_en;
+  electrical col0, col1, col2, col3, col4, col5, col6, dither, dco_en, wander;
   electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss;
 
   // period per code unit
@@ -38,6 +38,10 @@ module dco(pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid
   parameter real fnom = 4e9 from (0:inf);
   parameter real phi0 = 0.0;
   parameter real trise = 10e-12 from (0:inf);
+
+  // White period jitter: wander carries a unit Gaussian value held for one nominal period, and each
+  // period of it moves the edges by jitter times that value, so the edge time walks at random.
+  parameter real jitter = 0.0 from [0:inf);
 
   // Steps are bounded so that time points land step_before ahead of and step_past after
   // every rising edge of the phases in guard (bit k for ph_k). The bridges that sample them
@@ -114,7 +118,7 @@ module dco(pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid
           + p2b * ((1 - p1b) * ((1 - p0b) * s4 + p0b * s5) + p1b * ((1 - p0b) * s6 + p0b * s7));
     period = scale * (t0 + tc * coarse + tm * mid + tf * fine + td * db);
 
-    phi = phi0 + fnom * $abstime + idt(en / period - fnom, 0.0);
+    phi = phi0 + fnom * $abstime + idt(en / period - fnom - en * jitter * V(wander, vss) / (period * period), 0.0);
 
     // phases
     steep = 1.0986 / sin(`M_PI * min(trise / period, 0.25));

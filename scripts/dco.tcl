@@ -155,11 +155,14 @@ proc ::dco::deck {header netlist codes options} {
         append text " v($line)={[dict get [lindex $levels 0] $line]*vdd}"
     }
     append text " v(dco_en)=0\n"
+    # further elements (a test source) and vectors to write, when a caller gives them
+    if {[dict exists $options extra]} { append text [dict get $options extra] }
     append text ".options method=trap klu\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran [format %.4g [dict get $options step]] [format %.6g $stop] 0 [format %.4g [dict get $options step]] uic\n"
     append text "let diff = v(ph0) - v(ph4)\n"
     append text "wrdata wave.txt diff i(vdco) i(vbuf) v(vdd_dco)\n"
+    if {[dict exists $options probes]} { append text "wrdata [dict get $options probes]\n" }
     # echo prints five digits, so the run reports how far short of its stop time it ended
     append text "let stop_short = ([format %.12g $stop] - time\[length(time) - 1\]) * 1e12\n"
     append text "echo \"stop_short_ps = \$&stop_short\"\n"

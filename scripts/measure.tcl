@@ -322,6 +322,41 @@ proc ::measure::transfer {out_edges ref_edges n fref fm start stop} {
     return [expr {[modulation $out_edges [expr {$n * $fref}] $fm $start $stop] / $input}]
 }
 
+# Value of a piecewise-linear function, points {time value} in time order, at time t
+proc ::measure::interpolate {points t} {
+    set index [lsearch -bisect -real -index 0 $points $t]
+    if {$index < 0 || $index >= [llength $points] - 1} {
+        if {$index == [llength $points] - 1 && $t == [lindex $points end 0]} { return [lindex $points end 1] }
+        error "measure: time $t is outside the known points"
+    }
+    lassign [lindex $points $index] t0 v0
+    lassign [lindex $points [expr {$index + 1}]] t1 v1
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Phase transfer at fm of a loop whose oscillator adds a known time error of its own (points {time
+# error}). That error reaches the output through 1 - H and the reference through H, so with O, R and X
+# the complex components at fm of the output, the reference and the known error, H = (O - X) / (R - X).
+# Without the known error a noisy oscillator's own wander at fm reads as transfer.
+proc ::measure::transfer_known {out_edges ref_edges n fref fm start stop known} {
+    set phasors {}
+    lassign [displacements $out_edges [expr {$n * $fref}] $start $stop] times values
+    set errors [lmap t $times {interpolate $known $t}]
+    foreach {t v} [list $times $values $times $errors] {
+        lassign [sine_fit $t $v $fm] amplitude phase
+        lappend phasors [list [expr {$amplitude * cos($phase)}] [expr {$amplitude * sin($phase)}]]
+    }
+    lassign [displacements $ref_edges $fref $start $stop] times values
+    lassign [sine_fit $times $values $fm] amplitude phase
+    if {$amplitude <= 0} { error "measure: no reference modulation at $fm Hz" }
+    lassign $phasors out error
+    lassign $out outr outi
+    lassign $error xr xi
+    set numerator [expr {hypot($outr - $xr, $outi - $xi)}]
+    set denominator [expr {hypot($amplitude * cos($phase) - $xr, $amplitude * sin($phase) - $xi)}]
+    return [expr {$numerator / $denominator}]
+}
+
 # -3 dB frequency from (frequency gain) pairs in any order, gains as magnitudes with unity
 # in band. The crossing is the highest frequency at which the response falls through -3 dB,
 # interpolated in log frequency and dB.

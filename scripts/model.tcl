@@ -14,7 +14,7 @@ proc ::model::defaults {} {
         osdi_extra {} \
         vdd 0.7 \
         t0 161.2e-12 tc 10e-12 tm 1.8e-12 tf 50e-15 td 50e-15 scales {1 1 1 1 1 1 1 1} \
-        dco_rise 10e-12 \
+        dco_rise 10e-12 jitter 0.0 seed 1 \
         fref 250e6 ref_rise 20e-12 t_first 1e-9 \
         pm_amp 0.0 pm_freq 1e6 \
         n 16 ph_div 0 ph_rss auto \
@@ -186,6 +186,30 @@ proc ::model::seconds {value} {
     return [format %.6g $value]
 }
 
+# Source of the DCO's random period jitter: a seeded unit Gaussian value held for one nominal period
+# (N x fref), or the wander input tied low when there is no jitter
+proc ::model::wander_lines {params} {
+    dict with params {}
+    if {![string is double -strict $jitter] || $jitter < 0} { error "model: jitter must be 0 or more" }
+    if {$jitter == 0} { return [list "vwander wander 0 0"] }
+    return [list "vwander wander 0 dc 0 trrandom(2 [wander_hold $n $fref] 0 1 0)"]
+}
+
+# Hold time of the wander source as the deck writes it. The reading of the held values uses this same
+# figure: a hold rounded to six digits drifts by a whole percent of an interval in 10,000 intervals.
+proc ::model::wander_hold {n fref} {
+    return [format %.15g [expr {1.0 / ($n * $fref)}]]
+}
+
+# Seed of the wander source. ngspice takes the first seed option of a deck and ignores later ones, so
+# this line goes ahead of the corner header, which sets a seed of its own.
+proc ::model::seed_lines {params} {
+    dict with params {}
+    if {$jitter == 0} { return {} }
+    if {![string is integer -strict $seed] || $seed < 1} { error "model: seed must be a positive integer" }
+    return [list ".option seed=$seed"]
+}
+
 # Deck text for resolved parameters
 proc ::model::deck {params} {
     variable root
@@ -208,6 +232,7 @@ proc ::model::deck {params} {
 
     set d {}
     lappend d "SEAR behavioural loop, N = $n, rss_en = $rss_en"
+    lappend d {*}[seed_lines $params]
     if {$header ne ""} {
         lappend d ".include $header"
     } else {
@@ -227,10 +252,11 @@ proc ::model::deck {params} {
     lappend d ".model oscillator dco t0=[seconds $t0] tc=[seconds $tc] tm=[seconds $tm]\
         tf=[seconds $tf] td=[seconds $td] $scale_params fnom=[seconds [expr {$n * $fref}]]\
         phi0=[format %.12f [dict get $align phi0]] trise=[seconds $dco_rise] guard=$guard\
-        step_past=[seconds $step_past]"
+        step_past=[seconds $step_past] jitter=[seconds $jitter]"
     # a start from reset runs the ring from the logic's dco_en; a settled start has it running
     set enable [expr {$start eq "reset" ? "dco_en_a" : "vdd"}]
-    lappend d "Ndco $code_nets $enable [join {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}] vdd 0 oscillator"
+    lappend d {*}[wander_lines $params]
+    lappend d "Ndco $code_nets $enable wander [join {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}] vdd 0 oscillator"
     lappend d ""
     lappend d "* Bridges"
     lappend d ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}\
@@ -289,7 +315,7 @@ proc ::model::deck {params} {
     lappend d "run"
     lappend d "let reached = time\[length(time) - 1\]"
     lappend d "echo \"stop_time = \$&reached\""
-    lappend d "wrdata $wave v(ref) v(ph0) v(ph$ph_div) v(fb_a)"
+    lappend d "wrdata $wave v(ref) v(ph0) v(ph$ph_div) v(fb_a) v(wander)"
     lappend d ".endc"
     lappend d ".end"
     return "[join $d \n]\n"
@@ -471,8 +497,38 @@ proc ::model::figures {result {settle 100} {window 20}} {
         spur_dbc [::measure::spur_dbc [dict get $edges out] $n $fref $start $stop]]
 }
 
+# The DCO's own edge time error in a run with jitter, as points {time error} at the ends of the hold
+# intervals of the wander source: each interval adds jitter times its held value
+proc ::model::wander_error {result} {
+    set hold [wander_hold [dict get $result n] [dict get $result fref]]
+    set jitter [dict get $result jitter]
+    set wave [::measure::column [dict get $result wave] 5]
+    set held {}
+    foreach t [dict get $wave times] v [dict get $wave values] {
+        set position [expr {$t / $hold}]
+        set k [expr {int(floor($position))}]
+        set inside [expr {$position - $k}]
+        if {$inside < 0.01 || $inside > 0.99} continue
+        if {[dict exists $held $k]} {
+            if {abs([dict get $held $k] - $v) > 1e-9} { error "model: the wander value moves within interval $k" }
+        } else {
+            dict set held $k $v
+        }
+    }
+    set points {{0.0 0.0}}
+    set error 0.0
+    set count [expr {[dict size $held] == 0 ? 0 : [tcl::mathfunc::max {*}[dict keys $held]]}]
+    for {set k 0} {$k < $count} {incr k} {
+        if {![dict exists $held $k]} { error "model: no wander value in interval $k" }
+        set error [expr {$error + $jitter * [dict get $held $k]}]
+        lappend points [list [expr {($k + 1) * $hold}] $error]
+    }
+    return $points
+}
+
 # Phase transfer at fm from a run with sinusoidal reference modulation of the given peak
-# displacement, taken over three modulation periods after settle cycles
+# displacement, taken over three modulation periods after settle cycles. With DCO jitter the run's
+# own wander is known, and its share of the output at fm is taken out.
 proc ::model::transfer_point {params fm amplitude {settle 100}} {
     set fref [dict get [merge $params] fref]
     set cycles [expr {int($settle + ceil(3 * $fref / $fm)) + 2}]
@@ -482,8 +538,12 @@ proc ::model::transfer_point {params fm amplitude {settle 100}} {
     set result [run $params]
     set edges [edges $result]
     set refs [dict get $edges ref]
-    set gain [::measure::transfer [dict get $edges out] $refs [dict get $result n] $fref $fm \
-        [lindex $refs $settle] [lindex $refs end-1]]
+    set window [list [dict get $result n] $fref $fm [lindex $refs $settle] [lindex $refs end-1]]
+    if {[dict get $result jitter] > 0} {
+        set gain [::measure::transfer_known [dict get $edges out] $refs {*}$window [wander_error $result]]
+    } else {
+        set gain [::measure::transfer [dict get $edges out] $refs {*}$window]
+    }
     return [dict create gain $gain cpu_s [dict get $result cpu_s]]
 }
 
@@ -532,4 +592,53 @@ proc ::model::write_edges {result file} {
         foreach time [dict get $edges $kind] { puts $handle "$kind [format %.15e $time]" }
     }
     close $handle
+}
+
+# The DCO alone at a fixed code, running from time zero for cycles DCO periods: the deck text
+proc ::model::free_deck {params} {
+    set params [resolve $params]
+    dict with params {}
+    set code_nets {pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3
+        row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither}
+    set bits [bank_bits $pvt $coarse $mid $integ $sd $fine $dither]
+    set stop [expr {$cycles / ($n * $fref)}]
+    set scale_params [join [lmap k {0 1 2 3 4 5 6 7} {format s%d=%.6f $k [lindex $scales $k]}]]
+    set d [list "SEAR DCO alone, N = $n" {*}[seed_lines $params] ".param vdd=$vdd" "vsupply vdd 0 {vdd}"]
+    foreach net $code_nets bit $bits { lappend d "v_$net $net 0 [expr {$bit ? {{vdd}} : 0}]" }
+    lappend d {*}[wander_lines $params]
+    lappend d ".model oscillator dco t0=[seconds $t0] tc=[seconds $tc] tm=[seconds $tm]\
+        tf=[seconds $tf] td=[seconds $td] $scale_params fnom=[seconds [expr {$n * $fref}]]\
+        trise=[seconds $dco_rise] guard=1 step_past=[seconds $step_past] jitter=[seconds $jitter]"
+    lappend d "Ndco [join $code_nets] vdd wander [join {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}] vdd 0 oscillator"
+    lappend d ".options method=trap" ".tran 1p [seconds $stop] 0 100p" ".control" "set numdgt=14" \
+        "set wr_singlescale" "run" "let reached = time\[length(time) - 1\]" "echo \"stop_time = \$&reached\"" \
+        "wrdata $wave v(ph0)" ".endc" ".end"
+    return "[join $d \n]\n"
+}
+
+# Runs the DCO alone (free_deck) and returns the rising edges of ph0
+proc ::model::free_run {params} {
+    variable root
+    build
+    set params [resolve $params]
+    set dir [file normalize [dict get $params dir]]
+    file mkdir $dir
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set num_threads=1\nosdi [file join $root build model dco.osdi]"
+    close $init
+    set name [dict get $params name]
+    set handle [open [file join $dir $name.cir] w]
+    puts -nonewline $handle [free_deck $params]
+    close $handle
+    file delete -force [file join $dir [dict get $params wave]]
+    if {[catch {exec bash -c "cd [list $dir] && ngspice -b $name.cir > $name.log 2>&1"} message]} {
+        error "model: ngspice failed in $dir, see $name.log"
+    }
+    set log [read [set handle [open [file join $dir $name.log]]]]
+    close $handle
+    set stop [expr {[dict get $params cycles] / ([dict get $params n] * [dict get $params fref])}]
+    if {![regexp {stop_time = ([-+0-9.eE]+)} $log -> reached] || $reached < $stop * (1 - 1e-9)} {
+        error "model: run in $dir did not reach its stop time"
+    }
+    return [::measure::crossings [file join $dir [dict get $params wave]] 1 [expr {[dict get $params vdd] / 2.0}] rise]
 }

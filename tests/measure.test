@@ -388,4 +388,50 @@ test file-backwards {time going back is an error} -body {
     ::measure::crossings [file join $cases measure_backwards.dat] 1 0.35 rise
 } -returnCodes error -match glob -result {*back in time*}
 
+# Oscillator with a known error of its own: x(t) = 3 ps sin(w t + 1) plus an offset and a drift. The
+# output takes H = 0.8 at -0.5 rad of the reference's 2 ps and 1 - H of x.
+proc known_loop {} {
+    set w [expr {2 * acos(-1) * 2e6}]
+    set h [expr {0.8 * cos(-0.5)}]
+    set hi [expr {0.8 * sin(-0.5)}]
+    set gr [expr {1 - $h}]
+    set gi [expr {-$hi}]
+    set g [expr {hypot($gr, $gi)}]
+    set ga [expr {atan2($gi, $gr)}]
+    set refs {}
+    for {set k 0} {$k < 900} {incr k} {
+        set t [expr {$k / 250e6}]
+        lappend refs [expr {$t + 2e-12 * sin($w * $t)}]
+    }
+    set outs {}
+    for {set i 0} {$i < 900 * 16} {incr i} {
+        set t [expr {$i / 4e9}]
+        lappend outs [expr {$t + 0.8 * 2e-12 * sin($w * $t - 0.5) + $g * 3e-12 * sin($w * $t + 1 + $ga)}]
+    }
+    set known {}
+    for {set t 0.0} {$t < 3.7e-6} {set t [expr {$t + 100e-12}]} {
+        lappend known [list $t [expr {3e-12 * sin($w * $t + 1) + 5e-12 + 1e-6 * $t}]]
+    }
+    return [list $outs $refs $known]
+}
+
+test transfer-known {the known error of the oscillator is taken out: H = 0.8 comes back} -body {
+    lassign [known_loop] outs refs known
+    near [::measure::transfer_known $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6 $known] 0.8 1e-3
+} -result ok
+
+test transfer-known-needed {without the known error the same run does not read 0.8} -body {
+    lassign [known_loop] outs refs known
+    expr {abs([::measure::transfer $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6] - 0.8) > 0.1}
+} -result 1
+
+test transfer-known-short {a known error that ends before the window is an error} -body {
+    lassign [known_loop] outs refs known
+    ::measure::transfer_known $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6 [lrange $known 0 20000]
+} -returnCodes error -match glob -result {*outside the known points}
+
+test interpolate {a point between two known points is on the line between them} -body {
+    near [::measure::interpolate {{0 0} {1e-9 2e-12} {2e-9 0}} 1.5e-9] 1e-12 1e-24
+} -result ok
+
 cleanupTests

@@ -77,4 +77,59 @@ test restart-repeats {restart from a settled state follows the original edges} -
     expr {$worst < 0.05e-12}
 } -result 1
 
+# The DCO alone with white period jitter: the edge time error over k cycles has variance k sigma^2
+source [file join $root scripts dco_noise.tcl]
+
+test jitter-deck {a jittered DCO gets a seeded unit Gaussian held one nominal period; none without} -body {
+    set with [::model::free_deck {n 16 jitter 100e-15 seed 5 cycles 10}]
+    set without [::model::free_deck {n 16 cycles 10}]
+    list [regexp -line {^\.option seed=5$} $with] [regexp -line {^vwander wander 0 dc 0 trrandom\(2 2.5e-10 0 1 0\)$} $with] \
+        [regexp {jitter=1e-13} $with] [regexp -line {^vwander wander 0 0$} $without] [regexp {seed} $without]
+} -result {1 1 1 1 0}
+
+test jitter-loop-deck {the loop deck wires the wander source into the DCO, its seed ahead of the header} -body {
+    set text [::model::deck {n 15 jitter 50e-15 seed 4 header corner.spice}]
+    list [regexp -line {^Ndco .* vdd wander ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 oscillator$} $text] \
+        [regexp {trrandom\(2 2.66666666666667e-10 0 1 0\)} $text] \
+        [expr {[string first ".option seed=4" $text] < [string first ".include corner.spice" $text]}]
+} -result {1 1 1}
+
+test jitter-negative {a negative jitter is refused} -body {
+    ::model::free_deck {jitter -1e-15}
+} -returnCodes error -match glob -result {*jitter must be 0 or more}
+
+# wrdata rows of a run whose wander source holds 1, -2, 0.5 and 3 for 250 ps each, sampled every 50 ps
+# and at the ends of the intervals; moving makes the third value change within its interval
+proc wander_wave {name {moving 0}} {
+    set held {1 -2 0.5 3}
+    set rows {}
+    for {set i 0} {$i <= 20} {incr i} {
+        set t [expr {$i * 50e-12}]
+        set k [expr {min(3, $i / 5)}]
+        set v [lindex $held $k]
+        if {$moving && $k == 2 && $i % 5 == 3} { set v 0.7 }
+        lappend rows [format "%.6e 0 0 0 0 %g" $t $v]
+    }
+    return [makeFile [join $rows \n] $name]
+}
+
+test wander-error {held wander values add jitter each, at the ends of their intervals} -body {
+    set points [::model::wander_error [dict create wave [wander_wave wander.dat] n 16 fref 250e6 jitter 100e-15]]
+    lmap point $points {lmap x $point {format %.4g [expr {$x * 1e12}]}}
+} -result {{0 0} {250 0.1} {500 -0.1} {750 -0.05}}
+
+test wander-moving {a wander value that moves within its interval is an error} -body {
+    ::model::wander_error [dict create wave [wander_wave moving.dat 1] n 16 fref 250e6 jitter 100e-15]
+} -returnCodes error -match glob -result {*moves within interval 2}
+
+test jitter-accumulates {100 fs of period jitter over 8000 cycles: k sigma^2 within 5% at k = 1, 4 and 16} -body {
+    set edges [::model::free_run [list dir [file join $folder free] name free jitter 100e-15 seed 1 cycles 8000]]
+    lmap k {1 4 16} {format %.2f [expr {[::dco_noise::accumulated $edges $k] / ($k * 1e-26)}]}
+} -match regexp -result {^(0\.9[5-9]|1\.0[0-5]) (0\.9[5-9]|1\.0[0-5]) (0\.9[5-9]|1\.0[0-5])$}
+
+test jitter-none {without jitter the edge error stays under 3 fs rms} -body {
+    set edges [::model::free_run [list dir [file join $folder still] name free cycles 4000]]
+    lmap k {1 16} {expr {sqrt([::dco_noise::accumulated $edges $k]) < 3e-15}}
+} -result {1 1}
+
 cleanupTests

@@ -34,6 +34,54 @@ tenth of the last step after every digital event.
 `model/refclk.va` does the same for the reference, a 250 MHz clock with a finite edge (`trise` 20 ps) and an
 optional sinusoidal phase modulation of peak edge displacement `pm_amp` at `pm_freq`.
 
+## DCO noise
+
+The ring's random noise is measured on the transistor DCO, with its buffers and loads, by the bench that runs
+the model, at the code where N = 16 settled (`scripts/dco_noise.tcl`). Two runs give it, and the impulse
+sensitivity function (ISF) method of phase-noise analysis combines them.
+
+The sensitivity comes from one transient. The ring runs unkicked from 1 ns after `dco_en` to 1.75 ns, and a
+clock fitted by least squares to the ph0 - ph4 crossings there is the reference. Twenty current pulses of
+0.5 fC (1 ps ramps around a 1 ps top) then go into ph0 at phases spread over the cycle, 1.5 periods apart, and
+each pulse's shift of the edges is read from the crossings between one period after it and the next pulse.
+Kicks of 1 fC follow the kicks at phases 0 and 0.5, at the same phase. Their shift per charge must be that of
+the smaller kick within 5% of the largest, which shows that the response is linear. The result is the gain
+g(x) in seconds per coulomb at phase x, with x = 0 at a rising crossing of ph0 - ph4.
+
+The sources come from `.noise` at 16 bias points evenly spread over the last period before the first kick.
+Each point holds the eight ring nodes at their waveform values with voltage sources, and the output is the
+current noise into the held ph0, read through a current-controlled voltage source. The buffers are left out,
+because they only load held nodes. The run uses the default sparse solver, as KLU breaks `.noise`, and looser
+DC tolerances, which reach these points directly where the defaults need source stepping. ngspice lists each
+device's flicker term, so the white density W(x) is the total less the flicker terms at 10 MHz, and each
+device's flicker density P(x) is read at 100 kHz with its slope to 1 MHz.
+
+With all eight ring nodes alike (ph4 at x + 1/2 gives the noise of ph0 at x to four digits), the white noise
+walks the edge time by
+
+    sigma_T^2 = 8 * T/2 * mean over x of ( g(x)^2 W(x) )
+
+each period T. A device's flicker P(x) f1/f adds a slow frequency error of 8 mean(g sqrt(P))^2 f1/f to the
+rate of edge time error, whose white part is 2 sigma_T^2 / T. The flicker of different devices is taken as
+independent, so the rising and falling edges, pulled by different devices, do not cancel. The flicker corner is
+the offset where the two parts are equal, and L(f) = f0^2 S(f) / (2 f^2) with S the rate's one-sided density.
+
+| Figure | Meaning |
+|---|---|
+| `dco_period_jitter_fs` | sigma_T, white period jitter per DCO cycle at N = 16 |
+| `dco_pn_1mhz_dbc` | L(1 MHz) at 4 GHz, white and flicker |
+| `dco_flicker_corner_khz` | offset where flicker FM equals white FM |
+| `dco_kick_nonlinearity_pct` | largest difference of shift per charge between the 1 fC and 0.5 fC kicks |
+| `dco_noise_cpu_min` | CPU of the two runs |
+
+In the model the white period jitter enters through the DCO's `wander` input. A `trrandom` source holds a unit
+Gaussian value for one nominal period 1/(N fref), and the DCO's frequency drops by `jitter` x that value / T^2,
+so each period's edge moves by `jitter` times the value and the edge time walks at random. The seed
+is fixed by `.option seed` (1 in the bench). ngspice takes the first seed option of a deck, so the model writes
+its own ahead of the corner header. With `jitter` 0 the input is tied low and the run is the noiseless one.
+tests/model.test runs the DCO alone for 8000 periods with 100 fs: the variance of the edge time error over 1, 4
+and 16 periods is k x (100 fs)^2 within 5%, and without jitter it stays under 3 fs.
+
 ## Digital blocks
 
 `model/digital.cir` holds the XSPICE subcircuits. Every model sets its delays, because the code-model defaults
@@ -94,8 +142,9 @@ OSDI models and the Icarus image under build/model when a source is newer.
 | `cycles` | 200 | reference cycles after the first edge |
 | `pm_amp`, `pm_freq` | 0, 1 MHz | reference phase modulation |
 | `header`, `osdi_extra`, `vdd` | none, none, 0.7 V | corner header to include, extra OSDI files, supply |
+| `jitter`, `seed` | 0, 1 | white period jitter per DCO period (s) and the seed of its source |
 
-The wave file (`wrdata`, one time column) holds `v(ref) v(ph0) v(ph_div) v(fb_a)`. `::model::edges` returns the
+The wave file (`wrdata`, one time column) holds `v(ref) v(ph0) v(ph_div) v(fb_a) v(wander)`. `::model::edges` returns the
 reference edges as the detector sees them, the rising edges of ph0 (the output), and the fb edges as the ph_div
 edges that clocked the divider plus `t_div`. `::model::settled_state RESULT K` gives the state at reference edge
 K: the logic's integrator, sigma-delta, PRBS and codes after the edge from `sear_state.txt`, the decision that
@@ -113,6 +162,7 @@ state back into run parameters.
 | `::measure::static_phase_error FB REF START STOP` | mean of fb minus the nearest reference edge over the reference edges in the window |
 | `::measure::spur_dbc EDGES N FREF START STOP` | reference spur from the phase deviation sampled once a DCO cycle, 20 log10(amplitude/2) at fref |
 | `::measure::transfer OUT REF N FREF FM START STOP` | ratio of output to reference edge displacement at FM |
+| `::measure::transfer_known OUT REF N FREF FM START STOP KNOWN` | the same with the oscillator's own time error KNOWN taken out: H = (O - X) / (R - X) of the components at FM |
 | `::measure::bandwidth POINTS` | -3 dB frequency of (frequency, gain) pairs, the highest fall through -3 dB, interpolated in log frequency and dB |
 | `::measure::lock_judgement COUNTS N ERRORS MODEL_ERRORS DECISIONS` | 1 when every cycle holds N DCO edges, the error stays within 15 ps, the decisions change sign twice or more, and the least-squares drift of the error less the model's over the last 20 cycles is under 1 ps; with each criterion's figure and the reasons it failed |
 
@@ -123,27 +173,32 @@ The tests are in tests/measure.test.
 
 ## Results
 
-Figures of the `model` bench in one `.ci/run` on a clean clone, model with the DCO law fitted at each corner,
-noiseless, RSS on. Lock times run from reset to the first rise of `lock`, worst of N = 14 to 18 and two DCO
-start phases; the bandwidths are at the code where the sequencer settled, at 2 and 4 ps of modulation.
+Figures of the `model` bench, one `signoff sim` run at each corner, model with the DCO law fitted at each corner,
+RSS on. The runs from reset are noiseless; the bandwidth runs carry the white period jitter measured on the
+transistor ring at the same corner in the same run, seed 1. Lock times run from reset to the first rise of
+`lock`, over N = 14 to 18 and two DCO start phases; the bandwidths are at the code where the sequencer settled,
+at 2 and 4 ps of modulation, with the DCO's own wander taken out of each transfer point.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock time, worst | 3.63 µs | 3.56 µs | 3.63 µs |
-| lock time, best | 3.37 µs | 3.37 µs | 3.37 µs |
-| fine LSB where N = 16 settled | 0.70 MHz | 0.65 MHz | 0.81 MHz |
-| bandwidth N = 14, 2 / 4 ps | 4.32 / 3.05 MHz | 4.44 / 3.25 MHz | 5.89 / 3.53 MHz |
-| bandwidth N = 16, 2 / 4 ps | 4.86 / 3.23 MHz | 3.54 / 3.45 MHz | 5.38 / 3.15 MHz |
-| bandwidth N = 18, 2 / 4 ps | 3.44 / 3.18 MHz | 4.46 / 3.12 MHz | 5.39 / 3.33 MHz |
-| bench CPU | 32 min | 30 min | 32 min |
+| lock time, worst / best | 3.63 / 3.37 µs | 3.56 / 3.37 µs | 3.63 / 3.37 µs |
+| DCO period jitter sigma_T, N = 16 | 99.4 fs | 125.5 fs | 81.0 fs |
+| DCO phase noise at 1 MHz, 4 GHz | -90.7 dBc/Hz | -89.3 dBc/Hz | -91.8 dBc/Hz |
+| DCO flicker corner | 338 kHz | 176 kHz | 571 kHz |
+| kick nonlinearity | 0.6% | 1.3% | 2.1% |
+| fine LSB N = 14 / 16 / 18 | 0.61 / 0.70 / 0.79 MHz | 0.55 / 0.65 / 0.75 MHz | 0.74 / 0.81 / 0.88 MHz |
+| bandwidth N = 14, 2 / 4 ps | 3.09 / 3.20 MHz | 2.54 / 2.99 MHz | 3.24 / 3.37 MHz |
+| bandwidth N = 16, 2 / 4 ps | 3.87 / 3.22 MHz | 3.37 / 3.25 MHz | 4.56 / 3.34 MHz |
+| bandwidth N = 18, 2 / 4 ps | 2.79 / 3.22 MHz | 2.86 / 3.19 MHz | 3.00 / 3.42 MHz |
+| DCO noise CPU | 1.8 min | 1.7 min | 2.3 min |
+| bench CPU | 31 min | 31 min | 32 min |
 
-Without random noise a bang-bang loop has no fixed gain. Its tracking is set by the modulation itself, so the
-bandwidth at 4 ps of modulation is up to 41% below the one at 2 ps (3% at N = 16 slow, 8% at N = 18 tt), and
-`bandwidth_mhz` is withheld while any N disagrees by more than 10%. The
-specification's bandwidth must be measured with the seeded DCO noise present, which this model does not have
-yet. The spur figures are withheld too: the model has no disturbance source at register clocking, so its only
-250 MHz content is the small change of DCO frequency when the code steps within a reference cycle, which says
-nothing about the circuit's spur or about RSS.
+With the noise present the two amplitudes still disagree by more than 10% at some N of every corner (17% at N = 16
+tt, 18% at N = 14 slow, 27% at N = 16 fast), so `bandwidth_mhz` stays withheld. The points show a peak of 1.5 to
+3.3 near 2 MHz at every N and corner. doc/notes/model-bandwidth-noise.md gives the causes. The spur figures are
+withheld too: the model has no disturbance source at register clocking, so its only 250 MHz content is the small
+change of DCO frequency when the code steps within a reference cycle, which says nothing about the circuit's spur
+or about RSS.
 
 ## Open points
 
