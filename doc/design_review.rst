@@ -182,9 +182,9 @@ measurement code; no circuit was simulated for it.
        20 cycles. TIE and static phase error are printed only when it holds.
      - ``tests/measure.test``: an open-loop ramp, a wrong-sign loop, a 10 ps offset the model lacks and the
        first build's recorded trajectory (``tests/cases/loop_first_build.txt``) all read 0, and a correct loop
-       at every phase of its limit cycle reads 1. The ``loop`` bench at every corner does not reach its
-       judgement yet: the transistor deck stops on the detector's evaluation (``doc/notes/loop-time-step.md``),
-       so the loop rows are listed.
+       at every phase of its limit cycle reads 1. The ``loop`` bench at tt reads 1 (eight sign changes, 0.16 ps
+       of drift against the model) and at fast 1 (six, -0.62 ps); at slow it reads 0 with 3.1 ps of drift
+       (``doc/notes/loop-slow-drift.md``), and the rows it misses are listed.
    * - L2
      - TIE and spur extraction read a 2 GHz clock judged at 4 GHz, a clock missing every fourth edge, or two
        edges as a small TIE.
@@ -217,8 +217,9 @@ measurement code; no circuit was simulated for it.
      - A 4 ps maximum step lengthens the period by 0.13%, and the calibration absorbs only its mean.
      - major
      - Keep 4 ps only if one run at 2 ps moves the trajectory by under 0.5 ps.
-     - Not run yet; listed as ``step_size_check``. The first build's core stopped with a time step too small
-       at 17.5 ns when run at 2 ps.
+     - ``make step-size-check`` at tt: 0.02 ps mean and 0.87 ps largest difference per cycle, over the bound,
+       so ``step_size_check`` is listed unmet (``doc/notes/loop-step-size.md``). The fast corner already runs at
+       2 ps, because 4 ps runs stopped there.
    * - L7
      - The code registers held their outputs dynamically for up to 5.7 ns, with 71 mV of droop after 4 ns at
        slow; a flipped coarse bit moves the DCO by a band.
@@ -237,7 +238,8 @@ measurement code; no circuit was simulated for it.
      - The transistor deck's ``uic`` start stopped with a time step too small at 34 ps at the fast corner.
      - major
      - A 150 ps held start with gear integration, whose core node voltages start the trap run.
-     - ``loop`` bench at fast gets through the start; it stops later on the detector's evaluation (L1).
+     - ``loop`` bench at fast gets through the start and the calibration; the later stops on the detector's
+       evaluation are taken out by paced steps (``doc/notes/loop-time-step.md``).
    * - L10
      - The detector bench drove ``fb`` and ``fb_b`` without the divider's skew.
      - minor
@@ -248,8 +250,8 @@ measurement code; no circuit was simulated for it.
      - The RSS first flop's in-lock sampling margin was never printed.
      - minor
      - Print it every cycle.
-     - ``loop`` bench prints ``rss_sample_margin_ps`` and the margin of every cycle in ``lock_transient.txt``;
-       not yet run through, as L1.
+     - ``loop`` bench prints ``rss_sample_margin_ps`` and the margin of every cycle in ``lock_transient.txt``:
+       at least 59 ps at tt and 54 ps at slow.
    * - L12
      - The code and select lines came from ideal bridges, and the logic's inputs loaded nothing.
      - minor
@@ -273,7 +275,9 @@ measurement code; no circuit was simulated for it.
        transistor error alone fails a good loop.
      - critical
      - Start in lock with no added error and bound the drift of transistor less model.
-     - As L1; the ``step`` bench that shows the correction's sign is not built yet (listed).
+     - As L1. The ``step`` bench compares a 20 ps reference step at Kp 1 and Ki 1/8 LSB with the model;
+       ``tests/measure.test`` shows that no feedback, the wrong sign or half the gain read over 20%. In CI its
+       transistor run lost the divider at tt and stopped at slow and fast (listed as ``model_agreement``).
    * - P2
      - A mid step counted during the search is known only to 7 to 10 LSB, and a handover with 1 LSB of error
        costs lock.

@@ -59,9 +59,13 @@ what misses or is not measured there is in `signoff/pending`.
 | Band overlap, least adjacent pair | 20% or more | 36.8% | `dco` bench, tt, transistors |
 | Fine LSB at 4 GHz, setting 3 | set from the bandwidth with noise | 0.70 MHz | `dco` bench, tt, transistors |
 | Lock time from reset, worst of N = 14 to 18 and two start phases | 5 µs or less | 3.63 µs | `model` bench, tt, model |
-| Loop bandwidth, N = 14, 16, 18 | 2 to 5 MHz | not printed: 4.32, 4.86, 3.44 MHz at 2 ps and 3.05, 3.23, 3.18 MHz at 4 ps of modulation | `model` bench, tt, model without DCO noise |
+| Loop bandwidth, N = 14, 16, 18 | 2 to 5 MHz | not printed: 3.10, 3.88, 2.79 MHz at 2 ps and 3.20, 3.22, 3.22 MHz at 4 ps of modulation | `model` bench, tt, model with the ring's 99 fs period jitter |
+| DCO period jitter, N = 16 | (sets the model's noise) | 99 fs, -90.7 dBc/Hz at 1 MHz | `model` bench, tt, transistors (.noise and impulse sensitivity) |
 | Reference spur, RSS on | -35 dBc or lower | not printed: the DCO's disturbances are not in the model | `model` bench |
-| Loop locked on transistors, TIE, static phase error, power | 1, 12 ps, 10 ps, 12 mW | not measured: the deck stops on the detector's evaluation | `loop` bench, tt |
+| Loop holds lock on transistors, started in lock | 1 | 1 | `loop` bench, tt, transistors with the logic's RTL |
+| TIE, last 20 cycles, peak-to-peak | 12 ps or less | 2.25 ps | `loop` bench, tt, transistors |
+| Static phase error | 10 ps or less | 0.31 ps | `loop` bench, tt, transistors |
+| Power of the analog core | 12 mW or less | 0.98 mW | `loop` bench, tt, transistors |
 | Logic bench cases | no failure | 2 of 13 fail, both on noise | `logic` bench, Verilator |
 | Unknown outputs after reset | 0 | 0 | `logic` bench, Icarus |
 | Divider count, N = 14 to 18 | all correct | all correct | `divider` bench, tt, slow and fast, transistors |
@@ -72,11 +76,12 @@ what misses or is not measured there is in `signoff/pending`.
 
 The PVT bank makes the range and the overlap hold at slow (1.40 to 5.59 GHz) and fast (2.39 to 10.15 GHz) as
 well (`doc/dco.md`). The model runs from reset through the real sequencer and locks at every N and both start
-phases at all three corners, within 3.37 to 3.63 µs (`doc/model.md`). Without the DCO noise a bang-bang
-loop's gain is set by the test signal, so the two modulation amplitudes disagree and the bandwidth is withheld.
-The transistor loop deck stops with a time step too small on the StrongARM's evaluation at every corner, so the
-loop rows are not measured in this build (`doc/notes/loop-time-step.md`). The logic bench's two failures are
-losses of lock under 70 fs of white period jitter (`doc/notes/logic-noise-lock-loss.md`).
+phases at all three corners, at worst in 3.63, 3.56 and 3.69 µs at tt, slow and fast (`doc/model.md`). With the
+ring's measured noise in the model the two modulation amplitudes still disagree by 11 to 17% at some N of each
+corner, so the bandwidth is withheld (`doc/notes/model-bandwidth-noise.md`). The transistor loop runs with paced
+time steps around the reference edges (`doc/notes/loop-time-step.md`). At slow it ran through but drifted against
+the model and did not hold lock (`doc/notes/loop-slow-drift.md`). The logic bench's two failures are losses of lock
+under 70 fs of white period jitter, below the ring's measured 81 to 126 fs (`doc/notes/logic-noise-lock-loss.md`).
 
 ## Running
 

@@ -33,7 +33,9 @@ that pass row[r-1] while col[c] is high and row[r] while it is low. Since the lo
 (row[r] high implies row[r-1] high), this is `row[r] | (row[r-1] & col[c])` with row[-1] tied high. Column 7 is a bare
 unit (`cells/cap_unit.sch`) on row[r]. Fine code F = 8R + C turns on exactly F units, which `tests/dco.test` checks for
 every code from 0 to 64. ph7 never takes a unit of a partial row, so the dither unit sits there, and an off dummy unit on
-each of the other nodes keeps the loads equal.
+each of the other nodes keeps the loads equal. The dummies take their low control from a tie-low inverter, as the bank
+units take theirs from the code lines. With source and drain on the ground node itself, the device model left their
+internal drain nodes without a defined conductance, and the transistor loop deck stopped (`doc/notes/loop-time-step.md`).
 
 `dco_en` low turns on two 32-fin slvt switches (`cells/dco_hold.sch`) that pull ph0 low and ph4 high against stage 4,
 which leaves the ring in one static state. When `dco_en` rises the switches release and stage 4 starts the oscillation

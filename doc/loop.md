@@ -52,17 +52,32 @@ logic output drives its line through an x2 inverter of kit devices, and the logi
 cell input each. Twelve boot pulses on the logic's `clk_ref` carry the start file's register writes before the
 first reference edge.
 
-The deck's time step is at most 4 ps, and 1 ps from 20 ps ahead of each reference edge, rising and falling, to
-200 ps past it (`model/step_pacer.va`). The StrongARM's devices have no voltage limiting, and a Newton step through
+The deck's time step is at most 4 ps (2 ps at the fast corner), and 1 ps from 20 ps ahead of each reference edge,
+rising and falling, to 400 ps past it (`model/step_pacer.va`). The StrongARM's devices have no voltage limiting, and a Newton step through
 its regeneration or its precharge that diverges at 4 ps stops the run, because ngspice restarts a rejected step of
 an OSDI device from the failed iterate (`doc/notes/loop-time-step.md`). The steps are bounded by the pacer rather
-than forced by breakpoints, which ngspice follows with much shorter steps.
+than forced by breakpoints, which ngspice follows with much shorter steps. At the fast corner runs with 4 ps steps
+elsewhere still stopped at 23 and 26 ns, and a run with 2 ps went through 40 ns, so that corner runs at 2 ps.
+The reference and enable stimuli have 10 fF on their 200 ohm inputs, because a bare gate behind 200 ohm is a 20 fs
+node that trap integration leaves ringing.
 
 `locked` comes from `::measure::lock_judgement`: every cycle has exactly N output edges between feedback edges,
 the error never exceeds 15 ps, the detector's decisions change sign at least twice, and the least-squares drift of
 the transistor error less the model's error over the last 20 cycles is under 1 ps. A loop with no feedback, a
 wrong sign or a detector offset that the model lacks drifts against the model and reads 0
 (`tests/measure.test`). TIE and static phase error are printed only when `locked` holds.
+
+## Results by corner
+
+The `loop` bench in the clean-clone CI run of commit 5638151, transistors with the logic's RTL, N = 16, RSS on:
+
+| Corner | Maximum step | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | Drift against the model (ps) |
+|---|---|---|---|---|---|---|
+| tt | 4 ps | 1 | 2.25 | 0.31 | 0.98 | 0.16 |
+| slow | 4 ps | 0 | not printed | not printed | 0.84 | -3.10 |
+| fast | 2 ps | 1 | 1.43 | 0.003 | 1.23 | -0.62 |
+
+At slow the transistor error drifts away from the model's from cycle 6 on (`doc/notes/loop-slow-drift.md`).
 
 ## Step bench
 
