@@ -85,8 +85,8 @@ proc ::core::deck {settings {phase run}} {
         set points "0 0"
         for {set k 0} {$ref_delay + $k * $tref < $tstop} {incr k} {
             set edge [expr {$ref_delay + $k * $tref + ($k >= $ref_step_edge ? $ref_step : 0.0)}]
-            foreach {offset level} [list 0 0 15e-12 1 $high 1 [expr {$high + 15e-12}] 0] {
-                append points [format " %.12g %s" [expr {$edge + $offset}] [expr {$level ? "{vdd}" : "0"}]]
+            foreach {offset high_level} [list 0 0 15e-12 1 $high 1 [expr {$high + 15e-12}] 0] {
+                append points [format " %.12g %s" [expr {$edge + $offset}] [expr {$high_level ? "{vdd}" : "0"}]]
             }
         }
         lappend lines "vref ref_src 0 pwl($points)"
