@@ -277,7 +277,8 @@ measurement code; no circuit was simulated for it.
      - Start in lock with no added error and bound the drift of transistor less model.
      - As L1. The ``step`` bench compares a 20 ps reference step at Kp 1 and Ki 1/8 LSB with the model;
        ``tests/measure.test`` shows that no feedback, the wrong sign or half the gain read over 20%. In CI its
-       transistor run lost the divider at tt and stopped at slow and fast (listed as ``model_agreement``).
+       transistor decks had the logic bridges' thresholds at 0 V through a bench bug, since mended, so
+       ``model_agreement`` stays listed until a step run finishes.
    * - P2
      - A mid step counted during the search is known only to 7 to 10 LSB, and a handover with 1 LSB of error
        costs lock.
