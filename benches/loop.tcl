@@ -441,23 +441,6 @@ proc run_transistors {folder settings state law} {
         states [::model::states [file join $folder state.txt]]]
 }
 
-# Mean of column (i(vdd)) between two times, trapezoidal
-proc mean_current {file from to} {
-    set current [::measure::column $file 7]
-    set sum 0.0
-    set previous_time {}
-    foreach time [dict get $current times] value [dict get $current values] {
-        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
-            set a [expr {max($previous_time, $from)}]
-            set b [expr {min($time, $to)}]
-            set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($b - $a)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return [expr {$sum / ($to - $from)}]
-}
-
 # Period of the code the logic holds while the start file is loaded, dither at its carry
 proc held_period {params state} {
     set bits [::model::bank_bits [dict get $state pvt] [dict get $state coarse] [dict get $state mid] \
@@ -602,7 +585,7 @@ figure logic_lock_flag [expr {[llength $lock_rows] > 0 && [tcl::mathfunc::min {*
 # last 20 cycles: TIE, static phase error and power, only when the loop holds lock
 set window_start [lindex $refs end-19]
 set window_stop [expr {[lindex $refs end] + $tref}]
-set current [mean_current [dict get $loop wave] $window_start $window_stop]
+set current [::measure::window_mean [dict get $loop wave] 7 $window_start $window_stop]
 figure power_mw [expr {-$current * $::env(SIGNOFF_VDD) * 1e3}]
 if {$locked} {
     set tie [::measure::tie $outs $n $fref $window_start 20]

@@ -550,28 +550,17 @@ proc ::dco_noise::accumulated {edges k} {
     set n [llength $edges]
     if {![string is integer -strict $k] || $k < 1} { error "k must be a positive whole number of cycles" }
     if {$n < $k + 10} { error "$n edges are too few for the error over $k cycles" }
-    set sum_i 0.0
-    set sum_t 0.0
     set i 0
     foreach t $edges {
         if {![string is double -strict $t]} { error "edge time $t is not a number" }
         if {$i > 0 && $t <= $previous} { error "edge times do not rise at edge $i" }
         set previous $t
-        set sum_i [expr {$sum_i + $i}]
-        set sum_t [expr {$sum_t + $t}]
         incr i
     }
-    set mean_i [expr {$sum_i / $n}]
-    set mean_t [expr {$sum_t / $n}]
-    set numerator 0.0
-    set denominator 0.0
-    set i 0
-    foreach t $edges {
-        set numerator [expr {$numerator + ($i - $mean_i) * ($t - $mean_t)}]
-        set denominator [expr {$denominator + ($i - $mean_i) ** 2}]
-        incr i
-    }
-    set period [expr {$numerator / $denominator}]
+    set line [::measure::fit_line $edges]
+    set period [dict get $line slope]
+    set mean_i [dict get $line mean_index]
+    set mean_t [dict get $line mean_value]
     set errors {}
     set i 0
     foreach t $edges {

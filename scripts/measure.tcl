@@ -218,17 +218,7 @@ proc ::measure::lock_judgement {counts n errors model_errors decisions} {
     # drift against the model, last cycles
     set differences [lmap value [lrange $errors end-[expr {$window - 1}] end] \
         model [lrange $model_errors end-[expr {$window - 1}] end] {expr {$value - $model}}]
-    set middle [expr {($window - 1) / 2.0}]
-    set mean [expr {[tcl::mathop::+ {*}$differences] / $window}]
-    set covariance 0.0
-    set variance 0.0
-    set index 0
-    foreach difference $differences {
-        set covariance [expr {$covariance + ($index - $middle) * ($difference - $mean)}]
-        set variance [expr {$variance + ($index - $middle) ** 2}]
-        incr index
-    }
-    set drift [expr {$covariance / $variance * ($window - 1)}]
+    set drift [expr {[dict get [fit_line $differences] slope] * ($window - 1)}]
     if {abs($drift) >= $drift_limit} {
         set text "error less the model's drifts %.2f ps over the last %d cycles, %.0f ps allowed"
         lappend reasons [format $text [expr {$drift * 1e12}] $window [expr {$drift_limit * 1e12}]]
@@ -424,4 +414,44 @@ proc ::measure::step_error {errors model_errors step first count} {
     }
     return [dict create share [expr {$worst / $step}] step_shown [lindex $shown 0] \
         model_step_shown [lindex $shown 1]]
+}
+
+# Least-squares line through values taken one an index: slope per index, mean index and mean value
+proc ::measure::fit_line {values} {
+    set n [llength $values]
+    if {$n < 2} { error "measure: a line needs two values, got $n" }
+    require_finite $values "line"
+    set mean_index [expr {($n - 1) / 2.0}]
+    set mean_value [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set covariance 0.0
+    set variance 0.0
+    set index 0
+    foreach value $values {
+        set covariance [expr {$covariance + ($index - $mean_index) * ($value - $mean_value)}]
+        set variance [expr {$variance + ($index - $mean_index) ** 2}]
+        incr index
+    }
+    return [dict create slope [expr {$covariance / $variance}] mean_index $mean_index mean_value $mean_value]
+}
+
+# Mean of a waveform column between two times, trapezoidal. The window must lie inside the data.
+proc ::measure::window_mean {file column from to} {
+    if {!($to > $from)} { error "measure: mean window from $from to $to is empty" }
+    set wave [column $file $column]
+    set times [dict get $wave times]
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "measure: mean window $from to $to leaves the waveform ([lindex $times 0] to [lindex $times end])"
+    }
+    set sum 0.0
+    set previous_time {}
+    foreach time $times value [dict get $wave values] {
+        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
+            set a [expr {max($previous_time, $from)}]
+            set b [expr {min($time, $to)}]
+            set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($b - $a)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [expr {$sum / ($to - $from)}]
 }

@@ -496,4 +496,43 @@ test interpolate {a point between two known points is on the line between them} 
     near [::measure::interpolate {{0 0} {1e-9 2e-12} {2e-9 0}} 1.5e-9] 1e-12 1e-24
 } -result ok
 
+# Least-squares line and window mean
+test line-slope {a rising sequence gives its step, in both orders} -body {
+    list [dict get [::measure::fit_line {1 3 5 7}] slope] [dict get [::measure::fit_line {7 5 3 1}] slope]
+} -result {2.0 -2.0}
+
+test line-short {one value is no line} -body {
+    ::measure::fit_line {4}
+} -returnCodes error -match glob -result {*two values*}
+
+test line-garbled {a non-numeric value is refused} -body {
+    ::measure::fit_line {1 x 3}
+} -returnCodes error -match glob -result {*not a number*}
+
+# a supply current ramping from 0 to -2 mA over 10 ns in the eighth column, as the loop deck writes it
+proc current_rows {} {
+    set rows {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        lappend rows [list $t 0 $t 0 $t 0 $t [expr {-2e-3 * $k / 100.0}]]
+    }
+    return $rows
+}
+
+test mean-known {the mean of the ramp from 2 to 4 ns is -0.6 mA} -body {
+    near [::measure::window_mean [wave_file current.dat [current_rows]] 7 2e-9 4e-9] -0.6e-3 1e-9
+} -result ok
+
+test mean-outside {a window past the end of the waveform is refused} -body {
+    ::measure::window_mean [wave_file current.dat [current_rows]] 7 8e-9 12e-9
+} -returnCodes error -match glob -result {*leaves the waveform*}
+
+test mean-empty {an empty window is refused} -body {
+    ::measure::window_mean [wave_file current.dat [current_rows]] 7 4e-9 4e-9
+} -returnCodes error -match glob -result {*is empty*}
+
+test mean-missing-column {a waveform without the current column is refused} -body {
+    ::measure::window_mean [wave_file short.dat {{0 0} {1e-9 1}}] 7 0 1e-9
+} -returnCodes error -match glob -result {*column 7*}
+
 cleanupTests
