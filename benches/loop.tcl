@@ -387,7 +387,7 @@ proc transistor_settings {dir n} {
     global root
     return [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) root $root \
         vdd $::env(SIGNOFF_VDD) tstep 1p maxstep $::maxstep tref $::tref n $n \
-        vvp [file join $root build model sear_cosim.vvp] preset_file preset.txt state_file state.txt \
+        vvp [::model::logic_image] preset_file preset.txt state_file state.txt \
         wave_file wave.txt dco_en_at 0.2e-9]
 }
 
@@ -401,6 +401,7 @@ proc start_text {state law n} {
 proc run_transistors {folder settings state law} {
     file mkdir $folder
     ::model::build
+    ::model::link_logic $folder
     write_text [file join $folder .spiceinit] \
         "set num_threads=1\nosdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]\nosdi\
         [file join $::root build model step_pacer.osdi]\n"

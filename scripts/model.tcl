@@ -227,7 +227,7 @@ proc ::model::deck {params} {
     set regs [lmap k [lsearch -all $code_nets *] {format q%d $k}]
     set sels {sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7}
     set chain {c0 c1 c2 c3 c4 c5 c6 c7 c8 c9}
-    set vvp [file join $root build model sear_cosim.vvp]
+    set vvp [logic_image]
     set adc 1e-12
 
     set d {}
@@ -345,6 +345,20 @@ proc ::model::build {} {
     }
 }
 
+# The logic image as d_cosim's sim_args name it. ngspice lowercases the netlist, quoted strings too, so an
+# absolute path with capitals (a temporary clone's, say) names no file; each run folder links the image
+# under a lowercase name instead.
+proc ::model::logic_image {} {
+    return sear_cosim.vvp
+}
+
+proc ::model::link_logic {dir} {
+    variable root
+    set link [file join $dir [logic_image]]
+    file delete -force $link
+    file link -symbolic $link [file join $root build model sear_cosim.vvp]
+}
+
 # Writes the run folder and runs ngspice. Returns the resolved parameters with dir, wave,
 # state, log, alignment and cpu_s added. A run that stops short of its stop time is an error.
 proc ::model::run {params} {
@@ -356,6 +370,7 @@ proc ::model::run {params} {
     file mkdir $dir
     set name [dict get $params name]
 
+    link_logic $dir
     set init [open [file join $dir .spiceinit] w]
     puts $init "set num_threads=1"
     foreach osdi [concat [list [file join $root build model dco.osdi] \
