@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test loop step-size-check signoff check clean
+.PHONY: all netlist rtl test loop signoff check clean
 
 all: netlist rtl
 
@@ -27,13 +27,8 @@ loop: all
 	tail -F --pid=$$pid $(LOOP_RUN)/command.log 2>/dev/null; wait $$pid
 	tclsh scripts/plot_lock.tcl $(LOOP_RUN) doc/plots/lock_transient.png
 
-# the loop bench at tt with a 2 ps maximum step outside the paced windows, against the 4 ps of CI
-# (doc/notes/loop-step-size.md compares the two lock transients)
-step-size-check: all
-	SEAR_MAXSTEP=2p signoff sim signoff/sear.toml loop --corner tt --out build/step-size-check
-
 signoff: all
-	signoff run signoff/sear.toml
+	signoff run signoff/sear.toml -j 12
 
 # unit tests, the whole sign-off, the open list, and one summary line
 check: all

@@ -232,10 +232,10 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_COR
     required $name
 }
 
-# Maximum time step outside the paced windows. At the fast corner the stronger devices make a diverging
-# Newton step likelier: its runs stopped at 23 and 26 ns with 4 ps and ran 40 ns with 2 ps. SEAR_MAXSTEP
-# sets another step for the step-size check outside CI (make step-size-check).
-set maxstep [expr {$::env(SIGNOFF_CORNER) eq "fast" ? "2p" : "4p"}]
+# Maximum time step outside the paced windows. With 4 ps the transistor error at tt moved by up to 0.87 ps
+# in a cycle against 2 ps, the period in place ran 0.12% long, and fast runs stopped at 23 and 26 ns.
+# SEAR_MAXSTEP sets another step for runs outside CI.
+set maxstep 2p
 if {[info exists env(SEAR_MAXSTEP)]} { set maxstep $env(SEAR_MAXSTEP) }
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set started [clock milliseconds]
@@ -404,7 +404,7 @@ proc run_transistors {folder settings state law} {
     ::model::link_logic $folder
     write_text [file join $folder .spiceinit] \
         "set num_threads=1\nosdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]\nosdi\
-        [file join $::root build model step_pacer.osdi]\n"
+        [file join $::root build model step_pacer.osdi]\nosdi [file join $::root build model refclk.osdi]\n"
     write_text [file join $folder preset.txt] [start_text $state $law [dict get $settings n]]
     dict set settings code_bits [::model::bank_bits [dict get $state pvt] [dict get $state coarse] \
         [dict get $state mid] [dict get $state integ] [dict get $state sd]]
@@ -461,8 +461,12 @@ dict set settings release_at 1e-6
 set law_params [::model::merge [dict merge $local [dict create n $n]]]
 set calibration [run_transistors [file join $dir calibration] $settings $handover $local]
 set outs [::measure::window [dict get $calibration out] 1.5e-9 10.43e-9]
-::measure::require_edges $outs 30 "calibration period"
-set period [expr {([lindex $outs end] - [lindex $outs 0]) / ([llength $outs] - 1)}]
+# Around both reference edges (their paced 1 ps steps and the detector's switching) single periods move
+# by a few tenths of a ps, in a pattern that repeats every half reference cycle, so the mean is taken over
+# exactly two reference cycles. Edges cut elsewhere put the mean 0.2 LSB off with 4 ps steps.
+set whole [expr {2 * $n}]
+::measure::require_edges $outs [expr {$whole + 1}] "calibration period"
+set period [expr {([lindex $outs $whole] - [lindex $outs 0]) / $whole}]
 set model_period [held_period $law_params $handover]
 set unit [expr {[lindex [dict get $law_params scales] $pvt] * [dict get $law_params tf]}]
 set correction [expr {int(round(64 * ($model_period - $period) / $unit))}]
@@ -470,9 +474,9 @@ figure calibration_period_ps [expr {$period * 1e12}]
 figure calibration_model_period_ps [expr {$model_period * 1e12}]
 figure calibration_correction_lsb [expr {$correction / 64.0}]
 figure calibration_cpu_s [dict get $calibration cpu_s]
-# The deck's 4 ps steps lengthen the period by about 0.16% (8.4 LSB at N = 16) against the DCO bench, so
-# the bound is twice that; a wrong code or band would be hundreds of LSB off.
-if {abs($correction) > 16 * 64} {
+# The code-line drive and the deck's time step move the period in place by under 1 LSB against the DCO
+# bench; a wrong code or band would be hundreds of LSB off.
+if {abs($correction) > 8 * 64} {
     error "the DCO in place is [format %.1f [expr {$correction / 64.0}]] fine LSB off its bench law"
 }
 set start [dict replace $handover integ [expr {[dict get $handover integ] + $correction}]]

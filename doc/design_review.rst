@@ -203,8 +203,9 @@ measurement code; no circuit was simulated for it.
      - The noiseless bandwidth depends on the test amplitude and moved between two runs.
      - major
      - Measure at two amplitudes with the DCO noise present; a difference over 10% withholds the figure.
-     - ``model`` bench measures at 2 and 4 ps at N = 14, 16 and 18 and prints the difference. The noise is not
-       in the model yet, so the figures disagree and ``loop_bandwidth`` is listed.
+     - ``model`` bench measures at 2 and 4 ps at N = 14, 16 and 18 with the ring's period jitter measured at
+       the corner, and prints the difference. It is still 11 to 17% at some N of each corner, so
+       ``loop_bandwidth`` is listed (``doc/notes/model-bandwidth-noise.md``).
    * - L5
      - Only the DCO was fitted at the corner; the model's divider delay, clock phases, detector offset and
        ``fb_b`` skew were not the circuit's.
@@ -217,9 +218,9 @@ measurement code; no circuit was simulated for it.
      - A 4 ps maximum step lengthens the period by 0.13%, and the calibration absorbs only its mean.
      - major
      - Keep 4 ps only if one run at 2 ps moves the trajectory by under 0.5 ps.
-     - ``make step-size-check`` at tt: 0.02 ps mean and 0.87 ps largest difference per cycle, over the bound,
-       so ``step_size_check`` is listed unmet (``doc/notes/loop-step-size.md``). The fast corner already runs at
-       2 ps, because 4 ps runs stopped there.
+     - One ``loop`` run at tt with 2 ps: 0.02 ps mean and 0.87 ps largest difference per cycle against 4 ps,
+       over the bound, so CI runs the ``loop`` and ``step`` benches at 2 ps at every corner
+       (``doc/notes/loop-step-size.md``).
    * - L7
      - The code registers held their outputs dynamically for up to 5.7 ns, with 71 mV of droop after 4 ns at
        slow; a flipped coarse bit moves the DCO by a band.

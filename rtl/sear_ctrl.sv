@@ -80,6 +80,12 @@ module sear_ctrl (
 
   localparam logic [7:0] SETTLE = 8'd4;
 
+  // A balance beyond 48 drops lock only when it holds at this many lock windows in a row, taken 16 cycles
+  // apart, which is 240 cycles of decisions nearly all of one sign. White DCO jitter of 126 fs rms keeps the
+  // decisions one-sided for up to 6 windows in a row while the loop still holds the reference (logic bench,
+  // 60 ms), and a loop that has lost it stays one-sided. A count error of two drops lock at once.
+  localparam logic [3:0] ONE_SIDED_LIMIT = 4'd12;
+
   // Mid step in fine LSB with three fractional bits: 32.5 LSB, as the dco bench measures it at
   // every corner (32.4 to 32.5), against 32 units of capacitance by construction
   localparam logic [8:0] MIDSTEP_RESET = 9'd260;
@@ -257,6 +263,7 @@ module sear_ctrl (
   logic              history_clip;
   logic              history_changed;
   logic [1:0]        blocks_done;
+  logic [3:0]        one_sided_run;
   logic [7:0]        count_back [3];
   logic signed [7:0] balance_back [3];
 
@@ -343,6 +350,7 @@ module sear_ctrl (
   logic               balance_small;
   logic               balance_large;
   logic               lock_good;
+  logic               one_sided;
   logic               lock_lost;
   logic [8:0]         stop_limit;
 
@@ -376,7 +384,8 @@ module sear_ctrl (
     balance_large = magnitude(gear_balance) > (gear_length >> 2) * 8'd3;
 
     lock_good = count_error_size <= 11'd1 && magnitude(window_balance) <= 8'd16 && !window_stop;
-    lock_lost = count_error_size >= 11'd2 || magnitude(window_balance) > 8'd48;
+    one_sided = magnitude(window_balance) > 8'd48;
+    lock_lost = count_error_size >= 11'd2 || (one_sided && one_sided_run >= ONE_SIDED_LIMIT - 4'd1);
     stop_limit = ever_locked ? 9'd64 : 9'd256;
   end
 
@@ -719,6 +728,7 @@ module sear_ctrl (
       history_clip <= 1'b0;
       history_changed <= 1'b0;
       blocks_done <= '0;
+      one_sided_run <= '0;
     end else if (window_reset || !apply) begin
       block_timer <= '0;
       block_count <= '0;
@@ -727,6 +737,7 @@ module sear_ctrl (
       block_clip <= 1'b0;
       block_changed <= 1'b0;
       blocks_done <= '0;
+      one_sided_run <= '0;
     end else if (block_end) begin
       block_timer <= '0;
       block_count <= '0;
@@ -741,6 +752,14 @@ module sear_ctrl (
       history_changed <= block_changed_now;
       if (blocks_done != 2'd3)
         blocks_done <= blocks_done + 2'd1;
+
+      // Lock windows in a row beyond the balance limit
+      if (state == TRACK && blocks_done == 2'd3) begin
+        if (!one_sided)
+          one_sided_run <= '0;
+        else if (one_sided_run != ONE_SIDED_LIMIT)
+          one_sided_run <= one_sided_run + 4'd1;
+      end
     end else begin
       block_timer <= block_timer + 4'd1;
       block_count <= block_count_now;

@@ -35,8 +35,10 @@ if {!$counted} {
     incr failed
 }
 
-# sign-off, whole
-lassign [run_streamed [list signoff run signoff/sear.toml]] status lines
+# sign-off, whole. Twelve jobs on the eight cores start the model, loop and step runs of all three corners
+# at once: signoff takes its jobs in the order of the rows, and the step runs, the longest of all, would
+# otherwise wait behind the model runs for a free core.
+lassign [run_streamed [list signoff run signoff/sear.toml -j 12]] status lines
 set verdict [lindex $lines end]
 if {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
     incr passed
@@ -45,9 +47,18 @@ if {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
     incr failed
 }
 
-# run time of each bench at each corner, from its run folder: every bench is one thread, so on a
-# machine with a core for each run this is its CPU time
+# run time of each bench at each corner: the CPU minutes that a bench prints itself, or else the minutes
+# between its run folder's first and last file, which run long while twelve jobs share eight cores
 proc bench_minutes {folder} {
+    set log [file join $folder command.log]
+    if {[file exists $log]} {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        if {[regexp -line {^bench_(?:cpu_min|minutes) = ([-+0-9.eE]+)$} $text -> minutes]} {
+            return [list $minutes cpu]
+        }
+    }
     set files [glob -nocomplain -directory $folder -type f *]
     if {$files eq ""} { return "" }
     set first [tcl::mathfunc::min {*}[lmap file $files {file mtime $file}]]
@@ -55,20 +66,22 @@ proc bench_minutes {folder} {
     foreach file [glob -nocomplain -directory $folder -type f *.log] {
         set last [expr {max($last, [file mtime $file])}]
     }
-    return [expr {($last - $first) / 60.0}]
+    return [list [expr {($last - $first) / 60.0}] wall]
 }
 
 set budgets {dco 10 phases 10 model 35 loop 46 step 50 logic 5 flow 15}
-puts "\nBench run time, minutes on one thread (budget a corner where one is set):"
+puts "\nBench run time, CPU minutes on one thread, or wall minutes (w) where a bench does not print its CPU\
+    time (budget a corner where one is set):"
 set total 0.0
 foreach bench_folder [lsort [glob -nocomplain -directory build/signoff/sear/spec -type d *]] {
     set bench [file tail $bench_folder]
     set cells {}
     foreach corner_folder [lsort [glob -nocomplain -directory $bench_folder -type d *]] {
-        set minutes [bench_minutes $corner_folder]
-        if {$minutes eq ""} continue
+        set measured [bench_minutes $corner_folder]
+        if {$measured eq ""} continue
+        lassign $measured minutes kind
         set total [expr {$total + $minutes}]
-        lappend cells "[file tail $corner_folder] [format %.1f $minutes]"
+        lappend cells "[file tail $corner_folder] [format %.1f $minutes][expr {$kind eq "wall" ? "w" : ""}]"
     }
     set budget [expr {[dict exists $budgets $bench] ? "budget [dict get $budgets $bench]" : ""}]
     puts [format "  %-12s %-40s %s" $bench [join $cells ", "] $budget]

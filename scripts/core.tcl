@@ -77,20 +77,19 @@ proc ::core::deck {settings {phase run}} {
     lappend lines "vbench vbench 0 {vdd}"
     lappend lines ""
     lappend lines "* reference through a source resistance and a buffer"
+    # A behavioural source with smooth edges. A source corner is a breakpoint, after which ngspice restarts
+    # with first-order steps of a tenth of a ps, and runs at 2 and 4 ps stopped right there at every corner.
     set high [expr {$tref / 2.0}]
-    if {![info exists ref_step] || $ref_step == 0} {
-        lappend lines "vref ref_src 0 pulse(0 {vdd} $ref_delay 15p 15p [format %.6g [expr {$high - 15e-12}]] $tref)"
-    } else {
-        # edges from number ref_step_edge on come ref_step later
-        set points "0 0"
-        for {set k 0} {$ref_delay + $k * $tref < $tstop} {incr k} {
-            set edge [expr {$ref_delay + $k * $tref + ($k >= $ref_step_edge ? $ref_step : 0.0)}]
-            foreach {offset high_level} [list 0 0 15e-12 1 $high 1 [expr {$high + 15e-12}] 0] {
-                append points [format " %.12g %s" [expr {$edge + $offset}] [expr {$high_level ? "{vdd}" : "0"}]]
-            }
-        }
-        lappend lines "vref ref_src 0 pwl($points)"
+    set step_params ""
+    if {[info exists ref_step] && $ref_step != 0} {
+        # edges from number ref_step_edge on come ref_step later, through a 1 ns raised-cosine ramp that
+        # starts 0.6 of a period after the edge before, so no edge falls inside it
+        set step_at [expr {$ref_delay + ($ref_step_edge - 0.4) * $tref}]
+        set step_params " step_size=[format %.6g $ref_step] step_at=[format %.12g $step_at] step_ramp=1n"
     }
+    lappend lines ".model reference refclk fref=[format %.12g [expr {1.0 / $tref}]]\
+        tfirst=[format %.12g [expr {$ref_delay + 7.5e-12}]] trise=12p step_before=1p step_past=1p$step_params"
+    lappend lines "Nref ref_src vbench 0 reference"
     lappend lines "rref ref_src ref_drive 200"
     # The input wire's 10 fF. Without it the 200 ohm node's time constant is 20 fs, and trap integration
     # leaves it ringing at 4 ps steps until Newton fails there.

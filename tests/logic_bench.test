@@ -93,7 +93,7 @@ test logic-bench-rtl {the bench on the RTL prints one line per case and a failur
     lassign [run_logic_bench {}] status log
     list $status [case_lines $log] [expr {[failures_figure $log] == [fail_lines $log]}] \
         [regexp -line {^envelope corner scale} $log]
-} -result {0 13 1 1}
+} -result {0 14 1 1}
 
 test logic-bench-prbs-slip {a PRBS stepped once a cycle fails R7 and only R7} -setup {
     file delete -force $work
@@ -105,6 +105,43 @@ test logic-bench-prbs-slip {a PRBS stepped once a cycle fails R7 and only R7} -s
     list $status [failures_figure $log] [regexp -line {^case R7_selection FAIL \d+ of 64 selection pairs} $log] \
         [regexp -line {^case R8_code pass$} $log]
 } -result {0 1 1 1}
+
+# A copy of the RTL with one line of sear_ctrl.sv replaced
+proc rtl_variant {name from to} {
+    global root work
+    set folder [file join $work $name]
+    file mkdir $folder
+    foreach source [glob -directory [file join $root rtl] *.sv] { file copy $source $folder }
+    set path [file join $folder sear_ctrl.sv]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[string first $from $text] < 0} { error "no "$from" in sear_ctrl.sv" }
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $from $to] $text]
+    close $handle
+    return $folder
+}
+
+test logic-bench-single-window {a loss on one window beyond 48 drops lock under noise alone, in R2_lock_hold and before the disturbances of R2_real_loss} -setup {
+    file delete -force $work
+    file mkdir [file join $work bench]
+    set folder [rtl_variant single "ONE_SIDED_LIMIT = 4'd12" "ONE_SIDED_LIMIT = 4'd1"]
+} -body {
+    lassign [run_logic_bench {} --rtl $folder --cases {R2_lock_hold R2_real_loss}] status log
+    list $status [failures_figure $log] [regexp -line {^case R2_lock_hold FAIL lock high .* noise \d+ fs} $log] \
+        [regexp -line {^case R2_real_loss FAIL lock fell before the disturbance} $log]
+} -result {0 2 1 1}
+
+test logic-bench-no-balance {without the balance rule a stuck detector or a small DCO step holds lock and fails R2_real_loss} -setup {
+    file delete -force $work
+    file mkdir [file join $work bench]
+    set folder [rtl_variant unbalanced "(one_sided && one_sided_run >= ONE_SIDED_LIMIT - 4'd1)" "1'b0"]
+} -body {
+    lassign [run_logic_bench {} --rtl $folder --cases {R2_lock_hold R2_real_loss}] status log
+    list $status [failures_figure $log] [regexp -line {^case R2_real_loss FAIL lock held 4 us, decisions stuck early.* \(4 misses\)$} $log] \
+        [regexp -line {^R2_real_loss: DCO 2% slower.*lock fell 0\.\d+ us} $log] [regexp -line {^case R2_lock_hold pass$} $log]
+} -result {0 1 1 1 1}
 
 test logic-bench-no-verilator {without Verilator the bench fails and prints no failures figure} -setup {
     file delete -force $work

@@ -49,8 +49,10 @@ const double pvtSteps[7] = {1.19, 1.165, 1.145, 1.13, 1.115, 1.10, 1.09};
 const double scaleLow = 0.72 / 1.05;
 const double scaleHigh = 1.40 * 1.05;
 
-// White period jitter where noise is on, for a ring of about -95 dBc/Hz at 1 MHz from 4 GHz
-const double noiseJitter = 70e-15;
+// White period jitter where noise is on: the DCO period jitter at N = 16 that the model bench measures on the
+// transistor ring, 125.5 fs at slow (the worst corner) and 99.4 fs at tt
+const double noiseJitter = 126e-15;
+const double typicalJitter = 99e-15;
 
 // Circuit timing
 // The RSS chain's phase samples the reference half a period before the divider's phase, which puts the
@@ -92,6 +94,7 @@ const int stateBand = 3;
 const int stateMid = 4;
 const int stateReach = 5;
 const int stateRestart = 6;
+const int stateTrack = 8;
 
 // DCO law
 struct Law {
@@ -295,6 +298,7 @@ public:
 
     uint32_t status() const { return top->reg_rdata; }
     bool lock() const { return top->lock; }
+    int earlyQ() const { return top->early_q; }
     bool calFail() const { return top->cal_fail; }
     Code outputs() const {
         Code code;
@@ -515,6 +519,10 @@ std::string format(const char* pattern, ...) {
 int failures = 0;
 int casesRun = 0;
 bool tracing = false;
+
+// R2_lock_hold settings, which --hold and --noise change for longer balance statistics
+double lockHoldTime = 500e-6;
+std::vector<double> lockHoldJitters = {0.0, typicalJitter, noiseJitter};
 
 void conclude(const Outcome& outcome) {
     for (auto& note : outcome.notes) std::printf("%s: %s\n", outcome.name.c_str(), note.c_str());
@@ -845,19 +853,92 @@ void calFailStop() {
     conclude(outcome);
 }
 
+// Decision balance over 64-cycle windows taken every 16 cycles, as the lock detector takes them, with the runs of
+// consecutive windows beyond the balance limit
+struct BalanceWatch {
+    static const int limit = 48;
+    static const int longest = 16;
+    int window[64] = {};
+    int filled = 0, position = 0, balance = 0, sinceWindow = 0, run = 0;
+    long windows = 0, beyond = 0;
+    double sumSquares = 0;
+    int largest = 0;
+    long runs[longest + 1] = {};
+
+    void endRun() {
+        if (run > 0) runs[std::min(run, longest)]++;
+        run = 0;
+    }
+
+    // out of tracking: the next window starts afresh
+    void restart() {
+        endRun();
+        filled = position = balance = sinceWindow = 0;
+    }
+
+    void add(int early) {
+        int step = early ? 1 : -1;
+        if (filled == 64) balance -= window[position];
+        window[position] = step;
+        balance += step;
+        position = (position + 1) % 64;
+        filled = std::min(filled + 1, 64);
+        if (++sinceWindow < 16 || filled < 64) return;
+        sinceWindow = 0;
+        windows++;
+        sumSquares += double(balance) * balance;
+        largest = std::max(largest, std::abs(balance));
+        if (std::abs(balance) > limit) {
+            beyond++;
+            run++;
+        } else {
+            endRun();
+        }
+    }
+
+    void merge(const BalanceWatch& other) {
+        windows += other.windows;
+        beyond += other.beyond;
+        sumSquares += other.sumSquares;
+        largest = std::max(largest, other.largest);
+        for (int k = 0; k <= longest; k++) runs[k] += other.runs[k];
+        if (other.run > 0) runs[std::min(other.run, longest)]++;
+    }
+
+    int longestRun() const {
+        int found = run;
+        for (int k = 1; k <= longest; k++)
+            if (runs[k]) found = std::max(found, k);
+        return found;
+    }
+
+    std::string summary() const {
+        std::string text = format("%ld windows, balance rms %.1f, largest %d, beyond +-%d in %ld (%.2g)", windows,
+                                  std::sqrt(sumSquares / std::max(windows, 1L)), largest, limit, beyond,
+                                  double(beyond) / std::max(windows, 1L));
+        text += ", runs of 1, 2, 3... windows beyond:";
+        int last = longestRun();
+        for (int k = 1; k <= std::max(last, 1); k++) text += format(" %ld", runs[k] + (k == std::min(run, longest)));
+        return text;
+    }
+};
+
 // R2: lock held
-// Lock is counted over 500 us after it first rises, because with noise a false loss comes every few hundred
-// microseconds, and a window of 100 us would pass or fail by the seed.
+// Lock is counted over 500 us after it first rises, and the decision balance of every 64-cycle window in tracking
+// is kept, so that the loss rule can be judged against the noise's own runs of one-sided windows.
 void lockHold() {
     Outcome outcome{"R2_lock_hold", {}, {}};
     const Fit& fit = fitNamed("typical");
-    const double holdTime = 500e-6;
+    const double holdTime = lockHoldTime;
+    const std::vector<double>& jitters = lockHoldJitters;
+    std::vector<BalanceWatch> totals(jitters.size());
     int runs = 0;
     for (int n : {14, 16, 18})
-        for (double jitter : {0.0, noiseJitter}) {
+        for (size_t level = 0; level < jitters.size(); level++) {
+            double jitter = jitters[level];
             Start start{&fit, 1.0, n, seedOf(4, runs++), jitter};
             Loop loop(makeLaw(fit, 1.0), start.seed, jitter);
-            std::string where = describe(start) + (jitter > 0 ? ", noise" : ", noiseless");
+            std::string where = describe(start) + (jitter > 0 ? format(", noise %.0f fs", jitter * 1e15) : ", noiseless");
             double locked = lockAndHold(loop, n, 12e-6, 1);
             if (locked < 0) {
                 outcome.misses.push_back(format("no lock in 12 us, %s", where.c_str()));
@@ -868,8 +949,13 @@ void lockHold() {
             int lowest = 64, highest = 0;
             int falls = loop.lockFalls;
             double firstFall = -1;
+            BalanceWatch balance;
             while (loop.time < locked + holdTime) {
                 loop.untilRising();
+                if (statusState(loop.status()) == stateTrack)
+                    balance.add(loop.earlyQ());
+                else
+                    balance.restart();
                 if (firstFall < 0 && loop.lockFalls > falls) firstFall = loop.lastLockFall;
                 if (!loop.lock()) continue;
                 worstError = std::max(worstError, std::fabs(loop.phaseError));
@@ -879,6 +965,7 @@ void lockHold() {
                 lowest = std::min(lowest, units);
                 highest = std::max(highest, units);
             }
+            totals[level].merge(balance);
             double high = loop.lockHighTime(locked, locked + holdTime);
             if (loop.lockFalls > falls || high < holdTime * (1 - 1e-9))
                 outcome.misses.push_back(
@@ -888,10 +975,16 @@ void lockHold() {
                            (firstFall - locked) * 1e6, where.c_str()));
             outcome.notes.push_back(
                 format("%s: lock at %.2f us, high %.2f of %.0f us, in lock error rms %.2f ps, worst %.2f ps, "
-                       "fine %d to %d",
+                       "fine %d to %d, longest run of windows beyond +-%d: %d",
                        where.c_str(), (locked - loop.resetRelease) * 1e6, high * 1e6, holdTime * 1e6,
-                       std::sqrt(sumSquares / std::max(count, 1L)) * 1e12, worstError * 1e12, lowest, highest));
+                       std::sqrt(sumSquares / std::max(count, 1L)) * 1e12, worstError * 1e12, lowest, highest,
+                       BalanceWatch::limit, balance.longestRun()));
         }
+    for (size_t level = 0; level < jitters.size(); level++)
+        outcome.notes.push_back(format("balance at %s, N 14 to 18: %s",
+                                       jitters[level] > 0 ? format("%.0f fs", jitters[level] * 1e15).c_str()
+                                                          : "no noise",
+                                       totals[level].summary().c_str()));
     conclude(outcome);
 }
 
@@ -919,6 +1012,77 @@ void lockPattern() {
         outcome.notes.push_back(
             format("5-on 5-off decisions for 5000 cycles from lock at N 16: lock high %.2f of %.2f us", high * 1e6,
                    (loop.time - begin) * 1e6));
+    }
+    conclude(outcome);
+}
+
+// R2: a loop that no longer holds the reference drops lock under noise
+// From lock at N = 16 with the worst corner's jitter, the detector is stuck at one sign, or the DCO law steps by
+// 0.25% (about 15 fine LSB, which the integrator at 1/64 LSB a decision cannot follow without slipping, and under
+// one count in 64 cycles) or by 2% (five counts, beyond the fine range). One-sided decisions pass the balance
+// limit within 57 cycles whatever the window held, the next block ends within 16 more, and the rule then waits
+// 11 blocks, so the balance cases must drop lock within 260 cycles (1.04 us) and the count cases within one
+// window and one block (0.32 us). Lock must return within 10 us of the fall.
+void realLoss() {
+    Outcome outcome{"R2_real_loss", {}, {}};
+    const Fit& fit = fitNamed("typical");
+    struct Disturbance {
+        const char* name;
+        int forced;
+        double step;
+        double limit;
+    } disturbances[] = {
+        {"decisions stuck early", 1, 0, 1.04e-6},    {"decisions stuck late", 0, 0, 1.04e-6},
+        {"DCO 0.25% slower", -1, 0.0025, 1.04e-6},   {"DCO 0.25% faster", -1, -0.0025, 1.04e-6},
+        {"DCO 2% slower", -1, 0.02, 0.32e-6},        {"DCO 2% faster", -1, -0.02, 0.32e-6},
+    };
+    int runs = 0;
+    for (auto& disturbance : disturbances) {
+        Start start{&fit, 1.0, 16, seedOf(12, runs++), noiseJitter};
+        Loop loop(makeLaw(fit, 1.0), start.seed, noiseJitter);
+        std::string where =
+            std::string(disturbance.name) + ", " + describe(start) + format(", noise %.0f fs", noiseJitter * 1e15);
+        if (lockAndHold(loop, 16, 12e-6, 1) < 0) {
+            outcome.misses.push_back(format("no lock in 12 us, %s", where.c_str()));
+            continue;
+        }
+        loop.cycles(1250);
+        if (!loop.lock()) {
+            outcome.misses.push_back(format("lock fell before the disturbance, %s", where.c_str()));
+            continue;
+        }
+        int falls = loop.lockFalls;
+        double begin = loop.time;
+        int forced = disturbance.forced;
+        if (forced >= 0) loop.forcedDecision = [forced](long) { return forced; };
+        loop.law.scale *= 1 + disturbance.step;
+        double fell = -1;
+        while (loop.time < begin + 4e-6) {
+            loop.untilRising();
+            if (loop.lockFalls > falls) {
+                fell = loop.lastLockFall - begin;
+                break;
+            }
+        }
+        loop.forcedDecision = nullptr;
+        double regained = -1;
+        if (fell >= 0)
+            while (loop.time < begin + fell + 10e-6) {
+                loop.untilRising();
+                if (loop.lock()) {
+                    regained = loop.lastLockRise - (begin + fell);
+                    break;
+                }
+            }
+        if (fell < 0)
+            outcome.misses.push_back(format("lock held 4 us, %s", where.c_str()));
+        else if (fell > disturbance.limit)
+            outcome.misses.push_back(
+                format("lock fell %.3f us after it, beyond %.2f us, %s", fell * 1e6, disturbance.limit * 1e6,
+                       where.c_str()));
+        if (fell >= 0 && regained < 0) outcome.misses.push_back(format("no lock within 10 us of the fall, %s", where.c_str()));
+        outcome.notes.push_back(format("%s: lock fell %.3f us (%.0f cycles) after it, returned %.2f us after the fall",
+                                       where.c_str(), fell * 1e6, fell / referencePeriod, regained * 1e6));
     }
     conclude(outcome);
 }
@@ -1084,7 +1248,7 @@ void drift() {
         bool exact = runs == 4;
         Start start{&fit, 1.0, 16, seedOf(10, runs++), jitter};
         Loop loop(makeLaw(fit, 1.0), start.seed, jitter);
-        std::string where = describe(start) + (jitter > 0 ? ", noise" : ", noiseless");
+        std::string where = describe(start) + (jitter > 0 ? format(", noise %.0f fs", jitter * 1e15) : ", noiseless");
         if (exact) where += format(", MIDSTEP written %d", int(std::lround(fit.midToFine * 8)));
         double locked = lockAndHold(loop, 16, 12e-6, 1);
         if (locked < 0) {
@@ -1203,8 +1367,9 @@ void printEnvelope() {
     for (double s : law.s) std::printf(" %.3f", s);
     std::printf(", %.2f:1\n", law.s[0] / law.s[7]);
     std::printf(
-        "envelope corner scale %.3f to %.3f (0.72 to 1.40 with 5%% margin); noise %.0f fs rms a period where on\n",
-        scaleLow, scaleHigh, noiseJitter * 1e15);
+        "envelope corner scale %.3f to %.3f (0.72 to 1.40 with 5%% margin); noise %.0f fs rms a period where on, "
+        "%.0f fs in the typical runs\n",
+        scaleLow, scaleHigh, noiseJitter * 1e15, typicalJitter * 1e15);
 }
 
 }  // namespace
@@ -1212,12 +1377,27 @@ void printEnvelope() {
 int main(int argc, char** argv) {
     const std::set<std::string> known = {
         "R1_bands", "S6_P4", "sequence", "R1_cal_fail", "R2_lock_hold", "R2_pattern", "R2_ndiv", "R2_ref_stop",
-        "R7_selection", "R8_code", "S2_P2_drift", "S4_end_stop", "cal_fail_stop"};
+        "R2_real_loss", "R7_selection", "R8_code", "S2_P2_drift", "S4_end_stop", "cal_fail_stop"};
     std::set<std::string> only;
+    bool noiseGiven = false;
     for (int k = 1; k < argc; k++) {
         std::string word = argv[k];
         if (word == "--trace") {
             tracing = true;
+        } else if ((word == "--hold" || word == "--noise") && k + 1 < argc) {
+            char* end = nullptr;
+            double value = std::strtod(argv[++k], &end);
+            if (*end != 0 || !(value >= 0) || (word == "--hold" && value <= 0)) {
+                std::printf("bad value %s for %s\n", argv[k], word.c_str());
+                return 2;
+            }
+            if (word == "--hold") {
+                lockHoldTime = value * 1e-6;
+            } else {
+                if (!noiseGiven) lockHoldJitters.clear();
+                noiseGiven = true;
+                lockHoldJitters.push_back(value * 1e-15);
+            }
         } else if (known.count(word)) {
             only.insert(word);
         } else {
@@ -1235,6 +1415,7 @@ int main(int argc, char** argv) {
     if (wanted("R2_pattern")) lockPattern();
     if (wanted("R2_ndiv")) ndivChange();
     if (wanted("R2_ref_stop")) referenceStop();
+    if (wanted("R2_real_loss")) realLoss();
     if (wanted("R7_selection")) selection();
     if (wanted("R8_code")) codeRegister();
     if (wanted("S2_P2_drift")) drift();

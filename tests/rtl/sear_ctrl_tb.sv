@@ -235,6 +235,7 @@ module sear_ctrl_tb;
   real         lock_time;
   real         needed;
   int          lock_falls;
+  int          longest_run;
   real         slowest;
   real         fastest;
   int          gears [$];
@@ -497,16 +498,34 @@ module sear_ctrl_tb;
     run_until_lock(1500, taken);
     check(lock === 1'b1 && ratio == 14, "lock regained at N = 14");
 
-    // Loss of lock from a balance beyond 48: restart from the mid search
+    // A one-sided burst of 60 early and 60 late decisions passes the balance limit but holds lock
+    cycles(500);
+    lock_falls = 0;
+    longest_run = 0;
+    for (int k = 0; k < 2120; k++) begin
+      forced = (k < 60) ? 1 : (k < 120) ? 0 : -1;
+      cycles(1);
+      if (lock !== 1'b1)
+        lock_falls++;
+      if (dut.one_sided_run > longest_run)
+        longest_run = dut.one_sided_run;
+    end
+    check(lock_falls == 0 && longest_run >= 1 && longest_run < 12,
+          $sformatf("burst of 60 early and 60 late decisions: lock low %0d cycles, %0d windows in a row beyond 48",
+                    lock_falls, longest_run));
+    $display("burst of 60 early and 60 late decisions: %0d windows in a row beyond 48", longest_run);
+
+    // Loss of lock from a balance beyond 48 in 12 windows in a row: restart from the mid search
     forced = 1;
     taken = 0;
-    while (lock === 1'b1 && taken < 200) begin
+    while (lock === 1'b1 && taken < 400) begin
       cycles(1);
       taken++;
     end
-    check(lock === 1'b0 && state_now() == MID_SEARCH,
+    check(lock === 1'b0 && state_now() == MID_SEARCH && taken >= 200 && taken <= 260,
           $sformatf("early decisions drop lock into the mid search: state %0d after %0d cycles",
                     state_now(), taken));
+    $display("early decisions drop lock after %0d cycles", taken);
     forced = -1;
 
     // Calibration failure: a DCO beyond the reach of every bank

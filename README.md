@@ -91,11 +91,6 @@ The typical-corner loop bench, which shows its log and progress while it runs an
 
     make loop
 
-The loop bench at tt with a 2 ps maximum step instead of 4 ps, outside CI, for the step-size comparison in
-`doc/notes/loop-step-size.md`:
-
-    make step-size-check
-
 The tests, which build everything from source, run the unit tests and the whole sign-off, print the open list and
 end with a line `N passed, N failed`:
 

@@ -107,9 +107,18 @@ blocks exist, so the window may reach back into acquisition.
 | Condition | Lock rises (all) | Lock falls (any) |
 |---|---|---|
 | counted `clk_cnt` edges against 16N | within 1 | 2 or more away |
-| decision balance over the 64 cycles | within ±16 | beyond ±48 |
+| decision balance over the 64 cycles | within ±16 | beyond ±48 at 12 block ends in a row |
 | fine code at an end stop (F = 0 or 64) | no cycle in the window | held 64 cycles, or 256 before the first lock |
 | state | tracking | |
+
+A count error of two is a slipped cycle and drops lock at once. A one-sided balance alone is not a loss, because
+DCO noise drives one-sided runs while the loop still holds the right count and a small phase error. At the final
+gears each decision moves the phase by about 0.08 ps, while white period jitter of 126 fs walks it by 0.5 ps rms a
+reference cycle at N = 16. The integrator then carries the tracking in slow swings, and a 64-cycle window can hold
+64 decisions of one sign. The balance therefore drops lock only when it is beyond ±48 at 12 block ends in a row,
+which is 240 cycles of decisions nearly all of one sign. A loop that no longer holds the reference, with a stuck
+detector or a frequency step that the integrator cannot follow, stays one-sided and drops lock within 260 cycles
+(about 1 µs). The limit comes from the runs that the logic bench measures under noise (Balance under noise, below).
 
 A loss restarts the mid search, or the band search when the count error exceeds a band (N/2 counts). The
 end-stop rule also applies in acquisition. An NDIV write clears lock and restarts the PVT search. The reference
@@ -299,8 +308,10 @@ the reset value and read-back of every register, the refusal of bad NDIV and GEA
 the loading edge although one is offered), the mid handover in both directions and none below mid 0, the searches
 and lock at N = 14 to 18 over corner scales of 0.72 to 1.40, the gear rules (clipping at gear 0 holds it, a clipped
 window with a sign change steps down, a large balance steps up, balanced decisions step down every 16 and then 32
-cycles with Ki halving each time), the reference watchdog, slips, the NDIV restart, a loss from a large balance into
-the mid search, and `cal_fail` for targets 1% outside either end of the range against lock 1% inside.
+cycles with Ki halving each time), the reference watchdog, slips, the NDIV restart, a burst of 60 early and 60 late
+decisions that passes the balance limit for 6 block ends in a row and keeps lock, early decisions that drop lock into
+the mid search after 200 to 260 cycles, and `cal_fail` for targets 1% outside either end of the range against lock
+1% inside.
 tests/rtl/sear_cosim_tb.sv checks the wrapper's vector order, both start-file modes, that the outputs do not change
 between reset and the first decision in state mode, and the state file. `tclsh tests/all.tcl rtl.test` builds and
 runs both, the bad start files in tests/cases/sear_preset_*.txt, Verilator lint, Yosys synthesis and the smoke deck.
@@ -313,11 +324,11 @@ unknown bits on every output and on the read-back of all eight addresses.
 
 | Run | Result |
 |---|---|
-| tests/rtl/sear_ctrl_tb.sv, Icarus 13 | 413 checks, 0 failures; lock 3.38 to 3.78 µs after reset at N = 14 to 18 |
+| tests/rtl/sear_ctrl_tb.sv, Icarus 13 | 414 checks, 0 failures; lock 3.38 to 3.78 µs after reset at N = 14 to 18; early decisions drop lock after 228 cycles |
 | tests/rtl/sear_cosim_tb.sv, Icarus 13, both modes, 14 bad start files, two short presets | 0 failures, state 1238 0 96 9 6 19 0 4 after four decisions |
 | model/cosim/smoke.cir, ngspice 45 with d_cosim | fine 31 after the load (integ 31.25), 38 after 25 early decisions, 30 after 25 late ones |
 | benches/logic/reset_tb.sv, Icarus 13 | 277 samples, 0 unknown bits; 312 with the sigma-delta reset dropped |
-| Yosys 0.69 read_slang synthesis of sear_ctrl | 298 flops (4 on the falling edge), 2490 cells, no latch, `check -assert` clean |
+| Yosys 0.69 read_slang synthesis of sear_ctrl | 302 flops (4 on the falling edge), 2529 cells, no latch, `check -assert` clean |
 | Verilator 5.046 lint, -Wall | clean |
 
 ## Logic bench
@@ -377,8 +388,10 @@ The band ratio is the period of the band 15 centre over that of band 0 (mid 4, f
 1.19 at the weakest and 1.09 at the strongest, s[0..7] = 1.549, 1.301, 1.117, 0.976, 0.863, 0.774, 0.704 and
 0.646 (2.40:1), and a higher `pvt` code is faster. The corner scale runs from 0.686 to 1.470, which is 0.72 to 1.40
 against typical with 5% margin; a few cases go beyond it where the PVT search has only an end setting left. Where
-noise is on, each period gets 70 fs rms of white jitter, which stands for a ring of about -95 dBc/Hz at 1 MHz from
-4 GHz until the `model` bench measures the DCO noise.
+noise is on, each period gets white jitter at the DCO period jitter that the `model` bench measures on the transistor
+ring at N = 16 (`dco_period_jitter_fs`, doc/model.md). The worst corner's figure, 126 fs rms at slow, is used in
+every noisy case, and R2_lock_hold also runs at the typical corner's 99 fs. The typical fit has the slow corner's
+fine LSB at N = 16 (0.65 MHz), so it is the fit against which the noise corrects most slowly.
 
 ### Cases
 
@@ -389,44 +402,78 @@ noise is on, each period gets 70 fs rms of white jitter, which stands for a ring
 | sequence | the starts of R1_bands | every start locks within 12 us; the worst lock time at each N inside the envelope is printed |
 | R1_cal_fail | every fit and N, targets 1% inside and 1% outside the fastest (pvt 7, band 0, mid 0, fine 0) and the slowest (pvt 0, band 15, mid 7, fine 64) codes | a target inside locks without `cal_fail`, and one outside sets `cal_fail` without lock, within 12 us |
 | cal_fail_stop | N = 14, 16, 18, targets 10% beyond either end | `cal_fail` rises and stays, `lock` stays low, and codes and state hold still for 2 us |
-| R2_lock_hold | N = 14, 16, 18, noiseless and with noise, typical fit | lock, once high, stays high for 500 us |
+| R2_lock_hold | N = 14, 16, 18, typical fit, noiseless, with 99 fs and with 126 fs | lock, once high, stays high for 500 us; the balance of every 64-cycle window in tracking is printed |
 | R2_pattern | N = 16, in lock, then 5000 cycles of five early and five late decisions in place of the detector | lock stays high throughout |
 | R2_ndiv | NDIV 16 to 14 and 16 to 15 in lock, scales 1.0 (two starts), 0.72 and 1.40 | lock drops within 0.1 us of the write and rises again within 5 us of it |
 | R2_ref_stop | N = 16, in lock, reference stopped for 1 us | lock drops during the stop and rises again within 10 us of the reference's return |
+| R2_real_loss | N = 16, 126 fs, in lock, then decisions stuck early or late, or the DCO law stepped by 0.25% or 2% either way | lock drops within 260 cycles (1.04 us), or within 0.32 us for the 2% steps, and rises again within 10 us of the fall |
 | R7_selection | N = 14, 16, 18, 4000 cycles in lock | all 64 pairs of consecutive copies occur, every `sel` is one-hot with one update a cycle, and update intervals span 1 ± 7/N reference periods within 0.25/N |
 | R8_code | manual mode, CODE written with fine 0, 64 and 37 | CODE reads back the same codes and the code registers drive that many fine units |
-| S2_P2_drift | N = 16, fits typical, low_overlap, high_overlap, typical with noise, and typical with MIDSTEP written to the fit's 259 | a period ramp of 1/2048 LSB a cycle toward the end with more room, 8 LSB short of it, then back past the start, 10 us held after each, hands over to the mid bank at least once in each direction with no loss of lock |
+| S2_P2_drift | N = 16, fits typical, low_overlap, high_overlap, typical with 126 fs, and typical with MIDSTEP written to the fit's 259 | a period ramp of 1/2048 LSB a cycle toward the end with more room, 8 LSB short of it, then back past the start, 10 us held after each, hands over to the mid bank at least once in each direction with no loss of lock |
 | S4_end_stop | N = 14 and 16, targets at fine 3 and 6 of the fastest code and fine 58 and 61 of the slowest | lock within 12 us, no `cal_fail`, and lock held for 20 us |
 
-We count lock over 500 us because with noise a false loss comes every few hundred microseconds, and a window of
-100 us would pass or fail by the seed. The drift of S2_P2_drift, about 20 ppm a
-microsecond, is far faster than any temperature drift and still slow against the loop: its integrator follows it
-with a bias of 2 in 64 decisions.
+R2_lock_hold counts lock over 500 us, about 7,800 lock windows a run, and prints the runs of windows beyond ±48 in
+a row, so that every run shows the margin of the loss rule. The harness takes `--hold MICROSECONDS` and
+`--noise FEMTOSECONDS` (repeated) to change the hold time and the noise levels of R2_lock_hold for longer
+statistics. In R2_real_loss a 0.25% step (about 15 fine LSB) moves the count by under one in 64 cycles, so only
+the balance can catch it, and the integrator at 1/64 LSB a decision would need over 900 cycles to follow it while
+the phase slips by nanoseconds. A 2% step moves the count by five and is a slipped cycle at once. The drift of
+S2_P2_drift, about 20 ppm a microsecond, is far faster than any temperature drift and still slow against the loop:
+its integrator follows it with a bias of 2 in 64 decisions.
+
+### Balance under noise
+
+The loss rule is sized from the runs of windows beyond ±48 that the bench measures in tracking. The bench takes
+64-cycle windows every 16 cycles from the applied decisions, as the logic does, but at its own block phase, so a
+run can differ from the logic's by one. The 500 us runs of R2_lock_hold are the bench's own. The longer runs are
+the harness with `R2_lock_hold --hold 20000 --noise 99 --noise 126 --noise 150` and
+`--hold 10000 --noise 180 --noise 210 --noise 250`, three runs (N = 14, 16 and 18) at each level.
+
+| Jitter | Time | Windows | Balance rms | Beyond ±48 | Runs of 1, 2, 3, ... windows in a row | Longest | Phase error rms |
+|---|---|---|---|---|---|---|---|
+| 99 fs (tt) | 3 × 500 us | 23,427 | 17.6 | 1.2% | 201, 40, 3 | 3 | 1.9 to 2.4 ps |
+| 126 fs (slow) | 3 × 500 us | 23,427 | 23.4 | 5.1% | 616, 209, 43, 6 | 4 | 2.9 to 3.8 ps |
+| 99 fs | 3 × 20 ms | 937,491 | 17.4 | 1.2% | 8426, 1347, 100, 5 | 4 | 1.9 to 2.4 ps |
+| 126 fs | 3 × 20 ms | 937,491 | 23.2 | 4.8% | 23589, 7852, 1422, 225, 31, 1 | 6 | 2.9 to 3.6 ps |
+| 150 fs | 3 × 20 ms | 937,491 | 27.8 | 9.5% | 34245, 16828, 4978, 1163, 235, 37, 4 | 7 | 3.9 to 5.0 ps |
+| 180 fs | 3 × 10 ms | 468,738 | 32.3 | 16% | 19649, 12736, 5567, 2003, 658, 170, 38, 10, 4 | 9 | 5.4 to 6.9 ps |
+| 210 fs | 3 × 10 ms | 468,738 | 36.3 | 23% | ..., 669, 242, 63, 14, 2 (runs of 6 to 10) | 10 | 7.3 to 9.3 ps |
+| 250 fs | 3 × 10 ms | 468,738 | 40.1 | 31% | ..., 331, 137, 42, 9, 2 (runs of 8 to 12) | 12 | 10.1 to 13.1 ps |
+
+Without noise the balance stays within ±16. At 126 fs, windows beyond ±48 come every few hundred cycles, and two
+in a row 64 cycles apart (a run of 5) about 500 times a second, so a rule of two windows would still drop lock
+falsely. Each further window in a row is 3 to 7 times rarer at 126 fs, and the factor grows with the run. We chose
+12 windows, twice the longest run in 60 ms at 126 fs. No run of the table lost lock, up to 250 fs, twice the slow
+corner's jitter, where the bench saw two runs of 12 at its own phase. A loop that has lost the reference stays
+one-sided, so the rule drops it within 260 cycles.
 
 ### Results
 
-Logic bench on the RTL in the tree, behavioural DCO law, no corner; Verilator 5.046, 13 cases, 38 s of CPU for the
-run and 10 s for the build.
+Logic bench on the RTL in the tree, behavioural DCO law, no corner; Verilator 5.046, 14 cases, 32 s of CPU for the
+run and 7 s for the build.
 
 | Case | Result | Figures |
 |---|---|---|
-| R1_bands | pass | 15 of 15 band boundaries crossed |
-| S6_P4 | FAIL | after the mid search the target needs fine 16.5 to 62.1 at N = 14 and 16.9 to 57.7 at N = 18; 9 starts beyond fine 60 (`doc/notes/logic-mid-search-bias.md`) |
-| sequence | pass | worst lock time 4.55 us at N = 14, 4.29 at 15, 4.17 at 16 to 18 |
+| R1_bands | pass | 5,611 starts, 15 of 15 band boundaries crossed |
+| S6_P4 | pass | after the mid search the target needs fine 10.1 to 57.2 over N = 14 to 18 |
+| sequence | pass | worst lock time 4.09 us at N = 14, 4.11 at 15, 4.03 at 16, 4.11 at 17, 4.05 at 18 |
 | R1_cal_fail | pass | 100 starts |
 | cal_fail_stop | pass | `cal_fail` 2.95 us after reset at the latest |
-| R2_lock_hold | FAIL | locked 500 of 500 us at every N without noise, with 0.32 to 0.42 ps rms error. With noise, locked throughout at N = 14, lost once at N = 16 and three times at N = 18 (`doc/notes/logic-noise-lock-loss.md`) |
+| R2_lock_hold | pass | locked 500 of 500 us in all nine runs. Phase error in lock 0.32 to 0.39 ps rms without noise, 1.9 to 2.4 ps at 99 fs and 2.9 to 3.8 ps at 126 fs; longest run of windows beyond ±48 is 3 at 99 fs and 4 at 126 fs |
 | R2_pattern | pass | 20 of 20 us locked |
-| R2_ndiv | pass | relock 4.08 us after the write at worst |
-| R2_ref_stop | pass | lock fell 0.066 us into the stop and returned 3.70 us after the reference |
+| R2_ndiv | pass | relock 3.84 us after the write at worst |
+| R2_ref_stop | pass | lock fell 0.066 us into the stop and returned 3.77 us after the reference |
+| R2_real_loss | pass | lock fell 237 cycles (0.95 us) after the decisions stuck early and 205 after they stuck late, 237 and 221 cycles after the 0.25% steps (slower, faster), and 29 cycles (0.12 us) after either 2% step; lock returned 2.5 to 4.6 us after the fall |
 | R7_selection | pass | 64 of 64 pairs, intervals 1 - 7.00/N to 1 + 7.00/N at every N |
 | R8_code | pass | |
-| S2_P2_drift | FAIL | lock lost after handovers with the MIDSTEP default of 32.0 LSB at the typical and low_overlap fits, and without a handover under noise; with MIDSTEP written to 259, seven handovers and 1.6 ps of phase error at worst (`doc/notes/logic-midstep-default.md`) |
+| S2_P2_drift | pass | 3 or 4 handovers in each direction in every run, no loss; worst phase error in lock 1.7 to 3.7 ps without noise and 29.7 ps at 126 fs |
 | S4_end_stop | pass | 8 starts |
 
 ### Tests
 
-`tests/logic_bench.test` runs the bench on the RTL and checks that it prints one line for each of the 13 cases and
-a failures figure equal to the failed lines. A copy of the RTL with `tests/cases/logic_prbs_single_step.patch`,
+`tests/logic_bench.test` runs the bench on the RTL and checks that it prints one line for each of the 14 cases and
+a failures figure equal to the failed lines. A copy of the RTL that drops lock on a single window beyond ±48 must
+fail R2_lock_hold under noise and R2_real_loss with lock lost before the disturbance, and a copy without the balance
+rule must fail R2_real_loss with lock held through the stuck decisions while the 2% steps still drop it. A copy of the RTL with `tests/cases/logic_prbs_single_step.patch`,
 a PRBS stepped once a cycle, must fail R7_selection and pass R8_code. A PATH with no Verilator, a Verilator that
 builds nothing and an unknown case name must each end the bench with a non-zero exit and no failures figure.

@@ -23,10 +23,10 @@ The model writes MIDSTEP as 8 tm/tf from the law it runs, so its tracking handov
 The model runs from reset through the real sequencer at N = 14 to 18, with the DCO started at two phases of its
 period, and prints the time at which `lock` first rises in each run and their worst as `lock_time_us`. At N =
 14, 16 and 18 it then fits the local law where the sequencer settled and measures the closed-loop bandwidth at
-1 to 8 MHz with 2 and 4 ps of sinusoidal reference modulation. `bandwidth_mhz` is printed only when the two
-amplitudes agree within 10%. They do not yet, because without the DCO noise a bang-bang loop's gain is set by
-the test signal, and the noise is not in the model yet. `spur_dbc` and `rss_gain_db` are not printed until the
-DCO's disturbances are in the model, and `rj_ps` until the random-jitter estimate is built.
+1 to 8 MHz with 2 and 4 ps of sinusoidal reference modulation, with the ring's period jitter measured at the
+corner in the model's DCO. `bandwidth_mhz` is printed only when the two amplitudes agree within 10%. They do not
+yet (`doc/notes/model-bandwidth-noise.md`). `spur_dbc` and `rss_gain_db` are not printed until the DCO's
+disturbances are in the model, and `rj_ps` until the random-jitter estimate is built.
 
 ## Loop bench
 
@@ -39,7 +39,9 @@ RTL under `d_cosim`, started through its register port.
 2. In-place calibration. The DCO in the whole deck runs at a slightly different period than in its bench
    (code-line drive, switching at the update instants, the time step), so a 10.4 ns run of the whole deck holds
    the logic at the handed-over code with the loop open, and the integrator is moved by the difference between
-   the measured period and the model's period at the same code.
+   the model's period at the same code and the mean period over exactly two reference cycles. The reference
+   edges move single periods by a few tenths of a ps in a pattern that repeats every half cycle, so a window
+   cut elsewhere is biased.
 3. The reference is placed so that the calibration's feedback edge after 4.7 ns, moved by the small change of
    period of the corrected code, lands on a reference edge with the model's own error at the edge after the
    handover. No error is added. The logic holds the loaded state until half a reference period before that
@@ -52,12 +54,14 @@ logic output drives its line through an x2 inverter of kit devices, and the logi
 cell input each. Twelve boot pulses on the logic's `clk_ref` carry the start file's register writes before the
 first reference edge.
 
-The deck's time step is at most 4 ps (2 ps at the fast corner), and 1 ps from 20 ps ahead of each reference edge,
-rising and falling, to 400 ps past it (`model/step_pacer.va`). The StrongARM's devices have no voltage limiting, and a Newton step through
-its regeneration or its precharge that diverges at 4 ps stops the run, because ngspice restarts a rejected step of
-an OSDI device from the failed iterate (`doc/notes/loop-time-step.md`). The steps are bounded by the pacer rather
-than forced by breakpoints, which ngspice follows with much shorter steps. At the fast corner runs with 4 ps steps
-elsewhere still stopped at 23 and 26 ns, and a run with 2 ps went through 40 ns, so that corner runs at 2 ps.
+The deck's time step is at most 2 ps, and 1 ps from 20 ps ahead of each reference edge, rising and falling, to
+400 ps past it (`model/step_pacer.va`). The StrongARM's devices have no voltage limiting, and a Newton step through
+its regeneration or its precharge that diverges stops the run, because ngspice restarts a rejected step of an OSDI
+device from the failed iterate (`doc/notes/loop-time-step.md`). The steps are bounded by the pacer rather than
+forced by breakpoints, which ngspice follows with much shorter steps, and the reference is the model's
+`refclk` source with smooth edges for the same reason: runs stopped on the corners of a pulse or piecewise-linear
+reference. With 4 ps outside the windows the fast corner stopped at 23 and 26 ns, the DCO period in place ran
+0.12% long, and the tt trajectory moved by up to 0.87 ps in a cycle against 2 ps (`doc/notes/loop-step-size.md`).
 The reference and enable stimuli have 10 fF on their 200 ohm inputs, because a bare gate behind 200 ohm is a 20 fs
 node that trap integration leaves ringing.
 
@@ -83,8 +87,8 @@ At slow the transistor error drifts away from the model's from cycle 6 on (`doc/
 
 The step bench repeats the loop bench's steps 1 to 3 and then runs at Kp 1 and Ki 1/8 LSB, written through the
 start file, for two reference cycles and 30 more after a 20 ps delay of every later reference edge. The model runs
-from the same state with the same gains and the same step, which its reference makes as a phase ramp between two
-edges. `step_error_pct` is the largest difference between the two phase-error trajectories over the 30 cycles, as
+from the same state with the same gains and the same step. Both references are the same `refclk` source, which
+makes the step as a phase ramp between two edges. `step_error_pct` is the largest difference between the two phase-error trajectories over the 30 cycles, as
 a share of the step, from `::measure::step_error`. At that gear each decision moves the phase by about 0.75 ps,
 so the 30 cycles show the loop's gain and sign well beyond its limit cycle, although the step is not fully
 corrected. A run whose error does not fall by the step at the step's cycle, within a quarter, is an error, and a

@@ -25,3 +25,11 @@ Three things in the deck made such steps likely, and each is fixed:
 - The DCO's dummy cap units had source and drain on the ground node itself. KLU reported their internal drain
   nodes singular, and without the logic the deck stopped at 0.47 ns. The dummies now take their low control from
   a tie-low inverter (`spice/dco.spice`), as the bank units take theirs from the code lines.
+
+A fourth cause showed in the step bench and with 2 ps steps. Runs stopped exactly on a corner of the reference
+source: at fast on the falling edge of the pulse at 7.04 ns (2 ps without the 1 ps windows), at tt on a falling
+edge of the step bench's piecewise-linear reference at 11.05 ns (2 ps), and at slow on its first delayed rising
+edge at 13.08 ns (4 ps). A source corner is a breakpoint, after which ngspice drops to first order and restarts
+with a tenth of a ps, and Newton failed there in a bench buffer or a logic output stand-in. The reference is now
+`model/refclk.va`, the model's own source, with tanh edges of 12 ps and the step as a raised-cosine phase ramp
+between two edges, so it sets no breakpoint. The same step deck at tt then ran through 16 ns, past both edges.
