@@ -234,15 +234,20 @@ set calibration [probe calibrate 50 0]
 set port_offset [expr {[dict get $calibration error] * 1e12}]
 puts [format "source_to_port_ps = %.3f" $port_offset]
 
-# Offset: bisection on the launching-edge skew, from both starting decisions
-proc bisect {preset center span} {
+# Offset: bisection on the launching-edge skew, from both starting decisions. The bracket is the first
+# of spans (ps either side of center) whose ends decide both ways, so a narrow first span saves probes
+# and a wider one still finds an offset outside it.
+proc bisect {preset center spans} {
     global port_offset
-    set low [expr {$center - $span - $port_offset}]
-    set high [expr {$center + $span - $port_offset}]
-    set low_cycle [probe bisect_low $preset $low]
-    set high_cycle [probe bisect_high $preset $high]
-    if {[dict get $low_cycle decision] != 1 || [dict get $high_cycle decision] != 0} {
-        error "offset is outside $center +- $span ps: decisions [dict get $low_cycle decision] and [dict get $high_cycle decision]"
+    foreach span $spans {
+        set low [expr {$center - $span - $port_offset}]
+        set high [expr {$center + $span - $port_offset}]
+        set low_cycle [probe bisect_low $preset $low]
+        set high_cycle [probe bisect_high $preset $high]
+        if {[dict get $low_cycle decision] == 1 && [dict get $high_cycle decision] == 0} break
+        if {$span == [lindex $spans end]} {
+            error "offset is outside $center +- $span ps: decisions [dict get $low_cycle decision] and [dict get $high_cycle decision]"
+        }
     }
     set step 0
     while {[dict get $high_cycle error] - [dict get $low_cycle error] > 0.02e-12} {
@@ -259,8 +264,8 @@ proc bisect {preset center span} {
     }
     return [expr {([dict get $low_cycle error] + [dict get $high_cycle error]) / 2.0 * 1e12}]
 }
-set offset_after_late [bisect 50 0 16]
-set offset_after_early [bisect -50 $offset_after_late 1]
+set offset_after_late [bisect 50 0 {2 16}]
+set offset_after_early [bisect -50 $offset_after_late {0.15 1}]
 set offset [expr {($offset_after_late + $offset_after_early) / 2.0}]
 puts [format "offset_ps = %.3f" $offset]
 puts [format "hysteresis_ps = %.3f" [expr {$offset_after_late - $offset_after_early}]]

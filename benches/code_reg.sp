@@ -3,7 +3,7 @@ Code registers: all 26 bits load and hold on rm_clk, with the DCO code-line load
 
 * rm_clk edges: a long update interval (N = 14, copy 0 then copy 7), a short one (copy 7 then copy 0), twice
 .param tlong=6n tshort=2n twidth=250p tdata=600p
-.param e1=1n e2={e1+tlong} e3={e2+tshort} e4={e3+tlong} e5={e4+tshort} tstop={e5+1n}
+.param e1=0.5n e2={e1+tlong} e3={e2+tshort} e4={e3+tlong} e5={e4+tshort} tstop={e5+1n}
 .param tring=250p tring_edge=40p
 .csparam e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} tstop={tstop}
 
@@ -234,8 +234,9 @@ Xdither ph7 q25 vdd vss cap_unit
 .ic v(xreg.q_b14)={vdd} v(xreg.q_b15)={0} v(xreg.q_b16)={vdd} v(xreg.q_b17)={0} v(xreg.q_b18)={vdd} v(xreg.q_b19)={0} v(xreg.q_b20)={vdd}
 .ic v(xreg.q_b21)={0} v(xreg.q_b22)={vdd} v(xreg.q_b23)={0} v(xreg.q_b24)={vdd} v(xreg.q_b25)={0}
 
+* trap at 200 steps a ring period, for clock to q
 .options method=trap
-.tran 1p {tstop}
+.tran 1p {tstop} 0 {tring/200}
 
 .control
 run

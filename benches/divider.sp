@@ -2,24 +2,30 @@ divider bench: N = 14 to 18 at N x 250 MHz, restart on c0, division ratio and ti
 
 .include $ROOT/spice/divider.spice
 
-* One lane per N: clock and reference through a source resistor and two inverters, and c0 from a
+* Clock trapezoids of period p and edges e. Behavioural sources give the same waveform as a PWL source
+* without its breakpoints, each of which restarts the time step at a tenth of the distance to the next.
+.func clock_level(x, p, e) {u(x)*max(0, min(1, min((x - floor(x/p)*p)/e, (p/2 + e - (x - floor(x/p)*p))/e)))}
+
+* The lane for one N: clock and reference through a source resistor and two inverters, and c0 from a
 * flop on a second clock that lags clk by a quarter period, as ph_s lags ph_d in the core.
 * fb and fb_b drive the detector's input gates.
 .subckt divider_lane restart p4 s0 s1 clk c0 fb fb_b vdd_div vdd vss period=250p
 .param edge=10p ref_delay={(floor(0.3n/period) + 1.75)*period}
-Vclk clk_src vss PWL(0 0 {edge} {vdd} {period/2} {vdd} {period/2 + edge} 0 {period} 0) r=0
+Bclk clk_src vss V={vdd}*clock_level(time, {period}, {edge})
 Rclk clk_src clk_in {200*rscale}
 Np1 clk_n clk_in vdd vdd pmos_lvt l=20n nfin=3
 Nn1 clk_n clk_in vss vss nmos_lvt l=20n nfin=3
 Np2 clk clk_n vdd vdd pmos_lvt l=20n nfin=6
 Nn2 clk clk_n vss vss nmos_lvt l=20n nfin=6
-Vphs phs_src vss PWL(0 0 {edge} {vdd} {period/2} {vdd} {period/2 + edge} 0 {period} 0) r=0 td={period/4}
+Bphs phs_src vss V={vdd}*clock_level(time - {period/4}, {period}, {edge})
 Rphs phs_src phs_in {200*rscale}
 Np3 phs_n phs_in vdd vdd pmos_lvt l=20n nfin=3
 Nn3 phs_n phs_in vss vss nmos_lvt l=20n nfin=3
 Np4 ph_s phs_n vdd vdd pmos_lvt l=20n nfin=6
 Nn4 ph_s phs_n vss vss nmos_lvt l=20n nfin=6
-Vref ref_src vss PWL(0 0 {edge} {vdd} 2n {vdd} {2n + edge} 0 4n 0) r=0 td={ref_delay}
+* The first reference cycle only sets hold, so it is 2 ns long rather than 4.
+Vref ref_src vss PWL(0 0 {edge} {vdd} 1n {vdd} {1n + edge} 0 2n 0 {2n + edge} {vdd} 4n {vdd} {4n + edge} 0 6n 0)
++ r=2n td={ref_delay}
 Rref ref_src ref_in {200*rscale}
 Np5 ref_n ref_in vdd vdd pmos_lvt l=20n nfin=3
 Nn5 ref_n ref_in vss vss nmos_lvt l=20n nfin=3
@@ -52,27 +58,39 @@ Nn1 restart_n restart_in vss vss nmos_lvt l=20n nfin=2
 Np2 restart restart_n vdd vdd pmos_lvt l=20n nfin=3
 Nn2 restart restart_n vss vss nmos_lvt l=20n nfin=3
 
-* lanes: (P, S) = (3,2) (3,3) (4,0) (4,1) (4,2)
-Vdiv14 vdd vdd_div14 0
-X14 restart vss vss vdd clk14 c014 fb14 fbb14 vdd_div14 vdd vss divider_lane period={4n/14}
-Vdiv15 vdd vdd_div15 0
-X15 restart vss vdd vdd clk15 c015 fb15 fbb15 vdd_div15 vdd vss divider_lane period={4n/15}
-Vdiv16 vdd vdd_div16 0
-X16 restart vdd vss vss clk16 c016 fb16 fbb16 vdd_div16 vdd vss divider_lane period={4n/16}
-Vdiv17 vdd vdd_div17 0
-X17 restart vdd vdd vss clk17 c017 fb17 fbb17 vdd_div17 vdd vss divider_lane period={4n/17}
-Vdiv18 vdd vdd_div18 0
-X18 restart vdd vss vdd clk18 c018 fb18 fbb18 vdd_div18 vdd vss divider_lane period={4n/18}
+* One lane a run, each N with its (P, S): (3,2) (3,3) (4,0) (4,1) (4,2). Five lanes in one deck would
+* each take the short steps of all the others' edges.
+.param nratio=16
+.param p4_level={nratio >= 16 ? 1 : 0}
+.param s_count={nratio - 4*(3 + p4_level)}
+.param s1_level={s_count >= 2 ? 1 : 0}
+.param s0_level={s_count - 2*s1_level}
+Vp4 p4 0 {p4_level*vdd}
+Vs0 s0 0 {s0_level*vdd}
+Vs1 s1 0 {s1_level*vdd}
+Vdiv vdd vdd_div 0
+Xlane restart p4 s0 s1 clk c0 fb fbb vdd_div vdd vss divider_lane period={4n/nratio}
 
 .options method=trap
 .control
-set stop = 25n
-tran 1p 25n 0 2p uic
-let reached = time[length(time) - 1]
 let lanes_ok = 0
+let short_runs = 0
 
 * Every figure starts at zero, so a failed measure reads as a failure and not as the last lane's value.
 foreach n 14 15 16 17 18
+  alterparam nratio = $n
+  reset
+
+  * trap at 200 steps a clk period, for t_div and the fb_b skew, to just past the fifth fb edge
+  * at 22.7 to 22.9 ns
+  let max_step = 4n/$n/200
+  tran 1p 23n 0 $&max_step uic
+  let reached = time[length(time) - 1]
+  if reached < 22.99n
+    echo "divider bench stopped early at $&reached for N = $n"
+    let short_runs = short_runs + 1
+  end
+
   let period = 0
   let ratio = 0
   let t_div = 0
@@ -85,22 +103,27 @@ foreach n 14 15 16 17 18
   let fb_b_from = 0
   let ratio_low = 0
   let ratio_high = -1
-  meas tran tclk_a_$n when v(clk$n)=v(half) rise=10
-  meas tran tclk_b_$n when v(clk$n)=v(half) rise=60
+  let edge1 = 0
+  let edge2 = 0
+  let edge3 = 0
+  let edge4 = 0
+  let edge5 = 0
+  meas tran tclk_a_$n when v(clk)=v(half) rise=10
+  meas tran tclk_b_$n when v(clk)=v(half) rise=60
   let period = (tclk_b_$n - tclk_a_$n)/50
-  meas tran trel_$n when v(c0$n)=v(half) rise=1 td=2.1n
-  meas tran tfb1_$n when v(fb$n)=v(half) rise=1 td=1.5n
-  meas tran tfb2_$n when v(fb$n)=v(half) rise=2 td=1.5n
-  meas tran tfb3_$n when v(fb$n)=v(half) rise=3 td=1.5n
-  meas tran tfb4_$n when v(fb$n)=v(half) rise=4 td=1.5n
-  meas tran tfb5_$n when v(fb$n)=v(half) rise=5 td=1.5n
+  meas tran trel_$n when v(c0)=v(half) rise=1 td=2.1n
+  meas tran tfb1_$n when v(fb)=v(half) rise=1 td=1.5n
+  meas tran tfb2_$n when v(fb)=v(half) rise=2 td=1.5n
+  meas tran tfb3_$n when v(fb)=v(half) rise=3 td=1.5n
+  meas tran tfb4_$n when v(fb)=v(half) rise=4 td=1.5n
+  meas tran tfb5_$n when v(fb)=v(half) rise=5 td=1.5n
   let fb_first = tfb1_$n
   let fb_b_from = tfb1_$n - period/2
-  meas tran tfbfall_$n when v(fb$n)=v(half) fall=1 td=$&fb_first
-  meas tran tfbb_$n when v(fbb$n)=v(half) fall=1 td=$&fb_b_from
+  meas tran tfbfall_$n when v(fb)=v(half) fall=1 td=$&fb_first
+  meas tran tfbb_$n when v(fbb)=v(half) fall=1 td=$&fb_b_from
   let window_start = tfb2_$n
   let window_end = tfb4_$n
-  meas tran idiv_$n avg i(vdiv$n) from=$&window_start to=$&window_end
+  meas tran idiv_$n avg i(vdiv) from=$&window_start to=$&window_end
   meas tran vsupply_$n avg v(vdd) from=$&window_start to=$&window_end
 
   let edge1 = floor((tfb1_$n - tclk_a_$n)/period)
@@ -131,12 +154,8 @@ foreach n 14 15 16 17 18
   echo "power_uw_N$n = $&power"
 end
 let divide_ok = 0
-if lanes_ok = 5
+if lanes_ok = 5 & short_runs = 0
   let divide_ok = 1
-end
-if reached < 24.99n
-  echo "divider bench stopped early at $&reached"
-  let divide_ok = 0
 end
 echo "divide_ok = $&divide_ok"
 rusage cputime

@@ -3,13 +3,13 @@ Prescaler: clk_cnt = clk/4 from 3.5 GHz up to the fastest search probe of the co
 
 * The PVT and band searches visit the highest DCO frequencies, up to about 7 GHz at tt, 6 at slow and
 * 9 at fast, so each corner is judged up to its own top. The corner is known here by its capacitor spread.
-.param ncycles=24 tstop={(ncycles+1)/3.5e9}
-.csparam vdd_level={vdd} corner_cscale={cscale} tstop={tstop}
+.param fclk=3.5e9 ncycles=24 tstop={(ncycles+1)/fclk}
+.csparam vdd_level={vdd} corner_cscale={cscale}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* one prescaler per frequency, each on a DCO phase through 300 ohm and a two-inverter buffer
+* the prescaler on a DCO phase through 300 ohm and a two-inverter buffer, one frequency a run
 .subckt phase_buffer src clk vdd vss
 rphase src phase_r {300*rscale}
 Nphase_p1 phase_i phase_r vdd vdd pmos_lvt l=20n nfin=4
@@ -27,63 +27,22 @@ Cclk_cnt clk_cnt vss {(cwire + 0.2f*20)*wire_scale}
 Ccount_b count_b vss {cwire*wire_scale}
 .ends
 
-vphase0 phase0 0 pulse(0 {vdd} {0.5/3.5e9} 10p 10p {0.5/3.5e9-10p} {1/3.5e9})
-Xbuffer0 phase0 clk0 vdd vss phase_buffer
-Xprescale0 clk0 clk_cnt0 vdd vss prescale
-Xload0 clk_cnt0 vdd vss count_load
-
-vphase1 phase1 0 pulse(0 {vdd} {0.5/4.5e9} 10p 10p {0.5/4.5e9-10p} {1/4.5e9})
-Xbuffer1 phase1 clk1 vdd vss phase_buffer
-Xprescale1 clk1 clk_cnt1 vdd vss prescale
-Xload1 clk_cnt1 vdd vss count_load
-
-vphase2 phase2 0 pulse(0 {vdd} {0.5/5.5e9} 10p 10p {0.5/5.5e9-10p} {1/5.5e9})
-Xbuffer2 phase2 clk2 vdd vss phase_buffer
-Xprescale2 clk2 clk_cnt2 vdd vss prescale
-Xload2 clk_cnt2 vdd vss count_load
-
-vphase3 phase3 0 pulse(0 {vdd} {0.5/6e9} 10p 10p {0.5/6e9-10p} {1/6e9})
-Xbuffer3 phase3 clk3 vdd vss phase_buffer
-Xprescale3 clk3 clk_cnt3 vdd vss prescale
-Xload3 clk_cnt3 vdd vss count_load
-
-vphase4 phase4 0 pulse(0 {vdd} {0.5/7e9} 10p 10p {0.5/7e9-10p} {1/7e9})
-Xbuffer4 phase4 clk4 vdd vss phase_buffer
-Xprescale4 clk4 clk_cnt4 vdd vss prescale
-Xload4 clk_cnt4 vdd vss count_load
-
-vphase5 phase5 0 pulse(0 {vdd} {0.5/8e9} 10p 10p {0.5/8e9-10p} {1/8e9})
-Xbuffer5 phase5 clk5 vdd vss phase_buffer
-Xprescale5 clk5 clk_cnt5 vdd vss prescale
-Xload5 clk_cnt5 vdd vss count_load
-
-vphase6 phase6 0 pulse(0 {vdd} {0.5/9e9} 10p 10p {0.5/9e9-10p} {1/9e9})
-Xbuffer6 phase6 clk6 vdd vss phase_buffer
-Xprescale6 clk6 clk_cnt6 vdd vss prescale
-Xload6 clk_cnt6 vdd vss count_load
+vphase phase 0 pulse(0 {vdd} {0.5/fclk} 10p 10p {0.5/fclk-10p} {1/fclk})
+Xbuffer phase clk vdd vss phase_buffer
+Xprescale clk clk_cnt vdd vss prescale
+Xload clk_cnt vdd vss count_load
 
 * Stage-3 nodes of the flops float at DC, so the operating point holds them here.
-.ic v(xprescale0.first_b)={vdd} v(xprescale0.second_b)={vdd}
-.ic v(xprescale1.first_b)={vdd} v(xprescale1.second_b)={vdd}
-.ic v(xprescale2.first_b)={vdd} v(xprescale2.second_b)={vdd}
-.ic v(xprescale3.first_b)={vdd} v(xprescale3.second_b)={vdd}
-.ic v(xprescale4.first_b)={vdd} v(xprescale4.second_b)={vdd}
-.ic v(xprescale5.first_b)={vdd} v(xprescale5.second_b)={vdd}
-.ic v(xprescale6.first_b)={vdd} v(xprescale6.second_b)={vdd}
+.ic v(xprescale.first_b)={vdd} v(xprescale.second_b)={vdd}
 
+* trap at 2 ps, over 50 steps a clk period up to 9 GHz and 200 a clk_cnt period for its duty cycle.
+* A 5.7 ps ceiling, 50 steps a period at 3.5 GHz, left the stiff 300 ohm input node ringing and
+* stopped the run.
 .options method=trap
-.tran 1p {tstop}
+.tran 1p {tstop} 0 2p
 
 .control
-run
-let reached = time[length(time)-1]
-let vh = vdd_level/2
 let failures = 0
-if reached < tstop - 1p
-  echo prescale failed: run stopped at $&reached
-  let failures = failures + 1
-end
-
 let frequencies = vector(7)
 let frequencies[0] = 3.5e9
 let frequencies[1] = 4.5e9
@@ -100,43 +59,55 @@ if corner_cscale < 0.95
   let f_top = 9e9
 end
 
-let npoints = length(time)
 let tested = 0
 let f_max_ok = 0
 let all_right = 1
 let index = 0
 while index < length(frequencies)
-  let fclk = frequencies[index]
+  let frequency = frequencies[index]
+  alterparam fclk = $&frequency
+  reset
+  run
+
+  * figures of this run made after it, so that they print without a plot name
+  let fclk = frequency
   let f_ghz = fclk/1e9
   let tclk = 1/fclk
   let right = 1
+  let reached = time[length(time)-1]
+  let vh = vdd_level/2
+  if reached < 25*tclk - 1p
+    echo prescale failed at $&f_ghz GHz: run stopped at $&reached
+    let right = 0
+  end
+  let npoints = length(time)
 
   * clk and clk_cnt edges after the first two output cycles
   let t_start = 8*tclk
   let t_end = t_start + 16*tclk
   let t_clk_first = -1
   let t_clk_last = -1
-  meas tran t_clk_first when v(clk$&index)=$&vh rise=1 from=$&t_start
-  meas tran t_clk_last when v(clk$&index)=$&vh rise=13 from=$&t_start
+  meas tran t_clk_first when v(clk)=$&vh rise=1 from=$&t_start
+  meas tran t_clk_last when v(clk)=$&vh rise=13 from=$&t_start
   let t_cnt_first = -1
   let t_cnt_last = -1
   let t_cnt_fall = -1
-  meas tran t_cnt_first when v(clk_cnt$&index)=$&vh rise=1 from=$&t_start
-  meas tran t_cnt_fall when v(clk_cnt$&index)=$&vh fall=1 from=$&t_cnt_first
-  meas tran t_cnt_last when v(clk_cnt$&index)=$&vh rise=4 from=$&t_start
+  meas tran t_cnt_first when v(clk_cnt)=$&vh rise=1 from=$&t_start
+  meas tran t_cnt_fall when v(clk_cnt)=$&vh fall=1 from=$&t_cnt_first
+  meas tran t_cnt_last when v(clk_cnt)=$&vh rise=4 from=$&t_start
   if t_clk_first < 0 | t_clk_last < 0 | t_cnt_first < 0 | t_cnt_last < 0 | t_cnt_fall < 0
     let right = 0
   end
 
   * rising edges counted sample by sample over 16 clk cycles, and the full swing over them
-  let high = v(clk_cnt$&index) gt vh
+  let high = v(clk_cnt) gt vh
   let rising = high[1,npoints-1] * (1 - high[0,npoints-2])
   let window = (time[1,npoints-1] ge t_start) * (time[1,npoints-1] lt t_end)
   let edges = floor(mean(rising*window)*length(rising) + 0.5)
   let cnt_max = -1
   let cnt_min = -1
-  meas tran cnt_max max v(clk_cnt$&index) from=$&t_start to=$&t_end
-  meas tran cnt_min min v(clk_cnt$&index) from=$&t_start to=$&t_end
+  meas tran cnt_max max v(clk_cnt) from=$&t_start to=$&t_end
+  meas tran cnt_min min v(clk_cnt) from=$&t_start to=$&t_end
   if cnt_max < 0.9*vdd_level | cnt_min > 0.1*vdd_level
     let right = 0
   end

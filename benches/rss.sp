@@ -2,7 +2,8 @@ RSS chain and mux: copy spacing, one rm_clk edge per reference cycle, update mar
 .include $ROOT/spice/rss_chain.spice
 
 .param nratio=16 tph={1/(nratio*250e6)} tref=4n ncycles=8
-.param tstop={4*tph + ncycles*tref + 3n}
+* The last cycle's measures end at the c0 edge after the next reference edge, 0.2 ns past it.
+.param tstop={4*tph + ncycles*tref + 1n}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -71,8 +72,9 @@ Xsel0 sel5 upd_root sel0 sel_b0 vdd vss tspc_dff
 .ic v(xchain.c0_b)={vdd} v(xchain.c1_b)={vdd} v(xchain.c2_b)={vdd} v(xchain.c3_b)={vdd} v(xchain.c4_b)={vdd}
 .ic v(xchain.c5_b)={vdd} v(xchain.c6_b)={vdd} v(xchain.c7_b)={vdd} v(xchain.c8_b)={vdd} v(xchain.c9_b)={vdd} v(restart_qb)={vdd}
 
+* trap at 200 steps a DCO period, for the copy spacing and the pulse timing
 .options method=trap
-.tran 1p {tstop}
+.tran 1p {tstop} 0 {tph/200}
 
 .control
 * 4 GHz through all eight selections, then 3.5 and 4.5 GHz through the first four
@@ -122,7 +124,7 @@ let t_phase_last = -1
 meas tran t_phase_first when v(ph_s)=$&vh rise=2
 meas tran t_phase_last when v(ph_s)=$&vh rise=12
 let period = (t_phase_last - t_phase_first)/10
-let tstop = 4*period + ncycles*tref + 3n
+let tstop = 4*period + ncycles*tref + 1n
 if t_phase_first < 0 | t_phase_last < 0 | reached < tstop - 1p
   echo rss failed: run stopped at $&reached
   let failures = failures + 1

@@ -33,8 +33,9 @@ Xload4 q clk load4 load4_b vdd vss tspc_dff
 Cq q vss {(cwire + 0.2f*5)*wire_scale}
 .ic v(qb)={vdd} v(load1_b)={vdd} v(load2_b)={vdd} v(load3_b)={vdd} v(load4_b)={vdd}
 
+* trap at 200 steps a clock period
 .options method=trap
-.tran 0.5p {tstop}
+.tran 0.5p {tstop} 0 {tclk/200}
 
 .control
 * Setup: the new value reaches q within 60 ps of the edge. Hold: q keeps the old value, with no
@@ -48,6 +49,8 @@ while case < 4
   let hold_case = floor(case/2)
   let low = -60e-12
   let high = 80e-12
+  let pin_low = 0
+  let pin_high = 0
   let step = 0
   while step < 11
     let middle = (low + high)/2
@@ -57,7 +60,9 @@ while case < 4
     run
     let vh = mean(v(vdd))/2
     let t_clock = -1
+    let t_data = -1
     meas tran t_clock when v(clk)=$&vh rise=$&edge_count
+    meas tran t_data when v(d)=$&vh cross=1
     let t_check = t_clock + 60p
     let t_hold_end = t_clock + 0.8*tclk
     let q_level = -1
@@ -66,22 +71,28 @@ while case < 4
     meas tran q_level find v(q) at=$&t_check
     meas tran q_max max v(q) from=$&t_clock to=$&t_hold_end
     meas tran q_min min v(q) from=$&t_clock to=$&t_hold_end
-    if t_clock < 0 | q_level < 0 | q_max < 0
+    if t_clock < 0 | t_data < 0 | q_level < 0 | q_max < 0
       let failures = failures + 1
     end
+
+    * the pin-to-pin offset of each bracket end, from the run that set it
     if hold_case = 0
       let new_value = rising_data*(q_level gt vh) + (1 - rising_data)*(q_level lt vh)
       if new_value
         let high = middle
+        let pin_high = t_clock - t_data
       else
         let low = middle
+        let pin_low = t_clock - t_data
       end
     else
       let old_value = rising_data*(q_max lt vh) + (1 - rising_data)*(q_min gt vh)
       if old_value
         let low = middle
+        let pin_low = t_clock - t_data
       else
         let high = middle
+        let pin_high = t_clock - t_data
       end
     end
     let step = step + 1
@@ -92,22 +103,10 @@ while case < 4
   end
 
   * pin-to-pin offset at the boundary
+  let results[case] = pin_low
   if hold_case = 0
-    alterparam offset = $&high
-  else
-    alterparam offset = $&low
+    let results[case] = pin_high
   end
-  reset
-  run
-  let vh = mean(v(vdd))/2
-  let t_clock = -1
-  let t_data = -1
-  meas tran t_clock when v(clk)=$&vh rise=$&edge_count
-  meas tran t_data when v(d)=$&vh cross=1
-  if t_clock < 0 | t_data < 0
-    let failures = failures + 1
-  end
-  let results[case] = t_clock - t_data
   let case = case + 1
 end
 

@@ -104,7 +104,8 @@ wire loads (`wire_scale` = 1), one run per corner, no mismatch.
 | read_slack_ns | 1.975 | 1.966 | 1.981 |
 | rate_ns_per_cpu_min | 35.3 | 33.2 | 36.2 |
 
-A run takes under 5 CPU minutes, most of it in the two bisections.
+A run takes under 5 CPU minutes, most of it in the two bisections, which try a bracket of ±2 ps and then
+±0.15 ps first and widen it only when its ends do not decide both ways.
 
 Every point is read with the same one-cycle latency at every corner. The points that are decided wrong
 all lie between zero and the detector's offset, which is a fixed shift of the lock point and is part of the

@@ -91,13 +91,16 @@ falling edge of the reference clock, 2 ns away from any `c0` edge.
 
 ## Bench
 
-`benches/divider.sp` runs five lanes side by side, one for each N, with `clk` at N x 250 MHz. Each lane
-drives `clk` from a PWL source through 200 ohm and a 3-fin and a 6-fin inverter, and makes `c0` with a
+`benches/divider.sp` runs one lane for each N, one after another in the same deck, with `clk` at N x 250 MHz.
+A lane drives `clk` from a behavioural trapezoid source through 200 ohm and a 3-fin and a 6-fin inverter, and
+makes `c0` with a
 `tspc_dff` on a second clock that lags `clk` by a quarter period, as `ph_s` lags `ph_d` in the core.
 The reference reaches that flop half a period away from its clock edges, through its own resistor and
 inverters. `fb` and `fb_b` each carry a 6-fin gate and 12 um of wire, and `c0` carries the next chain
 flop's input and 12 um. `restart` comes from a 1 kohm source and two inverters. It is high at the first
-`c0` edge and low before the second, and all lanes run for 25 ns.
+`c0` edge and low before the second. Each run lasts 23 ns, and its first reference cycle, which only sets hold,
+is 2 ns long. The clock sources are behavioural so that they set no breakpoints, after each of which ngspice
+restarts with a tenth of the distance to the next.
 
 The ratio is the number of `clk` rising edges between consecutive rising edges of `fb`, taken over the
 four intervals after the first `fb` edge. A lane reports its N only when all four agree, and
@@ -148,11 +151,12 @@ The timing margins quoted in the design sections come from a single-lane copy of
 corner and N = 18 with the internal nodes written out. The same single-lane copy with `clk` at 7 GHz and at
 9 GHz still divided by 18 at the slow corner, so the prescaler has about twice the speed it needs.
 
-The bench runs the five lanes in one simulation. At typical it took 564 s and 642 s of CPU in two runs on
-the shared machine for 25 ns (one thread, 1 ps step with a 2 ps ceiling), or 12 to 13 ns of one lane per
-CPU minute. A single lane on its own (108
-divider devices and 26 bench devices, tt, N = 16) ran at 23 and 33 ns per CPU minute in two runs, which
-is the figure to use for the divider inside the transistor loop.
+The five lanes once ran side by side in one simulation, and each then took the short steps of all the others'
+edges: 564 s and 642 s of CPU at typical for 25 ns. One lane a run, with the step ceiling at a two-hundredth of
+a clock period (1.1 to 1.4 ps), the bench takes 3.5 CPU minutes at tt and 4.0 at fast on the shared machine,
+and t_div moves by under 0.1 ps against a run at 0.25 ps. A single lane on its own (108 divider devices and 26
+bench devices, tt, N = 16) ran at 23 and 33 ns per CPU minute in two runs, which is the figure to use for the
+divider inside the transistor loop.
 
 ## Open items
 

@@ -123,7 +123,10 @@ every corner, so it needs no change for the searches.
 
 ## Simulation rate
 
-All runs are single-threaded ngspice with a 1 ps step limit.
+All runs are single-threaded ngspice. The rates below were taken with a 1 ps step limit. The benches now run
+`rss.sp` at a two-hundredth of a DCO period and end 1 ns after the last reference edge, `code_reg.sp` and
+`tspc_window.sp` at 1.25 ps, and `prescale.sp` one prescaler a run at 2 ps, each only as long as its
+frequency needs, which takes 20 to 78% off each.
 
 | Deck | Devices | CPU per simulated ns |
 |---|---|---|
