@@ -1,13 +1,17 @@
-# Transistor loop drifts at the slow corner
+# Transistor loop drifts against the model at the slow corner
 
-In the clean-clone CI run the `loop` bench at slow ran all 24 cycles but read `locked` 0. The transistor error
-followed the model's for five cycles, then fell by about 0.2 ps a cycle to -3.8 ps at cycle 23, while the model's
-stayed within ±0.6 ps. The detector's decisions stayed at 1 from cycle 6 to the end, so they changed sign once,
-and the drift of transistor less model over the last 20 cycles was -3.1 ps. The count was right in every cycle
-and the RSS first flop kept at least 54 ps of margin.
+In the clean-clone CI run of commit 5638151 the `loop` bench at slow ran all 24 cycles but read `locked` 0. The
+transistor error followed the model's for five cycles, then fell by about 0.2 ps a cycle to -3.8 ps, with the
+detector's decisions at one sign from cycle 6 on, and the drift of transistor less model over the last 20 cycles
+was -3.1 ps.
 
-A drift of 0.2 ps a reference cycle is 0.3 fine LSB of frequency. Eighteen decisions of the same sign move the
-integrator by 18/64 LSB at the final gear, which should have bent the drift by the end of the run, and it did not,
-so the corrections seem not to reach the ring at this corner. The cause is not found. The first things to check
-are the code lines and the fine units' control nodes on transistors over these cycles, and whether the code
-registers take every rm_clk edge at slow in the whole deck as they do in the `code_reg` bench.
+Two causes showed. The first was the time step. With 4 ps the in-place calibration moved the integrator by 6.7
+fine LSB, and a small error of the fitted LSB over that move, with 0.2 LSB from a period window that cut the
+reference edges' half-cycle pattern, stayed as a frequency offset. With 2 ps the correction is 0.3 LSB, and the
+same run drifted by -1.77 ps and turned at cycle 22.
+
+The second is the detector's offset. The `bbpd` bench measures -0.89 ps at slow (-0.06 ps at tt, +0.17 ps at
+fast), and in the 2 ps run the decisions stayed late until the error reached -0.7 to -1.3 ps, where the model's
+flip at zero. The transistor loop therefore settles about 0.9 ps away from the model, and the drift judgement
+reads it as the offset the model lacks, as it is built to. The fix is to give the model the detector offset
+measured at the corner, with the other block figures of its row `model_block_figures`.
