@@ -34,10 +34,10 @@ First review
      - critical
      - Lock from the counted frequency, the decision balance and a fine code off its stops; loss on a count
        error, a held end stop or a large balance; NDIV writes and a reference watchdog restart the search.
-     - ``logic`` bench cases R2_pattern, R2_ndiv and R2_ref_stop pass. R2_lock_hold fails with 70 fs of
-       white period jitter (lock falls once to three times in 500 µs at N = 14 to 18, on the ±48 balance
-       limit) and is a listed miss on the row ``logic_bench``: the noise of the ring is not measured yet, and
-       with it the fine LSB and the loss threshold are to be set.
+     - ``logic`` bench cases R2_pattern, R2_ndiv, R2_ref_stop and R2_lock_hold pass with the ring's measured
+       126 fs (slow) and 99 fs (tt) of period jitter: a balance beyond ±48 drops lock only when it lasts 12 lock
+       windows in a row, and R2_real_loss shows stuck decisions and a 0.25% DCO step still drop it within 260
+       cycles (``doc/notes/logic-noise-lock-loss.md``).
    * - R3
      - Ideal coarse capacitors follow ``cscale`` while gate-capacitor units do not, so band overlap falls to 12%
        at the slow corner and the top band misses 4.5 GHz.
@@ -55,8 +55,8 @@ First review
        bandwidth with the noise present.
      - ``model`` bench measures the closed-loop bandwidth at N = 14, 16 and 18 at every corner, from the law
        fitted where the sequencer settled, at 2 and 4 ps of modulation, and prints ``bandwidth_mhz`` only when
-       the two agree within 10%. Without the DCO noise they do not, so the row is listed until the noise is
-       in the model.
+       the two agree within 10%. With the ring's measured period jitter in the model they still differ by 11
+       to 17%, so the row is listed (``doc/notes/model-bandwidth-noise.md``).
    * - R5
      - A transistor run from a large phase error does not settle within any affordable window, so its TIE and
        static phase error come from the injected offset.
@@ -125,8 +125,7 @@ Second review
      - major
      - In tracking, step the mid bank by one near a fine end and offset the fine code by the measured step.
      - ``logic`` bench case S2_P2_drift: noiseless, seven handovers in both directions with no loss of lock
-       and 1.6 ps of worst error. With 70 fs of period jitter lock falls up to 12 times in 2 ms on the balance
-       limit, a listed miss on ``logic_bench`` with the same cause as R2.
+       and 1.6 ps of worst error; with 126 fs of period jitter it passes too, with 29.7 ps of worst error.
    * - S3
      - Divide-by-5 is never run on transistors, so N = 14, 15, 17 and 18 can miscount unseen.
      - major
@@ -182,9 +181,10 @@ measurement code; no circuit was simulated for it.
        20 cycles. TIE and static phase error are printed only when it holds.
      - ``tests/measure.test``: an open-loop ramp, a wrong-sign loop, a 10 ps offset the model lacks and the
        first build's recorded trajectory (``tests/cases/loop_first_build.txt``) all read 0, and a correct loop
-       at every phase of its limit cycle reads 1. The ``loop`` bench at tt reads 1 (eight sign changes, 0.16 ps
-       of drift against the model) and at fast 1 (six, -0.62 ps); at slow it reads 0 with 3.1 ps of drift
-       (``doc/notes/loop-slow-drift.md``), and the rows it misses are listed.
+       at every phase of its limit cycle reads 1. The ``loop`` bench at 2 ps reads 1 at tt (three sign changes,
+       -0.14 ps of drift against the model) and at fast (two, -0.60 ps); at slow it reads 0 with -2.8 ps of
+       drift, the detector's offset that the model lacks (``doc/notes/loop-slow-drift.md``), and the rows it
+       misses are listed.
    * - L2
      - TIE and spur extraction read a 2 GHz clock judged at 4 GHz, a clock missing every fourth edge, or two
        edges as a small TIE.
@@ -213,7 +213,8 @@ measurement code; no circuit was simulated for it.
      - Every block figure measured at the corner in the same script run and passed to the model.
      - The DCO law, the PVT scales, a local fit where each N settles and the mid step come from the corner in
        the same run. The block delays, clock phases, duty, offset and skew do not yet; listed as
-       ``model_block_figures``.
+       ``model_block_figures``. At slow the transistor loop settles with the detector's -0.89 ps offset and
+       reads unlocked against the model for it (``doc/notes/loop-slow-drift.md``).
    * - L6
      - A 4 ps maximum step lengthens the period by 0.13%, and the calibration absorbs only its mean.
      - major

@@ -41,7 +41,7 @@ corner.
 | rss_chain | `spice/rss_chain.spice` | 114 |
 | rss_mux | `cells/rss_mux.sch` | 68 |
 | code_reg | `spice/code_reg.spice`, leaf `code_dff` | 426 |
-| sear_ctrl | `rtl/sear_ctrl.sv` and its submodules | 298 flops, 2,490 cells after Yosys |
+| sear_ctrl | `rtl/sear_ctrl.sv` and its submodules | 302 flops, 2,529 cells after Yosys |
 
 The whole analog core is `spice/sear_analog.spice`. The design of each block is in `doc/`, and the design review
 with its cases is in `doc/design_review.rst`.
@@ -49,7 +49,7 @@ with its cases is in `doc/design_review.rst`.
 ## Results
 
 Figures at the typical corner (tt, 0.70 V, 25 °C, `wire_scale` = 1) from one whole `signoff run` of `.ci/run` on a
-clean clone of this design. The same run covers slow and fast; the block documents hold their corner tables, and
+clean clone of commit 26b5dca. The same run covers slow and fast; the block documents hold their corner tables, and
 what misses or is not measured there is in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
@@ -63,10 +63,11 @@ what misses or is not measured there is in `signoff/pending`.
 | DCO period jitter, N = 16 | (sets the model's noise) | 99 fs, -90.7 dBc/Hz at 1 MHz | `model` bench, tt, transistors (.noise and impulse sensitivity) |
 | Reference spur, RSS on | -35 dBc or lower | not printed: the DCO's disturbances are not in the model | `model` bench |
 | Loop holds lock on transistors, started in lock | 1 | 1 | `loop` bench, tt, transistors with the logic's RTL |
-| TIE, last 20 cycles, peak-to-peak | 12 ps or less | 2.25 ps | `loop` bench, tt, transistors |
-| Static phase error | 10 ps or less | 0.31 ps | `loop` bench, tt, transistors |
+| TIE, last 20 cycles, peak-to-peak | 12 ps or less | 1.00 ps | `loop` bench, tt, transistors |
+| Static phase error | 10 ps or less | 0.18 ps | `loop` bench, tt, transistors |
+| Model against transistors, 20 ps reference step | 20% or less | 26.4% (missed) | `step` bench, tt, transistors and model |
 | Power of the analog core | 12 mW or less | 0.98 mW | `loop` bench, tt, transistors |
-| Logic bench cases | no failure | 2 of 13 fail, both on noise | `logic` bench, Verilator |
+| Logic bench cases | no failure | 14 of 14 pass, with the ring's 126 fs of period jitter | `logic` bench, Verilator |
 | Unknown outputs after reset | 0 | 0 | `logic` bench, Icarus |
 | Divider count, N = 14 to 18 | all correct | all correct | `divider` bench, tt, slow and fast, transistors |
 | Detector latency, 0.05 to 50 ps | one fixed cycle | 1 cycle | `bbpd` bench, tt, slow and fast, transistors |
@@ -79,9 +80,12 @@ well (`doc/dco.md`). The model runs from reset through the real sequencer and lo
 phases at all three corners, at worst in 3.63, 3.56 and 3.69 µs at tt, slow and fast (`doc/model.md`). With the
 ring's measured noise in the model the two modulation amplitudes still disagree by 11 to 17% at some N of each
 corner, so the bandwidth is withheld (`doc/notes/model-bandwidth-noise.md`). The transistor loop runs with paced
-time steps around the reference edges (`doc/notes/loop-time-step.md`). At slow it ran through but drifted against
-the model and did not hold lock (`doc/notes/loop-slow-drift.md`). The logic bench's two failures are losses of lock
-under 70 fs of white period jitter, below the ring's measured 81 to 126 fs (`doc/notes/logic-noise-lock-loss.md`).
+time steps around the reference edges and a 2 ps step (`doc/notes/loop-time-step.md`). It holds lock at tt and
+fast. At slow it settles about 1 ps away from the model, because the detector's offset there (-0.89 ps), which
+the model does not take yet, keeps its decisions late (`doc/notes/loop-slow-drift.md`). After a 20 ps reference
+step the transistor loop follows the model within the 20% at slow and fast (`doc/loop.md`), and at tt it slews
+about 15% faster than the model. The logic holds lock under the ring's measured jitter and still drops
+it on a stuck detector or a DCO step (`doc/notes/logic-noise-lock-loss.md`).
 
 ## Running
 

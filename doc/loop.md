@@ -73,15 +73,17 @@ wrong sign or a detector offset that the model lacks drifts against the model an
 
 ## Results by corner
 
-The `loop` bench in the clean-clone CI run of commit 5638151, transistors with the logic's RTL, N = 16, RSS on:
+The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, from the runs of
+commit eda2e36 outside CI (`signoff sim` at each corner):
 
-| Corner | Maximum step | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | Drift against the model (ps) |
+| Corner | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | Drift against the model (ps) | step_error_pct |
 |---|---|---|---|---|---|---|
-| tt | 4 ps | 1 | 2.25 | 0.31 | 0.98 | 0.16 |
-| slow | 4 ps | 0 | not printed | not printed | 0.84 | -3.10 |
-| fast | 2 ps | 1 | 1.43 | 0.003 | 1.23 | -0.62 |
+| tt | 1 | 1.00 | 0.18 | 0.98 | -0.14 | 26.4 |
+| slow | 0 | not printed | not printed | 0.84 | -2.82 | 4.1 |
+| fast | 1 | 1.86 | 0.33 | 1.23 | -0.60 | 19.8 |
 
-At slow the transistor error drifts away from the model's from cycle 6 on (`doc/notes/loop-slow-drift.md`).
+At slow the detector's offset, which the model lacks, holds the transistor loop about 1 ps away from the model
+(`doc/notes/loop-slow-drift.md`). At tt the transistor loop slews about 15% faster than the model after the step.
 
 ## Step bench
 

@@ -1,14 +1,36 @@
 # CI time with the transistor benches
 
-The clean-clone CI run of commit 5638151 took about 79 minutes on 8 cores, with 469 single-thread bench minutes.
-Three benches ran over their budgets a corner: `model` 38 to 40 minutes (35), `loop` 44 to 62 (46) and `step` 61
-at tt (50). The `loop` bench's transistor runs take 34 to 51 minutes, because every reference edge is paced at
-1 ps and the fast corner runs at 2 ps (`doc/notes/loop-time-step.md`).
+The clean-clone CI run of commit 5638151 took about 79 minutes on 8 cores with the `step` bench stopping early at
+slow and fast. Run through, a landing of the same design took 117 minutes, close to the 120-minute limit.
 
-The `step` bench stopped early at slow and fast in that run, so it cost 13 to 17 minutes there. Run through, its
-135 ns of transistor run would take about 55 minutes at slow and 75 at fast at the rates of the `loop` bench, and
-CI would then exceed 90 minutes. Moving tt and slow to a 2 ps step, which the step-size check asks for
-(`doc/notes/loop-step-size.md`), would add about a quarter to both transistor benches.
+Two things set that time. signoff takes its jobs in the order of the specification's rows, eight at once by
+default, so the three `step` runs, the longest, queued behind the DCO, model and loop runs and the fast one
+started about 40 minutes in. And the fast corner already ran at 2 ps, so its `step` run alone took 76 CPU
+minutes.
 
-Not cut yet. The costs are the DCO sweep and the calibration that each of `loop` and `step` repeats (about 12
-minutes a corner) and the transistor run itself, where device evaluation dominates.
+Three changes went in:
+
+- `make check` runs signoff with twelve jobs on the eight cores, so the model, loop and step runs of all three
+  corners start at once and share the machine.
+- The block benches run at the cost of what they measure (divider lanes one a run, step ceilings from the clock
+  period, runs ending after the last measure), which takes 20 to 78% off each, and halves the divider fault's
+  three reruns.
+- The CI log prints the CPU minutes that each command bench reports, since wall minutes run long while twelve
+  jobs share eight cores.
+
+Moving the `loop` and `step` benches to 2 ps at every corner (`doc/notes/loop-step-size.md`) adds about a quarter
+to their tt and slow runs, but not to the longest job, the fast `step` run. Each `step` run now takes 73 to 78
+CPU minutes on a loaded machine, most of it 135 ns of transistor run at about 2 simulated ns per CPU minute, and
+that sets the floor of the sign-off's time.
+
+The clean-clone CI run of commit 26b5dca, with these changes and every transistor run at 2 ps, took 113
+minutes, over the 90-minute target: 6 before the sign-off, 104 for the spec phase and 4 for the planted faults
+(8 before). Its benches took 697 minutes, the `step` runs 79 to 85 CPU minutes each and the `loop` runs 65 to 69.
+With twelve jobs the model runs shared the cores with the transistor runs for their first hour, so every job ran
+slower and the `step` runs ended at the end of the spec phase. The model bench now runs at a lower priority
+(`nice`), so that the six transistor runs keep a core each and the model runs take what is left; that change has
+not been through a CI run yet.
+
+One lever is left. The 1 ps windows were needed against runs that stopped on the reference source's corners,
+which the smooth reference now removes, so a run at 2 ps without them may hold and would take about a sixth off
+every transistor run.

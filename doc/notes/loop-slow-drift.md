@@ -10,8 +10,9 @@ fine LSB, and a small error of the fitted LSB over that move, with 0.2 LSB from 
 reference edges' half-cycle pattern, stayed as a frequency offset. With 2 ps the correction is 0.3 LSB, and the
 same run drifted by -1.77 ps and turned at cycle 22.
 
-The second is the detector's offset. The `bbpd` bench measures -0.89 ps at slow (-0.06 ps at tt, +0.17 ps at
-fast). In the 2 ps runs the decisions stayed late until the error reached -0.7 to -1.3 ps, while the model's
-flip at zero, and with the calibration over two reference cycles the drift was -2.8 ps. The transistor loop therefore settles about 0.9 ps away from the model, and the drift judgement
-reads it as the offset the model lacks, as it is built to. The fix is to give the model the detector offset
-measured at the corner, with the other block figures of its row `model_block_figures`.
+The second is the detector's offset. The `bbpd` bench measures -0.89 ps at slow (-0.06 ps at tt, +0.17 ps at fast).
+In the 2 ps runs the decisions stayed late until the error reached -0.7 to -1.3 ps, while the model's decisions
+flip at zero, and with the calibration over two reference cycles the drift was -2.8 ps. The transistor loop
+therefore settles about 0.9 ps away from the model, and the drift judgement reads it as the offset the model lacks,
+as it is built to. The fix is to give the model the detector offset measured at the corner, with the other block
+figures of its row `model_block_figures`.
