@@ -73,8 +73,8 @@ wrong sign or a detector offset that the model lacks drifts against the model an
 
 ## Results by corner
 
-The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, from the runs of
-commit eda2e36 outside CI (`signoff sim` at each corner):
+The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, from the clean-clone CI
+run of commit 26b5dca:
 
 | Corner | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | Drift against the model (ps) | step_error_pct |
 |---|---|---|---|---|---|---|
