@@ -5,16 +5,16 @@
 module dco(pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2,
            row0, row1, row2, row3, row4, row5, row6, row7,
            col0, col1, col2, col3, col4, col5, col6, dither, dco_en, wander,
-           ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss);
+           ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phase, vdd, vss);
   input pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2;
   input row0, row1, row2, row3, row4, row5, row6, row7;
   input col0, col1, col2, col3, col4, col5, col6, dither, dco_en, wander;
-  output ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7;
+  output ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phase;
   inout vdd, vss;
   electrical pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid2;
   electrical row0, row1, row2, row3, row4, row5, row6, row7;
   electrical col0, col1, col2, col3, col4, col5, col6, dither, dco_en, wander;
-  electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss;
+  electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phase, vdd, vss;
 
   // period per code unit
   parameter real t0 = 227.5e-12 from (0:inf);
@@ -43,20 +43,18 @@ module dco(pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid
   // period of it moves the edges by jitter times that value, so the edge time walks at random.
   parameter real jitter = 0.0 from [0:inf);
 
-  // Steps are bounded so that time points land step_before ahead of and step_past after
-  // every rising edge of the phases in guard (bit k for ph_k). The bridges that sample them
-  // then see the edge within step_past instead of within a whole step, and the written
-  // waveform interpolates the crossing over the nearly linear middle of the edge. A
-  // shorter step_before costs time, because ngspice restarts small after each event.
+  // Steps end step_past after every rising edge of the phases in guard (bit k for ph_k), so the bridges
+  // that sample those phases see the edge within step_past, and are step_max long elsewhere. A step that
+  // would end short of an edge is split in two halves instead: after a short step ngspice lets the next
+  // grow only by doubling, and ramping up again after every edge tripled the time points.
   parameter integer guard = 255 from [0:255];
   parameter real step_past = 20e-15 from (0:inf);
-  parameter real step_before = 2e-12 from (0:inf);
   parameter real step_max = 25e-12 from (0:inf);
 
   real half, width, en, p0b, p1b, p2b, scale;
   real c0b, c1b, c2b, c3b, m0b, m1b, m2b, db;
   real r[0:7], c[0:7];
-  real rowprev, on, fine, coarse, mid, period, phi, x, dist, dmin, steep, wait_time;
+  real rowprev, on, fine, coarse, mid, period, residue, phi, x, dist, dmin, steep, wait_time;
   integer i, j, k;
 
   analog function real bit;
@@ -118,7 +116,12 @@ module dco(pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid
           + p2b * ((1 - p1b) * ((1 - p0b) * s4 + p0b * s5) + p1b * ((1 - p0b) * s6 + p0b * s7));
     period = scale * (t0 + tc * coarse + tm * mid + tf * fine + td * db);
 
-    phi = phi0 + fnom * $abstime + idt(en / period - fnom - en * jitter * V(wander, vss) / (period * period), 0.0);
+    residue = idt(en / period - fnom - en * jitter * V(wander, vss) / (period * period), 0.0);
+    phi = phi0 + fnom * $abstime + residue;
+
+    // Edge times are read from the phase, which is linear between time points, and not from the phase
+    // waveforms, whose crossings need a time point on each side of the edge.
+    V(phase, vss) <+ residue;
 
     // phases
     steep = 1.0986 / sin(`M_PI * min(trise / period, 0.25));
@@ -143,9 +146,11 @@ module dco(pvt0, pvt1, pvt2, coarse0, coarse1, coarse2, coarse3, mid0, mid1, mid
       k = k / 2;
     end
     wait_time = dmin * period / max(en, 1e-3);
-    if (wait_time > 1.5 * step_before)
-      $bound_step(min(step_max, wait_time - step_before));
-    else
+    if (wait_time + step_past <= step_max)
       $bound_step(wait_time + step_past);
+    else if (wait_time < 2.0 * step_max)
+      $bound_step(0.5 * (wait_time + step_past));
+    else
+      $bound_step(step_max);
   end
 endmodule

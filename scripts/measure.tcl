@@ -59,6 +59,34 @@ proc ::measure::crossings {file column threshold {direction rise}} {
     return [crossings_of [dict get $wave times] [dict get $wave values] $threshold $direction]
 }
 
+# Times at which a sampled phase in cycles passes offset plus a whole number, linearly interpolated.
+# The phase may stand still but never fall, and no sample step may cover a whole cycle, since an
+# edge inside it could not be placed.
+proc ::measure::phase_edges {times phases offset} {
+    if {[llength $times] != [llength $phases] || [llength $times] < 2} {
+        error "measure: phase needs as many samples as times, at least two"
+    }
+    foreach value [list $offset {*}$times {*}$phases] {
+        if {![string is double -strict $value]} { error "measure: phase sample '$value' is not numeric" }
+    }
+    set edges {}
+    set t0 [lindex $times 0]
+    set p0 [expr {[lindex $phases 0] - $offset}]
+    foreach t1 [lrange $times 1 end] p1 [lrange $phases 1 end] {
+        set p1 [expr {$p1 - $offset}]
+        if {$t1 < $t0} { error "measure: phase samples go back in time at $t1 s" }
+        if {$p1 < $p0 - 1e-9} { error "measure: phase falls at $t1 s" }
+        if {$p1 - $p0 >= 1.0} { error "measure: one sample step covers a whole cycle at $t1 s" }
+        set whole [expr {floor($p1)}]
+        if {$whole > floor($p0)} {
+            lappend edges [expr {$t0 + ($whole - $p0) * ($t1 - $t0) / ($p1 - $p0)}]
+        }
+        set t0 $t1
+        set p0 $p1
+    }
+    return $edges
+}
+
 proc ::measure::require_edges {edges count what} {
     if {[llength $edges] < $count} { error "measure: $what needs $count edges, got [llength $edges]" }
 }

@@ -217,7 +217,9 @@ proc ::model::deck {params} {
     set align [alignment $params]
     dict with params {}
     set rss [dict get $align ph_rss]
-    set guard [expr {(1 << 0) | (1 << $ph_div) | (1 << $rss)}]
+    # Only the divider's clock needs its edges exactly, for the detector; the output edges are read from the
+    # phase, and the RSS chain's update instants move the phase by well under a femtosecond per ps.
+    set guard [expr {1 << $ph_div}]
     set stop [expr {$t_first + $cycles / $fref + 0.5 / $fref}]
     set bits [bank_bits $pvt $coarse $mid $integ $sd $fine $dither]
     set code_nets {pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3
@@ -256,7 +258,7 @@ proc ::model::deck {params} {
     # a start from reset runs the ring from the logic's dco_en; a settled start has it running
     set enable [expr {$start eq "reset" ? "dco_en_a" : "vdd"}]
     lappend d {*}[wander_lines $params]
-    lappend d "Ndco $code_nets $enable wander [join {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}] vdd 0 oscillator"
+    lappend d "Ndco $code_nets $enable wander [join {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}] phase vdd 0 oscillator"
     lappend d ""
     lappend d "* Bridges"
     lappend d ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}\
@@ -315,7 +317,7 @@ proc ::model::deck {params} {
     lappend d "run"
     lappend d "let reached = time\[length(time) - 1\]"
     lappend d "echo \"stop_time = \$&reached\""
-    lappend d "wrdata $wave v(ref) v(ph0) v(ph$ph_div) v(fb_a) v(wander)"
+    lappend d "wrdata $wave v(ref) v(phase) v(fb_a) v(wander)"
     lappend d ".endc"
     lappend d ".end"
     return "[join $d \n]\n"
@@ -443,6 +445,14 @@ proc ::model::states {file} {
     return $rows
 }
 
+# Rising edges of phase k (0 to 7) of a run's DCO, from its phase: phi0 + fnom t + the written residue
+proc ::model::phase_edges {wave column phi0 fnom k} {
+    set residue [::measure::column $wave $column]
+    set times [dict get $residue times]
+    set phases [lmap t $times value [dict get $residue values] {expr {$phi0 + $fnom * $t + $value}}]
+    return [::measure::phase_edges $times $phases [expr {$k / 8.0}]]
+}
+
 # Edge times of a run as the detector and the output see them: ref is the reference after
 # its bridge, out the rising edges of ph0, fb the ph_div edges that clocked fb plus t_div.
 proc ::model::edges {result} {
@@ -450,11 +460,13 @@ proc ::model::edges {result} {
     set half [expr {[dict get $result vdd] / 2.0}]
     set adc 1e-12
     set t_div [dict get $result t_div]
+    set phi0 [dict get $result alignment phi0]
+    set fnom [expr {[dict get $result n] * [dict get $result fref]}]
     set refs [lmap edge [::measure::crossings $wave 1 $half rise] {expr {$edge + $adc}}]
-    set outs [::measure::crossings $wave 2 $half rise]
-    set clocks [::measure::crossings $wave 3 $half rise]
+    set outs [phase_edges $wave 2 $phi0 $fnom 0]
+    set clocks [phase_edges $wave 2 $phi0 $fnom [dict get $result ph_div]]
     set fbs {}
-    foreach probe [::measure::crossings $wave 4 $half rise] {
+    foreach probe [::measure::crossings $wave 3 $half rise] {
         set clock [::measure::nearest $clocks [expr {$probe - $t_div}]]
         if {abs($probe - $t_div - $clock) > 5e-12} { error "model: fb at $probe has no clock edge" }
         lappend fbs [expr {$clock + $t_div}]
@@ -517,7 +529,7 @@ proc ::model::figures {result {settle 100} {window 20}} {
 proc ::model::wander_error {result} {
     set hold [wander_hold [dict get $result n] [dict get $result fref]]
     set jitter [dict get $result jitter]
-    set wave [::measure::column [dict get $result wave] 5]
+    set wave [::measure::column [dict get $result wave] 4]
     set held {}
     foreach t [dict get $wave times] v [dict get $wave values] {
         set position [expr {$t / $hold}]
@@ -623,11 +635,11 @@ proc ::model::free_deck {params} {
     lappend d {*}[wander_lines $params]
     lappend d ".model oscillator dco t0=[seconds $t0] tc=[seconds $tc] tm=[seconds $tm]\
         tf=[seconds $tf] td=[seconds $td] $scale_params fnom=[seconds [expr {$n * $fref}]]\
-        trise=[seconds $dco_rise] guard=1 step_past=[seconds $step_past] jitter=[seconds $jitter]"
-    lappend d "Ndco [join $code_nets] vdd wander [join {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}] vdd 0 oscillator"
+        trise=[seconds $dco_rise] guard=0 step_past=[seconds $step_past] jitter=[seconds $jitter]"
+    lappend d "Ndco [join $code_nets] vdd wander [join {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}] phase vdd 0 oscillator"
     lappend d ".options method=trap" ".tran 1p [seconds $stop] 0 100p" ".control" "set numdgt=14" \
         "set wr_singlescale" "run" "let reached = time\[length(time) - 1\]" "echo \"stop_time = \$&reached\"" \
-        "wrdata $wave v(ph0)" ".endc" ".end"
+        "wrdata $wave v(phase)" ".endc" ".end"
     return "[join $d \n]\n"
 }
 
@@ -655,5 +667,5 @@ proc ::model::free_run {params} {
     if {![regexp {stop_time = ([-+0-9.eE]+)} $log -> reached] || $reached < $stop * (1 - 1e-9)} {
         error "model: run in $dir did not reach its stop time"
     }
-    return [::measure::crossings [file join $dir [dict get $params wave]] 1 [expr {[dict get $params vdd] / 2.0}] rise]
+    return [phase_edges [file join $dir [dict get $params wave]] 1 0.0 [expr {[dict get $params n] * [dict get $params fref]}] 0]
 }

@@ -55,6 +55,53 @@ test crossings-threshold {threshold moves the edge the right way} -body {
     lmap edge [::measure::crossings $triangle 1 0.75 both] {format %.4f [expr {$edge * 1e9}]}
 } -result {0.7500 1.2500 2.7500 3.2500}
 
+
+# Edges from a sampled phase
+# 4 GHz from a phase of 0.1 at 0, sampled every 30 ps: whole cycles at 225, 475 and 725 ps
+proc phase_samples {f start count step} {
+    set times {}
+    set phases {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend times [expr {$k * $step}]
+        lappend phases [expr {$start + $f * $k * $step}]
+    }
+    return [list $times $phases]
+}
+
+test phase-edges-known {a 4 GHz phase passes whole cycles at 225, 475 and 725 ps} -body {
+    lassign [phase_samples 4e9 0.1 30 30e-12] times phases
+    lmap edge [::measure::phase_edges $times $phases 0] {format %.3f [expr {$edge * 1e12}]}
+} -result {225.000 475.000 725.000}
+
+test phase-edges-offset {ph2 of the same clock comes a quarter cycle after ph0} -body {
+    lassign [phase_samples 4e9 0.1 30 30e-12] times phases
+    lmap edge [::measure::phase_edges $times $phases 0.25] {format %.3f [expr {$edge * 1e12}]}
+} -result {37.500 287.500 537.500 787.500}
+
+test phase-edges-slower {a 2 GHz phase gives half the edges, 500 ps apart} -body {
+    lassign [phase_samples 2e9 0.1 30 30e-12] times phases
+    lmap edge [::measure::phase_edges $times $phases 0] {format %.3f [expr {$edge * 1e12}]}
+} -result {450.000}
+
+test phase-edges-held {a phase that stands still has no edge} -body {
+    ::measure::phase_edges {0 1e-11 2e-11} {0.5 0.5 0.5} 0
+} -result {}
+
+test phase-edges-falling {a falling phase is an error} -body {
+    ::measure::phase_edges {0 1e-11 2e-11} {0.5 0.4 0.3} 0
+} -returnCodes error -match glob -result {*phase falls*}
+
+test phase-edges-whole-cycle {a sample step over a whole cycle is an error} -body {
+    ::measure::phase_edges {0 300e-12} {0.1 1.3} 0
+} -returnCodes error -match glob -result {*whole cycle*}
+
+test phase-edges-garbled {a garbled sample is an error} -body {
+    ::measure::phase_edges {0 1e-11} {0.5 0.6x} 0
+} -returnCodes error -match glob -result {*not numeric*}
+
+test phase-edges-short {unequal lists are an error} -body {
+    ::measure::phase_edges {0 1e-11 2e-11} {0.5 0.6} 0
+} -returnCodes error -match glob -result {*as many samples as times*}
 # Frequency
 test frequency-4ghz {edges 250 ps apart are 4 GHz} -body {
     near [::measure::frequency [clock_edges 4e9 33]] 4e9 1e3

@@ -89,7 +89,7 @@ test jitter-deck {a jittered DCO gets a seeded unit Gaussian held one nominal pe
 
 test jitter-loop-deck {the loop deck wires the wander source into the DCO, its seed ahead of the header} -body {
     set text [::model::deck {n 15 jitter 50e-15 seed 4 header corner.spice}]
-    list [regexp -line {^Ndco .* vdd wander ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 oscillator$} $text] \
+    list [regexp -line {^Ndco .* vdd wander ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phase vdd 0 oscillator$} $text] \
         [regexp {trrandom\(2 2.66666666666667e-10 0 1 0\)} $text] \
         [expr {[string first ".option seed=4" $text] < [string first ".include corner.spice" $text]}]
 } -result {1 1 1}
@@ -108,7 +108,7 @@ proc wander_wave {name {moving 0}} {
         set k [expr {min(3, $i / 5)}]
         set v [lindex $held $k]
         if {$moving && $k == 2 && $i % 5 == 3} { set v 0.7 }
-        lappend rows [format "%.6e 0 0 0 0 %g" $t $v]
+        lappend rows [format "%.6e 0 0 0 %g" $t $v]
     }
     return [makeFile [join $rows \n] $name]
 }
