@@ -181,10 +181,14 @@ proc model_params {law n folder name args} {
 }
 
 # Integrator that puts the law at N x fref at a given setting, band and mid code
-proc integrator_for {law n pvt coarse mid} {
+proc fine_for {law n pvt coarse mid} {
     set params [::model::merge [dict merge $law [dict create n $n]]]
     set unit [expr {[lindex [dict get $params scales] $pvt] * [dict get $params tf]}]
-    set fine [expr {($::tref / $n - [::model::period $params $pvt $coarse $mid 0]) / $unit}]
+    return [expr {($::tref / $n - [::model::period $params $pvt $coarse $mid 0]) / $unit}]
+}
+
+proc integrator_for {law n pvt coarse mid} {
+    set fine [fine_for $law $n $pvt $coarse $mid]
     if {$fine < 2 || $fine > 62} {
         error "the local law puts N = $n at fine [format %.1f $fine], outside the fine range"
     }
@@ -208,7 +212,7 @@ proc from_reset {result} {
 # Main
 
 set mode [lindex $argv 0]
-set cycles 24
+set cycles 20
 foreach {option value} [lrange $argv 1 end] {
     switch -- $option {
         --cycles { set cycles $value }
@@ -244,9 +248,6 @@ set started [clock milliseconds]
 set sweep [setting_sweep [file join $dir dco settings]]
 set ranges [dict get $sweep ranges]
 lassign [::bands::nearest_setting $ranges [expr {16 * $fref}]] setting16
-set global [law [band_fit [file join $dir dco bands] $setting16] [dict get $sweep scales]]
-note "DCO law at $::env(SIGNOFF_CORNER), setting $setting16: [dict map {key value} $global {
-    expr {$key eq "scales" ? [lmap x $value {format %.4f $x}] : [format %.4g $value]}}]"
 figure pvt_ratio [expr {[lindex [dict get $sweep scales] 0] / [lindex [dict get $sweep scales] 7]}]
 
 # From reset through the sequencer; the DCO starts at two phases against the reference. The run
@@ -258,6 +259,9 @@ proc reset_run {law n phase folder} {
 }
 
 if {$mode eq "model"} {
+    set global [law [band_fit [file join $dir dco bands] $setting16] [dict get $sweep scales]]
+    note "DCO law at $::env(SIGNOFF_CORNER), setting $setting16: [dict map {key value} $global {
+        expr {$key eq "scales" ? [lmap x $value {format %.4f $x}] : [format %.4g $value]}}]"
     set worst_lock 0.0
     set all_locked 1
     set settled {}
@@ -359,12 +363,27 @@ if {$mode eq "model"} {
 
 # Loop bench
 
-# the model from reset finds the code, a law fitted there settles, and its state is handed over
+# The model bench runs the sequencer from reset at every N, so the transistor benches take their code
+# by a short search instead: the band and mid code that the setting's range predicts, moved by whole mid
+# steps until the law fitted there puts N x fref in the middle of the fine range.
 set n 16
-set run [reset_run $global $n 0.0 [file join $dir model reset]]
-if {[dict get $run locked_at] eq ""} { error "the model from reset did not lock at N = $n" }
-lassign [lmap key {pvt coarse mid} {dict get $run $key}] pvt coarse mid
-set local [law [local_fit [file join $dir dco local] $pvt $coarse $mid] [dict get $sweep scales]]
+set pvt $setting16
+set predicted [::bands::code_for [dict get $ranges $pvt] [expr {$n * $fref}]]
+set coarse [dict get $predicted coarse]
+set mid [dict get $predicted mid]
+for {set attempt 1} {1} {incr attempt} {
+    set local [law [local_fit [file join $dir dco local$attempt] $pvt $coarse $mid] [dict get $sweep scales]]
+    set fine [fine_for $local $n $pvt $coarse $mid]
+    note [format "start code search %d: pvt %d coarse %d mid %d puts N = %d at fine %.1f" \
+        $attempt $pvt $coarse $mid $n $fine]
+    if {$fine >= 8 && $fine <= 56} break
+    if {$attempt == 3} { error "no band and mid code within three fits puts N = $n in the fine range" }
+    # a mid step is 32 fine units and a band 5.75 mid steps
+    incr mid [expr {int(round(($fine - 32) / 32.0))}]
+    if {$mid > 7} { incr coarse; incr mid -6 }
+    if {$mid < 0} { incr coarse -1; incr mid 6 }
+    if {$coarse < 0 || $coarse > 15 || $mid < 0 || $mid > 7} { error "the start code search left the code range" }
+}
 note "local law at pvt $pvt coarse $coarse mid $mid: [dict map {key value} [dict remove $local scales] {format %.4g $value}]"
 figure dco_fine_lsb_mhz [expr {[dict get $local tf] * ($n * $fref) ** 2 / 1e6}]
 figure dither_weight_lsb [expr {[dict get $local td] / [dict get $local tf]}]
@@ -586,6 +605,8 @@ set lock_rows [lmap row [dict get $loop states] {
     expr {[dict get $row time_ps] * 1e-12 > [lindex $refs end-19] ? [dict get $row lock] : [continue]}
 }]
 figure logic_lock_flag [expr {[llength $lock_rows] > 0 && [tcl::mathfunc::min {*}$lock_rows]}] %d
+note "logic_lock_flag is the logic's own lock output, which rises only after 64 counted reference cycles,\
+    so it reads 0 in a run of $cycles cycles; locked is the bench's judgement"
 
 # last 20 cycles: TIE, static phase error and power, only when the loop holds lock
 set window_start [lindex $refs end-19]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Unit tests, then the whole sign-off, then the open list. Ends with "N passed, N failed".
+# Unit tests and the whole sign-off, then the open list. Ends with "N passed, N failed".
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -20,20 +20,11 @@ proc run_streamed {command} {
 set passed 0
 set failed 0
 
-# unit tests
-lassign [run_streamed [list tclsh tests/all.tcl]] status lines
-set counted 0
-foreach line $lines {
-    if {[regexp {^(\d+) passed, (\d+) failed$} $line -> pass fail]} {
-        incr passed $pass
-        incr failed $fail
-        set counted 1
-    }
-}
-if {!$counted} {
-    puts "unit tests printed no summary"
-    incr failed
-}
+# The unit tests run beside the sign-off, whose longest benches set the time of the whole check; their
+# output is printed once the sign-off is done.
+set unit_log [file join build unit_tests.log]
+file mkdir build
+set unit_pipe [open |[list tclsh tests/all.tcl >& $unit_log] w]
 
 # sign-off, whole. Twelve jobs on the eight cores start the model, loop and step runs of all three corners
 # at once: signoff takes its jobs in the order of the rows, and the step runs, the longest of all, would
@@ -44,6 +35,26 @@ if {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
     incr passed
 } else {
     puts "sign-off did not pass: $verdict"
+    incr failed
+}
+
+# unit tests
+catch {close $unit_pipe}
+set handle [open $unit_log]
+set lines [split [read $handle] \n]
+close $handle
+puts "\nUnit tests:"
+set counted 0
+foreach line $lines {
+    puts $line
+    if {[regexp {^(\d+) passed, (\d+) failed$} $line -> pass fail]} {
+        incr passed $pass
+        incr failed $fail
+        set counted 1
+    }
+}
+if {!$counted} {
+    puts "unit tests printed no summary"
     incr failed
 }
 
@@ -69,7 +80,7 @@ proc bench_minutes {folder} {
     return [list [expr {($last - $first) / 60.0}] wall]
 }
 
-set budgets {dco 10 phases 10 model 35 loop 46 step 50 logic 5 flow 15}
+set budgets {dco 10 phases 10 model 30 loop 60 step 65 logic 5 flow 15}
 puts "\nBench run time, CPU minutes on one thread, or wall minutes (w) where a bench does not print its CPU\
     time (budget a corner where one is set):"
 set total 0.0

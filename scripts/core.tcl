@@ -180,11 +180,11 @@ proc ::core::deck {settings {phase run}} {
     lappend lines ""
     # The detector's devices have no voltage limiting, and ngspice restarts a failed step of an OSDI device
     # from the failed iterate, so one Newton step that diverges through the StrongARM's regeneration stops
-    # the run. Steps of 1 ps from 20 ps ahead of each reference edge to 400 ps past it, through the
-    # regeneration and the precharge, avoid that.
+    # the run. Steps of 1 ps from 20 ps ahead of each reference edge, rising and falling, to 120 ps past it
+    # cover the regeneration (under 50 ps at every corner) and the precharge.
     lappend lines "* time steps around the reference edges"
     lappend lines ".model pacing step_pacer tfirst=$ref_delay period=$tref offset=[format %.6g $high]\
-        before=20p after=400p step_in=1p step_out=$maxstep"
+        before=20p after=120p step_in=1p step_out=$maxstep"
     lappend lines "Npace pace pacing"
     lappend lines ""
     lappend lines ".options method=trap"
