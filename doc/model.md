@@ -25,12 +25,19 @@ stops the phase. Phase k is `vdd/2 (1 + tanh(a sin(2 pi (phi - k/8))))`, with `a
 `trise` (10 ps). The module uses no `cross`, `timer`, `transition`, `idtmod` or `absdelay`.
 
 `adc_bridge` reports a crossing at the first time point past it, so a bridge edge can be up to a whole step late.
-The DCO therefore bounds its steps so that time points land `step_before` (2 ps) ahead of and `step_past`
-(20 fs) after the next rising edge of the phases in `guard`, which it computes from its own phase. Every rising
-edge of the phases that feed bridges (ph0, ph_div and ph_rss) is then seen within 20 fs, and the written
-waveform interpolates the crossing over the nearly straight middle of the edge, to within a few fs. Between
-edges the step grows to `step_max` (25 ps). A shorter `step_before` costs time, because ngspice restarts with a
-tenth of the last step after every digital event.
+The DCO therefore bounds its steps so that a time point lands `step_past` (20 fs) after every rising edge of the
+phases in `guard`, which it computes from its own phase, and the steps are `step_max` (25 ps) elsewhere. Only the
+divider's clock phase is guarded, because the detector compares its edges with the reference to a fraction of a
+femtosecond. The RSS chain's clock is seen up to one step late, which moves an update instant by up to 25 ps
+and the DCO's phase by under a femtosecond per fine LSB of code change. A step that would end short of a
+guarded edge is split into two halves instead, because after a short step ngspice lets the next one grow only
+by doubling: with a time point 2 ps ahead of every guarded edge, as the DCO first had, every edge cost about six
+time points, and a 60-cycle run at N = 16 took 105,882 Newton iterations against 45,808 now.
+
+The DCO also writes its phase residue `idt(1/T - fnom)` on the `phase` node. Phase edges are read from it
+(`::model::phase_edges`), since the phase is a straight line between time points while the code is steady, so
+an edge's time is exact to a small fraction of a femtosecond without a time point next to it. A crossing of
+the phase waveforms would need one on each side of the edge.
 `model/refclk.va` does the same for the reference, a 250 MHz clock with a finite edge (`trise` 20 ps) and an
 optional sinusoidal phase modulation of peak edge displacement `pm_amp` at `pm_freq`.
 
@@ -144,9 +151,9 @@ OSDI models and the Icarus image under build/model when a source is newer.
 | `header`, `osdi_extra`, `vdd` | none, none, 0.7 V | corner header to include, extra OSDI files, supply |
 | `jitter`, `seed` | 0, 1 | white period jitter per DCO period (s) and the seed of its source |
 
-The wave file (`wrdata`, one time column) holds `v(ref) v(ph0) v(ph_div) v(fb_a) v(wander)`. `::model::edges` returns the
-reference edges as the detector sees them, the rising edges of ph0 (the output), and the fb edges as the ph_div
-edges that clocked the divider plus `t_div`. `::model::settled_state RESULT K` gives the state at reference edge
+The wave file (`wrdata`, one time column) holds `v(ref) v(phase) v(fb_a) v(wander)`. `::model::edges` returns the
+reference edges as the detector sees them, the rising edges of ph0 (the output) from the phase, and the fb edges as
+the ph_div edges, also from the phase, that clocked the divider plus `t_div`. `::model::settled_state RESULT K` gives the state at reference edge
 K: the logic's integrator, sigma-delta, PRBS and codes after the edge from `sear_state.txt`, the decision that
 edge registers, the fb error, and the DCO phase as the fraction of a ph0 period since its last rising edge.
 `::model::write_state` and `::model::write_edges` write these as text, and `::model::restart_params` turns a
@@ -157,6 +164,7 @@ state back into run parameters.
 | Procedure | Result |
 |---|---|
 | `::measure::crossings FILE COLUMN THRESHOLD DIRECTION` | crossing times, linearly interpolated, `rise`, `fall` or `both` |
+| `::measure::phase_edges TIMES PHASES OFFSET` | times at which a sampled phase in cycles passes OFFSET plus a whole number, linearly interpolated; a falling phase or a step over a whole cycle is refused |
 | `::measure::frequency EDGES` | mean frequency of edges of one direction |
 | `::measure::tie EDGES N FREF START CYCLES` | peak-to-peak TIE against an ideal clock at exactly N x fref with a least-squares phase, over CYCLES reference cycles from START |
 | `::measure::static_phase_error FB REF START STOP` | mean of fb minus the nearest reference edge over the reference edges in the window |
