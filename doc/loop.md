@@ -6,12 +6,12 @@ that corner itself, so the two benches share no results.
 
 ## DCO law at the corner
 
-Three sweeps of the transistor DCO with its eight buffers (`::dco::measure`) give the model its law:
+Sweeps of the transistor DCO with its eight buffers (`::dco::measure`) give the model its law:
 
 1. The two ends of the coarse range at each of the eight PVT settings give each setting's period scale
    (`::dco::pvt_scale`) and its coarse range.
 2. At the setting that puts 4 GHz nearest the middle of its coarse range, nine codes over the whole range give
-   the band law (t0, tc, tm, tf, td) that the searches see.
+   the band law (t0, tc, tm, tf, td) that the searches see. Only the model bench needs it.
 3. Around the code where the loop settles, six codes give the local law that sets the loop's gain. Every window
    waits 0.45 ns, because the fine units' control nodes settle through their transmission gates, and the
    dither point follows the code it differs from by the dither alone.
@@ -33,9 +33,12 @@ disturbances are in the model, and `rj_ps` until the random-jitter estimate is b
 The loop bench runs N = 16 with RSS on. The whole analog core is `spice/sear_analog.spice`, and the logic is the
 RTL under `d_cosim`, started through its register port.
 
-1. The model runs from reset with the band law and settles at a PVT setting, band and mid code. The local law is
-   fitted there, and the model settles again from that code for 300 cycles. Its state 280 cycles in (code,
-   integrator, sigma-delta, PRBS, final gear) is the handover.
+1. The band and mid code come from a short search. `::bands::code_for` predicts them from the coarse range of the
+   setting that puts 4 GHz nearest its middle, the local law is fitted there, and the mid code moves by whole
+   steps until that law puts 4 GHz between fine codes 8 and 56 (one fit at every corner so far). The model bench
+   already runs the sequencer from reset at every N, so the loop bench does not repeat it. The model settles
+   from that code for 300 cycles, and its state 280 cycles in (code, integrator, sigma-delta, PRBS, final gear)
+   is the handover.
 2. In-place calibration. The DCO in the whole deck runs at a slightly different period than in its bench
    (code-line drive, switching at the update instants, the time step), so a 10.4 ns run of the whole deck holds
    the logic at the handed-over code with the loop open, and the integrator is moved by the difference between
@@ -45,7 +48,7 @@ RTL under `d_cosim`, started through its register port.
 3. The reference is placed so that the calibration's feedback edge after 4.7 ns, moved by the small change of
    period of the corrected code, lands on a reference edge with the model's own error at the edge after the
    handover. No error is added. The logic holds the loaded state until half a reference period before that
-   edge, and the run goes on for 24 reference cycles.
+   edge, and the run goes on for 20 reference cycles, all of which the lock judgement and the figures use.
 4. The model runs again from the handover state for the same cycles.
 
 The transistor deck starts in two runs. A 150 ps run with gear integration powers the core up from the set flop
@@ -55,7 +58,7 @@ cell input each. Twelve boot pulses on the logic's `clk_ref` carry the start fil
 first reference edge.
 
 The deck's time step is at most 2 ps, and 1 ps from 20 ps ahead of each reference edge, rising and falling, to
-400 ps past it (`model/step_pacer.va`). The StrongARM's devices have no voltage limiting, and a Newton step through
+120 ps past it (`model/step_pacer.va`), which covers the StrongARM's regeneration (under 50 ps at every corner). The StrongARM's devices have no voltage limiting, and a Newton step through
 its regeneration or its precharge that diverges stops the run, because ngspice restarts a rejected step of an OSDI
 device from the failed iterate (`doc/notes/loop-time-step.md`). The steps are bounded by the pacer rather than
 forced by breakpoints, which ngspice follows with much shorter steps, and the reference is the model's
@@ -108,6 +111,7 @@ run writes `step_response.txt` with both trajectories.
 | drift_against_model_ps | least-squares drift of the transistor error less the model's, last 20 cycles |
 | decision_sign_changes | sign changes of the detector decisions over the run |
 | rss_sample_margin_ps | least time between a reference edge at the first RSS flop and a clock edge of that flop |
+| logic_lock_flag | the logic's own `lock` output over the last 20 cycles; it rises only after 64 counted reference cycles, so it reads 0 in a 20-cycle run whatever the loop does |
 | calibration_correction_lsb | integrator correction of the in-place calibration, fine LSB |
 | model_tie_window_pp_ps, model_tie_steady_pp_ps | the model's TIE over the same window and in its settled run |
 | rate_ns_per_cpu_min | simulated ns per CPU minute of the transistor run |
