@@ -474,18 +474,20 @@ proc held_period {params state} {
 # with the loop open, the period is measured, and the integrator is moved by the difference from
 # the model's period at the same code.
 set settings [transistor_settings $dir $n]
-dict set settings tstop 10.4313e-9
+set calibration_start 1.5e-9
+dict set settings tstop [expr {$calibration_start + ($n + 1.0) / $n * $tref + 0.1e-9}]
 dict set settings ref_delay 1.0e-9
 dict set settings release_at 1e-6
 set law_params [::model::merge [dict merge $local [dict create n $n]]]
 set calibration [run_transistors [file join $dir calibration] $settings $handover $local]
-set outs [::measure::window [dict get $calibration out] 1.5e-9 10.43e-9]
+set outs [::measure::window [dict get $calibration out] $calibration_start [dict get $settings tstop]]
 # Around both reference edges (their paced 1 ps steps and the detector's switching) single periods move
 # by a few tenths of a ps, in a pattern that repeats every half reference cycle, so the mean is taken over
-# exactly two reference cycles. Edges cut elsewhere put the mean 0.2 LSB off with 4 ps steps.
-set whole [expr {2 * $n}]
-::measure::require_edges $outs [expr {$whole + 1}] "calibration period"
-set period [expr {([lindex $outs $whole] - [lindex $outs 0]) / $whole}]
+# exactly one reference cycle, once the ring has settled from its start at 0.2 ns. Edges cut elsewhere
+# put the mean 0.2 LSB off with 4 ps steps; over two cycles it moved by 0.3 and 0.7 fs at tt, under the
+# integrator's 1/64 LSB.
+::measure::require_edges $outs [expr {$n + 1}] "calibration period"
+set period [expr {([lindex $outs $n] - [lindex $outs 0]) / $n}]
 set model_period [held_period $law_params $handover]
 set unit [expr {[lindex [dict get $law_params scales] $pvt] * [dict get $law_params tf]}]
 set correction [expr {int(round(64 * ($model_period - $period) / $unit))}]
@@ -503,13 +505,15 @@ if {([dict get $start integ] >> 6) < 1 || ([dict get $start integ] >> 6) > 63} {
     error "the corrected integrator [dict get $start integ] leaves the fine range"
 }
 
-# Reference placement: the calibration's first fb edge after 4.7 ns, moved by the period change of the
-# corrected code, lands on a reference edge with the model's error at the edge after the handover,
-# and the edge before it is the last one the logic holds. There is no added error.
-set fbs [::measure::window [dict get $calibration fb] 4.7e-9 10.43e-9]
+# Reference placement. The calibration's last fb edge, carried on by whole reference cycles of the measured
+# period to the first fb edge after 4.7 ns and moved by the period change of the corrected code, lands on a
+# reference edge with the model's error at the edge after the handover, and the edge before it is the last
+# one the logic holds. There is no added error.
+set fbs [::measure::window [dict get $calibration fb] $calibration_start [dict get $settings tstop]]
 set refs [dict get $calibration ref]
 if {[llength $fbs] < 1 || [llength $refs] < 1} { error "calibration run shows no fb or reference edge" }
-set fb_at [lindex $fbs 0]
+set fb_seen [lindex $fbs end]
+set fb_at [expr {$fb_seen + max(0, int(ceil((4.7e-9 - $fb_seen) / ($n * $period)))) * $n * $period}]
 set elapsed [expr {($fb_at - [dict get $settings dco_en_at]) / $period}]
 set final_period [expr {$period + [held_period $law_params $start] - $model_period}]
 set fb_anchor [expr {$fb_at + $elapsed * ($final_period - $period)}]

@@ -40,14 +40,16 @@ RTL under `d_cosim`, started through its register port.
    from that code for 300 cycles, and its state 280 cycles in (code, integrator, sigma-delta, PRBS, final gear)
    is the handover.
 2. In-place calibration. The DCO in the whole deck runs at a slightly different period than in its bench
-   (code-line drive, switching at the update instants, the time step), so a 10.4 ns run of the whole deck holds
+   (code-line drive, switching at the update instants, the time step), so a 5.85 ns run of the whole deck holds
    the logic at the handed-over code with the loop open, and the integrator is moved by the difference between
-   the model's period at the same code and the mean period over exactly two reference cycles. The reference
-   edges move single periods by a few tenths of a ps in a pattern that repeats every half cycle, so a window
-   cut elsewhere is biased.
-3. The reference is placed so that the calibration's feedback edge after 4.7 ns, moved by the small change of
-   period of the corrected code, lands on a reference edge with the model's own error at the edge after the
-   handover. No error is added. The logic holds the loaded state until half a reference period before that
+   the model's period at the same code and the mean period over exactly one reference cycle from 1.5 ns, when
+   the ring has settled from its start. The reference edges move single periods by a few tenths of a ps in a
+   pattern that repeats every half cycle, so a window cut elsewhere is biased. Over two cycles the mean moved
+   by 0.3 and 0.7 fs at tt, under the integrator's resolution of 1/64 LSB (0.68 fs).
+3. The reference is placed so that the calibration's last feedback edge, carried on by whole reference cycles of
+   the measured period to the first one after 4.7 ns and moved by the small change of period of the corrected
+   code, lands on a reference edge with the model's own error at the edge after the handover. No error is
+   added. The logic holds the loaded state until half a reference period before that
    edge, and the run goes on for 20 reference cycles, all of which the lock judgement and the figures use.
 4. The model runs again from the handover state for the same cycles.
 
