@@ -25,7 +25,8 @@ LOOP_RUN := build/signoff/sear.sim.loop/spec/loop/$(CORNER)
 loop: all
 	signoff sim signoff/sear.toml loop --corner $(CORNER) & pid=$$!; \
 	tail -F --pid=$$pid $(LOOP_RUN)/command.log 2>/dev/null; wait $$pid
-	tclsh scripts/plot_lock.tcl $(LOOP_RUN) doc/plots/lock_transient.png
+	tclsh scripts/plot_lock.tcl $(LOOP_RUN) doc/plots/lock_transient.png \
+	    "loop bench, $(CORNER), transistors with the logic RTL against the model, commit $$(git rev-parse --short HEAD)"
 
 signoff: all
 	signoff run signoff/sear.toml -j 12

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Lock-transient plot from a loop bench run: phase error by reference cycle, transistors and model.
 
-lassign $argv folder output
-if {$folder eq "" || $output eq ""} { error "usage: plot_lock.tcl LOOP_RUN_FOLDER OUTPUT.png" }
+lassign $argv folder output title
+if {$folder eq "" || $output eq ""} { error "usage: plot_lock.tcl LOOP_RUN_FOLDER OUTPUT.png ?TITLE?" }
 set data [file join $folder lock_transient.txt]
 if {![file readable $data]} { error "no lock_transient.txt in $folder" }
 file mkdir [file dirname $output]
@@ -13,6 +13,7 @@ set script [join [list \
     "set xlabel 'reference cycle'" \
     "set ylabel 'fb - reference (ps)'" \
     "set grid" \
+    "set title '[string map {' ''} $title]'" \
     "set key top right" \
     "plot '$data' using 1:2 with linespoints pt 7 ps 0.6 title 'transistors', \\" \
     "     '$data' using 1:3 with linespoints pt 6 ps 0.6 title 'model, same start'"] \n]
