@@ -523,7 +523,9 @@ set ref_delay [expr {$fb_anchor - $error_start - $ref_latency - $tref}]
 set first_compared [expr {$ref_delay + $ref_latency + $tref}]
 dict set settings ref_delay $ref_delay
 dict set settings release_at [expr {$first_compared - 0.5 * $tref}]
-dict set settings tstop [expr {$first_compared + ($cycles + 0.6) * $tref}]
+# the run ends just past the fb edge that closes the last compared cycle, which the edge counts and the
+# last TIE and power window need
+dict set settings tstop [expr {$first_compared + $cycles * $tref + 0.2e-9}]
 if {$mode eq "step"} {
     dict set settings ref_step $step_size
     dict set settings ref_step_edge [expr {$step_lead + 1}]

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The design went through three reviews: one before any design work, one before the first loop closed, and one
-of the first closed loop's netlists, benches, waveforms, logic and model. Each worked its findings as concrete
-failing cases by reading and arithmetic. The tables keep the case, its severity, the fix that went into the
-design, and the test or run that covers it. Where that test or run is not built yet, the entry says so and the
-item stands on ``signoff/pending``.
+The design went through four reviews: one before any design work, one before the first loop closed, one of the
+first closed loop's netlists, benches, waveforms, logic and model, and one of the loop at the three corners. Each
+worked its findings as concrete failing cases by reading and arithmetic. The tables keep the case, its severity,
+the fix that went into the design, and the test or run that covers it. Where that test or run is not built yet,
+the entry says so and the item stands on ``signoff/pending``.
 
 First review
 ------------
@@ -218,10 +218,11 @@ measurement code; no circuit was simulated for it.
    * - L6
      - A 4 ps maximum step lengthens the period by 0.13%, and the calibration absorbs only its mean.
      - major
-     - Keep 4 ps only if one run at 2 ps moves the trajectory by under 0.5 ps.
-     - One ``loop`` run at tt with 2 ps: 0.02 ps mean and 0.87 ps largest difference per cycle against 4 ps,
-       over the bound, so CI runs the ``loop`` and ``step`` benches at 2 ps at every corner
-       (``doc/notes/loop-step-size.md``).
+     - Keep 4 ps only if one run at 2 ps moves the trajectory by under 0.5 ps. Revised in the review of the
+       corners: the 0.87 ps largest difference is one decision flip, not an error of the step, but 4 ps also
+       ran the DCO's period 0.12% long, so 2 ps stays.
+     - One ``loop`` run at tt with 2 ps: 0.02 ps mean and 0.87 ps largest difference per cycle against 4 ps.
+       CI runs the ``loop`` and ``step`` benches at 2 ps at every corner (``doc/notes/loop-step-size.md``).
    * - L7
      - The code registers held their outputs dynamically for up to 5.7 ns, with 71 mV of droop after 4 ns at
        slow; a flipped coarse bit moves the DCO by a band.
@@ -303,3 +304,65 @@ measurement code; no circuit was simulated for it.
      - 16-cycle windows at the four top gears, 16-cycle PVT counts.
      - ``model`` bench runs every N from reset at two start phases: every run locks within 3.37 to 3.63 µs
        at tt, slow and fast.
+
+Review of the corners
+---------------------
+
+The fourth review read a clean-clone CI run of the design with the PVT bank, the sequencer, the Verilator logic
+bench, the DCO noise and the ``step`` bench: its netlists, trajectories, step responses, model transfers and open
+items. A second reader then checked the revised budgets by arithmetic. The rows below are those that this
+revision answers; the others stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - CI took 127.5 minutes on a clean clone against the 120-minute limit, with 784 CPU minutes of benches:
+       ``step`` 92 to 99, ``loop`` 72 to 80 and ``model`` 50 to 53 a corner, three quarters of it transistor
+       runs at 1.65 to 1.76 simulated ns a CPU minute.
+     - critical
+     - Budgets a corner of dco 10, model 30, loop 60 and step 65 CPU minutes. The model DCO's steps end just
+       past its divider clock's edges and its output edges are read from its phase, which takes 57% of the
+       Newton iterations out of a model run. The transistor decks keep 1 ps steps to 120 ps past each
+       reference edge instead of 400 ps, the ``loop`` bench compares 20 cycles, the ``loop`` and ``step``
+       benches find their code by a short search, and the unit tests run beside the sign-off.
+     - CI_RESULT
+   * - C6
+     - The README's lock-transient plot was the first build's open-loop ramp, shown as the loop's lock.
+     - minor
+     - Drawn again from the current ``loop`` run at tt, which the README names.
+     - PLOT_RESULT
+   * - C7
+     - The transistor runs print ``logic_lock_flag`` 0 beside ``locked`` 1 with no word why.
+     - minor
+     - The bench says, where it prints the flag, that the logic's lock needs 64 counted reference cycles and
+       the run has 20; ``doc/loop.md`` says so too.
+     - ``loop`` bench log.
+   * - V1
+     - The first budgets (loop and step 45, model 20 CPU minutes) priced a transistor reference cycle at 1.25
+       CPU minutes; at 1.65 to 1.76 simulated ns a CPU minute it costs about 2.4. The calibration was also
+       described as eight cycles where the bench averages two.
+     - critical
+     - Budgets of C1, with the longest single bench budgeted as well as the total; the CI table prints every
+       bench's CPU minutes against its budget; ``doc/loop.md`` describes the two-cycle calibration.
+     - CI log's CPU table.
+   * - V2
+     - At the next gear (Kp 2, Ki 1/4 LSB) the 20 ps response crosses near cycle 14 and peaks near cycles 19 to
+       22, because the three cycles of latency do not scale, and a constant slope error of 0.23 ps a cycle,
+       as seen between transistors and model after the step at tt, builds to about 19% of the step there
+       against 26% at Kp 1. The faster gear could pass a model that is off.
+     - major
+     - The ``step`` bench stays at Kp 1 and Ki 1/8 LSB with 32 cycles.
+     - ``step`` bench.
+   * - V3
+     - Several modulation tones in one run add at the detector (at least 5 ps rms against 2 ps for one tone)
+       and lower the bang-bang gain, which would pull the lowest bandwidth from 2.79 to about 1.9 MHz.
+     - major
+     - One tone a run.
+     - ``model`` bench, one tone a run.
