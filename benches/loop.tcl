@@ -100,23 +100,34 @@ proc code {pvt coarse mid fine {dither 0}} {
     return [dict create pvt $pvt coarse $coarse mid $mid fine $fine dither $dither]
 }
 
-proc measure_codes {folder codes lengths args} {
-    set settles [::dco::settles $codes]
+# The codes run as two sweeps at once, the first half and the second, each in a folder of its own; the
+# results come back in the order of the codes. The transistor benches wait on these sweeps before their
+# long runs, so splitting them shortens the benches, not their CPU time.
+proc measure_codes {folder codes lengths {settle auto} args} {
     if {[llength $lengths] == 1} { set lengths [lrepeat [llength $codes] $lengths] }
-    return [::dco::measure $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $folder $codes \
-        -window [lmap settle $settles length $lengths {expr {$settle + $length}}] -settle $settles {*}$args]
+    set half [expr {([llength $codes] + 1) / 2}]
+    set runs {}
+    foreach part {a b} first [list 0 $half] last [list [expr {$half - 1}] end] {
+        set these [lrange $codes $first $last]
+        set settles [expr {$settle eq "auto" ? [::dco::settles $these] : [lrepeat [llength $these] $settle]}]
+        lappend runs [::dco::start $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file join $folder $part] $these \
+            -window [lmap settle $settles length [lrange $lengths $first $last] {expr {$settle + $length}}] \
+            -settle $settles {*}$args]
+    }
+    return [concat {*}[lmap run $runs {::dco::finish $run}]]
 }
 
 # Ends of the coarse range at every PVT setting; each setting's period scale against setting 0
 proc setting_sweep {folder} {
     set codes {}
     set lengths {}
-    for {set pvt 0} {$pvt < 8} {incr pvt} {
+    # in this order the two halves take about the same time
+    foreach pvt {0 3 4 7 1 2 5 6} {
         lappend codes [code $pvt 15 7 64] [code $pvt 0 0 0]
         # two whole periods of the lowest band at the slow corner
         lappend lengths [expr {$pvt < 2 ? 1.55e-9 : ($pvt < 4 ? 1.15e-9 : 0.85e-9)}] 0.75e-9
     }
-    set results [measure_codes $folder $codes $lengths -step 4e-12]
+    set results [measure_codes $folder $codes $lengths auto -step 4e-12]
     set ranges {}
     foreach {low high} $results {
         dict set ranges [dict get $low code pvt] \
@@ -133,7 +144,7 @@ proc band_fit {folder pvt} {
     # the dither point follows the code it differs from by the dither alone
     lappend codes [code $pvt 8 0 32] [code $pvt 8 7 32] [code $pvt 8 4 0] [code $pvt 8 4 64] \
         [code $pvt 8 4 32] [code $pvt 8 4 32 1]
-    return [with_dither [measure_codes $folder $codes 0.85e-9 -step 4e-12]]
+    return [with_dither [measure_codes $folder $codes 0.85e-9 auto -step 4e-12]]
 }
 
 # Law around one code, for the loop's gain; 2 ps steps, as the gains are small differences. The fine
@@ -145,9 +156,7 @@ proc local_fit {folder pvt coarse mid} {
     set m_next [expr {$mid < 7 ? $mid + 1 : $mid - 1}]
     set codes [list [code $pvt $coarse $mid 32] [code $pvt $coarse $mid 32 1] [code $pvt $coarse $mid 16] \
         [code $pvt $coarse $mid 48] [code $pvt $coarse $m_next 32] [code $pvt $c_next $mid 32]]
-    set settle 0.45e-9
-    return [with_dither [::dco::measure $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $folder $codes \
-        -window [expr {$settle + 1.2e-9}] -settle $settle -step 2e-12]]
+    return [with_dither [measure_codes $folder $codes 1.2e-9 0.45e-9 -step 2e-12]]
 }
 
 # Fit with the dither gain taken from the one pair of codes that differ by the dither alone. In the

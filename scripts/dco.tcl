@@ -314,6 +314,12 @@ proc ::dco::read_table {file} {
 # Simulates the dco with its out_buf loads over a list of codes (dicts coarse mid fine dither)
 # and returns one dict per code: code period frequency power power_buf cycles
 proc ::dco::measure {header netlist folder codes args} {
+    return [finish [start $header $netlist $folder $codes {*}$args]]
+}
+
+# The two halves of measure: start writes the deck and starts ngspice in the background, finish waits
+# for it and reads the windows, so that several sweeps can run at once in folders of their own.
+proc ::dco::start {header netlist folder codes args} {
     set options [dict create start 0.3e-9 window 1.5e-9 settle 0.3e-9 edge 20e-12 enable 50e-12 \
         step 2e-12 resistance 1000 load 10e-15]
     foreach {key value} $args {
@@ -328,6 +334,7 @@ proc ::dco::measure {header netlist folder codes args} {
     variable osdi
     if {![file readable $osdi]} { error "cannot read $osdi" }
 
+    set folder [file normalize $folder]
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1\nosdi $osdi"
@@ -336,21 +343,27 @@ proc ::dco::measure {header netlist folder codes args} {
     set handle [open [file join $folder dco_sweep.sp] w]
     puts -nonewline $handle $text
     close $handle
-    file delete -force [file join $folder wave.txt]
+    foreach file {wave.txt cpu.txt status.txt status.tmp} { file delete -force [file join $folder $file] }
+    set script "cd [list $folder] && /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b dco_sweep.sp > dco_sweep.log 2>&1;\
+        echo \$? > status.tmp && mv status.tmp status.txt"
+    exec bash -c $script &
+    return [dict create folder $folder codes $codes options $options stop $stop began [clock milliseconds]]
+}
 
-    set here [pwd]
-    cd $folder
-    file delete -force cpu.txt
-    set began [clock milliseconds]
-    set status [catch {exec /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b dco_sweep.sp >& dco_sweep.log} message]
-    cd $here
+proc ::dco::finish {run} {
+    dict with run {}
+    set done [file join $folder status.txt]
+    while {![file exists $done]} { after 200 }
     variable run_seconds
     set run_seconds [expr {$run_seconds + ([clock milliseconds] - $began) / 1000.0}]
+    set handle [open $done]
+    set status [string trim [read $handle]]
+    close $handle
     set log [file join $folder dco_sweep.log]
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {$status} { error "ngspice failed ($message), see $log" }
+    if {$status ne "0"} { error "ngspice failed (exit status $status), see $log" }
     variable cpu_seconds
     set handle [open [file join $folder cpu.txt]]
     set times [string trim [read $handle]]
