@@ -180,11 +180,14 @@ proc ::core::deck {settings {phase run}} {
     lappend lines ""
     # The detector's devices have no voltage limiting, and ngspice restarts a failed step of an OSDI device
     # from the failed iterate, so one Newton step that diverges through the StrongARM's regeneration stops
-    # the run. Steps of 1 ps from 20 ps ahead of each reference edge, rising and falling, to 120 ps past it
-    # cover the regeneration (under 50 ps at every corner) and the precharge.
+    # the run. Steps of 1 ps from 20 ps ahead of each reference edge, rising and falling, avoid that; 120 ps
+    # past the falling edge covers the precharge. Past the rising edge they last 400 ps, because the code
+    # updates of the first RSS copies fall there: with 120 ps the transistor loop slewed 0.3 ps a cycle
+    # faster than the model after the step bench's 20 ps step, against 0.23 ps, and step_error_pct at tt
+    # went from 26.4% to 32.8%.
     lappend lines "* time steps around the reference edges"
     lappend lines ".model pacing step_pacer tfirst=$ref_delay period=$tref offset=[format %.6g $high]\
-        before=20p after=120p step_in=1p step_out=$maxstep"
+        before=20p after=400p after_offset=120p step_in=1p step_out=$maxstep"
     lappend lines "Npace pace pacing"
     lappend lines ""
     lappend lines ".options method=trap"
