@@ -18,6 +18,7 @@ module refclk(out, vdd, vss);
   parameter real step_past = 20e-15 from (0:inf);
   parameter real step_before = 2e-12 from (0:inf);
   parameter real step_max = 100e-12 from (0:inf);
+  parameter integer guard_fall = 0 from [0:1];
 
   real half, phi, steep, dist, ramp;
 
@@ -38,7 +39,9 @@ module refclk(out, vdd, vss);
     V(out, vss) <+ half * (1.0 + tanh(steep * sin(2.0 * `M_PI * phi)));
 
     dist = 1.0 - (phi - floor(phi));
-    // time points just before and just past every rising edge
+    if (guard_fall == 1 && dist > 0.5)
+      dist = dist - 0.5;
+    // time points just before and just past every rising edge, and every falling one with guard_fall
     if (dist / fref > 1.5 * step_before)
       $bound_step(min(step_max, dist / fref - step_before));
     else

@@ -217,9 +217,9 @@ proc ::model::deck {params} {
     set align [alignment $params]
     dict with params {}
     set rss [dict get $align ph_rss]
-    # Only the divider's clock needs its edges exactly, for the detector; the output edges are read from the
-    # phase, and the RSS chain's update instants move the phase by well under a femtosecond per ps.
-    set guard [expr {1 << $ph_div}]
+    # The divider's clock and the RSS chain's clock get time points just past their edges; the output edges
+    # are read from the phase.
+    set guard [expr {(1 << $ph_div) | (1 << $rss)}]
     set stop [expr {$t_first + $cycles / $fref + 0.5 / $fref}]
     set bits [bank_bits $pvt $coarse $mid $integ $sd $fine $dither]
     set code_nets {pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2 row0 row1 row2 row3
@@ -244,9 +244,13 @@ proc ::model::deck {params} {
     lappend d ""
     lappend d "* Supply and reference"
     lappend d "vsupply vdd 0 {vdd}"
+    # The reference's falling edges get time points too. The logic launches the divider restart from
+    # them, and with the falling edge seen up to a 25 ps step late, d_cosim once lost that output change
+    # (fast, N = 18, start phase 0.5): the Verilog side released the restart, the divider never saw it,
+    # and fb stayed high from reset.
     lappend d ".model reference refclk fref=[seconds $fref] tfirst=[seconds $t_first]\
         trise=[seconds $ref_rise] pm_amp=[seconds $pm_amp] pm_freq=[seconds $pm_freq]\
-        step_size=[seconds $ref_step] step_at=[seconds $ref_step_at] step_past=[seconds $step_past]"
+        step_size=[seconds $ref_step] step_at=[seconds $ref_step_at] step_past=[seconds $step_past] guard_fall=1"
     lappend d "Nref ref vdd 0 reference"
     lappend d ""
     lappend d "* DCO"
