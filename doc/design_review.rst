@@ -329,9 +329,11 @@ revision answers; the others stand on ``signoff/pending``.
      - critical
      - Budgets a corner of dco 10, model 30, loop 60 and step 65 CPU minutes. The model DCO's steps end just
        past its divider clock's edges and its output edges are read from its phase, which takes 57% of the
-       Newton iterations out of a model run. The transistor decks keep 1 ps steps to 120 ps past each
-       reference edge instead of 400 ps, the ``loop`` bench compares 20 cycles, the ``loop`` and ``step``
-       benches find their code by a short search, and the unit tests run beside the sign-off.
+       Newton iterations out of a model run. The ``loop`` bench compares 20 cycles, the calibration averages
+       one reference cycle, the ``loop`` and ``step`` benches find their code by a short search and split their
+       DCO sweeps in two, and the unit tests run beside the sign-off. Shorter 1 ps windows around the
+       reference edges were tried and not kept, because they moved the ``step`` figure
+       (``doc/notes/loop-update-step.md``).
      - CI_RESULT
    * - C6
      - The README's lock-transient plot was the first build's open-loop ramp, shown as the loop's lock.

@@ -2,10 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Two windows a period, from `before` ahead of the edges at tfirst and tfirst + offset to `after` past the
-// first and `after_offset` past the second. The steps are bounded rather than forced by breakpoints,
-// because ngspice restarts at a tenth of the spacing after every breakpoint and a paced source of
-// breakpoints costs several times more.
+// Two windows a period, at tfirst and tfirst + offset, each from `before` ahead of the edge to `after`
+// past it. The steps are bounded rather than forced by breakpoints, because ngspice restarts at a tenth
+// of the spacing after every breakpoint and a paced source of breakpoints costs several times more.
 module step_pacer(p);
   inout p;
   electrical p;
@@ -15,7 +14,6 @@ module step_pacer(p);
   parameter real offset = 2e-9;
   parameter real before = 20e-12 from [0:inf);
   parameter real after = 400e-12 from [0:inf);
-  parameter real after_offset = 400e-12 from [0:inf);
   parameter real step_in = 1e-12 from (0:inf);
   parameter real step_out = 4e-12 from (0:inf);
 
@@ -28,7 +26,7 @@ module step_pacer(p);
     x = $abstime - tfirst + before;
     a = x - period * floor(x / period);
     b = (x - offset) - period * floor((x - offset) / period);
-    if (a < before + after || b < before + after_offset) begin
+    if (a < before + after || b < before + after) begin
       $bound_step(step_in);
     end else begin
       to_next = min(period - a, period - b);

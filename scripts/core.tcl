@@ -180,14 +180,13 @@ proc ::core::deck {settings {phase run}} {
     lappend lines ""
     # The detector's devices have no voltage limiting, and ngspice restarts a failed step of an OSDI device
     # from the failed iterate, so one Newton step that diverges through the StrongARM's regeneration stops
-    # the run. Steps of 1 ps from 20 ps ahead of each reference edge, rising and falling, avoid that; 120 ps
-    # past the falling edge covers the precharge. Past the rising edge they last 400 ps, because the code
-    # updates of the first RSS copies fall there: with 120 ps the transistor loop slewed 0.3 ps a cycle
-    # faster than the model after the step bench's 20 ps step, against 0.23 ps, and step_error_pct at tt
-    # went from 26.4% to 32.8%.
+    # the run. Steps of 1 ps from 20 ps ahead of each reference edge to 400 ps past it, through the
+    # regeneration and the precharge, avoid that. The code updates at the first RSS copies fall in the
+    # window past the rising edge too, and shorter windows moved the step bench's figure
+    # (doc/notes/loop-update-step.md).
     lappend lines "* time steps around the reference edges"
     lappend lines ".model pacing step_pacer tfirst=$ref_delay period=$tref offset=[format %.6g $high]\
-        before=20p after=400p after_offset=120p step_in=1p step_out=$maxstep"
+        before=20p after=400p step_in=1p step_out=$maxstep"
     lappend lines "Npace pace pacing"
     lappend lines ""
     lappend lines ".options method=trap"

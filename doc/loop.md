@@ -60,7 +60,8 @@ cell input each. Twelve boot pulses on the logic's `clk_ref` carry the start fil
 first reference edge.
 
 The deck's time step is at most 2 ps, and 1 ps from 20 ps ahead of each reference edge, rising and falling, to
-120 ps past it (`model/step_pacer.va`), which covers the StrongARM's regeneration (under 50 ps at every corner). The StrongARM's devices have no voltage limiting, and a Newton step through
+400 ps past it (`model/step_pacer.va`). Shorter windows moved the step bench's figure, because the code updates
+of the first RSS copies fall in them (`doc/notes/loop-update-step.md`). The StrongARM's devices have no voltage limiting, and a Newton step through
 its regeneration or its precharge that diverges stops the run, because ngspice restarts a rejected step of an OSDI
 device from the failed iterate (`doc/notes/loop-time-step.md`). The steps are bounded by the pacer rather than
 forced by breakpoints, which ngspice follows with much shorter steps, and the reference is the model's

@@ -1,36 +1,39 @@
-# CI time with the transistor benches
+# CI time
 
-The clean-clone CI run of commit 5638151 took about 79 minutes on 8 cores with the `step` bench stopping early at
-slow and fast. Run through, a landing of the same design took 117 minutes, close to the 120-minute limit.
+CI must stay well under 90 minutes on 8 cores, and the bench budgets a corner are dco 10, model 30, loop 60 and
+step 65 CPU minutes. The clean-clone CI run of commit 5807048 took 127.5 minutes, with 784 CPU minutes of
+benches: step 92 to 99 a corner, loop 72 to 80 and model 50 to 53.
 
-Two things set that time. signoff takes its jobs in the order of the specification's rows, eight at once by
-default, so the three `step` runs, the longest, queued behind the DCO, model and loop runs and the fast one
-started about 40 minutes in. And the fast corner already ran at 2 ps, so its `step` run alone took 76 CPU
-minutes.
+## Where the time goes
 
-Three changes went in:
+Three quarters of it is transistor runs. In the whole transistor deck (3,911 equations, about 1,500 BSIM-CMG
+devices) 87% of the time is the device load, every time point is at the step bound (2 ps, 1 ps in the paced
+windows), and a time point takes 3.2 Newton iterations. Looser `vntol`, `abstol` or `reltol`, or gear
+integration, changed the iterations of a 0.5 ns piece by under 3%, so a transistor run costs its simulated time
+and nothing else moves it much. The `loop` run at tt simulated 103.5 ns at 1.64 ns a CPU minute, and the
+`step` run 135.5 ns.
 
-- `make check` runs signoff with twelve jobs on the eight cores, so the model, loop and step runs of all three
-  corners start at once and share the machine.
-- The block benches run at the cost of what they measure (divider lanes one a run, step ceilings from the clock
-  period, runs ending after the last measure), which takes 20 to 78% off each, and halves the divider fault's
-  three reruns.
-- The CI log prints the CPU minutes that each command bench reports, since wall minutes run long while twelve
-  jobs share eight cores.
+The model runs spent most of their time points around the edges of the guarded DCO phases: 29 time points a
+DCO period, a quarter of them rejected, against 10 steps of 25 ps.
 
-Moving the `loop` and `step` benches to 2 ps at every corner (`doc/notes/loop-step-size.md`) adds about a quarter
-to their tt and slow runs, but not to the longest job, the fast `step` run. Each `step` run now takes 73 to 78
-CPU minutes on a loaded machine, most of it 135 ns of transistor run at about 2 simulated ns per CPU minute, and
-that sets the floor of the sign-off's time.
+The CPU time of one run also depends on the machine's load. The same 317-cycle model run took 12.4 CPU seconds
+on a quiet machine and 25 to 31 with seven other runs going, and a transistor calibration run 159 against 354.
+The figures below are from runs with four to eight others going, as in CI.
 
-The clean-clone CI run of commit 26b5dca, with these changes and every transistor run at 2 ps, took 113
-minutes, over the 90-minute target: 6 before the sign-off, 104 for the spec phase and 4 for the planted faults
-(8 before). Its benches took 697 minutes, the `step` runs 79 to 85 CPU minutes each and the `loop` runs 65 to 69.
-With twelve jobs the model runs shared the cores with the transistor runs for their first hour, so every job ran
-slower and the `step` runs ended at the end of the spec phase. The model bench now runs at a lower priority
-(`nice`), so that the six transistor runs keep a core each and the model runs take what is left; that change has
-not been through a CI run yet.
+## What changed
 
-One lever is left. The 1 ps windows were needed against runs that stopped on the reference source's corners,
-which the smooth reference now removes, so a run at 2 ps without them may hold and would take about a sixth off
-every transistor run.
+| Change | Effect on cost | Effect on figures | Kept |
+|---|---|---|---|
+| Model DCO: steps end just past the divider and RSS clock edges, output edges read from the DCO's phase, reference falling edges guarded | a 60-cycle run 45,808 Newton iterations against 105,882; `model` bench at tt 28.2 CPU minutes with the divider clock guarded alone | fb error within 0.014 ps of the old model over 60 cycles; lock time, bandwidths and DCO figures of the `model` bench at tt within their run-to-run spread | yes |
+| 1 ps steps to 120 ps past both reference edges, not 400 | 11.6% fewer time points | `loop` at tt: TIE 1.05 (1.00), static phase error 0.22 (0.18); `step` at tt 32.8% (26.4%) | no, `doc/notes/loop-update-step.md` |
+| 1 ps steps to 120 ps past the falling edge only | STEP_FALL_COST | STEP_FALL_FIGURES | STEP_FALL_KEPT |
+| 20 compared cycles in the `loop` bench, not 24 | 16 ns of transistor run | the lock judgement and the figures use all 20 | yes |
+| Calibration over one reference cycle from 1.5 ns, not two | 5.85 ns calibration run, not 10.43 | the mean period within 0.3 and 0.7 fs of two cycles (1/64 LSB is 0.68 fs); the anchor fb edge within 0.017 ps | yes |
+| Transistor runs end 0.2 ns past the fb edge that closes the last compared cycle | 0.4 of a cycle | none, the data used ends there | yes |
+| Start code of `loop` and `step` by a short search, not the sequencer from reset | no reset run and no band fit | the same code at tt, slow and fast as the search of one fit finds | yes |
+| DCO sweeps as two halves at once | the waiting before a transistor run halves | the law moved by 0.05% (tf) | yes |
+| Unit tests beside the sign-off | about 6 minutes off the wall time | none | yes |
+
+## Result
+
+CI_RESULT
