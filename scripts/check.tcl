@@ -20,11 +20,11 @@ proc run_streamed {command} {
 set passed 0
 set failed 0
 
-# The unit tests run beside the sign-off, whose longest benches set the time of the whole check; their
-# output is printed once the sign-off is done.
+# The unit tests run beside the sign-off, at a lower priority than its transistor runs, which set the time
+# of the whole check; their output is printed once the sign-off is done.
 set unit_log [file join build unit_tests.log]
 file mkdir build
-set unit_pipe [open |[list tclsh tests/all.tcl >& $unit_log] w]
+set unit_pipe [open |[list nice -n 10 tclsh tests/all.tcl >& $unit_log] w]
 
 # sign-off, whole. Twelve jobs on the eight cores start the model, loop and step runs of all three corners
 # at once: signoff takes its jobs in the order of the rows, and the step runs, the longest of all, would
