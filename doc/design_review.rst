@@ -334,12 +334,15 @@ revision answers; the others stand on ``signoff/pending``.
        DCO sweeps in two, and the unit tests run beside the sign-off. Shorter 1 ps windows around the
        reference edges were tried and not kept, because they moved the ``step`` figure
        (``doc/notes/loop-update-step.md``).
-     - CI_RESULT
+     - CI log's CPU table. The clean-clone run of a759f44 ran the spec items in 89.5 minutes with 593 minutes of
+       benches, and ``step`` stayed over its budget at 75.5 to 82.6 CPU minutes a corner, so ``ci_time`` stands
+       on ``signoff/pending`` (``doc/notes/ci-time.md``).
    * - C6
      - The README's lock-transient plot was the first build's open-loop ramp, shown as the loop's lock.
      - minor
      - Drawn again from the current ``loop`` run at tt, which the README names.
-     - PLOT_RESULT
+     - ``doc/plots/lock_transient.png``, drawn by ``scripts/plot_lock.tcl`` from the tt ``loop`` run of the
+       clean-clone CI run of a759f44, whose title names it.
    * - C7
      - The transistor runs print ``logic_lock_flag`` 0 beside ``locked`` 1 with no word why.
      - minor
@@ -352,7 +355,8 @@ revision answers; the others stand on ``signoff/pending``.
        described as eight cycles where the bench averages two.
      - critical
      - Budgets of C1, with the longest single bench budgeted as well as the total; the CI table prints every
-       bench's CPU minutes against its budget; ``doc/loop.md`` describes the two-cycle calibration.
+       bench's CPU minutes against its budget; ``doc/loop.md`` describes the calibration, now over one reference
+       cycle.
      - CI log's CPU table.
    * - V2
      - At the next gear (Kp 2, Ki 1/4 LSB) the 20 ps response crosses near cycle 14 and peaks near cycles 19 to

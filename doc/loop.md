@@ -79,17 +79,19 @@ wrong sign or a detector offset that the model lacks drifts against the model an
 
 ## Results by corner
 
-The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, from the clean-clone CI
-run of commit 26b5dca:
+The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, from the spec items of
+a `.ci/run` on a clean clone of commit a759f44:
 
 | Corner | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | Drift against the model (ps) | step_error_pct |
 |---|---|---|---|---|---|---|
-| tt | 1 | 1.00 | 0.18 | 0.98 | -0.14 | 26.4 |
-| slow | 0 | not printed | not printed | 0.84 | -2.82 | 4.1 |
-| fast | 1 | 1.86 | 0.33 | 1.23 | -0.60 | 19.8 |
+| tt | 1 | 1.20 | 0.15 | 0.98 | -0.02 | 6.6 |
+| slow | 0 | not printed | not printed | 0.84 | -2.57 | 26.0 |
+| fast | 1 | 1.25 | 0.04 | 1.23 | -0.53 | 38.7 |
 
 At slow the detector's offset, which the model lacks, holds the transistor loop about 1 ps away from the model
-(`doc/notes/loop-slow-drift.md`). At tt the transistor loop slews about 15% faster than the model after the step.
+(`doc/notes/loop-slow-drift.md`). The step figure depends on the state that the transistor run starts from: the
+same tt bench read 26.4% in the CI run of 5807048, whose handover differed, and fast read 19.8% there
+(`doc/notes/loop-update-step.md`).
 
 ## Step bench
 

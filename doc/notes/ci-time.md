@@ -26,7 +26,7 @@ The figures below are from runs with four to eight others going, as in CI.
 |---|---|---|---|
 | Model DCO: steps end just past the divider and RSS clock edges, output edges read from the DCO's phase, reference falling edges guarded | a 60-cycle run 45,808 Newton iterations against 105,882; `model` bench at tt 28.2 CPU minutes with the divider clock guarded alone | fb error within 0.014 ps of the old model over 60 cycles; lock time, bandwidths and DCO figures of the `model` bench at tt within their run-to-run spread | yes |
 | 1 ps steps to 120 ps past both reference edges, not 400 | 11.6% fewer time points | `loop` at tt: TIE 1.05 (1.00), static phase error 0.22 (0.18); `step` at tt 32.8% (26.4%) | no, `doc/notes/loop-update-step.md` |
-| 1 ps steps to 120 ps past the falling edge only | STEP_FALL_COST | STEP_FALL_FIGURES | STEP_FALL_KEPT |
+| 1 ps steps to 120 ps past the falling edge only | 5.7% fewer time points | `step` at tt 12.1% against 16.3% from the same start | no, `doc/notes/loop-update-step.md` |
 | 20 compared cycles in the `loop` bench, not 24 | 16 ns of transistor run | the lock judgement and the figures use all 20 | yes |
 | Calibration over one reference cycle from 1.5 ns, not two | 5.85 ns calibration run, not 10.43 | the mean period within 0.3 and 0.7 fs of two cycles (1/64 LSB is 0.68 fs); the anchor fb edge within 0.017 ps | yes |
 | Transistor runs end 0.2 ns past the fb edge that closes the last compared cycle | 0.4 of a cycle | none, the data used ends there | yes |
@@ -36,4 +36,20 @@ The figures below are from runs with four to eight others going, as in CI.
 
 ## Result
 
-CI_RESULT
+The spec items of a `.ci/run` on a clean clone of commit a759f44 took 89.5 minutes, and the CI run of commit
+08b9f7d, which adds only the lower priorities, took 100.3 minutes in all. The benches of the a759f44 run took
+593 minutes, where the block benches that print no CPU time count their wall minutes:
+
+| Bench | tt | slow | fast | Budget |
+|---|---|---|---|---|
+| dco | 8.3 | 7.6 | 8.6 | 10 |
+| model | 27.7 | 25.8 | 29.6 | 30 |
+| loop | 54.7 | 51.4 | 56.5 | 60 |
+| step | 79.3 | 75.5 | 82.6 | 65 |
+
+The `step` bench is still over its budget at every corner, and it sets CI's time: its transistor run at fast
+simulated 133.3 ns in 73.7 CPU minutes (1.81 ns a CPU minute), after 10.5 minutes of DCO sweeps, settling and
+calibration. At Kp 1 and Ki 1/8 LSB the response needs 32 compared cycles (128 ns), and with the bench's other
+8.9 CPU minutes the step fits 65 only at about 2.4 ns a CPU minute. The levers that would give that either move
+the `step` figure by more than a tenth of its limit (shorter 1 ps windows) or run the period long in place (a
+4 ps step, `doc/notes/loop-step-size.md`). `ci_time` stays on `signoff/pending`.
