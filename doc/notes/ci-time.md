@@ -33,6 +33,7 @@ The figures below are from runs with four to eight others going, as in CI.
 | Start code of `loop` and `step` by a short search, not the sequencer from reset | no reset run and no band fit | the same code at tt, slow and fast as the search of one fit finds | yes |
 | DCO sweeps as two halves at once | the waiting before a transistor run halves | the law moved by 0.05% (tf) | yes |
 | Unit tests beside the sign-off | about 6 minutes off the wall time | none | yes |
+| `loop` runs at a lower priority than `step` | the `step` runs' sweeps and calibrations, about 10 of their first minutes, share the cores with fewer runs | none | yes |
 
 ## Result
 
