@@ -232,7 +232,10 @@ if {$mode ni {model loop step} || ![string is integer -strict $cycles] || $cycle
     error "usage: loop.tcl model|loop|step ?--cycles N? (N at least 20)"
 }
 
-# The step bench runs at Kp 1 and Ki 1/8 LSB, two cycles before a 20 ps reference step and 30 after it
+# The step bench runs at Kp 1 and Ki 1/8 LSB, two cycles before a 20 ps reference step and 30 after it.
+# Both runs hold the logic at the handed-over state until the step's decision is the first one taken. A
+# decision near zero error goes either way in either run, and each one that differs leaves the two
+# integrators 1/8 LSB apart for the rest of the response, a slope of about 0.1 ps a cycle.
 set gains {kp_shift 3 ki_shift 6}
 set step_lead 2
 set step_cycles 30
@@ -532,6 +535,9 @@ set ref_delay [expr {$fb_anchor - $error_start - $ref_latency - $tref}]
 set first_compared [expr {$ref_delay + $ref_latency + $tref}]
 dict set settings ref_delay $ref_delay
 dict set settings release_at [expr {$first_compared - 0.5 * $tref}]
+if {$mode eq "step"} {
+    dict set settings release_at [expr {$first_compared + ($step_lead + 0.5) * $tref}]
+}
 # the run ends just past the fb edge that closes the last compared cycle, which the edge counts and the
 # last TIE and power window need
 dict set settings tstop [expr {$first_compared + $cycles * $tref + 0.2e-9}]
@@ -549,7 +555,9 @@ set params [dict merge [model_params $local $n [file join $dir model replay] rep
     [::model::restart_params $handover] [dict create cycles [expr {$cycles + 1}]]]
 if {$mode eq "step"} {
     dict set params ref_step $step_size
-    dict set params ref_step_at [expr {[dict get [::model::merge $params] t_first] + ($step_lead - 0.4) / $fref}]
+    set t_first [dict get [::model::merge $params] t_first]
+    dict set params ref_step_at [expr {$t_first + ($step_lead - 0.4) / $fref}]
+    dict set params release [expr {$t_first + ($step_lead + 0.5) / $fref}]
 }
 set replay [model_run $params]
 set replay_edges [::model::edges $replay]

@@ -26,7 +26,7 @@ proc ::model::defaults {} {
         fine auto dither auto \
         phase_error 3e-12 \
         cycles 200 \
-        step_past 20e-15 \
+        step_past 20e-15 release 780e-12 \
         wave loop.dat state sear_state.txt preset_file sear_preset.txt]
 }
 
@@ -298,7 +298,7 @@ proc ::model::deck {params} {
     set boot_count [expr {$start eq "reset" ? 6 : 12}]
     lappend d "* Start-up of the logic"
     lappend d "vrst rst_a 0 pwl(0 0 20p 0 21p {vdd})"
-    lappend d "vpreset preset_a 0 pwl(0 {vdd} 780p {vdd} 781p 0)"
+    lappend d "vpreset preset_a 0 pwl(0 {vdd} [seconds $release] {vdd} [seconds [expr {$release + 1e-12}]] 0)"
     lappend d "vbootclk bootclk_a 0 pwl([pulse_train $boot_count 40 60 20])"
     lappend d "vbootupd bootupd_a 0 pwl(0 0 820p 0 821p {vdd} 840p {vdd} 841p 0)"
     lappend d "abridge_boot \[rst_a preset_a bootclk_a bootupd_a\] \[rst_n preset bootclk bootupd\]\
