@@ -77,6 +77,16 @@ test restart-repeats {restart from a settled state follows the original edges} -
     expr {$worst < 0.05e-12}
 } -result 1
 
+# A run held until 2.5 cycles after its first edge keeps the preset integrator through edges 0 to 2,
+# although it starts 5 ps late, and moves it at edge 3
+test release-held {the logic holds the preset state until the release} -body {
+    set result [::model::run [list dir [file join $folder held] cycles 6 phase_error 5e-12 \
+        release [expr {1e-9 + 2.5 / 250e6}]]]
+    set integs {}
+    foreach k {0 1 2 3} { lappend integs [dict get [::model::settled_state $result $k] integ] }
+    list [lrange $integs 0 2] [expr {[lindex $integs 3] != 2048}]
+} -result {{2048 2048 2048} 1}
+
 # The DCO alone with white period jitter: the edge time error over k cycles has variance k sigma^2
 source [file join $root scripts dco_noise.tcl]
 

@@ -98,7 +98,12 @@ same tt bench read 26.4% in the CI run of 5807048, whose handover differed, and 
 The step bench repeats the loop bench's steps 1 to 3 and then runs at Kp 1 and Ki 1/8 LSB, written through the
 start file, for two reference cycles and 30 more after a 20 ps delay of every later reference edge. The model runs
 from the same state with the same gains and the same step. Both references are the same `refclk` source, which
-makes the step as a phase ramp between two edges. `step_error_pct` is the largest difference between the two phase-error trajectories over the 30 cycles, as
+makes the step as a phase ramp between two edges. Both runs hold the logic at the handed-over state through the
+two cycles before the step and release it so that the decision at the step's edge is the first one it takes.
+Near zero error a decision can go either way in either run, and every decision that differs leaves the two
+integrators 1/8 LSB apart for the rest of the response, which shows as a constant slope of about 0.1 ps a cycle
+between the trajectories. In the CI run of a759f44, with the loop closed from the handover, the two runs took
+different decisions before the step, and `step_error_pct` read 6.6%, 26.0% and 38.7% at tt, slow and fast. `step_error_pct` is the largest difference between the two phase-error trajectories over the 30 cycles, as
 a share of the step, from `::measure::step_error`. At that gear each decision moves the phase by about 0.75 ps,
 so the 30 cycles show the loop's gain and sign well beyond its limit cycle, although the step is not fully
 corrected. A run whose error does not fall by the step at the step's cycle, within a quarter, is an error, and a

@@ -146,6 +146,7 @@ OSDI models and the Icarus image under build/model when a source is newer.
 | `rss_en` | 1 | RSS on |
 | `pvt coarse mid integ sd prbs kp_shift ki_shift early` | 4, auto, auto, auto, 0, 1, 3, 6, 0 | logic and register start state |
 | `phase_error` | 3 ps | fb minus reference at the first edge |
+| `release` | 780 ps | time at which preset falls; until then the logic is written back to the start state at every reference edge, so the loop stays open |
 | `cycles` | 200 | reference cycles after the first edge |
 | `pm_amp`, `pm_freq` | 0, 1 MHz | reference phase modulation |
 | `header`, `osdi_extra`, `vdd` | none, none, 0.7 V | corner header to include, extra OSDI files, supply |
