@@ -23,5 +23,5 @@ than a tenth of the limit apart, so that change was not kept either.
 The slew difference between transistors and model after the step is not the same at every start. From the
 handover of the CI run of 5807048 the transistor loop slewed about 0.23 ps a cycle faster than the model
 (26.4%); from the handover that the short code search gives at tt it slewed with the model, and the largest
-difference, 3.3 ps, came after the crossing (16.3%). Steps of 1 ps through every update, at whatever copy, are
-the next thing to try against it.
+difference, 3.3 ps, came after the crossing (16.3%). That dependence comes from the decisions before the step,
+not from the time step (`doc/notes/step-start-decisions.md`).

@@ -1,0 +1,21 @@
+# Step response set by the decisions before the step
+
+In the clean-clone CI run of commit a759f44 the `step` bench read 6.6% at tt, 26.0% at slow and 38.7% at fast,
+and earlier runs of the same bench moved between 4% and 33% with small changes to the start. After the step the
+transistor loop slewed faster than the model by a nearly constant slope.
+
+The fine array is not the cause. Its single-unit steps around the operating code, measured in the `dco` deck at
+fast (setting 1, band 5, mid 4, fine 28 to 35), are 49.6 to 51.5 fs against a fitted LSB of 50.3 fs, and
+44.2 to 43.2 fs at tt (setting 3, band 6, mid 3) against 43.8 fs. The in-place gain agrees too: a fit of each
+run's phase change per cycle on the code of the cycle before gives 0.65 and 0.63 ps a cycle per LSB at tt for
+transistors and model, 0.75 and 0.79 at fast, and 0.64 and 0.59 at slow.
+
+The cause is the decisions in the two cycles before the step. The error there is a few tenths of a ps, so each
+decision goes either way in either run, and every one that differs leaves the integrators 1/8 LSB apart (8
+counts) for the whole response, which is a slope of about 0.1 ps a cycle between the trajectories. At the
+step's edge the transistor integrator, less its calibration correction, stood 0, 16 and 32 counts above the
+model's at tt, slow and fast, in the order of the three figures.
+
+Both runs now hold the logic at the handed-over state through the two cycles before the step and release it
+so that the decision at the step's edge is the first one taken (model parameter `release`). From there the
+decisions of the two runs are the same until the error comes back near zero.
