@@ -6,7 +6,7 @@ transistor loop slewed faster than the model by a nearly constant slope.
 
 The fine array is not the cause. Its single-unit steps around the operating code, measured in the `dco` deck at
 fast (setting 1, band 5, mid 4, fine 28 to 35), are 49.6 to 51.5 fs against a fitted LSB of 50.3 fs, and
-44.2 to 43.2 fs at tt (setting 3, band 6, mid 3) against 43.8 fs. The in-place gain agrees too: a fit of each
+43.2 to 44.2 fs at tt (setting 3, band 6, mid 3) against 43.8 fs. The in-place gain agrees too: a fit of each
 run's phase change per cycle on the code of the cycle before gives 0.65 and 0.63 ps a cycle per LSB at tt for
 transistors and model, 0.75 and 0.79 at fast, and 0.64 and 0.59 at slow.
 
