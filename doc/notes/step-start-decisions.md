@@ -19,3 +19,10 @@ model's at tt, slow and fast, in the order of the three figures.
 Both runs now hold the logic at the handed-over state through the two cycles before the step and release it
 so that the decision at the step's edge is the first one taken (model parameter `release`). From there the
 decisions of the two runs are the same until the error comes back near zero.
+
+With the hold the `step` bench read 5.9%, 9.6% and 13.1% at tt, slow and fast (commit 11f5160, one bench a
+corner). Most of what is left builds up during the hold. The held code is the integrator's whole LSB with a
+fixed dither bit, and the calibration's correction of a fraction of an LSB moves the transistor's held code by
+a whole one or none, so in the hold the two runs differ by up to about 0.7 LSB (0.43 ps a cycle at slow and
+fast). Giving the correction to the model's period instead of the transistor's integrator would start both runs
+from the same code.
