@@ -20,7 +20,7 @@ Both runs now hold the logic at the handed-over state through the two cycles bef
 so that the decision at the step's edge is the first one taken (model parameter `release`). From there the
 decisions of the two runs are the same until the error comes back near zero.
 
-With the hold the `step` bench read 5.9%, 9.6% and 13.1% at tt, slow and fast (commit 11f5160, one bench a
+With the hold the `step` bench read 5.9%, 9.6% and 13.1% at tt, slow and fast (commit e0447bd, one bench a
 corner). Most of what is left builds up during the hold. The held code is the integrator's whole LSB with a
 fixed dither bit, and the calibration's correction of a fraction of an LSB moves the transistor's held code by
 a whole one or none, so in the hold the two runs differ by up to about 0.7 LSB (0.43 ps a cycle at slow and
