@@ -337,6 +337,17 @@ revision answers; the others stand on ``signoff/pending``.
      - CI log's CPU table. The clean-clone run of a759f44 ran the spec items in 89.5 minutes with 593 minutes of
        benches, and ``step`` stayed over its budget at 75.5 to 82.6 CPU minutes a corner, so ``ci_time`` stands
        on ``signoff/pending`` (``doc/notes/ci-time.md``).
+   * - C3
+     - After the 20 ps step the transistor loop slewed faster than the model by a nearly constant 0.2 to 0.26
+       ps a cycle, 26% of the step at tt and 20% at fast, and the figure moved with the start state.
+     - major
+     - The fine array's single-unit steps around the operating code agree with the fitted LSB within 2.5%, and
+       so does the gain in place. The slope came from decisions near zero error before the step, which went
+       differently in the two runs and left their integrators 1/8 LSB apart for each. Both runs now hold the
+       logic at the handed-over state until the step's decision is the first one taken
+       (``doc/notes/step-start-decisions.md``).
+     - ``step`` bench at every corner: 5.9%, 9.6% and 13.1% at tt, slow and fast; ``tests/model.test``
+       release-held.
    * - C6
      - The README's lock-transient plot was the first build's open-loop ramp, shown as the loop's lock.
      - minor
