@@ -323,43 +323,67 @@ if {$mode eq "model"} {
 
     # closed-loop bandwidth at N = 14, 16 and 18 from the law fitted where the sequencer settled, at
     # two reference modulation amplitudes, with the DCO noise present
-    set worst {}
-    set worst_margin 1e9
-    set agree 1
+    set tones {2e6 3e6 3.5e6 4e6 4.5e6 5e6 5.5e6}
+    set uncertainty_limit 0.10
+    set bandwidths {}
+    set withheld {}
+    set peaking {}
     foreach n {14 16 18} {
-        if {![dict exists $settled $n]} { set agree 0; continue }
+        if {![dict exists $settled $n]} {
+            lappend withheld "N = $n did not settle from reset"
+            continue
+        }
         lassign [lmap key {pvt coarse mid} {dict get $settled $n $key}] pvt coarse mid
         set local [law [local_fit [file join $dir dco local$n] $pvt $coarse $mid] [dict get $sweep scales]]
         figure fine_lsb_n${n}_mhz [expr {[dict get $local tf] * ($n * $fref) ** 2 / 1e6}]
         figure dither_weight_n${n}_lsb [expr {[dict get $local td] / [dict get $local tf]}]
         set integ [integrator_for $local $n $pvt $coarse $mid]
         set values {}
+        set points {}
         foreach amplitude {2e-12 4e-12} {
-            set params [model_params $local $n [file join $dir model bandwidth${n}_[expr {round($amplitude * 1e12)}]] \
+            set ps [expr {round($amplitude * 1e12)}]
+            set params [model_params $local $n [file join $dir model bandwidth${n}_$ps] \
                 bandwidth pvt $pvt coarse $coarse mid $mid integ $integ jitter $jitter]
-            set band [::model::bandwidth $params {1e6 2e6 3.5e6 5e6 8e6} $amplitude]
+            set band [::model::bandwidth $params $tones $amplitude 3 9 $uncertainty_limit]
             incr ::model_cpu [expr {round([dict get $band cpu_s])}]
-            note "N = $n, [expr {round($amplitude * 1e12)}] ps: transfer [join [lmap point [dict get $band points] {
-                format "%.3g at %.3g MHz" [lindex $point 1] [expr {[lindex $point 0] / 1e6}]}] {, }]"
+            note "N = $n, $ps ps: transfer [join [lmap point [dict get $band points] {
+                lassign $point f gain spread periods
+                format "%.3g (u %.2g) at %.3g MHz over %d periods" $gain $spread [expr {$f / 1e6}] $periods
+            }] {, }]"
+            lappend points {*}[dict get $band points]
+            if {[dict get $band bandwidth] eq ""} {
+                lappend withheld "N = $n, $ps ps: [dict get $band reason]"
+                lappend values {}
+                continue
+            }
             set value [expr {[dict get $band bandwidth] / 1e6}]
-            figure model_bandwidth_n${n}_[expr {round($amplitude * 1e12)}]ps_mhz $value
+            set share [expr {[dict get $band uncertainty] / [dict get $band bandwidth]}]
+            figure model_bandwidth_n${n}_${ps}ps_mhz $value
+            figure model_bandwidth_n${n}_${ps}ps_uncertainty_pct [expr {100 * $share}]
+            if {$share > $uncertainty_limit} {
+                lappend withheld [format "N = %d, %d ps is uncertain by %.1f%%, over %.0f%%" $n $ps \
+                    [expr {100 * $share}] [expr {100 * $uncertainty_limit}]]
+            }
             lappend values $value
+            lappend bandwidths $value
         }
         lassign $values small large
-        set difference [expr {abs($large - $small) / $small}]
-        figure bandwidth_amplitude_difference_n${n}_pct [expr {100 * $difference}]
-        if {$difference > 0.10} { set agree 0 }
-        set margin [expr {min($small - 2.0, 5.0 - $small)}]
-        if {$margin < $worst_margin} {
-            set worst_margin $margin
-            set worst $small
+        if {$small ne "" && $large ne ""} {
+            figure bandwidth_amplitude_difference_n${n}_pct [expr {100 * abs($large - $small) / $small}]
         }
+        dict set peaking $n [::measure::peaking_db $points]
+        figure peaking_n${n}_db [dict get $peaking $n]
     }
-    if {$agree} {
-        figure bandwidth_mhz $worst
+    note "the amplitude differences gate nothing: the detector's gain falls as the test tone widens the error\
+        it sees, so 2 and 4 ps give different bandwidths by nature, and bandwidth_mhz is the one of the six\
+        with the least margin to 2 and 5 MHz"
+    if {[dict size $peaking] > 0} {
+        figure peaking_db [tcl::mathfunc::max {*}[dict values $peaking]]
+    }
+    if {[llength $withheld] == 0 && [llength $bandwidths] == 6} {
+        figure bandwidth_mhz [::measure::least_margin $bandwidths 2.0 5.0]
     } else {
-        note "bandwidth_mhz is not printed: with the DCO noise present the two modulation amplitudes\
-            disagree by more than 10%, so the figure is set by the test signal"
+        note "bandwidth_mhz is not printed: [join $withheld {; }]"
     }
     note "spur_dbc and rss_gain_db are not printed: the DCO disturbances at the update, divider and\
         reference edges are not in the model yet, and the code path alone says nothing of the circuit"

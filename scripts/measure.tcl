@@ -256,9 +256,9 @@ proc ::measure::lock_judgement {counts n errors model_errors decisions} {
         worst_error $worst_error sign_changes $sign_changes drift $drift reasons $reasons]
 }
 
-# Least-squares fit of values = a cos(2 pi f t) + b sin(2 pi f t) + c + d t.
-# Returns the amplitude sqrt(a^2 + b^2) and the phase atan2(-b, a).
-proc ::measure::sine_fit {times values frequency} {
+# Least-squares fit of values = a cos(2 pi f t) + b sin(2 pi f t) + c + d (t - t0) / span, with t0
+# the first time. Returns the coefficients {a b c d} followed by t0 and span.
+proc ::measure::sine_terms {times values frequency} {
     if {[llength $times] != [llength $values] || [llength $times] < 5} {
         error "measure: sine fit needs five or more samples"
     }
@@ -277,8 +277,12 @@ proc ::measure::sine_fit {times values frequency} {
             lset matrix $i 4 [expr {[lindex $matrix $i 4] + $ri * $v}]
         }
     }
-    set solution [solve $matrix]
-    lassign $solution a b
+    return [list {*}[solve $matrix] $t0 $span]
+}
+
+# Amplitude sqrt(a^2 + b^2) and phase atan2(-b, a) of the fit above
+proc ::measure::sine_fit {times values frequency} {
+    lassign [sine_terms $times $values $frequency] a b
     return [list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a)}]]
 }
 
@@ -357,51 +361,133 @@ proc ::measure::interpolate {points t} {
 # the complex components at fm of the output, the reference and the known error, H = (O - X) / (R - X).
 # Without the known error a noisy oscillator's own wander at fm reads as transfer.
 proc ::measure::transfer_known {out_edges ref_edges n fref fm start stop known} {
-    set phasors {}
+    return [dict get [transfer_estimate $out_edges $ref_edges $n $fref $fm $start $stop $known] gain]
+}
+
+# Transfer at fm as above, with its standard uncertainty. The residual is the output displacement
+# less the known error and the fitted sinusoid. Its components at the neighbouring frequencies
+# fm + k/T (k = -2 .. 2 but 0, none below 1.5/T, T the window's span) give the residual's level per
+# quadrature near fm, which is the noise that the fit at fm picks up. The reference is clean and X is
+# known, so the whole uncertainty is that level over |R - X|. Without KNOWN, X is zero.
+proc ::measure::transfer_estimate {out_edges ref_edges n fref fm start stop {known {}}} {
+    set pi [expr {acos(-1)}]
     lassign [displacements $out_edges [expr {$n * $fref}] $start $stop] times values
-    set errors [lmap t $times {interpolate $known $t}]
-    foreach {t v} [list $times $values $times $errors] {
-        lassign [sine_fit $t $v $fm] amplitude phase
-        lappend phasors [list [expr {$amplitude * cos($phase)}] [expr {$amplitude * sin($phase)}]]
+    if {$known ne ""} {
+        set errors [lmap t $times {interpolate $known $t}]
+    } else {
+        set errors [lrepeat [llength $times] 0.0]
     }
-    lassign [displacements $ref_edges $fref $start $stop] times values
-    lassign [sine_fit $times $values $fm] amplitude phase
-    if {$amplitude <= 0} { error "measure: no reference modulation at $fm Hz" }
-    lassign $phasors out error
-    lassign $out outr outi
-    lassign $error xr xi
-    set numerator [expr {hypot($outr - $xr, $outi - $xi)}]
-    set denominator [expr {hypot($amplitude * cos($phase) - $xr, $amplitude * sin($phase) - $xi)}]
-    return [expr {$numerator / $denominator}]
+    set own [lmap v $values x $errors {expr {$v - $x}}]
+
+    # output less known error
+    lassign [sine_terms $times $own $fm] a b c d t0 span
+    set residual [lmap t $times v $own {
+        set angle [expr {2.0 * $pi * $fm * $t}]
+        expr {$v - $a * cos($angle) - $b * sin($angle) - $c - $d * ($t - $t0) / $span}
+    }]
+    lassign [sine_terms $times $errors $fm] xa xb
+
+    # residual level beside fm
+    set squares {}
+    foreach k {-2 -1 1 2} {
+        set f [expr {$fm + $k / $span}]
+        if {$f < 1.5 / $span} continue
+        lassign [sine_terms $times $residual $f] ra rb
+        lappend squares [expr {($ra * $ra + $rb * $rb) / 2.0}]
+    }
+    if {[llength $squares] < 2} { error "measure: the window holds too few periods of $fm Hz for a noise level" }
+    set level [expr {sqrt([tcl::mathop::+ {*}$squares] / [llength $squares])}]
+
+    # reference
+    lassign [displacements $ref_edges $fref $start $stop] ref_times ref_values
+    lassign [sine_terms $ref_times $ref_values $fm] ra rb
+    # a femtosecond floor, since an unmodulated reference still fits a few zeptoseconds
+    if {hypot($ra, $rb) < 1e-15} { error "measure: no reference modulation at $fm Hz" }
+    set input [expr {hypot($ra - $xa, $rb - $xb)}]
+    if {$input <= 0} { error "measure: the reference less the known error has no component at $fm Hz" }
+    return [dict create gain [expr {hypot($a, $b) / $input}] uncertainty [expr {$level / $input}] \
+        noise $level input $input]
 }
 
 # -3 dB frequency from (frequency gain) pairs in any order, gains as magnitudes with unity
 # in band. The crossing is the highest frequency at which the response falls through -3 dB,
 # interpolated in log frequency and dB.
 proc ::measure::bandwidth {points} {
+    return [dict get [bandwidth_estimate [lmap point $points {
+        if {[llength $point] != 2} { error "measure: bandwidth point '$point' is not a pair" }
+        list {*}$point 0.0
+    }]] bandwidth]
+}
+
+# The same from {frequency gain uncertainty} triples, with the crossing's standard uncertainty in Hz
+# propagated from the standard uncertainties of the two points it lies between, taken as independent.
+# Returns bandwidth, uncertainty and the frequencies below and above the crossing.
+proc ::measure::bandwidth_estimate {points} {
     if {[llength $points] < 2} { error "measure: bandwidth needs two or more points" }
     foreach point $points {
-        if {[llength $point] != 2} { error "measure: bandwidth point '$point' is not a pair" }
-        lassign $point f g
-        if {![string is double -strict $f] || ![string is double -strict $g] || $f <= 0 || $g <= 0} {
-            error "measure: bandwidth point '$point' is not positive"
+        if {[llength $point] != 3} { error "measure: bandwidth point '$point' is not a frequency, gain and uncertainty" }
+        lassign $point f g u
+        foreach value $point {
+            if {![string is double -strict $value]} { error "measure: bandwidth point '$point' is not numeric" }
         }
+        if {$f <= 0 || $g <= 0} { error "measure: bandwidth point '$point' is not positive" }
+        if {$u < 0} { error "measure: bandwidth point '$point' has a negative uncertainty" }
     }
     set points [lsort -real -index 0 $points]
     set level [expr {-20.0 * log10(sqrt(2.0))}]
     set found ""
     for {set i 1} {$i < [llength $points]} {incr i} {
-        lassign [lindex $points [expr {$i - 1}]] f0 g0
-        lassign [lindex $points $i] f1 g1
+        lassign [lindex $points [expr {$i - 1}]] f0 g0 u0
+        lassign [lindex $points $i] f1 g1 u1
         set d0 [expr {20.0 * log10($g0)}]
         set d1 [expr {20.0 * log10($g1)}]
         if {$d0 >= $level && $d1 < $level} {
-            set x [expr {log10($f0) + ($level - $d0) * (log10($f1) - log10($f0)) / ($d1 - $d0)}]
+            set span [expr {log10($f1) - log10($f0)}]
+            set x [expr {log10($f0) + ($level - $d0) * $span / ($d1 - $d0)}]
             set found [expr {10.0 ** $x}]
+
+            # x = log f0 + (L - d0) span / (d1 - d0); a dB error of 20 u / (g ln 10)
+            set dx0 [expr {($level - $d1) * $span / ($d1 - $d0) ** 2}]
+            set dx1 [expr {-($level - $d0) * $span / ($d1 - $d0) ** 2}]
+            set e0 [expr {20.0 * $u0 / ($g0 * log(10.0))}]
+            set e1 [expr {20.0 * $u1 / ($g1 * log(10.0))}]
+            set spread [expr {$found * log(10.0) * hypot($dx0 * $e0, $dx1 * $e1)}]
+            set below $f0
+            set above $f1
         }
     }
     if {$found eq ""} { error "measure: the response does not cross -3 dB between the points" }
-    return $found
+    return [dict create bandwidth $found uncertainty $spread below $below above $above]
+}
+
+# Of values that must lie within low to high, the one nearest either end (first of equals)
+proc ::measure::least_margin {values low high} {
+    if {[llength $values] == 0} { error "measure: no values to pick from" }
+    require_finite [list $low $high {*}$values] "margin"
+    if {!($low < $high)} { error "measure: the range $low to $high is empty" }
+    set worst ""
+    foreach value $values {
+        set margin [expr {min($value - $low, $high - $value)}]
+        if {$worst eq "" || $margin < $least} {
+            set worst $value
+            set least $margin
+        }
+    }
+    return $worst
+}
+
+# Largest gain of (frequency gain ...) points, in dB
+proc ::measure::peaking_db {points} {
+    if {[llength $points] == 0} { error "measure: no points for peaking" }
+    set largest 0.0
+    foreach point $points {
+        if {[llength $point] < 2} { error "measure: peaking point '$point' has no gain" }
+        set gain [lindex $point 1]
+        require_finite [list $gain] "gain"
+        if {$gain <= 0} { error "measure: peaking point '$point' is not positive" }
+        set largest [expr {max($largest, $gain)}]
+    }
+    return [expr {20.0 * log10($largest)}]
 }
 
 # Step response against the model: errors (fb less reference, seconds) of the transistor and model runs

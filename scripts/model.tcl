@@ -558,11 +558,12 @@ proc ::model::wander_error {result} {
 }
 
 # Phase transfer at fm from a run with sinusoidal reference modulation of the given peak
-# displacement, taken over three modulation periods after settle cycles. With DCO jitter the run's
-# own wander is known, and its share of the output at fm is taken out.
-proc ::model::transfer_point {params fm amplitude {settle 100}} {
+# displacement, taken over a whole number of modulation periods after settle cycles, with its standard
+# uncertainty from the run's own residual. With DCO jitter the run's own wander is known, and its
+# share of the output at fm is taken out.
+proc ::model::transfer_point {params fm amplitude {periods 3} {settle 100}} {
     set fref [dict get [merge $params] fref]
-    set cycles [expr {int($settle + ceil(3 * $fref / $fm)) + 2}]
+    set cycles [expr {int($settle + ceil($periods * $fref / $fm)) + 2}]
     dict set params cycles $cycles
     dict set params pm_amp $amplitude
     dict set params pm_freq $fm
@@ -570,24 +571,54 @@ proc ::model::transfer_point {params fm amplitude {settle 100}} {
     set edges [edges $result]
     set refs [dict get $edges ref]
     set window [list [dict get $result n] $fref $fm [lindex $refs $settle] [lindex $refs end-1]]
-    if {[dict get $result jitter] > 0} {
-        set gain [::measure::transfer_known [dict get $edges out] $refs {*}$window [wander_error $result]]
-    } else {
-        set gain [::measure::transfer [dict get $edges out] $refs {*}$window]
-    }
-    return [dict create gain $gain cpu_s [dict get $result cpu_s]]
+    set known {}
+    if {[dict get $result jitter] > 0} { set known [wander_error $result] }
+    set estimate [::measure::transfer_estimate [dict get $edges out] $refs {*}$window $known]
+    return [dict create gain [dict get $estimate gain] uncertainty [dict get $estimate uncertainty] \
+        cycles $cycles cpu_s [dict get $result cpu_s]]
 }
 
-# Closed-loop -3 dB bandwidth from transfer points at the given modulation frequencies
-proc ::model::bandwidth {params frequencies amplitude} {
+# Tones to run again with longer periods: the two that the -3 dB frequency is interpolated between,
+# when its uncertainty exceeds limit (a share of itself) and the longer runs would bring it within,
+# the uncertainty falling as the square root of the periods. Points are {frequency gain uncertainty}.
+proc ::model::tones_to_lengthen {points limit periods longer} {
+    if {[catch {::measure::bandwidth_estimate $points} estimate]} {
+        if {[string match "*does not cross*" $estimate]} { return {} }
+        error $estimate
+    }
+    set share [expr {[dict get $estimate uncertainty] / [dict get $estimate bandwidth]}]
+    if {$share <= $limit || $share * sqrt(double($periods) / $longer) > $limit} { return {} }
+    return [list [dict get $estimate below] [dict get $estimate above]]
+}
+
+# Closed-loop -3 dB bandwidth from transfer points at the given modulation frequencies, one tone a
+# run. The two tones around the crossing run again over longer periods, once, where that brings
+# the crossing's uncertainty within limit. Returns the points {frequency gain uncertainty periods}, the
+# bandwidth and its uncertainty (empty with a reason when the points do not cross -3 dB), and the CPU.
+proc ::model::bandwidth {params frequencies amplitude {periods 3} {longer 9} {limit 0.10}} {
     set points {}
     set cpu 0.0
     foreach fm $frequencies {
-        set point [transfer_point $params $fm $amplitude]
-        lappend points [list $fm [dict get $point gain]]
+        set point [transfer_point $params $fm $amplitude $periods]
+        lappend points [list $fm [dict get $point gain] [dict get $point uncertainty] $periods]
         set cpu [expr {$cpu + [dict get $point cpu_s]}]
     }
-    return [dict create bandwidth [::measure::bandwidth $points] points $points cpu_s $cpu]
+    set lengthen [tones_to_lengthen [lmap point $points {lrange $point 0 2}] $limit $periods $longer]
+    foreach fm $lengthen {
+        set point [transfer_point $params $fm $amplitude $longer]
+        set index [lsearch -exact -real -index 0 $points $fm]
+        lset points $index [list $fm [dict get $point gain] [dict get $point uncertainty] $longer]
+        set cpu [expr {$cpu + [dict get $point cpu_s]}]
+    }
+    set result [dict create points $points cpu_s $cpu bandwidth {} uncertainty {} reason {}]
+    if {[catch {::measure::bandwidth_estimate [lmap point $points {lrange $point 0 2}]} estimate]} {
+        if {![string match "*does not cross*" $estimate]} { error $estimate }
+        dict set result reason $estimate
+    } else {
+        dict set result bandwidth [dict get $estimate bandwidth]
+        dict set result uncertainty [dict get $estimate uncertainty]
+    }
+    return $result
 }
 
 # State file for a start from settled_state: one "name value" line each

@@ -414,6 +414,84 @@ test bandwidth-no-crossing {a response that stays above -3 dB is an error} -body
     ::measure::bandwidth [list {1e6 1.0} {2e6 0.9}]
 } -returnCodes error -match glob -result {*does not cross*}
 
+# -3 dB uncertainty: first-order points at 3 and 4 MHz around fc = 3.5 MHz. The known answer is the
+# bandwidth's slope against each gain, by finite differences, times that point's uncertainty.
+proc crossing_spread {g0 u0 g1 u1} {
+    set delta 1e-6
+    set base [::measure::bandwidth [list [list 3e6 $g0] [list 4e6 $g1]]]
+    set slope0 [expr {([::measure::bandwidth [list [list 3e6 [expr {$g0 + $delta}]] [list 4e6 $g1]]] - $base) / $delta}]
+    set slope1 [expr {([::measure::bandwidth [list [list 3e6 $g0] [list 4e6 [expr {$g1 + $delta}]]]] - $base) / $delta}]
+    return [expr {hypot($slope0 * $u0, $slope1 * $u1)}]
+}
+
+test bandwidth-uncertainty {the crossing's uncertainty through the interpolation} -body {
+    set g0 [first_order 3.5e6 3e6]
+    set g1 [first_order 3.5e6 4e6]
+    set estimate [::measure::bandwidth_estimate [list [list 4e6 $g1 0.01] {1e6 0.99 0.2} [list 3e6 $g0 0.05] {6e6 0.5 0.2}]]
+    set expected [crossing_spread $g0 0.05 $g1 0.01]
+    list [near [dict get $estimate uncertainty] $expected [expr {0.01 * $expected}]] \
+        [dict get $estimate below] [dict get $estimate above]
+} -result {ok 3e6 4e6}
+
+test bandwidth-uncertainty-swapped {the uncertainties belong to their own points} -body {
+    set g0 [first_order 3.5e6 3e6]
+    set g1 [first_order 3.5e6 4e6]
+    set estimate [::measure::bandwidth_estimate [list [list 3e6 $g0 0.01] [list 4e6 $g1 0.05]]]
+    set expected [crossing_spread $g0 0.01 $g1 0.05]
+    set other [crossing_spread $g0 0.05 $g1 0.01]
+    list [near [dict get $estimate uncertainty] $expected [expr {0.01 * $expected}]] \
+        [expr {abs($expected - $other) > 0.1 * $expected}]
+} -result {ok 1}
+
+test bandwidth-uncertainty-zero {exact points give the plain crossing and no uncertainty} -body {
+    set points [lmap f {4e6 0.5e6 8e6 2e6 1e6 3e6 6e6} {list $f [first_order 3e6 $f] 0.0}]
+    set estimate [::measure::bandwidth_estimate $points]
+    list [near [dict get $estimate bandwidth] 3e6 0.1e6] [dict get $estimate uncertainty]
+} -result {ok 0.0}
+
+test bandwidth-uncertainty-missing {a point without its uncertainty is refused} -body {
+    ::measure::bandwidth_estimate {{3e6 0.8 0.01} {4e6 0.6}}
+} -returnCodes error -match glob -result {*not a frequency, gain and uncertainty*}
+
+test bandwidth-uncertainty-garbled {a non-numeric or negative uncertainty is refused} -body {
+    list [catch {::measure::bandwidth_estimate {{3e6 0.8 x} {4e6 0.6 0.01}}} one] \
+        [string match "*not numeric" $one] \
+        [catch {::measure::bandwidth_estimate {{3e6 0.8 -0.01} {4e6 0.6 0.01}}} two] \
+        [string match "*negative uncertainty" $two]
+} -result {1 1 1 1}
+
+# Least margin to a range, and peaking
+test least-margin-low {the value nearest the low end, in both orders} -body {
+    list [::measure::least_margin {2.3 4.5 3.5} 2.0 5.0] [::measure::least_margin {3.5 4.5 2.3} 2.0 5.0]
+} -result {2.3 2.3}
+
+test least-margin-high {the value nearest the high end, in both orders} -body {
+    list [::measure::least_margin {2.8 4.9 3.5} 2.0 5.0] [::measure::least_margin {3.5 4.9 2.8} 2.0 5.0]
+} -result {4.9 4.9}
+
+test least-margin-outside {a value outside the range has the least margin} -body {
+    list [::measure::least_margin {2.1 5.3} 2.0 5.0] [::measure::least_margin {1.95 4.8} 2.0 5.0]
+} -result {5.3 1.95}
+
+test least-margin-garbled {no values, a non-numeric value or an empty range is refused} -body {
+    list [catch {::measure::least_margin {} 2.0 5.0}] [catch {::measure::least_margin {3.0 x} 2.0 5.0}] \
+        [catch {::measure::least_margin {3.0} 5.0 2.0}]
+} -result {1 1 1}
+
+test peaking-known {the largest gain of either order, in dB} -body {
+    set points {{2e6 2.0 0.1} {3e6 1.2 0.1} {5e6 0.4 0.1}}
+    list [near [::measure::peaking_db $points] 6.0206 1e-4] [near [::measure::peaking_db [lreverse $points]] 6.0206 1e-4]
+} -result {ok ok}
+
+test peaking-flat {a response under unity peaks below 0 dB} -body {
+    near [::measure::peaking_db {{3e6 0.9} {4e6 0.5}}] -0.9151 1e-4
+} -result ok
+
+test peaking-garbled {no points, a missing, non-numeric or zero gain is refused} -body {
+    list [catch {::measure::peaking_db {}}] [catch {::measure::peaking_db {{2e6}}}] \
+        [catch {::measure::peaking_db {{2e6 x}}}] [catch {::measure::peaking_db {{2e6 0.0}}}]
+} -result {1 1 1 1}
+
 # Bad input files
 test file-missing {a missing file is an error} -body {
     ::measure::crossings [file join $cases no_such_wave.dat] 1 0.35 rise
@@ -538,6 +616,55 @@ test transfer-known-short {a known error that ends before the window is an error
     lassign [known_loop] outs refs known
     ::measure::transfer_known $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6 [lrange $known 0 20000]
 } -returnCodes error -match glob -result {*outside the known points}
+
+# A loop with H = 0.5 at 2 MHz and 0.5 ps rms of white time noise on each output edge, over six
+# periods. The residual's level per quadrature is then 0.5 ps sqrt(2/M) for M edges in the window.
+proc noisy_loop {noise} {
+    set w [expr {2 * acos(-1) * 2e6}]
+    expr {srand(11)}
+    set refs {}
+    for {set k 0} {$k < 900} {incr k} {
+        set t [expr {$k / 250e6}]
+        lappend refs [expr {$t + 2e-12 * sin($w * $t)}]
+    }
+    set outs {}
+    for {set i 0} {$i < 900 * 16} {incr i} {
+        set t [expr {$i / 4e9}]
+        set gauss [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2 * acos(-1) * rand())}]
+        lappend outs [expr {$t + 1e-12 * sin($w * $t - 0.3) + $noise * $gauss}]
+    }
+    return [list $outs $refs]
+}
+
+test transfer-uncertainty {0.5 ps of white edge noise gives its least-squares uncertainty within 30%} -body {
+    lassign [noisy_loop 0.5e-12] outs refs
+    set estimate [::measure::transfer_estimate $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6]
+    set edges [llength [::measure::window $outs 0.4e-6 3.4e-6]]
+    set expected [expr {0.5e-12 * sqrt(2.0 / $edges) / 2e-12}]
+    list [near [dict get $estimate gain] 0.5 [expr {3 * $expected}]] \
+        [near [dict get $estimate uncertainty] $expected [expr {0.3 * $expected}]]
+} -result {ok ok}
+
+test transfer-uncertainty-quiet {without noise the uncertainty is negligible} -body {
+    lassign [noisy_loop 0.0] outs refs
+    expr {[dict get [::measure::transfer_estimate $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6] uncertainty] < 1e-4}
+} -result 1
+
+test transfer-uncertainty-known {the known error is not counted as noise} -body {
+    lassign [known_loop] outs refs known
+    set estimate [::measure::transfer_estimate $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6 $known]
+    list [near [dict get $estimate gain] 0.8 1e-3] [expr {[dict get $estimate uncertainty] < 1e-3}]
+} -result {ok 1}
+
+test transfer-uncertainty-short {a window of under one period gives no noise level} -body {
+    lassign [noisy_loop 0.5e-12] outs refs
+    ::measure::transfer_estimate $outs $refs 16 250e6 0.5e6 0.4e-6 1.4e-6
+} -returnCodes error -match glob -result {*too few periods*}
+
+test transfer-no-modulation {a reference without modulation is refused} -body {
+    lassign [noisy_loop 0.5e-12] outs refs
+    ::measure::transfer_estimate $outs [clock_edges 250e6 900] 16 250e6 2e6 0.4e-6 3.4e-6
+} -returnCodes error -match glob -result {*no reference modulation*}
 
 test interpolate {a point between two known points is on the line between them} -body {
     near [::measure::interpolate {{0 0} {1e-9 2e-12} {2e-9 0}} 1.5e-9] 1e-12 1e-24
