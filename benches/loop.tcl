@@ -325,6 +325,11 @@ if {$mode eq "model"} {
     # two reference modulation amplitudes, with the DCO noise present
     set tones {2e6 3e6 3.5e6 4e6 4.5e6 5e6 5.5e6}
     set uncertainty_limit 0.10
+
+    # One tone of the bench, from 3 MHz up, may run again over nine periods instead of three. With two
+    # tones lengthened at each crossing that needed it (2 and 3 MHz at N = 18 fast, about 2,100 cycles)
+    # the bench took 30.6 CPU minutes at fast against its 30.
+    set lengthen 1
     set bandwidths {}
     set withheld {}
     set peaking {}
@@ -344,8 +349,9 @@ if {$mode eq "model"} {
             set ps [expr {round($amplitude * 1e12)}]
             set params [model_params $local $n [file join $dir model bandwidth${n}_$ps] \
                 bandwidth pvt $pvt coarse $coarse mid $mid integ $integ jitter $jitter]
-            set band [::model::bandwidth $params $tones $amplitude 3 9 $uncertainty_limit]
+            set band [::model::bandwidth $params $tones $amplitude 3 9 $uncertainty_limit $lengthen 3e6]
             incr ::model_cpu [expr {round([dict get $band cpu_s])}]
+            if {[dict get $band lengthened] ne ""} { set lengthen 0 }
             note "N = $n, $ps ps: transfer [join [lmap point [dict get $band points] {
                 lassign $point f gain spread periods
                 format "%.3g (u %.2g) at %.3g MHz over %d periods" $gain $spread [expr {$f / 1e6}] $periods

@@ -421,7 +421,8 @@ proc ::measure::bandwidth {points} {
 
 # The same from {frequency gain uncertainty} triples, with the crossing's standard uncertainty in Hz
 # propagated from the standard uncertainties of the two points it lies between, taken as independent.
-# Returns bandwidth, uncertainty and the frequencies below and above the crossing.
+# Returns bandwidth, uncertainty, the frequencies below and above the crossing, and each one's part of
+# the uncertainty (below_part, above_part).
 proc ::measure::bandwidth_estimate {points} {
     if {[llength $points] < 2} { error "measure: bandwidth needs two or more points" }
     foreach point $points {
@@ -451,13 +452,15 @@ proc ::measure::bandwidth_estimate {points} {
             set dx1 [expr {-($level - $d0) * $span / ($d1 - $d0) ** 2}]
             set e0 [expr {20.0 * $u0 / ($g0 * log(10.0))}]
             set e1 [expr {20.0 * $u1 / ($g1 * log(10.0))}]
-            set spread [expr {$found * log(10.0) * hypot($dx0 * $e0, $dx1 * $e1)}]
+            set below_part [expr {$found * log(10.0) * abs($dx0 * $e0)}]
+            set above_part [expr {$found * log(10.0) * abs($dx1 * $e1)}]
             set below $f0
             set above $f1
         }
     }
     if {$found eq ""} { error "measure: the response does not cross -3 dB between the points" }
-    return [dict create bandwidth $found uncertainty $spread below $below above $above]
+    return [dict create bandwidth $found uncertainty [expr {hypot($below_part, $above_part)}] \
+        below $below above $above below_part $below_part above_part $above_part]
 }
 
 # Of values that must lie within low to high, the one nearest either end (first of equals)

@@ -578,24 +578,33 @@ proc ::model::transfer_point {params fm amplitude {periods 3} {settle 100}} {
         cycles $cycles cpu_s [dict get $result cpu_s]]
 }
 
-# Tones to run again with longer periods: the two that the -3 dB frequency is interpolated between,
-# when its uncertainty exceeds limit (a share of itself) and the longer runs would bring it within,
-# the uncertainty falling as the square root of the periods. Points are {frequency gain uncertainty}.
-proc ::model::tones_to_lengthen {points limit periods longer} {
+# Tone to run again over longer periods: of the two that the -3 dB frequency is interpolated between,
+# the one with the larger part of its uncertainty, when that is over limit (a share of itself) and the
+# longer run would bring it within, the point's uncertainty falling as the square root of the periods.
+# Tones below lowest are never picked. Points are {frequency gain uncertainty}; none gives "".
+proc ::model::tone_to_lengthen {points limit periods longer lowest} {
     if {[catch {::measure::bandwidth_estimate $points} estimate]} {
-        if {[string match "*does not cross*" $estimate]} { return {} }
+        if {[string match "*does not cross*" $estimate]} { return "" }
         error $estimate
     }
-    set share [expr {[dict get $estimate uncertainty] / [dict get $estimate bandwidth]}]
-    if {$share <= $limit || $share * sqrt(double($periods) / $longer) > $limit} { return {} }
-    return [list [dict get $estimate below] [dict get $estimate above]]
+    dict with estimate {}
+    if {$uncertainty <= $limit * $bandwidth} { return "" }
+    if {$below_part >= $above_part} {
+        lassign [list $below $below_part $above_part] tone part rest
+    } else {
+        lassign [list $above $above_part $below_part] tone part rest
+    }
+    if {$tone < $lowest} { return "" }
+    if {hypot($part * sqrt(double($periods) / $longer), $rest) > $limit * $bandwidth} { return "" }
+    return $tone
 }
 
 # Closed-loop -3 dB bandwidth from transfer points at the given modulation frequencies, one tone a
-# run. The two tones around the crossing run again over longer periods, once, where that brings
-# the crossing's uncertainty within limit. Returns the points {frequency gain uncertainty periods}, the
-# bandwidth and its uncertainty (empty with a reason when the points do not cross -3 dB), and the CPU.
-proc ::model::bandwidth {params frequencies amplitude {periods 3} {longer 9} {limit 0.10}} {
+# run over periods modulation periods. With lengthen set, one tone from lowest up runs again over
+# longer periods where that brings the crossing's uncertainty within limit. Returns the points
+# {frequency gain uncertainty periods}, the bandwidth and its uncertainty (empty with a reason when
+# the points do not cross -3 dB), the tone run again or "", and the CPU.
+proc ::model::bandwidth {params frequencies amplitude periods longer limit lengthen lowest} {
     set points {}
     set cpu 0.0
     foreach fm $frequencies {
@@ -603,14 +612,17 @@ proc ::model::bandwidth {params frequencies amplitude {periods 3} {longer 9} {li
         lappend points [list $fm [dict get $point gain] [dict get $point uncertainty] $periods]
         set cpu [expr {$cpu + [dict get $point cpu_s]}]
     }
-    set lengthen [tones_to_lengthen [lmap point $points {lrange $point 0 2}] $limit $periods $longer]
-    foreach fm $lengthen {
-        set point [transfer_point $params $fm $amplitude $longer]
-        set index [lsearch -exact -real -index 0 $points $fm]
-        lset points $index [list $fm [dict get $point gain] [dict get $point uncertainty] $longer]
+    set tone ""
+    if {$lengthen} {
+        set tone [tone_to_lengthen [lmap point $points {lrange $point 0 2}] $limit $periods $longer $lowest]
+    }
+    if {$tone ne ""} {
+        set point [transfer_point $params $tone $amplitude $longer]
+        set index [lsearch -exact -real -index 0 $points $tone]
+        lset points $index [list $tone [dict get $point gain] [dict get $point uncertainty] $longer]
         set cpu [expr {$cpu + [dict get $point cpu_s]}]
     }
-    set result [dict create points $points cpu_s $cpu bandwidth {} uncertainty {} reason {}]
+    set result [dict create points $points cpu_s $cpu lengthened $tone bandwidth {} uncertainty {} reason {}]
     if {[catch {::measure::bandwidth_estimate [lmap point $points {lrange $point 0 2}]} estimate]} {
         if {![string match "*does not cross*" $estimate]} { error $estimate }
         dict set result reason $estimate

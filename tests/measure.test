@@ -429,9 +429,10 @@ test bandwidth-uncertainty {the crossing's uncertainty through the interpolation
     set g1 [first_order 3.5e6 4e6]
     set estimate [::measure::bandwidth_estimate [list [list 4e6 $g1 0.01] {1e6 0.99 0.2} [list 3e6 $g0 0.05] {6e6 0.5 0.2}]]
     set expected [crossing_spread $g0 0.05 $g1 0.01]
+    set parts [expr {hypot([dict get $estimate below_part], [dict get $estimate above_part])}]
     list [near [dict get $estimate uncertainty] $expected [expr {0.01 * $expected}]] \
-        [dict get $estimate below] [dict get $estimate above]
-} -result {ok 3e6 4e6}
+        [dict get $estimate below] [dict get $estimate above] [near $parts [dict get $estimate uncertainty] 1e-6]
+} -result {ok 3e6 4e6 ok}
 
 test bandwidth-uncertainty-swapped {the uncertainties belong to their own points} -body {
     set g0 [first_order 3.5e6 3e6]
@@ -617,11 +618,11 @@ test transfer-known-short {a known error that ends before the window is an error
     ::measure::transfer_known $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6 [lrange $known 0 20000]
 } -returnCodes error -match glob -result {*outside the known points}
 
-# A loop with H = 0.5 at 2 MHz and 0.5 ps rms of white time noise on each output edge, over six
-# periods. The residual's level per quadrature is then 0.5 ps sqrt(2/M) for M edges in the window.
-proc noisy_loop {noise} {
+# A loop with H = 0.5 at 2 MHz and white time noise on each output edge, over six periods. The
+# residual's level per quadrature is then noise x sqrt(2/M) for M edges in the window.
+proc noisy_loop {noise {seed 11}} {
     set w [expr {2 * acos(-1) * 2e6}]
-    expr {srand(11)}
+    expr {srand($seed)}
     set refs {}
     for {set k 0} {$k < 900} {incr k} {
         set t [expr {$k / 250e6}]
@@ -636,13 +637,20 @@ proc noisy_loop {noise} {
     return [list $outs $refs]
 }
 
-test transfer-uncertainty {0.5 ps of white edge noise gives its least-squares uncertainty within 30%} -body {
-    lassign [noisy_loop 0.5e-12] outs refs
-    set estimate [::measure::transfer_estimate $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6]
-    set edges [llength [::measure::window $outs 0.4e-6 3.4e-6]]
-    set expected [expr {0.5e-12 * sqrt(2.0 / $edges) / 2e-12}]
-    list [near [dict get $estimate gain] 0.5 [expr {3 * $expected}]] \
-        [near [dict get $estimate uncertainty] $expected [expr {0.3 * $expected}]]
+# One run's noise level is itself uncertain by about a quarter, so eight seeds are pooled: the mean
+# square of the stated uncertainty and the spread of the gains both come back within a third.
+test transfer-uncertainty {0.5 ps of white edge noise gives its least-squares uncertainty} -body {
+    set squares 0.0
+    set errors 0.0
+    foreach seed {1 2 3 4 5 6 7 8} {
+        lassign [noisy_loop 0.5e-12 $seed] outs refs
+        set estimate [::measure::transfer_estimate $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6]
+        set edges [llength [::measure::window $outs 0.4e-6 3.4e-6]]
+        set expected [expr {0.5e-12 * sqrt(2.0 / $edges) / 2e-12}]
+        set squares [expr {$squares + ([dict get $estimate uncertainty] / $expected) ** 2 / 8}]
+        set errors [expr {$errors + (([dict get $estimate gain] - 0.5) / $expected) ** 2 / 8}]
+    }
+    list [near $squares 1.0 0.25] [near [expr {sqrt($errors)}] 1.0 0.33]
 } -result {ok ok}
 
 test transfer-uncertainty-quiet {without noise the uncertainty is negligible} -body {

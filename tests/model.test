@@ -45,31 +45,43 @@ test ratio-range {N outside 14 to 18 is refused} -body {
     ::model::resolve {n 19}
 } -returnCodes error -match glob -result {*outside 14 to 18*}
 
-# Tones run again over longer periods: points around a crossing at 3.5 MHz, uncertain by u at 3 and 4 MHz
-proc crossing_points {u} {
-    return [list {2e6 2.0 0.1} [list 3e6 0.85 $u] [list 4e6 0.6 $u] {5e6 0.3 0.1}]
+# Tone run again over longer periods: points around a crossing near 3.5 MHz, uncertain by u0 at 3 MHz
+# and u1 at 4 MHz
+proc crossing_points {u0 u1} {
+    return [list {2e6 2.0 0.1} [list 3e6 0.85 $u0] [list 4e6 0.6 $u1] {5e6 0.3 0.1}]
+}
+
+proc crossing_share {points} {
+    set estimate [::measure::bandwidth_estimate $points]
+    return [expr {[dict get $estimate uncertainty] / [dict get $estimate bandwidth]}]
 }
 
 test lengthen-none {a crossing known within the limit runs nothing again} -body {
-    ::model::tones_to_lengthen [crossing_points 0.01] 0.10 3 9
+    ::model::tone_to_lengthen [crossing_points 0.01 0.01] 0.10 3 9 3e6
 } -result {}
 
-test lengthen-around {a crossing that nine periods bring within the limit runs its two tones again} -body {
-    set estimate [::measure::bandwidth_estimate [crossing_points 0.15]]
-    set share [expr {[dict get $estimate uncertainty] / [dict get $estimate bandwidth]}]
-    list [::model::tones_to_lengthen [crossing_points 0.15] 0.10 3 9] [expr {$share > 0.10}]
-} -result {{3e6 4e6} 1}
+test lengthen-worse-point {the point with the larger part runs again, in either order} -body {
+    list [::model::tone_to_lengthen [crossing_points 0.25 0.02] 0.10 3 9 3e6] \
+        [::model::tone_to_lengthen [crossing_points 0.02 0.15] 0.10 3 9 3e6] \
+        [expr {[crossing_share [crossing_points 0.25 0.02]] > 0.10}] \
+        [expr {[crossing_share [crossing_points 0.02 0.15]] > 0.10}]
+} -result {3e6 4e6 1 1}
 
-test lengthen-hopeless {a crossing that nine periods cannot bring within the limit runs nothing again} -body {
-    ::model::tones_to_lengthen [crossing_points 0.25] 0.10 3 9
+test lengthen-hopeless {a crossing that one longer tone cannot bring within the limit runs nothing again} -body {
+    list [::model::tone_to_lengthen [crossing_points 0.25 0.25] 0.10 3 9 3e6] \
+        [expr {[crossing_share [crossing_points 0.25 0.25]] > 0.10}]
+} -result {{} 1}
+
+test lengthen-lowest {a tone below the lowest allowed is not run again} -body {
+    ::model::tone_to_lengthen [crossing_points 0.25 0.02] 0.10 3 9 3.5e6
 } -result {}
 
 test lengthen-no-crossing {points that never cross -3 dB run nothing again} -body {
-    ::model::tones_to_lengthen {{2e6 2.0 0.1} {3e6 0.9 0.1}} 0.10 3 9
+    ::model::tone_to_lengthen {{2e6 2.0 0.1} {3e6 0.9 0.1}} 0.10 3 9 3e6
 } -result {}
 
 test lengthen-garbled {a garbled point is an error} -body {
-    ::model::tones_to_lengthen {{2e6 2.0 0.1} {3e6 x 0.1}} 0.10 3 9
+    ::model::tone_to_lengthen {{2e6 2.0 0.1} {3e6 x 0.1}} 0.10 3 9 3e6
 } -returnCodes error -match glob -result {*not numeric*}
 
 # A late start must pull the fine code down, an early one up, and the first edge must

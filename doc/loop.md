@@ -23,9 +23,9 @@ The model writes MIDSTEP as 8 tm/tf from the law it runs, so its tracking handov
 The model runs from reset through the real sequencer at N = 14 to 18, with the DCO started at two phases of its
 period, and prints the time at which `lock` first rises in each run and their worst as `lock_time_us`. At N =
 14, 16 and 18 it then fits the local law where the sequencer settled and measures the closed-loop bandwidth at
-1 to 8 MHz with 2 and 4 ps of sinusoidal reference modulation, with the ring's period jitter measured at the
-corner in the model's DCO. `bandwidth_mhz` is printed only when the two amplitudes agree within 10%. They do not
-yet (`doc/notes/model-bandwidth-noise.md`). `spur_dbc` and `rss_gain_db` are not printed until the DCO's
+2 and 3 to 5.5 MHz with 2 and 4 ps of sinusoidal reference modulation, with the ring's period jitter measured at
+the corner in the model's DCO. `bandwidth_mhz` is the one of the six bandwidths with the least margin to the
+limits, printed only when each is known within 10% (`doc/model.md`). `spur_dbc` and `rss_gain_db` are not printed until the DCO's
 disturbances are in the model, and `rj_ps` until the random-jitter estimate is built.
 
 ## Loop bench

@@ -171,13 +171,54 @@ state back into run parameters.
 | `::measure::spur_dbc EDGES N FREF START STOP` | reference spur from the phase deviation sampled once a DCO cycle, 20 log10(amplitude/2) at fref |
 | `::measure::transfer OUT REF N FREF FM START STOP` | ratio of output to reference edge displacement at FM |
 | `::measure::transfer_known OUT REF N FREF FM START STOP KNOWN` | the same with the oscillator's own time error KNOWN taken out: H = (O - X) / (R - X) of the components at FM |
+| `::measure::transfer_estimate OUT REF N FREF FM START STOP ?KNOWN?` | the same H with its standard uncertainty from the run's residual (below) |
 | `::measure::bandwidth POINTS` | -3 dB frequency of (frequency, gain) pairs, the highest fall through -3 dB, interpolated in log frequency and dB |
+| `::measure::bandwidth_estimate POINTS` | the same from (frequency, gain, uncertainty) triples, with the crossing's standard uncertainty and the two frequencies it lies between |
+| `::measure::least_margin VALUES LOW HIGH` | the value nearest either end of the range |
+| `::measure::peaking_db POINTS` | 20 log10 of the largest gain |
 | `::measure::lock_judgement COUNTS N ERRORS MODEL_ERRORS DECISIONS` | 1 when every cycle holds N DCO edges, the error stays within 15 ps, the decisions change sign twice or more, and the least-squares drift of the error less the model's over the last 20 cycles is under 1 ps; with each criterion's figure and the reasons it failed |
 
 A missing, empty or garbled file, a row without the column, or time running backwards is an error. A TIE,
 spur or transfer window whose edges are not one a cycle of the expected clock, or whose edge count does not
 match its span, is refused, so a clock at the wrong frequency or with missing edges never reads as a small TIE.
 The tests are in tests/measure.test.
+
+## Closed-loop bandwidth
+
+The bandwidth is measured at N = 14, 16 and 18, from a settled start at the code where the sequencer settled,
+with the ring's white period jitter in the DCO. The reference carries a sinusoidal phase modulation of 2 or 4 ps
+peak, one tone a run, because several tones at once widen the error that the detector sees and lower its gain.
+The tones are 2 MHz, near the peak of the response, and 3 to 5.5 MHz in steps of 0.5 MHz, where it falls
+through -3 dB. A run settles for 100 reference cycles and is measured over the next three modulation periods.
+
+Each transfer point is H = (O - X) / (R - X) as above, and its standard uncertainty comes from the run's own
+residual, the output displacement less the known wander and the fitted sinusoid. The residual's components at
+fm ± 1/T and fm ± 2/T (T the window, none below 1.5/T) give its level per quadrature next to fm. The reference is
+clean and X is known, so that level over |R - X| is the uncertainty of the gain. For white edge noise this is
+the least-squares uncertainty of the fit. In the loop the residual also holds the loop's response to the wander
+at the neighbouring frequencies, which is not an error of the point, so the figure errs high.
+
+The -3 dB frequency is interpolated in log frequency and dB between the two points around the crossing, and its
+uncertainty is propagated from theirs, taken as independent. When it is over 10% of the value and nine periods
+instead of three would bring it within (taking the uncertainty to fall as the square root of the periods), the
+two tones run again over nine periods. Otherwise the runs are not lengthened, to keep the bench within its CPU
+budget.
+
+A bang-bang detector's gain falls as the spread of its input error grows. The loop's own error is about 1.7 ps
+rms at N = 16 tt and the tone adds 1 to 2 ps rms, so the two amplitudes give different bandwidths by nature.
+Their difference (`bandwidth_amplitude_difference_n*_pct`) is printed but gates nothing. `bandwidth_mhz` is the
+one of the six values with the least margin to 2 and 5 MHz, and it is printed only when all six crossings are
+found and each is known within 10%. Otherwise the bench prints a line naming the ones that are not.
+`peaking_n*_db` is the largest transfer over the tones of both amplitudes at each N, and `peaking_db` the
+largest over N.
+
+| Figure | Meaning |
+|---|---|
+| `model_bandwidth_n*_*ps_mhz` | -3 dB frequency at each N and amplitude |
+| `model_bandwidth_n*_*ps_uncertainty_pct` | its standard uncertainty, as a share of itself |
+| `bandwidth_amplitude_difference_n*_pct` | difference of the 4 ps value from the 2 ps value, for information |
+| `bandwidth_mhz` | the one of the six with the least margin to 2 and 5 MHz |
+| `peaking_n*_db`, `peaking_db` | largest transfer at each N, and over N |
 
 ## Results
 
