@@ -365,8 +365,12 @@ if {$mode eq "model"} {
             set value [expr {[dict get $band bandwidth] / 1e6}]
             set share [expr {[dict get $band uncertainty] / [dict get $band bandwidth]}]
             figure model_bandwidth_n${n}_${ps}ps_mhz $value
-            figure model_bandwidth_n${n}_${ps}ps_uncertainty_pct [expr {100 * $share}]
-            if {$share > $uncertainty_limit} {
+            if {$share == Inf} {
+                lappend withheld "N = $n, $ps ps has a point around the crossing uncertain by over half its gain"
+            } else {
+                figure model_bandwidth_n${n}_${ps}ps_uncertainty_pct [expr {100 * $share}]
+            }
+            if {$share > $uncertainty_limit && $share != Inf} {
                 lappend withheld [format "N = %d, %d ps is uncertain by %.1f%%, over %.0f%%" $n $ps \
                     [expr {100 * $share}] [expr {100 * $uncertainty_limit}]]
             }

@@ -421,6 +421,8 @@ proc ::measure::bandwidth {points} {
 
 # The same from {frequency gain uncertainty} triples, with the crossing's standard uncertainty in Hz
 # propagated from the standard uncertainties of the two points it lies between, taken as independent.
+# A point uncertain by over half its gain makes the uncertainty Inf, because its dB value then swings
+# from +3.5 to -6 dB and a first-order propagation no longer holds.
 # Returns bandwidth, uncertainty, the frequencies below and above the crossing, and each one's part of
 # the uncertainty (below_part, above_part).
 proc ::measure::bandwidth_estimate {points} {
@@ -452,8 +454,8 @@ proc ::measure::bandwidth_estimate {points} {
             set dx1 [expr {-($level - $d0) * $span / ($d1 - $d0) ** 2}]
             set e0 [expr {20.0 * $u0 / ($g0 * log(10.0))}]
             set e1 [expr {20.0 * $u1 / ($g1 * log(10.0))}]
-            set below_part [expr {$found * log(10.0) * abs($dx0 * $e0)}]
-            set above_part [expr {$found * log(10.0) * abs($dx1 * $e1)}]
+            set below_part [expr {$u0 > $g0 / 2 ? Inf : $found * log(10.0) * abs($dx0 * $e0)}]
+            set above_part [expr {$u1 > $g1 / 2 ? Inf : $found * log(10.0) * abs($dx1 * $e1)}]
             set below $f0
             set above $f1
         }

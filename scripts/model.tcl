@@ -594,7 +594,7 @@ proc ::model::tone_to_lengthen {points limit periods longer lowest} {
     } else {
         lassign [list $above $above_part $below_part] tone part rest
     }
-    if {$tone < $lowest} { return "" }
+    if {$tone < $lowest || $rest == Inf} { return "" }
     if {hypot($part * sqrt(double($periods) / $longer), $rest) > $limit * $bandwidth} { return "" }
     return $tone
 }

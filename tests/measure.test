@@ -450,6 +450,12 @@ test bandwidth-uncertainty-zero {exact points give the plain crossing and no unc
     list [near [dict get $estimate bandwidth] 3e6 0.1e6] [dict get $estimate uncertainty]
 } -result {ok 0.0}
 
+test bandwidth-uncertainty-unbounded {a point around the crossing uncertain by over half its gain gives Inf} -body {
+    list [dict get [::measure::bandwidth_estimate {{3e6 0.9 0.46} {4e6 0.5 0.01}}] uncertainty] \
+        [dict get [::measure::bandwidth_estimate {{3e6 0.9 0.01} {4e6 0.5 0.26}}] uncertainty] \
+        [expr {[dict get [::measure::bandwidth_estimate {{3e6 0.9 0.44} {4e6 0.5 0.24}}] uncertainty] < Inf}]
+} -result {Inf Inf 1}
+
 test bandwidth-uncertainty-missing {a point without its uncertainty is refused} -body {
     ::measure::bandwidth_estimate {{3e6 0.8 0.01} {4e6 0.6}}
 } -returnCodes error -match glob -result {*not a frequency, gain and uncertainty*}

@@ -199,10 +199,12 @@ the least-squares uncertainty of the fit. In the loop the residual also holds th
 at the neighbouring frequencies, which is not an error of the point, so the figure errs high.
 
 The -3 dB frequency is interpolated in log frequency and dB between the two points around the crossing, and its
-uncertainty is propagated from theirs, taken as independent. When it is over 10% of the value and nine periods
-instead of three would bring it within (taking the uncertainty to fall as the square root of the periods), the
-two tones run again over nine periods. Otherwise the runs are not lengthened, to keep the bench within its CPU
-budget.
+uncertainty is propagated from theirs, taken as independent. Points farther away do not enter, although a noisy
+point above the crossing could move it to another pair. When the uncertainty is over 10% of the value, the one
+of the two points with the larger part of it can run again over nine periods instead of three, if that is
+expected to bring the crossing within 10% (a point's uncertainty taken to fall as the square root of the
+periods). The bench allows this once, and only for a tone from 3 MHz up, because a second lengthened tone
+would put it over its 30 CPU minutes at fast.
 
 A bang-bang detector's gain falls as the spread of its input error grows. The loop's own error is about 1.7 ps
 rms at N = 16 tt and the tone adds 1 to 2 ps rms, so the two amplitudes give different bandwidths by nature.
