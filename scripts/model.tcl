@@ -580,22 +580,24 @@ proc ::model::transfer_point {params fm amplitude {periods 3} {settle 100}} {
 
 # Tone to run again over longer periods: of the two that the -3 dB frequency is interpolated between,
 # the one with the larger part of its uncertainty, when that is over limit (a share of itself) and the
-# longer run would bring it within, the point's uncertainty falling as the square root of the periods.
+# crossing would come within with that point's uncertainty falling as the square root of the periods.
 # Tones below lowest are never picked. Points are {frequency gain uncertainty}; none gives "".
 proc ::model::tone_to_lengthen {points limit periods longer lowest} {
     if {[catch {::measure::bandwidth_estimate $points} estimate]} {
         if {[string match "*does not cross*" $estimate]} { return "" }
         error $estimate
     }
-    dict with estimate {}
-    if {$uncertainty <= $limit * $bandwidth} { return "" }
-    if {$below_part >= $above_part} {
-        lassign [list $below $below_part $above_part] tone part rest
-    } else {
-        lassign [list $above $above_part $below_part] tone part rest
-    }
-    if {$tone < $lowest || $rest == Inf} { return "" }
-    if {hypot($part * sqrt(double($periods) / $longer), $rest) > $limit * $bandwidth} { return "" }
+    if {[dict get $estimate uncertainty] <= $limit * [dict get $estimate bandwidth]} { return "" }
+    set tone [dict get $estimate [expr {[dict get $estimate below_part] >= [dict get $estimate above_part] ?
+        "below" : "above"}]]
+    if {$tone < $lowest} { return "" }
+    set expected [lmap point $points {
+        lassign $point f gain spread
+        if {$f == $tone} { set spread [expr {$spread * sqrt(double($periods) / $longer)}] }
+        list $f $gain $spread
+    }]
+    set after [::measure::bandwidth_estimate $expected]
+    if {[dict get $after uncertainty] > $limit * [dict get $after bandwidth]} { return "" }
     return $tone
 }
 

@@ -76,9 +76,12 @@ test lengthen-lowest {a tone below the lowest allowed is not run again} -body {
     ::model::tone_to_lengthen [crossing_points 0.25 0.02] 0.10 3 9 3.5e6
 } -result {}
 
-test lengthen-unbounded {a crossing with a point too uncertain to propagate runs nothing again} -body {
-    ::model::tone_to_lengthen [crossing_points 0.25 0.31] 0.10 3 9 3e6
-} -result {}
+test lengthen-unbounded {a point too uncertain to propagate runs again where 27 periods bound it} -body {
+    list [::model::tone_to_lengthen [crossing_points 0.02 0.31] 0.10 3 27 3e6] \
+        [dict get [::measure::bandwidth_estimate [crossing_points 0.02 0.31]] uncertainty] \
+        [::model::tone_to_lengthen [crossing_points 0.25 0.31] 0.10 3 27 3e6] \
+        [::model::tone_to_lengthen [crossing_points 0.02 0.6] 0.10 3 27 3e6]
+} -result {4e6 Inf {} {}}
 
 test lengthen-no-crossing {points that never cross -3 dB run nothing again} -body {
     ::model::tone_to_lengthen {{2e6 2.0 0.1} {3e6 0.9 0.1}} 0.10 3 9 3e6
