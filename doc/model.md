@@ -203,8 +203,8 @@ uncertainty is propagated from theirs, taken as independent. Points farther away
 point above the crossing could move it to another pair. When the uncertainty is over 10% of the value, the one
 of the two points with the larger part of it can run again over nine periods instead of three, if that is
 expected to bring the crossing within 10% (a point's uncertainty taken to fall as the square root of the
-periods). The bench allows this once, and only for a tone from 3 MHz up, because a second lengthened tone
-would put it over its 30 CPU minutes at fast.
+periods). The bench allows this once, and only for a tone from 3 MHz up, because with both tones lengthened at
+every crossing that needed it the bench took 30.6 CPU minutes at fast against its 30 (commit 91ae626).
 
 A bang-bang detector's gain falls as the spread of its input error grows. The loop's own error is about 1.7 ps
 rms at N = 16 tt and the tone adds 1 to 2 ps rms, so the two amplitudes give different bandwidths by nature.
@@ -224,32 +224,39 @@ largest over N.
 
 ## Results
 
-Figures of the `model` bench, one `signoff sim` run at each corner, model with the DCO law fitted at each corner,
-RSS on. The runs from reset are noiseless; the bandwidth runs carry the white period jitter measured on the
-transistor ring at the same corner in the same run, seed 1. Lock times run from reset to the first rise of
-`lock`, over N = 14 to 18 and two DCO start phases; the bandwidths are at the code where the sequencer settled,
-at 2 and 4 ps of modulation, with the DCO's own wander taken out of each transfer point.
+Figures of the `model` bench, one `signoff sim` run at each corner on commit 4ad6a07, model with the DCO law
+fitted at each corner, RSS on. The runs from reset are noiseless; the bandwidth runs carry the white period
+jitter measured on the transistor ring at the same corner in the same run, seed 1. Lock times run from reset to
+the first rise of `lock`, over N = 14 to 18 and two DCO start phases. The bandwidths are at the code where the
+sequencer settled, with the DCO's own wander taken out of each transfer point, and each is followed by its
+uncertainty ("unbounded" where a point around the crossing is uncertain by over half its gain).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock time, worst / best | 3.63 / 3.37 µs | 3.56 / 3.37 µs | 3.63 / 3.37 µs |
-| DCO period jitter sigma_T, N = 16 | 99.4 fs | 125.5 fs | 81.0 fs |
+| lock time, worst / best | 3.75 / 3.37 µs | 3.50 / 3.37 µs | 3.69 / 3.43 µs |
+| DCO period jitter sigma_T, N = 16 | 99.4 fs | 125.4 fs | 81.0 fs |
 | DCO phase noise at 1 MHz, 4 GHz | -90.7 dBc/Hz | -89.3 dBc/Hz | -91.8 dBc/Hz |
-| DCO flicker corner | 338 kHz | 176 kHz | 571 kHz |
-| kick nonlinearity | 0.6% | 1.3% | 2.1% |
-| fine LSB N = 14 / 16 / 18 | 0.61 / 0.70 / 0.79 MHz | 0.55 / 0.65 / 0.75 MHz | 0.74 / 0.81 / 0.88 MHz |
-| bandwidth N = 14, 2 / 4 ps | 3.09 / 3.20 MHz | 2.54 / 2.99 MHz | 3.24 / 3.37 MHz |
-| bandwidth N = 16, 2 / 4 ps | 3.87 / 3.22 MHz | 3.37 / 3.25 MHz | 4.56 / 3.34 MHz |
-| bandwidth N = 18, 2 / 4 ps | 2.79 / 3.22 MHz | 2.86 / 3.19 MHz | 3.00 / 3.42 MHz |
-| DCO noise CPU | 1.8 min | 1.7 min | 2.3 min |
-| bench CPU | 31 min | 31 min | 32 min |
+| DCO flicker corner | 338 kHz | 177 kHz | 571 kHz |
+| kick nonlinearity | 0.6% | 0.3% | 2.1% |
+| fine LSB N = 14 / 16 / 18 | 0.61 / 0.70 / 0.79 MHz | 0.61 / 0.65 / 0.75 MHz | 0.74 / 0.81 / 0.88 MHz |
+| bandwidth N = 14, 2 ps | 3.54 MHz, unbounded | 2.46 MHz, unbounded | 2.99 MHz, unbounded |
+| bandwidth N = 14, 4 ps | 3.56 MHz, 4.4% | 2.91 MHz, 23.6% | 3.43 MHz, 28.6% |
+| bandwidth N = 16, 2 ps | 2.85 MHz, unbounded | 3.18 MHz, unbounded | 3.95 MHz, unbounded |
+| bandwidth N = 16, 4 ps | 2.82 MHz, unbounded | 3.51 MHz, unbounded | 2.95 MHz, 6.6% |
+| bandwidth N = 18, 2 ps | 4.01 MHz, unbounded | 3.12 MHz, unbounded | 4.16 MHz, unbounded |
+| bandwidth N = 18, 4 ps | 2.60 MHz, unbounded | 2.77 MHz, unbounded | 2.65 MHz, unbounded |
+| peaking N = 14 / 16 / 18 | 9.5 / 9.6 / 9.0 dB | 9.3 / 12.0 / 8.1 dB | 11.3 / 8.0 / 4.4 dB |
+| DCO noise CPU | 2.6 min | 2.1 min | 3.5 min |
+| bench CPU | 26.1 min | 24.4 min | 28.1 min |
 
-With the noise present the two amplitudes still disagree by more than 10% at some N of every corner (17% at N = 16
-tt, 18% at N = 14 slow, 27% at N = 16 fast), so `bandwidth_mhz` stays withheld. The points show a peak of 1.5 to
-3.3 near 2 MHz at every N and corner. doc/notes/model-bandwidth-noise.md gives the causes. The spur figures are
-withheld too: the model has no disturbance source at register clocking, so its only 250 MHz content is the small
-change of DCO frequency when the code steps within a reference cycle, which says nothing about the circuit's spur
-or about RSS.
+`bandwidth_mhz` is withheld at every corner. Over three modulation periods the transfer points at 3 to 5.5 MHz
+are uncertain by 0.04 to 1.3, and only one or two of the six crossings a corner are bounded at all. No tone was
+lengthened in these runs, because at 4ad6a07 a point too uncertain to propagate was never run again. The rule
+now judges such a point at its expected uncertainty over nine periods, and replayed on the printed points it
+would have lengthened only the 3 MHz tone at N = 16, 2 ps, tt. The six values lie within 2.46 to 4.16 MHz, and
+the peak near 2 MHz reaches 4 to 12 dB. doc/notes/model-bandwidth-noise.md gives the causes. The spur figures are withheld too: the model has no
+disturbance source at register clocking, so its only 250 MHz content is the small change of DCO frequency when
+the code steps within a reference cycle, which says nothing about the circuit's spur or about RSS.
 
 ## Open points
 
