@@ -558,11 +558,12 @@ proc ::model::wander_error {result} {
 }
 
 # Phase transfer at fm from a run with sinusoidal reference modulation of the given peak
-# displacement, taken over three modulation periods after settle cycles. With DCO jitter the run's
-# own wander is known, and its share of the output at fm is taken out.
-proc ::model::transfer_point {params fm amplitude {settle 100}} {
+# displacement, taken over a whole number of modulation periods after settle cycles, with its standard
+# uncertainty from the run's own residual. With DCO jitter the run's own wander is known, and its
+# share of the output at fm is taken out.
+proc ::model::transfer_point {params fm amplitude {periods 3} {settle 100}} {
     set fref [dict get [merge $params] fref]
-    set cycles [expr {int($settle + ceil(3 * $fref / $fm)) + 2}]
+    set cycles [expr {int($settle + ceil($periods * $fref / $fm)) + 2}]
     dict set params cycles $cycles
     dict set params pm_amp $amplitude
     dict set params pm_freq $fm
@@ -570,24 +571,68 @@ proc ::model::transfer_point {params fm amplitude {settle 100}} {
     set edges [edges $result]
     set refs [dict get $edges ref]
     set window [list [dict get $result n] $fref $fm [lindex $refs $settle] [lindex $refs end-1]]
-    if {[dict get $result jitter] > 0} {
-        set gain [::measure::transfer_known [dict get $edges out] $refs {*}$window [wander_error $result]]
-    } else {
-        set gain [::measure::transfer [dict get $edges out] $refs {*}$window]
-    }
-    return [dict create gain $gain cpu_s [dict get $result cpu_s]]
+    set known {}
+    if {[dict get $result jitter] > 0} { set known [wander_error $result] }
+    set estimate [::measure::transfer_estimate [dict get $edges out] $refs {*}$window $known]
+    return [dict create gain [dict get $estimate gain] uncertainty [dict get $estimate uncertainty] \
+        cycles $cycles cpu_s [dict get $result cpu_s]]
 }
 
-# Closed-loop -3 dB bandwidth from transfer points at the given modulation frequencies
-proc ::model::bandwidth {params frequencies amplitude} {
+# Tone to run again over longer periods: of the two that the -3 dB frequency is interpolated between,
+# the one with the larger part of its uncertainty, when that is over limit (a share of itself) and the
+# crossing would come within with that point's uncertainty falling as the square root of the periods.
+# Tones below lowest are never picked. Points are {frequency gain uncertainty}; none gives "".
+proc ::model::tone_to_lengthen {points limit periods longer lowest} {
+    if {[catch {::measure::bandwidth_estimate $points} estimate]} {
+        if {[string match "*does not cross*" $estimate]} { return "" }
+        error $estimate
+    }
+    if {[dict get $estimate uncertainty] <= $limit * [dict get $estimate bandwidth]} { return "" }
+    set tone [dict get $estimate [expr {[dict get $estimate below_part] >= [dict get $estimate above_part] ?
+        "below" : "above"}]]
+    if {$tone < $lowest} { return "" }
+    set expected [lmap point $points {
+        lassign $point f gain spread
+        if {$f == $tone} { set spread [expr {$spread * sqrt(double($periods) / $longer)}] }
+        list $f $gain $spread
+    }]
+    set after [::measure::bandwidth_estimate $expected]
+    if {[dict get $after uncertainty] > $limit * [dict get $after bandwidth]} { return "" }
+    return $tone
+}
+
+# Closed-loop -3 dB bandwidth from transfer points at the given modulation frequencies, one tone a
+# run over periods modulation periods. With lengthen set, one tone from lowest up runs again over
+# longer periods where that brings the crossing's uncertainty within limit. Returns the points
+# {frequency gain uncertainty periods}, the bandwidth and its uncertainty (empty with a reason when
+# the points do not cross -3 dB), the tone run again or "", and the CPU.
+proc ::model::bandwidth {params frequencies amplitude periods longer limit lengthen lowest} {
     set points {}
     set cpu 0.0
     foreach fm $frequencies {
-        set point [transfer_point $params $fm $amplitude]
-        lappend points [list $fm [dict get $point gain]]
+        set point [transfer_point $params $fm $amplitude $periods]
+        lappend points [list $fm [dict get $point gain] [dict get $point uncertainty] $periods]
         set cpu [expr {$cpu + [dict get $point cpu_s]}]
     }
-    return [dict create bandwidth [::measure::bandwidth $points] points $points cpu_s $cpu]
+    set tone ""
+    if {$lengthen} {
+        set tone [tone_to_lengthen [lmap point $points {lrange $point 0 2}] $limit $periods $longer $lowest]
+    }
+    if {$tone ne ""} {
+        set point [transfer_point $params $tone $amplitude $longer]
+        set index [lsearch -exact -real -index 0 $points $tone]
+        lset points $index [list $tone [dict get $point gain] [dict get $point uncertainty] $longer]
+        set cpu [expr {$cpu + [dict get $point cpu_s]}]
+    }
+    set result [dict create points $points cpu_s $cpu lengthened $tone bandwidth {} uncertainty {} reason {}]
+    if {[catch {::measure::bandwidth_estimate [lmap point $points {lrange $point 0 2}]} estimate]} {
+        if {![string match "*does not cross*" $estimate]} { error $estimate }
+        dict set result reason $estimate
+    } else {
+        dict set result bandwidth [dict get $estimate bandwidth]
+        dict set result uncertainty [dict get $estimate uncertainty]
+    }
+    return $result
 }
 
 # State file for a start from settled_state: one "name value" line each

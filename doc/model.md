@@ -172,7 +172,11 @@ state back into run parameters.
 | `::measure::spur_dbc EDGES N FREF START STOP` | reference spur from the phase deviation sampled once a DCO cycle, 20 log10(amplitude/2) at fref |
 | `::measure::transfer OUT REF N FREF FM START STOP` | ratio of output to reference edge displacement at FM |
 | `::measure::transfer_known OUT REF N FREF FM START STOP KNOWN` | the same with the oscillator's own time error KNOWN taken out: H = (O - X) / (R - X) of the components at FM |
+| `::measure::transfer_estimate OUT REF N FREF FM START STOP ?KNOWN?` | the same H with its standard uncertainty from the run's residual (below) |
 | `::measure::bandwidth POINTS` | -3 dB frequency of (frequency, gain) pairs, the highest fall through -3 dB, interpolated in log frequency and dB |
+| `::measure::bandwidth_estimate POINTS` | the same from (frequency, gain, uncertainty) triples, with the crossing's standard uncertainty and the two frequencies it lies between |
+| `::measure::least_margin VALUES LOW HIGH` | the value nearest either end of the range |
+| `::measure::peaking_db POINTS` | 20 log10 of the largest gain |
 | `::measure::lock_judgement COUNTS N ERRORS MODEL_ERRORS DECISIONS` | 1 when every cycle holds N DCO edges, the error stays within 15 ps, the decisions change sign twice or more, and the least-squares drift of the error less the model's over the last 20 cycles is under 1 ps; with each criterion's figure and the reasons it failed |
 
 A missing, empty or garbled file, a row without the column, or time running backwards is an error. A TIE,
@@ -180,34 +184,80 @@ spur or transfer window whose edges are not one a cycle of the expected clock, o
 match its span, is refused, so a clock at the wrong frequency or with missing edges never reads as a small TIE.
 The tests are in tests/measure.test.
 
+## Closed-loop bandwidth
+
+The bandwidth is measured at N = 14, 16 and 18, from a settled start at the code where the sequencer settled,
+with the ring's white period jitter in the DCO. The reference carries a sinusoidal phase modulation of 2 or 4 ps
+peak, one tone a run, because several tones at once widen the error that the detector sees and lower its gain.
+The tones are 2 MHz, near the peak of the response, and 3 to 5.5 MHz in steps of 0.5 MHz, where it falls
+through -3 dB. A run settles for 100 reference cycles and is measured over the next three modulation periods.
+
+Each transfer point is H = (O - X) / (R - X) as above, and its standard uncertainty comes from the run's own
+residual, the output displacement less the known wander and the fitted sinusoid. The residual's components at
+fm ± 1/T and fm ± 2/T (T the window, none below 1.5/T) give its level per quadrature next to fm. The reference is
+clean and X is known, so that level over |R - X| is the uncertainty of the gain. For white edge noise this is
+the least-squares uncertainty of the fit. In the loop the residual also holds the loop's response to the wander
+at the neighbouring frequencies, which is not an error of the point, so the figure errs high.
+
+The -3 dB frequency is interpolated in log frequency and dB between the two points around the crossing, and its
+uncertainty is propagated from theirs, taken as independent. Points farther away do not enter, although a noisy
+point above the crossing could move it to another pair. When the uncertainty is over 10% of the value, the one
+of the two points with the larger part of it can run again over nine periods instead of three, if that is
+expected to bring the crossing within 10% (a point's uncertainty taken to fall as the square root of the
+periods). The bench allows this once, and only for a tone from 3 MHz up, because with both tones lengthened at
+every crossing that needed it the bench took 30.6 CPU minutes at fast against its 30 (commit 91ae626).
+
+A bang-bang detector's gain falls as the spread of its input error grows. The loop's own error is about 1.7 ps
+rms at N = 16 tt and the tone adds 1 to 2 ps rms, so the two amplitudes give different bandwidths by nature.
+Their difference (`bandwidth_amplitude_difference_n*_pct`) is printed but gates nothing. `bandwidth_mhz` is the
+one of the six values with the least margin to 2 and 5 MHz, and it is printed only when all six crossings are
+found and each is known within 10%. Otherwise the bench prints a line naming the ones that are not.
+`peaking_n*_db` is the largest transfer over the tones of both amplitudes at each N, and `peaking_db` the
+largest over N.
+
+| Figure | Meaning |
+|---|---|
+| `model_bandwidth_n*_*ps_mhz` | -3 dB frequency at each N and amplitude |
+| `model_bandwidth_n*_*ps_uncertainty_pct` | its standard uncertainty, as a share of itself |
+| `bandwidth_amplitude_difference_n*_pct` | difference of the 4 ps value from the 2 ps value, for information |
+| `bandwidth_mhz` | the one of the six with the least margin to 2 and 5 MHz |
+| `peaking_n*_db`, `peaking_db` | largest transfer at each N, and over N |
+
 ## Results
 
-Figures of the `model` bench, one `signoff sim` run at each corner, model with the DCO law fitted at each corner,
-RSS on. The runs from reset are noiseless; the bandwidth runs carry the white period jitter measured on the
-transistor ring at the same corner in the same run, seed 1. Lock times run from reset to the first rise of
-`lock`, over N = 14 to 18 and two DCO start phases; the bandwidths are at the code where the sequencer settled,
-at 2 and 4 ps of modulation, with the DCO's own wander taken out of each transfer point.
+Figures of the `model` bench, one `signoff sim` run at each corner on commit 4ad6a07, model with the DCO law
+fitted at each corner, RSS on. The runs from reset are noiseless; the bandwidth runs carry the white period
+jitter measured on the transistor ring at the same corner in the same run, seed 1. Lock times run from reset to
+the first rise of `lock`, over N = 14 to 18 and two DCO start phases. The bandwidths are at the code where the
+sequencer settled, with the DCO's own wander taken out of each transfer point, and each is followed by its
+uncertainty ("unbounded" where a point around the crossing is uncertain by over half its gain).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock time, worst / best | 3.63 / 3.37 µs | 3.56 / 3.37 µs | 3.63 / 3.37 µs |
-| DCO period jitter sigma_T, N = 16 | 99.4 fs | 125.5 fs | 81.0 fs |
+| lock time, worst / best | 3.75 / 3.37 µs | 3.50 / 3.37 µs | 3.69 / 3.43 µs |
+| DCO period jitter sigma_T, N = 16 | 99.4 fs | 125.4 fs | 81.0 fs |
 | DCO phase noise at 1 MHz, 4 GHz | -90.7 dBc/Hz | -89.3 dBc/Hz | -91.8 dBc/Hz |
-| DCO flicker corner | 338 kHz | 176 kHz | 571 kHz |
-| kick nonlinearity | 0.6% | 1.3% | 2.1% |
-| fine LSB N = 14 / 16 / 18 | 0.61 / 0.70 / 0.79 MHz | 0.55 / 0.65 / 0.75 MHz | 0.74 / 0.81 / 0.88 MHz |
-| bandwidth N = 14, 2 / 4 ps | 3.09 / 3.20 MHz | 2.54 / 2.99 MHz | 3.24 / 3.37 MHz |
-| bandwidth N = 16, 2 / 4 ps | 3.87 / 3.22 MHz | 3.37 / 3.25 MHz | 4.56 / 3.34 MHz |
-| bandwidth N = 18, 2 / 4 ps | 2.79 / 3.22 MHz | 2.86 / 3.19 MHz | 3.00 / 3.42 MHz |
-| DCO noise CPU | 1.8 min | 1.7 min | 2.3 min |
-| bench CPU | 31 min | 31 min | 32 min |
+| DCO flicker corner | 338 kHz | 177 kHz | 571 kHz |
+| kick nonlinearity | 0.6% | 0.3% | 2.1% |
+| fine LSB N = 14 / 16 / 18 | 0.61 / 0.70 / 0.79 MHz | 0.61 / 0.65 / 0.75 MHz | 0.74 / 0.81 / 0.88 MHz |
+| bandwidth N = 14, 2 ps | 3.54 MHz, unbounded | 2.46 MHz, unbounded | 2.99 MHz, unbounded |
+| bandwidth N = 14, 4 ps | 3.56 MHz, 4.4% | 2.91 MHz, 23.6% | 3.43 MHz, 28.6% |
+| bandwidth N = 16, 2 ps | 2.85 MHz, unbounded | 3.18 MHz, unbounded | 3.95 MHz, unbounded |
+| bandwidth N = 16, 4 ps | 2.82 MHz, unbounded | 3.51 MHz, unbounded | 2.95 MHz, 6.6% |
+| bandwidth N = 18, 2 ps | 4.01 MHz, unbounded | 3.12 MHz, unbounded | 4.16 MHz, unbounded |
+| bandwidth N = 18, 4 ps | 2.60 MHz, unbounded | 2.77 MHz, unbounded | 2.65 MHz, unbounded |
+| peaking N = 14 / 16 / 18 | 9.5 / 9.6 / 9.0 dB | 9.3 / 12.0 / 8.1 dB | 11.3 / 8.0 / 4.4 dB |
+| DCO noise CPU | 2.6 min | 2.1 min | 3.5 min |
+| bench CPU | 26.1 min | 24.4 min | 28.1 min |
 
-With the noise present the two amplitudes still disagree by more than 10% at some N of every corner (17% at N = 16
-tt, 18% at N = 14 slow, 27% at N = 16 fast), so `bandwidth_mhz` stays withheld. The points show a peak of 1.5 to
-3.3 near 2 MHz at every N and corner. doc/notes/model-bandwidth-noise.md gives the causes. The spur figures are
-withheld too: the model has no disturbance source at register clocking, so its only 250 MHz content is the small
-change of DCO frequency when the code steps within a reference cycle, which says nothing about the circuit's spur
-or about RSS.
+`bandwidth_mhz` is withheld at every corner. Over three modulation periods the transfer points at 3 to 5.5 MHz
+are uncertain by 0.04 to 1.3, and only one or two of the six crossings a corner are bounded at all. No tone was
+lengthened in these runs, because at 4ad6a07 a point too uncertain to propagate was never run again. The rule
+now judges such a point at its expected uncertainty over nine periods, and replayed on the printed points it
+would have lengthened only the 3 MHz tone at N = 16, 2 ps, tt. The six values lie within 2.46 to 4.16 MHz, and
+the peak near 2 MHz reaches 4 to 12 dB. doc/notes/model-bandwidth-noise.md gives the causes. The spur figures are withheld too: the model has no
+disturbance source at register clocking, so its only 250 MHz content is the small change of DCO frequency when
+the code steps within a reference cycle, which says nothing about the circuit's spur or about RSS.
 
 ## Open points
 
