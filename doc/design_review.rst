@@ -54,9 +54,8 @@ First review
      - The mid bank frees the fine LSB from coverage, the LSB is set from the model's measured closed-loop
        bandwidth with the noise present.
      - ``model`` bench measures the closed-loop bandwidth at N = 14, 16 and 18 at every corner, from the law
-       fitted where the sequencer settled, at 2 and 4 ps of modulation, and prints ``bandwidth_mhz`` only when
-       the two agree within 10%. With the ring's measured period jitter in the model they still differ by 11
-       to 17%, so the row is listed (``doc/notes/model-bandwidth-noise.md``).
+       fitted where the sequencer settled, at 2 and 4 ps of modulation, with the ring's measured period jitter
+       in the model; ``bandwidth_mhz`` is printed as in C4.
    * - R5
      - A transistor run from a large phase error does not settle within any affordable window, so its TIE and
        static phase error come from the injected offset.
@@ -204,8 +203,9 @@ measurement code; no circuit was simulated for it.
      - major
      - Measure at two amplitudes with the DCO noise present; a difference over 10% withholds the figure.
      - ``model`` bench measures at 2 and 4 ps at N = 14, 16 and 18 with the ring's period jitter measured at
-       the corner, and prints the difference. It is still 11 to 17% at some N of each corner, so
-       ``loop_bandwidth`` is listed (``doc/notes/model-bandwidth-noise.md``).
+       the corner, and prints the difference. Revised in the review of the corners: a bang-bang detector's
+       gain falls as the test widens its input error, so the amplitudes differ by nature, and the 10% test is
+       replaced as in C4.
    * - L5
      - Only the DCO was fitted at the corner; the model's divider delay, clock phases, detector offset and
        ``fb_b`` skew were not the circuit's.
@@ -348,6 +348,23 @@ revision answers; the others stand on ``signoff/pending``.
        (``doc/notes/step-start-decisions.md``).
      - ``step`` bench at every corner: 5.9%, 9.6% and 13.1% at tt, slow and fast; ``tests/model.test``
        release-held.
+   * - C4
+     - The 10% agreement between 2 and 4 ps of modulation cannot hold for a bang-bang detector, and the
+       transfer points were too noisy to judge 10% anyway.
+     - major
+     - ``bandwidth_mhz`` is the least-margin value of the six over N and both amplitudes. Each transfer point
+       carries its uncertainty from the run's residual and the -3 dB frequency its own, which must stay under
+       10%. The amplitude differences are printed and gate nothing.
+     - ``model`` bench at every corner and ``tests/measure.test``. Over three modulation periods most of the
+       six crossings are uncertain by more than 10%, so ``loop_bandwidth`` is listed
+       (``doc/notes/model-bandwidth-noise.md``).
+   * - C5
+     - The jitter transfer peaks near 2 MHz at every corner, from the ratio of the final gains and three cycles
+       of latency.
+     - major
+     - ``peaking_n*_db`` at each N and ``peaking_db``; the random-jitter estimate is to integrate through the
+       measured transfer.
+     - ``model`` bench: 9.6, 12.0 and 11.3 dB at tt, slow and fast on 4ad6a07 (``doc/model.md``).
    * - C6
      - The README's lock-transient plot was the first build's open-loop ramp, shown as the loop's lock.
      - minor
@@ -377,6 +394,20 @@ revision answers; the others stand on ``signoff/pending``.
      - major
      - The ``step`` bench stays at Kp 1 and Ki 1/8 LSB with 32 cycles.
      - ``step`` bench.
+   * - V4
+     - A 10% bound on every transfer point cannot be met near 0.1 of transfer, and the real error sat in the
+       1.5 MHz gap between the 3.5 and 5 MHz tones.
+     - major
+     - The uncertainty of the -3 dB frequency is bounded, with tones every 0.5 MHz from 3 to 5.5 MHz and one
+       at 2 MHz for the peaking.
+     - ``model`` bench.
+   * - V5
+     - No fine LSB brings the peaking under about 7 dB, and without a test tone the detector's gain runs about
+       9% above the 2 ps reading.
+     - major
+     - The fine LSB stays set for 3.2 MHz at N = 16 typical. Holding the 2 ps reading under 4.6 MHz is not yet
+       a check of the bench.
+     - ``model`` bench.
    * - V3
      - Several modulation tones in one run add at the detector (at least 5 ps rms against 2 ps for one tone)
        and lower the bang-bang gain, which would pull the lowest bandwidth from 2.79 to about 1.9 MHz.
