@@ -334,8 +334,9 @@ revision answers; the others stand on ``signoff/pending``.
        DCO sweeps in two, and the unit tests run beside the sign-off. Shorter 1 ps windows around the
        reference edges were tried and not kept, because they moved the ``step`` figure
        (``doc/notes/loop-update-step.md``).
-     - CI log's CPU table. The clean-clone run of a759f44 ran the spec items in 89.5 minutes with 593 minutes of
-       benches, and ``step`` stayed over its budget at 75.5 to 82.6 CPU minutes a corner, so ``ci_time`` stands
+     - CI log's CPU table. The clean-clone run of 80d60fe took 45.9 minutes with 312 minutes of benches and
+       ``step`` at 39 to 42 CPU minutes a corner, but that of a759f44, on a host half as fast, ran the spec
+       items in 89.5 minutes with 593 minutes of benches and ``step`` at 75.5 to 82.6, so ``ci_time`` stands
        on ``signoff/pending`` (``doc/notes/ci-time.md``).
    * - C3
      - After the 20 ps step the transistor loop slewed faster than the model by a nearly constant 0.2 to 0.26

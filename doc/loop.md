@@ -79,19 +79,19 @@ wrong sign or a detector offset that the model lacks drifts against the model an
 
 ## Results by corner
 
-The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, from the spec items of
-a `.ci/run` on a clean clone of commit a759f44:
+The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, from the `.ci/run` on a
+clean clone of commit 80d60fe:
 
 | Corner | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | Drift against the model (ps) | step_error_pct |
 |---|---|---|---|---|---|---|
-| tt | 1 | 1.20 | 0.15 | 0.98 | -0.02 | 6.6 |
-| slow | 0 | not printed | not printed | 0.84 | -2.57 | 26.0 |
-| fast | 1 | 1.25 | 0.04 | 1.23 | -0.53 | 38.7 |
+| tt | 1 | 1.20 | 0.15 | 0.98 | -0.02 | 5.9 |
+| slow | 0 | not printed | not printed | 0.84 | -2.57 | 9.6 |
+| fast | 1 | 1.25 | 0.04 | 1.23 | -0.53 | 13.1 |
 
 At slow the detector's offset, which the model lacks, holds the transistor loop about 1 ps away from the model
-(`doc/notes/loop-slow-drift.md`). The step figure depends on the state that the transistor run starts from: the
-same tt bench read 26.4% in the CI run of 5807048, whose handover differed, and fast read 19.8% there
-(`doc/notes/loop-update-step.md`).
+(`doc/notes/loop-slow-drift.md`). Before both step runs were held until the step's decision, the step figure
+moved with the decisions taken before the step (6.6%, 26.0% and 38.7% in the CI run of a759f44,
+`doc/notes/step-start-decisions.md`).
 
 ## Step bench
 

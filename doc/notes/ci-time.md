@@ -37,20 +37,25 @@ The figures below are from runs with four to eight others going, as in CI.
 
 ## Result
 
-The spec items of a `.ci/run` on a clean clone of commit a759f44 took 89.5 minutes, and the CI run of commit
-08b9f7d, which adds only the lower priorities, took 100.3 minutes in all. The benches of the a759f44 run took
-593 minutes, where the block benches that print no CPU time count their wall minutes:
+Two clean-clone runs of the same benches, on the same 8 cores, show how much the host's speed moves the CPU
+minutes. The spec items of a `.ci/run` of commit a759f44 took 89.5 minutes (the CI run of commit 08b9f7d, which
+adds only the lower priorities, took 100.3 minutes in all), and the `.ci/run` of commit 80d60fe, whose step
+bench holds its runs until the step and whose model bench measures the bandwidth's uncertainty, took 45.9
+minutes in all. The transistor deck ran at 1.8 ns a CPU minute in the first and at 3.4 to 3.8 in the second.
+CPU minutes a corner, where the block benches that print no CPU time count their wall minutes:
 
-| Bench | tt | slow | fast | Budget |
-|---|---|---|---|---|
-| dco | 8.3 | 7.6 | 8.6 | 10 |
-| model | 27.7 | 25.8 | 29.6 | 30 |
-| loop | 54.7 | 51.4 | 56.5 | 60 |
-| step | 79.3 | 75.5 | 82.6 | 65 |
+| Bench | a759f44 tt / slow / fast | 80d60fe tt / slow / fast | Budget |
+|---|---|---|---|
+| dco | 8.3 / 7.6 / 8.6 | 4.3 / 3.9 / 4.5 | 10 |
+| model | 27.7 / 25.8 / 29.6 | 16.4 / 15.1 / 17.6 | 30 |
+| loop | 54.7 / 51.4 / 56.5 | 28.8 / 27.0 / 29.8 | 60 |
+| step | 79.3 / 75.5 / 82.6 | 41.2 / 39.1 / 42.4 | 65 |
+| all benches | 593 | 312 | |
 
-The `step` bench is still over its budget at every corner, and it sets CI's time: its transistor run at fast
-simulated 133.3 ns in 73.7 CPU minutes (1.81 ns a CPU minute), after 10.5 minutes of DCO sweeps, settling and
-calibration. At Kp 1 and Ki 1/8 LSB the response needs 32 compared cycles (128 ns), and with the bench's other
-8.9 CPU minutes the step fits 65 only at about 2.4 ns a CPU minute. The levers that would give that either move
-the `step` figure by more than a tenth of its limit (shorter 1 ps windows) or run the period long in place (a
-4 ps step, `doc/notes/loop-step-size.md`). `ci_time` stays on `signoff/pending`.
+On the slower host the `step` bench is over its budget at every corner and sets CI's time: its transistor run
+at fast simulated 133.3 ns in 73.7 CPU minutes, after 8.9 CPU minutes of DCO sweeps, settling and calibration.
+At Kp 1 and Ki 1/8 LSB the response needs 32 compared cycles (128 ns), so the step fits 65 CPU minutes there
+only at about 2.4 ns a CPU minute. Shorter 1 ps windows were turned down because they moved the `step` figure
+by more than a tenth of its limit, but that figure then moved with the decisions taken before the step
+(`doc/notes/step-start-decisions.md`); with the runs held until the step it no longer does, so the windows
+can be measured again. `ci_time` stays on `signoff/pending` until the budgets hold on the slower host too.
