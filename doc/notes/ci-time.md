@@ -33,6 +33,7 @@ The figures below are from runs with four to eight others going, as in CI.
 | Start code of `loop` and `step` by a short search, not the sequencer from reset | no reset run and no band fit | the same code at tt, slow and fast as the search of one fit finds | yes |
 | DCO sweeps as two halves at once | the waiting before a transistor run halves | the law moved by 0.05% (tf) | yes |
 | Unit tests beside the sign-off | about 6 minutes off the wall time | none | yes |
+| 1 ps steps to 120 ps past both reference edges, measured again with the step runs held until the step (commit 80d60fe with the window changed, one bench a corner, outside CI) | transistor CPU 8.5 to 11.6% lower than in the CI run of 80d60fe, which ran under more load | `step` 6.1, 6.9 and 9.5% at tt, slow and fast (5.9, 9.6 and 13.1%); `loop` at tt locked 1, TIE 1.20 (1.20), static phase error 0.18 (0.15), drift -0.48 (-0.02) ps | not yet: the `loop` bench at slow and fast has not run with it |
 | `loop` runs at a lower priority than `step` | the `step` runs' sweeps and calibrations, about 10 of their first minutes, share the cores with fewer runs | none | yes |
 
 ## Result
@@ -57,5 +58,7 @@ at fast simulated 133.3 ns in 73.7 CPU minutes, after 8.9 CPU minutes of DCO swe
 At Kp 1 and Ki 1/8 LSB the response needs 32 compared cycles (128 ns), so the step fits 65 CPU minutes there
 only at about 2.4 ns a CPU minute. Shorter 1 ps windows were turned down because they moved the `step` figure
 by more than a tenth of its limit, but that figure then moved with the decisions taken before the step
-(`doc/notes/step-start-decisions.md`); with the runs held until the step it no longer does, so the windows
-can be measured again. `ci_time` stays on `signoff/pending` until the budgets hold on the slower host too.
+(`doc/notes/step-start-decisions.md`). With the runs held until the step the 120 ps windows move the tt
+figures by under a tenth of their limits (table above), but they take only about a tenth off the transistor
+runs, which does not bring the step under 65 on the slower host. `ci_time` stays on `signoff/pending` until
+the budgets hold on the slower host too.
