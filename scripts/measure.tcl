@@ -331,19 +331,6 @@ proc ::measure::spur_dbc {edges n fref start stop} {
     return [expr {20.0 * log10($amplitude / 2.0)}]
 }
 
-# Amplitude of the sinusoidal displacement of edges at frequency fm, in seconds
-proc ::measure::modulation {edges fout fm start stop} {
-    lassign [displacements $edges $fout $start $stop] times values
-    return [lindex [sine_fit $times $values $fm] 0]
-}
-
-# Phase transfer at fm: output edge displacement over reference edge displacement
-proc ::measure::transfer {out_edges ref_edges n fref fm start stop} {
-    set input [modulation $ref_edges $fref $fm $start $stop]
-    if {$input <= 0} { error "measure: no reference modulation at $fm Hz" }
-    return [expr {[modulation $out_edges [expr {$n * $fref}] $fm $start $stop] / $input}]
-}
-
 # Value of a piecewise-linear function, points {time value} in time order, at time t
 proc ::measure::interpolate {points t} {
     set index [lsearch -bisect -real -index 0 $points $t]
@@ -359,16 +346,12 @@ proc ::measure::interpolate {points t} {
 # Phase transfer at fm of a loop whose oscillator adds a known time error of its own (points {time
 # error}). That error reaches the output through 1 - H and the reference through H, so with O, R and X
 # the complex components at fm of the output, the reference and the known error, H = (O - X) / (R - X).
-# Without the known error a noisy oscillator's own wander at fm reads as transfer.
-proc ::measure::transfer_known {out_edges ref_edges n fref fm start stop known} {
-    return [dict get [transfer_estimate $out_edges $ref_edges $n $fref $fm $start $stop $known] gain]
-}
-
-# Transfer at fm as above, with its standard uncertainty. The residual is the output displacement
+# Without the known error a noisy oscillator's own wander at fm reads as transfer. Without KNOWN, X is
+# zero. The standard uncertainty comes from the residual, the output displacement
 # less the known error and the fitted sinusoid. Its components at the neighbouring frequencies
 # fm + k/T (k = -2 .. 2 but 0, none below 1.5/T, T the window's span) give the residual's level per
 # quadrature near fm, which is the noise that the fit at fm picks up. The reference is clean and X is
-# known, so the whole uncertainty is that level over |R - X|. Without KNOWN, X is zero.
+# known, so the whole uncertainty is that level over |R - X|.
 proc ::measure::transfer_estimate {out_edges ref_edges n fref fm start stop {known {}}} {
     set pi [expr {acos(-1)}]
     lassign [displacements $out_edges [expr {$n * $fref}] $start $stop] times values
@@ -409,17 +392,9 @@ proc ::measure::transfer_estimate {out_edges ref_edges n fref fm start stop {kno
         noise $level input $input]
 }
 
-# -3 dB frequency from (frequency gain) pairs in any order, gains as magnitudes with unity
+# -3 dB frequency from {frequency gain uncertainty} triples in any order, gains as magnitudes with unity
 # in band. The crossing is the highest frequency at which the response falls through -3 dB,
-# interpolated in log frequency and dB.
-proc ::measure::bandwidth {points} {
-    return [dict get [bandwidth_estimate [lmap point $points {
-        if {[llength $point] != 2} { error "measure: bandwidth point '$point' is not a pair" }
-        list {*}$point 0.0
-    }]] bandwidth]
-}
-
-# The same from {frequency gain uncertainty} triples, with the crossing's standard uncertainty in Hz
+# interpolated in log frequency and dB. Its standard uncertainty in Hz is
 # propagated from the standard uncertainties of the two points it lies between, taken as independent.
 # A point uncertain by over half its gain makes the uncertainty Inf, because its dB value then swings
 # from +3.5 to -6 dB and a first-order propagation no longer holds.

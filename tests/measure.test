@@ -382,8 +382,13 @@ test transfer-half {output displacement half the reference displacement} -body {
     set fm 2e6
     set refs [clock_edges 250e6 1000 [list k "expr {5e-12 * sin(2*$pi*$fm*\$k/250e6)}"]]
     set outs [clock_edges 4e9 16000 [list k "expr {2.5e-12 * sin(2*$pi*$fm*\$k/4e9 - 0.7)}"]]
-    near [::measure::transfer $outs $refs 16 250e6 $fm 1e-9 3.9e-6] 0.5 1e-3
+    near [dict get [::measure::transfer_estimate $outs $refs 16 250e6 $fm 1e-9 3.9e-6] gain] 0.5 1e-3
 } -result ok
+
+# -3 dB frequency of (frequency gain) pairs, each taken as exact
+proc crossing {pairs} {
+    dict get [::measure::bandwidth_estimate [lmap pair $pairs {list {*}$pair 0.0}]] bandwidth
+}
 
 proc first_order {fc f} { expr {1.0 / sqrt(1.0 + ($f / $fc) ** 2)} }
 proc second_order {fn zeta f} {
@@ -393,7 +398,7 @@ proc second_order {fn zeta f} {
 
 test bandwidth-first-order {-3 dB of a first-order response, points in any order} -body {
     set points [lmap f {4e6 0.5e6 8e6 2e6 1e6 3e6 6e6} {list $f [first_order 3e6 $f]}]
-    near [::measure::bandwidth $points] 3e6 0.1e6
+    near [crossing $points] 3e6 0.1e6
 } -result ok
 
 test bandwidth-peaking {peaking above 0 dB before the -3 dB crossing} -body {
@@ -402,25 +407,25 @@ test bandwidth-peaking {peaking above 0 dB before the -3 dB crossing} -body {
     set x2 [expr {(1 - 2*$zeta**2) + sqrt((1 - 2*$zeta**2)**2 + 1)}]
     set exact [expr {2e6 * sqrt($x2)}]
     set points [lmap f {5e6 0.5e6 1e6 1.5e6 2e6 2.5e6 3e6 3.5e6 4e6} {list $f [second_order 2e6 $zeta $f]}]
-    near [::measure::bandwidth $points] $exact [expr {0.03 * $exact}]
+    near [crossing $points] $exact [expr {0.03 * $exact}]
 } -result ok
 
 test bandwidth-reversed {points listed high to low give the same crossing} -body {
     set points [lmap f {8e6 6e6 4e6 3e6 2e6 1e6 0.5e6} {list $f [first_order 3e6 $f]}]
-    near [::measure::bandwidth $points] 3e6 0.1e6
+    near [crossing $points] 3e6 0.1e6
 } -result ok
 
 test bandwidth-no-crossing {a response that stays above -3 dB is an error} -body {
-    ::measure::bandwidth [list {1e6 1.0} {2e6 0.9}]
+    crossing [list {1e6 1.0} {2e6 0.9}]
 } -returnCodes error -match glob -result {*does not cross*}
 
 # -3 dB uncertainty: first-order points at 3 and 4 MHz around fc = 3.5 MHz. The known answer is the
 # bandwidth's slope against each gain, by finite differences, times that point's uncertainty.
 proc crossing_spread {g0 u0 g1 u1} {
     set delta 1e-6
-    set base [::measure::bandwidth [list [list 3e6 $g0] [list 4e6 $g1]]]
-    set slope0 [expr {([::measure::bandwidth [list [list 3e6 [expr {$g0 + $delta}]] [list 4e6 $g1]]] - $base) / $delta}]
-    set slope1 [expr {([::measure::bandwidth [list [list 3e6 $g0] [list 4e6 [expr {$g1 + $delta}]]]] - $base) / $delta}]
+    set base [crossing [list [list 3e6 $g0] [list 4e6 $g1]]]
+    set slope0 [expr {([crossing [list [list 3e6 [expr {$g0 + $delta}]] [list 4e6 $g1]]] - $base) / $delta}]
+    set slope1 [expr {([crossing [list [list 3e6 $g0] [list 4e6 [expr {$g1 + $delta}]]]] - $base) / $delta}]
     return [expr {hypot($slope0 * $u0, $slope1 * $u1)}]
 }
 
@@ -611,17 +616,17 @@ proc known_loop {} {
 
 test transfer-known {the known error of the oscillator is taken out: H = 0.8 comes back} -body {
     lassign [known_loop] outs refs known
-    near [::measure::transfer_known $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6 $known] 0.8 1e-3
+    near [dict get [::measure::transfer_estimate $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6 $known] gain] 0.8 1e-3
 } -result ok
 
 test transfer-known-needed {without the known error the same run does not read 0.8} -body {
     lassign [known_loop] outs refs known
-    expr {abs([::measure::transfer $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6] - 0.8) > 0.1}
+    expr {abs([dict get [::measure::transfer_estimate $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6] gain] - 0.8) > 0.1}
 } -result 1
 
 test transfer-known-short {a known error that ends before the window is an error} -body {
     lassign [known_loop] outs refs known
-    ::measure::transfer_known $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6 [lrange $known 0 20000]
+    ::measure::transfer_estimate $outs $refs 16 250e6 2e6 0.4e-6 3.4e-6 [lrange $known 0 20000]
 } -returnCodes error -match glob -result {*outside the known points}
 
 # A loop with H = 0.5 at 2 MHz and white time noise on each output edge, over six periods. The

@@ -170,11 +170,8 @@ state back into run parameters.
 | `::measure::tie EDGES N FREF START CYCLES` | peak-to-peak TIE against an ideal clock at exactly N x fref with a least-squares phase, over CYCLES reference cycles from START |
 | `::measure::static_phase_error FB REF START STOP` | mean of fb minus the nearest reference edge over the reference edges in the window |
 | `::measure::spur_dbc EDGES N FREF START STOP` | reference spur from the phase deviation sampled once a DCO cycle, 20 log10(amplitude/2) at fref |
-| `::measure::transfer OUT REF N FREF FM START STOP` | ratio of output to reference edge displacement at FM |
-| `::measure::transfer_known OUT REF N FREF FM START STOP KNOWN` | the same with the oscillator's own time error KNOWN taken out: H = (O - X) / (R - X) of the components at FM |
-| `::measure::transfer_estimate OUT REF N FREF FM START STOP ?KNOWN?` | the same H with its standard uncertainty from the run's residual (below) |
-| `::measure::bandwidth POINTS` | -3 dB frequency of (frequency, gain) pairs, the highest fall through -3 dB, interpolated in log frequency and dB |
-| `::measure::bandwidth_estimate POINTS` | the same from (frequency, gain, uncertainty) triples, with the crossing's standard uncertainty and the two frequencies it lies between |
+| `::measure::transfer_estimate OUT REF N FREF FM START STOP ?KNOWN?` | ratio of output to reference edge displacement at FM, with the oscillator's own time error KNOWN taken out where given (H = (O - X) / (R - X) of the components at FM), and its standard uncertainty from the run's residual (below) |
+| `::measure::bandwidth_estimate POINTS` | -3 dB frequency of (frequency, gain, uncertainty) triples, the highest fall through -3 dB, interpolated in log frequency and dB, with the crossing's standard uncertainty and the two frequencies it lies between |
 | `::measure::least_margin VALUES LOW HIGH` | the value nearest either end of the range |
 | `::measure::peaking_db POINTS` | 20 log10 of the largest gain |
 | `::measure::lock_judgement COUNTS N ERRORS MODEL_ERRORS DECISIONS` | 1 when every cycle holds N DCO edges, the error stays within 15 ps, the decisions change sign twice or more, and the least-squares drift of the error less the model's over the last 20 cycles is under 1 ps; with each criterion's figure and the reasons it failed |

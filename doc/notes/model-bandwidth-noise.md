@@ -11,7 +11,7 @@ MHz, against 1.4 to 3 ps of response to 2 ps of modulation. It read as transfer:
 (97 fs, pvt 4, coarse 10, mid 2) the points jumped by a factor of two and the 8 MHz point stood above the 5 MHz
 one. The run's own wander is known exactly (the held `trrandom` values times the jitter), so the transfer is now
 (O - X) / (R - X), with O, R and X the output's, the reference's and the wander's components at the modulation
-frequency (`::measure::transfer_known`). In those runs the 2 and 4 ps bandwidths moved from 3.45 and 2.06 MHz to
+frequency (`::measure::transfer_estimate` with the known error). In those runs the 2 and 4 ps bandwidths moved from 3.45 and 2.06 MHz to
 4.08 and 3.49 MHz.
 
 The second is the loop. A bang-bang detector's gain is set by the spread of the phase error it sees. The DCO
