@@ -236,8 +236,9 @@ puts [format "source_to_port_ps = %.3f" $port_offset]
 
 # Offset: bisection on the launching-edge skew, from both starting decisions. The bracket is the first
 # of spans (ps either side of center) whose ends decide both ways, so a narrow first span saves probes
-# and a wider one still finds an offset outside it.
-proc bisect {preset center spans} {
+# and a wider one still finds an offset outside it. The bisection stops when the bracket is narrower
+# than resolution (ps); it returns the flip point and the probe nearest to it.
+proc bisect {preset center spans resolution} {
     global port_offset
     foreach span $spans {
         set low [expr {$center - $span - $port_offset}]
@@ -250,7 +251,7 @@ proc bisect {preset center spans} {
         }
     }
     set step 0
-    while {[dict get $high_cycle error] - [dict get $low_cycle error] > 0.02e-12} {
+    while {[dict get $high_cycle error] - [dict get $low_cycle error] > $resolution * 1e-12} {
         set middle [expr {($low + $high) / 2.0}]
         set cycle [probe bisect_[incr step] $preset $middle]
         if {[dict get $cycle decision]} {
@@ -262,14 +263,25 @@ proc bisect {preset center spans} {
         }
         if {$step > 20} { error "bisection did not converge" }
     }
-    return [expr {([dict get $low_cycle error] + [dict get $high_cycle error]) / 2.0 * 1e12}]
+    set offset [expr {([dict get $low_cycle error] + [dict get $high_cycle error]) / 2.0}]
+    return [dict create offset [expr {$offset * 1e12}] cycle $high_cycle]
 }
-set offset_after_late [bisect 50 0 {2 16}]
-set offset_after_early [bisect -50 $offset_after_late {0.15 1}]
+
+# Offset alone, for the loop benches' model. The hysteresis is under 0.02 ps at every corner, so one
+# bisection after a late decision, to a bracket of 0.08 ps, puts the offset within 0.05 ps in 8 probes
+# against the 17 of both.
+if {$offset_only} {
+    set found [bisect 50 0 {1 16} 0.08]
+    puts [format "offset_ps = %.3f" [dict get $found offset]]
+    puts [format "fb_skew_ps = %.2f" [expr {[dict get $found cycle fb_skew] * 1e12}]]
+    exit 0
+}
+
+set offset_after_late [dict get [bisect 50 0 {2 16} 0.02] offset]
+set offset_after_early [dict get [bisect -50 $offset_after_late {0.15 1} 0.02] offset]
 set offset [expr {($offset_after_late + $offset_after_early) / 2.0}]
 puts [format "offset_ps = %.3f" $offset]
 puts [format "hysteresis_ps = %.3f" [expr {$offset_after_late - $offset_after_early}]]
-if {$offset_only} { exit 0 }
 
 # Sweep: alternating signs so that early_q toggles every cycle. The first cycle sets the starting
 # state and a last far-late cycle gives the read edge of the final point.

@@ -38,31 +38,45 @@ proc write_text {file text} {
     close $handle
 }
 
-# Runs ngspice in the background and reports the simulated time on stderr once a minute, so that a
-# long transistor run shows progress; the figures on stdout are untouched.
-proc run_ngspice {folder deck log {stop {}}} {
-    set done [file join $folder $deck.done]
+# Background jobs. A job writes its status and the shell's CPU times to NAME.done when it ends, so a
+# long transistor run can report progress while it waits and other work can run beside it.
+proc start_job {folder name command} {
+    set done [file join $folder $name.done]
     file delete -force $done
-    set script "cd [list $folder] && ngspice -b [list $deck] > [list $log] 2>&1; echo status=\$? > [list $done.tmp];\
-        times >> [list $done.tmp]; mv [list $done.tmp] [list $done]"
-    exec bash -c $script &
+    exec bash -c "cd [list $folder] && $command; echo status=\$? > [list $done.tmp];\
+        times >> [list $done.tmp]; mv [list $done.tmp] [list $done]" &
+}
+
+# Waits for a job and returns its CPU seconds, its children's included; report is called once a minute
+proc finish_job {folder name {report {}}} {
+    set done [file join $folder $name.done]
     set reported [clock seconds]
     while {![file exists $done]} {
         after 1000
-        if {[clock seconds] - $reported >= 60} {
+        if {$report ne "" && [clock seconds] - $reported >= 60} {
             set reported [clock seconds]
-            progress $folder $deck [file join $folder $log] $stop
+            {*}$report
         }
     }
     set output [read_text $done]
     if {![regexp {status=(\d+)} $output -> status] || $status != 0} {
-        error "ngspice failed in $folder, see $log"
+        error "$name failed in $folder"
     }
     set children [lindex [split [string trim $output] \n] end]
     if {![regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} $children -> um us sm ss]} {
         error "no CPU time in '$children'"
     }
     return [expr {60*$um + $us + 60*$sm + $ss}]
+}
+
+# Runs ngspice and reports the simulated time on stderr once a minute, so that a long transistor run
+# shows progress; the figures on stdout are untouched.
+proc run_ngspice {folder deck log {stop {}}} {
+    start_job $folder $deck "ngspice -b [list $deck] > [list $log] 2>&1"
+    if {[catch {finish_job $folder $deck [list progress $folder $deck [file join $folder $log] $stop]} message]} {
+        error "$message, see $log"
+    }
+    return $message
 }
 
 proc progress {folder deck log stop} {
@@ -175,6 +189,49 @@ proc with_dither {points} {
     return $fit
 }
 
+# Detector offset and fb/fb_b skew on transistors at the corner, from the bbpd bench's own bisection,
+# run beside the DCO sweeps. The model bench's cells are the DCO's alone, so the detector's cells that
+# its netlist lacks are added from build/netlist, where signoff reads them too.
+set detector_cells {strongarm sr_latch bbpd_in_buf bbpd_clk_inv tspc_dff ref_buf}
+
+proc start_offset {folder} {
+    file mkdir $folder
+    set text [read_text $::env(SIGNOFF_NETLIST)]
+    set lines [list ".include [list $::env(SIGNOFF_NETLIST)]"]
+    foreach cell $::detector_cells {
+        if {![regexp "/$cell.spice|\\.subckt\\s+$cell\\s" $text]} {
+            lappend lines ".include [list [file join $::root build netlist $cell.spice]]"
+        }
+    }
+    set netlist [file join $folder cells.spice]
+    write_text $netlist "[join $lines \n]\n"
+    start_job $folder offset "SIGNOFF_DIR=[list $folder] SIGNOFF_NETLIST=[list $netlist]\
+        tclsh [list [file join $::root benches bbpd.tcl]] --offset-only 1 > offset.log 2>&1"
+}
+
+proc finish_offset {folder} {
+    if {[catch {finish_job $folder offset} cpu]} { error "$cpu, see [file join $folder offset.log]" }
+    set log [read_text [file join $folder offset.log]]
+    foreach key {offset_ps fb_skew_ps} {
+        if {![regexp -line "^$key = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+            error "the detector's offset run printed no $key, see [file join $folder offset.log]"
+        }
+        set found($key) $value
+    }
+    return [dict create offset [expr {$found(offset_ps) * 1e-12}] skew [expr {$found(fb_skew_ps) * 1e-12}] cpu_s $cpu]
+}
+
+# The model's detector takes the offset. It has no fb_b input, and the offset run drives the detector
+# through the divider's two flops, so the skew is already in it.
+proc detector {} {
+    set measured [finish_offset [file join $::dir bbpd]]
+    set ::bbpd_offset [dict get $measured offset]
+    set ::offset_cpu [dict get $measured cpu_s]
+    figure bbpd_offset_ps [expr {$::bbpd_offset * 1e12}] %.3f
+    figure fb_skew_ps [expr {[dict get $measured skew] * 1e12}] %.2f
+    figure bbpd_offset_cpu_min [expr {$::offset_cpu / 60.0}]
+}
+
 # Model law from a fit at its setting and the setting scales against setting 0
 proc law {fit scales} {
     set reference [lindex $scales [dict get $fit pvt]]
@@ -185,7 +242,7 @@ proc law {fit scales} {
 
 proc model_params {law n folder name args} {
     set params [dict merge [dict create dir $folder name $name header $::env(SIGNOFF_HEADER) \
-        vdd $::env(SIGNOFF_VDD) n $n rss_en 1] $law]
+        vdd $::env(SIGNOFF_VDD) n $n rss_en 1 bbpd_offset $::bbpd_offset] $law]
     return [dict merge $params $args]
 }
 
@@ -254,6 +311,7 @@ set dir [file normalize $::env(SIGNOFF_DIR)]
 set started [clock milliseconds]
 
 # blocks at the corner
+start_offset [file join $dir bbpd]
 set sweep [setting_sweep [file join $dir dco settings]]
 set ranges [dict get $sweep ranges]
 lassign [::bands::nearest_setting $ranges [expr {16 * $fref}]] setting16
@@ -271,6 +329,7 @@ if {$mode eq "model"} {
     set global [law [band_fit [file join $dir dco bands] $setting16] [dict get $sweep scales]]
     note "DCO law at $::env(SIGNOFF_CORNER), setting $setting16: [dict map {key value} $global {
         expr {$key eq "scales" ? [lmap x $value {format %.4f $x}] : [format %.4g $value]}}]"
+    detector
     set worst_lock 0.0
     set all_locked 1
     set settled {}
@@ -366,7 +425,7 @@ if {$mode eq "model"} {
     note "rj_ps is not printed: the random-jitter estimate is not built"
     figure model_cpu_min [expr {$::model_cpu / 60.0}]
     figure dco_cpu_min [expr {$::dco::cpu_seconds / 60.0}]
-    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds) / 60.0}]
+    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu) / 60.0}]
     exit 0
 }
 
@@ -397,6 +456,7 @@ note "local law at pvt $pvt coarse $coarse mid $mid: [dict map {key value} [dict
 figure dco_fine_lsb_mhz [expr {[dict get $local tf] * ($n * $fref) ** 2 / 1e6}]
 figure dither_weight_lsb [expr {[dict get $local td] / [dict get $local tf]}]
 set integ [integrator_for $local $n $pvt $coarse $mid]
+detector
 set params [model_params $local $n [file join $dir model settle] settle pvt $pvt coarse $coarse \
     mid $mid integ $integ cycles 300]
 set settle [model_run $params]
@@ -601,7 +661,7 @@ if {$mode eq "step"} {
     }
     write_text [file join $dir step_response.txt] "[join $lines \n]\n"
     set transistor_cpu [expr {[dict get $calibration cpu_s] + [dict get $loop cpu_s]}]
-    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $transistor_cpu) / 60.0}]
+    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + $transistor_cpu) / 60.0}]
     exit 0
 }
 
@@ -648,4 +708,4 @@ foreach error $errors model_error $model_errors margin $margins decision $decisi
 }
 write_text [file join $dir lock_transient.txt] "[join $lines \n]\n"
 set transistor_cpu [expr {[dict get $calibration cpu_s] + [dict get $loop cpu_s]}]
-figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $transistor_cpu) / 60.0}]
+figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + $transistor_cpu) / 60.0}]

@@ -116,12 +116,17 @@ areg25 d25 rm_clk NULL NULL q25 NULL reg25
 .ends
 
 * Bang-bang detector: fb sampled on the rising reference edge after t_decide, early_q
-* registered on the falling edge with t_early from that edge
-.subckt sear_bbpd ref fb early_q params: t_decide=40p t_early=30p ic=0
+* registered on the falling edge with t_early from that edge. offset is the fb less reference error
+* at which the decisions balance: a positive offset delays the sampling edge, a negative one fb.
+.subckt sear_bbpd ref fb early_q params: t_decide=40p t_early=30p ic=0 offset=0
+.model bbpd_ref_delay d_buffer rise_delay={1p+max(offset,0)} fall_delay={1p+max(offset,0)}
+.model bbpd_fb_delay d_buffer rise_delay={1p+max(-offset,0)} fall_delay={1p+max(-offset,0)}
 .model bbpd_inv d_inverter rise_delay=1p fall_delay=1p
-.model bbpd_sample d_dff clk_delay={t_decide-1p} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={ic}
+.model bbpd_sample d_dff clk_delay={t_decide-2p} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={ic}
 .model bbpd_flop d_dff clk_delay={t_early-2p} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={ic}
-asample fb ref NULL NULL decision NULL bbpd_sample
+aref ref ref_late bbpd_ref_delay
+afb fb fb_late bbpd_fb_delay
+asample fb_late ref_late NULL NULL decision NULL bbpd_sample
 ainv ref ref_b bbpd_inv
 aflop decision ref_b NULL NULL early_q NULL bbpd_flop
 .ends

@@ -19,7 +19,7 @@ proc ::model::defaults {} {
         pm_amp 0.0 pm_freq 1e6 ref_step 0.0 ref_step_at 0.0 \
         n 16 ph_div 0 ph_rss auto \
         t_div 60e-12 t_cq 20e-12 t_mux 30e-12 t_reg 25e-12 t_code 10e-12 \
-        t_decide 40e-12 t_early 30e-12 t_pre 30e-12 t_logic 50e-12 \
+        t_decide 40e-12 t_early 30e-12 t_pre 30e-12 t_logic 50e-12 bbpd_offset 0.0 \
         rss_en 1 \
         start state pvt 4 coarse auto mid auto integ auto sd 0 prbs 1 kp_shift 3 ki_shift 6 early 0 \
         midstep auto dco_phase 0.0 \
@@ -45,6 +45,13 @@ proc ::model::period {params pvt coarse mid fine {frac 0.0}} {
     foreach key {t0 tc tm tf td} { set $key [dict get $params $key] }
     set scale [lindex [dict get $params scales] $pvt]
     return [expr {$scale * ($t0 + $tc*$coarse + $tm*$mid + $tf*$fine + $td*$frac)}]
+}
+
+# Phase moved by one proportional step in a reference cycle: Kp of a fine LSB over N DCO periods
+proc ::model::proportional_step {params} {
+    set params [merge $params]
+    dict with params {}
+    return [expr {$n * [lindex $scales $pvt] * $tf / (1 << $kp_shift)}]
 }
 
 # Band, mid code and integrator (1/64 LSB) that put the DCO at N x fref at the given PVT setting
@@ -289,7 +296,7 @@ proc ::model::deck {params} {
     lappend d "+ $regs"
     lappend d "+ sear_code_reg t_reg=[seconds [expr {$t_reg - $t_code / 2.0}]] $ics"
     lappend d "Xbbpd ref_d fb early_q sear_bbpd t_decide=[seconds $t_decide]\
-        t_early=[seconds $t_early] ic=$early"
+        t_early=[seconds $t_early] ic=$early offset=[seconds $bbpd_offset]"
     lappend d ""
     # Boot pulses on clk_ref release the reset and make the register writes, and one upd_clk pulse
     # fills the output bank, all before the first reference edge. From reset there are exactly the
@@ -505,7 +512,7 @@ proc ::model::settled_state {result k} {
     set next [::measure::first_after $outs $tref]
     set phase [expr {($tref - $previous) / ($next - $previous)}]
     return [dict merge $chosen [dict create edge $k time $tref \
-        early [expr {$fb < $tref}] phase_error [expr {$fb - $tref}] \
+        early [expr {$fb - $tref < [dict get $result bbpd_offset]}] phase_error [expr {$fb - $tref}] \
         next_phase_error $next_error dco_phase $phase \
         register_fine [dict get $before fine] register_dither [dict get $before dither] \
         dco_period [expr {$next - $previous}]]]

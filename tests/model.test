@@ -77,6 +77,37 @@ test restart-repeats {restart from a settled state follows the original edges} -
     expr {$worst < 0.05e-12}
 } -result 1
 
+# The detector's offset must move the settled error by itself, not more or less. Both runs start at
+# the same error against their threshold, so the limit cycle repeats exactly and its own spread (about
+# 0.05 ps in the mean of 300 cycles) does not hide the shift.
+proc settled_error {offset name} {
+    set result [::model::run [list dir [file join $::folder offset $name] cycles 150 \
+        bbpd_offset $offset phase_error [expr {3e-12 + $offset}]]]
+    set edges [::model::edges $result]
+    set errors [lmap ref [lrange [dict get $edges ref] 50 149] {
+        expr {[::measure::nearest [dict get $edges fb] $ref] - $ref}
+    }]
+    return [expr {[::tcl::mathop::+ {*}$errors] / [llength $errors]}]
+}
+
+test proportional-step {Kp 1/8 of a 50 fs LSB over 16 periods is 0.1 ps, twice that at Kp 1/4} -body {
+    list [format %.4g [expr {[::model::proportional_step {}] * 1e12}]] \
+        [format %.4g [expr {[::model::proportional_step {kp_shift 2}] * 1e12}]]
+} -result {0.1 0.2}
+
+test bbpd-offset-deck {the offset reaches the detector with its sign} -body {
+    regexp -line {^Xbbpd ref_d fb early_q sear_bbpd .* offset=-8.9e-13$} [::model::deck {bbpd_offset -0.89e-12}]
+} -result 1
+
+test bbpd-offset-shift {offsets of -1.2 and +0.7 ps move the settled mean error by themselves} -body {
+    set zero [settled_error 0.0 zero]
+    set tolerance [expr {0.1 * [::model::proportional_step {}]}]
+    lmap offset {-1.2e-12 0.7e-12} name {negative positive} {
+        set moved [expr {[settled_error $offset $name] - $zero}]
+        expr {abs($moved - $offset) < $tolerance ? "ok" : [format "moved %.4f ps" [expr {$moved * 1e12}]]}
+    }
+} -result {ok ok}
+
 # The DCO alone with white period jitter: the edge time error over k cycles has variance k sigma^2
 source [file join $root scripts dco_noise.tcl]
 
