@@ -211,14 +211,9 @@ proc start_offset {folder} {
 
 proc finish_offset {folder} {
     if {[catch {finish_job $folder offset} cpu]} { error "$cpu, see [file join $folder offset.log]" }
-    set log [read_text [file join $folder offset.log]]
-    foreach key {offset_ps fb_skew_ps} {
-        if {![regexp -line "^$key = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
-            error "the detector's offset run printed no $key, see [file join $folder offset.log]"
-        }
-        set found($key) $value
-    }
-    return [dict create offset [expr {$found(offset_ps) * 1e-12}] skew [expr {$found(fb_skew_ps) * 1e-12}] cpu_s $cpu]
+    set figures [::measure::printed [read_text [file join $folder offset.log]] {offset_ps fb_skew_ps}]
+    return [dict create offset [expr {[dict get $figures offset_ps] * 1e-12}] \
+        skew [expr {[dict get $figures fb_skew_ps] * 1e-12}] cpu_s $cpu]
 }
 
 # The model's detector takes the offset. It has no fb_b input, and the offset run drives the detector

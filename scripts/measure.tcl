@@ -176,6 +176,21 @@ proc ::measure::static_phase_error {fb_edges ref_edges start stop} {
     return [expr {$sum / [llength $refs]}]
 }
 
+# Figures printed as "name = value" lines by another bench, as a dict. A figure that is missing, printed
+# twice or not a number is an error.
+proc ::measure::printed {text names} {
+    set figures {}
+    foreach name $names {
+        set values [regexp -all -inline -line "^[string map {. \\.} $name] = (.*)\$" $text]
+        if {[llength $values] == 0} { error "measure: no figure $name" }
+        if {[llength $values] > 2} { error "measure: figure $name printed more than once" }
+        set value [string trim [lindex $values 1]]
+        require_finite [list $value] $name
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 proc ::measure::require_finite {values what} {
     foreach value $values {
         if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {

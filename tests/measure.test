@@ -582,4 +582,24 @@ test mean-missing-column {a waveform without the current column is refused} -bod
     ::measure::window_mean [wave_file short.dat {{0 0} {1e-9 1}}] 7 0 1e-9
 } -returnCodes error -match glob -result {*column 7*}
 
+test printed-known {figures are read by name, whatever else the text holds} -body {
+    ::measure::printed "source_to_port_ps = 3.726\noffset_ps = -0.916\nfb_skew_ps = 5.73\n" {fb_skew_ps offset_ps}
+} -result {fb_skew_ps 5.73 offset_ps -0.916}
+
+test printed-missing {a figure that was not printed is an error} -body {
+    ::measure::printed "offset_ps = -0.916\n" {offset_ps fb_skew_ps}
+} -returnCodes error -match glob -result {*no figure fb_skew_ps}
+
+test printed-garbled {a figure that is not a number is an error} -body {
+    ::measure::printed "offset_ps = nan\nfb_skew_ps = 5.73\n" {offset_ps fb_skew_ps}
+} -returnCodes error -match glob -result {*offset_ps value 'nan'*}
+
+test printed-twice {a figure printed twice is an error} -body {
+    ::measure::printed "offset_ps = -0.9\noffset_ps = 0.2\n" {offset_ps}
+} -returnCodes error -match glob -result {*printed more than once}
+
+test printed-prefix {a longer name that ends in the figure's name is not the figure} -body {
+    ::measure::printed "full_offset_ps = 1.5\n" {offset_ps}
+} -returnCodes error -match glob -result {*no figure offset_ps}
+
 cleanupTests
