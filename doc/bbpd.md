@@ -107,6 +107,13 @@ wire loads (`wire_scale` = 1), one run per corner, no mismatch.
 A run takes under 5 CPU minutes, most of it in the two bisections, which try a bracket of ±2 ps and then
 ±0.15 ps first and widen it only when its ends do not decide both ways.
 
+With `--offset-only 1` the bench stops after one bisection, after a late decision, from a bracket of ±1 ps
+down to 0.08 ps, and prints `offset_ps` and `fb_skew_ps` (at the probe nearest the flip point). Eight probes
+take 1.1 to 1.4 CPU minutes. With a hysteresis under 0.02 ps the figure is within 0.05 ps of the mean of both
+bisections. The `loop` benches of commit 6682fdf read -0.077, -0.916 and +0.167 ps at tt, slow and fast,
+against -0.06, -0.89 and +0.17 ps in the table above, and the same skews. The `model`, `loop` and `step`
+benches run it for their model's detector (`doc/loop.md`).
+
 Every point is read with the same one-cycle latency at every corner. The points that are decided wrong
 all lie between zero and the detector's offset, which is a fixed shift of the lock point and is part of the
 static phase error. A decision right at 0.05 ps would need an offset under 0.05 ps, which neither the

@@ -18,6 +18,15 @@ Sweeps of the transistor DCO with its eight buffers (`::dco::measure`) give the 
 
 The model writes MIDSTEP as 8 tm/tf from the law it runs, so its tracking handover uses the corner's mid step.
 
+## Detector offset at the corner
+
+Beside the DCO sweeps every bench runs the `bbpd` bench's offset bisection on the transistor detector (`tclsh
+benches/bbpd.tcl --offset-only 1`, `doc/bbpd.md`) in a folder `bbpd` of its own. Every model run of the bench
+takes the offset as `bbpd_offset`, and the bench prints it as `bbpd_offset_ps` with `fb_skew_ps`. The model
+bench's cell list holds the DCO's cells alone, so the bench adds the detector's netlists from `build/netlist`,
+the files that the sign-off names for them. The run costs 1.1 to 1.4 CPU minutes (`bbpd_offset_cpu_min`), which
+`bench_cpu_min` includes, and it ends with the first DCO sweep, so it adds no wall time.
+
 ## Model bench
 
 The model runs from reset through the real sequencer at N = 14 to 18, with the DCO started at two phases of its
@@ -118,6 +127,9 @@ run writes `step_response.txt` with both trajectories.
 | calibration_correction_lsb | integrator correction of the in-place calibration, fine LSB |
 | model_tie_window_pp_ps, model_tie_steady_pp_ps | the model's TIE over the same window and in its settled run |
 | rate_ns_per_cpu_min | simulated ns per CPU minute of the transistor run |
+| bbpd_offset_ps, fb_skew_ps | detector offset that every model run takes, and the `fb`/`fb_b` skew, on transistors at the corner |
+| bbpd_offset_cpu_min | CPU of the offset run |
+| bench_cpu_min | CPU of the whole bench, the offset run included |
 | step_error_pct | step bench: largest difference of transistor and model error after the step, share of the step |
 | step_shown_ps, model_step_shown_ps | step bench: the fall of the error at the step's cycle in each run |
 

@@ -101,10 +101,33 @@ of 1 ns would otherwise apply. Flops use `clk_delay` plus 1 ps of rise or fall d
 | `sear_rss_chain ref ph_s c0 .. c9` | `c0` = reference retimed on ph_s, then nine flops | `t_cq` |
 | `sear_rss_mux c0 .. c8 sel0 .. sel7 rm_clk` | `p_k = c_k & !c_(k+1) & sel_k`, OR of the eight | `t_mux` |
 | `sear_code_reg rm_clk d0 .. d25 q0 .. q25` | 26 flops in code_reg bit order, `ic_k` the starting code | `t_reg` |
-| `sear_bbpd ref fb early_q` | fb sampled on the rising reference edge, `early_q` registered on the falling edge | `t_decide`, `t_early` |
+| `sear_bbpd ref fb early_q` | fb sampled on the rising reference edge, `early_q` registered on the falling edge, decisions balanced at fb less reference equal to `offset` | `t_decide`, `t_early`, `offset` |
 
 The deck drives the 26 code lines of the DCO through one `dac_bridge` with a `t_code` (10 ps) ramp and adds
 the bridge's 1 ps to the reference, so the model's reference is the buffered reference at the detector.
+
+## Detector offset
+
+The transistor detector does not decide at zero error. Its decisions balance where fb less the reference at its
+ports equals the offset that the `bbpd` bench prints (`offset_ps`), and the loop settles there. The model's
+detector takes the same figure as `bbpd_offset`, with the same sign. Two `d_buffer` stages ahead of the sampling
+flop delay the reference by the positive part of the offset and fb by the negative part, each on top of a 1 ps
+base delay, because a digital delay must not be zero. For example, the -0.89 ps measured at slow delays fb by
+1.89 ps and the reference by 1 ps, so the model decides "late" until fb leads the reference by 0.89 ps.
+
+The offset is a pure shift of the lock point. Runs from the same start state with offsets of 0, -0.89, -1, -2,
+-4 and +1 ps settled to mean errors of -0.03, -0.87, -1.00, -1.99, -3.95 and +1.02 ps over cycles 100 to 400
+(default law, commit 6682fdf), which is the threshold within the spread of the limit cycle, so there is no
+dead zone. Started at the same error against their threshold, runs with -1.5, -0.89 and +1.5 ps repeat the
+zero-offset run's trajectory shifted by the offset within 0.7 fs over 150 cycles. tests/model.test uses this:
+offsets of -1.2 and +0.7 ps must move the mean error of cycles 50 to 149 by themselves within a tenth of a
+proportional step (`::model::proportional_step`, N x Kp x tf, 0.1 ps at the default law and final gear).
+
+The model's detector has no `fb_b` input, and it needs none. The transistor latch compares `fb` with `fb_b`,
+and the skew between them (`fb_skew_ps`, 3.7 to 5.7 ps, `fb_b` later) shifts its decision point. The `bbpd`
+bench drives the detector through two flops that make `fb` and `fb_b` as the divider does, so the offset it
+measures already holds the skew's effect, and the model takes the two together as one offset. The skew is
+printed beside the offset so that a change of the divider's flops shows in the loop benches too.
 
 ## Starting
 
@@ -142,6 +165,7 @@ OSDI models and the Icarus image under build/model when a source is newer.
 | `midstep` | auto | MIDSTEP written to the logic, 8 tm/tf unless given |
 | `n`, `fref` | 16, 250 MHz | divide ratio and reference |
 | `t_div t_cq t_mux t_reg t_decide t_early t_pre t_logic` | 60, 20, 30, 25, 40, 30, 30, 50 ps | block delays, to be filled from the transistor blocks |
+| `bbpd_offset` | 0 | fb less reference error at the detector at which its decisions balance (s) |
 | `ph_div`, `ph_rss` | 0, auto | DCO phases of the divider and the RSS chain |
 | `rss_en` | 1 | RSS on |
 | `pvt coarse mid integ sd prbs kp_shift ki_shift early` | 4, auto, auto, auto, 0, 1, 3, 6, 0 | logic and register start state |
@@ -155,7 +179,7 @@ The wave file (`wrdata`, one time column) holds `v(ref) v(phase) v(fb_a) v(wande
 reference edges as the detector sees them, the rising edges of ph0 (the output) from the phase, and the fb edges as
 the ph_div edges, also from the phase, that clocked the divider plus `t_div`. `::model::settled_state RESULT K` gives the state at reference edge
 K: the logic's integrator, sigma-delta, PRBS and codes after the edge from `sear_state.txt`, the decision that
-edge registers, the fb error, and the DCO phase as the fraction of a ph0 period since its last rising edge.
+edge registers (early when the fb error is below `bbpd_offset`), the fb error, and the DCO phase as the fraction of a ph0 period since its last rising edge.
 `::model::write_state` and `::model::write_edges` write these as text, and `::model::restart_params` turns a
 state back into run parameters.
 
@@ -210,7 +234,7 @@ or about RSS.
 
 ## Open points
 
-The model takes the DCO law, the PVT scales and the mid step from the corner, but the divider and RSS delays,
-the clock phases, the divider's duty at each N, the detector's offset and the skew of `fb_b` are still the
-defaults in the table above. The bridges add 1 ps to each crossing and the fb edge is as late as `t_div` says,
-so the static phase error of the model is zero by construction apart from the limit cycle.
+The model takes the DCO law, the PVT scales, the mid step and the detector's offset from the corner, but the
+divider and RSS delays, the clock phases and the divider's duty at each N are still the defaults in the table
+above. The bridges add 1 ps to each crossing and the fb edge is as late as `t_div` says, so apart from the
+limit cycle the model's static phase error is the detector's offset.

@@ -32,6 +32,7 @@ The figures below are from runs with four to eight others going, as in CI.
 | Transistor runs end 0.2 ns past the fb edge that closes the last compared cycle | 0.4 of a cycle | none, the data used ends there | yes |
 | Start code of `loop` and `step` by a short search, not the sequencer from reset | no reset run and no band fit | the same code at tt, slow and fast as the search of one fit finds | yes |
 | DCO sweeps as two halves at once | the waiting before a transistor run halves | the law moved by 0.05% (tf) | yes |
+| Detector offset on transistors beside the first DCO sweep, one bisection of eight probes to 0.08 ps | 1.1 to 1.4 CPU minutes a bench, no wall time | the model's detector takes the corner's offset, within 0.05 ps of the `bbpd` bench's | yes |
 | Unit tests beside the sign-off | about 6 minutes off the wall time | none | yes |
 
 ## Result
