@@ -88,17 +88,20 @@ wrong sign or a detector offset that the model lacks drifts against the model an
 
 ## Results by corner
 
-The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, from the clean-clone CI
-run of commit 26b5dca:
+The `loop` bench at 2 ps, transistors with the logic's RTL, N = 16, RSS on, one `signoff sim` run a corner of
+commit 6682fdf, with the model's detector at the offset measured in the same run:
 
-| Corner | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | Drift against the model (ps) | step_error_pct |
-|---|---|---|---|---|---|---|
-| tt | 1 | 1.00 | 0.18 | 0.98 | -0.14 | 26.4 |
-| slow | 0 | not printed | not printed | 0.84 | -2.82 | 4.1 |
-| fast | 1 | 1.86 | 0.33 | 1.23 | -0.60 | 19.8 |
+| Corner | bbpd_offset_ps | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | Drift against the model (ps) | bench_cpu_min |
+|---|---|---|---|---|---|---|---|
+| tt | -0.077 | 0 | not printed | not printed | 0.98 | -1.06 | 55.3 |
+| slow | -0.916 | 1 | 1.10 | 1.11 | 0.84 | +0.28 | 51.0 |
+| fast | +0.167 | 1 | 1.77 | 0.21 | 1.23 | -0.69 | 56.5 |
 
-At slow the detector's offset, which the model lacks, holds the transistor loop about 1 ps away from the model
-(`doc/notes/loop-slow-drift.md`). At tt the transistor loop slews about 15% faster than the model after the step.
+The signed static phase errors are -1.11 ps at slow and +0.21 ps at fast, mostly the detector's offset. With
+the offset in the model, slow holds lock (`doc/notes/loop-slow-drift.md`). At tt the transistor error stays
+between -0.93 and +0.36 ps but drifts by -1.06 ps against the model, because in the loop the detector flips
+about 0.12 ps below the bench's offset and the two limit cycles part (`doc/notes/loop-tt-drift.md`). The step bench's last full set of figures is
+26.4, 4.1 and 19.8% at tt, slow and fast (CI run of commit 26b5dca, model without the offset).
 
 ## Step bench
 

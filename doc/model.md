@@ -129,6 +129,9 @@ bench drives the detector through two flops that make `fb` and `fb_b` as the div
 measures already holds the skew's effect, and the model takes the two together as one offset. The skew is
 printed beside the offset so that a change of the divider's flops shows in the loop benches too.
 
+In the whole transistor loop the detector flips about 0.12 ps below the bench's figure at tt and slow, judged
+from its decisions against the measured error, and the cause is still open (`doc/notes/loop-tt-drift.md`).
+
 ## Starting
 
 The logic starts through its register port. `::model::preset_text` writes a start file that the co-simulation

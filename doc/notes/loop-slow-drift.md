@@ -14,5 +14,10 @@ The second is the detector's offset. The `bbpd` bench measures -0.89 ps at slow 
 In the 2 ps runs the decisions stayed late until the error reached -0.7 to -1.3 ps, while the model's decisions
 flip at zero, and with the calibration over two reference cycles the drift was -2.8 ps. The transistor loop
 therefore settles about 0.9 ps away from the model, and the drift judgement reads it as the offset the model lacks,
-as it is built to. The fix is to give the model the detector offset measured at the corner, with the other block
-figures of its row `model_block_figures`.
+as it is built to.
+
+The fix gives the model's detector the offset measured on the transistor detector at the corner in the same run
+(`doc/model.md`). In the `loop` bench at slow of commit 6682fdf the offset read -0.916 ps, the model settled
+around it, and the transistor error stayed within 0.54 ps of the model's over the 20 cycles. The
+drift was 0.28 ps and `locked` read 1, with 1.10 ps of TIE and a static phase error of -1.11 ps, most of it the
+offset itself.
