@@ -14,14 +14,14 @@ decisions put the flip point at most 0.1 ps below the bench's +0.167 ps. The mod
 handover with the offset at -0.19 ps drifts by -0.56 ps against the transistor run, and at -0.25 ps by -0.21 ps.
 Three changes to the bench at tt left its figure at -0.077 ps: the loop deck's default reltol of 1e-3, 1 ps
 steps with that reltol, and the first RSS flop's clock running at 4 GHz with its edges 58 ps from the reference
-edge, either side, where the bench holds it high (as in the loop, that flop loads `clk_ref`). What in the core
-moves the flip point is not found yet. The candidates left are the divider's own `fb` and `fb_b`, whose edges
-and skew come from the DCO's phase through the divider's flops, and the reference drive into `ref_buf`.
+edge, either side, where the bench holds it high (as in the loop, that flop loads `clk_ref`). The loop deck's
+reference drive into `ref_buf` (200 ohm, 10 fF and a two-stage kit buffer) moved it to -0.048 ps, the other
+way. What in the core moves the flip point is not found yet. The candidate left is the divider's own `fb` and
+`fb_b`, whose edges and skew come from the DCO's phase through the divider's flops.
 
 The second is the limit cycle. At cycle 3 the transistor error rose by 0.54 ps and then by 0.21 ps, while the
 model's had risen by 0.26 ps a cycle earlier and then fell by 0.35 ps, so the two runs soon decided differently
 and their integrators parted. From cycle 14 to 17 the model rose to +0.55 ps while the transistor error stayed
 between -0.5 and -0.2 ps.
 
-State: open. The next step is a `bbpd` bench run with the detector driven by the divider and the reference
-buffer as the core has them. The lock judgement is unchanged.
+State: open. The next step is a `bbpd` bench run with the detector driven by the divider as the core has it. The lock judgement is unchanged.
