@@ -24,4 +24,5 @@ model's had risen by 0.26 ps a cycle earlier and then fell by 0.35 ps, so the tw
 and their integrators parted. From cycle 14 to 17 the model rose to +0.55 ps while the transistor error stayed
 between -0.5 and -0.2 ps.
 
-State: open. The next step is a `bbpd` bench run with the detector driven by the divider as the core has it. The lock judgement is unchanged.
+State: open. The next step is a `bbpd` bench run with the detector driven by the divider as the core has it.
+The lock judgement is unchanged.
