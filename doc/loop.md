@@ -100,8 +100,16 @@ commit 6682fdf, with the model's detector at the offset measured in the same run
 The signed static phase errors are -1.11 ps at slow and +0.21 ps at fast, mostly the detector's offset. With
 the offset in the model, slow holds lock (`doc/notes/loop-slow-drift.md`). At tt the transistor error stays
 between -0.93 and +0.36 ps but drifts by -1.06 ps against the model, because in the loop the detector flips
-about 0.12 ps below the bench's offset and the two limit cycles part (`doc/notes/loop-tt-drift.md`). The step bench's last full set of figures is
-26.4, 4.1 and 19.8% at tt, slow and fast (CI run of commit 26b5dca, model without the offset).
+about 0.12 ps below the bench's offset and the two limit cycles part (`doc/notes/loop-tt-drift.md`). The `step` bench of commit 6ca4086, one run a corner with the offset in the model, read:
+
+| Corner | step_error_pct | step_shown_ps | model_step_shown_ps | bench_cpu_min |
+|---|---|---|---|---|
+| tt | 5.7 | 19.67 | 19.74 | 61.4 |
+| slow | 17.2 | 19.69 | 20.51 | 60.7 |
+| fast | 21.7 | 19.52 | 20.30 | 57.3 |
+
+The CI run of commit 26b5dca, without the offset and from other handover states, read 26.4, 4.1 and 19.8%, so
+the figure still moves with the state the run starts from.
 
 ## Step bench
 
