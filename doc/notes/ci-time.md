@@ -32,6 +32,7 @@ The figures below are from runs with four to eight others going, as in CI.
 | Transistor runs end 0.2 ns past the fb edge that closes the last compared cycle | 0.4 of a cycle | none, the data used ends there | yes |
 | Start code of `loop` and `step` by a short search, not the sequencer from reset | no reset run and no band fit | the same code at tt, slow and fast as the search of one fit finds | yes |
 | DCO sweeps as two halves at once | the waiting before a transistor run halves | the law moved by 0.05% (tf) | yes |
+| Detector offset on transistors beside the first DCO sweep, one bisection of eight probes to 0.08 ps | 1.1 to 1.4 CPU minutes a bench, no wall time | the model's detector takes the corner's offset, within 0.05 ps of the `bbpd` bench's | yes |
 | Unit tests beside the sign-off | about 6 minutes off the wall time | none | yes |
 | 1 ps steps to 120 ps past both reference edges, measured again with the step runs held until the step (commit 80d60fe with the window changed, one bench a corner, outside CI) | transistor CPU 8.5 to 11.6% lower than in the CI run of 80d60fe, which ran under more load | `step` 6.1, 6.9 and 9.5% at tt, slow and fast (5.9, 9.6 and 13.1%); `loop` at tt locked 1, TIE 1.20 (1.20), static phase error 0.18 (0.15), drift -0.48 (-0.02) ps | not yet: the `loop` bench at slow and fast has not run with it |
 | `loop` runs at a lower priority than `step` | the `step` runs' sweeps and calibrations, about 10 of their first minutes, share the cores with fewer runs | none | yes |
