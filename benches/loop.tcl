@@ -220,12 +220,15 @@ proc finish_offset {folder} {
 # through the divider's two flops, so the skew is already in it.
 proc detector {} {
     set measured [finish_offset [file join $::dir bbpd]]
-    set ::bbpd_offset [dict get $measured offset]
+    dict set ::blocks bbpd_offset [dict get $measured offset]
     set ::offset_cpu [dict get $measured cpu_s]
-    figure bbpd_offset_ps [expr {$::bbpd_offset * 1e12}] %.3f
+    figure bbpd_offset_ps [expr {[dict get $::blocks bbpd_offset] * 1e12}] %.3f
     figure fb_skew_ps [expr {[dict get $measured skew] * 1e12}] %.2f
     figure bbpd_offset_cpu_min [expr {$::offset_cpu / 60.0}]
 }
+
+# Block figures that every model run takes: the defaults of the model until the benches measure them
+set blocks {bbpd_offset 0.0}
 
 # Model law from a fit at its setting and the setting scales against setting 0
 proc law {fit scales} {
@@ -237,7 +240,7 @@ proc law {fit scales} {
 
 proc model_params {law n folder name args} {
     set params [dict merge [dict create dir $folder name $name header $::env(SIGNOFF_HEADER) \
-        vdd $::env(SIGNOFF_VDD) n $n rss_en 1 bbpd_offset $::bbpd_offset] $law]
+        vdd $::env(SIGNOFF_VDD) n $n rss_en 1 {*}$::blocks] $law]
     return [dict merge $params $args]
 }
 
@@ -268,6 +271,174 @@ proc from_reset {result} {
     return [dict create locked_at $locked_at pvt [dict get $last pvt] coarse [dict get $last coarse] \
         mid [dict get $last mid] fine [dict get $last fine] state [dict get $last state] \
         cal_fail [dict get $last cal_fail]]
+}
+
+# Transistor runs
+
+proc transistor_settings {dir n} {
+    global root
+    return [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) root $root \
+        vdd $::env(SIGNOFF_VDD) tstep 1p maxstep $::maxstep tref $::tref n $n \
+        vvp [::model::logic_image] preset_file preset.txt state_file state.txt \
+        wave_file wave.txt dco_en_at 0.2e-9]
+}
+
+proc start_text {state law n} {
+    set lines [list "mode state" "ndiv $n" "rss_en 1" "midstep [expr {round(8.0 * [dict get $law tm] / [dict get $law tf])}]"]
+    foreach key {pvt coarse mid integ sd prbs} { lappend lines "$key [dict get $state $key]" }
+    dict for {key value} $::gains { lappend lines "$key $value" }
+    return "[join $lines \n]\n"
+}
+
+proc run_transistors {folder settings state law} {
+    file mkdir $folder
+    ::model::build
+    ::model::link_logic $folder
+    write_text [file join $folder .spiceinit] \
+        "set num_threads=1\nosdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]\nosdi\
+        [file join $::root build model step_pacer.osdi]\nosdi [file join $::root build model refclk.osdi]\n"
+    write_text [file join $folder preset.txt] [start_text $state $law [dict get $settings n]]
+    dict set settings code_bits [::model::bank_bits [dict get $state pvt] [dict get $state coarse] \
+        [dict get $state mid] [dict get $state integ] [dict get $state sd]]
+    dict set settings held_stop 150e-12
+    dict set settings held_file held.ic
+    dict set settings start_file start.ic
+    foreach file {wave.txt state.txt loop.log held.ic start.ic held.log} {
+        file delete -force [file join $folder $file]
+    }
+
+    # held state first, then the run from its node voltages
+    write_text [file join $folder held.sp] [::core::deck $settings held]
+    set cpu [run_ngspice $folder held.sp held.log]
+    if {![regexp {stop_short_ps = ([-+0-9.eE]+)} [read_text [file join $folder held.log]] -> short]
+        || abs($short) > 0.01} {
+        error "held start in $folder did not reach its stop time"
+    }
+    ::core::start_conditions [file join $folder held.ic] [file join $folder start.ic]
+    write_text [file join $folder loop.sp] [::core::deck $settings]
+    set stop [dict get $settings tstop]
+    set cpu [expr {$cpu + [run_ngspice $folder loop.sp loop.log $stop]}]
+    set log [read_text [file join $folder loop.log]]
+    # echo prints five digits, so the deck prints how far short of its stop time the run ended
+    if {![regexp {stop_short_ps = ([-+0-9.eE]+)} $log -> short] || abs($short) > 0.01} {
+        error "transistor run in $folder did not reach [format %.4g $stop] s"
+    }
+    if {[regexp -line {^.*sear_cosim: ERROR.*$} $log line]} { error $line }
+    set wave [file join $folder wave.txt]
+    set half [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    # the probes follow the five fixed columns, rising edges of each
+    set probes {}
+    if {[dict exists $settings probes]} {
+        foreach node [dict get $settings probes] column [lsearch -all [dict get $settings probes] *] {
+            dict set probes $node [::measure::crossings $wave [expr {11 + 2 * $column}] $half rise]
+        }
+    }
+    return [dict create cpu_s $cpu wave $wave probes $probes \
+        out [::measure::crossings $wave 1 $half rise] \
+        fb [::measure::crossings $wave 3 $half rise] \
+        ref [::measure::crossings $wave 5 $half rise] \
+        rss_clock [::measure::crossings $wave 9 $half rise] \
+        states [::model::states [file join $folder state.txt]]]
+}
+
+# Period of the code the logic holds while the start file is loaded, dither at its carry
+proc held_period {params state} {
+    set bits [::model::bank_bits [dict get $state pvt] [dict get $state coarse] [dict get $state mid] \
+        [dict get $state integ] [dict get $state sd]]
+    return [::model::period $params [dict get $state pvt] [dict get $state coarse] [dict get $state mid] \
+        [expr {[dict get $state integ] >> 6}] [lindex $bits end]]
+}
+
+
+# In-place calibration and block delays. The DCO in the whole deck runs at another period than in its bench
+# (code-line drive, switching at the update instants, the time step), so the logic holds the handed-over code
+# with the loop open and the period is measured over one reference cycle. Around both reference edges (their
+# paced 1 ps steps and the detector's switching) single periods move by a few tenths of a ps, in a pattern that
+# repeats every half reference cycle, so each mean is taken over exactly one reference cycle, the first once the
+# ring has settled from its start at 0.2 ns. Edges cut elsewhere put the mean 0.2 LSB off with 4 ps steps.
+#
+# The bench then drives the next empty row of the fine array from 0 to 1 at 4.5 ns, after the code registers'
+# clock of the reference edge at 1.6 ns and before that of the edge at 5.6 ns, and measures the period again
+# 0.45 ns after the registers take it: the eight units' step is the fine gain in place. The same run gives the
+# block delays the model takes: fb after the divider's clock ph_d, fb and the registers' clock rm_clk after
+# the ideal ring phases ph1 and ph3 that the divider and the RSS chain run on (the buffers' skew included), and
+# the new row line after rm_clk.
+set calibration_ref 1.6e-9
+set calibration_start 1.5e-9
+set flip_at 4.5e-9
+set fine_settle 0.45e-9
+
+proc calibrate {folder settings state law} {
+    global tref calibration_ref calibration_start flip_at fine_settle
+    set n [dict get $settings n]
+    set row [expr {[dict get $state integ] >> 9}]
+    if {$row > 7} { error "the held code fills every row of the fine array" }
+    # the registers' clock comes at most ten ph_s periods and the mux after its reference edge
+    set latest [expr {$calibration_ref + $tref + 11.0 / $n * $tref}]
+    dict set settings ref_delay $calibration_ref
+    dict set settings release_at 1e-6
+    dict set settings probes [list xcore.ph_d xcore.rm_clk xcore.row$row]
+    dict set settings flip [list row$row 0 1 $flip_at]
+    dict set settings tstop [expr {$latest + $fine_settle + ($n + 1.0) / $n * $tref + 0.1e-9}]
+    set run [run_transistors $folder $settings $state $law]
+    set outs [dict get $run out]
+    set rm_clocks [dict get $run probes xcore.rm_clk]
+
+    set first [::measure::window $outs $calibration_start [dict get $settings tstop]]
+    ::measure::require_edges $first [expr {$n + 1}] "calibration period"
+    set first [lrange $first 0 $n]
+    set period [expr {([lindex $first end] - [lindex $first 0]) / $n}]
+    set taken [::measure::first_after $rm_clocks $flip_at]
+    if {$taken < [lindex $first end] || $taken > $latest} {
+        error "the flipped row reached the registers at [format %.4g $taken] s, outside the calibration's place for it"
+    }
+    set second [::measure::window $outs [expr {$taken + $fine_settle}] [dict get $settings tstop]]
+    ::measure::require_edges $second [expr {$n + 1}] "calibration period after the flip"
+    set second [lrange $second 0 $n]
+    set flipped [expr {([lindex $second end] - [lindex $second 0]) / $n}]
+
+    set window [list $calibration_start [lindex $first end]]
+    set longest [expr {0.9 * $period}]
+    set delays [dict create \
+        divider [::measure::lag [dict get $run probes xcore.ph_d] [dict get $run fb] {*}$window $longest 2e-12] \
+        t_div [::measure::lag [::measure::ring_phase $outs 1 $period] [dict get $run fb] {*}$window $longest 2e-12] \
+        t_rm [::measure::lag [::measure::ring_phase $outs 3 $period] $rm_clocks $calibration_start \
+            [dict get $settings tstop] $longest 2e-12] \
+        t_reg [::measure::lag $rm_clocks [dict get $run probes xcore.row$row] $flip_at [dict get $settings tstop] \
+            $longest 1e-12]]
+    return [dict create period $period unit [expr {($flipped - $period) / 8.0}] delays $delays \
+        fbs [::measure::window [dict get $run fb] $calibration_start [lindex $first end]] \
+        refs [dict get $run ref] cpu_s [dict get $run cpu_s]]
+}
+
+# The model's block figures from a calibration: the divider on ph1 and the RSS chain on ph3, as in the core,
+# the chain's flops at their 20 ps and the mux with the rest of the delay to rm_clk
+proc block_figures {calibration} {
+    set delays [dict get $calibration delays]
+    set t_cq [dict get [::model::defaults] t_cq]
+    set t_mux [expr {[dict get $delays t_rm] - $t_cq}]
+    if {$t_mux < 4e-12} { error "rm_clk comes [format %.3g [dict get $delays t_rm]] s after ph3, under the model's flop and mux" }
+    foreach key {t_div t_reg} {
+        if {[dict get $delays $key] < 8e-12} { error "$key of [dict get $delays $key] s is under the model's bridges" }
+    }
+    figure divider_delay_ps [expr {[dict get $delays divider] * 1e12}] %.2f
+    figure model_t_div_ps [expr {[dict get $delays t_div] * 1e12}] %.2f
+    figure rm_clk_delay_ps [expr {[dict get $delays t_rm] * 1e12}] %.2f
+    figure code_reg_delay_ps [expr {[dict get $delays t_reg] * 1e12}] %.2f
+    return [dict create ph_div 1 ph_rss 3 t_div [dict get $delays t_div] t_mux $t_mux t_reg [dict get $delays t_reg]]
+}
+
+# The law matched to the calibration: the fine gain in place, and t0 moved so that the held code runs at the
+# measured period
+proc in_place_law {law state calibration} {
+    set scale [lindex [dict get $law scales] [dict get $state pvt]]
+    set bits [::model::bank_bits [dict get $state pvt] [dict get $state coarse] [dict get $state mid] \
+        [dict get $state integ] [dict get $state sd]]
+    dict set law tf [expr {[dict get $calibration unit] / $scale}]
+    set rest [expr {[dict get $law tc] * [dict get $state coarse] + [dict get $law tm] * [dict get $state mid] \
+        + [dict get $law tf] * ([dict get $state integ] >> 6) + [dict get $law td] * [lindex $bits end]}]
+    dict set law t0 [expr {[dict get $calibration period] / $scale - $rest}]
+    return $law
 }
 
 # Main
@@ -328,6 +499,12 @@ if {$mode eq "model"} {
     note "DCO law at $::env(SIGNOFF_CORNER), setting $setting16: [dict map {key value} $global {
         expr {$key eq "scales" ? [lmap x $value {format %.4f $x}] : [format %.4g $value]}}]"
     detector
+    # block delays from the core holding the law's code for N = 16 in place
+    set preset [::model::preset_codes [::model::merge [dict merge $global [dict create n 16 pvt $setting16]]]]
+    set held [dict merge $preset [dict create pvt $setting16 sd 0 prbs 1]]
+    set calibration [calibrate [file join $dir calibration] [transistor_settings $dir 16] $held $global]
+    figure calibration_cpu_s [dict get $calibration cpu_s]
+    set blocks [dict merge $blocks [block_figures $calibration]]
     set worst_lock 0.0
     set all_locked 1
     set settled {}
@@ -457,7 +634,7 @@ if {$mode eq "model"} {
     note "rj_ps is not printed: the random-jitter estimate is not built"
     figure model_cpu_min [expr {$::model_cpu / 60.0}]
     figure dco_cpu_min [expr {$::dco::cpu_seconds / 60.0}]
-    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu) / 60.0}]
+    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + [dict get $calibration cpu_s]) / 60.0}]
     exit 0
 }
 
@@ -489,136 +666,70 @@ figure dco_fine_lsb_mhz [expr {[dict get $local tf] * ($n * $fref) ** 2 / 1e6}]
 figure dither_weight_lsb [expr {[dict get $local td] / [dict get $local tf]}]
 set integ [integrator_for $local $n $pvt $coarse $mid]
 detector
-set params [model_params $local $n [file join $dir model settle] settle pvt $pvt coarse $coarse \
-    mid $mid integ $integ cycles 300]
-set settle [model_run $params]
-set handover [::model::settled_state $settle 280]
-foreach key {pvt coarse mid} {
-    if {[dict get $handover $key] != [set $key]} { error "the settled model left its $key code" }
+
+# The model settles at the law, the core holds its code in place, and the model settles again at the law
+# matched to the core, from where both runs start with the same state.
+proc settle_model {law n folder pvt coarse mid} {
+    set integ [integrator_for $law $n $pvt $coarse $mid]
+    set params [model_params $law $n $folder settle pvt $pvt coarse $coarse mid $mid integ $integ cycles 300]
+    set settle [model_run $params]
+    set handover [::model::settled_state $settle 280]
+    foreach key {pvt coarse mid} {
+        if {[dict get $handover $key] != [set $key]} { error "the settled model left its $key code" }
+    }
+    note "model settled: pvt $pvt coarse $coarse mid $mid integ [dict get $handover integ]\
+        sd [dict get $handover sd] prbs [dict get $handover prbs]"
+    return [dict create run $settle handover $handover]
 }
-note "model settled: pvt $pvt coarse $coarse mid $mid integ [dict get $handover integ]\
-    sd [dict get $handover sd] prbs [dict get $handover prbs]"
+set first_settle [settle_model $local $n [file join $dir model settle_bench] $pvt $coarse $mid]
+
+set settings [transistor_settings $dir $n]
+set law_params [::model::merge [dict merge $local [dict create n $n]]]
+set bench_handover [dict get $first_settle handover]
+set calibration [calibrate [file join $dir calibration] $settings $bench_handover $local]
+set unit [expr {[lindex [dict get $law_params scales] $pvt] * [dict get $law_params tf]}]
+set model_period [held_period $law_params $bench_handover]
+set correction [expr {([dict get $calibration period] - $model_period) / $unit}]
+figure calibration_period_ps [expr {[dict get $calibration period] * 1e12}]
+figure calibration_model_period_ps [expr {$model_period * 1e12}]
+figure calibration_correction_lsb $correction
+figure fine_unit_in_place_fs [expr {[dict get $calibration unit] * 1e15}]
+figure fine_gain_in_place_ratio [expr {[dict get $calibration unit] / $unit}]
+figure calibration_cpu_s [dict get $calibration cpu_s]
+# The code-line drive and the deck's time step move the period in place by under 1 LSB against the DCO
+# bench; a wrong code or band would be hundreds of LSB off. The gain in place is within a fifth of the bench's
+# at every corner; a fine array that does not switch would read none.
+if {abs($correction) > 8} {
+    error "the DCO in place is [format %.1f $correction] fine LSB off its bench law"
+}
+if {abs([dict get $calibration unit] / $unit - 1) > 0.2} {
+    error "the fine gain in place is [format %.3f [expr {[dict get $calibration unit] / $unit}]] of the bench's"
+}
+set blocks [dict merge $blocks [block_figures $calibration]]
+set local [in_place_law $local $bench_handover $calibration]
+set law_params [::model::merge [dict merge $local [dict create n $n]]]
+note "law in place: [dict map {key value} [dict remove $local scales] {format %.4g $value}]"
+set settled [settle_model $local $n [file join $dir model settle] $pvt $coarse $mid]
+set settle [dict get $settled run]
+set handover [dict get $settled handover]
+set start $handover
 set steady [::model::figures $settle 200 20]
 figure model_tie_steady_pp_ps [expr {[dict get $steady tie_pp] * 1e12}]
 
-# Transistor runs
-
-proc transistor_settings {dir n} {
-    global root
-    return [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) root $root \
-        vdd $::env(SIGNOFF_VDD) tstep 1p maxstep $::maxstep tref $::tref n $n \
-        vvp [::model::logic_image] preset_file preset.txt state_file state.txt \
-        wave_file wave.txt dco_en_at 0.2e-9]
-}
-
-proc start_text {state law n} {
-    set lines [list "mode state" "ndiv $n" "rss_en 1" "midstep [expr {round(8.0 * [dict get $law tm] / [dict get $law tf])}]"]
-    foreach key {pvt coarse mid integ sd prbs} { lappend lines "$key [dict get $state $key]" }
-    dict for {key value} $::gains { lappend lines "$key $value" }
-    return "[join $lines \n]\n"
-}
-
-proc run_transistors {folder settings state law} {
-    file mkdir $folder
-    ::model::build
-    ::model::link_logic $folder
-    write_text [file join $folder .spiceinit] \
-        "set num_threads=1\nosdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]\nosdi\
-        [file join $::root build model step_pacer.osdi]\nosdi [file join $::root build model refclk.osdi]\n"
-    write_text [file join $folder preset.txt] [start_text $state $law [dict get $settings n]]
-    dict set settings code_bits [::model::bank_bits [dict get $state pvt] [dict get $state coarse] \
-        [dict get $state mid] [dict get $state integ] [dict get $state sd]]
-    dict set settings held_stop 150e-12
-    dict set settings held_file held.ic
-    dict set settings start_file start.ic
-    foreach file {wave.txt state.txt loop.log held.ic start.ic held.log} {
-        file delete -force [file join $folder $file]
-    }
-
-    # held state first, then the run from its node voltages
-    write_text [file join $folder held.sp] [::core::deck $settings held]
-    set cpu [run_ngspice $folder held.sp held.log]
-    if {![regexp {stop_short_ps = ([-+0-9.eE]+)} [read_text [file join $folder held.log]] -> short]
-        || abs($short) > 0.01} {
-        error "held start in $folder did not reach its stop time"
-    }
-    ::core::start_conditions [file join $folder held.ic] [file join $folder start.ic]
-    write_text [file join $folder loop.sp] [::core::deck $settings]
-    set stop [dict get $settings tstop]
-    set cpu [expr {$cpu + [run_ngspice $folder loop.sp loop.log $stop]}]
-    set log [read_text [file join $folder loop.log]]
-    # echo prints five digits, so the deck prints how far short of its stop time the run ended
-    if {![regexp {stop_short_ps = ([-+0-9.eE]+)} $log -> short] || abs($short) > 0.01} {
-        error "transistor run in $folder did not reach [format %.4g $stop] s"
-    }
-    if {[regexp -line {^.*sear_cosim: ERROR.*$} $log line]} { error $line }
-    set wave [file join $folder wave.txt]
-    set half [expr {$::env(SIGNOFF_VDD) / 2.0}]
-    return [dict create cpu_s $cpu wave $wave \
-        out [::measure::crossings $wave 1 $half rise] \
-        fb [::measure::crossings $wave 3 $half rise] \
-        ref [::measure::crossings $wave 5 $half rise] \
-        rss_clock [::measure::crossings $wave 9 $half rise] \
-        states [::model::states [file join $folder state.txt]]]
-}
-
-# Period of the code the logic holds while the start file is loaded, dither at its carry
-proc held_period {params state} {
-    set bits [::model::bank_bits [dict get $state pvt] [dict get $state coarse] [dict get $state mid] \
-        [dict get $state integ] [dict get $state sd]]
-    return [::model::period $params [dict get $state pvt] [dict get $state coarse] [dict get $state mid] \
-        [expr {[dict get $state integ] >> 6}] [lindex $bits end]]
-}
-
-# In-place calibration. The DCO in the whole deck runs at another period than in its bench (code-line
-# drive, switching at the update instants, the time step), so the logic holds the handed-over code
-# with the loop open, the period is measured, and the integrator is moved by the difference from
-# the model's period at the same code.
-set settings [transistor_settings $dir $n]
-set calibration_start 1.5e-9
-dict set settings tstop [expr {$calibration_start + ($n + 1.0) / $n * $tref + 0.1e-9}]
-dict set settings ref_delay 1.0e-9
-dict set settings release_at 1e-6
-set law_params [::model::merge [dict merge $local [dict create n $n]]]
-set calibration [run_transistors [file join $dir calibration] $settings $handover $local]
-set outs [::measure::window [dict get $calibration out] $calibration_start [dict get $settings tstop]]
-# Around both reference edges (their paced 1 ps steps and the detector's switching) single periods move
-# by a few tenths of a ps, in a pattern that repeats every half reference cycle, so the mean is taken over
-# exactly one reference cycle, once the ring has settled from its start at 0.2 ns. Edges cut elsewhere
-# put the mean 0.2 LSB off with 4 ps steps; over two cycles it moved by 0.3 and 0.7 fs at tt, under the
-# integrator's 1/64 LSB.
-::measure::require_edges $outs [expr {$n + 1}] "calibration period"
-set period [expr {([lindex $outs $n] - [lindex $outs 0]) / $n}]
-set model_period [held_period $law_params $handover]
-set unit [expr {[lindex [dict get $law_params scales] $pvt] * [dict get $law_params tf]}]
-set correction [expr {int(round(64 * ($model_period - $period) / $unit))}]
-figure calibration_period_ps [expr {$period * 1e12}]
-figure calibration_model_period_ps [expr {$model_period * 1e12}]
-figure calibration_correction_lsb [expr {$correction / 64.0}]
-figure calibration_cpu_s [dict get $calibration cpu_s]
-# The code-line drive and the deck's time step move the period in place by under 1 LSB against the DCO
-# bench; a wrong code or band would be hundreds of LSB off.
-if {abs($correction) > 8 * 64} {
-    error "the DCO in place is [format %.1f [expr {$correction / 64.0}]] fine LSB off its bench law"
-}
-set start [dict replace $handover integ [expr {[dict get $handover integ] + $correction}]]
-if {([dict get $start integ] >> 6) < 1 || ([dict get $start integ] >> 6) > 63} {
-    error "the corrected integrator [dict get $start integ] leaves the fine range"
-}
-
-# Reference placement. The calibration's last fb edge, carried on by whole reference cycles of the measured
-# period to the first fb edge after 4.7 ns and moved by the period change of the corrected code, lands on a
-# reference edge with the model's error at the edge after the handover, and the edge before it is the last
+# Reference placement. The calibration's last fb edge before the flip, carried on by whole reference cycles of
+# the measured period to the first fb edge after 4.7 ns and moved by the period change of the start code, lands
+# on a reference edge with the model's error at the edge after the handover, and the edge before it is the last
 # one the logic holds. There is no added error.
-set fbs [::measure::window [dict get $calibration fb] $calibration_start [dict get $settings tstop]]
-set refs [dict get $calibration ref]
+set period [dict get $calibration period]
+set fbs [dict get $calibration fbs]
+set refs [dict get $calibration refs]
 if {[llength $fbs] < 1 || [llength $refs] < 1} { error "calibration run shows no fb or reference edge" }
 set fb_seen [lindex $fbs end]
 set fb_at [expr {$fb_seen + max(0, int(ceil((4.7e-9 - $fb_seen) / ($n * $period)))) * $n * $period}]
 set elapsed [expr {($fb_at - [dict get $settings dco_en_at]) / $period}]
-set final_period [expr {$period + [held_period $law_params $start] - $model_period}]
+set final_period [held_period $law_params $start]
 set fb_anchor [expr {$fb_at + $elapsed * ($final_period - $period)}]
-set ref_latency [expr {[lindex $refs 0] - 1.0e-9}]
+set ref_latency [expr {[lindex $refs 0] - $calibration_ref}]
 set error_start [dict get $handover next_phase_error]
 set ref_delay [expr {$fb_anchor - $error_start - $ref_latency - $tref}]
 set first_compared [expr {$ref_delay + $ref_latency + $tref}]

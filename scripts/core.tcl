@@ -49,7 +49,9 @@ proc ::core::flop_conditions {root code_bits level} {
 }
 
 # settings: header netlist root vdd tstop tstep maxstep tref ref_delay dco_en_at release_at n
-#           vvp preset_file state_file wave_file held_stop held_file start_file ?ref_step ref_step_edge?;
+#           vvp preset_file state_file wave_file held_stop held_file start_file ?ref_step ref_step_edge?
+#           ?probes? ?flip?; probes are more core nodes to write, and flip {line from to at} drives one
+#           code line from the bench instead of the logic, moving it from bit from to bit to at time at;
 #           phase is held or run
 proc ::core::deck {settings {phase run}} {
     variable blocks
@@ -136,9 +138,20 @@ proc ::core::deck {settings {phase run}} {
     lappend lines "abridge_out \[$digital_out\]"
     lappend lines "+ \[[lmap line $driven {string cat $line _b}]\] to_complement"
     lappend lines ".model to_complement dac_bridge out_low=$level out_high=0 out_undef=[expr {$level / 2}] input_load=1f t_rise=15p t_fall=15p"
+    set flipped ""
+    if {[info exists flip]} {
+        lassign $flip flipped from to at
+        if {$flipped ni $code_lines} { error "core: no code line $flipped to flip" }
+        set low [expr {$from ? 0 : $level}]
+        set high [expr {$to ? 0 : $level}]
+        lappend lines "vflip flip_b 0 pwl(0 $low [format %.12g $at] $low [format %.12g [expr {$at + 15e-12}]] $high)"
+        # the logic's own drive of the line, left without its cell, keeps a cell input's load
+        lappend lines "cflip_logic ${flipped}_b 0 1f"
+    }
     foreach line $driven {
         set net [expr {$line in $code_lines ? "d_$line" : $line}]
-        lappend lines "xdrive_$line ${line}_b $net vbench 0 cell_out"
+        set input [expr {$line eq $flipped ? "flip_b" : "${line}_b"}]
+        lappend lines "xdrive_$line $input $net vbench 0 cell_out"
     }
     foreach net {clk_ref upd_clk early_q clk_cnt} {
         lappend lines "xload_$net $net vbench 0 cell_in"
@@ -190,13 +203,14 @@ proc ::core::deck {settings {phase run}} {
     lappend lines "Npace pace pacing"
     lappend lines ""
     lappend lines ".options method=trap"
-    lappend lines ".save v(clk_out0) v(fb) v(clk_ref) v(early_q) v(upd_clk) i(vdd) v(xcore.xrss.ck)"
+    set extra [lmap node [expr {[info exists probes] ? $probes : {}}] {format v(%s) $node}]
+    lappend lines ".save v(clk_out0) v(fb) v(clk_ref) v(early_q) v(upd_clk) i(vdd) v(xcore.xrss.ck) [join $extra]"
     lappend lines ".control"
     lappend lines "tran $tstep $tstop 0 $maxstep uic"
     lappend lines "let stop_time = time\[length(time) - 1\]"
     lappend lines "let stop_short_ps = ($tstop - stop_time) * 1e12"
     lappend lines "echo \"stop_short_ps = \$&stop_short_ps\""
-    lappend lines "wrdata $wave_file v(clk_out0) v(fb) v(clk_ref) i(vdd) v(xcore.xrss.ck)"
+    lappend lines "wrdata $wave_file v(clk_out0) v(fb) v(clk_ref) i(vdd) v(xcore.xrss.ck) [join $extra]"
     lappend lines "rusage time"
     lappend lines ".endc"
     lappend lines ".end"

@@ -176,6 +176,33 @@ proc ::measure::static_phase_error {fb_edges ref_edges start stop} {
     return [expr {$sum / [llength $refs]}]
 }
 
+# Block delay: for each edge of to within [start, stop), the time since the last edge of from before it.
+# Returns the mean. None, an edge of to with no edge of from within longest before it, or delays that
+# spread by more than spread are errors.
+proc ::measure::lag {from to start stop longest spread} {
+    set targets [window $to $start $stop]
+    require_edges $targets 1 "block delay"
+    set delays {}
+    foreach edge $targets {
+        set index [lsearch -bisect -real $from $edge]
+        if {$index < 0 || $edge - [lindex $from $index] > $longest} {
+            error "measure: no starting edge within [format %.3g $longest] s before the edge at $edge s"
+        }
+        lappend delays [expr {$edge - [lindex $from $index]}]
+    }
+    set low [tcl::mathfunc::min {*}$delays]
+    set high [tcl::mathfunc::max {*}$delays]
+    if {$high - $low > $spread} {
+        error "measure: block delays spread from [format %.4g $low] to [format %.4g $high] s"
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+}
+
+# Edges of an ideal ring phase: edges of ph0 moved by k eighths of period
+proc ::measure::ring_phase {edges k period} {
+    return [lmap edge $edges {expr {$edge + $k * $period / 8.0}}]
+}
+
 # Figures printed as "name = value" lines by another bench, as a dict. A figure that is missing, printed
 # twice or not a number is an error.
 proc ::measure::printed {text names} {

@@ -728,6 +728,36 @@ test mean-missing-column {a waveform without the current column is refused} -bod
     ::measure::window_mean [wave_file short.dat {{0 0} {1e-9 1}}] 7 0 1e-9
 } -returnCodes error -match glob -result {*column 7*}
 
+test lag-known {a 37 ps delay after a 250 ps clock reads 37 ps} -body {
+    set from [lmap k {0 1 2 3 4 5 6 7} {expr {$k * 250e-12}}]
+    set to [lmap k {1 3 5} {expr {$k * 250e-12 + 37e-12}}]
+    format %.2f [expr {[::measure::lag $from $to 0 2e-9 100e-12 1e-12] * 1e12}]
+} -result 37.00
+
+test lag-swapped {the same edges taken the other way read the rest of the period, not the delay} -body {
+    set from [lmap k {1 3 5} {expr {$k * 250e-12 + 37e-12}}]
+    set to [lmap k {2 4 6} {expr {$k * 250e-12}}]
+    format %.2f [expr {[::measure::lag $from $to 0 2e-9 300e-12 1e-12] * 1e12}]
+} -result 213.00
+
+test lag-missing {an edge with no start within the longest delay is an error} -body {
+    set from {0 250e-12 750e-12}
+    set to {37e-12 287e-12 537e-12}
+    ::measure::lag $from $to 0 1e-9 100e-12 1e-12
+} -returnCodes error -match glob -result {*no starting edge*}
+
+test lag-spread {delays that move by more than the spread allowed are an error} -body {
+    ::measure::lag {0 250e-12} {37e-12 290e-12} 0 1e-9 100e-12 1e-12
+} -returnCodes error -match glob -result {*spread*}
+
+test lag-empty {no edge in the window is an error} -body {
+    ::measure::lag {0 250e-12} {37e-12 287e-12} 1e-9 2e-9 100e-12 1e-12
+} -returnCodes error -match glob -result {*needs 1 edges*}
+
+test ring-phase {phase 3 of a 250 ps ring comes 93.75 ps after ph0} -body {
+    lmap edge [::measure::ring_phase {0 250e-12} 3 250e-12] {format %.2f [expr {$edge * 1e12}]}
+} -result {93.75 343.75}
+
 test printed-known {figures are read by name, whatever else the text holds} -body {
     ::measure::printed "source_to_port_ps = 3.726\noffset_ps = -0.916\nfb_skew_ps = 5.73\n" {fb_skew_ps offset_ps}
 } -result {fb_skew_ps 5.73 offset_ps -0.916}
