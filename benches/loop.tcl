@@ -360,9 +360,9 @@ proc held_period {params state} {
 # The bench then drives the next empty row of the fine array from 0 to 1 at 4.5 ns, after the code registers'
 # clock of the reference edge at 1.6 ns and before that of the edge at 5.6 ns, and measures the period again
 # 0.45 ns after the registers take it: the eight units' step is the fine gain in place. The same run gives the
-# block delays the model takes: fb after the divider's clock ph_d, fb and the registers' clock rm_clk after
-# the ideal ring phases ph1 and ph3 that the divider and the RSS chain run on (the buffers' skew included), and
-# the new row line after rm_clk.
+# block delays the model takes: fb after the divider's clock ph_d and after the output ph0, the registers'
+# clock rm_clk after the ideal ring phase ph3 that the RSS chain runs on (its buffers included), and the new
+# row line after rm_clk.
 set calibration_ref 1.6e-9
 set calibration_start 1.5e-9
 set flip_at 4.5e-9
@@ -397,22 +397,24 @@ proc calibrate {folder settings state law} {
     set second [lrange $second 0 $n]
     set flipped [expr {([lindex $second end] - [lindex $second 0]) / $n}]
 
-    set window [list $calibration_start [lindex $first end]]
+    set window [list $calibration_start [dict get $settings tstop]]
     set longest [expr {0.9 * $period}]
     set delays [dict create \
         divider [::measure::lag [dict get $run probes xcore.ph_d] [dict get $run fb] {*}$window $longest 2e-12] \
-        t_div [::measure::lag [::measure::ring_phase $outs 1 $period] [dict get $run fb] {*}$window $longest 2e-12] \
+        t_div [::measure::lag $outs [dict get $run fb] {*}$window $longest 2e-12] \
         t_rm [::measure::lag [::measure::ring_phase $outs 3 $period] $rm_clocks $calibration_start \
             [dict get $settings tstop] $longest 2e-12] \
         t_reg [::measure::lag $rm_clocks [dict get $run probes xcore.row$row] $flip_at [dict get $settings tstop] \
             $longest 1e-12]]
     return [dict create period $period unit [expr {($flipped - $period) / 8.0}] delays $delays \
-        fbs [::measure::window [dict get $run fb] $calibration_start [lindex $first end]] \
+        fbs [::measure::window [dict get $run fb] $calibration_start $taken] \
         refs [dict get $run ref] cpu_s [dict get $run cpu_s]]
 }
 
-# The model's block figures from a calibration: the divider on ph1 and the RSS chain on ph3, as in the core,
-# the chain's flops at their 20 ps and the mux with the rest of the delay to rm_clk
+# The model's block figures from a calibration. The core's divider runs on ph1 through a lighter buffer than
+# the output's, so its fb comes under 10 ps after the ideal ph1 at tt; the model clocks its divider on ph0 with
+# fb's whole delay from the output. The RSS chain runs on ph3, as in the core, the chain's flops at their
+# 20 ps and the mux with the rest of the delay to rm_clk.
 proc block_figures {calibration} {
     set delays [dict get $calibration delays]
     set t_cq [dict get [::model::defaults] t_cq]
@@ -422,10 +424,10 @@ proc block_figures {calibration} {
         if {[dict get $delays $key] < 8e-12} { error "$key of [dict get $delays $key] s is under the model's bridges" }
     }
     figure divider_delay_ps [expr {[dict get $delays divider] * 1e12}] %.2f
-    figure model_t_div_ps [expr {[dict get $delays t_div] * 1e12}] %.2f
+    figure fb_after_output_ps [expr {[dict get $delays t_div] * 1e12}] %.2f
     figure rm_clk_delay_ps [expr {[dict get $delays t_rm] * 1e12}] %.2f
     figure code_reg_delay_ps [expr {[dict get $delays t_reg] * 1e12}] %.2f
-    return [dict create ph_div 1 ph_rss 3 t_div [dict get $delays t_div] t_mux $t_mux t_reg [dict get $delays t_reg]]
+    return [dict create ph_div 0 ph_rss 3 t_div [dict get $delays t_div] t_mux $t_mux t_reg [dict get $delays t_reg]]
 }
 
 # The law matched to the calibration: the fine gain in place, and t0 moved so that the held code runs at the
@@ -716,7 +718,7 @@ set start $handover
 set steady [::model::figures $settle 200 20]
 figure model_tie_steady_pp_ps [expr {[dict get $steady tie_pp] * 1e12}]
 
-# Reference placement. The calibration's last fb edge before the flip, carried on by whole reference cycles of
+# Reference placement. The calibration's last fb edge before the flipped row took effect, carried on by whole reference cycles of
 # the measured period to the first fb edge after 4.7 ns and moved by the period change of the start code, lands
 # on a reference edge with the model's error at the edge after the handover, and the edge before it is the last
 # one the logic holds. There is no added error.
