@@ -378,6 +378,15 @@ revision answers; the others stand on ``signoff/pending``.
      - The bench says, where it prints the flag, that the logic's lock needs 64 counted reference cycles and
        the run has 20; ``doc/loop.md`` says so too.
      - ``loop`` bench log.
+   * - C8
+     - The ring's noise estimate puts the DCO at -90.7 dBc/Hz at 1 MHz from 4 GHz with 0.70 mW, a figure of merit
+       of -164.3 dB, within 1 dB of the thermal limit of an ideal CMOS ring (-165.2 dB at 300 K). Published rings
+       sit 3 to 7 dB above it, so the estimate is likely optimistic.
+     - major
+     - Open: the impulse sensitivity function is to be checked with one injected, seeded noise current of known
+       density at a ring node, and one stage's ``.noise`` densities against 4kT gamma gm, with the figure of
+       merit stated beside the bound. Both belong to the random-jitter estimate, which is not built.
+     - Not run; ``random_jitter`` and ``dco_noise`` stand on ``signoff/pending``.
    * - V1
      - The first budgets (loop and step 45, model 20 CPU minutes) priced a transistor reference cycle at 1.25
        CPU minutes; at 1.65 to 1.76 simulated ns a CPU minute it costs about 2.4. The calibration was also

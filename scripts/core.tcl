@@ -142,9 +142,9 @@ proc ::core::deck {settings {phase run}} {
     if {[info exists flip]} {
         lassign $flip flipped from to at
         if {$flipped ni $code_lines} { error "core: no code line $flipped to flip" }
-        set low [expr {$from ? 0 : $level}]
-        set high [expr {$to ? 0 : $level}]
-        lappend lines "vflip flip_b 0 pwl(0 $low [format %.12g $at] $low [format %.12g [expr {$at + 15e-12}]] $high)"
+        set before [expr {$from ? 0 : $level}]
+        set after [expr {$to ? 0 : $level}]
+        lappend lines "vflip flip_b 0 pwl(0 $before [format %.12g $at] $before [format %.12g [expr {$at + 15e-12}]] $after)"
         # the logic's own drive of the line, left without its cell, keeps a cell input's load
         lappend lines "cflip_logic ${flipped}_b 0 1f"
     }

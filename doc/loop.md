@@ -22,10 +22,30 @@ The model writes MIDSTEP as 8 tm/tf from the law it runs, so its tracking handov
 
 Beside the DCO sweeps every bench runs the `bbpd` bench's offset bisection on the transistor detector (`tclsh
 benches/bbpd.tcl --offset-only 1`, `doc/bbpd.md`) in a folder `bbpd` of its own. Every model run of the bench
-takes the offset as `bbpd_offset`, and the bench prints it as `bbpd_offset_ps` with `fb_skew_ps`. The model
-bench's cell list holds the DCO's cells alone, so the bench adds the detector's netlists from `build/netlist`,
-the files that the sign-off names for them. The run costs 1.1 to 1.4 CPU minutes (`bbpd_offset_cpu_min`), which
-`bench_cpu_min` includes, and it ends with the first DCO sweep, so it adds no wall time.
+takes the offset as `bbpd_offset`, and the bench prints it as `bbpd_offset_ps` with `fb_skew_ps`. The run costs
+1.1 to 1.4 CPU minutes (`bbpd_offset_cpu_min`), which `bench_cpu_min` includes, and it ends with the first DCO
+sweep, so it adds no wall time.
+
+## The core in place: period, fine gain and block delays
+
+Every bench runs the whole analog core with the logic holding one code, the loop open (`calibrate`). The model
+bench holds the law's code for N = 16, the `loop` and `step` benches the code of the model's settled state. The
+run is 13 ns long:
+
+- The mean period over exactly one reference cycle from 1.5 ns, when the ring has settled from its start at
+  0.2 ns. The reference edges move single periods by a few tenths of a ps in a pattern that repeats every half
+  cycle, so a window cut elsewhere is biased; over two cycles the mean moved by 0.3 and 0.7 fs at tt.
+- At 4.5 ns, after the code registers' clock of the reference edge at 1.6 ns and before that of the edge at
+  5.6 ns, the bench drives the next empty row of the fine array from 0 to 1 instead of the logic. The period
+  over one reference cycle from 0.45 ns after the registers take the row gives the fine gain in place, an eighth
+  of the change (`fine_unit_in_place_fs`, and `fine_gain_in_place_ratio` against the local law's LSB).
+- The block delays that every later model run takes (`block_figures`): `fb` after the output `clk_out0`
+  (`fb_after_output_ps`, the model's `t_div` with its divider on ph0; the core's divider runs on ph1 through a
+  lighter buffer, and `divider_delay_ps` is `fb` after its own clock `ph_d`), the registers' clock `rm_clk`
+  after the ideal ring phase ph3 that the RSS chain runs on (`rm_clk_delay_ps`, the chain's flop at 20 ps and
+  the mux with the rest), and the new row line at the DCO after `rm_clk` (`code_reg_delay_ps`, the model's
+  `t_reg`). Delays that spread by over 2 ps between edges (1 ps for the register) are an error
+  (`::measure::lag`).
 
 ## Model bench
 
@@ -47,19 +67,18 @@ RTL under `d_cosim`, started through its register port.
    steps until that law puts 4 GHz between fine codes 8 and 56 (one fit at every corner so far). The model bench
    already runs the sequencer from reset at every N, so the loop bench does not repeat it. The model settles
    from that code for 300 cycles, and its state 280 cycles in (code, integrator, sigma-delta, PRBS, final gear)
-   is the handover.
+   is the code the calibration holds.
 2. In-place calibration. The DCO in the whole deck runs at a slightly different period than in its bench
-   (code-line drive, switching at the update instants, the time step), so a 5.85 ns run of the whole deck holds
-   the logic at the handed-over code with the loop open, and the integrator is moved by the difference between
-   the model's period at the same code and the mean period over exactly one reference cycle from 1.5 ns, when
-   the ring has settled from its start. The reference edges move single periods by a few tenths of a ps in a
-   pattern that repeats every half cycle, so a window cut elsewhere is biased. Over two cycles the mean moved
-   by 0.3 and 0.7 fs at tt, under the integrator's resolution of 1/64 LSB (0.68 fs).
-3. The reference is placed so that the calibration's last feedback edge, carried on by whole reference cycles of
-   the measured period to the first one after 4.7 ns and moved by the small change of period of the corrected
-   code, lands on a reference edge with the model's own error at the edge after the handover. No error is
-   added. The logic holds the loaded state until half a reference period before that
-   edge, and the run goes on for 20 reference cycles, all of which the lock judgement and the figures use.
+   (code-line drive, switching at the update instants, the time step). The core holds the handed-over code
+   (above), and the law is matched to it: the fine LSB becomes the gain in place and t0 moves so that the held
+   code runs at the measured period. A correction over 8 LSB or a gain in place more than a fifth off the local
+   law's is an error. The model then settles again at the matched law, from the same code, and its state after
+   280 cycles is the state that both runs start from, so that their integrators are the same count.
+3. The reference is placed so that the calibration's last feedback edge before the row flip, carried on by whole
+   reference cycles of the measured period to the first one after 4.7 ns and moved by the change of period of
+   the start code, lands on a reference edge with the model's own error at the edge after the handover. No error
+   is added. The logic holds the loaded state until half a reference period before that edge, and the run goes
+   on for 20 reference cycles, all of which the lock judgement and the figures use.
 4. The model runs again from the handover state for the same cycles.
 
 The transistor deck starts in two runs. A 150 ps run with gear integration powers the core up from the set flop
@@ -131,12 +150,15 @@ run writes `step_response.txt` with both trajectories.
 | decision_sign_changes | sign changes of the detector decisions over the run |
 | rss_sample_margin_ps | least time between a reference edge at the first RSS flop and a clock edge of that flop |
 | logic_lock_flag | the logic's own `lock` output over the last 20 cycles; it rises only after 64 counted reference cycles, so it reads 0 in a 20-cycle run whatever the loop does |
-| calibration_correction_lsb | integrator correction of the in-place calibration, fine LSB |
+| calibration_correction_lsb | period in place less the model's at the held code, in fine LSB; t0 takes it |
+| fine_unit_in_place_fs, fine_gain_in_place_ratio | fine gain in place, one unit, and against the local law's LSB |
+| fb_after_output_ps, divider_delay_ps, rm_clk_delay_ps, code_reg_delay_ps | block delays in place that the model takes |
+| calibration_cpu_s | CPU of the run in place |
 | model_tie_window_pp_ps, model_tie_steady_pp_ps | the model's TIE over the same window and in its settled run |
 | rate_ns_per_cpu_min | simulated ns per CPU minute of the transistor run |
 | bbpd_offset_ps, fb_skew_ps | detector offset that every model run takes, and the `fb`/`fb_b` skew, on transistors at the corner |
 | bbpd_offset_cpu_min | CPU of the offset run |
-| bench_cpu_min | CPU of the whole bench, the offset run included |
+| bench_cpu_min | CPU of the whole bench, the offset run and the run in place included |
 | step_error_pct | step bench: largest difference of transistor and model error after the step, share of the step |
 | step_shown_ps, model_step_shown_ps | step bench: the fall of the error at the step's cycle in each run |
 

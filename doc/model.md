@@ -167,9 +167,9 @@ OSDI models and the Icarus image under build/model when a source is newer.
 | `start`, `dco_phase` | state, 0 | settled start or start from reset, and the DCO's phase at `dco_en` from reset |
 | `midstep` | auto | MIDSTEP written to the logic, 8 tm/tf unless given |
 | `n`, `fref` | 16, 250 MHz | divide ratio and reference |
-| `t_div t_cq t_mux t_reg t_decide t_early t_pre t_logic` | 60, 20, 30, 25, 40, 30, 30, 50 ps | block delays, to be filled from the transistor blocks |
+| `t_div t_cq t_mux t_reg t_decide t_early t_pre t_logic` | 60, 20, 30, 25, 40, 30, 30, 50 ps | block delays; the benches give `t_div`, `t_mux` and `t_reg` from the core in place (below) |
 | `bbpd_offset` | 0 | fb less reference error at the detector at which its decisions balance (s) |
-| `ph_div`, `ph_rss` | 0, auto | DCO phases of the divider and the RSS chain |
+| `ph_div`, `ph_rss` | 0, auto | DCO phases of the divider and the RSS chain; the benches run 0 and 3 |
 | `rss_en` | 1 | RSS on |
 | `pvt coarse mid integ sd prbs kp_shift ki_shift early` | 4, auto, auto, auto, 0, 1, 3, 6, 0 | logic and register start state |
 | `phase_error` | 3 ps | fb minus reference at the first edge |
@@ -283,9 +283,22 @@ the peak near 2 MHz reaches 4 to 12 dB. doc/notes/model-bandwidth-noise.md gives
 disturbance source at register clocking, so its only 250 MHz content is the small change of DCO frequency when
 the code steps within a reference cycle, which says nothing about the circuit's spur or about RSS.
 
-## Open points
+## Block delays from the core
 
-The model takes the DCO law, the PVT scales, the mid step and the detector's offset from the corner, but the
-divider and RSS delays, the clock phases and the divider's duty at each N are still the defaults in the table
-above. The bridges add 1 ps to each crossing and the fb edge is as late as `t_div` says, so apart from the
-limit cycle the model's static phase error is the detector's offset.
+Every bench that runs the model first runs the whole transistor core with one code held (`doc/loop.md`, "The core
+in place"), and every model run of the bench takes what it measures:
+
+| Model parameter | Taken as | tt | slow | fast |
+|---|---|---|---|---|
+| `t_div` (divider on ph0) | `fb` after the output `clk_out0` (`fb_after_output_ps`) | 40.4 | 42.8 | 38.8 |
+| `ph_rss`, `t_mux` | RSS chain on ph3; `rm_clk` after the ideal ph3 (`rm_clk_delay_ps`) less the chain flop's 20 ps | 56.4 | 75.2 | 43.8 |
+| `t_reg` | a row line at the DCO after `rm_clk` (`code_reg_delay_ps`) | 66.9 | 94.4 | 49.1 |
+| `tf` (`loop`, `step`) | the fine gain in place (`fine_unit_in_place_fs`), fs | 43.7 | 40.7 | 50.3 |
+| `bbpd_offset` | the `bbpd` bench's bisection (`bbpd_offset_ps`) | -0.077 | -0.916 | +0.167 |
+
+Delays in ps, `loop` bench, one `signoff sim` run a corner of commit d37eee6. The core's divider runs on ph1
+through a lighter buffer than the output's, so its `fb` comes 9 ps after the ideal ph1 at tt; the model clocks its
+divider on ph0 and puts the whole delay from the output in `t_div`, which gives the same `fb` against the output
+edges. The divider's duty at each N is still the model's table (half the count high), which the detector, using
+the rising edge alone, does not see. The bridges add 1 ps to each crossing and the fb edge is as late as `t_div`
+says, so apart from the limit cycle the model's static phase error is the detector's offset.
