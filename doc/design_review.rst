@@ -338,6 +338,17 @@ revision answers; the others stand on ``signoff/pending``.
        ``step`` at 39 to 42 CPU minutes a corner, but that of a759f44, on a host half as fast, ran the spec
        items in 89.5 minutes with 593 minutes of benches and ``step`` at 75.5 to 82.6, so ``ci_time`` stands
        on ``signoff/pending`` (``doc/notes/ci-time.md``).
+   * - C2
+     - At slow the detector's decisions stayed at one value for 18 cycles while the transistor error walked to
+       about -1 ps, the detector's -0.89 ps offset, and turned there; the model, with no offset, flips at zero,
+       so the drift against it read -2.8 ps and ``locked`` 0.
+     - major
+     - Every bench measures the detector's offset on transistors at its corner (the ``bbpd`` bench's
+       bisection) and the delays of ``fb``, ``rm_clk`` and the code registers in a run of the whole core in
+       place, and every model run takes them; the ``loop`` and ``step`` benches also take the fine gain in
+       place, match the law's t0 to the period in place, and start both runs from one settled state.
+     - ``loop`` bench, one ``signoff sim`` run a corner of e225722: ``locked`` 1 at tt, slow and fast, drift
+       -0.18, +0.03 and +0.29 ps (``doc/loop.md``); ``tests/model.test`` bbpd-offset-shift.
    * - C3
      - After the 20 ps step the transistor loop slewed faster than the model by a nearly constant 0.2 to 0.26
        ps a cycle, 26% of the step at tt and 20% at fast, and the figure moved with the start state.
@@ -345,10 +356,11 @@ revision answers; the others stand on ``signoff/pending``.
      - The fine array's single-unit steps around the operating code agree with the fitted LSB within 2.5%, and
        so does the gain in place. The slope came from decisions near zero error before the step, which went
        differently in the two runs and left their integrators 1/8 LSB apart for each. Both runs now hold the
-       logic at the handed-over state until the step's decision is the first one taken
+       logic at the handed-over state until the step's decision is the first one taken, and both start from
+       one settled state of the model at the law matched to the period and fine gain in place
        (``doc/notes/step-start-decisions.md``).
-     - ``step`` bench at every corner: 5.9%, 9.6% and 13.1% at tt, slow and fast; ``tests/model.test``
-       release-held.
+     - ``step`` bench at every corner, one ``signoff sim`` run a corner of e225722: 1.1%, 0.8% and 1.3% at tt,
+       slow and fast; ``tests/model.test`` release-held.
    * - C4
      - The 10% agreement between 2 and 4 ps of modulation cannot hold for a bang-bang detector, and the
        transfer points were too noisy to judge 10% anyway.

@@ -107,19 +107,21 @@ wrong sign or a detector offset that the model lacks drifts against the model an
 
 ## Results by corner
 
-The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, from the `.ci/run` on a
-clean clone of commit 80d60fe:
+The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, one `signoff sim` run a
+bench and corner of commit e225722, with every model run at the block figures measured in the same run:
 
 | Corner | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | Drift against the model (ps) | step_error_pct |
 |---|---|---|---|---|---|---|
-| tt | 1 | 1.20 | 0.15 | 0.98 | -0.02 | 5.9 |
-| slow | 0 | not printed | not printed | 0.84 | -2.57 | 9.6 |
-| fast | 1 | 1.25 | 0.04 | 1.23 | -0.53 | 13.1 |
+| tt | 1 | 0.99 | 0.14 | 0.98 | -0.18 | 1.1 |
+| slow | 1 | 1.62 | 1.08 | 0.84 | +0.03 | 0.8 |
+| fast | 1 | 1.82 | 0.19 | 1.23 | +0.29 | 1.3 |
 
-At slow the detector's offset, which the model lacks, holds the transistor loop about 1 ps away from the model
-(`doc/notes/loop-slow-drift.md`). Before both step runs were held until the step's decision, the step figure
-moved with the decisions taken before the step (6.6%, 26.0% and 38.7% in the CI run of a759f44,
-`doc/notes/step-start-decisions.md`).
+The signed static phase errors are -0.14, -1.08 and +0.19 ps, mostly the detector's offset (-0.08, -0.92 and
++0.17 ps). Before the model took the offset, the slow loop settled about 1 ps away from the model and read
+`locked` 0 (`doc/notes/loop-slow-drift.md`). Before both runs started from one settled state, the calibration moved
+the transistor integrator alone by a rounded count, the held codes of the `step` runs could differ by a fine LSB,
+and `step_error_pct` read 5.9, 9.6 and 13.1% (clean-clone CI run of 80d60fe); before both step runs were held until
+the step's decision, 6.6, 26.0 and 38.7% (`doc/notes/step-start-decisions.md`).
 
 ## Step bench
 
@@ -131,8 +133,9 @@ two cycles before the step and release it so that the decision at the step's edg
 Near zero error a decision can go either way in either run, and every decision that differs leaves the two
 integrators 1/8 LSB apart for the rest of the response, which shows as a constant slope of about 0.1 ps a cycle
 between the trajectories. In the CI run of a759f44, with the loop closed from the handover, the two runs took
-different decisions before the step, and `step_error_pct` read 6.6%, 26.0% and 38.7% at tt, slow and fast. `step_error_pct` is the largest difference between the two phase-error trajectories over the 30 cycles, as
-a share of the step, from `::measure::step_error`. At that gear each decision moves the phase by about 0.75 ps,
+different decisions before the step, and `step_error_pct` read 6.6%, 26.0% and 38.7% at tt, slow and fast.
+`step_error_pct` is the largest difference between the two phase-error trajectories over the 30 cycles, as a
+share of the step, from `::measure::step_error`. At that gear each decision moves the phase by about 0.75 ps,
 so the 30 cycles show the loop's gain and sign well beyond its limit cycle, although the step is not fully
 corrected. A run whose error does not fall by the step at the step's cycle, within a quarter, is an error, and a
 loop with no feedback, with the wrong sign or with half the gain reads well over 20% (`tests/measure.test`). The

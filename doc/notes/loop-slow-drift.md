@@ -21,3 +21,6 @@ The fix gives the model's detector the offset measured on the transistor detecto
 around it, and the transistor error stayed within 0.54 ps of the model's over the 20 cycles. The
 drift was 0.28 ps and `locked` read 1, with 1.10 ps of TIE and a static phase error of -1.11 ps, most of it the
 offset itself.
+
+With the delays and the fine gain in place as well and both runs from one settled state (commit e225722), the
+drift at slow was +0.03 ps, with 1.62 ps of TIE and a static phase error of -1.08 ps.

@@ -24,5 +24,9 @@ model's had risen by 0.26 ps a cycle earlier and then fell by 0.35 ps, so the tw
 and their integrators parted. From cycle 14 to 17 the model rose to +0.55 ps while the transistor error stayed
 between -0.5 and -0.2 ps.
 
-State: open. The next step is a `bbpd` bench run with the detector driven by the divider as the core has it.
-The lock judgement is unchanged.
+Fix. Both runs now start from the same settled state: the law's t0 takes the period in place and its fine LSB the
+gain in place, the model settles again at that law, and the transistor integrator is the model's, not the model's
+corrected by a rounded count. The model also takes the delays of `fb`, `rm_clk` and the code registers measured in
+place (`doc/model.md`). In the `loop` bench at tt of commit e225722 the transistor error followed the model's
+shape 0.2 ps below it for 13 cycles, the decisions parted once, and the drift was -0.18 ps with `locked` 1. The flip
+point below the bench's offset is not explained; the lock judgement is unchanged.

@@ -26,3 +26,8 @@ fixed dither bit, and the calibration's correction of a fraction of an LSB moves
 a whole one or none, so in the hold the two runs differ by up to about 0.7 LSB (0.43 ps a cycle at slow and
 fast). Giving the correction to the model's period instead of the transistor's integrator would start both runs
 from the same code.
+
+That is now done: the law's t0 takes the period in place, its fine LSB the gain in place, the model settles again
+at that law, and both runs start from its state with the same integrator. The `step` bench read 1.1%, 0.8% and
+1.3% at tt, slow and fast (commit e225722, one bench a corner), the two trajectories within 0.15 ps of each other
+at slow through the whole response.
