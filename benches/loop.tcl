@@ -430,18 +430,6 @@ proc block_figures {calibration} {
     return [dict create ph_div 0 ph_rss 3 t_div [dict get $delays t_div] t_mux $t_mux t_reg [dict get $delays t_reg]]
 }
 
-# The law matched to the calibration: the fine gain in place, and t0 moved so that the held code runs at the
-# measured period
-proc in_place_law {law state calibration} {
-    set scale [lindex [dict get $law scales] [dict get $state pvt]]
-    set bits [::model::bank_bits [dict get $state pvt] [dict get $state coarse] [dict get $state mid] \
-        [dict get $state integ] [dict get $state sd]]
-    dict set law tf [expr {[dict get $calibration unit] / $scale}]
-    set rest [expr {[dict get $law tc] * [dict get $state coarse] + [dict get $law tm] * [dict get $state mid] \
-        + [dict get $law tf] * ([dict get $state integ] >> 6) + [dict get $law td] * [lindex $bits end]}]
-    dict set law t0 [expr {[dict get $calibration period] / $scale - $rest}]
-    return $law
-}
 
 # Main
 
@@ -708,7 +696,7 @@ if {abs([dict get $calibration unit] / $unit - 1) > 0.2} {
     error "the fine gain in place is [format %.3f [expr {[dict get $calibration unit] / $unit}]] of the bench's"
 }
 set blocks [dict merge $blocks [block_figures $calibration]]
-set local [in_place_law $local $bench_handover $calibration]
+set local [::model::matched_law $local $bench_handover [dict get $calibration period] [dict get $calibration unit]]
 set law_params [::model::merge [dict merge $local [dict create n $n]]]
 note "law in place: [dict map {key value} [dict remove $local scales] {format %.4g $value}]"
 set settled [settle_model $local $n [file join $dir model settle] $pvt $coarse $mid]

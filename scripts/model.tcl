@@ -54,6 +54,20 @@ proc ::model::proportional_step {params} {
     return [expr {$n * [lindex $scales $pvt] * $tf / (1 << $kp_shift)}]
 }
 
+# The law matched to the DCO in place: its fine LSB becomes the measured unit step, and t0 moves so that the
+# code that state holds (whole LSBs of the integrator and the dither bit of its sigma-delta) runs at period
+proc ::model::matched_law {law state period unit} {
+    set scale [lindex [dict get $law scales] [dict get $state pvt]]
+    if {!($period > 0) || !($unit > 0)} { error "model: a law matched in place needs a period and a unit step above zero" }
+    set bits [bank_bits [dict get $state pvt] [dict get $state coarse] [dict get $state mid] \
+        [dict get $state integ] [dict get $state sd]]
+    dict set law tf [expr {$unit / $scale}]
+    set rest [expr {[dict get $law tc] * [dict get $state coarse] + [dict get $law tm] * [dict get $state mid] \
+        + [dict get $law tf] * ([dict get $state integ] >> 6) + [dict get $law td] * [lindex $bits end]}]
+    dict set law t0 [expr {$period / $scale - $rest}]
+    return $law
+}
+
 # Band, mid code and integrator (1/64 LSB) that put the DCO at N x fref at the given PVT setting
 # with the fine code nearest the middle of its range
 proc ::model::preset_codes {params} {

@@ -24,6 +24,27 @@ test preset-codes-setting {a setting that runs 2% slower picks a faster code} -b
         8 * 200 + 4 * 36 + 32 - 30}
 } -result 1
 
+# A law matched in place at setting 2 (scale 1.1), coarse 5, mid 3, fine 29 and the dither on (sd 6 with 2/8):
+# the held code runs at the measured period, one more fine unit adds the measured step, and the dither keeps its
+# weight
+proc matched {period unit} {
+    set law [dict create t0 160e-12 tc 10e-12 tm 1.8e-12 tf 50e-15 td 48e-15 scales {1 1 1.1 1 1 1 1 1}]
+    set state [dict create pvt 2 coarse 5 mid 3 integ [expr {29 * 64 + 2 * 8}] sd 6]
+    set matched [::model::matched_law $law $state $period $unit]
+    set at [::model::period $matched 2 5 3 29 1]
+    set next [::model::period $matched 2 5 3 30 1]
+    list [format %.4f [expr {$at * 1e12}]] [format %.2f [expr {($next - $at) * 1e15}]] \
+        [format %.1f [expr {[dict get $matched td] * 1e15}]]
+}
+
+test matched-law {the held code runs at the period in place, a unit step at the gain in place} -body {
+    list [matched 250.3e-12 44e-15] [matched 249.1e-12 52e-15]
+} -result {{250.3000 44.00 48.0} {249.1000 52.00 48.0}}
+
+test matched-law-dead {a fine array that does not step gives no law} -body {
+    matched 250e-12 0.0
+} -returnCodes error -match glob -result {*above zero*}
+
 test start-file-reset {a start from reset writes only the ratio, RSS and the mid step} -body {
     ::model::preset_text [::model::resolve {start reset n 15 tm 1.6e-12 tf 50e-15}]
 } -result "mode reset\nndiv 15\nrss_en 1\nmidstep 256\n"

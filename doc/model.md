@@ -185,7 +185,8 @@ the ph_div edges, also from the phase, that clocked the divider plus `t_div`. `:
 K: the logic's integrator, sigma-delta, PRBS and codes after the edge from `sear_state.txt`, the decision that
 edge registers (early when the fb error is below `bbpd_offset`), the fb error, and the DCO phase as the fraction of a ph0 period since its last rising edge.
 `::model::write_state` and `::model::write_edges` write these as text, and `::model::restart_params` turns a
-state back into run parameters.
+state back into run parameters. `::model::matched_law LAW STATE PERIOD UNIT` matches a law to the DCO in place: the
+fine LSB becomes the measured unit step and t0 moves so that the code the state holds runs at the measured period.
 
 ## Measurements
 
