@@ -190,23 +190,11 @@ proc with_dither {points} {
 }
 
 # Detector offset and fb/fb_b skew on transistors at the corner, from the bbpd bench's own bisection,
-# run beside the DCO sweeps. The model bench's cells are the DCO's alone, so the detector's cells that
-# its netlist lacks are added from build/netlist, where signoff reads them too.
-set detector_cells {strongarm sr_latch bbpd_in_buf bbpd_clk_inv tspc_dff ref_buf}
-
+# run beside the DCO sweeps
 proc start_offset {folder} {
     file mkdir $folder
-    set text [read_text $::env(SIGNOFF_NETLIST)]
-    set lines [list ".include [list $::env(SIGNOFF_NETLIST)]"]
-    foreach cell $::detector_cells {
-        if {![regexp "/$cell.spice|\\.subckt\\s+$cell\\s" $text]} {
-            lappend lines ".include [list [file join $::root build netlist $cell.spice]]"
-        }
-    }
-    set netlist [file join $folder cells.spice]
-    write_text $netlist "[join $lines \n]\n"
-    start_job $folder offset "SIGNOFF_DIR=[list $folder] SIGNOFF_NETLIST=[list $netlist]\
-        tclsh [list [file join $::root benches bbpd.tcl]] --offset-only 1 > offset.log 2>&1"
+    start_job $folder offset "SIGNOFF_DIR=[list $folder] tclsh [list [file join $::root benches bbpd.tcl]]\
+        --offset-only 1 > offset.log 2>&1"
 }
 
 proc finish_offset {folder} {
@@ -349,7 +337,6 @@ proc held_period {params state} {
         [expr {[dict get $state integ] >> 6}] [lindex $bits end]]
 }
 
-
 # In-place calibration and block delays. The DCO in the whole deck runs at another period than in its bench
 # (code-line drive, switching at the update instants, the time step), so the logic holds the handed-over code
 # with the loop open and the period is measured over one reference cycle. Around both reference edges (their
@@ -429,7 +416,6 @@ proc block_figures {calibration} {
     figure code_reg_delay_ps [expr {[dict get $delays t_reg] * 1e12}] %.2f
     return [dict create ph_div 0 ph_rss 3 t_div [dict get $delays t_div] t_mux $t_mux t_reg [dict get $delays t_reg]]
 }
-
 
 # Main
 
