@@ -334,8 +334,8 @@ revision answers; the others stand on ``signoff/pending``.
        DCO sweeps in two, and the unit tests run beside the sign-off. Shorter 1 ps windows around the
        reference edges were tried and not kept, because they moved the ``step`` figure
        (``doc/notes/loop-update-step.md``).
-     - CI log's CPU table. The clean-clone run of 80d60fe took 45.9 minutes with 312 minutes of benches and
-       ``step`` at 39 to 42 CPU minutes a corner, but that of a759f44, on a host half as fast, ran the spec
+     - CI log's CPU table. The clean-clone run of 06d6354 took 48 minutes with 333 minutes of benches and
+       ``step`` at 40 to 44 CPU minutes a corner, but that of a759f44, on a host half as fast, ran the spec
        items in 89.5 minutes with 593 minutes of benches and ``step`` at 75.5 to 82.6, so ``ci_time`` stands
        on ``signoff/pending`` (``doc/notes/ci-time.md``).
    * - C2
@@ -347,8 +347,8 @@ revision answers; the others stand on ``signoff/pending``.
        bisection) and the delays of ``fb``, ``rm_clk`` and the code registers in a run of the whole core in
        place, and every model run takes them; the ``loop`` and ``step`` benches also take the fine gain in
        place, match the law's t0 to the period in place, and start both runs from one settled state.
-     - ``loop`` bench, one ``signoff sim`` run a corner of e225722: ``locked`` 1 at tt, slow and fast, drift
-       -0.18, +0.03 and +0.29 ps (``doc/loop.md``); ``tests/model.test`` bbpd-offset-shift.
+     - ``loop`` bench, clean-clone CI run of 06d6354: ``locked`` 1 at tt, slow and fast, drift -0.18, +0.03
+       and +0.29 ps (``doc/loop.md``); ``tests/model.test`` bbpd-offset-shift.
    * - C3
      - After the 20 ps step the transistor loop slewed faster than the model by a nearly constant 0.2 to 0.26
        ps a cycle, 26% of the step at tt and 20% at fast, and the figure moved with the start state.
@@ -359,8 +359,8 @@ revision answers; the others stand on ``signoff/pending``.
        logic at the handed-over state until the step's decision is the first one taken, and both start from
        one settled state of the model at the law matched to the period and fine gain in place
        (``doc/notes/step-start-decisions.md``).
-     - ``step`` bench at every corner, one ``signoff sim`` run a corner of e225722: 1.1%, 0.8% and 1.3% at tt,
-       slow and fast; ``tests/model.test`` release-held.
+     - ``step`` bench at every corner, clean-clone CI run of 06d6354: 1.1%, 0.8% and 1.3% at tt, slow and
+       fast; ``tests/model.test`` release-held and matched-law.
    * - C4
      - The 10% agreement between 2 and 4 ps of modulation cannot hold for a bang-bang detector, and the
        transfer points were too noisy to judge 10% anyway.
@@ -377,13 +377,14 @@ revision answers; the others stand on ``signoff/pending``.
      - major
      - ``peaking_n*_db`` at each N and ``peaking_db``; the random-jitter estimate is to integrate through the
        measured transfer.
-     - ``model`` bench: 9.6, 12.0 and 11.3 dB at tt, slow and fast on 4ad6a07 (``doc/model.md``).
+     - ``model`` bench: 9.1, 11.7 and 11.5 dB at tt, slow and fast in the clean-clone CI run of 06d6354
+       (``doc/model.md``).
    * - C6
      - The README's lock-transient plot was the first build's open-loop ramp, shown as the loop's lock.
      - minor
      - Drawn again from the current ``loop`` run at tt, which the README names.
-     - ``doc/plots/lock_transient.png``, drawn by ``scripts/plot_lock.tcl`` from the tt ``loop`` run of the
-       clean-clone CI run of a759f44, whose title names it.
+     - ``doc/plots/lock_transient.png``, drawn by ``scripts/plot_lock.tcl`` from the tt ``loop`` run of
+       e225722, whose title names it; its transistor loop and figures are those of the CI run of 06d6354.
    * - C7
      - The transistor runs print ``logic_lock_flag`` 0 beside ``locked`` 1 with no word why.
      - minor

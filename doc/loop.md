@@ -107,8 +107,8 @@ wrong sign or a detector offset that the model lacks drifts against the model an
 
 ## Results by corner
 
-The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, one `signoff sim` run a
-bench and corner of commit e225722, with every model run at the block figures measured in the same run:
+The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, from the `.ci/run` on a
+clean clone of commit 06d6354, with every model run at the block figures measured in the same run:
 
 | Corner | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | Drift against the model (ps) | step_error_pct |
 |---|---|---|---|---|---|---|

@@ -250,39 +250,40 @@ largest over N.
 
 ## Results
 
-Figures of the `model` bench, one `signoff sim` run at each corner on commit 4ad6a07, model with the DCO law
-fitted at each corner, RSS on. The runs from reset are noiseless; the bandwidth runs carry the white period
-jitter measured on the transistor ring at the same corner in the same run, seed 1. Lock times run from reset to
-the first rise of `lock`, over N = 14 to 18 and two DCO start phases. The bandwidths are at the code where the
-sequencer settled, with the DCO's own wander taken out of each transfer point, and each is followed by its
-uncertainty ("unbounded" where a point around the crossing is uncertain by over half its gain).
+Figures of the `model` bench from the `.ci/run` on a clean clone of commit 06d6354, model with the DCO law fitted
+at each corner and the detector's offset and block delays measured there, RSS on. The runs from reset are
+noiseless; the bandwidth runs carry the white period jitter measured on the transistor ring at the same corner in
+the same run, seed 1. Lock times run from reset to the first rise of `lock`, over N = 14 to 18 and two DCO start
+phases. The bandwidths are at the code where the sequencer settled, with the DCO's own wander taken out of each
+transfer point, and each is followed by its uncertainty ("unbounded" where a point around the crossing is
+uncertain by over half its gain).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock time, worst / best | 3.75 / 3.37 µs | 3.50 / 3.37 µs | 3.69 / 3.43 µs |
-| DCO period jitter sigma_T, N = 16 | 99.4 fs | 125.4 fs | 81.0 fs |
-| DCO phase noise at 1 MHz, 4 GHz | -90.7 dBc/Hz | -89.3 dBc/Hz | -91.8 dBc/Hz |
-| DCO flicker corner | 338 kHz | 177 kHz | 571 kHz |
-| kick nonlinearity | 0.6% | 0.3% | 2.1% |
-| fine LSB N = 14 / 16 / 18 | 0.61 / 0.70 / 0.79 MHz | 0.61 / 0.65 / 0.75 MHz | 0.74 / 0.81 / 0.88 MHz |
-| bandwidth N = 14, 2 ps | 3.54 MHz, unbounded | 2.46 MHz, unbounded | 2.99 MHz, unbounded |
-| bandwidth N = 14, 4 ps | 3.56 MHz, 4.4% | 2.91 MHz, 23.6% | 3.43 MHz, 28.6% |
-| bandwidth N = 16, 2 ps | 2.85 MHz, unbounded | 3.18 MHz, unbounded | 3.95 MHz, unbounded |
-| bandwidth N = 16, 4 ps | 2.82 MHz, unbounded | 3.51 MHz, unbounded | 2.95 MHz, 6.6% |
-| bandwidth N = 18, 2 ps | 4.01 MHz, unbounded | 3.12 MHz, unbounded | 4.16 MHz, unbounded |
-| bandwidth N = 18, 4 ps | 2.60 MHz, unbounded | 2.77 MHz, unbounded | 2.65 MHz, unbounded |
-| peaking N = 14 / 16 / 18 | 9.5 / 9.6 / 9.0 dB | 9.3 / 12.0 / 8.1 dB | 11.3 / 8.0 / 4.4 dB |
-| DCO noise CPU | 2.6 min | 2.1 min | 3.5 min |
-| bench CPU | 26.1 min | 24.4 min | 28.1 min |
+| lock time, worst / best | 3.63 / 3.37 µs | 3.63 / 3.37 µs | 3.63 / 3.37 µs |
+| DCO period jitter sigma_T, N = 16 | 99.4 fs | 125.4 fs | 80.1 fs |
+| DCO phase noise at 1 MHz, 4 GHz | -90.7 dBc/Hz | -89.3 dBc/Hz | -91.9 dBc/Hz |
+| DCO flicker corner | 338 kHz | 177 kHz | 577 kHz |
+| kick nonlinearity | 0.6% | 0.3% | 1.6% |
+| fine LSB N = 14 / 16 / 18 | 0.61 / 0.70 / 0.79 MHz | 0.55 / 0.65 / 0.75 MHz | 0.74 / 0.81 / 0.88 MHz |
+| bandwidth N = 14, 2 ps | 3.61 MHz, unbounded | 3.55 MHz, unbounded | 3.38 MHz, unbounded |
+| bandwidth N = 14, 4 ps | 3.59 MHz, 3.3% | 2.83 MHz, 21.2% | 3.54 MHz, 8.3% |
+| bandwidth N = 16, 2 ps | 3.54 MHz, unbounded | 3.57 MHz, unbounded | 4.02 MHz, unbounded |
+| bandwidth N = 16, 4 ps | 2.87 MHz, unbounded | 2.79 MHz, unbounded | 2.80 MHz, 8.6% |
+| bandwidth N = 18, 2 ps | 4.11 MHz, unbounded | 3.18 MHz, unbounded | 4.06 MHz, unbounded |
+| bandwidth N = 18, 4 ps | 2.60 MHz, unbounded | 2.59 MHz, unbounded | 2.80 MHz, 10.4% |
+| peaking N = 14 / 16 / 18 | 8.8 / 9.1 / 6.8 dB | 2.9 / 11.7 / 8.0 dB | 11.5 / 6.5 / 9.7 dB |
+| DCO noise CPU | 1.4 min | 1.1 min | 1.8 min |
+| bench CPU | 20.0 min | 19.4 min | 21.1 min |
 
 `bandwidth_mhz` is withheld at every corner. Over three modulation periods the transfer points at 3 to 5.5 MHz
-are uncertain by 0.04 to 1.3, and only one or two of the six crossings a corner are bounded at all. No tone was
-lengthened in these runs, because at 4ad6a07 a point too uncertain to propagate was never run again. The rule
-now judges such a point at its expected uncertainty over nine periods, and replayed on the printed points it
-would have lengthened only the 3 MHz tone at N = 16, 2 ps, tt. The six values lie within 2.46 to 4.16 MHz, and
-the peak near 2 MHz reaches 4 to 12 dB. doc/notes/model-bandwidth-noise.md gives the causes. The spur figures are withheld too: the model has no
-disturbance source at register clocking, so its only 250 MHz content is the small change of DCO frequency when
-the code steps within a reference cycle, which says nothing about the circuit's spur or about RSS.
+are uncertain by 0.05 to 1.1, and one to three of the six crossings a corner are bounded at all, one of them
+(N = 18, 4 ps, fast) at 10.4%, just over the limit. One tone was run again over nine periods at slow (3 MHz,
+N = 18, 2 ps) and at fast (4 MHz, N = 16, 2 ps), and neither crossing came within 10%. The six values lie within
+2.59 to 4.11 MHz, and the peak near 2 MHz reaches 3 to 12 dB. doc/notes/model-bandwidth-noise.md gives the causes.
+The spur figures are withheld too: the model has no disturbance source at register clocking, so its only 250 MHz
+content is the small change of DCO frequency when the code steps within a reference cycle, which says nothing
+about the circuit's spur or about RSS.
 
 ## Block delays from the core
 
@@ -291,13 +292,15 @@ in place"), and every model run of the bench takes what it measures:
 
 | Model parameter | Taken as | tt | slow | fast |
 |---|---|---|---|---|
-| `t_div` (divider on ph0) | `fb` after the output `clk_out0` (`fb_after_output_ps`) | 40.4 | 42.8 | 38.8 |
+| `t_div` (divider on ph0) | `fb` after the output `clk_out0` (`fb_after_output_ps`) | 40.4 | 42.8 | 38.6 |
 | `ph_rss`, `t_mux` | RSS chain on ph3; `rm_clk` after the ideal ph3 (`rm_clk_delay_ps`) less the chain flop's 20 ps | 56.4 | 75.2 | 43.8 |
-| `t_reg` | a row line at the DCO after `rm_clk` (`code_reg_delay_ps`) | 66.9 | 94.4 | 49.1 |
-| `tf` (`loop`, `step`) | the fine gain in place (`fine_unit_in_place_fs`), fs | 43.7 | 40.7 | 50.3 |
+| `t_reg` | a row line at the DCO after `rm_clk` (`code_reg_delay_ps`) | 67.0 | 94.4 | 49.1 |
+| `tf` (`loop`, `step`) | the fine gain in place (`fine_unit_in_place_fs`), fs | 43.7 | 40.8 | 50.4 |
 | `bbpd_offset` | the `bbpd` bench's bisection (`bbpd_offset_ps`) | -0.077 | -0.916 | +0.167 |
 
-Delays in ps, `loop` bench, one `signoff sim` run a corner of commit d37eee6. The core's divider runs on ph1
+Delays in ps, `loop` bench, clean-clone CI run of commit 06d6354; the gain in place is within 0.3% of the local
+law's LSB at every corner (`fine_gain_in_place_ratio`). The `model` bench holds the law's code for N = 16, not the settled
+one, and reads `rm_clk` 5 to 8 ps later; what moves it was not measured. The core's divider runs on ph1
 through a lighter buffer than the output's, so its `fb` comes 9 ps after the ideal ph1 at tt; the model clocks its
 divider on ph0 and puts the whole delay from the output in `t_div`, which gives the same `fb` against the output
 edges. The divider's duty at each N is still the model's table (half the count high), which the detector, using

@@ -33,26 +33,29 @@ The figures below are from runs with four to eight others going, as in CI.
 | Start code of `loop` and `step` by a short search, not the sequencer from reset | no reset run and no band fit | the same code at tt, slow and fast as the search of one fit finds | yes |
 | DCO sweeps as two halves at once | the waiting before a transistor run halves | the law moved by 0.05% (tf) | yes |
 | Detector offset on transistors beside the first DCO sweep, one bisection of eight probes to 0.08 ps | 1.1 to 1.4 CPU minutes a bench, no wall time | the model's detector takes the corner's offset, within 0.05 ps of the `bbpd` bench's | yes |
+| The core in place for 13.15 ns, not 5.85: one row of the fine array flipped after the first period, for the fine gain and the block delays; the model bench runs it too | 180 to 205 CPU seconds against 105 to 120 in the `loop` and `step` benches, and 196 to 225 more in the `model` bench (one bench a corner of e225722) | every model run takes the delays of `fb`, `rm_clk` and the code registers, and the `loop` and `step` runs start from one state: `locked` 1 at every corner, `step` 1.1, 0.8 and 1.3% | yes |
 | Unit tests beside the sign-off | about 6 minutes off the wall time | none | yes |
 | 1 ps steps to 120 ps past both reference edges, measured again with the step runs held until the step (commit 80d60fe with the window changed, one bench a corner, outside CI) | transistor CPU 8.5 to 11.6% lower than in the CI run of 80d60fe, which ran under more load | `step` 6.1, 6.9 and 9.5% at tt, slow and fast (5.9, 9.6 and 13.1%); `loop` at tt locked 1, TIE 1.20 (1.20), static phase error 0.18 (0.15), drift -0.48 (-0.02) ps | not yet: the `loop` bench at slow and fast has not run with it |
 | `loop` runs at a lower priority than `step` | the `step` runs' sweeps and calibrations, about 10 of their first minutes, share the cores with fewer runs | none | yes |
 
 ## Result
 
-Two clean-clone runs of the same benches, on the same 8 cores, show how much the host's speed moves the CPU
+Clean-clone runs of the same benches, on the same 8 cores, show how much the host's speed moves the CPU
 minutes. The spec items of a `.ci/run` of commit a759f44 took 89.5 minutes (the CI run of commit 08b9f7d, which
 adds only the lower priorities, took 100.3 minutes in all), and the `.ci/run` of commit 80d60fe, whose step
 bench holds its runs until the step and whose model bench measures the bandwidth's uncertainty, took 45.9
 minutes in all. The transistor deck ran at 1.8 ns a CPU minute in the first and at 3.4 to 3.8 in the second.
-CPU minutes a corner, where the block benches that print no CPU time count their wall minutes:
+The `.ci/run` of commit 06d6354, which adds the detector's offset run and the core in place to every loop bench,
+took 48 minutes in all, with the transistor deck at 3.4 to 4.0 ns a CPU minute. CPU minutes a corner, where the
+block benches that print no CPU time count their wall minutes:
 
-| Bench | a759f44 tt / slow / fast | 80d60fe tt / slow / fast | Budget |
-|---|---|---|---|
-| dco | 8.3 / 7.6 / 8.6 | 4.3 / 3.9 / 4.5 | 10 |
-| model | 27.7 / 25.8 / 29.6 | 16.4 / 15.1 / 17.6 | 30 |
-| loop | 54.7 / 51.4 / 56.5 | 28.8 / 27.0 / 29.8 | 60 |
-| step | 79.3 / 75.5 / 82.6 | 41.2 / 39.1 / 42.4 | 65 |
-| all benches | 593 | 312 | |
+| Bench | a759f44 tt / slow / fast | 80d60fe tt / slow / fast | 06d6354 tt / slow / fast | Budget |
+|---|---|---|---|---|
+| dco | 8.3 / 7.6 / 8.6 | 4.3 / 3.9 / 4.5 | 4.1 / 3.7 / 4.2 | 10 |
+| model | 27.7 / 25.8 / 29.6 | 16.4 / 15.1 / 17.6 | 20.0 / 19.4 / 21.1 | 30 |
+| loop | 54.7 / 51.4 / 56.5 | 28.8 / 27.0 / 29.8 | 31.0 / 29.0 / 32.2 | 60 |
+| step | 79.3 / 75.5 / 82.6 | 41.2 / 39.1 / 42.4 | 42.3 / 40.0 / 44.1 | 65 |
+| all benches | 593 | 312 | 333 | |
 
 On the slower host the `step` bench is over its budget at every corner and sets CI's time: its transistor run
 at fast simulated 133.3 ns in 73.7 CPU minutes, after 8.9 CPU minutes of DCO sweeps, settling and calibration.

@@ -29,5 +29,5 @@ from the same code.
 
 That is now done: the law's t0 takes the period in place, its fine LSB the gain in place, the model settles again
 at that law, and both runs start from its state with the same integrator. The `step` bench read 1.1%, 0.8% and
-1.3% at tt, slow and fast (commit e225722, one bench a corner), the two trajectories within 0.15 ps of each other
+1.3% at tt, slow and fast (clean-clone CI run of 06d6354), the two trajectories within 0.15 ps of each other
 at slow through the whole response.
