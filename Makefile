@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test loop signoff check clean
+.PHONY: all netlist rtl test loop signoff wire2 check clean
 
 all: netlist rtl
 
@@ -30,6 +30,18 @@ loop: all
 
 signoff: all
 	signoff run signoff/sear.toml -j 12
+
+# every row again with all wire loads doubled, against the last whole sign-off at wire_scale = 1 (make signoff
+# or make check), whose figures are kept first because every sign-off empties its folder
+WIRE_VALUES := build/signoff/sear/spec/values.csv
+wire2: all
+	test -s $(WIRE_VALUES) || { echo "no sign-off at wire_scale = 1 in $(WIRE_VALUES): run make signoff first"; exit 1; }
+	mkdir -p build/wire
+	cp $(WIRE_VALUES) build/wire/values_1.csv
+	signoff run signoff/sear.toml -D wire_scale=2 -j 12 | tee build/wire/signoff_2.log
+	cp $(WIRE_VALUES) build/wire/values_2.csv
+	tclsh scripts/wire_doubling.tcl build/wire/values_1.csv build/wire/values_2.csv doc/wire-doubling.md \
+	    signoff/sear.limits.toml signoff/sear.toml
 
 # unit tests, the whole sign-off, the open list, and one summary line
 check: all

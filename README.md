@@ -109,6 +109,11 @@ end with a line `N passed, N failed`:
 
 `.ci/run` installs what the checks use and runs `make check`.
 
+Every row again with all wire loads doubled, which stands in for layout, compared with the last whole sign-off at
+`wire_scale` = 1 in `doc/wire-doubling.md` (its generator is `scripts/wire_doubling.tcl`):
+
+    make wire2
+
 ## Tools
 
 The project needs ngspice 45 with OSDI and XSPICE (`d_cosim` with Icarus), OpenVAF, xschem, Icarus Verilog,
