@@ -32,13 +32,17 @@ signoff: all
 	signoff run signoff/sear.toml -j 12
 
 # every row again with all wire loads doubled, against the last whole sign-off at wire_scale = 1 (make signoff
-# or make check), whose figures are kept first because every sign-off empties its folder
+# or make check), whose figures are kept first because every sign-off empties its folder. Rows that miss with
+# the wires doubled make the sign-off FAIL (exit 1) and still give the table; a sign-off that cannot run stops.
 WIRE_VALUES := build/signoff/sear/spec/values.csv
 wire2: all
 	test -s $(WIRE_VALUES) || { echo "no sign-off at wire_scale = 1 in $(WIRE_VALUES): run make signoff first"; exit 1; }
 	mkdir -p build/wire
 	cp $(WIRE_VALUES) build/wire/values_1.csv
-	signoff run signoff/sear.toml -D wire_scale=2 -j 12 | tee build/wire/signoff_2.log
+	rm -f build/wire/values_2.csv
+	status=0; signoff run signoff/sear.toml -D wire_scale=2 -j 12 > build/wire/signoff_2.log 2>&1 || status=$$?; \
+	tail -n 60 build/wire/signoff_2.log; \
+	if [ $$status -gt 1 ]; then echo "the doubled-wire sign-off did not run (exit $$status)"; exit 1; fi
 	cp $(WIRE_VALUES) build/wire/values_2.csv
 	tclsh scripts/wire_doubling.tcl build/wire/values_1.csv build/wire/values_2.csv doc/wire-doubling.md \
 	    signoff/sear.limits.toml signoff/sear.toml
