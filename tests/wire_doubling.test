@@ -50,4 +50,8 @@ test values-header {a file without the values header is an error} -body {
     ::wire::values [file join $cases limits.toml]
 } -returnCodes error -match glob -result {*no values header*}
 
+test wrap-width {lines break at spaces within the width} -body {
+    ::wire::wrap "aaa bbb ccc dddd e" 8
+} -result {{aaa bbb} {ccc dddd} e}
+
 cleanupTests

@@ -94,6 +94,11 @@ the fine gain in place, so both runs start with the same integrator. It holds lo
 at tt, slow and fast (`doc/notes/step-start-decisions.md`). The logic holds lock under the ring's measured jitter
 and still drops it on a stuck detector or a DCO step (`doc/notes/logic-noise-lock-loss.md`).
 
+With every wire load doubled, which stands in for layout, every row met here is still met (`doc/wire-doubling.md`).
+The largest change is the static phase error, 2.60, 4.72 and 1.39 ps at tt, slow and fast, because the detector's
+offset grows to -2.47, -4.67 and -1.40 ps with the `fb`/`fb_b` skew of the longer wires; the `step` figure rises
+to 2.7, 7.6 and 5.2%.
+
 ## Running
 
 The typical-corner loop bench, which shows its log and progress while it runs and draws the lock-transient plot
