@@ -95,9 +95,9 @@ at tt, slow and fast (`doc/notes/step-start-decisions.md`). The logic holds lock
 and still drops it on a stuck detector or a DCO step (`doc/notes/logic-noise-lock-loss.md`).
 
 With every wire load doubled, which stands in for layout, every row met here is still met (`doc/wire-doubling.md`).
-The largest change is the static phase error, 2.60, 4.72 and 1.39 ps at tt, slow and fast, because the detector's
-offset grows to -2.47, -4.67 and -1.40 ps with the `fb`/`fb_b` skew of the longer wires; the `step` figure rises
-to 2.7, 7.6 and 5.2%.
+The largest change is the static phase error, 2.60, 4.72 and 1.39 ps at tt, slow and fast: the detector's offset
+moves to -2.47, -4.67 and -1.40 ps, while the `fb`/`fb_b` skew grows from 4.6, 5.7 and 3.7 to 7.2, 8.9 and 5.8 ps.
+The `step` figure rises to 2.7, 7.6 and 5.2%.
 
 ## Running
 
