@@ -46,7 +46,9 @@ adds only the lower priorities, took 100.3 minutes in all), and the `.ci/run` of
 bench holds its runs until the step and whose model bench measures the bandwidth's uncertainty, took 45.9
 minutes in all. The transistor deck ran at 1.8 ns a CPU minute in the first and at 3.4 to 3.8 in the second.
 The `.ci/run` of commit 06d6354, which adds the detector's offset run and the core in place to every loop bench,
-took 48 minutes in all, with the transistor deck at 3.4 to 4.0 ns a CPU minute. CPU minutes a corner, where the
+took 48 minutes in all, with the transistor deck at 3.4 to 4.0 ns a CPU minute; that of 235bfcb, which adds only
+the doubled-wire generator and its tests, gave the same figures in 50 minutes with 356 minutes of benches and `step`
+at 43 to 48. CPU minutes a corner, where the
 block benches that print no CPU time count their wall minutes:
 
 | Bench | a759f44 tt / slow / fast | 80d60fe tt / slow / fast | 06d6354 tt / slow / fast | Budget |
