@@ -37,6 +37,7 @@ signoff: all
 WIRE_VALUES := build/signoff/sear/spec/values.csv
 wire2: all
 	test -s $(WIRE_VALUES) || { echo "no sign-off at wire_scale = 1 in $(WIRE_VALUES): run make signoff first"; exit 1; }
+	! cmp -s $(WIRE_VALUES) build/wire/values_2.csv || { echo "the last sign-off is the doubled-wire one: run make signoff first"; exit 1; }
 	mkdir -p build/wire
 	cp $(WIRE_VALUES) build/wire/values_1.csv
 	rm -f build/wire/values_2.csv
