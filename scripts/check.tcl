@@ -29,7 +29,9 @@ set unit_pipe [open |[list nice -n 10 tclsh tests/all.tcl >& $unit_log] w]
 # sign-off, whole. Twelve jobs on the eight cores start the model, loop and step runs of all three corners
 # at once: signoff takes its jobs in the order of the rows, and the step runs, the longest of all, would
 # otherwise wait behind the model runs for a free core.
+set signoff_started [clock seconds]
 lassign [run_streamed [list signoff run signoff/sear.toml -j 12]] status lines
+set signoff_minutes [expr {([clock seconds] - $signoff_started) / 60.0}]
 set verdict [lindex $lines end]
 if {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
     incr passed
@@ -58,46 +60,25 @@ if {!$counted} {
     incr failed
 }
 
-# run time of each bench at each corner: the CPU minutes that a bench prints itself, or else the minutes
-# between its run folder's first and last file, which run long while twelve jobs share eight cores
-proc bench_minutes {folder} {
-    set log [file join $folder command.log]
-    if {[file exists $log]} {
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
-        if {[regexp -line {^bench_(?:cpu_min|minutes) = ([-+0-9.eE]+)$} $text -> minutes]} {
-            return [list $minutes cpu]
-        }
-    }
-    set files [glob -nocomplain -directory $folder -type f *]
-    if {$files eq ""} { return "" }
-    set first [tcl::mathfunc::min {*}[lmap file $files {file mtime $file}]]
-    set last $first
-    foreach file [glob -nocomplain -directory $folder -type f *.log] {
-        set last [expr {max($last, [file mtime $file])}]
-    }
-    return [list [expr {($last - $first) / 60.0}] wall]
+# CPU minutes of each bench, and the same at the slower host's rate of the whole transistor deck
+source [file join $root scripts cpu_table.tcl]
+puts "\nBench run time a corner: CPU minutes on one thread (w: wall minutes, where a bench prints no CPU time),\
+    and in parentheses the same at $::cpu_table::reference_rate simulated ns a CPU minute of the whole transistor deck:"
+if {[catch {::cpu_table::report build/signoff/sear/spec} table]} {
+    puts "the CPU table cannot be made: $table"
+    incr failed
+} else {
+    foreach line [dict get $table lines] { puts $line }
+    set host_rate [dict get $table host_rate]
+    set scale [expr {$host_rate / $::cpu_table::reference_rate}]
+    lassign [dict get $table longest] longest_minutes longest_bench
+    puts [format "  this host: the whole transistor deck ran at %.2f ns a CPU minute (median of the printed rates)" $host_rate]
+    puts [format "  all benches: %.0f CPU minutes, %.0f at %.1f ns a CPU minute, or %.0f minutes on 8 cores; longest bench %s,\
+        %.0f" [dict get $table total] [dict get $table total_reference] $::cpu_table::reference_rate \
+        [expr {[dict get $table total_reference] / 8.0}] $longest_bench $longest_minutes]
+    puts [format "  sign-off: %.1f wall minutes here, about %.0f at %.1f ns a CPU minute" $signoff_minutes \
+        [expr {$signoff_minutes * $scale}] $::cpu_table::reference_rate]
 }
-
-set budgets {dco 10 phases 10 model 30 loop 60 step 65 logic 5 flow 15}
-puts "\nBench run time, CPU minutes on one thread, or wall minutes (w) where a bench does not print its CPU\
-    time (budget a corner where one is set):"
-set total 0.0
-foreach bench_folder [lsort [glob -nocomplain -directory build/signoff/sear/spec -type d *]] {
-    set bench [file tail $bench_folder]
-    set cells {}
-    foreach corner_folder [lsort [glob -nocomplain -directory $bench_folder -type d *]] {
-        set measured [bench_minutes $corner_folder]
-        if {$measured eq ""} continue
-        lassign $measured minutes kind
-        set total [expr {$total + $minutes}]
-        lappend cells "[file tail $corner_folder] [format %.1f $minutes][expr {$kind eq "wall" ? "w" : ""}]"
-    }
-    set budget [expr {[dict exists $budgets $bench] ? "budget [dict get $budgets $bench]" : ""}]
-    puts [format "  %-12s %-40s %s" $bench [join $cells ", "] $budget]
-}
-puts [format "  all benches: %.0f minutes" $total]
 
 # open items
 puts "\nOpen items (signoff/pending):"
