@@ -8,8 +8,9 @@ Xrestart restart c0 hold hold_b vdd vss tspc_dff
 Xprescaler clk mc_b hold q1 vdd vss dm45
 Xcounter q1 hold p4 s0 s1 a a_b mc_b vdd vss div_ctl
 
-* fb and fb_b are counter bit a and its complement retimed on clk by two identical flops, so both
-* edges come one flop delay after the same clk edge and the detector sees no skew between them
+* fb and fb_b are counter bit a and its complement retimed on clk by two identical flops. The flop's q
+* falls one stage later than it rises, so fb_b falls about 4 to 6 ps after fb rises (loop bench,
+* fb_skew_ps); the detector's offset carries that skew
 Xretime a clk fb retime_qb vdd vss tspc_dff
 Xretime_b a_b clk fb_b retime_b_qb vdd vss tspc_dff
 

@@ -303,6 +303,7 @@ law's LSB at every corner (`fine_gain_in_place_ratio`). The `model` bench holds 
 one, and reads `rm_clk` 5 to 8 ps later; what moves it was not measured. The core's divider runs on ph1
 through a lighter buffer than the output's, so its `fb` comes 9 ps after the ideal ph1 at tt; the model clocks its
 divider on ph0 and puts the whole delay from the output in `t_div`, which gives the same `fb` against the output
-edges. The divider's duty at each N is still the model's table (half the count high), which the detector, using
-the rising edge alone, does not see. The bridges add 1 ps to each crossing and the fb edge is as late as `t_div`
+edges. The divider's duty at each N is the model's table (half the count high), not a measured figure. Nothing
+in the loop reads it: the detector samples on the rising `fb` edge alone, and the logic takes its decision on the
+reference, so a duty of 53% or 67% moves no figure, and the model takes no duty from the core. The bridges add 1 ps to each crossing and the fb edge is as late as `t_div`
 says, so apart from the limit cycle the model's static phase error is the detector's offset.
