@@ -174,7 +174,10 @@ proc local_fit {folder pvt coarse mid} {
     set m_next [expr {$mid < 7 ? $mid + 1 : $mid - 1}]
     set codes [list [code $pvt $coarse $mid 32] [code $pvt $coarse $mid 32 1] [code $pvt $coarse $mid 16] \
         [code $pvt $coarse $mid 48] [code $pvt $coarse $m_next 32] [code $pvt $c_next $mid 32]]
-    return [with_dither [measure_codes $folder $codes 1.2e-9 0.45e-9 -step 2e-12]]
+    set points [measure_codes $folder $codes 1.2e-9 0.45e-9 -step 2e-12]
+    set fit [with_dither $points]
+    dict set fit tf_uncertainty [::dco::fine_gain_uncertainty $points]
+    return $fit
 }
 
 # Fit with the dither gain taken from the one pair of codes that differ by the dither alone. In the
@@ -345,61 +348,83 @@ proc held_period {params state} {
 # (code-line drive, switching at the update instants, the time step), so the logic holds the handed-over code
 # with the loop open and the period is measured over one reference cycle. Around both reference edges (their
 # paced 1 ps steps and the detector's switching) single periods move by a few tenths of a ps, in a pattern that
-# repeats every half reference cycle, so each mean is taken over exactly one reference cycle, the first once the
+# repeats every half reference cycle, so the mean is taken over exactly one reference cycle, the first once the
 # ring has settled from its start at 0.2 ns. Edges cut elsewhere put the mean 0.2 LSB off with 4 ps steps.
 #
 # The bench then drives the next empty row of the fine array from 0 to 1 at 4.5 ns, after the code registers'
 # clock of the reference edge at 1.6 ns and before that of the edge at 5.6 ns, and measures the period again
-# 0.45 ns after the registers take it: the eight units' step is the fine gain in place. The same run gives the
-# block delays the model takes: fb after the divider's clock ph_d and after the output ph0, the registers'
-# clock rm_clk after the ideal ring phase ph3 that the RSS chain runs on (its buffers included), and the new
-# row line after rm_clk.
+# over half a reference cycle 0.45 ns after the registers take it: the eight units' step is the fine gain in
+# place. The same run gives the block delays the model takes: fb after the divider's clock ph_d and after the
+# output ph0, the registers' clock rm_clk after the ideal ring phase ph3 that the RSS chain runs on (its
+# buffers included), and the new row line after rm_clk.
+#
+# The model bench needs the delays alone, so its run flips the row before the first register clock and ends
+# once that clock has passed and a whole reference cycle holds an fb edge.
 set calibration_ref 1.6e-9
 set calibration_start 1.5e-9
 set flip_at 4.5e-9
 set fine_settle 0.45e-9
 
-proc calibrate {folder settings state law} {
+proc calibrate {folder settings state law {delays_only 0}} {
     global tref calibration_ref calibration_start flip_at fine_settle
     set n [dict get $settings n]
+    if {$n % 2} { error "the calibration's half-cycle window needs an even N, not $n" }
     set row [expr {[dict get $state integ] >> 9}]
     if {$row > 7} { error "the held code fills every row of the fine array" }
-    # the registers' clock comes at most ten ph_s periods and the mux after its reference edge
-    set latest [expr {$calibration_ref + $tref + 11.0 / $n * $tref}]
+
+    # the registers' clock comes at most eight ph_s periods, the first flop's wait and the mux after its
+    # reference edge
+    if {$delays_only} {
+        set flip [expr {$calibration_start - 0.5e-9}]
+        set latest [expr {$calibration_ref + 9.0 / $n * $tref}]
+        set stop [expr {max($latest + 0.1e-9, $calibration_start + ($n + 1.2) / $n * $tref)}]
+    } else {
+        set flip $flip_at
+        set latest [expr {$calibration_ref + $tref + 9.0 / $n * $tref}]
+        set stop [expr {$latest + $fine_settle + ($n / 2 + 1.0) / $n * $tref + 0.1e-9}]
+    }
     dict set settings ref_delay $calibration_ref
     dict set settings release_at 1e-6
     dict set settings probes [list xcore.ph_d xcore.rm_clk xcore.row$row]
-    dict set settings flip [list row$row 0 1 $flip_at]
-    dict set settings tstop [expr {$latest + $fine_settle + ($n + 1.0) / $n * $tref + 0.1e-9}]
+    dict set settings flip [list row$row 0 1 $flip]
+    dict set settings tstop $stop
     set run [run_transistors $folder $settings $state $law]
     set outs [dict get $run out]
     set rm_clocks [dict get $run probes xcore.rm_clk]
 
-    set first [::measure::window $outs $calibration_start [dict get $settings tstop]]
+    set first [::measure::window $outs $calibration_start $stop]
     ::measure::require_edges $first [expr {$n + 1}] "calibration period"
     set first [lrange $first 0 $n]
     set period [expr {([lindex $first end] - [lindex $first 0]) / $n}]
-    set taken [::measure::first_after $rm_clocks $flip_at]
-    if {$taken < [lindex $first end] || $taken > $latest} {
+    set taken [::measure::first_after $rm_clocks $flip]
+    set earliest [expr {$delays_only ? $calibration_ref : [lindex $first end]}]
+    if {$taken < $earliest || $taken > $latest} {
         error "the flipped row reached the registers at [format %.4g $taken] s, outside the calibration's place for it"
     }
-    set second [::measure::window $outs [expr {$taken + $fine_settle}] [dict get $settings tstop]]
-    ::measure::require_edges $second [expr {$n + 1}] "calibration period after the flip"
-    set second [lrange $second 0 $n]
-    set flipped [expr {([lindex $second end] - [lindex $second 0]) / $n}]
 
-    set window [list $calibration_start [dict get $settings tstop]]
+    set window [list $calibration_start $stop]
     set longest [expr {0.9 * $period}]
     set delays [dict create \
         divider [::measure::lag [dict get $run probes xcore.ph_d] [dict get $run fb] {*}$window $longest 2e-12] \
         t_div [::measure::lag $outs [dict get $run fb] {*}$window $longest 2e-12] \
-        t_rm [::measure::lag [::measure::ring_phase $outs 3 $period] $rm_clocks $calibration_start \
-            [dict get $settings tstop] $longest 2e-12] \
-        t_reg [::measure::lag $rm_clocks [dict get $run probes xcore.row$row] $flip_at [dict get $settings tstop] \
-            $longest 1e-12]]
-    return [dict create period $period unit [expr {($flipped - $period) / 8.0}] delays $delays \
-        fbs [::measure::window [dict get $run fb] $calibration_start $taken] \
-        refs [dict get $run ref] cpu_s [dict get $run cpu_s]]
+        t_rm [::measure::lag [::measure::ring_phase $outs 3 $period] $rm_clocks {*}$window $longest 2e-12] \
+        t_reg [::measure::lag $rm_clocks [dict get $run probes xcore.row$row] $flip $stop $longest 1e-12]]
+    set result [dict create delays $delays cpu_s [dict get $run cpu_s] simulated $stop]
+    if {$delays_only} { return $result }
+
+    set half [expr {$n / 2}]
+    set second [::measure::window $outs [expr {$taken + $fine_settle}] $stop]
+    ::measure::require_edges $second [expr {$half + 1}] "calibration period after the flip"
+    set second [lrange $second 0 $half]
+    set flipped [expr {([lindex $second end] - [lindex $second 0]) / $half}]
+    return [dict merge $result [dict create period $period unit [expr {($flipped - $period) / 8.0}] \
+        fbs [::measure::window [dict get $run fb] $calibration_start $taken] refs [dict get $run ref]]]
+}
+
+# Simulated ns of the whole deck a CPU minute in a calibration run
+proc calibration_rate {calibration} {
+    figure calibration_ns [expr {[dict get $calibration simulated] * 1e9}] %.2f
+    figure calibration_rate_ns_per_cpu_min [expr {[dict get $calibration simulated] * 1e9 / ([dict get $calibration cpu_s] / 60.0)}] %.3f
 }
 
 # The model's block figures from a calibration. The core's divider runs on ph1 through a lighter buffer than
@@ -435,13 +460,14 @@ if {$mode ni {model loop step} || ![string is integer -strict $cycles] || $cycle
     error "usage: loop.tcl model|loop|step ?--cycles N? (N at least 20)"
 }
 
-# The step bench runs at Kp 1 and Ki 1/8 LSB, two cycles before a 20 ps reference step and 30 after it.
-# Both runs hold the logic at the handed-over state until the step's decision is the first one taken. A
-# decision near zero error goes either way in either run, and each one that differs leaves the two
-# integrators 1/8 LSB apart for the rest of the response, a slope of about 0.1 ps a cycle.
+# The step bench runs at Kp 1 and Ki 1/8 LSB, two cycles before a 20 ps reference step and 24 after it,
+# which take the response through its zero crossing (17 cycles after the step at tt) and most of its
+# overshoot (peak 27 after). Both runs hold the logic at the handed-over state until the step's decision is
+# the first one taken. A decision near zero error goes either way in either run, and each one that differs
+# leaves the two integrators 1/8 LSB apart for the rest of the response, a slope of about 0.1 ps a cycle.
 set gains {kp_shift 3 ki_shift 6}
 set step_lead 2
-set step_cycles 30
+set step_cycles 24
 set step_size 20e-12
 if {$mode eq "step"} {
     set gains {kp_shift 0 ki_shift 3}
@@ -467,11 +493,19 @@ lassign [::bands::nearest_setting $ranges [expr {16 * $fref}]] setting16
 figure pvt_ratio [expr {[lindex [dict get $sweep scales] 0] / [lindex [dict get $sweep scales] 7]}]
 
 # From reset through the sequencer; the DCO starts at two phases against the reference. The run
-# ends 5 us after the reset, the specification's lock time.
+# ends 5 us after the reset, the specification's lock time, or 100 cycles after lock first rises, when the
+# sequencer has settled; a lock that has dropped by then reads as none.
 set reset_cycles 1250
 proc reset_run {law n phase folder} {
-    set params [model_params $law $n $folder reset start reset cycles $::reset_cycles dco_phase $phase]
+    set params [model_params $law $n $folder reset start reset cycles $::reset_cycles dco_phase $phase \
+        after_lock 100]
     return [from_reset [model_run $params]]
+}
+
+proc cpu_figures {} {
+    figure model_cpu_min [expr {$::model_cpu / 60.0}]
+    figure dco_cpu_min [expr {$::dco::cpu_seconds / 60.0}]
+    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + [dict get $::calibration cpu_s]) / 60.0}]
 }
 
 if {$mode eq "model"} {
@@ -482,42 +516,35 @@ if {$mode eq "model"} {
     # block delays from the core holding the law's code for N = 16 in place
     set preset [::model::preset_codes [::model::merge [dict merge $global [dict create n 16 pvt $setting16]]]]
     set held [dict merge $preset [dict create pvt $setting16 sd 0 prbs 1]]
-    set calibration [calibrate [file join $dir calibration] [transistor_settings $dir 16] $held $global]
+    set calibration [calibrate [file join $dir calibration] [transistor_settings $dir 16] $held $global 1]
     figure calibration_cpu_s [dict get $calibration cpu_s]
+    calibration_rate $calibration
     set blocks [dict merge $blocks [block_figures $calibration]]
+    # The bench stops at the first run that does not lock, with the figures it has: the figures after it need a
+    # settled loop at every N, and a fault that stops the lock then costs the bench's head alone.
     set worst_lock 0.0
-    set all_locked 1
     set settled {}
     foreach n {14 15 16 17 18} {
         foreach phase {0.0 0.5} {
             set run [reset_run $global $n $phase [file join $dir model reset_n${n}_$phase]]
             set at [dict get $run locked_at]
             if {$at eq ""} {
-                set all_locked 0
                 note "N = $n, start phase $phase: no lock in $::reset_cycles cycles (sequencer state [dict get $run state],\
-                    cal_fail [dict get $run cal_fail])"
-                continue
+                    cal_fail [dict get $run cal_fail]); the bench stops here, and lock_time_us, the noise and the\
+                    bandwidth are not printed"
+                cpu_figures
+                exit 0
             }
             figure lock_time_n${n}_phase${phase}_us [expr {$at * 1e6}]
             set worst_lock [expr {max($worst_lock, $at)}]
             if {$phase == 0.0} { dict set settled $n $run }
         }
     }
-    if {$all_locked} {
-        figure lock_time_us [expr {$worst_lock * 1e6}]
-    } else {
-        note "lock_time_us is not printed: a run from reset did not lock"
-    }
+    figure lock_time_us [expr {$worst_lock * 1e6}]
 
-    # Random noise of the transistor ring at the code where N = 16 settled, or at the law's code for
-    # N = 16 when it did not settle. The model's DCO carries its white period jitter at every N.
-    if {[dict exists $settled 16]} {
-        set noise_code [code {*}[lmap key {pvt coarse mid fine} {dict get $settled 16 $key}]]
-    } else {
-        set preset [::model::preset_codes [::model::merge [dict merge $global [dict create n 16 pvt $setting16]]]]
-        set noise_code [code $setting16 [dict get $preset coarse] [dict get $preset mid] \
-            [expr {[dict get $preset integ] >> 6}]]
-    }
+    # Random noise of the transistor ring at the code where N = 16 settled. The model's DCO carries its white
+    # period jitter at every N.
+    set noise_code [code {*}[lmap key {pvt coarse mid fine} {dict get $settled 16 $key}]]
     set before $::dco::cpu_seconds
     set noise [::dco_noise::measure $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file join $dir dco noise] \
         $noise_code -period [expr {$tref / 16}]]
@@ -535,74 +562,66 @@ if {$mode eq "model"} {
         error "the edge shift of a 2q kick is not twice that of q within 5%: the kicks are too large"
     }
 
-    # closed-loop bandwidth at N = 14, 16 and 18 from the law fitted where the sequencer settled, at
-    # two reference modulation amplitudes, with the DCO noise present
-    set tones {2e6 3e6 3.5e6 4e6 4.5e6 5e6 5.5e6}
+    # Bandwidth of the loop linearised at the detector's error spread, at N = 14, 16 and 18 with the law fitted
+    # where the sequencer settled and the DCO noise present. Each test tone of 2 or 4 ps runs on its own for
+    # three modulation periods after 100 settling cycles, and gives the spread at its frequency and its own
+    # transfer point; a run with no tone gives the spread, and so the bandwidth, in use.
+    set tones {1.5e6 2e6 2.5e6 3e6 3.5e6 4e6 4.5e6 5e6 5.5e6}
     set uncertainty_limit 0.10
-
-    # One tone of the bench, from 3 MHz up, may run again over nine periods instead of three. With two
-    # tones lengthened at each crossing that needed it (2 and 3 MHz at N = 18 fast, about 2,100 cycles)
-    # the bench took 30.6 CPU minutes at fast against its 30.
-    set lengthen 1
+    set settle 100
     set bandwidths {}
     set withheld {}
     set peaking {}
     foreach n {14 16 18} {
-        if {![dict exists $settled $n]} {
-            lappend withheld "N = $n did not settle from reset"
-            continue
-        }
         lassign [lmap key {pvt coarse mid} {dict get $settled $n $key}] pvt coarse mid
-        set local [law [local_fit [file join $dir dco local$n] $pvt $coarse $mid] [dict get $sweep scales]]
+        set fit [local_fit [file join $dir dco local$n] $pvt $coarse $mid]
+        set local [law $fit [dict get $sweep scales]]
         figure fine_lsb_n${n}_mhz [expr {[dict get $local tf] * ($n * $fref) ** 2 / 1e6}]
         figure dither_weight_n${n}_lsb [expr {[dict get $local td] / [dict get $local tf]}]
+        # the law's scales are relative to the fitted setting, so one fine LSB moves fb by N tf a cycle
+        set g_uncertainty [expr {$n * [dict get $fit tf_uncertainty]}]
+        figure fine_gain_uncertainty_n${n}_pct [expr {100 * [dict get $fit tf_uncertainty] / [dict get $local tf]}]
         set integ [integrator_for $local $n $pvt $coarse $mid]
-        set values {}
-        set points {}
+        set folder [file join $dir model]
+        set params [model_params $local $n [file join $folder in_use$n] in_use pvt $pvt coarse $coarse mid $mid \
+            integ $integ jitter $jitter]
+        set use [::model::bandwidth_in_use $params $settle 400 $g_uncertainty]
+        incr ::model_cpu [expr {round([dict get $use cpu_s])}]
+        figure spread_n${n}_ps [expr {[dict get $use sigma] * 1e12}]
+        figure bandwidth_in_use_n${n}_mhz [expr {[dict get $use bandwidth] / 1e6}]
+        figure bandwidth_in_use_n${n}_uncertainty_pct [expr {100 * [dict get $use uncertainty] / [dict get $use bandwidth]}]
         foreach amplitude {2e-12 4e-12} {
             set ps [expr {round($amplitude * 1e12)}]
-            set params [model_params $local $n [file join $dir model bandwidth${n}_$ps] \
-                bandwidth pvt $pvt coarse $coarse mid $mid integ $integ jitter $jitter]
-            set band [::model::bandwidth $params $tones $amplitude 3 9 $uncertainty_limit $lengthen 3e6]
+            set params [model_params $local $n [file join $folder bandwidth${n}_$ps] bandwidth pvt $pvt \
+                coarse $coarse mid $mid integ $integ jitter $jitter]
+            set band [::model::bandwidth $params $tones $amplitude 3 $settle $g_uncertainty]
             incr ::model_cpu [expr {round([dict get $band cpu_s])}]
-            if {[dict get $band lengthened] ne ""} { set lengthen 0 }
-            note "N = $n, $ps ps: transfer [join [lmap point [dict get $band points] {
-                lassign $point f gain spread periods
-                format "%.3g (u %.2g) at %.3g MHz over %d periods" $gain $spread [expr {$f / 1e6}] $periods
-            }] {, }]"
-            lappend points {*}[dict get $band points]
+            note "N = $n, $ps ps: tone transfer (u) against the linearised |H| at the tone's spread:\
+                [join [lmap point [dict get $band points] {
+                    lassign $point f gain spread sigma sigma_u linear
+                    format "%.3g (%.2g) / %.3g at %.3g MHz, sigma %.2f ps" $gain $spread $linear [expr {$f / 1e6}] \
+                        [expr {$sigma * 1e12}]
+                }] {, }]"
             if {[dict get $band bandwidth] eq ""} {
                 lappend withheld "N = $n, $ps ps: [dict get $band reason]"
-                lappend values {}
                 continue
             }
             set value [expr {[dict get $band bandwidth] / 1e6}]
             set share [expr {[dict get $band uncertainty] / [dict get $band bandwidth]}]
             figure model_bandwidth_n${n}_${ps}ps_mhz $value
-            if {$share == Inf} {
-                lappend withheld "N = $n, $ps ps has a point around the crossing uncertain by over half its gain"
-            } else {
-                figure model_bandwidth_n${n}_${ps}ps_uncertainty_pct [expr {100 * $share}]
-            }
-            if {$share > $uncertainty_limit && $share != Inf} {
+            figure model_bandwidth_n${n}_${ps}ps_uncertainty_pct [expr {100 * $share}]
+            figure peaking_n${n}_${ps}ps_db [dict get $band peaking_db]
+            if {$share > $uncertainty_limit} {
                 lappend withheld [format "N = %d, %d ps is uncertain by %.1f%%, over %.0f%%" $n $ps \
                     [expr {100 * $share}] [expr {100 * $uncertainty_limit}]]
             }
-            lappend values $value
             lappend bandwidths $value
+            lappend peaking [dict get $band peaking_db]
         }
-        lassign $values small large
-        if {$small ne "" && $large ne ""} {
-            figure bandwidth_amplitude_difference_n${n}_pct [expr {100 * abs($large - $small) / $small}]
-        }
-        dict set peaking $n [::measure::peaking_db $points]
-        figure peaking_n${n}_db [dict get $peaking $n]
     }
-    note "the amplitude differences gate nothing: the detector's gain falls as the test tone widens the error\
-        it sees, so 2 and 4 ps give different bandwidths by nature, and bandwidth_mhz is the one of the six\
-        with the least margin to 2 and 5 MHz"
-    if {[dict size $peaking] > 0} {
-        figure peaking_db [tcl::mathfunc::max {*}[dict values $peaking]]
+    note "the tone points gate nothing; the bandwidth is the linearised loop's, at the spread of each tone run"
+    if {[llength $peaking] > 0} {
+        figure peaking_db [tcl::mathfunc::max {*}$peaking]
     }
     if {[llength $withheld] == 0 && [llength $bandwidths] == 6} {
         figure bandwidth_mhz [::measure::least_margin $bandwidths 2.0 5.0]
@@ -612,9 +631,7 @@ if {$mode eq "model"} {
     note "spur_dbc and rss_gain_db are not printed: the DCO disturbances at the update, divider and\
         reference edges are not in the model yet, and the code path alone says nothing of the circuit"
     note "rj_ps is not printed: the random-jitter estimate is not built"
-    figure model_cpu_min [expr {$::model_cpu / 60.0}]
-    figure dco_cpu_min [expr {$::dco::cpu_seconds / 60.0}]
-    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + [dict get $calibration cpu_s]) / 60.0}]
+    cpu_figures
     exit 0
 }
 
@@ -676,6 +693,7 @@ figure calibration_correction_lsb $correction
 figure fine_unit_in_place_fs [expr {[dict get $calibration unit] * 1e15}]
 figure fine_gain_in_place_ratio [expr {[dict get $calibration unit] / $unit}]
 figure calibration_cpu_s [dict get $calibration cpu_s]
+calibration_rate $calibration
 # The code-line drive and the deck's time step move the period in place by under 1 LSB against the DCO
 # bench; a wrong code or band would be hundreds of LSB off. The gain in place is within a fifth of the bench's
 # at every corner; a fine array that does not switch would read none.

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The design went through four reviews: one before any design work, one before the first loop closed, one of the
-first closed loop's netlists, benches, waveforms, logic and model, and one of the loop at the three corners. Each
+The design went through five reviews: one before any design work, one before the first loop closed, one of the
+first closed loop's netlists, benches, waveforms, logic and model, one of the loop at the three corners, and one
+of the model with its block figures, run on a host 2.7 times slower. Each
 worked its findings as concrete failing cases by reading and arithmetic. The tables keep the case, its severity,
 the fix that went into the design, and the test or run that covers it. Where that test or run is not built yet,
 the entry says so and the item stands on ``signoff/pending``.
@@ -437,3 +438,73 @@ revision answers; the others stand on ``signoff/pending``.
      - major
      - One tone a run.
      - ``model`` bench, one tone a run.
+
+Review of the model's blocks
+----------------------------
+
+The fifth review read a clean-clone CI run of the design whose model takes the detector's offset, the block delays
+and the fine gain in place from transistors at each corner, on an 8-core host where the whole transistor deck ran at
+1.46 to 1.51 simulated ns a CPU minute: its trajectories, step responses, bandwidth runs and open items. A second
+reader then checked the revised budgets against the specification and the limits alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - CI took 115 minutes on that host against the 120-minute limit, with 838 CPU minutes of benches: ``step``
+       104 to 112, ``loop`` 71 to 78 and ``model`` 44 to 49 a corner. The ``step`` run alone, 133.8 ns, took about
+       92 minutes on one thread, and the benches still to come cannot fit.
+     - critical
+     - Budgets at 1.4 simulated ns a CPU minute (dco 8, model 40, loop 75, step 90) and CI under 100 minutes there:
+       the ``step`` window ends 24 cycles after the step (D2), the calibration in place takes 10.65 ns at N = 16
+       in the ``loop`` and ``step`` benches and 5.8 ns in the ``model`` bench, every transistor bench prints its
+       deck's rate, and the CI table converts each bench's CPU minutes to 1.4 ns a CPU minute.
+     - CI log's CPU table and rates; ``doc/notes/ci-time.md``.
+   * - D2
+     - A 10 ps step would halve the step run, but one decision flipped near its zero crossing moves the
+       trajectory by 2.0 to 2.4 ps, the 20% line, so a correct model would fail in 6 to 12% of handovers, and
+       one more cycle of latency would read only 20 to 27%.
+     - major
+     - The 20 ps step at Kp 1 and Ki 1/8 LSB stays, with 24 compared cycles after it: at tt the response crosses
+       zero 17 cycles after the step and peaks 27 after.
+     - ``tests/step_error.test``: a 0.23 ps-a-cycle slope, half the fine gain and a fifth more gain read over
+       20%, one flipped decision near the crossing under it; one more cycle of latency reads 10.9%, a listed
+       miss on ``signoff/pending`` (``step_error_latency``).
+   * - D3
+     - The bandwidth stays withheld: most crossings lie next to a transfer point uncertain by over half its
+       gain, and one point's seed-to-seed spread (0.40 to 0.92 at 4 MHz over nine periods) does not fall with
+       the run's length; averaging seeds at every tone would cost 70 to 90 CPU minutes a seed a corner.
+     - major
+     - ``bandwidth_mhz`` is the linearised loop's: the detector's gain sqrt(2/pi)/sigma at the spread measured in
+       each tone run, the fine gain fitted at that N and corner, the final gains and three cycles of latency, with
+       its uncertainty from those measured quantities; the tone points every 0.5 MHz from 1.5 to 5.5 MHz are
+       printed beside it and gate nothing; the bandwidth in use and the linearised peaking are printed.
+     - ``model`` bench at every corner; ``tests/measure.test`` (first-order and one-cycle closed forms, the
+       bench's loop against a transfer written out by hand, garbled inputs).
+   * - D4
+     - ``spice/divider.spice`` said that the detector sees no skew between ``fb`` and ``fb_b``; the benches
+       measure 4.6, 5.7 and 3.7 ps at tt, slow and fast.
+     - minor
+     - The comment states the skew and its cause, the flop's q falling one stage later than it rises.
+     - ``loop`` bench's ``fb_skew_ps``.
+   * - D5
+     - ``model_block_figures`` stood pending over the divider's duty at each N, which neither the detector nor
+       the logic reads.
+     - minor
+     - Taken off ``signoff/pending``, with the reason in ``doc/model.md``.
+     - ``signoff/pending``.
+   * - D6
+     - A fault reruns its row's bench at every corner, so a circuit fault aimed at a model row reruns the
+       ``model`` bench three times.
+     - major
+     - The ``model`` bench stops, with its figures printed, at the first run from reset that does not lock, and
+       each run from reset ends 100 cycles after lock first rises.
+     - CI log's CPU table. The disturbances measured inside the calibration run are not built
+       (``spur_disturbance`` on ``signoff/pending``).
+

@@ -447,6 +447,36 @@ proc ::dco::fit {points} {
     return $result
 }
 
+# Standard uncertainty of the fine gain tf from points at fine codes 16, 32 and 48, dither off, of the code
+# that the point at fine 16 has otherwise: half the difference of the two one-sided slopes, 16 to 32 and 32
+# to 48, whose mean is tf. A fine array whose units differ across the range shows here.
+proc ::dco::fine_gain_uncertainty {points} {
+    set bases {}
+    foreach point $points {
+        set code [dict get $point code]
+        levels $code
+        if {![dict get $code dither] && [dict get $code fine] == 16} { lappend bases [dict remove $code fine] }
+    }
+    if {[llength $bases] != 1} { error "[llength $bases] points at fine code 16: the fine gain's spread needs one" }
+    set base [lindex $bases 0]
+    set periods {}
+    foreach point $points {
+        set code [dict get $point code]
+        if {[dict remove $code fine] ne $base || [dict get $code fine] ni {16 32 48}} continue
+        if {![dict exists $point period] || ![string is double -strict [dict get $point period]]} {
+            error "point has no period: $point"
+        }
+        if {[dict exists $periods [dict get $code fine]]} { error "fine code [dict get $code fine] measured twice" }
+        dict set periods [dict get $code fine] [dict get $point period]
+    }
+    foreach fine {32 48} {
+        if {![dict exists $periods $fine]} { error "no point at fine code $fine beside the one at 16" }
+    }
+    set low [expr {([dict get $periods 32] - [dict get $periods 16]) / 16.0}]
+    set high [expr {([dict get $periods 48] - [dict get $periods 32]) / 16.0}]
+    return [expr {abs($high - $low) / 2.0}]
+}
+
 # Period scale of each PVT setting against a reference setting, from points measured at the same
 # codes in every setting. Returns a dict by setting of {scale S spread D}: S is the geometric mean of
 # the period ratios and D the largest relative departure of one code's ratio from S, which stays

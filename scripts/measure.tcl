@@ -434,54 +434,6 @@ proc ::measure::transfer_estimate {out_edges ref_edges n fref fm start stop {kno
         noise $level input $input]
 }
 
-# -3 dB frequency from {frequency gain uncertainty} triples in any order, gains as magnitudes with unity
-# in band. The crossing is the highest frequency at which the response falls through -3 dB,
-# interpolated in log frequency and dB. Its standard uncertainty in Hz is
-# propagated from the standard uncertainties of the two points it lies between, taken as independent.
-# A point uncertain by over half its gain makes the uncertainty Inf, because its dB value then swings
-# from +3.5 to -6 dB and a first-order propagation no longer holds.
-# Returns bandwidth, uncertainty, the frequencies below and above the crossing, and each one's part of
-# the uncertainty (below_part, above_part).
-proc ::measure::bandwidth_estimate {points} {
-    if {[llength $points] < 2} { error "measure: bandwidth needs two or more points" }
-    foreach point $points {
-        if {[llength $point] != 3} { error "measure: bandwidth point '$point' is not a frequency, gain and uncertainty" }
-        lassign $point f g u
-        foreach value $point {
-            if {![string is double -strict $value]} { error "measure: bandwidth point '$point' is not numeric" }
-        }
-        if {$f <= 0 || $g <= 0} { error "measure: bandwidth point '$point' is not positive" }
-        if {$u < 0} { error "measure: bandwidth point '$point' has a negative uncertainty" }
-    }
-    set points [lsort -real -index 0 $points]
-    set level [expr {-20.0 * log10(sqrt(2.0))}]
-    set found ""
-    for {set i 1} {$i < [llength $points]} {incr i} {
-        lassign [lindex $points [expr {$i - 1}]] f0 g0 u0
-        lassign [lindex $points $i] f1 g1 u1
-        set d0 [expr {20.0 * log10($g0)}]
-        set d1 [expr {20.0 * log10($g1)}]
-        if {$d0 >= $level && $d1 < $level} {
-            set span [expr {log10($f1) - log10($f0)}]
-            set x [expr {log10($f0) + ($level - $d0) * $span / ($d1 - $d0)}]
-            set found [expr {10.0 ** $x}]
-
-            # x = log f0 + (L - d0) span / (d1 - d0); a dB error of 20 u / (g ln 10)
-            set dx0 [expr {($level - $d1) * $span / ($d1 - $d0) ** 2}]
-            set dx1 [expr {-($level - $d0) * $span / ($d1 - $d0) ** 2}]
-            set e0 [expr {20.0 * $u0 / ($g0 * log(10.0))}]
-            set e1 [expr {20.0 * $u1 / ($g1 * log(10.0))}]
-            set below_part [expr {$u0 > $g0 / 2 ? Inf : $found * log(10.0) * abs($dx0 * $e0)}]
-            set above_part [expr {$u1 > $g1 / 2 ? Inf : $found * log(10.0) * abs($dx1 * $e1)}]
-            set below $f0
-            set above $f1
-        }
-    }
-    if {$found eq ""} { error "measure: the response does not cross -3 dB between the points" }
-    return [dict create bandwidth $found uncertainty [expr {hypot($below_part, $above_part)}] \
-        below $below above $above below_part $below_part above_part $above_part]
-}
-
 # Of values that must lie within low to high, the one nearest either end (first of equals)
 proc ::measure::least_margin {values low high} {
     if {[llength $values] == 0} { error "measure: no values to pick from" }
@@ -498,18 +450,275 @@ proc ::measure::least_margin {values low high} {
     return $worst
 }
 
-# Largest gain of (frequency gain ...) points, in dB
-proc ::measure::peaking_db {points} {
-    if {[llength $points] == 0} { error "measure: no points for peaking" }
-    set largest 0.0
-    foreach point $points {
-        if {[llength $point] < 2} { error "measure: peaking point '$point' has no gain" }
-        set gain [lindex $point 1]
-        require_finite [list $gain] "gain"
-        if {$gain <= 0} { error "measure: peaking point '$point' is not positive" }
-        set largest [expr {max($largest, $gain)}]
+# Spread of a list of errors: rms about the mean, and its standard uncertainty. Neighbouring errors of
+# a loop are correlated, so the sample count is corrected by the autocorrelation, summed from lag 1 up to
+# 20 or to the first negative lag.
+proc ::measure::spread {errors} {
+    set count [llength $errors]
+    if {$count < 20} { error "measure: a spread needs 20 or more values, got $count" }
+    require_finite $errors "spread"
+    set mean [expr {[tcl::mathop::+ {*}$errors] / double($count)}]
+    set deviations [lmap value $errors {expr {$value - $mean}}]
+    set sum 0.0
+    foreach value $deviations { set sum [expr {$sum + $value * $value}] }
+    if {$sum <= 0} { error "measure: the values do not spread" }
+    set sigma [expr {sqrt($sum / $count)}]
+
+    lassign [correlations $deviations] linear squares lags
+    return [dict create sigma $sigma uncertainty [expr {$sigma * sqrt((1.0 + 2.0 * $squares) / (2.0 * $count))}] \
+        lags $lags]
+}
+
+# Positive autocorrelations of deviations: rho at lag 1 up to 20 or to the first negative lag, as their sum
+# and the sum of their squares
+proc ::measure::correlations {deviations} {
+    set count [llength $deviations]
+    set sum 0.0
+    foreach value $deviations { set sum [expr {$sum + $value * $value}] }
+    set linear 0.0
+    set squares 0.0
+    set lags 0
+    for {set lag 1} {$lag <= min(20, $count - 1)} {incr lag} {
+        set product 0.0
+        foreach a [lrange $deviations 0 end-$lag] b [lrange $deviations $lag end] {
+            set product [expr {$product + $a * $b}]
+        }
+        set rho [expr {$product / $sum}]
+        if {$rho < 0} break
+        set linear [expr {$linear + $rho}]
+        set squares [expr {$squares + $rho * $rho}]
+        set lags $lag
     }
-    return [expr {20.0 * log10($largest)}]
+    return [list $linear $squares $lags]
+}
+
+# Spread of errors that carry a test tone at fm, taken at the given times: a least-squares sinusoid at fm
+# (with the mean) and the rms of what is left, s, give sigma = sqrt(A^2 / 2 + s^2). The tone's amplitude A is
+# fitted over the window and known to s sqrt(2 (1 + 2 sum rho) / M); s is known to s sqrt((1 + 2 sum rho^2) /
+# (2 M)), the correlations those of the residual. The uncertainty of sigma is theirs, propagated.
+proc ::measure::tone_spread {errors times fm} {
+    set count [llength $errors]
+    if {$count < 20} { error "measure: a spread needs 20 or more values, got $count" }
+    if {[llength $times] != $count} { error "measure: [llength $times] times for $count errors" }
+    require_finite [list {*}$errors {*}$times $fm] "tone spread"
+    if {!($fm > 0)} { error "measure: the tone frequency '$fm' is not above zero" }
+    set w [expr {2.0 * acos(-1) * $fm}]
+    set t0 [lindex $times 0]
+    foreach name {11 12 13 22 23 33 1y 2y 3y} { set a($name) 0.0 }
+    foreach e $errors t $times {
+        set c [expr {cos($w * ($t - $t0))}]
+        set q [expr {sin($w * ($t - $t0))}]
+        set a(11) [expr {$a(11) + 1.0}]
+        set a(12) [expr {$a(12) + $c}]
+        set a(13) [expr {$a(13) + $q}]
+        set a(22) [expr {$a(22) + $c * $c}]
+        set a(23) [expr {$a(23) + $c * $q}]
+        set a(33) [expr {$a(33) + $q * $q}]
+        set a(1y) [expr {$a(1y) + $e}]
+        set a(2y) [expr {$a(2y) + $c * $e}]
+        set a(3y) [expr {$a(3y) + $q * $e}]
+    }
+    # Cramer's rule on the symmetric normal equations
+    set det [expr {$a(11) * ($a(22) * $a(33) - $a(23) ** 2) - $a(12) * ($a(12) * $a(33) - $a(23) * $a(13))
+        + $a(13) * ($a(12) * $a(23) - $a(22) * $a(13))}]
+    if {!(abs($det) > 1e-9 * $count ** 3)} { error "measure: the window does not resolve a tone at $fm Hz" }
+    set mean [expr {($a(1y) * ($a(22) * $a(33) - $a(23) ** 2) - $a(12) * ($a(2y) * $a(33) - $a(23) * $a(3y))
+        + $a(13) * ($a(2y) * $a(23) - $a(22) * $a(3y))) / $det}]
+    set cosine [expr {($a(11) * ($a(2y) * $a(33) - $a(23) * $a(3y)) - $a(1y) * ($a(12) * $a(33) - $a(23) * $a(13))
+        + $a(13) * ($a(12) * $a(3y) - $a(2y) * $a(13))) / $det}]
+    set sine [expr {($a(11) * ($a(22) * $a(3y) - $a(2y) * $a(23)) - $a(12) * ($a(12) * $a(3y) - $a(2y) * $a(13))
+        + $a(1y) * ($a(12) * $a(23) - $a(22) * $a(13))) / $det}]
+    set residual [lmap e $errors t $times {
+        expr {$e - $mean - $cosine * cos($w * ($t - $t0)) - $sine * sin($w * ($t - $t0))}
+    }]
+    set sum 0.0
+    foreach value $residual { set sum [expr {$sum + $value * $value}] }
+    if {$sum <= 0} { error "measure: nothing is left beside the tone" }
+    set rest [expr {sqrt($sum / $count)}]
+    lassign [correlations $residual] linear squares lags
+    set amplitude [expr {hypot($cosine, $sine)}]
+    set amplitude_u [expr {$rest * sqrt(2.0 * (1.0 + 2.0 * $linear) / $count)}]
+    set rest_u [expr {$rest * sqrt((1.0 + 2.0 * $squares) / (2.0 * $count))}]
+    set sigma [expr {sqrt($amplitude ** 2 / 2.0 + $rest ** 2)}]
+    set uncertainty [expr {hypot($amplitude * $amplitude_u / 2.0, $rest * $rest_u) / $sigma}]
+    return [dict create sigma $sigma uncertainty $uncertainty amplitude $amplitude amplitude_uncertainty $amplitude_u \
+        rest $rest rest_uncertainty $rest_u lags $lags]
+}
+
+# Complex products and quotients of {re im} pairs
+proc ::measure::complex_times {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc ::measure::complex_over {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc ::measure::require_loop {g kp ki latency fref} {
+    require_finite [list $g $kp $ki $fref] "loop"
+    if {!($g > 0) || !($fref > 0)} { error "measure: loop gain step '$g' and fref '$fref' must be above zero" }
+    if {$kp < 0 || $ki < 0 || !($kp + $ki > 0)} { error "measure: gains '$kp' and '$ki' must be positive" }
+    if {![string is integer -strict $latency] || $latency < 0} {
+        error "measure: latency '$latency' is not a whole number of cycles"
+    }
+}
+
+# |H| of the bang-bang loop linearised about an error of Gaussian spread sigma (s), so the detector's gain
+# is sqrt(2/pi)/sigma. One fine LSB held for a reference cycle moves fb by g (s), the code is kp times the
+# decision plus an integral of ki times it, and a decision reaches the error latency cycles later:
+# L = Kbb g (kp + ki / (1 - 1/z)) z^-latency / (1 - 1/z), H = L / (1 + L), z = exp(j 2 pi f / fref).
+proc ::measure::linear_transfer {sigma g kp ki latency fref f} {
+    require_loop $g $kp $ki $latency $fref
+    require_finite [list $sigma $f] "transfer"
+    if {!($sigma > 0) || !($f > 0)} { error "measure: spread '$sigma' and frequency '$f' must be above zero" }
+    set w [expr {2.0 * acos(-1) * $f / $fref}]
+    set integral [list [expr {1.0 - cos($w)}] [expr {sin($w)}]]
+    set path [complex_over [list $ki 0.0] $integral]
+    lset path 0 [expr {[lindex $path 0] + $kp}]
+    set delay [list [expr {cos($latency * $w)}] [expr {-sin($latency * $w)}]]
+    set loop [complex_over [complex_times $path $delay] $integral]
+    set gain [expr {sqrt(2.0 / acos(-1)) / $sigma * $g}]
+    set loop [list [expr {$gain * [lindex $loop 0]}] [expr {$gain * [lindex $loop 1]}]]
+    set closed [complex_over $loop [list [expr {1.0 + [lindex $loop 0]}] [lindex $loop 1]]]
+    return [expr {hypot([lindex $closed 0], [lindex $closed 1])}]
+}
+
+# Spread at frequency f from a single value or from {frequency sigma} points, linear in log f between
+# the points and held at the end values beyond them
+proc ::measure::spread_at {spreads f} {
+    if {[llength $spreads] == 1 && [string is double -strict [lindex $spreads 0]]} { return [lindex $spreads 0] }
+    set spreads [lsort -real -index 0 $spreads]
+    if {$f <= [lindex $spreads 0 0]} { return [lindex $spreads 0 1] }
+    if {$f >= [lindex $spreads end 0]} { return [lindex $spreads end 1] }
+    set index [lsearch -bisect -real -index 0 $spreads $f]
+    lassign [lindex $spreads $index] f0 s0
+    lassign [lindex $spreads [expr {$index + 1}]] f1 s1
+    return [expr {$s0 + ($s1 - $s0) * log($f / $f0) / log($f1 / $f0)}]
+}
+
+proc ::measure::require_spreads {spreads} {
+    if {[llength $spreads] == 0} { error "measure: no spread given" }
+    if {[llength $spreads] == 1 && [string is double -strict [lindex $spreads 0]]} {
+        set values $spreads
+    } else {
+        set values {}
+        foreach point $spreads {
+            if {[llength $point] != 2} { error "measure: spread point '$point' is not a frequency and a spread" }
+            lappend values {*}$point
+        }
+    }
+    require_finite $values "spread"
+    foreach value $values {
+        if {!($value > 0)} { error "measure: spread value '$value' is not above zero" }
+    }
+}
+
+# -3 dB frequency of the linearised loop and its peaking. The spread is one value, or {frequency sigma}
+# points (spread_at) when it depends on the test tone. |H| is scanned at 100 points a decade from 10 kHz to
+# fref/2, the highest fall through -3 dB between two scan points is bisected in log f, and the largest
+# scan point is refined by golden section between its neighbours.
+proc ::measure::linear_bandwidth {spreads g kp ki latency fref} {
+    require_spreads $spreads
+    require_loop $g $kp $ki $latency $fref
+    set level [expr {sqrt(0.5)}]
+    set low [expr {log10(1e4)}]
+    set high [expr {log10($fref / 2.0)}]
+    if {!($high > $low)} { error "measure: fref '$fref' leaves no frequencies above 10 kHz" }
+    set steps [expr {int(ceil(($high - $low) * 100))}]
+    set scan {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        set f [expr {10.0 ** ($low + ($high - $low) * $k / $steps)}]
+        lappend scan [list $f [linear_transfer [spread_at $spreads $f] $g $kp $ki $latency $fref $f]]
+    }
+
+    # highest crossing
+    set bracket {}
+    for {set k 0} {$k < $steps} {incr k} {
+        if {[lindex $scan $k 1] >= $level && [lindex $scan [expr {$k + 1}] 1] < $level} { set bracket $k }
+    }
+    if {$bracket eq ""} { error "measure: the linearised response does not cross -3 dB between 10 kHz and fref/2" }
+    set a [expr {log10([lindex $scan $bracket 0])}]
+    set b [expr {log10([lindex $scan [expr {$bracket + 1}] 0])}]
+    for {set k 0} {$k < 50} {incr k} {
+        set middle [expr {($a + $b) / 2.0}]
+        set f [expr {10.0 ** $middle}]
+        if {[linear_transfer [spread_at $spreads $f] $g $kp $ki $latency $fref $f] >= $level} {
+            set a $middle
+        } else {
+            set b $middle
+        }
+    }
+    set bandwidth [expr {10.0 ** (($a + $b) / 2.0)}]
+
+    # peak
+    set top 0
+    for {set k 1} {$k <= $steps} {incr k} {
+        if {[lindex $scan $k 1] > [lindex $scan $top 1]} { set top $k }
+    }
+    set a [expr {log10([lindex $scan [expr {max(0, $top - 1)}] 0])}]
+    set b [expr {log10([lindex $scan [expr {min($steps, $top + 1)}] 0])}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set k 0} {$k < 40} {incr k} {
+        set c [expr {$b - $ratio * ($b - $a)}]
+        set d [expr {$a + $ratio * ($b - $a)}]
+        set fc [expr {10.0 ** $c}]
+        set fd [expr {10.0 ** $d}]
+        if {[linear_transfer [spread_at $spreads $fc] $g $kp $ki $latency $fref $fc] >=
+            [linear_transfer [spread_at $spreads $fd] $g $kp $ki $latency $fref $fd]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set peak_frequency [expr {10.0 ** (($a + $b) / 2.0)}]
+    set peak [linear_transfer [spread_at $spreads $peak_frequency] $g $kp $ki $latency $fref $peak_frequency]
+    set peak [expr {max($peak, [lindex $scan $top 1])}]
+    return [dict create bandwidth $bandwidth peaking_db [expr {20.0 * log10($peak)}] peak_frequency $peak_frequency]
+}
+
+# Linearised bandwidth with its standard uncertainty from those of the spreads and of g, each taken as
+# independent: the bandwidth's central difference against each measured value (1% either side) times
+# that value's uncertainty, added in quadrature. The uncertainties are one value, or one a spread point.
+proc ::measure::linear_estimate {spreads spread_uncertainties g g_uncertainty kp ki latency fref} {
+    require_spreads $spreads
+    set single [expr {[llength $spreads] == 1 && [string is double -strict [lindex $spreads 0]]}]
+    set count [expr {$single ? 1 : [llength $spreads]}]
+    if {[llength $spread_uncertainties] != $count} {
+        error "measure: [llength $spread_uncertainties] spread uncertainties for $count spreads"
+    }
+    require_finite [list {*}$spread_uncertainties $g_uncertainty] "uncertainty"
+    foreach value [list {*}$spread_uncertainties $g_uncertainty] {
+        if {$value < 0} { error "measure: uncertainty '$value' is negative" }
+    }
+    set estimate [linear_bandwidth $spreads $g $kp $ki $latency $fref]
+    set step 0.01
+    set squares 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set bandwidths {}
+        foreach sign {1 -1} {
+            set moved $spreads
+            if {$single} {
+                set moved [expr {$spreads * (1.0 + $sign * $step)}]
+            } else {
+                lset moved $index 1 [expr {[lindex $spreads $index 1] * (1.0 + $sign * $step)}]
+            }
+            lappend bandwidths [dict get [linear_bandwidth $moved $g $kp $ki $latency $fref] bandwidth]
+        }
+        set value [expr {$single ? $spreads : [lindex $spreads $index 1]}]
+        set slope [expr {([lindex $bandwidths 0] - [lindex $bandwidths 1]) / (2.0 * $step * $value)}]
+        set squares [expr {$squares + ($slope * [lindex $spread_uncertainties $index]) ** 2}]
+    }
+    set bandwidths [lmap sign {1 -1} {
+        dict get [linear_bandwidth $spreads [expr {$g * (1.0 + $sign * $step)}] $kp $ki $latency $fref] bandwidth
+    }]
+    set slope [expr {([lindex $bandwidths 0] - [lindex $bandwidths 1]) / (2.0 * $step * $g)}]
+    set squares [expr {$squares + ($slope * $g_uncertainty) ** 2}]
+    return [dict merge $estimate [dict create uncertainty [expr {sqrt($squares)}]]]
 }
 
 # Step response against the model: errors (fb less reference, seconds) of the transistor and model runs

@@ -2,6 +2,8 @@
 
 namespace eval ::model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # reference cycles from a decision to the fb error it moves
+    variable latency 3
 }
 
 # Parameters of one model run. Times are in seconds, codes are integers.
@@ -25,7 +27,7 @@ proc ::model::defaults {} {
         midstep auto dco_phase 0.0 \
         fine auto dither auto \
         phase_error 3e-12 \
-        cycles 200 \
+        cycles 200 after_lock 0 \
         step_past 20e-15 release 780e-12 \
         wave loop.dat state sear_state.txt preset_file sear_preset.txt]
 }
@@ -334,11 +336,20 @@ proc ::model::deck {params} {
     lappend d ".model sear_logic d_cosim simulation=\"ivlng\" delay=[seconds $t_logic]"
     lappend d "+ sim_args=\[\"$vvp\" \"+preset_file+$preset_file\" \"+state_file+$state\"\]"
     lappend d ""
+    # With after_lock set, a copy of lock delayed by that many reference cycles ends the run, since what
+    # follows a settled lock tells nothing more
+    if {$after_lock > 0} {
+        lappend d "alock_late lock lock_late lock_delay"
+        lappend d ".model lock_delay d_buffer rise_delay=[seconds [expr {$after_lock / $fref}]] fall_delay=1p"
+        lappend d "abridge_lock \[lock_late\] \[lock_a\] fb_analog"
+        lappend d ""
+    }
     lappend d ".options method=trap"
     lappend d ".tran 1p [seconds $stop] 0 100p"
     lappend d ".control"
     lappend d "set numdgt=14"
     lappend d "set wr_singlescale"
+    if {$after_lock > 0} { lappend d "stop when v(lock_a) > [expr {$vdd / 2.0}]" }
     lappend d "run"
     lappend d "let reached = time\[length(time) - 1\]"
     lappend d "echo \"stop_time = \$&reached\""
@@ -431,15 +442,28 @@ proc ::model::run {params} {
     set log [read [set handle [open [file join $dir $name.log]]]]
     close $handle
     set stop [expr {[dict get $params t_first] + ([dict get $params cycles] + 0.5) / [dict get $params fref]}]
-    if {![regexp {stop_time = ([-+0-9.eE]+)} $log -> reached] || $reached < $stop * (1 - 1e-9)} {
-        error "model: run in $dir did not reach its stop time"
-    }
+    if {![regexp {stop_time = ([-+0-9.eE]+)} $log -> reached]} { error "model: run in $dir printed no stop time" }
     if {[regexp -line {^.*(ERROR|sear_cosim: ERROR).*$} $log line]} {
         error "model: $line"
     }
     foreach file [list [dict get $params wave] [dict get $params state]] {
         if {![file exists [file join $dir $file]]} { error "model: $file missing in $dir" }
     }
+    # a run that ended early did so only if lock rose after_lock cycles before its end
+    if {$reached < $stop * (1 - 1e-9)} {
+        set after [dict get $params after_lock]
+        set first ""
+        if {$after > 0} {
+            foreach row [states [file join $dir [dict get $params state]]] {
+                if {[dict get $row lock]} { set first [expr {[dict get $row time_ps] * 1e-12}]; break }
+            }
+        }
+        set fref [dict get $params fref]
+        if {$first eq "" || $reached < $first + ($after - 1) / $fref} {
+            error "model: run in $dir did not reach its stop time"
+        }
+    }
+    dict set params reached $reached
     dict set params dir $dir
     dict set params wave [file join $dir [dict get $params wave]]
     dict set params state [file join $dir [dict get $params state]]
@@ -578,10 +602,17 @@ proc ::model::wander_error {result} {
     return $points
 }
 
+# Errors fb - ref at the detector, nearest fb edge to each reference edge from edge settle to the last but one
+proc ::model::errors {edges settle} {
+    set fbs [dict get $edges fb]
+    return [lmap ref [lrange [dict get $edges ref] $settle end-1] {expr {[::measure::nearest $fbs $ref] - $ref}}]
+}
+
 # Phase transfer at fm from a run with sinusoidal reference modulation of the given peak
 # displacement, taken over a whole number of modulation periods after settle cycles, with its standard
 # uncertainty from the run's own residual. With DCO jitter the run's own wander is known, and its
-# share of the output at fm is taken out.
+# share of the output at fm is taken out. The spread of the detector's error over the same cycles comes
+# with it, the tone's part fitted apart from the rest (::measure::tone_spread).
 proc ::model::transfer_point {params fm amplitude {periods 3} {settle 100}} {
     set fref [dict get [merge $params] fref]
     set cycles [expr {int($settle + ceil($periods * $fref / $fm)) + 2}]
@@ -595,65 +626,68 @@ proc ::model::transfer_point {params fm amplitude {periods 3} {settle 100}} {
     set known {}
     if {[dict get $result jitter] > 0} { set known [wander_error $result] }
     set estimate [::measure::transfer_estimate [dict get $edges out] $refs {*}$window $known]
+    set spread [::measure::tone_spread [errors $edges $settle] [lrange $refs $settle end-1] $fm]
     return [dict create gain [dict get $estimate gain] uncertainty [dict get $estimate uncertainty] \
+        sigma [dict get $spread sigma] sigma_uncertainty [dict get $spread uncertainty] \
         cycles $cycles cpu_s [dict get $result cpu_s]]
 }
 
-# Tone to run again over longer periods: of the two that the -3 dB frequency is interpolated between,
-# the one with the larger part of its uncertainty, when that is over limit (a share of itself) and the
-# crossing would come within with that point's uncertainty falling as the square root of the periods.
-# Tones below lowest are never picked. Points are {frequency gain uncertainty}; none gives "".
-proc ::model::tone_to_lengthen {points limit periods longer lowest} {
-    if {[catch {::measure::bandwidth_estimate $points} estimate]} {
-        if {[string match "*does not cross*" $estimate]} { return "" }
-        error $estimate
-    }
-    if {[dict get $estimate uncertainty] <= $limit * [dict get $estimate bandwidth]} { return "" }
-    set tone [dict get $estimate [expr {[dict get $estimate below_part] >= [dict get $estimate above_part] ?
-        "below" : "above"}]]
-    if {$tone < $lowest} { return "" }
-    set expected [lmap point $points {
-        lassign $point f gain spread
-        if {$f == $tone} { set spread [expr {$spread * sqrt(double($periods) / $longer)}] }
-        list $f $gain $spread
-    }]
-    set after [::measure::bandwidth_estimate $expected]
-    if {[dict get $after uncertainty] > $limit * [dict get $after bandwidth]} { return "" }
-    return $tone
+# Loop figures of the linearised model: g, the fb time that one fine LSB moves in a reference cycle,
+# and the gains as shares of an LSB
+proc ::model::linear_loop {params} {
+    variable latency
+    set params [merge $params]
+    dict with params {}
+    return [list [expr {$n * [lindex $scales $pvt] * $tf}] [expr {1.0 / (1 << $kp_shift)}] \
+        [expr {1.0 / (1 << $ki_shift)}] $latency $fref]
 }
 
-# Closed-loop -3 dB bandwidth from transfer points at the given modulation frequencies, one tone a
-# run over periods modulation periods. With lengthen set, one tone from lowest up runs again over
-# longer periods where that brings the crossing's uncertainty within limit. Returns the points
-# {frequency gain uncertainty periods}, the bandwidth and its uncertainty (empty with a reason when
-# the points do not cross -3 dB), the tone run again or "", and the CPU.
-proc ::model::bandwidth {params frequencies amplitude periods longer limit lengthen lowest} {
+# Closed-loop bandwidth of the loop linearised at the detector's error spread, one tone a run over periods
+# modulation periods after settle cycles. Each tone gives the spread at its own frequency, and the
+# bandwidth is where |H| at the spread interpolated to each frequency falls through -3 dB
+# (::measure::linear_bandwidth), uncertain through the spreads and g (uncertain by g_uncertainty).
+# Returns the points {frequency gain uncertainty sigma sigma_uncertainty linear}, linear being the
+# linearised |H| there, the bandwidth, its uncertainty and peaking (empty with a reason when the response
+# does not cross -3 dB), and the CPU.
+proc ::model::bandwidth {params frequencies amplitude periods settle g_uncertainty} {
+    set loop [linear_loop $params]
     set points {}
     set cpu 0.0
     foreach fm $frequencies {
-        set point [transfer_point $params $fm $amplitude $periods]
-        lappend points [list $fm [dict get $point gain] [dict get $point uncertainty] $periods]
+        set point [transfer_point $params $fm $amplitude $periods $settle]
+        lappend points [list $fm {*}[lmap key {gain uncertainty sigma sigma_uncertainty} {dict get $point $key}]]
         set cpu [expr {$cpu + [dict get $point cpu_s]}]
     }
-    set tone ""
-    if {$lengthen} {
-        set tone [tone_to_lengthen [lmap point $points {lrange $point 0 2}] $limit $periods $longer $lowest]
-    }
-    if {$tone ne ""} {
-        set point [transfer_point $params $tone $amplitude $longer]
-        set index [lsearch -exact -real -index 0 $points $tone]
-        lset points $index [list $tone [dict get $point gain] [dict get $point uncertainty] $longer]
-        set cpu [expr {$cpu + [dict get $point cpu_s]}]
-    }
-    set result [dict create points $points cpu_s $cpu lengthened $tone bandwidth {} uncertainty {} reason {}]
-    if {[catch {::measure::bandwidth_estimate [lmap point $points {lrange $point 0 2}]} estimate]} {
+    set points [lmap point $points {
+        lassign $point fm gain uncertainty sigma
+        list {*}$point [::measure::linear_transfer $sigma {*}$loop $fm]
+    }]
+    lassign $loop g kp ki latency fref
+    set spreads [lmap point $points {list [lindex $point 0] [lindex $point 3]}]
+    set result [dict create points $points cpu_s $cpu bandwidth {} uncertainty {} peaking_db {} reason {}]
+    if {[catch {::measure::linear_estimate $spreads [lmap point $points {lindex $point 4}] $g $g_uncertainty \
+            $kp $ki $latency $fref} estimate]} {
         if {![string match "*does not cross*" $estimate]} { error $estimate }
         dict set result reason $estimate
     } else {
         dict set result bandwidth [dict get $estimate bandwidth]
         dict set result uncertainty [dict get $estimate uncertainty]
+        dict set result peaking_db [dict get $estimate peaking_db]
     }
     return $result
+}
+
+# The loop's own spread with no test tone, over window cycles after settle, and the bandwidth
+# linearised at it
+proc ::model::bandwidth_in_use {params settle window g_uncertainty} {
+    dict set params cycles [expr {$settle + $window + 2}]
+    set result [run $params]
+    set spread [::measure::spread [errors [edges $result] $settle]]
+    lassign [linear_loop $params] g kp ki latency fref
+    set estimate [::measure::linear_estimate [dict get $spread sigma] [dict get $spread uncertainty] \
+        $g $g_uncertainty $kp $ki $latency $fref]
+    return [dict merge $estimate [dict create sigma [dict get $spread sigma] \
+        sigma_uncertainty [dict get $spread uncertainty] cycles [dict get $result cycles] cpu_s [dict get $result cpu_s]]]
 }
 
 # State file for a start from settled_state: one "name value" line each

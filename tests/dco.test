@@ -94,6 +94,28 @@ test dco-fit-rms {the fit residual of an exact law is nil} -body {
     expr {[dict get [dco::fit [points]] rms] < 1e-18}
 } -result 1
 
+# Fine points as the loop bench's local fit takes them: 16, 32, 48, the dither pair and two other codes
+proc fine_points {p16 p32 p48} {
+    list [dict create code [code 3 2 32 0] period $p32] [dict create code [code 3 2 32 1] period [expr {$p32 + 0.05e-12}]] \
+        [dict create code [code 3 2 16 0] period $p16] [dict create code [code 3 2 48 0] period $p48] \
+        [dict create code [code 3 3 32 0] period 201e-12] [dict create code [code 4 2 32 0] period 209e-12]
+}
+
+test dco-fine-spread {a fine array slower in its upper half: the two slopes' half difference, in either order} -body {
+    # slopes 50 and 60 fs a code: 5 fs either side of their mean
+    list [format %.2f [expr {[dco::fine_gain_uncertainty [fine_points 200.0e-12 200.8e-12 201.76e-12]] * 1e15}]] \
+        [format %.2f [expr {[dco::fine_gain_uncertainty [fine_points 200.0e-12 200.96e-12 201.76e-12]] * 1e15}]] \
+        [format %.2f [expr {[dco::fine_gain_uncertainty [fine_points 200.0e-12 200.8e-12 201.6e-12]] * 1e15}]]
+} -result {5.00 5.00 0.00}
+
+test dco-fine-spread-missing {no point at fine 48, two at fine 16 or a garbled period fail} -body {
+    set points [fine_points 200.0e-12 200.8e-12 201.6e-12]
+    list [catch {dco::fine_gain_uncertainty [lrange $points 0 2]} one] [string match "*fine code 48*" $one] \
+        [catch {dco::fine_gain_uncertainty [list {*}$points [dict create code [code 3 4 16 0] period 202e-12]]} two] \
+        [string match "*2 points at fine code 16*" $two] \
+        [catch {dco::fine_gain_uncertainty [lreplace $points 3 3 [dict create code [code 3 2 48 0] period x]]}]
+} -result {1 1 1 1 1}
+
 test dco-fit-singular {points that never move the dither fail} -body {
     dco::fit [lmap p [points] { if {[dict get $p code dither]} continue; set p }]
 } -returnCodes error -match glob -result {*singular*td*}

@@ -385,94 +385,7 @@ test transfer-half {output displacement half the reference displacement} -body {
     near [dict get [::measure::transfer_estimate $outs $refs 16 250e6 $fm 1e-9 3.9e-6] gain] 0.5 1e-3
 } -result ok
 
-# -3 dB frequency of (frequency gain) pairs, each taken as exact
-proc crossing {pairs} {
-    dict get [::measure::bandwidth_estimate [lmap pair $pairs {list {*}$pair 0.0}]] bandwidth
-}
-
-proc first_order {fc f} { expr {1.0 / sqrt(1.0 + ($f / $fc) ** 2)} }
-proc second_order {fn zeta f} {
-    set x [expr {$f / $fn}]
-    expr {1.0 / sqrt((1.0 - $x * $x) ** 2 + (2.0 * $zeta * $x) ** 2)}
-}
-
-test bandwidth-first-order {-3 dB of a first-order response, points in any order} -body {
-    set points [lmap f {4e6 0.5e6 8e6 2e6 1e6 3e6 6e6} {list $f [first_order 3e6 $f]}]
-    near [crossing $points] 3e6 0.1e6
-} -result ok
-
-test bandwidth-peaking {peaking above 0 dB before the -3 dB crossing} -body {
-    # zeta 0.3 peaks at 4.8 dB; -3 dB where |H| = 1/sqrt(2), 1.5 fn
-    set zeta 0.3
-    set x2 [expr {(1 - 2*$zeta**2) + sqrt((1 - 2*$zeta**2)**2 + 1)}]
-    set exact [expr {2e6 * sqrt($x2)}]
-    set points [lmap f {5e6 0.5e6 1e6 1.5e6 2e6 2.5e6 3e6 3.5e6 4e6} {list $f [second_order 2e6 $zeta $f]}]
-    near [crossing $points] $exact [expr {0.03 * $exact}]
-} -result ok
-
-test bandwidth-reversed {points listed high to low give the same crossing} -body {
-    set points [lmap f {8e6 6e6 4e6 3e6 2e6 1e6 0.5e6} {list $f [first_order 3e6 $f]}]
-    near [crossing $points] 3e6 0.1e6
-} -result ok
-
-test bandwidth-no-crossing {a response that stays above -3 dB is an error} -body {
-    crossing [list {1e6 1.0} {2e6 0.9}]
-} -returnCodes error -match glob -result {*does not cross*}
-
-# -3 dB uncertainty: first-order points at 3 and 4 MHz around fc = 3.5 MHz. The known answer is the
-# bandwidth's slope against each gain, by finite differences, times that point's uncertainty.
-proc crossing_spread {g0 u0 g1 u1} {
-    set delta 1e-6
-    set base [crossing [list [list 3e6 $g0] [list 4e6 $g1]]]
-    set slope0 [expr {([crossing [list [list 3e6 [expr {$g0 + $delta}]] [list 4e6 $g1]]] - $base) / $delta}]
-    set slope1 [expr {([crossing [list [list 3e6 $g0] [list 4e6 [expr {$g1 + $delta}]]]] - $base) / $delta}]
-    return [expr {hypot($slope0 * $u0, $slope1 * $u1)}]
-}
-
-test bandwidth-uncertainty {the crossing's uncertainty through the interpolation} -body {
-    set g0 [first_order 3.5e6 3e6]
-    set g1 [first_order 3.5e6 4e6]
-    set estimate [::measure::bandwidth_estimate [list [list 4e6 $g1 0.01] {1e6 0.99 0.2} [list 3e6 $g0 0.05] {6e6 0.5 0.2}]]
-    set expected [crossing_spread $g0 0.05 $g1 0.01]
-    set parts [expr {hypot([dict get $estimate below_part], [dict get $estimate above_part])}]
-    list [near [dict get $estimate uncertainty] $expected [expr {0.01 * $expected}]] \
-        [dict get $estimate below] [dict get $estimate above] [near $parts [dict get $estimate uncertainty] 1e-6]
-} -result {ok 3e6 4e6 ok}
-
-test bandwidth-uncertainty-swapped {the uncertainties belong to their own points} -body {
-    set g0 [first_order 3.5e6 3e6]
-    set g1 [first_order 3.5e6 4e6]
-    set estimate [::measure::bandwidth_estimate [list [list 3e6 $g0 0.01] [list 4e6 $g1 0.05]]]
-    set expected [crossing_spread $g0 0.01 $g1 0.05]
-    set other [crossing_spread $g0 0.05 $g1 0.01]
-    list [near [dict get $estimate uncertainty] $expected [expr {0.01 * $expected}]] \
-        [expr {abs($expected - $other) > 0.1 * $expected}]
-} -result {ok 1}
-
-test bandwidth-uncertainty-zero {exact points give the plain crossing and no uncertainty} -body {
-    set points [lmap f {4e6 0.5e6 8e6 2e6 1e6 3e6 6e6} {list $f [first_order 3e6 $f] 0.0}]
-    set estimate [::measure::bandwidth_estimate $points]
-    list [near [dict get $estimate bandwidth] 3e6 0.1e6] [dict get $estimate uncertainty]
-} -result {ok 0.0}
-
-test bandwidth-uncertainty-unbounded {a point around the crossing uncertain by over half its gain gives Inf} -body {
-    list [dict get [::measure::bandwidth_estimate {{3e6 0.9 0.46} {4e6 0.5 0.01}}] uncertainty] \
-        [dict get [::measure::bandwidth_estimate {{3e6 0.9 0.01} {4e6 0.5 0.26}}] uncertainty] \
-        [expr {[dict get [::measure::bandwidth_estimate {{3e6 0.9 0.44} {4e6 0.5 0.24}}] uncertainty] < Inf}]
-} -result {Inf Inf 1}
-
-test bandwidth-uncertainty-missing {a point without its uncertainty is refused} -body {
-    ::measure::bandwidth_estimate {{3e6 0.8 0.01} {4e6 0.6}}
-} -returnCodes error -match glob -result {*not a frequency, gain and uncertainty*}
-
-test bandwidth-uncertainty-garbled {a non-numeric or negative uncertainty is refused} -body {
-    list [catch {::measure::bandwidth_estimate {{3e6 0.8 x} {4e6 0.6 0.01}}} one] \
-        [string match "*not numeric" $one] \
-        [catch {::measure::bandwidth_estimate {{3e6 0.8 -0.01} {4e6 0.6 0.01}}} two] \
-        [string match "*negative uncertainty" $two]
-} -result {1 1 1 1}
-
-# Least margin to a range, and peaking
+# Least margin to a range
 test least-margin-low {the value nearest the low end, in both orders} -body {
     list [::measure::least_margin {2.3 4.5 3.5} 2.0 5.0] [::measure::least_margin {3.5 4.5 2.3} 2.0 5.0]
 } -result {2.3 2.3}
@@ -490,19 +403,211 @@ test least-margin-garbled {no values, a non-numeric value or an empty range is r
         [catch {::measure::least_margin {3.0} 5.0 2.0}]
 } -result {1 1 1}
 
-test peaking-known {the largest gain of either order, in dB} -body {
-    set points {{2e6 2.0 0.1} {3e6 1.2 0.1} {5e6 0.4 0.1}}
-    list [near [::measure::peaking_db $points] 6.0206 1e-4] [near [::measure::peaking_db [lreverse $points]] 6.0206 1e-4]
+# Spread of errors and its uncertainty
+test spread-alternating {+a, -a: rms a, and no positive correlation to add} -body {
+    set values {}
+    for {set k 0} {$k < 100} {incr k} { lappend values [expr {$k % 2 ? -1.5e-12 : 1.5e-12}] }
+    set spread [::measure::spread $values]
+    list [near [dict get $spread sigma] 1.5e-12 1e-20] \
+        [near [dict get $spread uncertainty] [expr {1.5e-12 * sqrt(1.0 / 200)}] 1e-20] [dict get $spread lags]
+} -result {ok ok 0}
+
+# Uniform values from a linear congruential generator, 0 to 1
+proc lcg_values {count} {
+    set state 12345
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        set state [expr {(1103515245 * $state + 12345) % 2147483648}]
+        lappend values [expr {$state / 2147483648.0}]
+    }
+    return $values
+}
+
+test spread-white {a white sequence: the rms about its mean, uncertain by about sigma / sqrt(2M)} -body {
+    set values [lcg_values 2000]
+    set mean [expr {[tcl::mathop::+ {*}$values] / 2000.0}]
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + ($value - $mean) ** 2}] }
+    set rms [expr {sqrt($sum / 2000)}]
+    set spread [::measure::spread $values]
+    list [near [dict get $spread sigma] $rms 1e-12] [near $rms [expr {sqrt(1.0 / 12)}] 0.01] \
+        [near [dict get $spread uncertainty] [expr {$rms / sqrt(4000)}] [expr {0.05 * $rms / sqrt(4000)}]]
+} -result {ok ok ok}
+
+# Blocks of four +a then four -a over 800 values: lag 1 correlates by 401/800, lag 2 by 2/800, and lag 3
+# is negative and ends the sum
+test spread-correlated {correlated values are less certain than alternating ones of the same rms} -body {
+    set values {}
+    for {set k 0} {$k < 800} {incr k} { lappend values [expr {($k / 4) % 2 ? -2e-12 : 2e-12}] }
+    set spread [::measure::spread $values]
+    set squares [expr {(401 / 800.0) ** 2 + (2 / 800.0) ** 2}]
+    set expected [expr {2e-12 * sqrt((1 + 2 * $squares) / 1600.0)}]
+    list [near [dict get $spread sigma] 2e-12 1e-20] [near [dict get $spread uncertainty] $expected 1e-20] \
+        [dict get $spread lags] [expr {[dict get $spread uncertainty] > 1.2 * 2e-12 / sqrt(1600)}]
+} -result {ok ok 2 1}
+
+test spread-garbled {too few, non-numeric or equal values are refused} -body {
+    list [catch {::measure::spread [lrepeat 19 1e-12]} one] [string match "*20 or more*" $one] \
+        [catch {::measure::spread [list {*}[lcg_values 30] x]} two] [string match "*not a number*" $two] \
+        [catch {::measure::spread {}}] [catch {::measure::spread [lrepeat 30 1e-12]} three] \
+        [string match "*do not spread*" $three]
+} -result {1 1 1 1 1 1 1}
+
+# A tone of amplitude a at 2 MHz on white values of rms 1 ps, one a reference cycle over 600 cycles
+proc toned {a {count 600} {fm 2e6}} {
+    set white [lcg_values $count]
+    set times {}
+    set errors {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {1e-6 + $k * 4e-9}]
+        lappend times $t
+        lappend errors [expr {$a * sin(2 * acos(-1) * $fm * $t + 0.3) + sqrt(12.0) * 1e-12 * ([lindex $white $k] - 0.5)}]
+    }
+    return [list $errors $times]
+}
+
+test tone-spread-known {3 ps of tone on 1 ps rms: sigma sqrt(4.5 + 1) ps, the tone and the rest apart} -body {
+    lassign [toned 3e-12] errors times
+    set spread [::measure::tone_spread $errors $times 2e6]
+    set plain [::measure::spread $errors]
+    # one draw of the white values: the amplitude is known to 0.06 ps, so the bounds are 0.15 ps
+    list [near [dict get $spread sigma] [expr {sqrt(5.5) * 1e-12}] 0.1e-12] \
+        [near [dict get $spread amplitude] 3e-12 0.15e-12] [near [dict get $spread rest] 1e-12 0.05e-12] \
+        [near [dict get $spread sigma] [dict get $plain sigma] 0.05e-12] \
+        [expr {[dict get $spread uncertainty] < 0.5 * [dict get $plain uncertainty]}] \
+        [near [dict get $spread uncertainty] [expr {hypot(1.5e-12 * 1e-12 * sqrt(2.0 / 600), 1e-12 * 1e-12 / sqrt(1200))
+            / (sqrt(5.5) * 1e-12)}] 0.01e-12]
+} -result {ok ok ok ok 1 ok}
+
+test tone-spread-double {twice the tone reads twice the amplitude, not the same sigma} -body {
+    lassign [toned 6e-12] errors times
+    set spread [::measure::tone_spread $errors $times 2e6]
+    list [near [dict get $spread amplitude] 6e-12 0.15e-12] [near [dict get $spread sigma] [expr {sqrt(19.0) * 1e-12}] 0.15e-12]
 } -result {ok ok}
 
-test peaking-flat {a response under unity peaks below 0 dB} -body {
-    near [::measure::peaking_db {{3e6 0.9} {4e6 0.5}}] -0.9151 1e-4
+test tone-spread-wrong-tone {a fit at another frequency leaves the tone in the rest} -body {
+    lassign [toned 3e-12] errors times
+    set spread [::measure::tone_spread $errors $times 3e6]
+    list [expr {[dict get $spread amplitude] < 1e-12}] [expr {[dict get $spread rest] > 2e-12}]
+} -result {1 1}
+
+test tone-spread-garbled {too few values, unequal lists, a non-number or no tone frequency are refused} -body {
+    lassign [toned 3e-12] errors times
+    list [catch {::measure::tone_spread [lrange $errors 0 18] [lrange $times 0 18] 2e6}] \
+        [catch {::measure::tone_spread $errors [lrange $times 0 end-1] 2e6}] \
+        [catch {::measure::tone_spread [lreplace $errors 5 5 x] $times 2e6}] \
+        [catch {::measure::tone_spread $errors $times 0}] [catch {::measure::tone_spread $errors $times {}}]
+} -result {1 1 1 1 1}
+
+# Linearised loop. With g = x sigma / sqrt(2/pi) and kp 1 the loop gain Kbb g kp is x.
+proc loop_step {gain sigma} { expr {$gain * $sigma / sqrt(2.0 / acos(-1))} }
+
+# |H| written out independently: L = K ((kp + ki) z - kp) / (z^(latency - 1) (z - 1)^2)
+proc transfer_by_hand {gain kp ki latency f} {
+    set w [expr {2.0 * acos(-1) * $f / 250e6}]
+    set z [list [expr {cos($w)}] [expr {sin($w)}]]
+    set top [list [expr {$gain * (($kp + $ki) * cos($w) - $kp)}] [expr {$gain * ($kp + $ki) * sin($w)}]]
+    set bottom [::measure::complex_times [list [expr {cos($w) - 1}] [expr {sin($w)}]] \
+        [list [expr {cos($w) - 1}] [expr {sin($w)}]]]
+    for {set k 1} {$k < $latency} {incr k} { set bottom [::measure::complex_times $bottom $z] }
+    set sum [list [expr {[lindex $top 0] + [lindex $bottom 0]}] [expr {[lindex $top 1] + [lindex $bottom 1]}]]
+    return [expr {hypot(-[lindex $top 0], [lindex $top 1]) / hypot([lindex $sum 0], [lindex $sum 1])}]
+}
+
+test linear-first-order {no latency or integral, loop gain 0.01: f3dB = K fref / (2 pi) closely, largest at 10 kHz} -body {
+    set gain 0.01
+    set estimate [::measure::linear_bandwidth 2e-12 [loop_step $gain 2e-12] 1.0 0.0 0 250e6]
+    # H = K / (1 + K - 1/z) is 1/sqrt(2) where cos w = ((1 + K)^2 + 1 - 2 K^2) / (2 (1 + K))
+    set w [expr {acos(((1 + $gain) ** 2 + 1 - 2 * $gain ** 2) / (2 * (1 + $gain)))}]
+    set exact [expr {$w * 250e6 / (2 * acos(-1))}]
+    list [near [dict get $estimate bandwidth] $exact [expr {1e-6 * $exact}]] \
+        [near [dict get $estimate bandwidth] [expr {$gain * 250e6 / (2 * acos(-1))}] 4e3] \
+        [near [dict get $estimate peaking_db] [expr {20 * log10($gain / sqrt((1 + $gain) ** 2 + 1
+            - 2 * (1 + $gain) * cos(2 * acos(-1) * 1e4 / 250e6)))}] 1e-6]
+} -result {ok ok ok}
+
+test linear-latency-one {one cycle of latency, loop gain 0.2: the closed form, twice the spread halves it} -body {
+    set gain 0.2
+    set g [loop_step $gain 2e-12]
+    # H = K / (z - 1 + K) is 1/sqrt(2) where cos w = (1 + (1 - K)^2 - 2 K^2) / (2 (1 - K))
+    set w [expr {acos((1 + (1 - $gain) ** 2 - 2 * $gain ** 2) / (2 * (1 - $gain)))}]
+    set exact [expr {$w * 250e6 / (2 * acos(-1))}]
+    set w [expr {acos((1 + (1 - $gain / 2) ** 2 - 2 * ($gain / 2) ** 2) / (2 * (1 - $gain / 2)))}]
+    set halved [expr {$w * 250e6 / (2 * acos(-1))}]
+    list [near [dict get [::measure::linear_bandwidth 2e-12 $g 1.0 0.0 1 250e6] bandwidth] $exact [expr {1e-6 * $exact}]] \
+        [near [dict get [::measure::linear_bandwidth 4e-12 $g 1.0 0.0 1 250e6] bandwidth] $halved [expr {1e-6 * $halved}]] \
+        [near [::measure::linear_transfer 2e-12 $g 1.0 0.0 1 250e6 1e6] [transfer_by_hand $gain 1.0 0.0 1 1e6] 1e-9]
+} -result {ok ok ok}
+
+# The loop of the bench: Kp 1/8, Ki 1/64 and three cycles of latency, Kbb g 0.31
+test linear-loop {the bench's loop: |H| by hand at the crossing and the peak of a dense scan} -body {
+    set g [loop_step 0.31 1.8e-12]
+    set estimate [::measure::linear_bandwidth 1.8e-12 $g 0.125 0.015625 3 250e6]
+    set bandwidth [dict get $estimate bandwidth]
+    set peak 0.0
+    for {set k 1} {$k <= 20000} {incr k} {
+        set peak [expr {max($peak, [transfer_by_hand 0.31 0.125 0.015625 3 [expr {$k * 1e3}]])}]
+    }
+    list [near [transfer_by_hand 0.31 0.125 0.015625 3 $bandwidth] [expr {sqrt(0.5)}] 1e-6] \
+        [expr {[transfer_by_hand 0.31 0.125 0.015625 3 [expr {1.02 * $bandwidth}]] < sqrt(0.5)}] \
+        [near $bandwidth 4.97e6 0.02e6] [near [dict get $estimate peaking_db] [expr {20 * log10($peak)}] 1e-3] \
+        [near [dict get $estimate peaking_db] 8.87 0.01]
+} -result {ok 1 ok ok ok}
+
+test spread-at {spread points: linear in log f between them, held beyond} -body {
+    set points {{4e6 3e-12} {1e6 1e-12}}
+    list [near [::measure::spread_at $points 2e6] 2e-12 1e-24] [::measure::spread_at $points 0.5e6] \
+        [::measure::spread_at $points 8e6] [::measure::spread_at 1.7e-12 3e6]
+} -result {ok 1e-12 3e-12 1.7e-12}
+
+test linear-spread-points {a tone-dependent spread gives the crossing at the spread where it falls} -body {
+    set g [loop_step 0.31 1.8e-12]
+    set flat [dict get [::measure::linear_bandwidth 2.5e-12 $g 0.125 0.015625 3 250e6] bandwidth]
+    set points [list {1e6 1.0e-12} [list [expr {$flat / 1.1}] 2.5e-12] [list [expr {$flat * 1.1}] 2.5e-12] {20e6 9e-12}]
+    near [dict get [::measure::linear_bandwidth $points $g 0.125 0.015625 3 250e6] bandwidth] $flat 1.0
 } -result ok
 
-test peaking-garbled {no points, a missing, non-numeric or zero gain is refused} -body {
-    list [catch {::measure::peaking_db {}}] [catch {::measure::peaking_db {{2e6}}}] \
-        [catch {::measure::peaking_db {{2e6 x}}}] [catch {::measure::peaking_db {{2e6 0.0}}}]
+test linear-no-crossing {a response that never falls through -3 dB is refused} -body {
+    list [catch {::measure::linear_bandwidth 2e-12 [loop_step 1.5 2e-12] 1.0 0.0 1 250e6} one] \
+        [string match "*does not cross*" $one] \
+        [catch {::measure::linear_bandwidth 2e-12 [loop_step 1e-5 2e-12] 1.0 0.0 1 250e6} two] \
+        [string match "*does not cross*" $two]
 } -result {1 1 1 1}
+
+test linear-garbled {garbled, missing or non-positive loop values are refused} -body {
+    set g [loop_step 0.31 1.8e-12]
+    list [catch {::measure::linear_bandwidth x $g 0.125 0.015625 3 250e6}] \
+        [catch {::measure::linear_bandwidth 0.0 $g 0.125 0.015625 3 250e6}] \
+        [catch {::measure::linear_bandwidth 1.8e-12 -$g 0.125 0.015625 3 250e6}] \
+        [catch {::measure::linear_bandwidth 1.8e-12 $g -0.125 0.015625 3 250e6}] \
+        [catch {::measure::linear_bandwidth 1.8e-12 $g 0.125 0.015625 2.5 250e6}] \
+        [catch {::measure::linear_bandwidth {{1e6 1e-12} {2e6}} $g 0.125 0.015625 3 250e6}] \
+        [catch {::measure::linear_bandwidth {} $g 0.125 0.015625 3 250e6}] \
+        [catch {::measure::linear_transfer 1.8e-12 $g 0.125 0.015625 3 250e6 0}] \
+        [catch {::measure::linear_estimate 1.8e-12 {} $g 0.0 0.125 0.015625 3 250e6}] \
+        [catch {::measure::linear_estimate 1.8e-12 -1e-14 $g 0.0 0.125 0.015625 3 250e6}]
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+# In the first-order limit the bandwidth goes as g / sigma, so it is uncertain by the quadrature sum of
+# their relative uncertainties
+test linear-uncertainty {the first-order loop: 3% of sigma and 4% of g make 5% of the bandwidth} -body {
+    set g [loop_step 0.01 2e-12]
+    set estimate [::measure::linear_estimate 2e-12 0.06e-12 $g [expr {0.04 * $g}] 1.0 0.0 0 250e6]
+    set sigma_only [::measure::linear_estimate 2e-12 0.06e-12 $g 0.0 1.0 0.0 0 250e6]
+    set share [expr {[dict get $estimate uncertainty] / [dict get $estimate bandwidth]}]
+    list [near $share 0.05 0.001] \
+        [near [expr {[dict get $sigma_only uncertainty] / [dict get $sigma_only bandwidth]}] 0.03 0.001]
+} -result {ok ok}
+
+test linear-uncertainty-points {the uncertainty of a spread point counts only where it sets the crossing} -body {
+    set g [loop_step 0.01 2e-12]
+    set points {{1e4 2e-12} {1e5 2e-12} {2e7 2e-12}}
+    set far [::measure::linear_estimate $points {0.2e-12 0.0 0.0} $g 0.0 1.0 0.0 0 250e6]
+    set near_points [::measure::linear_estimate $points {0.0 0.2e-12 0.0} $g 0.0 1.0 0.0 0 250e6]
+    list [dict get $far uncertainty] \
+        [expr {[dict get $near_points uncertainty] > 0.02 * [dict get $near_points bandwidth]}] \
+        [catch {::measure::linear_estimate $points {0.0 0.2e-12} $g 0.0 1.0 0.0 0 250e6}]
+} -result {0.0 1 1}
 
 # Bad input files
 test file-missing {a missing file is an error} -body {

@@ -45,6 +45,13 @@ test matched-law-dead {a fine array that does not step gives no law} -body {
     matched 250e-12 0.0
 } -returnCodes error -match glob -result {*above zero*}
 
+test after-lock-deck {after_lock ends the run on lock delayed by that many cycles, and only then} -body {
+    set with [::model::deck [::model::resolve {start reset n 16 after_lock 100}]]
+    set without [::model::deck [::model::resolve {start reset n 16}]]
+    list [regexp {rise_delay=4e-07} $with] [regexp {stop when v\(lock_a\) > 0.35} $with] \
+        [regexp {stop when|lock_late} $without]
+} -result {1 1 0}
+
 test start-file-reset {a start from reset writes only the ratio, RSS and the mid step} -body {
     ::model::preset_text [::model::resolve {start reset n 15 tm 1.6e-12 tf 50e-15}]
 } -result "mode reset\nndiv 15\nrss_en 1\nmidstep 256\n"
@@ -66,51 +73,15 @@ test ratio-range {N outside 14 to 18 is refused} -body {
     ::model::resolve {n 19}
 } -returnCodes error -match glob -result {*outside 14 to 18*}
 
-# Tone run again over longer periods: points around a crossing near 3.5 MHz, uncertain by u0 at 3 MHz
-# and u1 at 4 MHz
-proc crossing_points {u0 u1} {
-    return [list {2e6 2.0 0.1} [list 3e6 0.85 $u0] [list 4e6 0.6 $u1] {5e6 0.3 0.1}]
-}
+test linear-loop-figures {N = 16 on a 50 fs LSB moves fb 0.8 ps a cycle; Kp 1/8, Ki 1/64, three cycles} -body {
+    lassign [::model::linear_loop {n 16 scales {1 1 1 1 1.1 1 1 1}}] g kp ki latency fref
+    list [format %.4f [expr {$g * 1e12}]] $kp $ki $latency $fref
+} -result {0.8800 0.125 0.015625 3 250e6}
 
-proc crossing_share {points} {
-    set estimate [::measure::bandwidth_estimate $points]
-    return [expr {[dict get $estimate uncertainty] / [dict get $estimate bandwidth]}]
-}
-
-test lengthen-none {a crossing known within the limit runs nothing again} -body {
-    ::model::tone_to_lengthen [crossing_points 0.01 0.01] 0.10 3 9 3e6
-} -result {}
-
-test lengthen-worse-point {the point with the larger part runs again, in either order} -body {
-    list [::model::tone_to_lengthen [crossing_points 0.25 0.02] 0.10 3 9 3e6] \
-        [::model::tone_to_lengthen [crossing_points 0.02 0.15] 0.10 3 9 3e6] \
-        [expr {[crossing_share [crossing_points 0.25 0.02]] > 0.10}] \
-        [expr {[crossing_share [crossing_points 0.02 0.15]] > 0.10}]
-} -result {3e6 4e6 1 1}
-
-test lengthen-hopeless {a crossing that one longer tone cannot bring within the limit runs nothing again} -body {
-    list [::model::tone_to_lengthen [crossing_points 0.25 0.25] 0.10 3 9 3e6] \
-        [expr {[crossing_share [crossing_points 0.25 0.25]] > 0.10}]
-} -result {{} 1}
-
-test lengthen-lowest {a tone below the lowest allowed is not run again} -body {
-    ::model::tone_to_lengthen [crossing_points 0.25 0.02] 0.10 3 9 3.5e6
-} -result {}
-
-test lengthen-unbounded {a point too uncertain to propagate runs again where 27 periods bound it} -body {
-    list [::model::tone_to_lengthen [crossing_points 0.02 0.31] 0.10 3 27 3e6] \
-        [dict get [::measure::bandwidth_estimate [crossing_points 0.02 0.31]] uncertainty] \
-        [::model::tone_to_lengthen [crossing_points 0.25 0.31] 0.10 3 27 3e6] \
-        [::model::tone_to_lengthen [crossing_points 0.02 0.6] 0.10 3 27 3e6]
-} -result {4e6 Inf {} {}}
-
-test lengthen-no-crossing {points that never cross -3 dB run nothing again} -body {
-    ::model::tone_to_lengthen {{2e6 2.0 0.1} {3e6 0.9 0.1}} 0.10 3 9 3e6
-} -result {}
-
-test lengthen-garbled {a garbled point is an error} -body {
-    ::model::tone_to_lengthen {{2e6 2.0 0.1} {3e6 x 0.1}} 0.10 3 9 3e6
-} -returnCodes error -match glob -result {*not numeric*}
+test errors-nearest {each reference edge from settle to the last but one pairs with its nearest fb edge} -body {
+    set edges {ref {1e-9 5e-9 9e-9 13e-9 17e-9} fb {0.999e-9 5.002e-9 8.9e-9 13.004e-9 17.1e-9}}
+    lmap value [::model::errors $edges 1] {format %.1f [expr {$value * 1e12}]}
+} -result {2.0 -100.0 4.0}
 
 # A late start must pull the fine code down, an early one up, and the first edge must
 # show the preset error.

@@ -77,7 +77,8 @@ what misses or is not measured there is in `signoff/pending`.
 
 The PVT bank makes the range and the overlap hold at slow (1.40 to 5.59 GHz) and fast (2.39 to 10.15 GHz) as
 well (`doc/dco.md`). The model runs from reset through the real sequencer and locks at every N and both start
-phases at all three corners, at worst in 3.63 µs at each (`doc/model.md`). With the ring's measured noise in the
+phases at all three corners, at worst in 3.63 µs at each (`doc/model.md`). That worst figure is of the bench's own
+starts, DCO phases 0 and 0.5 against the reference; one other start, at slow and N = 18, locked in 3.90 µs. With the ring's measured noise in the
 model, three modulation periods a tone leave most of the six -3 dB frequencies (N = 14, 16, 18 at 2 and 4 ps)
 uncertain by more than 10%, so the bandwidth is withheld at every corner, although all six lie within 2.59 to
 4.11 MHz at every corner (`doc/notes/model-bandwidth-noise.md`). The jitter transfer peaks by 3 to 12 dB near

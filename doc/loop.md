@@ -30,15 +30,19 @@ sweep, so it adds no wall time.
 
 Every bench runs the whole analog core with the logic holding one code, the loop open (`calibrate`). The model
 bench holds the law's code for N = 16, the `loop` and `step` benches the code of the model's settled state. The
-run is 13 ns long:
+run is 10.65 ns long at N = 16 in the `loop` and `step` benches and 5.8 ns in the `model` bench, which needs the
+delays alone:
 
 - The mean period over exactly one reference cycle from 1.5 ns, when the ring has settled from its start at
   0.2 ns. The reference edges move single periods by a few tenths of a ps in a pattern that repeats every half
   cycle, so a window cut elsewhere is biased; over two cycles the mean moved by 0.3 and 0.7 fs at tt.
 - At 4.5 ns, after the code registers' clock of the reference edge at 1.6 ns and before that of the edge at
   5.6 ns, the bench drives the next empty row of the fine array from 0 to 1 instead of the logic. The period
-  over one reference cycle from 0.45 ns after the registers take the row gives the fine gain in place, an eighth
-  of the change (`fine_unit_in_place_fs`, and `fine_gain_in_place_ratio` against the local law's LSB).
+  over half a reference cycle from 0.45 ns after the registers take the row, a whole period of the pattern the
+  reference edges leave, gives the fine gain in place, an eighth of the change (`fine_unit_in_place_fs`, and
+  `fine_gain_in_place_ratio` against the local law's LSB). At tt it read 43.69 fs, as over a whole cycle. The
+  `model` bench flips the row at 1.0 ns instead, before the first register clock, and ends once that clock has
+  passed and a whole reference cycle from 1.5 ns holds its edges.
 - The block delays that every later model run takes (`block_figures`): `fb` after the output `clk_out0`
   (`fb_after_output_ps`, the model's `t_div` with its divider on ph0; the core's divider runs on ph1 through a
   lighter buffer, and `divider_delay_ps` is `fb` after its own clock `ph_d`), the registers' clock `rm_clk`
@@ -126,7 +130,7 @@ the step's decision, 6.6, 26.0 and 38.7% (`doc/notes/step-start-decisions.md`).
 ## Step bench
 
 The step bench repeats the loop bench's steps 1 to 3 and then runs at Kp 1 and Ki 1/8 LSB, written through the
-start file, for two reference cycles and 30 more after a 20 ps delay of every later reference edge. The model runs
+start file, for two reference cycles and 24 more after a 20 ps delay of every later reference edge. The model runs
 from the same state with the same gains and the same step. Both references are the same `refclk` source, which
 makes the step as a phase ramp between two edges. Both runs hold the logic at the handed-over state through the
 two cycles before the step and release it so that the decision at the step's edge is the first one it takes.
@@ -134,10 +138,13 @@ Near zero error a decision can go either way in either run, and every decision t
 integrators 1/8 LSB apart for the rest of the response, which shows as a constant slope of about 0.1 ps a cycle
 between the trajectories. In the CI run of a759f44, with the loop closed from the handover, the two runs took
 different decisions before the step, and `step_error_pct` read 6.6%, 26.0% and 38.7% at tt, slow and fast.
-`step_error_pct` is the largest difference between the two phase-error trajectories over the 30 cycles, as a
+`step_error_pct` is the largest difference between the two phase-error trajectories over the 24 cycles, as a
 share of the step, from `::measure::step_error`. At that gear each decision moves the phase by about 0.75 ps,
-so the 30 cycles show the loop's gain and sign well beyond its limit cycle, although the step is not fully
-corrected. A run whose error does not fall by the step at the step's cycle, within a quarter, is an error, and a
+and at tt the response crosses zero 17 cycles after the step and peaks 27 after it, so the 24 cycles take it
+through its crossing and into its overshoot, well beyond its limit cycle. In a recurrence of that loop
+(`tests/step_error.test`) a model with a 0.23 ps-a-cycle slope, half the fine gain or a fifth more gain reads
+over 20% in the window, and one decision flipped near the crossing reads 10.5 to 11.4%; a model one cycle slow
+reads 10.9%, a miss listed on `signoff/pending`. A run whose error does not fall by the step at the step's cycle, within a quarter, is an error, and a
 loop with no feedback, with the wrong sign or with half the gain reads well over 20% (`tests/measure.test`). The
 run writes `step_response.txt` with both trajectories.
 

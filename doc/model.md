@@ -199,9 +199,12 @@ fine LSB becomes the measured unit step and t0 moves so that the code the state 
 | `::measure::static_phase_error FB REF START STOP` | mean of fb minus the nearest reference edge over the reference edges in the window |
 | `::measure::spur_dbc EDGES N FREF START STOP` | reference spur from the phase deviation sampled once a DCO cycle, 20 log10(amplitude/2) at fref |
 | `::measure::transfer_estimate OUT REF N FREF FM START STOP ?KNOWN?` | ratio of output to reference edge displacement at FM, with the oscillator's own time error KNOWN taken out where given (H = (O - X) / (R - X) of the components at FM), and its standard uncertainty from the run's residual (below) |
-| `::measure::bandwidth_estimate POINTS` | -3 dB frequency of (frequency, gain, uncertainty) triples, the highest fall through -3 dB, interpolated in log frequency and dB, with the crossing's standard uncertainty and the two frequencies it lies between |
 | `::measure::least_margin VALUES LOW HIGH` | the value nearest either end of the range |
-| `::measure::peaking_db POINTS` | 20 log10 of the largest gain |
+| `::measure::spread ERRORS` | rms about the mean, with its standard uncertainty sigma sqrt((1 + 2 sum rho_k^2) / 2M), the autocorrelations rho_k summed from lag 1 to 20 or to the first negative one |
+| `::measure::tone_spread ERRORS TIMES FM` | the same for errors that carry a test tone at FM: a least-squares sinusoid and the rms s of what is left give sigma = sqrt(A^2/2 + s^2), uncertain through A and s, each with the correlations of the residual |
+| `::measure::linear_transfer SIGMA G KP KI LATENCY FREF F` | \|H\| of the bang-bang loop linearised at an error of spread SIGMA (below) |
+| `::measure::linear_bandwidth SPREADS G KP KI LATENCY FREF` | its highest -3 dB crossing and its peaking, SPREADS one value or (frequency, sigma) points interpolated in log f |
+| `::measure::linear_estimate SPREADS U G U_G KP KI LATENCY FREF` | the same with the bandwidth's standard uncertainty from those of the spreads and of G |
 | `::measure::lock_judgement COUNTS N ERRORS MODEL_ERRORS DECISIONS` | 1 when every cycle holds N DCO edges, the error stays within 15 ps, the decisions change sign twice or more, and the least-squares drift of the error less the model's over the last 20 cycles is under 1 ps; with each criterion's figure and the reasons it failed |
 
 A missing, empty or garbled file, a row without the column, or time running backwards is an error. A TIE,
@@ -211,42 +214,50 @@ The tests are in tests/measure.test.
 
 ## Closed-loop bandwidth
 
-The bandwidth is measured at N = 14, 16 and 18, from a settled start at the code where the sequencer settled,
-with the ring's white period jitter in the DCO. The reference carries a sinusoidal phase modulation of 2 or 4 ps
-peak, one tone a run, because several tones at once widen the error that the detector sees and lower its gain.
-The tones are 2 MHz, near the peak of the response, and 3 to 5.5 MHz in steps of 0.5 MHz, where it falls
-through -3 dB. A run settles for 100 reference cycles and is measured over the next three modulation periods.
+A bang-bang detector has no gain of its own: its decisions are ±1 whatever the error's size, so the loop's
+bandwidth depends on the spread of the error it sees. For an error of Gaussian spread sigma the detector's mean
+decision grows as sqrt(2/pi)/sigma per second of error near zero, and the loop linearised about it is
 
-Each transfer point is H = (O - X) / (R - X) as above, and its standard uncertainty comes from the run's own
-residual, the output displacement less the known wander and the fitted sinusoid. The residual's components at
-fm ± 1/T and fm ± 2/T (T the window, none below 1.5/T) give its level per quadrature next to fm. The reference is
-clean and X is known, so that level over |R - X| is the uncertainty of the gain. For white edge noise this is
-the least-squares uncertainty of the fit. In the loop the residual also holds the loop's response to the wander
-at the neighbouring frequencies, which is not an error of the point, so the figure errs high.
+    L(z) = Kbb g (Kp + Ki / (1 - z^-1)) z^-3 / (1 - z^-1),   H = L / (1 + L),   z = exp(j 2 pi f / fref)
 
-The -3 dB frequency is interpolated in log frequency and dB between the two points around the crossing, and its
-uncertainty is propagated from theirs, taken as independent. Points farther away do not enter, although a noisy
-point above the crossing could move it to another pair. When the uncertainty is over 10% of the value, the one
-of the two points with the larger part of it can run again over nine periods instead of three, if that is
-expected to bring the crossing within 10% (a point's uncertainty taken to fall as the square root of the
-periods). The bench allows this once, and only for a tone from 3 MHz up, because with both tones lengthened at
-every crossing that needed it the bench took 30.6 CPU minutes at fast against its 30 (commit 91ae626).
+with Kbb = sqrt(2/pi)/sigma, g = N tf the time that one fine LSB held for a reference cycle moves `fb`, tf the
+fine gain fitted on transistors at that N and corner (`local_fit`, codes 16, 32 and 48 around where the sequencer
+settled), the final gains Kp = 1/8 and Ki = 1/64 LSB, and three reference cycles from a decision to the `fb` error
+it moves (`::model::linear_loop`). `bandwidth_mhz` is the highest frequency where |H| falls through 1/sqrt(2), found
+by a scan of 100 points a decade from 10 kHz to fref/2 and bisection, and `peaking_db` the largest |H|.
 
-A bang-bang detector's gain falls as the spread of its input error grows. The loop's own error is about 1.7 ps
-rms at N = 16 tt and the tone adds 1 to 2 ps rms, so the two amplitudes give different bandwidths by nature.
-Their difference (`bandwidth_amplitude_difference_n*_pct`) is printed but gates nothing. `bandwidth_mhz` is the
-one of the six values with the least margin to 2 and 5 MHz, and it is printed only when all six crossings are
-found and each is known within 10%. Otherwise the bench prints a line naming the ones that are not.
-`peaking_n*_db` is the largest transfer over the tones of both amplitudes at each N, and `peaking_db` the
-largest over N.
+sigma is measured in the model at N = 14, 16 and 18, started in lock at the code where the sequencer settled
+from reset, with the ring's white period jitter in the DCO. The reference carries a sinusoidal phase modulation of 2 or 4 ps,
+one tone a run at 1.5 to 5.5 MHz in steps of 0.5 MHz; a run settles for 100 reference cycles and is read over the
+next three modulation periods. Each run gives sigma at its own frequency, and |H| at f is taken at the sigma
+interpolated in log f between the runs, so each amplitude gets its own bandwidth. The tone's part of the error is
+fitted as a sinusoid over whole periods and the rest's rms taken apart (`::measure::tone_spread`), because the
+tone is not random: over three periods its share of sigma is known far better than the correlation of a
+sinusoid makes the plain rms appear.
+
+The bandwidth's standard uncertainty comes from the measured quantities alone: each run's sigma and the fine
+gain, whose uncertainty is half the difference of its one-sided slopes, 16 to 32 and 32 to 48
+(`::dco::fine_gain_uncertainty`). They enter by central differences of the bandwidth, 1% either side, added in
+quadrature. `bandwidth_mhz` is the one of the six values with the least margin to 2 and 5 MHz, printed only when
+each is known within 10%; otherwise the bench prints a line naming those that are not.
+
+Each tone run also gives its own transfer point, H = (O - X) / (R - X) with the DCO's wander X taken out and the
+standard uncertainty from the run's residual (the components at fm ± 1/T and fm ± 2/T, T the window). The bench
+prints the points beside the linearised |H| at their frequencies, and they gate nothing: over three periods with
+the ring's noise present a point is uncertain by 0.05 to 1.1 of transfer, and one seed measures the loop of its
+own noise, which moves a point by more than that.
+
+A run with no tone, 400 cycles after the same settling, gives the loop's own spread and the bandwidth in use.
+Without a tone the detector sees a narrower error, so the bandwidth in use lies above the 2 ps reading.
 
 | Figure | Meaning |
 |---|---|
-| `model_bandwidth_n*_*ps_mhz` | -3 dB frequency at each N and amplitude |
+| `model_bandwidth_n*_*ps_mhz` | -3 dB frequency of the linearised loop at each N and amplitude |
 | `model_bandwidth_n*_*ps_uncertainty_pct` | its standard uncertainty, as a share of itself |
-| `bandwidth_amplitude_difference_n*_pct` | difference of the 4 ps value from the 2 ps value, for information |
-| `bandwidth_mhz` | the one of the six with the least margin to 2 and 5 MHz |
-| `peaking_n*_db`, `peaking_db` | largest transfer at each N, and over N |
+| `peaking_n*_*ps_db` | largest \|H\| of that linearised loop |
+| `bandwidth_mhz`, `peaking_db` | the one of the six with the least margin to 2 and 5 MHz; the largest peaking |
+| `spread_n*_ps`, `bandwidth_in_use_n*_mhz` | spread with no tone, and the bandwidth linearised at it, with its uncertainty |
+| `fine_gain_uncertainty_n*_pct` | the fine gain's uncertainty as a share of tf |
 
 ## Results
 
