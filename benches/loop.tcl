@@ -359,7 +359,7 @@ proc held_period {params state} {
 # buffers included), and the new row line after rm_clk.
 #
 # The model bench needs the delays alone, so its run flips the row before the first register clock and ends
-# once that clock has passed and a whole reference cycle holds an fb edge.
+# once that clock has passed and the divider's first edge after its start state has come.
 set calibration_ref 1.6e-9
 set calibration_start 1.5e-9
 set flip_at 4.5e-9
@@ -377,7 +377,9 @@ proc calibrate {folder settings state law {delays_only 0}} {
     if {$delays_only} {
         set flip [expr {$calibration_start - 0.5e-9}]
         set latest [expr {$calibration_ref + 9.0 / $n * $tref}]
-        set stop [expr {max($latest + 0.1e-9, $calibration_start + ($n + 1.2) / $n * $tref)}]
+        # the divider's first edge after its start state came at 5.6 ns at tt and slow and after 5.8 ns at fast,
+        # so the run holds one and a half reference cycles from calibration_start
+        set stop [expr {max($latest + 0.1e-9, $calibration_start + 1.5 * $tref + 0.3e-9)}]
     } else {
         set flip $flip_at
         set latest [expr {$calibration_ref + $tref + 9.0 / $n * $tref}]

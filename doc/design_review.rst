@@ -463,7 +463,7 @@ reader then checked the revised budgets against the specification and the limits
      - critical
      - Budgets at 1.4 simulated ns a CPU minute (dco 8, model 40, loop 75, step 90) and CI under 100 minutes there:
        the ``step`` window ends 24 cycles after the step (D2), the calibration in place takes 10.65 ns at N = 16
-       in the ``loop`` and ``step`` benches and 5.8 ns in the ``model`` bench, every transistor bench prints its
+       in the ``loop`` and ``step`` benches and 7.8 ns in the ``model`` bench, every transistor bench prints its
        deck's rate, and the CI table converts each bench's CPU minutes to 1.4 ns a CPU minute.
      - CI log's CPU table and rates; ``doc/notes/ci-time.md``.
    * - D2

@@ -30,7 +30,7 @@ sweep, so it adds no wall time.
 
 Every bench runs the whole analog core with the logic holding one code, the loop open (`calibrate`). The model
 bench holds the law's code for N = 16, the `loop` and `step` benches the code of the model's settled state. The
-run is 10.65 ns long at N = 16 in the `loop` and `step` benches and 5.8 ns in the `model` bench, which needs the
+run is 10.65 ns long at N = 16 in the `loop` and `step` benches and 7.8 ns in the `model` bench, which needs the
 delays alone:
 
 - The mean period over exactly one reference cycle from 1.5 ns, when the ring has settled from its start at
@@ -41,8 +41,9 @@ delays alone:
   over half a reference cycle from 0.45 ns after the registers take the row, a whole period of the pattern the
   reference edges leave, gives the fine gain in place, an eighth of the change (`fine_unit_in_place_fs`, and
   `fine_gain_in_place_ratio` against the local law's LSB). At tt it read 43.69 fs, as over a whole cycle. The
-  `model` bench flips the row at 1.0 ns instead, before the first register clock, and ends once that clock has
-  passed and a whole reference cycle from 1.5 ns holds its edges.
+  `model` bench flips the row at 1.0 ns instead, before the first register clock, and ends one and a half
+  reference cycles after 1.5 ns, past the divider's first edge after its start state (5.6 ns at tt and slow,
+  after 5.8 ns at fast).
 - The block delays that every later model run takes (`block_figures`): `fb` after the output `clk_out0`
   (`fb_after_output_ps`, the model's `t_div` with its divider on ph0; the core's divider runs on ph1 through a
   lighter buffer, and `divider_delay_ps` is `fb` after its own clock `ph_d`), the registers' clock `rm_clk`

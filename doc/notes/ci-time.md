@@ -1,8 +1,17 @@
 # CI time
 
-CI must stay well under 90 minutes on 8 cores, and the bench budgets a corner are dco 10, model 30, loop 60 and
-step 65 CPU minutes. The clean-clone CI run of commit 5807048 took 127.5 minutes, with 784 CPU minutes of
-benches: step 92 to 99 a corner, loop 72 to 80 and model 50 to 53.
+CI runs on whichever host it gets, and hosts differ 2.7 times in speed, so the budgets are set at the slower
+host's rate of 1.4 simulated ns of the whole transistor deck a CPU minute: CI under 100 minutes there (the limit
+is 120), and a corner's benches within dco 8, model 40, loop 75 and step 90 CPU minutes. The CI table
+(`scripts/cpu_table.tcl`, printed by `make check`) converts each bench's CPU minutes by the median of the deck
+rates the `loop`, `step` and `model` benches print (`rate_ns_per_cpu_min`, `calibration_rate_ns_per_cpu_min`).
+The `dco` bench prints its CPU minutes but no deck rate, because its sweep decks hold the ring alone, and the
+block benches are plain decks that the sign-off runs and print neither; the table counts their wall minutes.
+
+The clean-clone CI run of commit 5807048 took 127.5 minutes, with 784 CPU minutes of benches: step 92 to 99 a
+corner, loop 72 to 80 and model 50 to 53. That of 24cb4a5, on the slower host (1.46 to 1.51 ns a CPU minute),
+took 115 minutes with 838 CPU minutes of benches: step 104 to 112, loop 71 to 78 and model 44 to 49 a corner; the
+step's 133.8 ns transistor run alone took about 92 minutes on one thread.
 
 ## Where the time goes
 
@@ -37,6 +46,11 @@ The figures below are from runs with four to eight others going, as in CI.
 | Unit tests beside the sign-off | about 6 minutes off the wall time | none | yes |
 | 1 ps steps to 120 ps past both reference edges, measured again with the step runs held until the step (commit 80d60fe with the window changed, one bench a corner, outside CI) | transistor CPU 8.5 to 11.6% lower than in the CI run of 80d60fe, which ran under more load | `step` 6.1, 6.9 and 9.5% at tt, slow and fast (5.9, 9.6 and 13.1%); `loop` at tt locked 1, TIE 1.20 (1.20), static phase error 0.18 (0.15), drift -0.48 (-0.02) ps | not yet: the `loop` bench at slow and fast has not run with it |
 | `loop` runs at a lower priority than `step` | the `step` runs' sweeps and calibrations, about 10 of their first minutes, share the cores with fewer runs | none | yes |
+| `step` compares 24 cycles after the step, not 30: the response crosses zero 17 cycles after it at tt and peaks 27 after | 24 ns of transistor run, 109.8 ns in place of 133.8 | `step` at tt 0.94% (1.1%), commit 7b305e8 outside CI | yes |
+| Calibration in place: the period after the flipped row over half a reference cycle, the register clock bounded at 9/N of a cycle | 10.65 ns at N = 16, not 13.15 | fine unit in place 43.69 fs at tt as before; `loop` at tt locked 1, TIE 1.133 (0.99), static phase error 0.157 (0.14) ps, commit 7b305e8 outside CI | yes |
+| The `model` bench's calibration takes the delays alone: the row flips before the first register clock | 7.8 ns, not 13.15 (5.8 ns left the divider's first edge out of the run at fast, commit 7b305e8) | at tt `fb` 40.37 ps after the output, `rm_clk` 62.33 and the registers 67.22 ps, against 40.35, 56.42 and 66.95 in the `loop` bench, which holds another code (`rm_clk` read 5 to 8 ps later in the `model` bench before as well) | yes |
+| Runs from reset end 100 cycles after lock first rises, not at 5 us | about a quarter of their cycles | lock times and settled codes as before at tt | yes |
+| Tones every 0.5 MHz from 1.5 to 5.5 MHz and a run with no tone for the linearised bandwidth | about 2.4 CPU minutes more a corner here | the bandwidth is the linearised loop's (`doc/model.md`) | yes |
 
 ## Result
 
