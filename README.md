@@ -49,7 +49,7 @@ with its cases is in `doc/design_review.rst`.
 ## Results
 
 Figures at the typical corner (tt, 0.70 V, 25 °C, `wire_scale` = 1) from one whole `signoff run` of `.ci/run` on a
-clean clone of commit 06d6354. The same run covers slow and fast; the block documents hold their corner tables, and
+clean clone of commit 6e5112c. The same run covers slow and fast; the block documents hold their corner tables, and
 what misses or is not measured there is in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
@@ -59,13 +59,13 @@ what misses or is not measured there is in `signoff/pending`.
 | Band overlap, least adjacent pair | 20% or more | 36.8% | `dco` bench, tt, transistors |
 | Fine LSB at 4 GHz, setting 3 | set from the bandwidth with noise | 0.70 MHz | `dco` bench, tt, transistors |
 | Lock time from reset, worst of N = 14 to 18 and two start phases | 5 µs or less | 3.63 µs | `model` bench, tt, model |
-| Loop bandwidth, N = 14, 16, 18 | 2 to 5 MHz | not printed: most of the six -3 dB frequencies are uncertain by over 10%; they lie within 2.60 to 4.11 MHz, with 9.1 dB of peaking | `model` bench, tt, model with the ring's 99 fs period jitter |
+| Loop bandwidth, N = 14, 16, 18 at 2 and 4 ps | 2 to 5 MHz | not printed: three of the six are uncertain by over 10% (11.5 to 27.3%); the six lie within 2.23 to 4.03 MHz, with 15.1 dB of peaking | `model` bench, tt, loop linearised at the error spread of model runs with the ring's 99 fs period jitter |
 | DCO period jitter, N = 16 | (sets the model's noise) | 99 fs, -90.7 dBc/Hz at 1 MHz | `model` bench, tt, transistors (.noise and impulse sensitivity) |
 | Reference spur, RSS on | -35 dBc or lower | not printed: the DCO's disturbances are not in the model | `model` bench |
 | Loop holds lock on transistors, started in lock | 1 | 1 | `loop` bench, tt, transistors with the logic's RTL |
-| TIE, last 20 cycles, peak-to-peak | 12 ps or less | 0.99 ps | `loop` bench, tt, transistors |
-| Static phase error | 10 ps or less | 0.14 ps | `loop` bench, tt, transistors |
-| Model against transistors, 20 ps reference step | 20% or less | 1.1% | `step` bench, tt, transistors and model |
+| TIE, last 20 cycles, peak-to-peak | 12 ps or less | 1.13 ps | `loop` bench, tt, transistors |
+| Static phase error | 10 ps or less | 0.16 ps | `loop` bench, tt, transistors |
+| Model against transistors, 20 ps reference step | 20% or less | 0.9% | `step` bench, tt, transistors and model |
 | Power of the analog core | 12 mW or less | 0.98 mW | `loop` bench, tt, transistors |
 | Logic bench cases | no failure | 14 of 14 pass, with the ring's 126 fs of period jitter | `logic` bench, Verilator |
 | Unknown outputs after reset | 0 | 0 | `logic` bench, Icarus |
@@ -78,21 +78,26 @@ what misses or is not measured there is in `signoff/pending`.
 The PVT bank makes the range and the overlap hold at slow (1.40 to 5.59 GHz) and fast (2.39 to 10.15 GHz) as
 well (`doc/dco.md`). The model runs from reset through the real sequencer and locks at every N and both start
 phases at all three corners, at worst in 3.63 µs at each (`doc/model.md`). That worst figure is of the bench's own
-starts, DCO phases 0 and 0.5 against the reference; one other start, at slow and N = 18, locked in 3.90 µs. With the ring's measured noise in the
-model, three modulation periods a tone leave most of the six -3 dB frequencies (N = 14, 16, 18 at 2 and 4 ps)
-uncertain by more than 10%, so the bandwidth is withheld at every corner, although all six lie within 2.59 to
-4.11 MHz at every corner (`doc/notes/model-bandwidth-noise.md`). The jitter transfer peaks by 3 to 12 dB near
-2 MHz, because the final gains put the integral path's zero near 5 MHz, above the crossover, and the loop has
-three cycles of latency, which leave 17 to 22 degrees of phase margin.
+starts, DCO phases 0 and 0.5 against the reference; one other start, at slow and N = 18, locked in 3.90 µs.
+
+The bandwidth is that of the loop linearised at the spread of the error the detector sees, with the fine gain
+fitted on transistors at each N and corner, the final gains and three cycles of latency (`doc/model.md`). With the
+ring's measured noise in the model, the spread of a run with a 2 or 4 ps test tone is not known within 10% at some
+N of every corner, so `bandwidth_mhz` is withheld; the six values lie within 2.23 to 4.03 MHz at tt, 2.27 to 3.30
+at slow and 2.37 to 4.01 at fast (`doc/notes/model-bandwidth-noise.md`). Without a test tone the detector sees a
+narrower error, and the bandwidth in use is 3.9 to 4.9 MHz at tt and slow but 5.5 to 6.8 MHz at fast, above the
+specification's 5 MHz. The linearised loop peaks by 10 to 16 dB near 2 MHz, because the final gains put the
+integral path's zero near 5 MHz, above the crossover, and the three cycles of latency leave little phase margin;
+no fine LSB brings the peak under about 7 dB.
 
 Every model run takes what the bench measured on transistors at its corner in the same run: the DCO law, the
 detector's offset, and the delays of `fb`, the registers' clock and the code lines from a run of the whole core
 holding one code (`doc/model.md`). The transistor loop runs with paced time steps around the reference edges and
 a 2 ps step (`doc/notes/loop-time-step.md`), from the model's settled state at the law matched to the period and
-the fine gain in place, so both runs start with the same integrator. It holds lock at tt, slow and fast, with 0.99,
-1.62 and 1.82 ps of TIE and static phase errors of 0.14, 1.08 and 0.19 ps, most of them the detector's offset
-(`doc/loop.md`). After a 20 ps reference step the transistor loop follows the model within 1.1%, 0.8% and 1.3%
-at tt, slow and fast (`doc/notes/step-start-decisions.md`). The logic holds lock under the ring's measured jitter
+the fine gain in place, so both runs start with the same integrator. It holds lock at tt, slow and fast, with 1.13,
+1.22 and 1.91 ps of TIE and static phase errors of 0.16, 1.18 and 0.15 ps, most of them the detector's offset
+(`doc/loop.md`). After a 20 ps reference step the transistor loop follows the model within 0.9%, 1.5% and 1.3%
+at tt, slow and fast over the 24 cycles after the step (`doc/notes/step-start-decisions.md`). The logic holds lock under the ring's measured jitter
 and still drops it on a stuck detector or a DCO step (`doc/notes/logic-noise-lock-loss.md`).
 
 With every wire load doubled, which stands in for layout, every row met here is still met (`doc/wire-doubling.md`).
@@ -103,8 +108,8 @@ The `step` figure rises to 2.7, 7.6 and 5.2%.
 ## Running
 
 The typical-corner loop bench, which shows its log and progress while it runs and draws the lock-transient plot
-`doc/plots/lock_transient.png` from its run (the plot in the repository is from the tt `loop` run of commit
-e225722, whose transistor loop and figures are those of the CI run of 06d6354):
+`doc/plots/lock_transient.png` from its run (the plot in the repository is from the tt `loop` run of the
+clean-clone CI run of commit 6e5112c):
 
     make loop
 

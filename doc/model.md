@@ -261,13 +261,13 @@ Without a tone the detector sees a narrower error, so the bandwidth in use lies 
 
 ## Results
 
-Figures of the `model` bench from the `.ci/run` on a clean clone of commit 06d6354, model with the DCO law fitted
+Figures of the `model` bench from the `.ci/run` on a clean clone of commit 6e5112c, model with the DCO law fitted
 at each corner and the detector's offset and block delays measured there, RSS on. The runs from reset are
 noiseless; the bandwidth runs carry the white period jitter measured on the transistor ring at the same corner in
 the same run, seed 1. Lock times run from reset to the first rise of `lock`, over N = 14 to 18 and two DCO start
-phases. The bandwidths are at the code where the sequencer settled, with the DCO's own wander taken out of each
-transfer point, and each is followed by its uncertainty ("unbounded" where a point around the crossing is
-uncertain by over half its gain).
+phases. The bandwidths are those of the loop linearised at the error spread of each tone run, at the code where
+the sequencer settled, each followed by its standard uncertainty; the bandwidth in use is linearised at the spread
+of 400 cycles with no tone.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -276,25 +276,26 @@ uncertain by over half its gain).
 | DCO phase noise at 1 MHz, 4 GHz | -90.7 dBc/Hz | -89.3 dBc/Hz | -91.9 dBc/Hz |
 | DCO flicker corner | 338 kHz | 177 kHz | 577 kHz |
 | kick nonlinearity | 0.6% | 0.3% | 1.6% |
-| fine LSB N = 14 / 16 / 18 | 0.61 / 0.70 / 0.79 MHz | 0.55 / 0.65 / 0.75 MHz | 0.74 / 0.81 / 0.88 MHz |
-| bandwidth N = 14, 2 ps | 3.61 MHz, unbounded | 3.55 MHz, unbounded | 3.38 MHz, unbounded |
-| bandwidth N = 14, 4 ps | 3.59 MHz, 3.3% | 2.83 MHz, 21.2% | 3.54 MHz, 8.3% |
-| bandwidth N = 16, 2 ps | 3.54 MHz, unbounded | 3.57 MHz, unbounded | 4.02 MHz, unbounded |
-| bandwidth N = 16, 4 ps | 2.87 MHz, unbounded | 2.79 MHz, unbounded | 2.80 MHz, 8.6% |
-| bandwidth N = 18, 2 ps | 4.11 MHz, unbounded | 3.18 MHz, unbounded | 4.06 MHz, unbounded |
-| bandwidth N = 18, 4 ps | 2.60 MHz, unbounded | 2.59 MHz, unbounded | 2.80 MHz, 10.4% |
-| peaking N = 14 / 16 / 18 | 8.8 / 9.1 / 6.8 dB | 2.9 / 11.7 / 8.0 dB | 11.5 / 6.5 / 9.7 dB |
-| DCO noise CPU | 1.4 min | 1.1 min | 1.8 min |
-| bench CPU | 20.0 min | 19.4 min | 21.1 min |
+| fine LSB N = 14 / 16 / 18 | 0.61 / 0.70 / 0.79 MHz | 0.61 / 0.65 / 0.75 MHz | 0.74 / 0.81 / 0.88 MHz |
+| fine gain uncertainty N = 14 / 16 / 18 | 0.05 / 0.02 / 0.12% | 0.08 / 0.05 / 0.09% | 0.02 / 0.01 / 0.12% |
+| bandwidth N = 14, 2 ps | 2.96 MHz, 27.3% | 2.92 MHz, 16.3% | 3.60 MHz, 8.1% |
+| bandwidth N = 14, 4 ps | 2.38 MHz, 11.5% | 2.35 MHz, 11.2% | 3.06 MHz, 8.7% |
+| bandwidth N = 16, 2 ps | 3.48 MHz, 19.3% | 3.30 MHz, 22.5% | 3.78 MHz, 7.9% |
+| bandwidth N = 16, 4 ps | 2.23 MHz, 6.3% | 2.27 MHz, 6.1% | 2.37 MHz, 10.3% |
+| bandwidth N = 18, 2 ps | 4.03 MHz, 7.4% | 2.93 MHz, 8.0% | 4.01 MHz, 15.5% |
+| bandwidth N = 18, 4 ps | 2.54 MHz, 7.8% | 2.53 MHz, 5.4% | 2.54 MHz, 11.0% |
+| linearised peaking, largest | 15.1 dB | 15.8 dB | 14.5 dB |
+| spread with no tone N = 14 / 16 / 18 | 1.86 / 2.70 / 2.01 ps | 2.04 / 2.38 / 2.08 ps | 1.88 / 1.55 / 1.27 ps |
+| bandwidth in use N = 14 / 16 / 18 | 4.87 / 3.86 / 4.62 MHz | 4.60 / 3.99 / 4.40 MHz | 5.46 / 6.05 / 6.82 MHz |
+| DCO noise CPU | 1.6 min | 1.3 min | 2.0 min |
+| bench CPU | 22.8 min | 21.9 min | 23.8 min |
 
-`bandwidth_mhz` is withheld at every corner. Over three modulation periods the transfer points at 3 to 5.5 MHz
-are uncertain by 0.05 to 1.1, and one to three of the six crossings a corner are bounded at all, one of them
-(N = 18, 4 ps, fast) at 10.4%, just over the limit. One tone was run again over nine periods at slow (3 MHz,
-N = 18, 2 ps) and at fast (4 MHz, N = 16, 2 ps), and neither crossing came within 10%. The six values lie within
-2.59 to 4.11 MHz, and the peak near 2 MHz reaches 3 to 12 dB. doc/notes/model-bandwidth-noise.md gives the causes.
-The spur figures are withheld too: the model has no disturbance source at register clocking, so its only 250 MHz
-content is the small change of DCO frequency when the code steps within a reference cycle, which says nothing
-about the circuit's spur or about RSS.
+`bandwidth_mhz` is withheld at every corner: three of the six values a corner are uncertain by over 10%
+(doc/notes/model-bandwidth-noise.md gives the cause and the attempts). The bandwidth in use at fast is above
+5 MHz at every N: with no test tone the detector sees 1.3 to 1.9 ps of error there, and the fine LSB is 15% larger
+than at tt. The spur figures are withheld too: the model has no disturbance source at register clocking, so its
+only 250 MHz content is the small change of DCO frequency when the code steps within a reference cycle, which says
+nothing about the circuit's spur or about RSS.
 
 ## Block delays from the core
 
@@ -309,7 +310,7 @@ in place"), and every model run of the bench takes what it measures:
 | `tf` (`loop`, `step`) | the fine gain in place (`fine_unit_in_place_fs`), fs | 43.7 | 40.8 | 50.4 |
 | `bbpd_offset` | the `bbpd` bench's bisection (`bbpd_offset_ps`) | -0.077 | -0.916 | +0.167 |
 
-Delays in ps, `loop` bench, clean-clone CI run of commit 06d6354; the gain in place is within 0.3% of the local
+Delays in ps, `loop` bench, clean-clone CI run of commit 6e5112c (those of 06d6354 within 0.1 ps); the gain in place is within 0.3% of the local
 law's LSB at every corner (`fine_gain_in_place_ratio`). The `model` bench holds the law's code for N = 16, not the settled
 one, and reads `rm_clk` 5 to 8 ps later; what moves it was not measured. The core's divider runs on ph1
 through a lighter buffer than the output's, so its `fb` comes 9 ps after the ideal ph1 at tt; the model clocks its

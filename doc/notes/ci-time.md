@@ -55,30 +55,29 @@ The figures below are from runs with four to eight others going, as in CI.
 ## Result
 
 Clean-clone runs of the same benches, on the same 8 cores, show how much the host's speed moves the CPU
-minutes. The spec items of a `.ci/run` of commit a759f44 took 89.5 minutes (the CI run of commit 08b9f7d, which
-adds only the lower priorities, took 100.3 minutes in all), and the `.ci/run` of commit 80d60fe, whose step
-bench holds its runs until the step and whose model bench measures the bandwidth's uncertainty, took 45.9
-minutes in all. The transistor deck ran at 1.8 ns a CPU minute in the first and at 3.4 to 3.8 in the second.
-The `.ci/run` of commit 06d6354, which adds the detector's offset run and the core in place to every loop bench,
-took 48 minutes in all, with the transistor deck at 3.4 to 4.0 ns a CPU minute; that of 235bfcb, which adds only
-the doubled-wire generator and its tests, gave the same figures in 50 minutes with 356 minutes of benches and `step`
-at 43 to 48. CPU minutes a corner, where the
-block benches that print no CPU time count their wall minutes:
+minutes. The spec items of a `.ci/run` of commit a759f44 took 89.5 minutes with the transistor deck at 1.8 ns a CPU
+minute, that of 80d60fe 45.9 minutes in all at 3.4 to 3.8, that of 06d6354 48 minutes at 3.4 to 4.0, and that of
+24cb4a5 115 minutes at 1.46 to 1.51. CPU minutes a corner, where the block benches that print no CPU time count
+their wall minutes:
 
-| Bench | a759f44 tt / slow / fast | 80d60fe tt / slow / fast | 06d6354 tt / slow / fast | Budget |
-|---|---|---|---|---|
-| dco | 8.3 / 7.6 / 8.6 | 4.3 / 3.9 / 4.5 | 4.1 / 3.7 / 4.2 | 10 |
-| model | 27.7 / 25.8 / 29.6 | 16.4 / 15.1 / 17.6 | 20.0 / 19.4 / 21.1 | 30 |
-| loop | 54.7 / 51.4 / 56.5 | 28.8 / 27.0 / 29.8 | 31.0 / 29.0 / 32.2 | 60 |
-| step | 79.3 / 75.5 / 82.6 | 41.2 / 39.1 / 42.4 | 42.3 / 40.0 / 44.1 | 65 |
-| all benches | 593 | 312 | 333 | |
+| Bench | a759f44 tt / slow / fast | 06d6354 tt / slow / fast | 6e5112c tt / slow / fast | 6e5112c at 1.4 ns a CPU minute | Budget at 1.4 |
+|---|---|---|---|---|---|
+| dco | 8.3 / 7.6 / 8.6 | 4.1 / 3.7 / 4.2 | 5.0 / 4.6 / 5.1 | 10.3 / 9.4 / 10.5 | 8 |
+| model | 27.7 / 25.8 / 29.6 | 20.0 / 19.4 / 21.1 | 22.8 / 21.9 / 23.8 | 43.8 / 43.7 / 42.3 | 40 |
+| loop | 54.7 / 51.4 / 56.5 | 31.0 / 29.0 / 32.2 | 35.6 / 34.2 / 36.9 | 73.8 / 74.4 / 74.1 | 75 |
+| step | 79.3 / 75.5 / 82.6 | 42.3 / 40.0 / 44.1 | 44.1 / 41.5 / 45.5 | 92.4 / 94.3 / 93.3 | 90 |
+| all benches | 593 | 333 | 368 | 759 | |
 
-On the slower host the `step` bench is over its budget at every corner and sets CI's time: its transistor run
-at fast simulated 133.3 ns in 73.7 CPU minutes, after 8.9 CPU minutes of DCO sweeps, settling and calibration.
-At Kp 1 and Ki 1/8 LSB the response needs 32 compared cycles (128 ns), so the step fits 65 CPU minutes there
-only at about 2.4 ns a CPU minute. Shorter 1 ps windows were turned down because they moved the `step` figure
-by more than a tenth of its limit, but that figure then moved with the decisions taken before the step
-(`doc/notes/step-start-decisions.md`). With the runs held until the step the 120 ps windows move the tt
-figures by under a tenth of their limits (table above), but they take only about a tenth off the transistor
-runs, which does not bring the step under 65 on the slower host. `ci_time` stays on `signoff/pending` until
-the budgets hold on the slower host too.
+The `.ci/run` of commit 6e5112c, which has the step window of 24 cycles, the calibration of 10.65 ns (7.8 in the
+`model` bench), the runs from reset that end 100 cycles after lock and the linearised bandwidth's nine tones and run
+with no tone, took 54.6 minutes in all, "294 passed, 0 failed" and SIGNOFF OPEN with 17 of 25 spec items. The whole
+transistor deck ran at 2.88 ns a CPU minute (median of the printed rates; the `loop` and `step` runs 2.97 to 3.23,
+the calibrations 2.49 to 3.13). The CI table converts its 368 CPU minutes of benches to 759 at 1.4 ns a CPU minute,
+95 minutes on 8 cores, and its 54.5 minutes of sign-off to about 112. In the run of 7b305e8, the same benches but
+for the `model` bench's 5.8 ns calibration (which then failed at fast), the table read 740 and about 107.
+
+So CI does not yet come under 100 minutes at the slower rate. The `step` bench sets the wall time: its 120 ns of
+transistor deck (10.65 of calibration and 109.8 of run) take about 86 CPU minutes at 1.4 on one thread, after its
+DCO sweeps and the detector's offset, and it is over its budget of 90 by 2 to 4. The model bench came over its 40
+by 2 to 4 when its calibration grew to 7.8 ns and the nine tones replaced seven, and the dco bench is over its 8 by
+1.4 to 2.5; neither is on the longest path. `ci_time` stays on `signoff/pending` with these figures.

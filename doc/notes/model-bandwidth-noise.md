@@ -26,7 +26,8 @@ samples of that ringing, and both what the bench measures from it are uncertain:
    6.7 to 9.0%.
 4. The same with the tone fitted apart from the rest (`::measure::tone_spread`), so that only the random part
    counts as uncertain (`model` bench at tt, commit 7b305e8, outside CI): 27.3, 11.5 and 19.3% at the same three,
-   6.3 to 7.8% at the others. The tone is not what makes sigma uncertain.
+   6.3 to 7.8% at the others. The tone is not what makes sigma uncertain. In the clean-clone CI run of 6e5112c
+   three of the six stay over 10% at every corner: 11.2 to 22.5% at slow and 10.3 to 15.5% at fast.
 
 **Open.** The bench prints the six values with their uncertainties, the bandwidth in use and the linearised
 peaking, and `loop_bandwidth` stays on `signoff/pending` with them. Longer tone runs at 2 ps, or several seeds a
