@@ -76,6 +76,12 @@ the calibrations 2.49 to 3.13). The CI table converts its 368 CPU minutes of ben
 95 minutes on 8 cores, and its 54.5 minutes of sign-off to about 112. In the run of 7b305e8, the same benches but
 for the `model` bench's 5.8 ns calibration (which then failed at fast), the table read 740 and about 107.
 
+The calibration in place stays over 10 ns in the `loop` and `step` benches. Its first period ends at 5.5 ns, so the
+flipped row can be taken only at the register clock of the reference edge at 5.6 ns, which the RSS chain places up
+to 9/16 of a cycle later (7.85 ns at N = 16); the fine units' control nodes then need 0.45 ns and the second period
+half a reference cycle, which with 0.1 ns of margin ends the run at 10.65 ns. A run that read from the handed-over
+PRBS state which copy clocks the registers at that edge could end up to 1.75 ns earlier; that is not built.
+
 So CI does not yet come under 100 minutes at the slower rate. The `step` bench sets the wall time: its 120 ns of
 transistor deck (10.65 of calibration and 109.8 of run) take about 86 CPU minutes at 1.4 on one thread, after its
 DCO sweeps and the detector's offset, and it is over its budget of 90 by 2 to 4. The model bench came over its 40
