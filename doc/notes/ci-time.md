@@ -74,7 +74,10 @@ with no tone, took 54.6 minutes in all, "294 passed, 0 failed" and SIGNOFF OPEN 
 transistor deck ran at 2.88 ns a CPU minute (median of the printed rates; the `loop` and `step` runs 2.97 to 3.23,
 the calibrations 2.49 to 3.13). The CI table converts its 368 CPU minutes of benches to 759 at 1.4 ns a CPU minute,
 95 minutes on 8 cores, and its 54.5 minutes of sign-off to about 112. In the run of 7b305e8, the same benches but
-for the `model` bench's 5.8 ns calibration (which then failed at fast), the table read 740 and about 107.
+for the `model` bench's 5.8 ns calibration (which then failed at fast), the table read 740 and about 107. A second
+clean-clone run of the same code (1d1047f, which changes documents and pending reasons alone) gave the same figures
+in 54.8 minutes, and its table read 775 CPU minutes at 1.4 and about 115 minutes, with the deck at 2.93 ns a CPU
+minute: the `model` bench 47 to 48 and `loop` 75 to 76, so the conversion moves by about 5% from run to run.
 
 The calibration in place stays over 10 ns in the `loop` and `step` benches. Its first period ends at 5.5 ns, so the
 flipped row can be taken only at the register clock of the reference edge at 5.6 ns, which the RSS chain places up
