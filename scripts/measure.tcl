@@ -299,24 +299,27 @@ proc ::measure::lock_judgement {counts n errors model_errors decisions} {
 }
 
 # Least-squares fit of values = a cos(2 pi f t) + b sin(2 pi f t) + c + d (t - t0) / span, with t0
-# the first time. Returns the coefficients {a b c d} followed by t0 and span.
-proc ::measure::sine_terms {times values frequency} {
+# the first time; without drift the d term is left out. Returns the coefficients {a b c ?d?} followed by
+# t0 and span.
+proc ::measure::sine_terms {times values frequency {drift 1}} {
     if {[llength $times] != [llength $values] || [llength $times] < 5} {
         error "measure: sine fit needs five or more samples"
     }
     set t0 [lindex $times 0]
     set span [expr {[lindex $times end] - $t0}]
     if {$span <= 0} { error "measure: sine fit over no time" }
-    set matrix [lrepeat 4 [lrepeat 5 0.0]]
+    set terms [expr {$drift ? 4 : 3}]
+    set matrix [lrepeat $terms [lrepeat [expr {$terms + 1}] 0.0]]
     foreach t $times v $values {
         set angle [expr {2.0 * acos(-1) * $frequency * $t}]
-        set row [list [expr {cos($angle)}] [expr {sin($angle)}] 1.0 [expr {($t - $t0) / $span}]]
-        for {set i 0} {$i < 4} {incr i} {
+        set row [lrange [list [expr {cos($angle)}] [expr {sin($angle)}] 1.0 [expr {($t - $t0) / $span}]] \
+            0 [expr {$terms - 1}]]
+        for {set i 0} {$i < $terms} {incr i} {
             set ri [lindex $row $i]
-            for {set j 0} {$j < 4} {incr j} {
+            for {set j 0} {$j < $terms} {incr j} {
                 lset matrix $i $j [expr {[lindex $matrix $i $j] + $ri * [lindex $row $j]}]
             }
-            lset matrix $i 4 [expr {[lindex $matrix $i 4] + $ri * $v}]
+            lset matrix $i $terms [expr {[lindex $matrix $i $terms] + $ri * $v}]
         }
     }
     return [list {*}[solve $matrix] $t0 $span]
@@ -502,35 +505,9 @@ proc ::measure::tone_spread {errors times fm} {
     if {[llength $times] != $count} { error "measure: [llength $times] times for $count errors" }
     require_finite [list {*}$errors {*}$times $fm] "tone spread"
     if {!($fm > 0)} { error "measure: the tone frequency '$fm' is not above zero" }
+    lassign [sine_terms $times $errors $fm 0] cosine sine mean
     set w [expr {2.0 * acos(-1) * $fm}]
-    set t0 [lindex $times 0]
-    foreach name {11 12 13 22 23 33 1y 2y 3y} { set a($name) 0.0 }
-    foreach e $errors t $times {
-        set c [expr {cos($w * ($t - $t0))}]
-        set q [expr {sin($w * ($t - $t0))}]
-        set a(11) [expr {$a(11) + 1.0}]
-        set a(12) [expr {$a(12) + $c}]
-        set a(13) [expr {$a(13) + $q}]
-        set a(22) [expr {$a(22) + $c * $c}]
-        set a(23) [expr {$a(23) + $c * $q}]
-        set a(33) [expr {$a(33) + $q * $q}]
-        set a(1y) [expr {$a(1y) + $e}]
-        set a(2y) [expr {$a(2y) + $c * $e}]
-        set a(3y) [expr {$a(3y) + $q * $e}]
-    }
-    # Cramer's rule on the symmetric normal equations
-    set det [expr {$a(11) * ($a(22) * $a(33) - $a(23) ** 2) - $a(12) * ($a(12) * $a(33) - $a(23) * $a(13))
-        + $a(13) * ($a(12) * $a(23) - $a(22) * $a(13))}]
-    if {!(abs($det) > 1e-9 * $count ** 3)} { error "measure: the window does not resolve a tone at $fm Hz" }
-    set mean [expr {($a(1y) * ($a(22) * $a(33) - $a(23) ** 2) - $a(12) * ($a(2y) * $a(33) - $a(23) * $a(3y))
-        + $a(13) * ($a(2y) * $a(23) - $a(22) * $a(3y))) / $det}]
-    set cosine [expr {($a(11) * ($a(2y) * $a(33) - $a(23) * $a(3y)) - $a(1y) * ($a(12) * $a(33) - $a(23) * $a(13))
-        + $a(13) * ($a(12) * $a(3y) - $a(2y) * $a(13))) / $det}]
-    set sine [expr {($a(11) * ($a(22) * $a(3y) - $a(2y) * $a(23)) - $a(12) * ($a(12) * $a(3y) - $a(2y) * $a(13))
-        + $a(1y) * ($a(12) * $a(23) - $a(22) * $a(13))) / $det}]
-    set residual [lmap e $errors t $times {
-        expr {$e - $mean - $cosine * cos($w * ($t - $t0)) - $sine * sin($w * ($t - $t0))}
-    }]
+    set residual [lmap e $errors t $times {expr {$e - $mean - $cosine * cos($w * $t) - $sine * sin($w * $t)}}]
     set sum 0.0
     foreach value $residual { set sum [expr {$sum + $value * $value}] }
     if {$sum <= 0} { error "measure: nothing is left beside the tone" }
