@@ -445,16 +445,64 @@ proc ::measure::phase_spectrum {edges fout start stop highest {lowest 0}} {
 # Mean level, in dBc, of the eight bins of the phase spectrum either side of fref: the floor that a line at
 # fref must stand above to be told from the window's noise
 proc ::measure::spur_floor_dbc {edges n fref start stop} {
+    return [dict get [spur_line $edges $n $fref $start $stop] floor]
+}
+
+# The 250 MHz bin and the mean of the 16 bins beside it, from one spectrum. The bin counts as a line only
+# where it stands at least margin dB above that floor. Otherwise the spur is reported as the floor plus the
+# margin, the largest line that could hide there, so a raised floor raises the figure instead of hiding a
+# line. Returns bin, floor, line (1 or 0) and dbc, the line or its bound.
+proc ::measure::spur_line {edges n fref start stop {margin 10.0}} {
     set fout [expr {$n * $fref}]
     set count [llength [window $edges $start $stop]]
+    if {$count == 0} { error "measure: no edge in the spur window" }
     set step [expr {$fout / $count}]
     set spectrum [phase_spectrum $edges $fout $start $stop [expr {$fref + 8.5 * $step}] [expr {$fref - 8.5 * $step}]]
-    set powers [lmap pair $spectrum {
-        if {abs([lindex $pair 0] - $fref) < 0.5 * $step} continue
-        expr {10.0 ** ([lindex $pair 1] / 10.0)}
-    }]
+    set bin {}
+    set powers {}
+    foreach pair $spectrum {
+        lassign $pair f level
+        if {abs($f - $fref) < 0.5 * $step} {
+            set bin $level
+        } else {
+            lappend powers [expr {10.0 ** ($level / 10.0)}]
+        }
+    }
+    if {$bin eq ""} { error "measure: no bin at fref in the spur window" }
     if {[llength $powers] != 16} { error "measure: [llength $powers] bins beside fref, not 16" }
-    return [expr {10.0 * log10([tcl::mathop::+ {*}$powers] / 16.0)}]
+    set floor [expr {10.0 * log10([tcl::mathop::+ {*}$powers] / 16.0)}]
+    set line [expr {$bin >= $floor + $margin}]
+    return [dict create bin $bin floor $floor line $line dbc [expr {$line ? $bin : $floor + $margin}]]
+}
+
+# Worst spur of several spur_line results, keyed by N: the highest line or bound, and the N where it stands
+proc ::measure::worst_spur {spurs} {
+    if {[dict size $spurs] == 0} { error "measure: no spur to pick from" }
+    set worst {}
+    dict for {n spur} $spurs {
+        if {$worst eq "" || [dict get $spur dbc] > [dict get $worst dbc]} { set worst [dict replace $spur n $n] }
+    }
+    return $worst
+}
+
+# RSS reduction of the reference spur, RSS off less RSS on, from two spur_line results. It is a difference of
+# lines, so it is withheld, with its reason, where either run holds none.
+proc ::measure::rss_gain {off on} {
+    set missing {}
+    if {![dict get $off line]} { lappend missing "RSS off" }
+    if {![dict get $on line]} { lappend missing "RSS on" }
+    if {$missing ne ""} {
+        return [dict create gain {} reason "no line 10 dB above the bins beside it with [join $missing { or }]"]
+    }
+    return [dict create gain [expr {[dict get $off bin] - [dict get $on bin]}] reason {}]
+}
+
+# Two spur_line results agree with a line in both within tolerance dB, or a line in neither
+proc ::measure::spur_agreement {first second {tolerance 6.0}} {
+    set lines [expr {[dict get $first line] + [dict get $second line]}]
+    if {$lines == 0} { return 1 }
+    if {$lines == 1} { return 0 }
+    return [expr {abs([dict get $first bin] - [dict get $second bin]) <= $tolerance}]
 }
 
 # Value of a piecewise-linear function, points {time value} in time order, at time t

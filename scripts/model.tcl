@@ -607,6 +607,20 @@ proc ::model::figures {result {settle 100} {window 20}} {
         spur_dbc [::measure::spur_dbc [dict get $edges out] $n $fref $start $stop]]
 }
 
+# Reference spur of a run over cycles reference cycles after settle: spur_line of the output edges, with the
+# window's edges. A run that does not hold the whole window is refused.
+proc ::model::spur {result settle cycles} {
+    set edges [edges $result]
+    set refs [dict get $edges ref]
+    if {[llength $refs] < $settle + $cycles + 1} {
+        error "model: [llength $refs] reference edges, the spur window needs [expr {$settle + $cycles + 1}]"
+    }
+    set start [lindex $refs $settle]
+    set stop [lindex $refs [expr {$settle + $cycles}]]
+    set spur [::measure::spur_line [dict get $edges out] [dict get $result n] [dict get $result fref] $start $stop]
+    return [dict merge $spur [dict create start $start stop $stop out [dict get $edges out]]]
+}
+
 # The DCO's own edge time error in a run with jitter, as points {time error} at the ends of the hold
 # intervals of the wander source: each interval adds jitter times its held value
 proc ::model::wander_error {result} {

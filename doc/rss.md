@@ -134,3 +134,39 @@ frequency needs, which takes 20 to 78% off each.
 | `code_reg.sp` | 845, 426 of them the register | about 21 s at fast and fast-hot (383 s and 374 s for 18 ns) |
 | `prescale.sp` | about 250, seven prescalers | about 5 s at tt (38 s for 7.1 ns) |
 | `tspc_window.sp` | about 70, 48 short runs | 104 s in all at tt, 121 s at slow |
+
+## What RSS does to a line
+
+RSS moves the instant at which the code registers take a new code, so it can only spread a disturbance that is
+tied to that instant. Suppose every register clock moves the ring's phase by a small step s, for example through
+the clock's coupling into the ring or a supply dip. With the copy fixed, the steps come once a reference period and
+the loop's integrator takes them back over the cycle, so the output phase carries a sawtooth of period 1/fref and a
+line at 250 MHz of 20 log10(N fref s) dBc: -60 dBc for 0.25 ps at N = 16.
+
+With RSS on, cycle k clocks the registers on copy m(k), m(k) T later, where T = 1/(N fref) is the DCO period. The
+line at fref is the mean of the steps' phasors, so it keeps
+
+    |(1/8) sum over m = 0..7 of exp(-j 2 pi m / N)| = |sin(8 pi / N) / (8 sin(pi / N))|
+
+of its size, and the rest of the power moves into the PRBS's lines at fref ± k fref/127 and between them.
+
+| N | Line kept | Reduction |
+|---|---|---|
+| 14 | 0.548 | 5.23 dB |
+| 15 | 0.598 | 4.47 dB |
+| 16 | 0.641 | 3.87 dB |
+| 17 | 0.677 | 3.38 dB |
+| 18 | 0.709 | 2.99 dB |
+
+The PRBS gives copy 0 in 15 of its 127 states and every other copy in 16, which changes these by under 0.1 dB. A
+disturbance tied to the reference edges (the detector's clock, the reference buffer, the divider's restart on `c0`)
+happens at the same instant every cycle whatever copy is picked, so RSS leaves its line where it is.
+
+Eight copies one DCO period apart therefore cannot give the 10 dB of the specification's stretch row at any N. The
+copies would have to span the reference period evenly: N copies one DCO period apart sum to zero at every N, which
+leaves only the PRBS's uneven counts and the copies' spacing errors. Sixteen copies one period apart do not fit in
+a reference period at N = 14 or 15, so the copy count must follow N. That is later work.
+
+`tests/model_spur.test` checks the model against this. A 0.25 ps step at every register clock at N = 16 must give
+the sawtooth's line within 1 dB with RSS off and a reduction of 3.87 dB within 1 dB with RSS on, and the same step
+at the reference's rising edge must keep its line within 1 dB. The test ran at 3.57 dB for the register clock.
