@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
-# Input, one "key values" line each ('#' starts a comment): carrier HZ, fref HZ, band LOW HIGH, sigma S (error spread at the detector), dco_white W and dco_flicker NAME COEFFICIENT EXPONENT at dco_flicker_at HZ (rate of edge time error, 1/Hz), white NAME DENSITY SOURCE_TEXT (input-referred edge time, one-sided s^2/Hz, reference and divider needed), h F RE IM (closed-loop transfer, rising F).
+# Input, one "key values" line each ('#' starts a comment): carrier HZ, fref HZ, band LOW HIGH, peak_band LOW HIGH
+# (inside the band, where the DCO's share of variance is taken), sigma S (error spread at the detector), dco_white W
+# and dco_flicker NAME COEFFICIENT EXPONENT at dco_flicker_at HZ (rate of edge time error, 1/Hz), white NAME DENSITY
+# SOURCE_TEXT (input-referred edge time, one-sided s^2/Hz, reference and divider needed), h F RE IM (closed-loop
+# transfer, rising F).
 """Random jitter of the loop from its linearised transfer and the sources' noise.
 
 Usage: jitter.py INPUT TABLE. Prints "name = value" lines and "# " notes on stdout, and writes the output
-phase noise by source against offset to TABLE.
+phase noise by source against offset to TABLE, with the DCO's free-running phase noise last.
 """
 
 import math
@@ -16,8 +20,9 @@ class InputError(Exception):
     pass
 
 
-SINGLE = {"carrier": 1, "fref": 1, "band": 2, "sigma": 1, "dco_white": 1, "dco_flicker_at": 1}
+SINGLE = {"carrier": 1, "fref": 1, "band": 2, "sigma": 1, "dco_white": 1, "dco_flicker_at": 1, "peak_band": 2}
 NEEDED_WHITE = ("reference", "divider")
+TAKEN_NAMES = ("dco", "detector", "total", "free_running")
 
 
 def number(text, what):
@@ -71,7 +76,7 @@ def read_input(path):
                 if len(rest) < 3:
                     raise InputError("white takes a name, a density and the source of its value")
                 name = rest[0]
-                if not name.isidentifier() or name in ("dco", "detector") or name in white:
+                if not name.isidentifier() or name in TAKEN_NAMES or name in white:
                     raise InputError(f"white source name '{name}' is taken or not a plain name")
                 white[name] = (positive(rest[1], f"{name} density"), " ".join(rest[2:]))
             elif key == "h":
@@ -84,11 +89,15 @@ def read_input(path):
             raise InputError(f"{where}: {error}")
 
     for key in SINGLE:
-        if key not in values and (key != "dco_flicker_at" or flicker):
+        if key not in values and key not in ("dco_flicker_at", "peak_band"):
             raise InputError(f"{path}: no {key} line")
+    if flicker and "dco_flicker_at" not in values:
+        raise InputError(f"{path}: no dco_flicker_at line")
     for name in NEEDED_WHITE:
         if name not in white:
             raise InputError(f"{path}: no white {name} line")
+    if "peak_band" not in values:
+        raise InputError(f"{path}: no peak_band line")
     if len(points) < 2:
         raise InputError(f"{path}: {len(points)} transfer points, two or more are needed")
     frequencies = numpy.array([point[0] for point in points])
@@ -98,31 +107,42 @@ def read_input(path):
     fref = values["fref"][0]
     if not low < high:
         raise InputError(f"{path}: band {low:g} to {high:g} Hz is empty")
+    peak_low, peak_high = values["peak_band"]
+    if not peak_low < peak_high:
+        raise InputError(f"{path}: peak_band {peak_low:g} to {peak_high:g} Hz is empty")
+    if peak_low < low * (1 - 1e-9) or peak_high > high * (1 + 1e-9):
+        raise InputError(f"{path}: peak_band {peak_low:g} to {peak_high:g} Hz is not inside the band "
+                         f"{low:g} to {high:g} Hz")
     if high > fref / 2 * (1 + 1e-9):
         raise InputError(f"{path}: band reaches {high:g} Hz, past fref/2")
     if frequencies[0] > low * (1 + 1e-9) or frequencies[-1] < high * (1 - 1e-9):
         raise InputError(f"{path}: the transfer covers {frequencies[0]:g} to {frequencies[-1]:g} Hz, "
                          f"not the band {low:g} to {high:g} Hz")
     return {
-        "carrier": values["carrier"][0], "fref": fref, "band": (low, high), "sigma": values["sigma"][0],
+        "carrier": values["carrier"][0], "fref": fref, "band": (low, high),
+        "peak_band": (peak_low, peak_high), "sigma": values["sigma"][0],
         "dco_white": values["dco_white"][0], "flicker_at": values.get("dco_flicker_at", [1.0])[0],
         "flicker": flicker, "white": white, "frequencies": frequencies,
         "h": numpy.array([complex(point[1], point[2]) for point in points]),
     }
 
 
-def densities(data):
-    """One-sided density of the output edge time error by source (s^2/Hz) at the grid frequencies."""
+def free_running(data):
+    """One-sided density of the ring's edge time error without the loop (s^2/Hz). The rate of edge time
+    error integrates to edge time, so its density falls as 1/(2 pi f)^2."""
     f = data["frequencies"]
-    h2 = numpy.abs(data["h"]) ** 2
-    high_pass = numpy.abs(1 - data["h"]) ** 2
-
-    # DCO: the rate of edge time error integrates to edge time, so its density falls as 1/(2 pi f)^2 and
-    # the loop removes what it tracks
     rate = numpy.full_like(f, data["dco_white"])
     for _, coefficient, exponent in data["flicker"]:
         rate = rate + coefficient * (data["flicker_at"] / f) ** exponent
-    result = {"dco": rate / (2 * math.pi * f) ** 2 * high_pass}
+    return rate / (2 * math.pi * f) ** 2
+
+
+def densities(data):
+    """One-sided density of the output edge time error by source (s^2/Hz) at the grid frequencies."""
+    h2 = numpy.abs(data["h"]) ** 2
+
+    # DCO: the loop removes what it tracks and raises what it overshoots
+    result = {"dco": free_running(data) * numpy.abs(1 - data["h"]) ** 2}
 
     # Detector. The bang-bang detector is taken as its describing-function gain Kbb = sqrt(2/pi)/sigma for a
     # Gaussian error of spread sigma plus a quantisation error q uncorrelated with the error (Bussgang). Its
@@ -189,12 +209,16 @@ def main(argv):
         return 1
 
     names = list(by_source)
-    columns = [f] + [phase_noise_dbc(data["carrier"], sum(by_source.values()))]
-    columns += [phase_noise_dbc(data["carrier"], by_source[name]) for name in names]
+    carrier = data["carrier"]
+    ring = phase_noise_dbc(carrier, free_running(data))
+    columns = [f] + [phase_noise_dbc(carrier, sum(by_source.values()))]
+    columns += [phase_noise_dbc(carrier, by_source[name]) for name in names]
+    columns += [ring]
     try:
         with open(argv[2], "w") as handle:
-            handle.write("# output phase noise (dBc/Hz) by source from scripts/jitter.py; nan where a source is nil\n")
-            handle.write("# offset_hz total " + " ".join(names) + "\n")
+            handle.write("# output phase noise (dBc/Hz) by source from scripts/jitter.py, nan where a source is nil\n")
+            handle.write("# free_running is the ring without the loop and is not part of the total\n")
+            handle.write("# offset_hz total " + " ".join(names) + " free_running\n")
             for row in zip(*columns):
                 handle.write(" ".join(f"{value:.6g}" if numpy.isfinite(value) else "nan" for value in row) + "\n")
     except OSError as error:
@@ -206,9 +230,25 @@ def main(argv):
     print(f"# integrated from {low / 1e6:g} to {high / 1e6:g} MHz at a carrier of {data['carrier'] / 1e9:g} GHz")
     for name, (density, source) in data["white"].items():
         print(f"# {name}: white edge time density {density:.4g} s^2/Hz, {source}")
+    # DCO peaking: where the loop raises the ring's noise most, and the share of its variance there
+    peak_low, peak_high = data["peak_band"]
+    share = None
+    if squares["dco"] > 0:
+        inside = numpy.flatnonzero((f >= low) & (f <= high))
+        at = inside[numpy.argmax(numpy.abs(1 - data["h"][inside]))]
+        dco = phase_noise_dbc(carrier, by_source["dco"][at])
+        share = 100 * integral(f, by_source["dco"], peak_low, peak_high) / squares["dco"]
+        print(f"# DCO: the loop raises the ring's noise most at {f[at] / 1e6:.3g} MHz, by {dco - ring[at]:.1f} dB "
+              f"to {dco:.1f} dBc/Hz against {ring[at]:.1f} dBc/Hz free-running")
+        print(f"# DCO: {share:.1f}% of its in-loop variance from {low / 1e6:g} to {high / 1e6:g} MHz "
+              f"lies between {peak_low / 1e6:g} and {peak_high / 1e6:g} MHz")
+    else:
+        print(f"# DCO: no in-loop variance, so no share of it between {peak_low / 1e6:g} and {peak_high / 1e6:g} MHz")
     print(f"rj_ps = {math.sqrt(total) * 1e12:.6g}")
     for name in names:
         print(f"rj_{name}_ps = {math.sqrt(squares[name]) * 1e12:.6g}")
+    if share is not None:
+        print(f"rj_dco_peak_share_pct = {share:.6g}")
     return 0
 
 

@@ -3,7 +3,9 @@ package provide jitter 1.0
 
 namespace eval ::jitter {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable names {rj_ps rj_dco_ps rj_detector_ps rj_reference_ps rj_divider_ps}
+    variable names {rj_ps rj_dco_ps rj_detector_ps rj_reference_ps rj_divider_ps rj_dco_peak_share_pct}
+    # window around the loop's peak for the share of the DCO's variance
+    variable peak_band {2e6 5e6}
     # The reference is the user's part. We budget a white floor of -150 dBc/Hz at 250 MHz, what a crystal
     # oscillator at that frequency states far from the carrier, and take it as flat out to fref/2.
     variable reference_dbc -150.0
@@ -45,6 +47,7 @@ proc ::jitter::require {dict keys what} {
 # Writes the input file of jitter.py. noise is the dict of ::dco_noise::combine, loop holds g kp ki latency
 # fref sigma n (as ::model::linear_loop and the spread of ::model::bandwidth_in_use give them).
 proc ::jitter::write_input {file noise loop reference_dbc divider_jitter} {
+    variable peak_band
     require $noise {white flicker frequency} "DCO noise"
     require $loop {g kp ki latency fref sigma n} "loop"
     dict with loop {}
@@ -61,8 +64,8 @@ proc ::jitter::write_input {file noise loop reference_dbc divider_jitter} {
     set divider [expr {2.0 * $divider_jitter ** 2 / $fref}]
 
     set text "# jitter.py input written by ::jitter::write_input\n"
-    append text [format "carrier %.10g\nfref %.10g\nband %.10g %.10g\nsigma %.10g\n" \
-        $carrier $fref 1e6 [expr {$fref / 2.0}] $sigma]
+    append text [format "carrier %.10g\nfref %.10g\nband %.10g %.10g\npeak_band %.10g %.10g\nsigma %.10g\n" \
+        $carrier $fref 1e6 [expr {$fref / 2.0}] {*}$peak_band $sigma]
     append text [format "dco_white %.10g\ndco_flicker_at %.10g\n" [dict get $noise white] [dict get $noise frequency]]
     dict for {device term} [dict get $noise flicker] {
         lassign $term coefficient exponent
@@ -117,8 +120,47 @@ proc ::jitter::run {input table {expected {}}} {
     return [dict create figures $figures notes $notes cpu_s [expr {[lindex $times 0] + [lindex $times 1]}]]
 }
 
+# Reads the phase-noise table of jitter.py. Every column in needed must be in its "# offset_hz ..." header,
+# every row as wide as the header, offsets positive and rising, and every value a number or, in a source's
+# column, nan. Returns dict names (the header without offset_hz) and rows (lists of numbers or nan).
+proc ::jitter::read_table {table {needed {total dco free_running}}} {
+    if {[catch {open $table} handle]} { error "jitter: cannot read the phase-noise table $table" }
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set header [lsearch -inline -glob $lines "# offset_hz *"]
+    if {$header eq ""} { error "jitter: $table has no '# offset_hz' header" }
+    set names [lrange $header 2 end]
+    foreach name $needed {
+        if {$name ni $names} { error "jitter: $table has no $name column" }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} { error "jitter: $table names a column twice" }
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set rows {}
+    set last 0.0
+    foreach line $lines {
+        if {[string match "#*" $line]} continue
+        if {[llength $line] != [llength $names] + 1} {
+            error "jitter: $table: row of [llength $line] columns, not [expr {[llength $names] + 1}]: $line"
+        }
+        set offset [lindex $line 0]
+        if {![regexp $number $offset] || !($offset > $last)} {
+            error "jitter: $table: offset '$offset' is not a number above the one before"
+        }
+        set last $offset
+        foreach name $names value [lrange $line 1 end] {
+            if {![regexp $number $value] && !($value eq "nan" && $name ni {total free_running})} {
+                error "jitter: $table: $name '$value' at $offset Hz is not a number"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < 2} { error "jitter: $table holds [llength $rows] rows, two or more are needed" }
+    return [dict create names $names rows $rows]
+}
+
 # Random jitter from the DCO noise dict and the loop figures, in folder: writes jitter_input.txt, runs
-# jitter.py and returns dict rj (s), sources (s rms by source), notes, table (phase noise by source) and cpu_s.
+# jitter.py and returns dict rj (s), sources (s rms by source), dco_peak_share_pct (the share of the DCO's
+# in-loop variance in the peak band), notes, table (phase noise by source) and cpu_s.
 # Options -reference_dbc and -divider_jitter replace the stated reference floor and divider jitter.
 proc ::jitter::estimate {noise loop folder args} {
     variable reference_dbc
@@ -136,10 +178,13 @@ proc ::jitter::estimate {noise loop folder args} {
     write_input $input $noise $loop [dict get $options reference_dbc] [dict get $options divider_jitter]
     set result [run $input $table]
     if {![file exists $table]} { error "jitter: jitter.py wrote no $table" }
+    read_table $table
+    set figures [dict get $result figures]
     set sources {}
-    dict for {name value} [dict get $result figures] {
-        if {$name ne "rj_ps"} { dict set sources [string range $name 3 end-3] [expr {$value * 1e-12}] }
+    dict for {name value} $figures {
+        if {[regexp {^rj_(\w+)_ps$} $name -> source]} { dict set sources $source [expr {$value * 1e-12}] }
     }
-    return [dict create rj [expr {[dict get $result figures rj_ps] * 1e-12}] sources $sources \
+    return [dict create rj [expr {[dict get $figures rj_ps] * 1e-12}] sources $sources \
+        dco_peak_share_pct [dict get $figures rj_dco_peak_share_pct] \
         notes [dict get $result notes] table $table cpu_s [dict get $result cpu_s]]
 }

@@ -3,35 +3,33 @@
 
 lassign $argv table output title
 if {$table eq "" || $output eq ""} { error "usage: plot_jitter.tcl PHASE_NOISE_TABLE OUTPUT.png ?TITLE?" }
-if {![file readable $table]} { error "no phase-noise table $table" }
-
-# column names from the header, every row as wide as it
-set handle [open $table]
-set lines [split [string trim [read $handle]] \n]
-close $handle
-set header [lsearch -inline -glob $lines "# offset_hz *"]
-if {$header eq ""} { error "$table has no '# offset_hz' header" }
-set names [lrange $header 1 end]
-set rows 0
-foreach line $lines {
-    if {[string match "#*" $line]} continue
-    if {[llength $line] != [llength $names]} { error "$table: row of [llength $line] columns, not [llength $names]: $line" }
-    incr rows
-}
-if {$rows < 2} { error "$table holds no spectrum" }
+source [file join [file dirname [file normalize [info script]]] jitter.tcl]
+set read [::jitter::read_table $table]
+set names [dict get $read names]
 file mkdir [file dirname $output]
 
-set plots {}
-for {set column 2} {$column <= [llength $names]} {incr column} {
-    set name [lindex $names [expr {$column - 1}]]
-    set style [expr {$name eq "total" ? "lw 2.5 lc rgb 'black'" : "lw 1.5"}]
-    lappend plots "'$table' using 1:$column with lines $style title '$name'"
+# The total in black, each source in its own colour, and the free-running ring dashed in the DCO's colour.
+# The top of the frame sits 10 dB over the in-loop total so the ring's rise at low offsets leaves the frame.
+proc column {name} { expr {[lsearch -exact $::names $name] + 2} }
+set plots [list "'$table' using 1:[column total] with lines lw 2.5 lc rgb 'black' title 'total'"]
+set style 1
+foreach name $names {
+    if {$name in {total free_running}} continue
+    incr style
+    lappend plots "'$table' using 1:[column $name] with lines lw 1.5 lt $style title '$name'"
+    if {$name eq "dco"} {
+        lappend plots "'$table' using 1:[column free_running] with lines lw 1.5 lt $style dt 2 title 'dco, free-running'"
+    }
 }
+set top [tcl::mathfunc::max {*}[lmap row [dict get $read rows] {lindex $row [column total]-1}]]
+set top [expr {10 * ceil($top / 10.0) + 10}]
+
 set script [join [list \
     "set terminal pngcairo size 720,420 font ',10'" \
     "set output '$output'" \
     "set logscale x" \
     "set autoscale xfix" \
+    "set yrange \[*:$top\]" \
     "set format x '10^{%L}'" \
     "set xlabel 'offset from the carrier (Hz)'" \
     "set ylabel 'phase noise (dBc/Hz)'" \

@@ -31,7 +31,7 @@ proc log_grid {low high count} {
 proc input {name fields transfer {grid {}}} {
     global work
     if {$grid eq ""} { set grid [log_grid 1e5 125e6 50] }
-    set text "carrier 4e9\nfref 250e6\nband 1e6 125e6\n"
+    set text "carrier 4e9\nfref 250e6\nband 1e6 125e6\npeak_band 2e6 5e6\n"
     dict for {key value} $fields { append text "$key $value\n" }
     foreach f $grid { append text "h $f [join [{*}$transfer $f]]\n" }
     set file [file join $work $name.txt]
@@ -41,10 +41,13 @@ proc input {name fields transfer {grid {}}} {
     return $file
 }
 
-proc figures {file} {
+proc figures {file {names {}}} {
     global work
-    dict get [::jitter::run $file [file join $work [file rootname [file tail $file]]_pn.txt]] figures
+    dict get [::jitter::run $file [file join $work [file rootname [file tail $file]]_pn.txt] $names] figures
 }
+
+# With H = 1 the DCO has no in-loop variance and so no share of it
+set without_share {rj_ps rj_dco_ps rj_detector_ps rj_reference_ps rj_divider_ps}
 
 proc constant {re im f} { list $re $im }
 
@@ -72,7 +75,7 @@ test python-numpy {the interpreter runs and imports NumPy; one without NumPy or 
 } -result {1 1 1 1}
 
 test white-h-one {H = 1: each white source integrates to D x 124 MHz, the detector to 2 sigma^2 (pi/2 - 1) / fref, the DCO to nothing} -body {
-    set figures [figures [input white_h_one $white_fields {constant 1.0 0.0}]]
+    set figures [figures [input white_h_one $white_fields {constant 1.0 0.0}] $without_share]
     set detector [detector_density 2e-12]
     list [relative [dict get $figures rj_reference_ps] [white_integral 3e-34] 0.02] \
         [relative [dict get $figures rj_divider_ps] [white_integral 1e-35] 0.02] \
@@ -109,7 +112,7 @@ test transfer-shaping {the white sources go through |H|^2, the DCO through |1 - 
 test band-between-points {band ends between the grid points of a coarse grid: the integrals still hold} -body {
     set grid [log_grid 0.7e6 125e6 5]
     set zero [figures [input coarse_zero $white_fields {constant 0.0 0.0} $grid]]
-    set one [figures [input coarse_one $white_fields {constant 1.0 0.0} $grid]]
+    set one [figures [input coarse_one $white_fields {constant 1.0 0.0} $grid] $without_share]
     list [relative [dict get $zero rj_dco_ps] [rate_integral 1e-16] 0.02] \
         [relative [dict get $one rj_reference_ps] [white_integral 3e-34] 0.02]
 } -result {ok ok}
@@ -185,7 +188,7 @@ test garbled-number {a garbled density or transfer value fails naming its line} 
         [string match "*line 10: Re H 'nan' is not finite*" $two]
 } -result {1 1 1 1}
 
-test refused-inputs {unknown key, falling frequencies, a band past the grid or past fref/2, a zero density} -body {
+test refused-inputs {unknown key, falling frequencies, a band past the grid or past fref/2, a zero density, a peak band missing, empty or outside the band, a taken name} -body {
     set good [input refusals_base $white_fields {constant 0.5 0.0}]
     set handle [open $good]
     set text [read $handle]
@@ -197,6 +200,11 @@ test refused-inputs {unknown key, falling frequencies, a band past the grid or p
         uncovered "band 1e6 125e6" "band 5e4 125e6" "*not the band*"
         nyquist "band 1e6 125e6" "band 1e6 130e6" "*past fref/2*"
         zero "dco_white 1e-16" "dco_white 0" "*dco_white '0' is not above zero*"
+        no_peak "peak_band 2e6 5e6\n" "" "*no peak_band line*"
+        empty_peak "peak_band 2e6 5e6" "peak_band 5e6 2e6" "*peak_band 5e+06 to 2e+06 Hz is empty*"
+        peak_below "peak_band 2e6 5e6" "peak_band 0.5e6 5e6" "*peak_band 500000 to 5e+06 Hz is not inside the band*"
+        peak_above "peak_band 2e6 5e6" "peak_band 2e6 130e6" "*peak_band 2e+06 to 1.3e+08 Hz is not inside the band*"
+        taken "white divider" "white free_running" "*white source name 'free_running' is taken*"
     } {
         set file [file join $work refusal_$name.txt]
         set handle [open $file w]
@@ -205,29 +213,31 @@ test refused-inputs {unknown key, falling frequencies, a band past the grid or p
         lappend result [catch {figures $file} got] [string match $message $got]
     }
     set result
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test printed-lines {a figure the reader does not expect, or one it expects and does not get, fails} -body {
     set file [input printed $white_fields {constant 0.5 0.0}]
     set table [file join $work printed_pn.txt]
     list [catch {::jitter::run $file $table {rj_ps rj_dco_ps rj_detector_ps rj_reference_ps}} one] \
         [string match "*not read: 'rj_divider_ps = *" $one] \
-        [catch {::jitter::run $file $table {rj_ps rj_dco_ps rj_detector_ps rj_reference_ps rj_divider_ps rj_spur_ps}} two] \
+        [catch {::jitter::run $file $table {rj_ps rj_dco_ps rj_detector_ps rj_reference_ps rj_divider_ps rj_dco_peak_share_pct rj_spur_ps}} two] \
         [string match "*printed no rj_spur_ps*" $two]
 } -result {1 1 1 1}
 
-test table {the phase-noise table: a header naming the sources, the white level at H = 1 in dBc/Hz at 4 GHz} -body {
+test table {the phase-noise table: a header naming the sources and the free-running ring, the white level at H = 1 in dBc/Hz at 4 GHz} -body {
     set file [input table $white_fields {constant 1.0 0.0}]
     set table [file join $work table_pn.txt]
-    ::jitter::run $file $table
+    ::jitter::run $file $table $without_share
     set handle [open $table]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    # L = (2 pi f0)^2 S / 2 for the reference alone
+    # L = (2 pi f0)^2 S / 2 for the reference alone, and for the ring W / (4 pi^2 f^2) at 100 kHz
     set level [expr {10 * log10((2 * $pi * 4e9) ** 2 * 3e-34 / 2)}]
-    list [lindex $lines 1] [llength [lindex $lines 2]] [lindex $lines 2 2] \
-        [expr {abs([lindex $lines 2 4] - $level) < 1e-3}]
-} -result {{# offset_hz total dco detector reference divider} 6 nan 1}
+    set ring [expr {10 * log10((2 * $pi * 4e9) ** 2 * 1e-16 / (2 * $pi * 1e5) ** 2 / 2)}]
+    list [lindex $lines 2] [llength [lindex $lines 3]] [lindex $lines 3 2] \
+        [expr {abs([lindex $lines 3 4] - $level) < 1e-3}] [expr {abs([lindex $lines 3 6] - $ring) < 1e-3}] \
+        [dict get [::jitter::read_table $table] names] [llength [dict get [::jitter::read_table $table] rows]]
+} -result {{# offset_hz total dco detector reference divider free_running} 7 nan 1 1 {total dco detector reference divider free_running} 156}
 
 test dco-phase-noise {with H = 0 the DCO column is the ring's own phase noise, as ::dco_noise::phase_noise gives it} -body {
     set noise [dict create white 8e-17 flicker {m1 {2.7e-16 1.1}} frequency 1e5]
@@ -236,12 +246,101 @@ test dco-phase-noise {with H = 0 the DCO column is the ring's own phase noise, a
     set table [file join $work free_running_pn.txt]
     ::jitter::run $file $table
     set handle [open $table]
-    set rows [lrange [split [string trim [read $handle]] \n] 2 end]
+    set rows [lrange [split [string trim [read $handle]] \n] 3 end]
     close $handle
     lmap row $rows {
-        expr {abs([lindex $row 2] - [::dco_noise::phase_noise $noise 4e9 [lindex $row 0]]) < 1e-3}
+        set expected [::dco_noise::phase_noise $noise 4e9 [lindex $row 0]]
+        expr {abs([lindex $row 2] - $expected) < 1e-3 && abs([lindex $row 6] - $expected) < 1e-3}
     }
 } -result {1 1 1}
+
+# A flat free-running ring at -100 dBc/Hz: rate W = D (2 pi f)^2, a flicker term of exponent -2 at 1 MHz.
+# Through H = 0 the DCO keeps it, through H = -1 it is four times, through H = -2 nine times.
+set flat_density [expr {2 * 10 ** (-100 / 10.0) / (2 * $pi * 4e9) ** 2}]
+set flat_fields [dict merge $white_fields [list dco_white 1e-40 dco_flicker_at 1e6 \
+    dco_flicker [list flat [expr {$flat_density * (2 * $pi * 1e6) ** 2}] -2]]]
+
+# H of re in each {low high re} window, 0 elsewhere
+proc windows {list f} {
+    foreach {low high re} $list {
+        if {$f >= $low && $f <= $high} { return [list $re 0.0] }
+    }
+    return {0.0 0.0}
+}
+
+# Grid of 50 points a decade with the window ends on it and a point 0.05% outside each
+proc window_grid {list} {
+    set grid [log_grid 1e5 125e6 50]
+    foreach {low high re} $list { lappend grid $low [expr {$low * 0.9995}] $high [expr {$high * 1.0005}] }
+    lsort -real -unique $grid
+}
+
+test flat-ring-share {a flat free-running ring through a stepped |1 - H|^2: the share between 2 and 5 MHz, the curves and the peak note} -body {
+    set result {}
+    foreach {name list share peak gain} {
+        flat {} 3/124. 1 0
+        window {2e6 5e6 -1.0} 12/133. 2 6.02
+        above {5.001e6 10e6 -1.0} 3/139. 5 6.02
+        higher_above {2e6 5e6 -1.0 20e6 30e6 -2.0} 12/213. 20 9.54
+        higher_inside {2e6 5e6 -2.0 20e6 30e6 -1.0} 27/178. 2 9.54
+    } {
+        set file [input flat_$name $flat_fields [list windows $list] [window_grid $list]]
+        set run [::jitter::run $file [file join $work flat_${name}_pn.txt]]
+        lappend result $name [relative [dict get $run figures rj_dco_peak_share_pct] [expr "100.0 * $share"] 1e-3]
+        set note [format "DCO: the loop raises the ring's noise most at %g MHz, by %.1f dB to %.1f dBc/Hz against -100.0 dBc/Hz free-running" \
+            $peak $gain [expr {-100 + $gain}]]
+        lappend result [expr {$note in [dict get $run notes]}]
+        set bad {}
+        foreach row [dict get [::jitter::read_table [file join $work flat_${name}_pn.txt]] rows] {
+            lassign $row f total dco
+            set step [expr {10 * log10(abs(1 - [lindex [windows $list $f] 0]) ** 2)}]
+            if {abs([lindex $row 6] + 100) > 1e-3 || abs($dco - (-100 + $step)) > 1e-3} { lappend bad $f }
+        }
+        lappend result $bad
+    }
+    set result
+} -result {flat ok 1 {} window ok 1 {} above ok 1 {} higher_above ok 1 {} higher_inside ok 1 {}}
+
+test share-note {the share is a note as well, and none is given when the DCO has no in-loop variance} -body {
+    set window [::jitter::run [input note_window $flat_fields {windows {2e6 5e6 -1.0}} [window_grid {2e6 5e6 -1.0}]] \
+        [file join $work note_window_pn.txt]]
+    set none [::jitter::run [input note_none $flat_fields {constant 1.0 0.0}] [file join $work note_none_pn.txt] $without_share]
+    list [expr {"DCO: 9.0% of its in-loop variance from 1 to 125 MHz lies between 2 and 5 MHz" in [dict get $window notes]}] \
+        [expr {"DCO: no in-loop variance, so no share of it between 2 and 5 MHz" in [dict get $none notes]}] \
+        [catch {::jitter::run [input note_none $flat_fields {constant 1.0 0.0}] [file join $work note_none_pn.txt]} message] \
+        [string match "*printed no rj_dco_peak_share_pct*" $message]
+} -result {1 1 1 1}
+
+test table-refused {a table without the free-running column, with a garbled value, a short row or nan in the ring, is refused naming it} -body {
+    set result {}
+    foreach {name message} {
+        no_free_running "*has no free_running column*"
+        garbled "*free_running '-1o1.5' at 2000000 Hz is not a number*"
+        short_row "*row of 6 columns, not 7*"
+        nan_ring "*free_running 'nan' at 1000000 Hz is not a number*"
+        falling "*offset '1000000' is not a number above the one before*"
+    } {
+        lappend result [catch {::jitter::read_table [file join $cases jitter_table_$name.txt]} got] [string match $message $got]
+    }
+    lappend result [catch {::jitter::read_table [file join $cases jitter_table_none.txt]} got] \
+        [string match "*cannot read the phase-noise table*" $got]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test plot {plot_jitter.tcl draws the table with the free-running ring, and refuses a table without it} -body {
+    set table [file join $work plot_pn.txt]
+    ::jitter::run [input plot $flat_fields {windows {2e6 5e6 -1.0}} [window_grid {2e6 5e6 -1.0}]] $table
+    set png [file join $work plot.png]
+    set refused [file join $work plot_refused.png]
+    file delete -force $png $refused
+    exec [info nameofexecutable] [file join $root scripts plot_jitter.tcl] $table $png "test plot"
+    set handle [open $png rb]
+    set magic [read $handle 4]
+    close $handle
+    list [string range $magic 1 3] [expr {[file size $png] > 10000}] \
+        [catch {exec [info nameofexecutable] [file join $root scripts plot_jitter.tcl] \
+            [file join $cases jitter_table_no_free_running.txt] $refused "test plot"} message] \
+        [string match "*has no free_running column*" $message] [file exists $refused]
+} -result {PNG 1 1 1 0}
 
 test estimate {the bench's call: the loop's H and the stated sources, figures in seconds, the options taken} -body {
     set noise [dict create white 8e-17 flicker {m1 {2.7e-16 1.1}} frequency 1e5 sigma 1e-13]
@@ -256,8 +355,12 @@ test estimate {the bench's call: the loop's H and the stated sources, figures in
         [relative [dict get $doubled sources reference] [expr {10 ** (6 / 20.0) * [dict get $sources reference]}] 1e-5] \
         [expr {[lsearch -glob [dict get $base notes] "estimate from simulated sensitivities*"] >= 0}] \
         [expr {[lsearch -glob [dict get $base notes] "reference: * stated floor of -150.0 dBc/Hz*"] >= 0}] \
-        [file exists [dict get $base table]]
-} -result {{dco detector divider reference} ok ok ok 1 1 1}
+        [file exists [dict get $base table]] \
+        [expr {[dict get $base dco_peak_share_pct] > 0 && [dict get $base dco_peak_share_pct] < 100}] \
+        [expr {[format "DCO: %.1f%% of its in-loop variance from 1 to 125 MHz lies between 2 and 5 MHz" \
+            [dict get $base dco_peak_share_pct]] in [dict get $base notes]}] \
+        [expr {"peak_band 2000000 5000000" in [split [read [set handle [open [file join $work estimate jitter_input.txt]]]][close $handle] \n]}]
+} -result {{dco detector divider reference} ok ok ok 1 1 1 1 1 1}
 
 test estimate-missing {a noise dict without its white term, or a loop without sigma, is refused} -body {
     set noise [dict create white 8e-17 flicker {} frequency 1e5]
