@@ -38,8 +38,12 @@ plots:
 	tclsh scripts/plot_jitter.tcl $(MODEL_RUN)/jitter/phase_noise.txt doc/plots/phase_noise.png \
 	    "model bench, tt, N = 16, phase noise by source (estimate), $(RUN_NAME)"
 
+# one job a run of the sign-off, so that every run starts at once and the benches' nice values order them;
+# signoff takes its runs in the order of the rows, so with fewer jobs the last rows' runs would start late
+SIGNOFF_JOBS = tclsh scripts/cpu_table.tcl jobs signoff/sear.toml
+
 signoff: all
-	signoff run signoff/sear.toml -j 12
+	jobs=$$($(SIGNOFF_JOBS)) && signoff run signoff/sear.toml -j $$jobs
 
 # every row again with all wire loads doubled, against the last whole sign-off at wire_scale = 1 (make signoff
 # or make check), whose figures are kept first because every sign-off empties its folder. Rows that miss with
@@ -51,7 +55,8 @@ wire2: all
 	mkdir -p build/wire
 	cp $(WIRE_VALUES) build/wire/values_1.csv
 	rm -f build/wire/values_2.csv
-	status=0; signoff run signoff/sear.toml -D wire_scale=2 -j 12 > build/wire/signoff_2.log 2>&1 || status=$$?; \
+	jobs=$$($(SIGNOFF_JOBS)) || exit 1; \
+	status=0; signoff run signoff/sear.toml -D wire_scale=2 -j $$jobs > build/wire/signoff_2.log 2>&1 || status=$$?; \
 	tail -n 60 build/wire/signoff_2.log; \
 	if [ $$status -gt 1 ]; then echo "the doubled-wire sign-off did not run (exit $$status)"; exit 1; fi
 	cp $(WIRE_VALUES) build/wire/values_2.csv

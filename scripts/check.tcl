@@ -20,17 +20,24 @@ proc run_streamed {command} {
 set passed 0
 set failed 0
 
+# one job a run of the sign-off, so that every run starts at once and the benches' nice values order them:
+# signoff takes its runs in the order of the rows, so with fewer jobs the last rows' runs would start late
+source [file join $root scripts cpu_table.tcl]
+if {[catch {::cpu_table::jobs signoff/sear.toml} jobs]} {
+    puts "the runs of the sign-off cannot be counted: $jobs"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
 # The unit tests run beside the sign-off, at a lower priority than its transistor runs, which set the time
 # of the whole check; their output is printed once the sign-off is done.
 set unit_log [file join build unit_tests.log]
 file mkdir build
 set unit_pipe [open |[list nice -n 10 tclsh tests/all.tcl >& $unit_log] w]
 
-# sign-off, whole. Twelve jobs on the eight cores start the model, loop and step runs of all three corners
-# at once: signoff takes its jobs in the order of the rows, and the step runs, the longest of all, would
-# otherwise wait behind the model runs for a free core.
+# sign-off, whole
 set signoff_started [clock seconds]
-lassign [run_streamed [list signoff run signoff/sear.toml -j 12]] status lines
+lassign [run_streamed [list signoff run signoff/sear.toml -j $jobs]] status lines
 set signoff_minutes [expr {([clock seconds] - $signoff_started) / 60.0}]
 set verdict [lindex $lines end]
 if {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
@@ -60,24 +67,17 @@ if {!$counted} {
     incr failed
 }
 
-# CPU minutes of each bench, and the same at the slower host's rate of the whole transistor deck
-source [file join $root scripts cpu_table.tcl]
-puts "\nBench run time a corner: CPU minutes on one thread (w: wall minutes, where a bench prints no CPU time),\
-    and in parentheses the same at $::cpu_table::reference_rate simulated ns a CPU minute of the whole transistor deck:"
+# CPU minutes of each run, and the same at the slower host's rate of the whole transistor deck
+puts "\nRuns of the sign-off ($jobs jobs): CPU minutes on one thread (w: wall minutes, where a bench prints no CPU\
+    time), the same at $::cpu_table::reference_rate simulated ns a CPU minute of the whole transistor deck, and the\
+    start and end in minutes after the first run started:"
 if {[catch {::cpu_table::report build/signoff/sear/spec} table]} {
     puts "the CPU table cannot be made: $table"
     incr failed
 } else {
     foreach line [dict get $table lines] { puts $line }
-    set host_rate [dict get $table host_rate]
-    set scale [expr {$host_rate / $::cpu_table::reference_rate}]
-    lassign [dict get $table longest] longest_minutes longest_bench
-    puts [format "  this host: the whole transistor deck ran at %.2f ns a CPU minute (median of the printed rates)" $host_rate]
-    puts [format "  all benches: %.0f CPU minutes, %.0f at %.1f ns a CPU minute, or %.0f minutes on 8 cores; longest bench %s,\
-        %.0f" [dict get $table total] [dict get $table total_reference] $::cpu_table::reference_rate \
-        [expr {[dict get $table total_reference] / 8.0}] $longest_bench $longest_minutes]
-    puts [format "  sign-off: %.1f wall minutes here, about %.0f at %.1f ns a CPU minute" $signoff_minutes \
-        [expr {$signoff_minutes * $scale}] $::cpu_table::reference_rate]
+    puts [format "  sign-off: %.1f wall minutes here, faults included, about %.0f at %.1f ns a CPU minute" \
+        $signoff_minutes [expr {$signoff_minutes * [dict get $table factor]}] $::cpu_table::reference_rate]
 }
 
 # open items

@@ -1,20 +1,259 @@
-# CPU minutes of each bench of a sign-off run, and the same at the reference host's transistor rate
+# CPU minutes of each run of a sign-off, at the reference host's transistor rate, and the runs that a
+# configuration makes
 
 namespace eval ::cpu_table {
     # budgets a corner, CPU minutes at 1.4 simulated ns of the whole transistor deck a CPU minute; the block
     # benches share one budget
     variable reference_rate 1.4
-    variable budgets {dco 8 phases 15 model 40 loop 75 step 90 blocks 15 logic 5 flow 20}
+    variable budgets {dco 8 phases 15 model 40 loop 75 step 88 blocks 15 logic 5 flow 20}
+    variable total_budget 720
     variable blocks {divider rss bbpd code_reg prescale tspc_window}
+    # The paced transistor decks of these benches measure the host. The model bench's calibration runs at a
+    # 1 ps step throughout and the detector bench's deck is small, so their rates are left out.
+    variable paced {loop step}
+    variable rate_names {rate_ns_per_cpu_min calibration_rate_ns_per_cpu_min}
+    # files that signoff writes into a run folder before the run starts
+    variable start_files {cells.spice header.spice command.log.cmd run.log.cmd}
 }
 
-proc ::cpu_table::read_log {folder} {
-    set log [file join $folder command.log]
-    if {![file exists $log]} { return "" }
-    set handle [open $log]
+# Configuration reading
+
+proc ::cpu_table::slurp {file} {
+    if {![file readable $file]} { error "cannot read $file" }
+    set handle [open $file]
     set text [read $handle]
     close $handle
     return $text
+}
+
+# Text of a line up to a comment outside strings
+proc ::cpu_table::uncommented {line} {
+    set quote ""
+    set length [string length $line]
+    for {set index 0} {$index < $length} {incr index} {
+        set char [string index $line $index]
+        if {$quote ne ""} {
+            if {$char eq "\\" && $quote eq "\""} {
+                incr index
+            } elseif {$char eq $quote} {
+                set quote ""
+            }
+        } elseif {$char eq "\"" || $char eq "'"} {
+            set quote $char
+        } elseif {$char eq "#"} {
+            return [string range $line 0 $index-1]
+        }
+    }
+    return $line
+}
+
+# Open brackets and braces less closed ones, outside strings
+proc ::cpu_table::depth {text} {
+    set depth 0
+    set quote ""
+    set length [string length $text]
+    for {set index 0} {$index < $length} {incr index} {
+        set char [string index $text $index]
+        if {$quote ne ""} {
+            if {$char eq "\\" && $quote eq "\""} {
+                incr index
+            } elseif {$char eq $quote} {
+                set quote ""
+            }
+        } elseif {$char eq "\"" || $char eq "'"} {
+            set quote $char
+        } elseif {$char in {[ \{}} {
+            incr depth
+        } elseif {$char in {] \}}} {
+            incr depth -1
+        }
+    }
+    return $depth
+}
+
+# Items of an array or inline table body, split at the commas outside strings and brackets
+proc ::cpu_table::items {body} {
+    set items {}
+    set item ""
+    set depth 0
+    set quote ""
+    set length [string length $body]
+    for {set index 0} {$index < $length} {incr index} {
+        set char [string index $body $index]
+        if {$quote ne ""} {
+            if {$char eq $quote} { set quote "" }
+        } elseif {$char eq "\"" || $char eq "'"} {
+            set quote $char
+        } elseif {$char in {[ \{}} {
+            incr depth
+        } elseif {$char in {] \}}} {
+            incr depth -1
+        } elseif {$char eq "," && $depth == 0} {
+            lappend items [string trim $item]
+            set item ""
+            continue
+        }
+        append item $char
+    }
+    if {[string trim $item] ne ""} { lappend items [string trim $item] }
+    return $items
+}
+
+# A TOML value as Tcl: a string unquoted, an array a list, an inline table a dict, anything else as written
+proc ::cpu_table::value {text} {
+    set text [string trim $text]
+    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> inside]} { return [subst -nocommands -novariables $inside] }
+    if {[regexp {^'([^']*)'$} $text -> inside]} { return $inside }
+    if {[regexp {^\[(.*)\]$} $text -> inside]} { return [lmap item [items $inside] {value $item}] }
+    if {[regexp {^\{(.*)\}$} $text -> inside]} {
+        set table {}
+        foreach item [items $inside] {
+            if {![regexp {^([\w.-]+)\s*=\s*(.+)$} $item -> key part]} { error "inline table item '$item'" }
+            dict set table $key [value $part]
+        }
+        return $table
+    }
+    if {$text in {true false} || [string is double -strict $text]} { return $text }
+    error "value '$text'"
+}
+
+# Tables of a TOML file, in order: a list of {header dict}, where the header is "" for the top level, the
+# table's name or [[name]] for an entry of an array of tables. A line it cannot read fails.
+proc ::cpu_table::tables {file} {
+    set tables {}
+    set header ""
+    set table {}
+    set pending ""
+    set number 0
+    foreach line [split [slurp $file] \n] {
+        incr number
+        set line [string trim [uncommented $line]]
+        if {$pending ne ""} {
+            append pending " " $line
+            if {[depth $pending] > 0} continue
+            set line $pending
+            set pending ""
+        }
+        if {$line eq ""} continue
+        if {[regexp {^\[\[\s*([\w.-]+)\s*\]\]$} $line -> name]} {
+            lappend tables [list $header $table]
+            set header "\[\[$name\]\]"
+            set table {}
+        } elseif {[regexp {^\[\s*([\w.-]+)\s*\]$} $line -> name]} {
+            lappend tables [list $header $table]
+            set header $name
+            set table {}
+        } elseif {[regexp {^([\w.-]+)\s*=\s*(.+)$} $line -> key text]} {
+            if {[depth $text] > 0} {
+                set pending $line
+                continue
+            }
+            if {[catch {value $text} parsed]} { error "$file:$number: $key reads '$text'" }
+            dict set table $key $parsed
+        } else {
+            error "$file:$number: unparsed line '$line'"
+        }
+    }
+    if {$pending ne ""} { error "$file: an array is not closed at the end" }
+    lappend tables [list $header $table]
+    return $tables
+}
+
+# Tables of a configuration and of the files that it includes, paths taken from the project's root
+proc ::cpu_table::configuration {config root} {
+    set all {}
+    set queue [list $config]
+    set seen {}
+    while {$queue ne ""} {
+        set queue [lassign $queue file]
+        set path [file normalize [file join $root $file]]
+        if {$path in $seen} continue
+        lappend seen $path
+        set tables [tables $path]
+        lappend all {*}$tables
+        set top [lindex $tables 0 1]
+        if {[dict exists $top include]} { lappend queue {*}[dict get $top include] }
+    }
+    return $all
+}
+
+# Runs that a sign-off of the configuration makes, as signoff plans them: every [[spec]] row whose figure
+# names a [[bench]] runs that bench at each of the row's corners (all corners where it names none), once
+# for each combination of its conditions and each sample. Rows of one bench share their runs.
+proc ::cpu_table::runs {config {root .}} {
+    set corners {}
+    set benches {}
+    set rows {}
+    foreach entry [configuration $config $root] {
+        lassign $entry header table
+        switch -- $header {
+            {[[corner]]} -
+            {[[bench]]} {
+                if {![dict exists $table name] || [dict get $table name] eq ""} { error "a $header entry has no name" }
+                if {$header eq {[[corner]]}} {
+                    lappend corners [dict get $table name]
+                } else {
+                    lappend benches [dict get $table name]
+                }
+            }
+            {[[spec]]} { lappend rows $table }
+        }
+    }
+    if {$corners eq ""} { error "$config has no corner" }
+    if {$benches eq ""} { error "$config has no bench" }
+    set runs {}
+    foreach row $rows {
+        set name [expr {[dict exists $row name] ? [dict get $row name] : "?"}]
+        if {![dict exists $row figure]} continue
+        if {![regexp {^(\w+)\.\w+$} [dict get $row figure] -> bench]} {
+            error "the row $name has the figure '[dict get $row figure]', not BENCH.NAME"
+        }
+        if {$bench ni $benches} continue
+        set where $corners
+        if {[dict exists $row corners]} {
+            set where [dict get $row corners]
+            foreach corner $where {
+                if {$corner ni $corners} { error "the row $name names the corner '$corner', which is not one of $corners" }
+            }
+        }
+        set combinations {{}}
+        if {[dict exists $row at]} {
+            dict for {condition values} [dict get $row at] {
+                set combinations [concat {*}[lmap combination $combinations {
+                    lmap item $values {concat $combination [list $condition $item]}
+                }]]
+            }
+        }
+        set samples 1
+        if {[dict exists $row samples]} {
+            set samples [dict get $row samples]
+            if {![string is integer -strict $samples] || $samples < 1} { error "the row $name has samples = '$samples'" }
+        }
+        foreach corner $where {
+            foreach combination $combinations {
+                for {set sample 1} {$sample <= $samples} {incr sample} {
+                    dict set runs [list $bench $corner [lsort -stride 2 $combination] $sample] 1
+                }
+            }
+        }
+    }
+    if {[dict size $runs] == 0} { error "$config makes no bench run" }
+    return [lmap run [dict keys $runs] {lrange $run 0 1}]
+}
+
+# Jobs for signoff run, one a run, so that every run starts at once
+proc ::cpu_table::jobs {config {root .}} {
+    return [llength [runs $config $root]]
+}
+
+# Run folders
+
+proc ::cpu_table::read_log {folder} {
+    foreach name {command.log run.log} {
+        set log [file join $folder $name]
+        if {[file exists $log]} { return [slurp $log] }
+    }
+    return ""
 }
 
 # Figure printed as "name = value"; an empty string when the log lacks it, an error when it is garbled
@@ -25,32 +264,57 @@ proc ::cpu_table::printed {text name} {
     return $value
 }
 
-# CPU minutes a bench prints itself, or else the minutes between its run folder's first and last file
-proc ::cpu_table::bench_minutes {folder} {
+# Regular files of a folder and its subfolders; links are left out, since they carry their target's time
+proc ::cpu_table::files {folder} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder *] {
+        if {[file type $path] eq "link"} continue
+        if {[file isdirectory $path]} {
+            lappend found {*}[files $path]
+        } elseif {[file isfile $path]} {
+            lappend found $path
+        }
+    }
+    return $found
+}
+
+# Seconds at which a run started and ended: the first file that signoff writes into the run folder, and the
+# last file written there. A file copied in keeps its source's time, so the start is read from signoff's
+# own files alone.
+proc ::cpu_table::times {folder} {
+    variable start_files
+    set starts {}
+    foreach name $start_files {
+        set path [file join $folder $name]
+        if {[file isfile $path]} { lappend starts [file mtime $path] }
+    }
+    if {$starts eq ""} { error "$folder holds none of [join $start_files {, }], so its start is unknown" }
+    set start [tcl::mathfunc::min {*}$starts]
+    set end [tcl::mathfunc::max {*}[lmap file [files $folder] {file mtime $file}]]
+    return [list $start $end]
+}
+
+# CPU minutes that a run printed itself, or else its wall minutes
+proc ::cpu_table::run_minutes {folder start end} {
     set text [read_log $folder]
     foreach name {bench_cpu_min bench_minutes} {
         set minutes [printed $text $name]
         if {$minutes ne ""} { return [list $minutes cpu] }
     }
-    set files [glob -nocomplain -directory $folder -type f *]
-    if {$files eq ""} { return "" }
-    set first [tcl::mathfunc::min {*}[lmap file $files {file mtime $file}]]
-    set last $first
-    foreach file [glob -nocomplain -directory $folder -type f *.log] {
-        set last [expr {max($last, [file mtime $file])}]
-    }
-    return [list [expr {($last - $first) / 60.0}] wall]
+    return [list [expr {($end - $start) / 60.0}] wall]
 }
 
-# Rates of the whole transistor deck that a bench printed: the loop run's and the calibration's. The detector
-# bench prints a rate too, of its own small deck, which says nothing of the whole one.
+# Both rates of the whole transistor deck that a paced run printed; a rate it lacks fails
 proc ::cpu_table::deck_rates {folder} {
+    variable rate_names
     set text [read_log $folder]
     set rates {}
-    foreach name {rate_ns_per_cpu_min calibration_rate_ns_per_cpu_min} {
-        if {$name eq "rate_ns_per_cpu_min" && [file tail [file dirname $folder]] ni {loop step}} continue
+    foreach name $rate_names {
         set rate [printed $text $name]
-        if {$rate ne ""} { lappend rates $rate }
+        if {$rate eq ""} {
+            error "[file tail [file dirname $folder]] [file tail $folder] printed no $name, so the host's rate is unknown"
+        }
+        lappend rates $rate
     }
     return $rates
 }
@@ -63,58 +327,89 @@ proc ::cpu_table::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# Table of a sign-off's spec folder. Each bench's minutes convert by its own whole-deck rate, or else by the
-# median of the rates printed in the run; a run that printed none cannot be converted and fails.
+# Table of a sign-off's spec folder. Every run converts by one host rate, the median of the rates that the
+# paced runs printed. Runs are timed from the start of the first.
 proc ::cpu_table::report {spec_dir} {
     variable reference_rate
     variable budgets
+    variable total_budget
     variable blocks
-    set rows {}
-    set all_rates {}
+    variable paced
+
+    set runs {}
+    set rates {}
     foreach bench_folder [lsort [glob -nocomplain -directory $spec_dir -type d *]] {
+        set bench [file tail $bench_folder]
         foreach corner_folder [lsort [glob -nocomplain -directory $bench_folder -type d *]] {
-            set measured [bench_minutes $corner_folder]
-            if {$measured eq ""} continue
-            set rates [deck_rates $corner_folder]
-            lappend all_rates {*}$rates
-            lappend rows [list [file tail $bench_folder] [file tail $corner_folder] {*}$measured $rates]
+            lassign [times $corner_folder] start end
+            lassign [run_minutes $corner_folder $start $end] minutes kind
+            if {$bench in $paced} { lappend rates {*}[deck_rates $corner_folder] }
+            lappend runs [dict create bench $bench corner [file tail $corner_folder] minutes $minutes kind $kind \
+                start $start end $end]
         }
     }
-    if {$rows eq ""} { error "no bench folders in $spec_dir" }
-    if {$all_rates eq ""} { error "no bench printed the whole transistor deck's rate, so the minutes cannot be converted" }
-    set host_rate [median $all_rates]
+    if {$runs eq ""} { error "no run folders in $spec_dir" }
+    if {$rates eq ""} { error "no [join $paced { or }] run in $spec_dir, so the host's rate of the whole transistor deck is unknown" }
+    set host_rate [median $rates]
+    set factor [expr {$host_rate / $reference_rate}]
 
-    set lines {}
+    set first [tcl::mathfunc::min {*}[lmap run $runs {dict get $run start}]]
+    set last [tcl::mathfunc::max {*}[lmap run $runs {dict get $run end}]]
     set total 0.0
     set total_reference 0.0
     set longest {0.0 {}}
-    set groups {}
-    foreach row $rows {
-        lassign $row bench corner minutes kind rates
-        set rate [expr {$rates eq "" ? $host_rate : [median $rates]}]
-        set reference [expr {$minutes * $rate / $reference_rate}]
-        set total [expr {$total + $minutes}]
-        set total_reference [expr {$total_reference + $reference}]
-        if {$reference > [lindex $longest 0]} { set longest [list $reference "$bench $corner"] }
-        set group [expr {$bench in $blocks ? "blocks" : $bench}]
-        dict lappend groups "$group $corner" $reference
-        dict lappend groups "$group cells" [format "%s %s %.1f%s (%.1f)" $bench $corner $minutes \
-            [expr {$kind eq "wall" ? "w" : ""}] $reference]
-    }
-    foreach group [lsort -unique [lmap row $rows {
-        set bench [lindex $row 0]
-        expr {$bench in $blocks ? "blocks" : $bench}
-    }]] {
-        set budget [expr {[dict exists $budgets $group] ? [dict get $budgets $group] : ""}]
-        set over {}
-        foreach corner [lsort -unique [lmap row $rows {lindex $row 1}]] {
-            if {![dict exists $groups "$group $corner"] || $budget eq ""} continue
-            set sum [tcl::mathop::+ {*}[dict get $groups "$group $corner"]]
-            if {$sum > $budget} { lappend over [format "%s %.1f" $corner $sum] }
+    set ended_last {}
+    set sums {}
+    set lines [list [format "  %-20s %8s %8s %7s %7s  %s" run "CPU min" "at $reference_rate" start end budget]]
+    foreach run $runs {
+        dict with run {
+            set reference [expr {$minutes * $factor}]
+            set total [expr {$total + $minutes}]
+            set total_reference [expr {$total_reference + $reference}]
+            if {$reference > [lindex $longest 0]} { set longest [list $reference "$bench $corner"] }
+            if {$end == $last && $ended_last eq ""} { set ended_last "$bench $corner" }
+            set group [expr {$bench in $blocks ? "blocks" : $bench}]
+            dict lappend sums "$group $corner" $reference
+            if {$group eq "blocks"} {
+                set budget "with the blocks"
+            } elseif {[dict exists $budgets $group]} {
+                set budget [dict get $budgets $group]
+                if {$reference > $budget} { append budget ", over" }
+            } else {
+                set budget "none"
+            }
+            lappend lines [format "  %-20s %7.1f%s %8.1f %7.1f %7.1f  %s" "$bench $corner" $minutes \
+                [expr {$kind eq "wall" ? "w" : " "}] $reference [expr {($start - $first) / 60.0}] \
+                [expr {($end - $first) / 60.0}] $budget]
         }
-        set status [expr {$budget eq "" ? "no budget" : ($over eq "" ? "budget $budget" : "budget $budget, over at [join $over {, }]")}]
-        lappend lines [format "  %-8s %s; %s" $group [join [dict get $groups "$group cells"] ", "] $status]
     }
-    return [dict create lines $lines host_rate $host_rate total $total total_reference $total_reference \
-        longest $longest]
+    foreach key [lsort [dict keys $sums "blocks *"]] {
+        set sum [tcl::mathop::+ {*}[dict get $sums $key]]
+        set budget [dict get $budgets blocks]
+        lappend lines [format "  %-20s %8s %8.1f %7s %7s  %s%s" "$key together" "" $sum "" "" $budget \
+            [expr {$sum > $budget ? ", over" : ""}]]
+    }
+    set span [expr {($last - $first) / 60.0}]
+    lappend lines [format "  host: the whole transistor deck ran at %.2f ns a CPU minute (median of the loop and step\
+        runs' rates), %.2f times the rate of %.1f" $host_rate $factor $reference_rate]
+    lappend lines [format "  all runs: %.0f CPU minutes, %.0f at %.1f ns a CPU minute (budget %d%s); longest run %s, %.1f" \
+        $total $total_reference $reference_rate $total_budget [expr {$total_reference > $total_budget ? ", over" : ""}] \
+        [lindex $longest 1] [lindex $longest 0]]
+    lappend lines [format "  runs: %.1f wall minutes from the first start to the end of %s, about %.0f at %.1f ns a CPU minute" \
+        $span $ended_last [expr {$span * $factor}] $reference_rate]
+    return [dict create lines $lines host_rate $host_rate factor $factor total $total total_reference $total_reference \
+        longest $longest span $span ended_last $ended_last runs $runs first $first]
+}
+
+# tclsh scripts/cpu_table.tcl jobs CONFIG prints the jobs that signoff run needs
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ne "jobs"} {
+        puts stderr "usage: tclsh scripts/cpu_table.tcl jobs CONFIG"
+        exit 2
+    }
+    if {[catch {::cpu_table::jobs [lindex $argv 1]} count]} {
+        puts stderr "the runs of [lindex $argv 1] cannot be counted: $count"
+        exit 1
+    }
+    puts $count
 }

@@ -1,48 +1,167 @@
-# CPU table of a sign-off run
+# CPU table of a sign-off run, and the runs of a configuration
 package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts cpu_table.tcl]
 set cases [file join $root tests cases cpu]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] cpu_table_test_[pid]]
 
 proc near {value expected tolerance} {
     if {abs($value - $expected) <= $tolerance} { return ok }
     return "got $value, expected $expected within $tolerance"
 }
 
-test host-rate-whole-deck {the host rate is the median of the whole deck's rates, not the detector deck's} -body {
-    near [dict get [::cpu_table::report [file join $cases run]] host_rate] 2.8 1e-9
+# A copy of a case whose run folders started and ended at the given minutes: the start on signoff's
+# cells.spice, the end on every other file
+proc timed {case times} {
+    set copy [file join $::scratch $case]
+    file delete -force $copy
+    file mkdir $::scratch
+    file copy [file join $::cases $case] $copy
+    set base 1700000000
+    foreach {run start end} $times {
+        set folder [file join $copy {*}$run]
+        foreach file [glob -directory $folder *] {
+            file mtime $file [expr {$base + round(60 * ([file tail $file] eq "cells.spice" ? $start : $end))}]
+        }
+    }
+    return $copy
+}
+
+# start and end a run, in minutes
+set run_times {
+    {dco tt} 0 10   {bbpd tt} 1 4   {rss tt} 2 6   {model tt} 0.5 30   {loop tt} 1.5 50   {step tt} 3 64
+}
+proc line_of {table pattern} { lsearch -inline [dict get $table lines] $pattern }
+
+test host-rate-paced {one host rate from the loop and step runs alone, not the model's or the detector's} -body {
+    near [dict get [::cpu_table::report [timed run $run_times]] host_rate] 3.5 1e-9
 } -result ok
 
-test own-rate {each bench converts by its own rate, others by the host's} -body {
-    set table [::cpu_table::report [file join $cases run]]
-    list [near [dict get $table total] 94.0 1e-6] [near [dict get $table total_reference] 228.0 1e-6] \
-        [lindex [dict get $table longest] 1] [near [lindex [dict get $table longest] 0] 120.0 1e-6]
-} -result {ok ok {step tt} ok}
+test known-answer {every run converts by the one host factor, 3.5 / 1.4} -body {
+    set table [::cpu_table::report [timed run $run_times]]
+    list [near [dict get $table factor] 2.5 1e-9] [near [dict get $table total] 101.0 1e-6] \
+        [near [dict get $table total_reference] 252.5 1e-6] \
+        [regexp {^\s+step tt\s+40\.0\s+100\.0\s+3\.0\s+64\.0\s+88, over$} [line_of $table "*step tt*"]] \
+        [regexp {^\s+loop tt\s+30\.0\s+75\.0\s+1\.5\s+50\.0\s+75$} [line_of $table "*loop tt*"]] \
+        [regexp {^\s+model tt\s+20\.0\s+50\.0\s+0\.5\s+30\.0\s+40, over$} [line_of $table "*model tt*"]] \
+        [regexp {^\s+dco tt\s+4\.0\s+10\.0\s+0\.0\s+10\.0\s+8, over$} [line_of $table "*dco tt*"]]
+} -result {ok ok ok 1 1 1 1}
 
-test longest-swapped {the longest bench is found in either order} -body {
-    set table [::cpu_table::report [file join $cases swapped]]
-    list [lindex [dict get $table longest] 1] [near [lindex [dict get $table longest] 0] 120.0 1e-6]
-} -result {{loop tt} ok}
-
-test over-budget {a bench over its budget at the reference rate is named with its corner} -body {
-    set lines [dict get [::cpu_table::report [file join $cases run]] lines]
-    list [string match "*budget 90, over at tt 120.0" [lsearch -inline $lines "*step*"]] \
-        [string match "*budget 75" [lsearch -inline $lines "*loop*"]] \
-        [string match "*budget 40" [lsearch -inline $lines "*model*"]]
+test wall-minutes {a run that prints no CPU time counts its wall minutes, and the blocks share one budget} -body {
+    set table [::cpu_table::report [timed run $run_times]]
+    list [regexp {^\s+bbpd tt\s+3\.0w\s+7\.5\s+1\.0\s+4\.0\s+with the blocks$} [line_of $table "*bbpd tt*"]] \
+        [regexp {^\s+rss tt\s+4\.0w\s+10\.0\s+2\.0\s+6\.0\s+with the blocks$} [line_of $table "*rss tt*"]] \
+        [regexp {^\s+blocks tt together\s+17\.5\s+15, over$} [line_of $table "*blocks tt*"]]
 } -result {1 1 1}
 
+test span {the runs' wall time from the first start to the last end, and the same at 1.4} -body {
+    set table [::cpu_table::report [timed run $run_times]]
+    list [near [dict get $table span] 64.0 1e-9] [dict get $table ended_last] \
+        [string match "*64.0 wall minutes from the first start to the end of step tt, about 160 at 1.4*" \
+            [line_of $table "  runs:*"]]
+} -result {ok {step tt} 1}
+
+test span-swapped {the first start and the last end are found in the other order too} -body {
+    set table [::cpu_table::report [timed run {
+        {dco tt} 3 64   {bbpd tt} 1 4   {rss tt} 2 6   {model tt} 0.5 30   {loop tt} 1.5 50   {step tt} 0 10
+    }]]
+    list [near [dict get $table span] 64.0 1e-9] [dict get $table ended_last] \
+        [regexp {^\s+dco tt\s+4\.0\s+10\.0\s+3\.0\s+64\.0} [line_of $table "*dco tt*"]] \
+        [regexp {^\s+model tt\s+20\.0\s+50\.0\s+0\.5\s+30\.0} [line_of $table "*model tt*"]]
+} -result {ok {dco tt} 1 1}
+
+test longest {the longest run at 1.4} -body {
+    lassign [dict get [::cpu_table::report [timed run $run_times]] longest] minutes run
+    list $run [near $minutes 100.0 1e-6]
+} -result {{step tt} ok}
+
+test longest-swapped {the longest run is found in the other order too} -body {
+    set table [::cpu_table::report [timed swapped {{loop tt} 0 40 {step tt} 0 30}]]
+    lassign [dict get $table longest] minutes run
+    list $run [near $minutes 100.0 1e-6] [near [dict get $table total_reference] 175.0 1e-6]
+} -result {{loop tt} ok ok}
+
+test total-budget {all runs at 1.4 against the total budget} -body {
+    set table [::cpu_table::report [timed run $run_times]]
+    set within [string match "*252 at 1.4 ns a CPU minute (budget 720);*" [line_of $table "*all runs:*"]]
+    set ::cpu_table::total_budget 250
+    set table [::cpu_table::report [timed run $run_times]]
+    list $within [string match "*252 at 1.4 ns a CPU minute (budget 250, over);*" [line_of $table "*all runs:*"]]
+} -cleanup {
+    set ::cpu_table::total_budget 720
+} -result {1 1}
+
 test garbled {a garbled figure fails} -body {
-    ::cpu_table::report [file join $cases garbled]
+    ::cpu_table::report [timed garbled {{loop tt} 0 30}]
 } -returnCodes error -match glob -result {*bench_cpu_min reads 'fast'*}
 
-test no-rate {a run with no whole-deck rate cannot be converted} -body {
-    ::cpu_table::report [file join $cases norate]
-} -returnCodes error -match glob -result {*no bench printed*}
+test missing-rate {a paced run that lacks one of its rates fails} -body {
+    ::cpu_table::report [timed missing {{loop tt} 0 30 {step tt} 0 30}]
+} -returnCodes error -match glob -result {loop tt printed no calibration_rate_ns_per_cpu_min*}
 
-test missing {a missing run folder fails} -body {
+test no-rate {a sign-off with no paced run cannot be converted} -body {
+    ::cpu_table::report [timed norate {{bbpd tt} 0 3 {dco tt} 0 4}]
+} -returnCodes error -match glob -result {no loop or step run*}
+
+test no-start {a run folder without signoff's own files has no start} -body {
+    ::cpu_table::report [file join $cases nostart]
+} -returnCodes error -match glob -result {*holds none of cells.spice*}
+
+test missing {a missing spec folder fails} -body {
     ::cpu_table::report [file join $cases nothing]
-} -returnCodes error -match glob -result {no bench folders*}
+} -returnCodes error -match glob -result {no run folders*}
 
+# runs of a configuration
+
+proc runs_of {name} { ::cpu_table::runs [file join tests cases cpu config $name.toml] $::root }
+
+test runs-known {each row's bench at its corners, conditions and samples; shared runs once; no row, no run} -body {
+    lsort [runs_of config]
+} -result {{alpha fast} {alpha slow} {alpha tt} {beta slow} {delta fast} {delta fast} {delta tt} {delta tt}\
+    {epsilon tt} {epsilon tt} {epsilon tt} {gamma tt}}
+
+test jobs-known {one job a run} -body {
+    ::cpu_table::jobs [file join tests cases cpu config config.toml] $root
+} -result 12
+
+test jobs-project {the project's sign-off runs step, loop and model at every corner, phases and logic once} -body {
+    set runs [::cpu_table::runs signoff/sear.toml $root]
+    list [lmap run {{step tt} {step slow} {step fast} {loop tt} {loop slow} {loop fast} {model tt} {model slow}
+        {model fast}} {expr {$run in $runs}}] [llength [lsearch -all $runs {phases *}]] \
+        [llength [lsearch -all $runs {logic *}]]
+} -result {{1 1 1 1 1 1 1 1 1} 1 1}
+
+test jobs-command {the command line prints the count, and fails on a configuration it cannot read} -body {
+    set here [pwd]
+    cd $root
+    set count [exec [info nameofexecutable] scripts/cpu_table.tcl jobs tests/cases/cpu/config/config.toml]
+    set failed [catch {exec [info nameofexecutable] scripts/cpu_table.tcl jobs tests/cases/cpu/config/garbled.toml} message]
+    list $count $failed [string match "*cannot be counted*unparsed line*" $message]
+} -cleanup {
+    cd $here
+} -result {12 1 1}
+
+test runs-missing-include {an included file that cannot be read fails} -body {
+    runs_of missing_include
+} -returnCodes error -match glob -result {cannot read *absent.toml}
+
+test runs-garbled {a line that is no TOML fails} -body {
+    runs_of garbled
+} -returnCodes error -match glob -result {*garbled.toml:14: unparsed line*}
+
+test runs-open-array {an array left open fails} -body {
+    runs_of open_array
+} -returnCodes error -match glob -result {*an array is not closed*}
+
+test runs-unknown-corner {a row on a corner that does not exist fails} -body {
+    runs_of unknown_corner
+} -returnCodes error -match glob -result {*names the corner 'hot'*}
+
+test runs-no-corner {a configuration without corners fails} -body {
+    runs_of no_corner
+} -returnCodes error -match glob -result {*has no corner}
+
+file delete -force $scratch
 cleanupTests
