@@ -50,7 +50,7 @@ Nload_n rm_load rm_clk vss vss nmos_lvt l=20n nfin=6
 Cw_rm rm_clk vss {(cwire + 0.2f*14)*wire_scale}
 Cw_rm_load rm_load vss {cwire*wire_scale}
 
-* sel bank behind the logic's clock root buffer on upd_clk = c9, a one-hot ring stepping 0 3 6 1 4 7 2 5
+* upd_clk = c9 into the logic's clock root buffer
 Cw_upd c9 vss {(cwire + 0.2f*8)*wire_scale}
 Nroot_p1 root_b c9 vdd vdd pmos_lvt l=20n nfin=2
 Nroot_n1 root_b c9 vss vss nmos_lvt l=20n nfin=2
@@ -58,17 +58,43 @@ Nroot_p2 upd_root root_b vdd vdd pmos_lvt l=20n nfin=8
 Nroot_n2 upd_root root_b vss vss nmos_lvt l=20n nfin=8
 Croot_b root_b vss {cwire*wire_scale}
 Cupd_root upd_root vss {(cwire + 0.2f*10)*wire_scale}
-Xsel3 sel0 upd_root sel3 sel_b3 vdd vss tspc_dff
-Xsel6 sel3 upd_root sel6 sel_b6 vdd vss tspc_dff
-Xsel1 sel6 upd_root sel1 sel_b1 vdd vss tspc_dff
-Xsel4 sel1 upd_root sel4 sel_b4 vdd vss tspc_dff
-Xsel7 sel4 upd_root sel7 sel_b7 vdd vss tspc_dff
-Xsel2 sel7 upd_root sel2 sel_b2 vdd vss tspc_dff
-Xsel5 sel2 upd_root sel5 sel_b5 vdd vss tspc_dff
-Xsel0 sel5 upd_root sel0 sel_b0 vdd vss tspc_dff
+
+* sel from the logic's output bank, as in the transistor loop deck: the bank's static flops as digital
+* flops on the root clock, 50 ps to their outputs, each output through a bridge into a kit inverter,
+* the output stage of an x2 cell. The ring steps sel through 0 3 6 1 4 7 2 5.
+aupd_bridge [upd_root] [d_upd_clk] to_digital
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model bank_one d_dff clk_delay=49p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=1
+.model bank_zero d_dff clk_delay=49p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
+abank3 logic_sel0 d_upd_clk NULL NULL logic_sel3 NULL bank_zero
+abank6 logic_sel3 d_upd_clk NULL NULL logic_sel6 NULL bank_zero
+abank1 logic_sel6 d_upd_clk NULL NULL logic_sel1 NULL bank_zero
+abank4 logic_sel1 d_upd_clk NULL NULL logic_sel4 NULL bank_zero
+abank7 logic_sel4 d_upd_clk NULL NULL logic_sel7 NULL bank_zero
+abank2 logic_sel7 d_upd_clk NULL NULL logic_sel2 NULL bank_zero
+abank5 logic_sel2 d_upd_clk NULL NULL logic_sel5 NULL bank_zero
+abank0 logic_sel5 d_upd_clk NULL NULL logic_sel0 NULL bank_one
+asel_bridge [logic_sel0 logic_sel1 logic_sel2 logic_sel3 logic_sel4 logic_sel5 logic_sel6 logic_sel7]
++ [sel0_b sel1_b sel2_b sel3_b sel4_b sel5_b sel6_b sel7_b] to_complement
+.model to_complement dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1f t_rise=15p t_fall=15p
+Nsel_p0 sel0 sel0_b vdd vdd pmos_lvt l=20n nfin=3
+Nsel_n0 sel0 sel0_b vss vss nmos_lvt l=20n nfin=2
+Nsel_p1 sel1 sel1_b vdd vdd pmos_lvt l=20n nfin=3
+Nsel_n1 sel1 sel1_b vss vss nmos_lvt l=20n nfin=2
+Nsel_p2 sel2 sel2_b vdd vdd pmos_lvt l=20n nfin=3
+Nsel_n2 sel2 sel2_b vss vss nmos_lvt l=20n nfin=2
+Nsel_p3 sel3 sel3_b vdd vdd pmos_lvt l=20n nfin=3
+Nsel_n3 sel3 sel3_b vss vss nmos_lvt l=20n nfin=2
+Nsel_p4 sel4 sel4_b vdd vdd pmos_lvt l=20n nfin=3
+Nsel_n4 sel4 sel4_b vss vss nmos_lvt l=20n nfin=2
+Nsel_p5 sel5 sel5_b vdd vdd pmos_lvt l=20n nfin=3
+Nsel_n5 sel5 sel5_b vss vss nmos_lvt l=20n nfin=2
+Nsel_p6 sel6 sel6_b vdd vdd pmos_lvt l=20n nfin=3
+Nsel_n6 sel6 sel6_b vss vss nmos_lvt l=20n nfin=2
+Nsel_p7 sel7 sel7_b vdd vdd pmos_lvt l=20n nfin=3
+Nsel_n7 sel7 sel7_b vss vss nmos_lvt l=20n nfin=2
+
 * Stage-3 nodes of the flops float at DC, so the operating point holds them here.
-.ic v(sel0)={vdd} v(sel_b0)=0 v(sel1)=0 v(sel_b1)={vdd} v(sel2)=0 v(sel_b2)={vdd} v(sel3)=0 v(sel_b3)={vdd}
-.ic v(sel4)=0 v(sel_b4)={vdd} v(sel5)=0 v(sel_b5)={vdd} v(sel6)=0 v(sel_b6)={vdd} v(sel7)=0 v(sel_b7)={vdd}
 .ic v(xchain.c0_b)={vdd} v(xchain.c1_b)={vdd} v(xchain.c2_b)={vdd} v(xchain.c3_b)={vdd} v(xchain.c4_b)={vdd}
 .ic v(xchain.c5_b)={vdd} v(xchain.c6_b)={vdd} v(xchain.c7_b)={vdd} v(xchain.c8_b)={vdd} v(xchain.c9_b)={vdd} v(restart_qb)={vdd}
 
