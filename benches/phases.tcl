@@ -10,6 +10,8 @@ namespace eval ::phases {
     # the twenty mismatch seeds, fixed
     variable seeds {11 23 37 41 53 67 79 83 97 101 113 127 131 149 157 163 173 181 191 199}
     variable target 4e9
+    # the setting's nominal frequency may stray this far from the target, as a fraction
+    variable tolerance 0.01
     # sigma_vt belongs to a one-fin device of this length
     variable unit_length 20e-9
     # ngspice runs at once
@@ -277,6 +279,18 @@ proc ::phases::worst_seed {results} {
     return $best
 }
 
+# Frequency of a measured period, refused when it strays more than tolerance (a fraction) from target
+proc ::phases::on_target {period target tolerance} {
+    if {![string is double -strict $period] || $period <= 0} { error "no period to check the frequency of: $period" }
+    set frequency [expr {1.0 / $period}]
+    set offset [expr {$frequency / $target - 1.0}]
+    if {abs($offset) > $tolerance} {
+        error [format "the setting runs at %.4f GHz, %+.2f%% from %.4g GHz, more than the %.3g%% allowed" \
+            [expr {$frequency * 1e-9}] [expr {100 * $offset}] [expr {$target * 1e-9}] [expr {100 * $tolerance}]]
+    }
+    return $frequency
+}
+
 # The deck of scripts/dco.tcl for one code, with the flat mismatch core in place of the dco and the buffers
 proc ::phases::deck {header netlist core code supply} {
     variable root
@@ -358,6 +372,7 @@ proc ::phases::main {} {
     variable root
     variable seeds
     variable target
+    variable tolerance
     variable parallel
     variable settle
     variable measured
@@ -443,9 +458,17 @@ proc ::phases::main {} {
         foreach item $running {
             lassign $item job run
             if {[done $run]} {
-                # a run that fails ends the bench, once the runs beside it have stopped writing
+                # a run that fails, or a nominal run off the target frequency, ends the bench once the runs
+                # beside it have stopped writing
                 if {[catch {
-                    spacing [finish $run] $supply [expr {0.3e-9 + $settle}] [expr {0.3e-9 + $settle + $measured}] $min_cycles
+                    set result [spacing [finish $run] $supply [expr {0.3e-9 + $settle}] \
+                        [expr {0.3e-9 + $settle + $measured}] $min_cycles]
+                    if {$job eq "nominal"} {
+                        set frequency [on_target [dict get $result period] $target $tolerance]
+                        puts [format "# nominal run at %.4f GHz, %+.2f%% from the target" [expr {$frequency * 1e-9}] \
+                            [expr {100 * ($frequency / $target - 1.0)}]]
+                    }
+                    set result
                 } result]} {
                     foreach other $running { while {![done [lindex $other 1]]} { after 200 } }
                     error "run $job: $result"

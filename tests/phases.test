@@ -187,4 +187,28 @@ test phases-subckt {the flat core carries each device's shift, and zero shifts w
         [lindex [split $text \n] 0] [lindex [split $text \n] end-1]
 } -result {{0.0 0.0 0.0 0.0} 4 1 {.subckt top_mismatch in out vdd} .ends}
 
+test phases-on-target {a period of 249.66 ps reads 4.0054 GHz, and edges inside 1% pass in both directions} -body {
+    list [format %.4f [expr {[phases::on_target 249.66e-12 4e9 0.01] * 1e-9}]] \
+        [format %.4f [expr {[phases::on_target [expr {1.0 / 4.0396e9}] 4e9 0.01] * 1e-9}]] \
+        [format %.4f [expr {[phases::on_target [expr {1.0 / 3.9604e9}] 4e9 0.01] * 1e-9}]]
+} -result {4.0054 4.0396 3.9604}
+
+test phases-off-target-high {a setting 1.5% above 4 GHz is refused} -body {
+    phases::on_target [expr {1.0 / 4.06e9}] 4e9 0.01
+} -returnCodes error -result {the setting runs at 4.0600 GHz, +1.50% from 4 GHz, more than the 1% allowed}
+
+test phases-off-target-low {a setting 1.5% below 4 GHz is refused} -body {
+    phases::on_target [expr {1.0 / 3.94e9}] 4e9 0.01
+} -returnCodes error -result {the setting runs at 3.9400 GHz, -1.50% from 4 GHz, more than the 1% allowed}
+
+test phases-off-target-double {a period of half or twice 250 ps is refused} -body {
+    list [catch {phases::on_target 125e-12 4e9 0.01}] [catch {phases::on_target 500e-12 4e9 0.01}]
+} -result {1 1}
+
+test phases-no-period {a missing or garbled period is refused} -body {
+    lmap period {{} abc 0 -250e-12} {
+        list [catch {phases::on_target $period 4e9 0.01} message] $message
+    }
+} -result {{1 {no period to check the frequency of: }} {1 {no period to check the frequency of: abc}} {1 {no period to check the frequency of: 0}} {1 {no period to check the frequency of: -250e-12}}}
+
 cleanupTests

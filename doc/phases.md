@@ -57,7 +57,9 @@ spacing was settled to 0.01 ps by 0.85 ns, so the measurement starts about 0.45 
 The bench fails on a run that stops early or reports an ngspice error, on a waveform with other columns, a short
 or garbled line, on a phase that does not swing from below 10% to above 90% of the supply, on fewer than four
 whole cycles, on a phase that rises zero or two times within a cycle, and on a period outside 3.5 to 4.5 GHz. A
-seed that misses the limit stays in the worst. `tests/phases.test` holds the extractor's tests.
+seed that misses the limit stays in the worst. The nominal run also checks that the chosen setting runs within 1%
+of 4 GHz. Its log line gives the frequency it reads and the offset, and a setting further off ends the bench with
+a message naming that frequency as soon as the nominal run is read. `tests/phases.test` holds the extractor's tests.
 
 The row holds at the slow corner alone. `signoff sim signoff/sear.toml phases` with no corner runs the bench at
 slow only. Given another corner (`--corner tt`), it runs there too, and picks that corner's code for 4 GHz.
@@ -74,6 +76,7 @@ the output buffer of 8, 16, 32 and 64 fins at 40 nm, outside CI. The clean-clone
 | `worst_seed`, `worst_pair` | 199, pair 7 (`out7` to `out0`) |
 | `nominal_spacing_error_ps` | 0.021 |
 | `period_ps` | 249.66 |
+| `frequency_ghz` | 4.005, 0.14% above 4 GHz |
 | `bench_minutes` | 5.6 |
 
 | Seed | 11 | 23 | 37 | 41 | 53 | 67 | 79 | 83 | 97 | 101 |
