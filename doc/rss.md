@@ -92,24 +92,30 @@ frequency of the list counted right with every lower one.
 
 `benches/rss.sp` drives `ph_s` and the reference from 300-ohm sources through two-inverter buffers, with the
 reference edge half a period off the phase edge. `c0` clocks a divider restart flop, `rm_clk` drives the code
-register's input inverter, and `c9` drives a clock root buffer and an eight-flop one-hot ring that stands in for the
-logic's sel outputs and steps sel through 0 3 6 1 4 7 2 5 on every `upd_clk`. The deck runs 8 reference cycles at
-4 GHz and 4 cycles each at 3.5 and 4.5 GHz. For every cycle it checks that exactly one `rm_clk` edge falls in the
-cycle and at the selected copy, and it prints nothing for the figures when any cycle fails.
+register's input inverter, and `c9` drives the logic's clock root buffer. The sel lines come from the logic's
+output bank as the transistor loop deck gives them (`scripts/core.tcl`). Eight digital flops on the root buffer's
+output form a one-hot ring with 50 ps from the clock to their outputs, and each output reaches its `sel` pin
+through a bridge with 15 ps edges and a kit inverter of 3 and 2 fins, the output stage of an x2 cell. The ring
+steps sel through 0 3 6 1 4 7 2 5 on every `upd_clk`. The deck runs 8 reference cycles at 4 GHz and 4 cycles each
+at 3.5 and 4.5 GHz. For every cycle it checks that exactly one `rm_clk` edge falls in the cycle and at the
+selected copy, and it prints nothing for the figures when any cycle fails.
 
-| Figure (`benches/rss.sp`) | tt | slow | Worst case |
-|---|---|---|---|
-| copy spacing error, c0 to c8, max abs(c_k - c_(k-1) - T) | 3.8 ps | 5.5 ps | c0 to c1 |
-| upd_clk spacing error (c9 - c8 - T) | 1.5 ps | 2.1 ps | |
-| rm_clk edges per reference cycle | exactly 1 | exactly 1 | every cycle |
-| narrowest rm_clk pulse | 227 ps | 230 ps | 4.5 GHz |
-| selected copy to rm_clk | 48 ps | 63 ps | |
-| upd_clk to the next c0 | 1.435 ns | 1.437 ns | 3.5 GHz |
-| reference edge to the sampling clock edge | 121 to 153 ps | 127 to 159 ps | |
+| Figure (`benches/rss.sp`) | tt | slow | fast | Worst case |
+|---|---|---|---|---|
+| copy spacing error, c0 to c8, max abs(c_k - c_(k-1) - T) | 3.84 ps | 5.54 ps | 2.79 ps | c0 to c1 |
+| upd_clk spacing error (c9 - c8 - T) | 1.46 ps | 2.06 ps | 1.09 ps | |
+| rm_clk edges per reference cycle | exactly 1 | exactly 1 | exactly 1 | every cycle |
+| narrowest rm_clk pulse | 227.0 ps | 229.9 ps | 224.5 ps | 4.5 GHz |
+| selected copy to rm_clk | 47.5 ps | 63.0 ps | 36.8 ps | |
+| upd_clk to the next c0 | 1.435 ns | 1.437 ns | 1.433 ns | 3.5 GHz |
+| reference edge to the sampling clock edge | 121 to 153 ps | 127 to 159 ps | 118 to 149 ps | |
 
-Each column comes from the 3.5, 4 and 4.5 GHz settings of one `rss.sp` run at that corner (BSIM-CMG transistors,
-`wire_scale` 1). The fast corner has not been run yet. An earlier 4 GHz run (first mux, sel ring directly on `c9`,
-20 um of wire on `c0`) gave 12 ps on c0 and 21 ps on c9, which is why the bench now puts the logic's root buffer
+Each column comes from the 3.5, 4 and 4.5 GHz settings of one `signoff sim signoff/sear.toml rss` run at that
+corner on commit 9580967 (BSIM-CMG transistors, `wire_scale` 1, outside CI). At the crossings the bench meets its
+row as well (`doc/crossings.md`). The same deck with the ring started with two ones read two `rm_clk` edges in every
+cycle, and with none it read no edge; both printed no figure. An earlier ring of `tspc_dff` flops lost its one-hot
+state at fast-hot (`doc/notes/crossings-rss-sel-ring.md`). An earlier 4 GHz run (first mux, sel ring directly on
+`c9`, 20 um of wire on `c0`) gave 12 ps on c0 and 21 ps on c9, which is why the bench puts the logic's root buffer
 on `upd_clk`.
 
 | Figure | tt | slow | fast | Run |
