@@ -20,6 +20,24 @@ proc code {pvt coarse mid fine args} {
 
 proc frequency {result} { dict get $result frequency }
 
+# A code with the slowest frequency expected at it, from ranges by setting or else the slow corner's
+proc expect {code {ranges {}}} {
+    dict set code expected [dco::expected_frequency $code $ranges]
+    return $code
+}
+
+# Measured part of each window: the rule's length, and 0.3 ns for a held window, which shows a stopped
+# ring as neither edges nor swing
+proc lengths {codes} {
+    lmap code $codes {
+        expr {[dict exists $code expected] ? [dco::window_length [dict get $code expected]] : 0.3e-9}
+    }
+}
+
+proc windows {codes} {
+    lmap settle [dco::settles $codes] length [lengths $codes] {expr {$settle + $length}}
+}
+
 proc main {} {
     set header [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
@@ -30,23 +48,12 @@ proc main {} {
     # run 1: every setting at the ends of the coarse range and at the PVT search probe, with a start
     # from dco_en at the weakest and the strongest setting
     set codes [list [code 0 15 7 64 enable 0]]
-    # each window measures two whole periods at the slow corner, with a tenth to spare
-    set lengths {
-        0 {1.55e-9 1.25e-9 0.95e-9} 1 {1.55e-9 1.05e-9 0.95e-9} 2 {1.15e-9 0.85e-9 0.75e-9}
-        3 {1.15e-9 0.85e-9 0.75e-9} 4 {0.85e-9 0.75e-9 0.75e-9} 5 {0.85e-9 0.75e-9 0.75e-9}
-        6 {0.85e-9 0.75e-9 0.75e-9} 7 {0.85e-9 0.75e-9 0.75e-9}
-    }
-    # the held windows show a stopped ring as neither edges nor swing
-    set measured {0.3e-9}
     for {set pvt 0} {$pvt < 8} {incr pvt} {
-        lappend codes [code $pvt 15 7 64] [code $pvt 8 4 16] [code $pvt 0 0 0]
-        lappend measured {*}[dict get $lengths $pvt]
+        lappend codes [expect [code $pvt 15 7 64]] [expect [code $pvt 8 4 16]] [expect [code $pvt 0 0 0]]
     }
-    lappend codes [code 7 0 0 0 enable 0] [code 7 0 0 0]
-    lappend measured 0.3e-9 0.75e-9
-    set settles [dco::settles $codes]
+    lappend codes [code 7 0 0 0 enable 0] [expect [code 7 0 0 0]]
     set results [dco::measure $header $netlist [file join $folder settings] $codes -step 4e-12 \
-        -window [lmap settle $settles length $measured {expr {$settle + $length}}] -settle $settles]
+        -window [windows $codes] -settle [dco::settles $codes]]
 
     set weak_start [dict get [lindex $results 1] start_periods]
     set strong_start [dict get [lindex $results end] start_periods]
@@ -90,7 +97,8 @@ proc main {} {
     }
 
     # run 2: the 16 bands at the setting chosen for N = 16, then each N's fine span, the mid step and
-    # power at N = 16, and the top band's search probe at the setting chosen for N = 18
+    # power at N = 16, and the top band's search probe at the setting chosen for N = 18; each window is
+    # sized from the ranges that run 1 measured at this corner
     set pvt [dict get $choices 16 pvt]
     set codes {}
     for {set coarse 0} {$coarse < 16} {incr coarse} {
@@ -103,9 +111,22 @@ proc main {} {
     lassign [lmap key {coarse mid fine} {dict get $choices 16 $key}] coarse mid fine
     lappend codes [code $pvt $coarse [expr {min($mid + 1, 7)}] 0] [code $pvt $coarse $mid $fine]
     lappend codes [code [dict get $choices 18 pvt] 0 4 16]
-    set settles [dco::settles $codes]
+    set codes [lmap code $codes {expect $code $ends}]
     set results [dco::measure $header $netlist [file join $folder bands] $codes -step 4e-12 \
-        -window [lmap settle $settles {expr {$settle + 0.75e-9}}] -settle $settles]
+        -window [windows $codes] -settle [dco::settles $codes]]
+
+    # runs 3 and 4: the N = 16 code at the corner's supply less and plus 5 mV, every supply of the deck
+    # together (ring, banks, code lines and buffers), which share one supply in the core
+    set vdd [setting SIGNOFF_VDD]
+    set centre [expect [code $pvt $coarse $mid $fine] $ends]
+    set settle 0.45e-9
+    set supply_points {}
+    foreach {name offset} {supply_low -0.005 supply_high 0.005} {
+        set supply [expr {$vdd + $offset}]
+        set result [dco::measure $header $netlist [file join $folder $name] [list $centre] -step 4e-12 \
+            -supply $supply -settle $settle -window [expr {$settle + [dco::window_length [dict get $centre expected]]}]]
+        lappend supply_points [dict create supply $supply frequency [frequency [lindex $result 0]]]
+    }
     # ngspice's own CPU time, and the bench's time outside ngspice
     set outside [expr {([clock milliseconds] - $start) / 1000.0 - $dco::run_seconds}]
     set cpu [expr {($dco::cpu_seconds + $outside) / 60.0}]
@@ -151,6 +172,14 @@ proc main {} {
     figure centre_ghz [expr {[frequency $centre] / 1e9}]
     figure dco_power_mw [expr {[dict get $centre power] * 1e3}]
     figure out_buf_power_mw [expr {[dict get $centre power_buf] * 1e3}]
+
+    # supply sensitivity at the N = 16 code, and the 250 MHz ripple that puts the reference spur at -35 dBc
+    foreach point $supply_points {
+        puts [format "# supply %.4f V: %.5f GHz" [dict get $point supply] [expr {[dict get $point frequency] / 1e9}]]
+    }
+    set sensitivity [dco::supply_sensitivity {*}$supply_points]
+    figure supply_sensitivity_mhz_per_mv [expr {$sensitivity / 1e9}]
+    figure ripple_35dbc_mv [expr {[dco::ripple_for_spur $sensitivity $::fref -35] * 1e3}]
 
     figure probe_top_ghz [expr {[frequency $probe_top] / 1e9}]
     figure f_probe_max_ghz [expr {max([dict get $ends 7 probe], [frequency $probe_top]) / 1e9}]

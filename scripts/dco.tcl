@@ -12,6 +12,17 @@ namespace eval ::dco {
     variable run_seconds 0.0
     variable code_lines {pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 mid0 mid1 mid2
         row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither}
+    # Ends of each setting's coarse range at the slow corner, coarse 15 mid 7 fine 64 and coarse 0 mid 0
+    # fine 0 (dco bench, slow, commit c8e4820). Slow is the slowest corner and crossing, so the windows
+    # sized from it hold at every corner.
+    variable slow_ranges {
+        0 {f_low 1.3661e9 f_high 2.1914e9} 1 {f_low 1.6439e9 f_high 2.6444e9}
+        2 {f_low 1.9214e9 f_high 3.0989e9} 3 {f_low 2.2040e9 f_high 3.5596e9}
+        4 {f_low 2.4818e9 f_high 4.0182e9} 5 {f_low 2.7665e9 f_high 4.4842e9}
+        6 {f_low 3.0510e9 f_high 4.9514e9} 7 {f_low 3.3385e9 f_high 5.4196e9}
+    }
+    variable window_periods 2.5
+    variable frequency_margin 0.05
 }
 
 # Code to line levels
@@ -66,15 +77,79 @@ proc ::dco::per_code {codes options key} {
     return $values
 }
 
-# Window bounds: the lead-in, then one window per code, each of its own length when window is a list
+# Wire scale of the run, 1 when SIGNOFF_WIRE_SCALE is unset
+proc ::dco::wire_scale {} {
+    if {![info exists ::env(SIGNOFF_WIRE_SCALE)] || $::env(SIGNOFF_WIRE_SCALE) eq ""} { return 1.0 }
+    set scale $::env(SIGNOFF_WIRE_SCALE)
+    if {![string is double -strict $scale] || !($scale > 0 && $scale < 1e3)} {
+        error "SIGNOFF_WIRE_SCALE is not a positive number: $scale"
+    }
+    return $scale
+}
+
+# Slowest frequency expected at a code: the period is linear in the fine units switched on (184 a band, 32 a
+# mid step, 3048 at coarse 15 mid 7 fine 64) between the ends of the setting's coarse range, taken from
+# ranges (setting to f_low and f_high) or else from the slow corner, less the margin
+proc ::dco::expected_frequency {code {ranges {}}} {
+    variable slow_ranges
+    variable frequency_margin
+    levels $code
+    if {$ranges eq ""} { set ranges $slow_ranges }
+    set pvt [dict get $code pvt]
+    if {![dict exists $ranges $pvt]} { error "no coarse range for setting $pvt" }
+    foreach key {f_low f_high} {
+        if {![dict exists $ranges $pvt $key]} { error "the range of setting $pvt has no $key" }
+        set $key [dict get $ranges $pvt $key]
+        if {![string is double -strict [set $key]] || !([set $key] > 0 && [set $key] < 1e15)} {
+            error "the range of setting $pvt has no positive $key: [set $key]"
+        }
+    }
+    if {$f_low >= $f_high} { error "the range of setting $pvt has f_low $f_low not below f_high $f_high" }
+    set units [expr {184 * [dict get $code coarse] + 32 * [dict get $code mid] + [dict get $code fine] \
+        + [dict get $code dither]}]
+    set period [expr {1.0 / $f_high + (1.0 / $f_low - 1.0 / $f_high) * $units / 3048.0}]
+    return [expr {(1 - $frequency_margin) / $period}]
+}
+
+# Measured length of a window: 2.5 periods of the slowest frequency expected in it, times the wire scale,
+# rounded up to a whole ps so that the deck's stop time prints exactly. Lighter wires speed the ring by
+# less than their scale, so a scale under 1 keeps the lengths of 1.
+proc ::dco::window_length {frequency {scale {}}} {
+    variable window_periods
+    if {$scale eq ""} { set scale [wire_scale] }
+    if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < 1e15)} {
+        error "expected frequency is not positive: $frequency"
+    }
+    if {![string is double -strict $scale] || !($scale > 0)} { error "wire scale is not positive: $scale" }
+    set length [expr {$window_periods * max(1.0, $scale) / $frequency}]
+    return [expr {ceil($length / 1e-12 - 1e-6) * 1e-12}]
+}
+
+# Window bounds: the lead-in, then one window per code, each of its own length when window is a list. A
+# code that carries the frequency expected at it (expected, Hz) must leave a window of the rule's length
+# after its settling time.
 proc ::dco::schedule {codes options} {
     set window [per_code $codes $options window]
+    set settles [expr {[dict exists $options settle] ? [per_code $codes $options settle] : [lrepeat [llength $codes] 0]}]
     set t [dict get $options start]
     set bounds {}
-    foreach length $window {
+    set i 0
+    foreach length $window code $codes settle $settles {
         if {![string is double -strict $length] || $length <= 0} { error "window length is not positive: $length" }
+        if {[dict exists $code expected]} {
+            set expected [dict get $code expected]
+            set needed [window_length $expected]
+            set measured [expr {$length - $settle}]
+            if {$measured < $needed * (1 - 1e-9)} {
+                error [format "window %d (%s): %.3f ns after settling holds %.2f periods of the %.4f GHz expected\
+                    there, under the %.3f ns of %g periods at wire scale %g" $i [dict remove $code expected] \
+                    [expr {$measured * 1e9}] [expr {$measured * $expected}] [expr {$expected / 1e9}] \
+                    [expr {$needed * 1e9}] [expr {$needed * $expected}] [wire_scale]]
+            }
+        }
         lappend bounds [list $t [expr {$t + $length}]]
         set t [expr {$t + $length}]
+        incr i
     }
     return $bounds
 }
@@ -97,12 +172,16 @@ proc ::dco::deck {header netlist codes options} {
     set stop [lindex $bounds end 1]
     set levels [lmap code $codes {levels $code}]
     set enables [enables $codes]
+    set supply [expr {[dict exists $options supply] ? [dict get $options supply] : "vdd"}]
+    if {$supply ne "vdd" && (![string is double -strict $supply] || $supply <= 0)} {
+        error "supply is neither vdd nor a positive voltage: $supply"
+    }
 
     set text "* dco code sweep\n"
     append text ".include $header\n.include $netlist\n.include [file join $root spice dco.spice]\n\n"
 
     append text "* supplies: the ring and its banks apart from the buffers\n"
-    append text "Vdco vdd_dco 0 {vdd}\nVbuf vdd_buf 0 {vdd}\nVcode vdd_code 0 {vdd}\n\n"
+    append text "Vdco vdd_dco 0 {$supply}\nVbuf vdd_buf 0 {$supply}\nVcode vdd_code 0 {$supply}\n\n"
 
     append text "Xdco [join $code_lines] dco_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_dco 0 dco\n"
     foreach k {0 1 2 3 4 5 6 7} {
@@ -136,23 +215,23 @@ proc ::dco::deck {header netlist codes options} {
             }
         }
         set pwl {}
-        foreach {t v} $points { append pwl " [format %.6g $t] {[expr {$v}]*vdd}" }
+        foreach {t v} $points { append pwl " [format %.6g $t] {[expr {$v}]*$supply}" }
         append text "V_$line ${line}_src 0 PWL($pwl)\n"
         append text "R_$line ${line}_src $line {[dict get $options resistance]*rscale}\n"
     }
 
     # Newton from zero does not reliably find the held ring's state at the fast corner, so the run
     # starts from the held levels (uic) with the code lines at their first values.
-    append text "\n.ic v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)={vdd} v(ph5)={vdd} v(ph6)={vdd} v(ph7)={vdd}\n"
+    append text "\n.ic v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)={$supply} v(ph5)={$supply} v(ph6)={$supply} v(ph7)={$supply}\n"
     foreach k {0 1 2 3} {
-        append text ".ic v(xbuf$k.n1)={vdd} v(xbuf$k.n2)=0 v(xbuf$k.n3)={vdd} v(out$k)=0\n"
+        append text ".ic v(xbuf$k.n1)={$supply} v(xbuf$k.n2)=0 v(xbuf$k.n3)={$supply} v(out$k)=0\n"
     }
     foreach k {4 5 6 7} {
-        append text ".ic v(xbuf$k.n1)=0 v(xbuf$k.n2)={vdd} v(xbuf$k.n3)=0 v(out$k)={vdd}\n"
+        append text ".ic v(xbuf$k.n1)=0 v(xbuf$k.n2)={$supply} v(xbuf$k.n3)=0 v(out$k)={$supply}\n"
     }
     append text ".ic"
     foreach line $code_lines {
-        append text " v($line)={[dict get [lindex $levels 0] $line]*vdd}"
+        append text " v($line)={[dict get [lindex $levels 0] $line]*$supply}"
     }
     append text " v(dco_en)=0\n"
     # further elements (a test source) and vectors to write, when a caller gives them
@@ -274,7 +353,16 @@ proc ::dco::windows {rows codes options} {
             continue
         }
         if {[llength $edges] < 2} {
-            error "window $i ($code): [llength $edges] rising edges of ph0 - ph4, the period is not measured"
+            set supply [mean $rows 4 $from $end]
+            set swing [swing $rows $from $end]
+            set expected [expr {[dict exists $code expected]
+                ? [format ", %.4f GHz expected" [expr {[dict get $code expected] / 1e9}]] : ""}]
+            error [format "window %d (%s%s): %d rising edges of ph0 - ph4 from %.4f to %.4f ns%s, swing %.3f V\
+                (%.0f%% of twice the supply), the period is not measured" $i [dict remove $code expected] \
+                $expected [llength $edges] \
+                [expr {$from * 1e9}] [expr {$end * 1e9}] \
+                [expr {[llength $edges] ? " at [join [lmap t $edges {format %.4f [expr {$t * 1e9}]}] {, }] ns" : ""}] \
+                $swing [expr {100 * $swing / (2 * $supply)}]]
         }
         set first [lindex $edges 0]
         set last [lindex $edges end]
@@ -321,7 +409,7 @@ proc ::dco::measure {header netlist folder codes args} {
 # for it and reads the windows, so that several sweeps can run at once in folders of their own.
 proc ::dco::start {header netlist folder codes args} {
     set options [dict create start 0.3e-9 window 1.5e-9 settle 0.3e-9 edge 20e-12 enable 50e-12 \
-        step 2e-12 resistance 1000 load 10e-15]
+        step 2e-12 resistance 1000 load 10e-15 supply vdd]
     foreach {key value} $args {
         set key [string trimleft $key -]
         if {![dict exists $options $key]} { error "unknown option $key" }
@@ -516,4 +604,34 @@ proc ::dco::pvt_scale {points reference} {
         dict set result $setting [dict create scale $scale spread $spread]
     }
     return $result
+}
+
+# Frequency sensitivity to the supply (Hz per volt) from two runs of one code, each a dict of its supply
+# (V) and frequency (Hz), in either order
+proc ::dco::supply_sensitivity {first second} {
+    foreach run [list $first $second] {
+        foreach key {supply frequency} {
+            if {![dict exists $run $key] || ![string is double -strict [dict get $run $key]]
+                    || !([dict get $run $key] > 0 && [dict get $run $key] < 1e15)} {
+                error "supply run has no positive $key: $run"
+            }
+        }
+    }
+    set step [expr {[dict get $second supply] - [dict get $first supply]}]
+    if {abs($step) < 1e-6} { error "the two supply runs are at the same supply" }
+    return [expr {([dict get $second frequency] - [dict get $first frequency]) / $step}]
+}
+
+# Amplitude (V) of a supply ripple at fm (Hz) that puts the sidebands at spur (dBc), for a frequency
+# sensitivity K (Hz per volt). Narrow-band FM: the ripple A deviates the frequency by K*A, the modulation
+# index is beta = K*A/fm and each sideband is 20 log10(beta/2) dBc, so A = 2 * 10^(spur/20) * fm / K. It
+# holds while beta is small, so spurs above -20 dBc (beta 0.2) are refused.
+proc ::dco::ripple_for_spur {sensitivity fm spur} {
+    foreach {name value} [list sensitivity $sensitivity "ripple frequency" $fm spur $spur] {
+        if {![string is double -strict $value] || !(abs($value) < 1e15)} { error "$name is not a number: $value" }
+    }
+    if {$sensitivity <= 0} { error "supply sensitivity is not positive: $sensitivity" }
+    if {$fm <= 0} { error "ripple frequency is not positive: $fm" }
+    if {$spur > -20} { error "spur of $spur dBc is beyond narrow-band FM" }
+    return [expr {2 * 10 ** ($spur / 20.0) * $fm / $sensitivity}]
 }

@@ -226,6 +226,126 @@ test dco-held-running {a ring that runs through a held window shows edges and fu
     list [dict get [lindex $result 0] edges] [format %.2f [dict get [lindex $result 0] swing]]
 } -result {3 1.00}
 
+# window length rule: 2.5 periods of the frequency expected, times the wire scale
+test dco-window-length {2.5 periods of 2 GHz, doubled at wire scale 2} -body {
+    lmap scale {1 2} {format %.4f [expr {[dco::window_length 2e9 $scale] * 1e9}]}
+} -result {1.2500 2.5000}
+
+test dco-window-length-env {the wire scale comes from SIGNOFF_WIRE_SCALE, 1 when unset} -setup {
+    set saved [array get ::env SIGNOFF_WIRE_SCALE]
+} -body {
+    unset -nocomplain ::env(SIGNOFF_WIRE_SCALE)
+    set unset [dco::window_length 4e9]
+    set ::env(SIGNOFF_WIRE_SCALE) 2
+    set doubled [dco::window_length 4e9]
+    set ::env(SIGNOFF_WIRE_SCALE) two
+    list [format %.4f [expr {$unset * 1e9}]] [format %.4f [expr {$doubled * 1e9}]] \
+        [catch {dco::window_length 4e9} message] [string match {*not a positive number: two*} $message]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_WIRE_SCALE)
+    array set ::env $saved
+} -result {0.6250 1.2500 1 1}
+
+test dco-window-length-frequency {a zero or garbled expected frequency fails} -body {
+    list [catch {dco::window_length 0 1}] [catch {dco::window_length -2e9 1}] [catch {dco::window_length x 1}]
+} -result {1 1 1}
+
+test dco-expected {the period law between the range's ends, less 5%} -body {
+    set ranges {3 {f_low 2e9 f_high 4e9}}
+    # 1524 units, half of 3048: a period of 0.375 ns
+    lmap c [list [code 0 0 0] [code 8 1 20] [code 15 7 64]] {
+        format %.4f [expr {[dco::expected_frequency $c $ranges] / 1e9}]
+    }
+} -result {3.8000 2.5333 1.9000}
+
+test dco-expected-slow {without ranges the slow corner's: setting 2's probe code} -body {
+    format %.4f [expr {[dco::expected_frequency [code 8 4 16 0 2]] / 1e9}]
+} -result 2.2220
+
+test dco-expected-garbled {a missing setting, swapped ends or a missing end fail} -body {
+    list [catch {dco::expected_frequency [code 0 0 0] {2 {f_low 2e9 f_high 4e9}}} a] [string match {no coarse range*} $a] \
+        [catch {dco::expected_frequency [code 0 0 0] {3 {f_low 4e9 f_high 2e9}}} b] [string match {*not below*} $b] \
+        [catch {dco::expected_frequency [code 0 0 0] {3 {f_low 2e9}}} c] [string match {*has no f_high} $c]
+} -result {1 1 1 1 1 1}
+
+test dco-window-too-short {a window shorter than the rule for its expected frequency is refused} -setup {
+    set saved [array get ::env SIGNOFF_WIRE_SCALE]
+    unset -nocomplain ::env(SIGNOFF_WIRE_SCALE)
+} -body {
+    set codes [list [dict merge [code 0 0 0] {expected 2e9}] [dict merge [code 1 0 0] {expected 4e9}]]
+    set held [dco::schedule $codes [dict create start 0 window {1.5e-9 0.875e-9} settle 0.25e-9]]
+    set ::env(SIGNOFF_WIRE_SCALE) 2
+    list [lmap bound $held {format %.3f [expr {[lindex $bound 1] * 1e9}]}] \
+        [catch {dco::schedule $codes [dict create start 0 window {2.75e-9 0.875e-9} settle 0.25e-9]} message] $message
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_WIRE_SCALE)
+    array set ::env $saved
+} -result {{1.500 2.375} 1 {window 1 (pvt 3 coarse 1 mid 0 fine 0 dither 0): 0.625 ns after settling holds 2.50 periods of the 4.0000 GHz expected there, under the 1.250 ns of 5 periods at wire scale 2}}
+
+# a sine of 0.7 V amplitude on a 0.7 V supply: full swing is twice the supply
+proc full_sine {period stop} {
+    lmap row [sine $period $stop] { lassign $row t v i j s; list $t [expr {0.7 * $v}] $i $j $s }
+}
+
+test dco-window-failed {a ring at half the frequency expected leaves one edge and fails with its edge times and swing} -setup {
+    set saved [array get ::env SIGNOFF_WIRE_SCALE]
+    unset -nocomplain ::env(SIGNOFF_WIRE_SCALE)
+} -body {
+    set options [dict create start 0 window 0.45e-9 settle 0.1e-9 enable 0]
+    set code [dict merge [code 0 0 0] {expected 8e9}]
+    catch {dco::windows [full_sine 250e-12 0.45e-9] [list $code] $options} message
+    set message
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_WIRE_SCALE)
+    array set ::env $saved
+} -result {window 0 (pvt 3 coarse 0 mid 0 fine 0 dither 0, 8.0000 GHz expected): 1 rising edges of ph0 - ph4 from 0.1000 to 0.4500 ns at 0.2500 ns, swing 1.400 V (100% of twice the supply), the period is not measured}
+
+test dco-window-stopped {a window with no edge fails with its swing} -body {
+    set rows [lmap row [sine 250e-12 0.45e-9] { lassign $row t v i j s; list $t [expr {0.1 * $v - 0.3}] $i $j $s }]
+    set options [dict create start 0 window 0.45e-9 settle 0.1e-9 enable 0]
+    catch {dco::windows $rows [list [code 0 0 0]] $options} message
+    set message
+} -result {window 0 (pvt 3 coarse 0 mid 0 fine 0 dither 0): 0 rising edges of ph0 - ph4 from 0.1000 to 0.4500 ns, swing 0.200 V (14% of twice the supply), the period is not measured}
+
+# supply sensitivity and the ripple that reaches a spur
+test dco-supply-sensitivity {60 MHz over 10 mV is 6 GHz a volt, in either order} -body {
+    set low [dict create supply 0.695 frequency 3.97e9]
+    set high [dict create supply 0.705 frequency 4.03e9]
+    list [format %.4f [expr {[dco::supply_sensitivity $low $high] / 1e9}]] \
+        [format %.4f [expr {[dco::supply_sensitivity $high $low] / 1e9}]]
+} -result {6.0000 6.0000}
+
+test dco-supply-sensitivity-garbled {equal supplies or a missing frequency fail} -body {
+    list [catch {dco::supply_sensitivity {supply 0.7 frequency 4e9} {supply 0.7 frequency 4.01e9}} a] \
+        [string match {*same supply*} $a] \
+        [catch {dco::supply_sensitivity {supply 0.695} {supply 0.705 frequency 4.01e9}} b] [string match {*no positive frequency*} $b]
+} -result {1 1 1 1}
+
+test dco-ripple {5.7 MHz a mV at 250 MHz reaches -35 dBc with 1.560 mV} -body {
+    set amplitude [dco::ripple_for_spur 5.7e9 250e6 -35]
+    # the sidebands of that ripple, from the modulation index
+    set spur [expr {20 * log10(5.7e9 * $amplitude / 250e6 / 2)}]
+    list [format %.4f [expr {$amplitude * 1e3}]] [format %.3f $spur] \
+        [format %.3f [expr {[dco::ripple_for_spur 5.7e9 250e6 -41.0206] * 1e3}]]
+} -result {1.5599 -35.000 0.780}
+
+test dco-ripple-refused {a zero or negative sensitivity, or a spur beyond narrow-band FM, fails} -body {
+    list [catch {dco::ripple_for_spur 0 250e6 -35} a] [string match {*not positive*} $a] \
+        [catch {dco::ripple_for_spur -5.7e9 250e6 -35} b] [string match {*not positive*} $b] \
+        [catch {dco::ripple_for_spur 5.7e9 250e6 -10} c] [string match {*narrow-band*} $c] \
+        [catch {dco::ripple_for_spur x 250e6 -35}]
+} -result {1 1 1 1 1 1 1}
+
+test dco-supply-deck {a supply of 0.705 V sets the supplies, code lines and held levels} -body {
+    set options [dict create start 0.3e-9 window 1e-9 edge 20e-12 enable 50e-12 step 4e-12 resistance 1000 \
+        load 10e-15 supply 0.705]
+    lassign [dco::deck header.spice netlist.spice [list [code 15 7 64] [code 0 0 0]] $options] text stop
+    regexp -line {^V_coarse0 .*$} $text line
+    list [regexp -all -inline -line {^V(?:dco|buf|code) .*$} $text] [regexp -all -inline {[01]\*[0-9.]+} $line] \
+        [regexp -all {\{vdd\}|\*vdd\}} $text] \
+        [catch {dco::deck header.spice netlist.spice [list [code 0 0 0]] [dict replace $options supply -1]}]
+} -result {{{Vdco vdd_dco 0 {0.705}} {Vbuf vdd_buf 0 {0.705}} {Vcode vdd_code 0 {0.705}}} {1*0.705 1*0.705 0*0.705} 0 1}
+
 test dco-missing {a missing header fails before simulating} -body {
     dco::measure /nonexistent/header.spice /nonexistent/netlist.spice [makeDirectory dco_missing] [list [code 0 0 0]]
 } -returnCodes error -match glob -result {cannot read*}
