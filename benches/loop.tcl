@@ -141,15 +141,14 @@ proc measure_codes {folder codes lengths {settle auto} args} {
 proc setting_sweep {folder} {
     set codes {}
     set lengths {}
-    # in this order the two halves take about the same time
-    # With the wire loads doubled the fast end of setting 0 at slow showed one edge in 0.75 ns, so the windows
-    # grow with the wire scale
-    set scale 1.0
-    if {[info exists ::env(SIGNOFF_WIRE_SCALE)]} { set scale [expr {max(1.0, $::env(SIGNOFF_WIRE_SCALE))}] }
+    # in this order the two halves take about the same time; each window is sized from the slow corner's
+    # range and the wire scale
     foreach pvt {0 3 4 7 1 2 5 6} {
-        lappend codes [code $pvt 15 7 64] [code $pvt 0 0 0]
-        # two whole periods of the lowest band at the slow corner
-        lappend lengths [expr {$scale * ($pvt < 2 ? 1.55e-9 : ($pvt < 4 ? 1.15e-9 : 0.85e-9))}] [expr {$scale * 0.75e-9}]
+        foreach code [list [code $pvt 15 7 64] [code $pvt 0 0 0]] {
+            dict set code expected [::dco::expected_frequency $code]
+            lappend codes $code
+            lappend lengths [::dco::window_length [dict get $code expected]]
+        }
     }
     set results [measure_codes $folder $codes $lengths auto -step 4e-12]
     set ranges {}
