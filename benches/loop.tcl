@@ -574,13 +574,14 @@ if {$mode ni {model loop step} || ![string is integer -strict $cycles] || $cycle
     error "usage: loop.tcl model|loop|step ?--cycles N? ?--rss 0|1? (N at least 20)"
 }
 
-# The step bench runs at Kp 1 and Ki 1/8 LSB, two cycles before a 20 ps reference step and 24 after it,
+# The step bench runs at Kp 1 and Ki 1/8 LSB, one cycle before a 20 ps reference step and 24 after it,
 # which take the response through its zero crossing (17 cycles after the step at tt) and most of its
 # overshoot (peak 27 after). Both runs hold the logic at the handed-over state until the step's decision is
 # the first one taken. A decision near zero error goes either way in either run, and each one that differs
 # leaves the two integrators 1/8 LSB apart for the rest of the response, a slope of about 0.1 ps a cycle.
+# The transistor run ends just past the last compared edge, as no figure reads a cycle after it.
 set gains {kp_shift 3 ki_shift 6}
-set step_lead 2
+set step_lead 1
 set step_cycles 24
 set step_size 20e-12
 if {$mode eq "step"} {
@@ -611,7 +612,7 @@ figure pvt_ratio [expr {[lindex [dict get $sweep scales] 0] / [lindex [dict get 
 # sequencer has settled; a lock that has dropped by then reads as none.
 set reset_cycles 1250
 set spur_settle 60
-set spur_cycles 200
+set spur_cycles 254
 proc reset_run {law n phase folder} {
     set params [model_params $law $n $folder reset start reset cycles $::reset_cycles dco_phase $phase \
         after_lock 100]
@@ -681,17 +682,17 @@ if {$mode eq "model"} {
         error "the edge shift of a 2q kick is not twice that of q within 5%: the kicks are too large"
     }
 
-    # Bandwidth of the loop linearised at the detector's error spread, at N = 14, 16 and 18 with the law fitted
-    # where the sequencer settled and the DCO noise present. Each test tone of 2 or 4 ps runs on its own for
-    # three modulation periods after 100 settling cycles, and gives the spread at its frequency and its own
-    # transfer point; a run with no tone gives the spread, and so the bandwidth, in use.
-    set tones {1.5e6 2e6 2.5e6 3e6 3.5e6 4e6 4.5e6 5e6 5.5e6}
+    # Bandwidth in use: the loop linearised at the spread of its own error at the detector, with the DCO noise
+    # present and no test tone, at every N with the law fitted where the sequencer settled. The row takes the
+    # least margin over the five N, and each must be known within 10%, through the spread's and the fine gain's
+    # uncertainties.
     set uncertainty_limit 0.10
     set settle 100
-    set bandwidths {}
+    set in_use {}
     set withheld {}
     set peaking {}
-    foreach n {14 16 18} {
+    set folder [file join $dir model]
+    foreach n {14 15 16 17 18} {
         lassign [lmap key {pvt coarse mid} {dict get $settled $n $key}] pvt coarse mid
         set fit [local_fit [file join $dir dco local$n] $pvt $coarse $mid]
         set local [law $fit [dict get $sweep scales]]
@@ -699,95 +700,105 @@ if {$mode eq "model"} {
         figure dither_weight_n${n}_lsb [expr {[dict get $local td] / [dict get $local tf]}]
         # the law's scales are relative to the fitted setting, so one fine LSB moves fb by N tf a cycle
         set g_uncertainty [expr {$n * [dict get $fit tf_uncertainty]}]
+        dict set g_uncertainties $n $g_uncertainty
         figure fine_gain_uncertainty_n${n}_pct [expr {100 * [dict get $fit tf_uncertainty] / [dict get $local tf]}]
         set integ [integrator_for $local $n $pvt $coarse $mid]
-        set folder [file join $dir model]
         set params [model_params $local $n [file join $folder in_use$n] in_use pvt $pvt coarse $coarse mid $mid \
             integ $integ jitter $jitter]
         set use [::model::bandwidth_in_use $params $settle 400 $g_uncertainty]
         incr ::model_cpu [expr {round([dict get $use cpu_s])}]
+        set value [expr {[dict get $use bandwidth] / 1e6}]
+        set share [expr {[dict get $use uncertainty] / [dict get $use bandwidth]}]
         figure spread_n${n}_ps [expr {[dict get $use sigma] * 1e12}]
-        figure bandwidth_in_use_n${n}_mhz [expr {[dict get $use bandwidth] / 1e6}]
-        figure bandwidth_in_use_n${n}_uncertainty_pct [expr {100 * [dict get $use uncertainty] / [dict get $use bandwidth]}]
+        figure spread_uncertainty_n${n}_pct [expr {100 * [dict get $use sigma_uncertainty] / [dict get $use sigma]}]
+        figure bandwidth_in_use_n${n}_mhz $value
+        figure bandwidth_in_use_n${n}_uncertainty_pct [expr {100 * $share}]
+        figure peaking_in_use_n${n}_db [dict get $use peaking_db]
+        if {$share > $uncertainty_limit} {
+            lappend withheld [format "N = %d is uncertain by %.1f%%, over %.0f%%" $n [expr {100 * $share}] \
+                [expr {100 * $uncertainty_limit}]]
+        }
+        lappend in_use $value
+        lappend peaking [dict get $use peaking_db]
         if {$n == 16} {
             lassign [::model::linear_loop $params] loop_g loop_kp loop_ki loop_latency loop_fref
             set jitter_loop [dict create g $loop_g kp $loop_kp ki $loop_ki latency $loop_latency fref $loop_fref \
                 sigma [dict get $use sigma] n $n]
-        }
-        foreach amplitude {2e-12 4e-12} {
-            set ps [expr {round($amplitude * 1e12)}]
-            set params [model_params $local $n [file join $folder bandwidth${n}_$ps] bandwidth pvt $pvt \
-                coarse $coarse mid $mid integ $integ jitter $jitter]
-            set band [::model::bandwidth $params $tones $amplitude 3 $settle $g_uncertainty]
-            incr ::model_cpu [expr {round([dict get $band cpu_s])}]
-            note "N = $n, $ps ps: tone transfer (u) against the linearised |H| at the tone's spread:\
-                [join [lmap point [dict get $band points] {
-                    lassign $point f gain spread sigma sigma_u linear
-                    format "%.3g (%.2g) / %.3g at %.3g MHz, sigma %.2f ps" $gain $spread $linear [expr {$f / 1e6}] \
-                        [expr {$sigma * 1e12}]
-                }] {, }]"
-            if {[dict get $band bandwidth] eq ""} {
-                lappend withheld "N = $n, $ps ps: [dict get $band reason]"
-                continue
-            }
-            set value [expr {[dict get $band bandwidth] / 1e6}]
-            set share [expr {[dict get $band uncertainty] / [dict get $band bandwidth]}]
-            figure model_bandwidth_n${n}_${ps}ps_mhz $value
-            figure model_bandwidth_n${n}_${ps}ps_uncertainty_pct [expr {100 * $share}]
-            figure peaking_n${n}_${ps}ps_db [dict get $band peaking_db]
-            if {$share > $uncertainty_limit} {
-                lappend withheld [format "N = %d, %d ps is uncertain by %.1f%%, over %.0f%%" $n $ps \
-                    [expr {100 * $share}] [expr {100 * $uncertainty_limit}]]
-            }
-            lappend bandwidths $value
-            lappend peaking [dict get $band peaking_db]
+            set params16 $params
         }
     }
-    note "the tone points gate nothing; the bandwidth is the linearised loop's, at the spread of each tone run"
-    if {[llength $peaking] > 0} {
-        figure peaking_db [tcl::mathfunc::max {*}$peaking]
-    }
-    if {[llength $withheld] == 0 && [llength $bandwidths] == 6} {
-        figure bandwidth_mhz [::measure::least_margin $bandwidths 2.0 5.0]
+    figure peaking_db [tcl::mathfunc::max {*}$peaking]
+    if {$withheld eq ""} {
+        figure bandwidth_mhz [::measure::least_margin $in_use 2.0 5.0]
     } else {
         note "bandwidth_mhz is not printed: [join $withheld {; }]"
     }
 
+    # A few tone points at N = 16 check the linearisation: a 2 ps tone runs on its own for three modulation
+    # periods and gives its transfer and the spread at its frequency, beside the linearised |H| at that spread.
+    # They gate nothing.
+    set band [::model::bandwidth [dict replace $params16 dir [file join $folder tones16]] {2e6 3e6 4e6} 2e-12 3 \
+        $settle [dict get $g_uncertainties 16]]
+    incr ::model_cpu [expr {round([dict get $band cpu_s])}]
+    foreach point [dict get $band points] {
+        lassign $point f gain spread sigma sigma_u linear
+        set mhz [format %g [expr {$f / 1e6}]]
+        figure tone_n16_${mhz}mhz_transfer $gain
+        figure tone_n16_${mhz}mhz_transfer_uncertainty $spread
+        figure tone_n16_${mhz}mhz_linear $linear
+        figure tone_n16_${mhz}mhz_spread_ps [expr {$sigma * 1e12}]
+    }
+
     # Reference spur with RSS on and off at every N, from the code where each N settled, with the ring's phase
-    # steps and no random noise, so that the spur is not lost under it
+    # steps and no random noise, so that the spur is not lost under it. The window is two periods of the PRBS,
+    # so that its lines at fref +- k fref/127 fall on bins.
     set spurs {}
-    set floors {}
+    set withheld {}
     set gains {}
     foreach n {14 15 16 17 18} {
         lassign [lmap key {pvt coarse mid fine} {dict get $settled $n $key}] pvt coarse mid fine
         foreach rss {1 0} {
             set params [model_params $global $n [file join $dir model spur${n}_$rss] spur pvt $pvt coarse $coarse \
                 mid $mid integ [expr {$fine * 64 + 32}] rss_en $rss cycles [expr {$spur_settle + $spur_cycles + 1}]]
-            set run [model_run $params]
-            set edges [::model::edges $run]
-            set refs [dict get $edges ref]
-            set spur [::measure::spur_dbc [dict get $edges out] $n $fref [lindex $refs $spur_settle] \
-                [lindex $refs [expr {$spur_settle + $spur_cycles}]]]
+            set spur [::model::spur [model_run $params] $spur_settle $spur_cycles]
             dict set spurs $n $rss $spur
-            dict set floors $n $rss [::measure::spur_floor_dbc [dict get $edges out] $n $fref [lindex $refs $spur_settle] \
-                [lindex $refs [expr {$spur_settle + $spur_cycles}]]]
-            write_displacements [file join $dir spur_n${n}_rss$rss.txt] [dict get $edges out] $n \
-                [lindex $refs $spur_settle] [lindex $refs [expr {$spur_settle + $spur_cycles}]]
+            write_displacements [file join $dir spur_n${n}_rss$rss.txt] [dict get $spur out] $n \
+                [dict get $spur start] [dict get $spur stop]
         }
-        figure spur_n${n}_rss_on_dbc [dict get $spurs $n 1] %.2f
-        figure spur_n${n}_rss_off_dbc [dict get $spurs $n 0] %.2f
-        figure spur_floor_n${n}_rss_on_dbc [dict get $floors $n 1] %.2f
-        figure spur_floor_n${n}_rss_off_dbc [dict get $floors $n 0] %.2f
-        lappend gains [expr {[dict get $spurs $n 0] - [dict get $spurs $n 1]}]
+        foreach rss {1 0} state {on off} {
+            set spur [dict get $spurs $n $rss]
+            figure spur_n${n}_rss_${state}_dbc [dict get $spur dbc] %.2f
+            figure spur_n${n}_rss_${state}_line [dict get $spur line] %d
+            figure spur_bin_n${n}_rss_${state}_dbc [dict get $spur bin] %.2f
+            figure spur_floor_n${n}_rss_${state}_dbc [dict get $spur floor] %.2f
+        }
+        set gain [::measure::rss_gain [dict get $spurs $n 0] [dict get $spurs $n 1]]
+        if {[dict get $gain gain] eq ""} {
+            lappend withheld "N = $n: [dict get $gain reason]"
+        } else {
+            figure rss_gain_n${n}_db [dict get $gain gain] %.2f
+            lappend gains [dict get $gain gain]
+        }
     }
-    figure spur_dbc [tcl::mathfunc::max {*}[lmap n [dict keys $spurs] {dict get $spurs $n 1}]] %.2f
-    figure rss_gain_db [tcl::mathfunc::min {*}$gains] %.2f
+    set worst [::measure::worst_spur [dict map {n pair} $spurs {dict get $pair 1}]]
+    if {![dict get $worst line]} {
+        note [format "spur_dbc is a bound: at N = %d the 250 MHz bin, %.2f dBc, stands %.1f dB above the mean of the\
+            16 bins beside it, under the 10 dB that makes a line, so the spur is given as that floor plus 10 dB" \
+            [dict get $worst n] [dict get $worst bin] [expr {[dict get $worst bin] - [dict get $worst floor]}]]
+    }
+    figure spur_dbc [dict get $worst dbc] %.2f
+    if {$withheld eq ""} {
+        figure rss_gain_db [tcl::mathfunc::min {*}$gains] %.2f
+    } else {
+        note "rss_gain_db is not printed, as it is a difference of two lines: [join $withheld {; }]"
+    }
 
     # Random jitter at N = 16: the ring's measured noise through the loop linearised at the spread in use
     set estimate [::jitter::estimate $noise $jitter_loop [file join $dir jitter]]
     foreach line [dict get $estimate notes] { note $line }
     figure rj_ps [expr {[dict get $estimate rj] * 1e12}] %.3f
     dict for {source value} [dict get $estimate sources] { figure rj_${source}_ps [expr {$value * 1e12}] %.3f }
+    figure rj_dco_peak_share_pct [dict get $estimate dco_peak_share_pct] %.1f
     figure jitter_cpu_min [expr {[dict get $estimate cpu_s] / 60.0}]
     cpu_figures
     exit 0
@@ -894,10 +905,11 @@ dict set settings release_at [expr {$first_compared - 0.5 * $tref}]
 if {$mode eq "step"} {
     dict set settings release_at [expr {$first_compared + ($step_lead + 0.5) * $tref}]
 }
-# the run ends just past the fb edge that closes the last compared cycle, which the edge counts and the
-# last TIE and power window need
+# the loop run ends just past the fb edge that closes the last compared cycle, which the edge counts and the
+# last TIE and power window need, and the step run just past its last compared edge
 dict set settings tstop [expr {$first_compared + $cycles * $tref + 0.2e-9}]
 if {$mode eq "step"} {
+    dict set settings tstop [expr {$first_compared + ($cycles - 1) * $tref + 0.2e-9}]
     dict set settings ref_step $step_size
     dict set settings ref_step_edge [expr {$step_lead + 1}]
 }
@@ -918,7 +930,8 @@ if {$mode eq "step"} {
 set replay [model_run $params]
 set replay_edges [::model::edges $replay]
 
-# cycle by cycle: error fb - ref, DCO edges in each fb cycle, decisions, RSS first-flop margin
+# cycle by cycle: error fb - ref, DCO edges in each fb cycle, decisions, RSS first-flop margin. The step run
+# ends at its last compared edge, so its counts stop a cycle short and it reads no margin or decision.
 set refs [::measure::window [dict get $loop ref] [expr {$first_compared - 0.1e-9}] $simulated]
 set refs [lrange $refs 0 [expr {$cycles - 1}]]
 if {[llength $refs] < $cycles} { error "the transistor run holds [llength $refs] of $cycles compared cycles" }
@@ -927,29 +940,19 @@ set outs [dict get $loop out]
 set errors {}
 set counts {}
 set margins {}
-foreach ref $refs {
+foreach ref $refs index [lsearch -all $refs *] {
     set fb [::measure::nearest $fbs $ref]
     if {abs($fb - $ref) > 0.5 * $tref} { error "no fb edge near the reference edge at $ref s" }
     lappend errors [expr {$fb - $ref}]
+    if {$mode eq "step" && $index == $cycles - 1} break
     lappend counts [llength [::measure::window $outs $fb [::measure::first_after $fbs $fb]]]
+    if {$mode eq "step"} continue
     set before [::measure::last_before [dict get $loop rss_clock] $ref]
     set after [::measure::first_after [dict get $loop rss_clock] $ref]
     lappend margins [expr {min($ref - $before, $after - $ref)}]
 }
 set replay_refs [lrange [dict get $replay_edges ref] 0 [expr {$cycles - 1}]]
 set model_errors [lmap ref $replay_refs {expr {[::measure::nearest [dict get $replay_edges fb] $ref] - $ref}}]
-
-# decisions applied at the compared edges, from the logic's running count
-set decisions {}
-set previous {}
-foreach row [dict get $loop states] {
-    set time [expr {[dict get $row time_ps] * 1e-12}]
-    if {$time < [lindex $refs 0] - 0.5 * $tref} continue
-    if {$previous ne ""} { lappend decisions [expr {[dict get $row decisions] - $previous}] }
-    set previous [dict get $row decisions]
-}
-set decisions [lrange $decisions 0 [expr {$cycles - 1}]]
-if {[llength $decisions] < $cycles} { error "the logic's state file holds [llength $decisions] decisions" }
 
 # step response, transistors against the model from the same state
 if {$mode eq "step"} {
@@ -968,6 +971,18 @@ if {$mode eq "step"} {
     figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + $transistor_cpu) / 60.0}]
     exit 0
 }
+
+# decisions applied at the compared edges, from the logic's running count
+set decisions {}
+set previous {}
+foreach row [dict get $loop states] {
+    set time [expr {[dict get $row time_ps] * 1e-12}]
+    if {$time < [lindex $refs 0] - 0.5 * $tref} continue
+    if {$previous ne ""} { lappend decisions [expr {[dict get $row decisions] - $previous}] }
+    set previous [dict get $row decisions]
+}
+set decisions [lrange $decisions 0 [expr {$cycles - 1}]]
+if {[llength $decisions] < $cycles} { error "the logic's state file holds [llength $decisions] decisions" }
 
 set judgement [::measure::lock_judgement $counts $n $errors $model_errors $decisions]
 figure first_error_ps [expr {[lindex $errors 0] * 1e12}]
@@ -1004,17 +1019,21 @@ if {$locked} {
 set replay_tie [::measure::tie [dict get $replay_edges out] $n $fref [lindex $replay_refs end-19] 20]
 figure model_tie_window_pp_ps [expr {$replay_tie * 1e12}]
 
-# the reference spur over every compared cycle, transistors and the model from the same state; it gates
-# nothing, as the model bench's spur_dbc is the row's figure
+# the reference spur over every compared cycle, transistors and the model from the same state, by the model
+# bench's rule; it gates nothing, as the model bench's spur_dbc is the row's figure. They agree with a line in
+# both within 6 dB, or a line in neither.
+set replay_spur [::measure::spur_line [dict get $replay_edges out] $n $fref [lindex $replay_refs 0] [lindex $replay_refs end]]
+figure model_spur_window_dbc [dict get $replay_spur dbc] %.2f
+figure model_spur_window_line [dict get $replay_spur line] %d
+figure model_spur_window_floor_dbc [dict get $replay_spur floor] %.2f
 if {$locked} {
-    figure transistor_spur_dbc [::measure::spur_dbc $outs $n $fref [lindex $refs 0] [lindex $refs end]] %.2f
-    figure transistor_spur_floor_dbc [::measure::spur_floor_dbc $outs $n $fref [lindex $refs 0] [lindex $refs end]] %.2f
+    set transistor_spur [::measure::spur_line $outs $n $fref [lindex $refs 0] [lindex $refs end]]
+    figure transistor_spur_dbc [dict get $transistor_spur dbc] %.2f
+    figure transistor_spur_line [dict get $transistor_spur line] %d
+    figure transistor_spur_floor_dbc [dict get $transistor_spur floor] %.2f
+    figure spur_agreement [::measure::spur_agreement $transistor_spur $replay_spur] %d
     write_displacements [file join $dir transistor_displacement.txt] $outs $n [lindex $refs 0] [lindex $refs end]
 }
-figure model_spur_window_dbc [::measure::spur_dbc [dict get $replay_edges out] $n $fref [lindex $replay_refs 0] \
-    [lindex $replay_refs end]] %.2f
-figure model_spur_window_floor_dbc [::measure::spur_floor_dbc [dict get $replay_edges out] $n $fref \
-    [lindex $replay_refs 0] [lindex $replay_refs end]] %.2f
 
 # phase error by cycle, transistors against the model from the same state
 set lines [list "# cycle transistor_error_ps model_error_ps rss_margin_ps decision"]

@@ -191,20 +191,31 @@ Those two benches take no steps into their model, because their run of the core 
 
 ## Reference spur
 
-At every N the bench runs 200 reference cycles with RSS on and 200 with it off, after 60 cycles of settling, from
-the code where that N settled, with the phase steps above and no random noise. `spur_dbc` is the largest line at
-250 MHz with RSS on, read by `::measure::spur_dbc` as 20 log10(A/2) of the output phase's fitted sinusoid of
-amplitude A, and `rss_gain_db` the least of RSS off less RSS on. Beside each, the bench prints the mean level of the
-eight bins either side (`spur_floor_n*_rss_*_dbc`, 1.25 MHz a bin at N = 16), which is what the limit cycle leaves
-in any one bin of a 200-cycle window.
+At every N the bench runs 254 reference cycles with RSS on and 254 with it off, after 60 cycles of settling, from
+the code where that N settled, with the phase steps above and no random noise. The window is two periods of the
+PRBS, so its lines at 250 MHz ± k × 250/127 MHz fall on bins. `::measure::spur_line` takes the spectrum of the
+output phase (a straight line removed, a bin every fref/254) and compares the 250 MHz bin with the mean of the 16
+bins beside it, eight on either side. The bin counts as a line only where it stands at least 10 dB above that
+floor. Otherwise the spur is given as the floor plus 10 dB, the largest line that could hide there, so a raised
+floor raises the figure instead of hiding a line. `spur_dbc` is the worst of N = 14 to 18 with RSS on, and the
+bench says so when it is a bound.
 
-The measured steps at the reference edges and the register clock are a few fs, within their uncertainties, so no
-line stands above that floor and the spur is the floor's level in the 250 MHz bin, about -90 to -100 dBc. RSS cannot
-lower a line that is not there. Moving the update instant from cycle to cycle spreads the proportional path's period
-changes in time, which adds noise in every bin, the 250 MHz bin included, so `rss_gain_db` reads negative. The
-stretch row wants 10 dB, which eight copies do not give even against a line well above the floor: the 65 nm
-design measured -52.2 dBc off and -57.3 dBc on (*A Varactor-Based All-Digital Multi-Phase PLL with Random-Sampling
-Spur Suppression Techniques*, abstract and section 4). `doc/plots/spur_rss.png` shows the two spectra at N = 16 tt.
+`rss_gain_db`, RSS off less RSS on, is a difference of two lines, so it is printed only where both runs hold one
+at every N, and withheld with the reason otherwise. `rss_gain_n*_db` gives the N where both count. What eight
+copies can do to a line is worked out in `doc/rss.md` ("What RSS does to a line"), and `tests/model_spur.test`
+holds the model to it with a 0.25 ps step at every register clock and at the reference edge.
+
+The measured steps at the reference edges and the register clock are a few fs, within their uncertainties. The
+runs with RSS off at some N show a line of about -100 dBc from them over a floor that the periodic limit cycle
+keeps low, but with RSS on the moving update instant spreads the proportional path's period changes over every
+bin, so the floor rises to about -93 dBc and no line stands above it. The spur is then a bound, and RSS has no
+line to reduce. The 65 nm design measured -52.2 dBc with RSS off and -57.3 dBc with it on (*A Varactor-Based
+All-Digital Multi-Phase PLL with Random-Sampling Spur Suppression Techniques*, abstract and section 4), a line
+tied to its update. `doc/plots/spur_rss.png` shows the two spectra at N = 16 tt.
+
+On a real supply the ring's frequency moves with its supply voltage, and a ripple at 250 MHz makes a line that no
+phase step of the ideal supply shows. The `dco` bench prints the ring's supply sensitivity at the N = 16 code and
+the ripple that would bring the spur to -35 dBc (`doc/dco.md`).
 
 ## Starting
 
@@ -300,37 +311,32 @@ settled), the final gains Kp = 1/8 and Ki = 1/64 LSB, and three reference cycles
 it moves (`::model::linear_loop`). `bandwidth_mhz` is the highest frequency where |H| falls through 1/sqrt(2), found
 by a scan of 100 points a decade from 10 kHz to fref/2 and bisection, and `peaking_db` the largest |H|.
 
-sigma is measured in the model at N = 14, 16 and 18, started in lock at the code where the sequencer settled
-from reset, with the ring's white period jitter in the DCO. The reference carries a sinusoidal phase modulation of 2 or 4 ps,
-one tone a run at 1.5 to 5.5 MHz in steps of 0.5 MHz; a run settles for 100 reference cycles and is read over the
-next three modulation periods. Each run gives sigma at its own frequency, and |H| at f is taken at the sigma
-interpolated in log f between the runs, so each amplitude gets its own bandwidth. The tone's part of the error is
-fitted as a sinusoid over whole periods and the rest's rms taken apart (`::measure::tone_spread`), because the
-tone is not random: over three periods its share of sigma is known far better than the correlation of a
-sinusoid makes the plain rms appear.
+sigma is measured in the model at every N from 14 to 18, started in lock at the code where the sequencer settled
+from reset, with the ring's white period jitter in the DCO and no test tone: 400 cycles after 100 of settling
+(`::model::bandwidth_in_use`). This is the loop the product runs, and the random-jitter estimate is formed with the
+same loop. The bandwidth's standard uncertainty comes from the measured quantities alone: the spread's, which
+`::measure::spread` takes from the run's own correlation over the window, and the fine gain's, half the difference
+of its one-sided slopes, 16 to 32 and 32 to 48 (`::dco::fine_gain_uncertainty`). They enter by central differences
+of the bandwidth, 1% either side, added in quadrature. `bandwidth_mhz` is the one of the five values with the least
+margin to 2 and 5 MHz, printed only when each is known within 10%; otherwise the bench prints a line naming those
+that are not. The values are not monotonic in N, because the spread of the limit cycle is not.
 
-The bandwidth's standard uncertainty comes from the measured quantities alone: each run's sigma and the fine
-gain, whose uncertainty is half the difference of its one-sided slopes, 16 to 32 and 32 to 48
-(`::dco::fine_gain_uncertainty`). They enter by central differences of the bandwidth, 1% either side, added in
-quadrature. `bandwidth_mhz` is the one of the six values with the least margin to 2 and 5 MHz, printed only when
-each is known within 10%; otherwise the bench prints a line naming those that are not.
-
-Each tone run also gives its own transfer point, H = (O - X) / (R - X) with the DCO's wander X taken out and the
-standard uncertainty from the run's residual (the components at fm ± 1/T and fm ± 2/T, T the window). The bench
-prints the points beside the linearised |H| at their frequencies, and they gate nothing: over three periods with
-the ring's noise present a point is uncertain by 0.05 to 1.1 of transfer, and one seed measures the loop of its
-own noise, which moves a point by more than that.
-
-A run with no tone, 400 cycles after the same settling, gives the loop's own spread and the bandwidth in use.
-Without a tone the detector sees a narrower error, so the bandwidth in use lies above the 2 ps reading.
+Three tone runs at N = 16 check the linearisation. The reference carries a 2 ps sinusoidal phase modulation at
+2, 3 or 4 MHz, one tone a run; a run settles for 100 reference cycles and is read over the next three modulation
+periods. Each gives its own transfer point, H = (O - X) / (R - X) with the DCO's wander X taken out and the
+standard uncertainty from the run's residual, and the spread at its frequency, with the tone's part fitted as a
+sinusoid over whole periods and taken out (`::measure::tone_spread`). The bench prints each point beside the
+linearised |H| at that spread. The points gate nothing. A tone is a test condition the specification does not
+state, it widens the error the detector sees and so lowers its gain, and over three periods with the ring's noise
+present a point is uncertain by 0.05 to 1.1 of transfer, as one seed measures the loop of its own noise.
 
 | Figure | Meaning |
 |---|---|
-| `model_bandwidth_n*_*ps_mhz` | -3 dB frequency of the linearised loop at each N and amplitude |
-| `model_bandwidth_n*_*ps_uncertainty_pct` | its standard uncertainty, as a share of itself |
-| `peaking_n*_*ps_db` | largest \|H\| of that linearised loop |
-| `bandwidth_mhz`, `peaking_db` | the one of the six with the least margin to 2 and 5 MHz; the largest peaking |
-| `spread_n*_ps`, `bandwidth_in_use_n*_mhz` | spread with no tone, and the bandwidth linearised at it, with its uncertainty |
+| `spread_n*_ps`, `spread_uncertainty_n*_pct` | spread at the detector with no tone, and its standard uncertainty |
+| `bandwidth_in_use_n*_mhz`, `bandwidth_in_use_n*_uncertainty_pct` | the loop linearised at that spread, and its uncertainty |
+| `peaking_in_use_n*_db` | largest \|H\| of that linearised loop |
+| `bandwidth_mhz`, `peaking_db` | the one of the five with the least margin to 2 and 5 MHz; the largest peaking |
+| `tone_n16_*mhz_transfer`, `_transfer_uncertainty`, `_linear`, `_spread_ps` | a tone point, its uncertainty, the linearised \|H\| and the spread there |
 | `fine_gain_uncertainty_n*_pct` | the fine gain's uncertainty as a share of tf |
 
 ## Results
