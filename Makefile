@@ -34,7 +34,7 @@ MODEL_RUN := build/signoff/sear/spec/model/tt
 RUN_NAME := commit $(shell git rev-parse --short HEAD)
 plots:
 	tclsh scripts/plot_spur.tcl $(MODEL_RUN) 16 doc/plots/spur_rss.png \
-	    "model bench, tt, N = 16, 200 reference cycles without random noise, $(RUN_NAME)"
+	    "model bench, tt, N = 16, 254 reference cycles without random noise, $(RUN_NAME)"
 	tclsh scripts/plot_jitter.tcl $(MODEL_RUN)/jitter/phase_noise.txt doc/plots/phase_noise.png \
 	    "model bench, tt, N = 16, phase noise by source (estimate), $(RUN_NAME)"
 

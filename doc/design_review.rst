@@ -1,10 +1,10 @@
 Design review
 =============
 
-The design went through five reviews: one before any design work, one before the first loop closed, one of the
-first closed loop's netlists, benches, waveforms, logic and model, one of the loop at the three corners, and one
-of the model with its block figures, run on a host 2.7 times slower. Each
-worked its findings as concrete failing cases by reading and arithmetic. The tables keep the case, its severity,
+The design went through six reviews: one before any design work, one before the first loop closed, one of the
+first closed loop's netlists, benches, waveforms, logic and model, one of the loop at the three corners, one
+of the model with its block figures, run on a host 2.7 times slower, and one of the parasitics, spur and bandwidth
+figures. Each worked its findings as concrete failing cases by reading and arithmetic. The tables keep the case, its severity,
 the fix that went into the design, and the test or run that covers it. Where that test or run is not built yet,
 the entry says so and the item stands on ``signoff/pending``.
 
@@ -515,3 +515,122 @@ reader then checked the revised budgets against the specification and the limits
        clocks at a 1 ps step (11.35 ns for copy 1 against 7.8 ns), and the loop and step benches end their
        calibration at the latest clock of the held copy, not of copy 7.
 
+
+Review of the parasitics
+------------------------
+
+The sixth review read a clean-clone CI run of the design with the ring's phase steps in the model, the
+random-jitter estimate, the ``phases`` bench, the crossings and the doubled wires, on the faster host (3.42
+simulated ns a CPU minute): its spur, jitter and bandwidth figures, its CPU time, corners and doubled wires. A
+second reader then checked the revised budgets against the specification and the limits alone (G1 to G5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The sign-off took 52.2 minutes at 3.42 ns a CPU minute, about 128 at 1.4, over the 120-minute limit on
+       the slower host before the flow and two faults are added. It ran 12 jobs for more runs than that, in row
+       order, so the ``step`` run at fast, the longest chain, started 5.3 minutes late. The ``step`` run held a
+       lead cycle and a tail cycle that no figure reads, and the CPU table converted the ``model`` bench by its
+       1 ps calibration deck's rate, which understates it by about a quarter.
+     - critical
+     - One job a run of the sign-off (``::cpu_table::jobs``), so every run starts at once, with the ``step``
+       runs at the highest priority, then ``loop`` and ``model``; the ``step`` run holds one cycle before the
+       step and ends at its last compared edge; one host factor, from the ``loop`` and ``step`` decks' rates,
+       converts every bench.
+     - CI log's CPU table with each run's start and end; ``tests/cpu_table.test``; ``doc/notes/ci-time.md``.
+   * - E2
+     - ``spur_dbc`` printed the 250 MHz bin whatever its level: at N = 16 tt with RSS on it read -101.75 dBc,
+       12 dB under the mean of the bins beside it, so the row was judged on noise, and ``rss_gain_db`` was the
+       difference of two such bins. A 200-cycle window did not hold the PRBS's lines at 250 MHz ± k × 1.97 MHz.
+     - major
+     - ``::measure::spur_line``: the bin counts as a line only 10 dB above the mean of the 16 bins beside it,
+       else the spur is that floor plus 10 dB; 254 cycles, two PRBS periods; ``rss_gain_db`` only from two lines,
+       else withheld with its reason; the loop bench's transistor comparison by the same rule
+       (``spur_agreement``).
+     - ``tests/measure.test`` (a line 12 dB and one 8 dB over the floor, the worst in both orders, a raised
+       floor); ``tests/model_spur.test`` (a 0.25 ps step at every register clock reads -59.5 dBc against
+       -60.0, RSS lowers it by 3.57 dB against 3.87, a step at the reference edge is not lowered; a short run
+       and a garbled edge file are refused).
+   * - E3
+     - The RSS stretch row cannot be met by this RSS: eight copies one DCO period apart keep
+       abs((1/8) sum exp(-j 2 pi m / N)) of a line tied to the register clock, 5.2, 3.9 and 3.0 dB less at
+       N = 14, 16 and 18, and leave a line tied to the reference edges alone.
+     - major
+     - The analysis is in ``doc/rss.md``; the pending reason states it with the best figure. Copies that span the
+       reference period evenly are later work.
+     - ``tests/model_spur.test``; ``signoff/pending`` (``rss_gain_stretch``).
+   * - E4
+     - The bandwidth row was judged on tone runs alone, while the loop in use at fast ran at 5.08, 6.62 and
+       6.15 MHz at N = 14, 16 and 18 and the random jitter was formed with that loop.
+     - major
+     - ``bandwidth_mhz`` is the bandwidth in use at every N from 14 to 18, each known within 10%; three tone
+       points at N = 16 check the linearisation and gate nothing. The row stands unmet on ``signoff/pending``
+       with its figures until the fine LSB or a loop-gain trim holds it.
+     - ``model`` bench at every corner; ``tests/measure.test`` (the linearised transfer).
+   * - E5
+     - The spur rested on an ideal supply. A ring moves with its supply by roughly f/VDD, so about 1.6 mV of
+       ripple at 250 MHz would reach -35 dBc, and the sensitivity was not measured.
+     - major
+     - The ``dco`` bench prints the ring's supply sensitivity at the N = 16 code and the 250 MHz ripple that
+       reaches -35 dBc at every corner.
+     - ``dco`` bench; ``tests/dco.test``.
+   * - E6
+     - The ``dco`` bench's window 8 held 1.99 periods at slow, so with the wires doubled it held one edge and the
+       range and overlap rows printed nothing; the setting sweep's window for setting 0 at slow held 1.64.
+     - major
+     - Every window holds at least 2.5 periods of the slowest frequency expected in it, times ``wire_scale``
+       (``::dco::window_length``), and a failed window prints its edge times and swing.
+     - ``tests/dco.test``; ``dco`` bench with ``wire_scale`` = 2 at slow.
+   * - E7
+     - The README said the random jitter is nearly all the ring's noise above the bandwidth, while 77% of the
+       DCO's variance at tt lies between 2 and 5 MHz, where the loop peaks.
+     - minor
+     - The README says so; ``scripts/jitter.py`` prints the share (``rj_dco_peak_share_pct``) and the phase-noise
+       table and plot carry the free-running ring.
+     - ``tests/jitter.test``; ``doc/plots/phase_noise.png``.
+   * - E8
+     - The ``rss`` bench's one-hot select ring of TSPC flops lost its state at fast-hot in the 2 ns high phase
+       of ``upd_clk``; the product drives ``sel`` from the logic's static flops.
+     - minor
+     - ``sel`` comes from the logic's output bank through bridges and kit inverters, as in the loop deck.
+     - ``rss`` bench at every corner; ``make crossings``.
+   * - G1
+     - The ``model`` bench measured 51 to 54 CPU minutes a corner at the host factor against a budget of 35, and
+       the ``step`` chain 95 at fast against 82, so the benches came to about 757 CPU minutes against 720.
+     - critical
+     - The ``model`` bench's 54 tone runs a corner are cut to three; budgets ``model`` 40 and the ``step``
+       chain 88.
+     - CI log's CPU table.
+   * - G2
+     - With every run started at once, 685 CPU minutes on 8 cores end near 100 minutes at 1.4, and the plan's own
+       caps already exceeded its 100-minute line.
+     - critical
+     - The estimate is about 92 minutes of sign-off at 1.4; the 100-minute aim stays on ``ci_time`` until a run
+       meets it.
+     - CI log's CPU table and run times; ``doc/notes/ci-time.md``.
+   * - G3
+     - A layout fault that routes again cannot rerun in 10 minutes, and the model-row fault's rerun includes the
+       8 ns calibration deck.
+     - major
+     - The layout fault is a slip in the flow's last stage, checked again on a copy of the routed database; the
+       model-row fault fails lock at the first run from reset, where the ``model`` bench stops.
+     - Not built yet: the flow and both faults stand on ``signoff/pending``.
+   * - G4
+     - A floor given as the spur understates a hidden line by up to 10 dB, and a raised floor would hide one.
+     - major
+     - Without a line the spur is the floor plus 10 dB.
+     - ``tests/measure.test`` (``spur-line-bound``, ``spur-line-raised-floor``).
+   * - G5
+     - Holding the tone bandwidths to 2 to 5 MHz as well adds test conditions the specification does not state,
+       and N = 14, 16 and 18 do not bound N = 15 and 17, because the bandwidth in use is not monotonic in N.
+     - major
+     - ``bandwidth_mhz`` is the bandwidth in use at all five N with the spread's and the fine gain's
+       uncertainties; the tone points gate nothing.
+     - ``model`` bench at every corner.
