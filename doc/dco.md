@@ -149,8 +149,40 @@ the setting whose probe is nearest N × 250 MHz picks one setting stronger for N
 the target near 25% of the range, still inside the middle 70%.
 
 Without mismatch the eight phases were evenly spaced to within 0.01 ps with the earlier 66 nm ring; the 40 nm ring's
-mismatch spread is the `phases` bench's. Every adjacent band pair is in `doc/notes/dco-band-overlap.md`. The
-crossings (slow and cold, fast and hot at low supply) and `wire_scale = 2` have not been run.
+mismatch spread is the `phases` bench's. Every adjacent band pair is in `doc/notes/dco-band-overlap.md`, and the
+crossings in `doc/crossings.md`.
+
+The windows sized by the rule under "Simulation" (commit 89f428e) moved the figures above by little: `overlap_pct`
+36.90, 36.80 and 36.90% at tt, slow and fast, the fine LSB at N = 16 0.693, 0.650 and 0.807 MHz, and the fine LSB
+at N = 18 by 0.9% at most (0.776, 0.761 and 0.875 MHz). The fine span at N = 18 is read just after a PVT change,
+and the ring's period still settles by a few hundredths of a ps over that window, about 1% of the 2.5 ps span, so
+the window's length moves that LSB by up to that much.
+
+With every wire load doubled (`-D wire_scale=2`, commit 89f428e) the bench printed `f_low_ghz` 1.719, 1.259 and
+2.199 GHz, `f_high_ghz` 6.632, 4.780 and 8.872 GHz and `overlap_pct` 36.81, 36.74 and 36.85% at tt, slow and
+fast. At slow the calibration then uses the strongest setting for N = 16 and 18, and N = 18 sits at 83% of its
+coarse range, inside the middle 70% by 1.5 points (`doc/notes/wire2-dco-slow-probe.md`).
+
+### Supply sensitivity
+
+A ring's frequency follows its supply, so a supply ripple at 250 MHz frequency-modulates the output and puts
+sidebands at the reference offset. The bench runs the N = 16 code twice more, at the corner's supply less and
+plus 5 mV, with every supply of the deck moved together (ring, banks, code lines and buffers), since the core
+has one supply. The sensitivity K is the difference of the two frequencies over 10 mV. By narrow-band FM a
+ripple of amplitude A at fm = 250 MHz deviates the frequency by K·A, the modulation index is K·A/fm, and each
+sideband is 20 log10(K·A / (2 fm)) dBc, so the ripple that brings the reference spur to -35 dBc is
+A = 2 · 10^(-35/20) · fm / K (`dco::ripple_for_spur`). These figures gate no row. From
+`signoff sim signoff/sear.toml dco --corner X` of commit 89f428e, transistors, `wire_scale` = 1:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| supply | 0.700 V | 0.665 V | 0.735 V |
+| N = 16 code at the supply less and plus 5 mV (GHz) | 3.9712, 4.0245 | 3.9666, 4.0304 | 3.9784, 4.0153 |
+| supply_sensitivity_mhz_per_mv | 5.34 | 6.39 | 3.68 |
+| ripple_35dbc_mv (250 MHz ripple for a -35 dBc spur) | 1.67 | 1.39 | 2.42 |
+
+For the reference spur to stay under -35 dBc from the supply alone, the supply's 250 MHz content must stay under
+1.39 mV in amplitude at the slow corner. With every wire load doubled the slow corner reads 6.62 MHz/mV and 1.34 mV.
 
 ## Simulation
 
@@ -161,7 +193,19 @@ changes a PVT bit or coarse3, the heaviest code lines, settles for 0.45 ns and a
 measured from the rising zero crossings of ph0 - ph4, with its power from the DCO's own supply over the same whole
 periods. A window that releases the ring also gives the periods from the `dco_en` edge to the end of the first cycle
 of full swing (90% of twice the supply in ph0 - ph4). The run starts from the held state with `uic`
-(`doc/notes/dco-held-operating-point.md`).
+(`doc/notes/dco-held-operating-point.md`). The deck's supplies and code-line levels are the corner's `vdd`, or
+the voltage given as `-supply`.
+
+Each measured window holds at least 2.5 periods of the slowest frequency expected in it, times the wire scale
+(`SIGNOFF_WIRE_SCALE`, 1 when unset), rounded up to a whole ps (`dco::window_length`). At 2.5 periods a window
+holds two rising edges wherever they fall. The expected frequency (`dco::expected_frequency`) takes the period
+linear in the fine units switched on between the ends of the code's coarse range, less 5%. The first run of the
+bench and the setting sweep of `benches/loop.tcl` take those ends from the slow corner (this bench at slow, commit
+c8e4820), the slowest corner and crossing; the second run and the supply runs take them from the ranges the first
+run measured at the same corner. A code carries its expected frequency, and the schedule refuses a window shorter
+than the rule before anything is simulated. A window that still shows fewer than two edges fails the bench with
+its edge times and the swing of ph0 - ph4 (`doc/notes/wire2-dco-slow-probe.md`). The held windows keep 0.3 ns. In
+the runs of commit 89f428e the least window held 2.63 periods at `wire_scale` = 1 and 4.64 at 2.
 
 `dco::fit` gives the least-squares period law T = t0 + tc·coarse + tm·mid + tf·fine + td·dither for the behavioural
 model, over points of one PVT setting, and refuses points of mixed settings. `dco::pvt_scale` gives each setting's
@@ -172,6 +216,9 @@ fine units switched on (a band step is 184 units, a mid step 32), which puts the
 18 to 44 of the measured span.
 
 With KLU the DCO with its buffers (678 devices) runs at 11 to 13 ns of simulated time per CPU minute with a 4 ps
-maximum step (tt, one thread). The bench's two runs simulate 76.1 ns and report ngspice's own CPU time. The sparse
+maximum step (tt, one thread). The bench's four runs simulate 77.7 to 79.0 ns and report ngspice's own CPU time.
+The windows by the rule take 74.8 to 76.2 ns of that, against 76.1 ns with the earlier fixed lengths, and the two
+supply runs 2.8 ns. On one quiet host the bench printed 3.65 and 3.52 CPU minutes at tt and slow before the rule
+(commit c8e4820) and 3.69 and 3.65 after it (89f428e), 1% and 4% more with the supply runs. The sparse
 default solver spent 60% of its time in factoring and ran three times slower. A 4 ps step reads frequencies 0.1 to
 0.2% lower than 2 ps at typical.
