@@ -49,6 +49,9 @@ With this ring the bench meets the row at every corner it was run at, with `sign
 | upd_margin_ns | 1.435 | 1.437 | 1.433 | 1.434 |
 | sample_offset_min_ps, max | 121.1, 152.8 | 126.8, 158.5 | 117.5, 149.3 | 120.9, 152.7 |
 
+`make crossings` on a clean clone of the same commit then met all 32 row judgements of the block benches at the
+four crossings (`doc/crossings.md`).
+
 The bench can still fail. The tt deck with the ring started with both sel0 and sel3 high read two `rm_clk` edges
 in every cycle, and with no sel high it read none. Both printed `rss failed` and no figure.
 
