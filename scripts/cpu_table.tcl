@@ -1,6 +1,8 @@
 # CPU minutes of each run of a sign-off, at the reference host's transistor rate, and the runs that a
 # configuration makes
 
+package require json
+
 namespace eval ::cpu_table {
     # budgets a corner, CPU minutes at 1.4 simulated ns of the whole transistor deck a CPU minute; the block
     # benches share one budget
@@ -26,137 +28,35 @@ proc ::cpu_table::slurp {file} {
     return $text
 }
 
-# Text of a line up to a comment outside strings
-proc ::cpu_table::uncommented {line} {
-    set quote ""
-    set length [string length $line]
-    for {set index 0} {$index < $length} {incr index} {
-        set char [string index $line $index]
-        if {$quote ne ""} {
-            if {$char eq "\\" && $quote eq "\""} {
-                incr index
-            } elseif {$char eq $quote} {
-                set quote ""
-            }
-        } elseif {$char eq "\"" || $char eq "'"} {
-            set quote $char
-        } elseif {$char eq "#"} {
-            return [string range $line 0 $index-1]
-        }
-    }
-    return $line
-}
-
-# Open brackets and braces less closed ones, outside strings
-proc ::cpu_table::depth {text} {
-    set depth 0
-    set quote ""
-    set length [string length $text]
-    for {set index 0} {$index < $length} {incr index} {
-        set char [string index $text $index]
-        if {$quote ne ""} {
-            if {$char eq "\\" && $quote eq "\""} {
-                incr index
-            } elseif {$char eq $quote} {
-                set quote ""
-            }
-        } elseif {$char eq "\"" || $char eq "'"} {
-            set quote $char
-        } elseif {$char in {[ \{}} {
-            incr depth
-        } elseif {$char in {] \}}} {
-            incr depth -1
-        }
-    }
-    return $depth
-}
-
-# Items of an array or inline table body, split at the commas outside strings and brackets
-proc ::cpu_table::items {body} {
-    set items {}
-    set item ""
-    set depth 0
-    set quote ""
-    set length [string length $body]
-    for {set index 0} {$index < $length} {incr index} {
-        set char [string index $body $index]
-        if {$quote ne ""} {
-            if {$char eq $quote} { set quote "" }
-        } elseif {$char eq "\"" || $char eq "'"} {
-            set quote $char
-        } elseif {$char in {[ \{}} {
-            incr depth
-        } elseif {$char in {] \}}} {
-            incr depth -1
-        } elseif {$char eq "," && $depth == 0} {
-            lappend items [string trim $item]
-            set item ""
-            continue
-        }
-        append item $char
-    }
-    if {[string trim $item] ne ""} { lappend items [string trim $item] }
-    return $items
-}
-
-# A TOML value as Tcl: a string unquoted, an array a list, an inline table a dict, anything else as written
-proc ::cpu_table::value {text} {
-    set text [string trim $text]
-    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> inside]} { return [subst -nocommands -novariables $inside] }
-    if {[regexp {^'([^']*)'$} $text -> inside]} { return $inside }
-    if {[regexp {^\[(.*)\]$} $text -> inside]} { return [lmap item [items $inside] {value $item}] }
-    if {[regexp {^\{(.*)\}$} $text -> inside]} {
-        set table {}
-        foreach item [items $inside] {
-            if {![regexp {^([\w.-]+)\s*=\s*(.+)$} $item -> key part]} { error "inline table item '$item'" }
-            dict set table $key [value $part]
-        }
-        return $table
-    }
-    if {$text in {true false} || [string is double -strict $text]} { return $text }
-    error "value '$text'"
-}
-
 # Tables of a TOML file, in order: a list of {header dict}, where the header is "" for the top level, the
-# table's name or [[name]] for an entry of an array of tables. A line it cannot read fails.
+# table's name or [[name]] for an entry of an array of tables. Python's tomllib reads the file, so a line that
+# is not TOML fails.
 proc ::cpu_table::tables {file} {
-    set tables {}
-    set header ""
-    set table {}
-    set pending ""
-    set number 0
-    foreach line [split [slurp $file] \n] {
-        incr number
-        set line [string trim [uncommented $line]]
-        if {$pending ne ""} {
-            append pending " " $line
-            if {[depth $pending] > 0} continue
-            set line $pending
-            set pending ""
-        }
-        if {$line eq ""} continue
-        if {[regexp {^\[\[\s*([\w.-]+)\s*\]\]$} $line -> name]} {
-            lappend tables [list $header $table]
-            set header "\[\[$name\]\]"
-            set table {}
-        } elseif {[regexp {^\[\s*([\w.-]+)\s*\]$} $line -> name]} {
-            lappend tables [list $header $table]
-            set header $name
-            set table {}
-        } elseif {[regexp {^([\w.-]+)\s*=\s*(.+)$} $line -> key text]} {
-            if {[depth $text] > 0} {
-                set pending $line
-                continue
-            }
-            if {[catch {value $text} parsed]} { error "$file:$number: $key reads '$text'" }
-            dict set table $key $parsed
-        } else {
-            error "$file:$number: unparsed line '$line'"
-        }
+    if {![file readable $file]} { error "cannot read $file" }
+    set python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    set reader {
+import json, sys, tomllib
+try:
+    with open(sys.argv[1], "rb") as handle:
+        data = tomllib.load(handle)
+except tomllib.TOMLDecodeError as error:
+    print(error)
+    sys.exit(1)
+def is_table_array(value):
+    return isinstance(value, list) and value and all(isinstance(entry, dict) for entry in value)
+tables = [["", {key: value for key, value in data.items()
+                if not isinstance(value, dict) and not is_table_array(value)}]]
+for key, value in data.items():
+    if isinstance(value, dict):
+        tables.append([key, value])
+    elif is_table_array(value):
+        tables.extend(["[[" + key + "]]", entry] for entry in value)
+print(json.dumps(tables))
+}
+    if {[catch {exec $python -c $reader $file} text]} {
+        error "$file is not TOML: [lindex [split [string trim $text] \n] 0]"
     }
-    if {$pending ne ""} { error "$file: an array is not closed at the end" }
-    lappend tables [list $header $table]
-    return $tables
+    return [::json::json2dict $text]
 }
 
 # Tables of a configuration and of the files that it includes, paths taken from the project's root

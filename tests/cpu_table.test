@@ -138,7 +138,7 @@ test jobs-command {the command line prints the count, and fails on a configurati
     cd $root
     set count [exec [info nameofexecutable] scripts/cpu_table.tcl jobs tests/cases/cpu/config/config.toml]
     set failed [catch {exec [info nameofexecutable] scripts/cpu_table.tcl jobs tests/cases/cpu/config/garbled.toml} message]
-    list $count $failed [string match "*cannot be counted*unparsed line*" $message]
+    list $count $failed [string match "*cannot be counted*garbled.toml is not TOML*line 14*" $message]
 } -cleanup {
     cd $here
 } -result {12 1 1}
@@ -149,11 +149,11 @@ test runs-missing-include {an included file that cannot be read fails} -body {
 
 test runs-garbled {a line that is no TOML fails} -body {
     runs_of garbled
-} -returnCodes error -match glob -result {*garbled.toml:14: unparsed line*}
+} -returnCodes error -match glob -result {*garbled.toml is not TOML: *line 14*}
 
 test runs-open-array {an array left open fails} -body {
     runs_of open_array
-} -returnCodes error -match glob -result {*an array is not closed*}
+} -returnCodes error -match glob -result {*open_array.toml is not TOML: *line 1?*}
 
 test runs-unknown-corner {a row on a corner that does not exist fails} -body {
     runs_of unknown_corner
