@@ -267,7 +267,6 @@ Xdither ph7 q25 vdd vss cap_unit
 
 .control
 run
-rusage time
 let reached = time[length(time)-1]
 let vh = mean(v(vdd))/2
 let vdd_level = 2*vh

@@ -85,7 +85,6 @@ foreach n 14 15 16 17 18
   * at 22.7 to 22.9 ns
   let max_step = 4n/$n/200
   tran 1p 23n 0 $&max_step uic
-  rusage time
   let reached = time[length(time) - 1]
   if reached < 22.99n
     echo "divider bench stopped early at $&reached for N = $n"

@@ -68,7 +68,6 @@ while index < length(frequencies)
   alterparam fclk = $&frequency
   reset
   run
-  rusage time
 
   * figures of this run made after it, so that they print without a plot name
   let fclk = frequency

@@ -141,7 +141,6 @@ alterparam nratio = $&ratio
 alterparam ncycles = $&ncycles
 reset
 run
-rusage time
 let reached = time[length(time)-1]
 let vh = mean(v(vdd))/2
 

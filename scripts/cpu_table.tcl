@@ -194,23 +194,13 @@ proc ::cpu_table::times {folder} {
     return [list $start $end]
 }
 
-# CPU minutes that a run printed itself, or the sum of the analysis times that a plain deck prints after each
-# run (ngspice's "rusage time"), or else its wall minutes. A deck waits for a core behind the transistor runs,
-# so its wall minutes overstate it.
+# CPU minutes that a run printed itself, or else its wall minutes
 proc ::cpu_table::run_minutes {folder start end} {
     set text [read_log $folder]
     foreach name {bench_cpu_min bench_minutes} {
         set minutes [printed $text $name]
         if {$minutes ne ""} { return [list $minutes cpu] }
     }
-    set seconds {}
-    foreach line [split $text \n] {
-        if {![string match "Total analysis time (seconds) =*" $line]} continue
-        set value [string trim [lindex [split $line =] 1]]
-        if {![string is double -strict $value] || $value < 0} { error "analysis time reads '$value' in $folder" }
-        lappend seconds $value
-    }
-    if {$seconds ne ""} { return [list [expr {[tcl::mathop::+ {*}$seconds] / 60.0}] cpu] }
     return [list [expr {($end - $start) / 60.0}] wall]
 }
 

@@ -56,30 +56,6 @@ test wall-minutes {a run that prints no CPU time counts its wall minutes, and th
         [regexp {^\s+blocks tt together\s+17\.5\s+15, over$} [line_of $table "*blocks tt*"]]
 } -result {1 1 1}
 
-# A plain deck's run log with the analysis time it prints after each run
-proc deck_log {name lines} {
-    set folder [file join $::scratch deck $name]
-    file mkdir $folder
-    set handle [open [file join $folder run.log] w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $folder
-}
-
-test deck-analysis-time {a deck's analysis times add up to its CPU minutes, its wall minutes aside} -body {
-    set folder [deck_log two {"divide_ok = 1" "Total analysis time (seconds) = 60.0" "x = 2"
-        "Total analysis time (seconds) = 120.0"}]
-    ::cpu_table::run_minutes $folder 0 1800
-} -result {3.0 cpu}
-
-test deck-no-analysis-time {a deck that prints no analysis time counts its wall minutes} -body {
-    ::cpu_table::run_minutes [deck_log none {"divide_ok = 1"}] 0 1800
-} -result {30.0 wall}
-
-test deck-garbled-analysis-time {a garbled analysis time fails} -body {
-    ::cpu_table::run_minutes [deck_log garbled {"Total analysis time (seconds) = 1.2.3"}] 0 1800
-} -returnCodes error -match glob -result {*analysis time reads '1.2.3'*}
-
 test span {the runs' wall time from the first start to the last end, and the same at 1.4} -body {
     set table [::cpu_table::report [timed run $run_times]]
     list [near [dict get $table span] 64.0 1e-9] [dict get $table ended_last] \

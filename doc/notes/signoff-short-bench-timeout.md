@@ -9,5 +9,7 @@ all eight cores for about 35 minutes. The short benches, at nice 5 or at signoff
 CPU in that time, and signoff gives a bench 30 wall minutes unless its entry says otherwise.
 
 **Fix.** Every bench in `signoff/sear.toml` may take 150 minutes. The short benches still run after the
-transistor runs, which keeps the longest chain on a core of its own. The plain decks print ngspice's analysis
-time after each run, and the CI table adds those up, because their wall minutes were mostly waiting.
+transistor runs, which keeps the longest chain on a core of its own. The plain decks print no CPU time, so the CI table counts their wall
+minutes, most of which is waiting. ngspice's "Total analysis time" was tried in their place, and in the clean-clone
+CI run of ac6cf3c it read 30 to 39 minutes for decks that take a few CPU minutes on an idle machine, so it is elapsed time and
+was taken out again.
