@@ -49,25 +49,26 @@ with its cases is in `doc/design_review.rst`.
 ## Results
 
 Figures at the typical corner (tt, 0.70 V, 25 °C, `wire_scale` = 1) from one whole `signoff run` of `.ci/run` on a
-clean clone of commit 48a3129. The same run covers slow and fast; the block documents hold their corner tables, and
+clean clone of commit ac6cf3c. The same run covers slow and fast; the block documents hold their corner tables, and
 what misses or is not measured there is in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Output range, lowest frequency | 3.5 GHz or lower | 1.85 GHz | `dco` bench, tt, transistors |
 | Output range, highest frequency | 4.5 GHz or higher | 7.43 GHz | `dco` bench, tt, transistors |
-| Band overlap, least adjacent pair | 20% or more | 36.8% | `dco` bench, tt, transistors |
-| Fine LSB at 4 GHz, setting 3 | set from the bandwidth with noise | 0.70 MHz | `dco` bench, tt, transistors |
+| Band overlap, least adjacent pair | 20% or more | 36.9% | `dco` bench, tt, transistors |
+| Fine LSB at 4 GHz, setting 3 | set from the bandwidth with noise | 0.69 MHz | `dco` bench, tt, transistors |
+| Ring's supply sensitivity at 4 GHz | (sets the ripple allowed) | 5.34 MHz/mV, 1.67 mV of 250 MHz ripple for -35 dBc | `dco` bench, tt, transistors |
 | Lock time from reset, worst of N = 14 to 18 and two start phases | 5 µs or less | 3.63 µs | `model` bench, tt, model |
-| Loop bandwidth, N = 14, 16, 18 at 2 and 4 ps | 2 to 5 MHz | not printed: four of the six are uncertain by over 10% (11.9 to 15.3%); the six lie within 2.10 to 3.85 MHz, with 15.1 dB of peaking | `model` bench, tt, loop linearised at the error spread of model runs with the ring's 100 fs period jitter |
+| Loop bandwidth in use, worst of N = 14 to 18 | 2 to 5 MHz | 5.45 MHz at N = 15, missed (4.15 to 5.45 MHz, each within 10%), 9.8 dB of peaking | `model` bench, tt, loop linearised at the error spread of model runs with the ring's 100 fs period jitter |
 | DCO period jitter, N = 16 | (sets the model's noise) | 100 fs, -90.7 dBc/Hz at 1 MHz | `model` bench, tt, transistors (.noise and impulse sensitivity) |
-| Reference spur, RSS on, worst of N = 14 to 18 | -35 dBc or lower | -94.4 dBc, no line above the bins beside it | `model` bench, tt, model with the ring's phase steps measured on transistors |
-| RSS spur reduction, least of N = 14 to 18 (stretch) | 10 dB or more | -22.2 dB, with no line to reduce | `model` bench, tt, model |
+| Reference spur, RSS on, worst of N = 14 to 18 | -35 dBc or lower | -68.0 dBc at N = 17, a bound: no line 10 dB above the bins beside 250 MHz | `model` bench, tt, model with the ring's phase steps measured on transistors |
+| RSS spur reduction, least of N = 14 to 18 (stretch) | 10 dB or more | withheld, no line to reduce; 3.0 to 5.2 dB by analysis | `model` bench, tt, model; `doc/rss.md` |
 | Random jitter, 1 to 125 MHz (estimate) | 5 ps or less | 1.98 ps, the DCO 1.91 ps | `model` bench, tt, `scripts/jitter.py` on the ring's measured noise through the linearised loop |
 | Loop holds lock on transistors, started in lock | 1 | 1 | `loop` bench, tt, transistors with the logic's RTL |
 | TIE, last 20 cycles, peak-to-peak | 12 ps or less | 1.13 ps | `loop` bench, tt, transistors |
 | Static phase error | 10 ps or less | 0.17 ps | `loop` bench, tt, transistors |
-| Model against transistors, 20 ps reference step | 20% or less | 1.3% | `step` bench, tt, transistors and model |
+| Model against transistors, 20 ps reference step | 20% or less | 1.24% | `step` bench, tt, transistors and model |
 | Power of the analog core | 12 mW or less | 1.30 mW | `loop` bench, tt, transistors |
 | Phase spacing of the eight phases at 4 GHz, worst of 20 mismatch seeds, slow | 3 ps or less | 2.12 ps (seed 199) | `phases` bench, slow, transistors |
 | Logic bench cases | no failure | 14 of 14 pass, with the ring's 126 fs of period jitter | `logic` bench, Verilator |
@@ -78,21 +79,18 @@ what misses or is not measured there is in `signoff/pending`.
 | Code register bits holding over 6 ns | 26 | 26 | `code_reg` bench, tt, slow and fast, transistors |
 | Count clock, up to 7 GHz at tt | DCO divided by 4 | 4 | `prescale` bench, tt, slow and fast, transistors |
 
-The PVT bank makes the range and the overlap hold at slow (1.37 to 5.42 GHz) and fast (2.33 to 9.80 GHz) as
+The PVT bank makes the range and the overlap hold at slow (1.37 to 5.42 GHz) and fast (2.33 to 9.79 GHz) as
 well (`doc/dco.md`). The model runs from reset through the real sequencer and locks at every N and both start
-phases at all three corners, at worst in 3.63, 3.77 and 3.63 µs at tt, slow and fast (`doc/model.md`). That worst figure is of the bench's own
-starts, DCO phases 0 and 0.5 against the reference; one other start, at slow and N = 18, locked in 3.90 µs.
+phases at all three corners, at worst in 3.63, 3.77 and 3.56 µs at tt, slow and fast (`doc/model.md`).
 
-The bandwidth is that of the loop linearised at the spread of the error the detector sees, with the fine gain
-fitted on transistors at each N and corner, the final gains and three cycles of latency (`doc/model.md`). With the
-ring's measured noise in the model, the spread of a run with a 2 or 4 ps test tone is not known within 10% at some
-N at tt and slow, so `bandwidth_mhz` is withheld there; the six values lie within 2.10 to 3.85 MHz at tt and 2.13
-to 3.28 at slow, and at fast, where all six are known within 10%, `bandwidth_mhz` reads 2.39 MHz of 2.39 to 4.13
-(`doc/notes/model-bandwidth-noise.md`). Without a test tone the detector sees a narrower error, and the bandwidth
-in use is 3.4 to 4.9 MHz at tt and slow but 5.1 to 6.6 MHz at fast, above the specification's 5 MHz. The
-linearised loop peaks by 10 to 16 dB near 2 MHz, because the final gains put the integral path's zero near 5 MHz,
-above the crossover, and the three cycles of latency leave little phase margin; no fine LSB brings the peak under
-about 7 dB.
+The bandwidth is that of the loop the product runs, linearised at the spread of the error the detector sees with
+the ring's measured noise and no test tone, with the fine gain fitted on transistors at each N and corner, the
+final gains and three cycles of latency (`doc/model.md`). It misses the specification's 2 to 5 MHz: at tt N = 15
+runs at 5.45 MHz, and at fast four of the five N run at 5.87 to 6.62 MHz, where the fine LSB is 15% larger than at
+tt and the detector sees a narrower error; slow meets it at 4.17 MHz. The row stands on `signoff/pending` until the
+fine LSB at fast, or a loop-gain trim, brings it under 5 MHz. The linearised loop peaks by 9 to 11 dB near 2 to
+3 MHz, because the final gains put the integral path's zero near 5 MHz, above the crossover, and the three cycles
+of latency leave little phase margin; no fine LSB brings the peak under about 7 dB.
 
 Every model run takes what the bench measured on transistors at its corner in the same run: the DCO law, the
 detector's offset, and the delays of `fb`, the registers' clock and the code lines from a run of the whole core
@@ -100,31 +98,39 @@ holding one code (`doc/model.md`). The transistor loop runs with paced time step
 a 2 ps step (`doc/notes/loop-time-step.md`), from the model's settled state at the law matched to the period and
 the fine gain in place, so both runs start with the same integrator. It holds lock at tt, slow and fast, with 1.13,
 1.07 and 2.08 ps of TIE and static phase errors of 0.17, 0.82 and 0.05 ps, most of them the detector's offset
-(`doc/loop.md`). After a 20 ps reference step the transistor loop follows the model within 1.3%, 0.7% and 2.9%
-at tt, slow and fast over the 24 cycles after the step (`doc/notes/step-start-decisions.md`). The logic holds lock under the ring's measured jitter
-and still drops it on a stuck detector or a DCO step (`doc/notes/logic-noise-lock-loss.md`).
+(`doc/loop.md`). After a 20 ps reference step the transistor loop follows the model within 1.24%, 0.76% and 2.77%
+at tt, slow and fast over the 24 cycles after the step (`doc/notes/step-start-decisions.md`). The logic holds lock
+under the ring's measured jitter and still drops it on a stuck detector or a DCO step
+(`doc/notes/logic-noise-lock-loss.md`).
 
 The ring's phase steps, measured in the core in place at each corner, are a few fs at the reference edges and the
-register clock, within their uncertainties, and about -12 fs for each fine unit switched on. With them in the model,
-no line stands above the bins beside 250 MHz with RSS on or off, so the reference spur is -94.4, -75.8 and
--85.3 dBc at tt, slow and fast, the level of those bins, and RSS, which has no line to spread, adds noise to the
-bin instead (`doc/model.md`, "Reference spur"; `doc/plots/spur_rss.png`). The random-jitter estimate is 1.98,
-2.78 and 1.30 ps, nearly all of it the ring's noise above the bandwidth (`doc/plots/phase_noise.png`). The eight
-phases at 4 GHz keep their spacing within 2.12 ps over 20 mismatch seeds at slow (`doc/phases.md`), and each
-block's bench meets its rows at four conditions beyond the corners but one (`doc/crossings.md`).
+register clock, within their uncertainties, and about -12 fs for each fine unit switched on. A 250 MHz bin counts
+as a spur only where it stands 10 dB above the mean of the 16 bins beside it, over 254 reference cycles, two
+periods of the PRBS; otherwise the spur is given as that floor plus 10 dB, the largest line that could hide there.
+With RSS on no bin stands out at any N or corner, so the reference spur is a bound of -68.0, -68.2 and -69.8 dBc at
+tt, slow and fast, and the RSS reduction, a difference of two lines, is withheld (`doc/model.md`, "Reference
+spur"; `doc/plots/spur_rss.png`). Eight copies one DCO period apart could lower a line tied to the register clock
+by only 5.2, 3.9 and 3.0 dB at N = 14, 16 and 18 and leave one tied to the reference edges alone, so the 10 dB
+stretch row is out of reach for this RSS (`doc/rss.md`). On a real supply, 1.67 mV of 250 MHz ripple at tt
+would bring the spur to -35 dBc through the ring's supply sensitivity (1.39 mV at slow, 2.42 mV at fast).
 
-With every wire load doubled, which stands in for layout, every row met here that printed a figure is still met
-(`doc/wire-doubling.md`, a `signoff run -D wire_scale=2` of 48a3129 against its CI run). The largest change is the
-static phase error, 2.66, 4.75 and 1.44 ps at tt, slow and fast, and the `step` figure reads 4.4, 7.6 and
-1.3%. The reference spur rises to -80.2, -74.7 and -75.4 dBc and the random jitter reads 2.20, 2.53 and 1.28 ps.
-The `dco` bench at slow failed there, with one edge in its window at setting 2 of the PVT probe, so the range and
-overlap rows printed no figure at any corner with the wires doubled (`signoff/pending`).
+The random-jitter estimate is 1.98, 2.78 and 1.30 ps, nearly all of it the ring's noise, and most of that inside
+the loop's peaking band: 77% of the DCO's variance at tt lies between 2 and 5 MHz, where the loop raises the ring's
+noise by up to 8.7 dB over the free-running ring (`doc/plots/phase_noise.png`). The eight phases at 4 GHz keep
+their spacing within 2.12 ps (seed 199) over 20 mismatch seeds at slow (`doc/phases.md`), and each block's bench meets its rows
+at the four conditions beyond the corners (`doc/crossings.md`).
+
+With every wire load doubled, which stands in for layout, the `dco` bench's windows now hold their edges and its
+range and overlap rows print and are met at every corner (`signoff sim dco -D wire_scale=2` of 89f428e,
+`doc/notes/wire2-dco-slow-probe.md`). The other rows with the wires doubled are those of a `signoff run -D
+wire_scale=2` of 48a3129 in `doc/wire-doubling.md`: every row that printed there is still met, the static phase
+error becoming 2.66, 4.75 and 1.44 ps at tt, slow and fast and the `step` figure 4.4, 7.6 and 1.3%.
 
 ## Running
 
 The typical-corner loop bench, which shows its log and progress while it runs and draws the lock-transient plot
 `doc/plots/lock_transient.png` from its run (the plot in the repository is from the tt `loop` run of the
-clean-clone CI run of commit 48a3129):
+clean-clone CI run of commit ac6cf3c):
 
     make loop
 

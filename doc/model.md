@@ -110,7 +110,9 @@ The detector's decisions are its gain sqrt(2/pi)/sigma times the error plus a qu
 the user's, and the budget takes a white floor of -150 dBc/Hz at 250 MHz, what a crystal oscillator at that
 frequency states far from the carrier. The divider's figure is stated, not measured, and adds about 15 fs. The
 bench prints `rj_ps` and each source's part (`rj_dco_ps`, `rj_detector_ps`, `rj_reference_ps`,
-`rj_divider_ps`), and writes the phase noise by source for `scripts/plot_jitter.tcl`. tests/jitter.test checks
+`rj_divider_ps`), and writes the phase noise by source for `scripts/plot_jitter.tcl`, with the free-running ring
+beside it. Because the loop peaks near 2 to 3 MHz, most of the DCO's part lies there: the bench prints the share
+of the DCO's in-loop variance between 2 and 5 MHz (`rj_dco_peak_share_pct`), 77% at tt. tests/jitter.test checks
 a white and a 1/f^2 source against their analytic integrals within 2%, the transfer's limits, and refuses a
 missing, garbled or short input.
 
@@ -205,11 +207,11 @@ at every N, and withheld with the reason otherwise. `rss_gain_n*_db` gives the N
 copies can do to a line is worked out in `doc/rss.md` ("What RSS does to a line"), and `tests/model_spur.test`
 holds the model to it with a 0.25 ps step at every register clock and at the reference edge.
 
-The measured steps at the reference edges and the register clock are a few fs, within their uncertainties. The
-runs with RSS off at some N show a line of about -100 dBc from them over a floor that the periodic limit cycle
-keeps low, but with RSS on the moving update instant spreads the proportional path's period changes over every
-bin, so the floor rises to about -93 dBc and no line stands above it. The spur is then a bound, and RSS has no
-line to reduce. The 65 nm design measured -52.2 dBc with RSS off and -57.3 dBc with it on (*A Varactor-Based
+The measured steps at the reference edges and the register clock are a few fs, within their uncertainties. With
+RSS off the periodic limit cycle keeps the floor low at some N, and only N = 14 at fast holds a line over it. With
+RSS on the moving update instant spreads the proportional path's period changes over every bin, so the floor
+rises and no line stands above it at any N or corner. The spur is then a bound, and RSS has no line to reduce.
+The 65 nm design measured -52.2 dBc with RSS off and -57.3 dBc with it on (*A Varactor-Based
 All-Digital Multi-Phase PLL with Random-Sampling Spur Suppression Techniques*, abstract and section 4), a line
 tied to its update. `doc/plots/spur_rss.png` shows the two spectra at N = 16 tt.
 
@@ -341,53 +343,53 @@ present a point is uncertain by 0.05 to 1.1 of transfer, as one seed measures th
 
 ## Results
 
-Figures of the `model` bench from the `.ci/run` on a clean clone of commit 48a3129, model with the DCO law fitted
+Figures of the `model` bench from the `.ci/run` on a clean clone of commit ac6cf3c, model with the DCO law fitted
 at each corner and the detector's offset, block delays and the ring's phase steps measured there, RSS on unless
 named. The runs from reset and the spur runs are noiseless; the bandwidth runs carry the white period jitter
 measured on the transistor ring at the same corner in the same run, seed 1. Lock times run from reset to the first
-rise of `lock`, over N = 14 to 18 and two DCO start phases. The bandwidths are those of the loop linearised at the
-error spread of each tone run, at the code where the sequencer settled, each followed by its standard
-uncertainty; the bandwidth in use is linearised at the spread of 400 cycles with no tone. Steps are followed by
-their standard uncertainties.
+rise of `lock`, over N = 14 to 18 and two DCO start phases. The bandwidths in use are those of the loop linearised
+at the spread of 400 cycles with no tone, at the code where the sequencer settled, each followed by its standard
+uncertainty. Steps are followed by their standard uncertainties.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock time, worst | 3.63 µs | 3.77 µs | 3.63 µs |
+| lock time, worst | 3.63 µs | 3.77 µs | 3.56 µs |
 | DCO period jitter sigma_T, N = 16 | 100.0 fs | 126.5 fs | 80.0 fs |
 | DCO phase noise at 1 MHz, 4 GHz | -90.7 dBc/Hz | -89.2 dBc/Hz | -91.9 dBc/Hz |
 | DCO flicker corner | 336 kHz | 178 kHz | 575 kHz |
-| fine LSB N = 14 / 16 / 18 | 0.61 / 0.70 / 0.79 MHz | 0.55 / 0.65 / 0.75 MHz | 0.74 / 0.81 / 0.88 MHz |
-| bandwidth N = 14, 2 ps | 2.82 MHz, 13.1% | 2.79 MHz, 32.4% | 3.52 MHz, 8.7% |
-| bandwidth N = 14, 4 ps | 2.10 MHz, 11.9% | 2.13 MHz, 18.0% | 2.39 MHz, 8.1% |
-| bandwidth N = 16, 2 ps | 3.52 MHz, 12.4% | 3.28 MHz, 8.8% | 4.04 MHz, 3.7% |
-| bandwidth N = 16, 4 ps | 2.27 MHz, 7.7% | 2.22 MHz, 6.2% | 2.39 MHz, 7.5% |
-| bandwidth N = 18, 2 ps | 3.85 MHz, 15.3% | 2.98 MHz, 4.4% | 4.13 MHz, 7.8% |
-| bandwidth N = 18, 4 ps | 2.52 MHz, 9.0% | 2.56 MHz, 4.5% | 2.63 MHz, 7.7% |
-| `bandwidth_mhz` | withheld | withheld | 2.39 MHz |
-| linearised peaking, largest | 15.1 dB | 15.9 dB | 14.6 dB |
-| spread with no tone N = 14 / 16 / 18 | 1.84 / 1.98 / 2.07 ps | 3.07 / 2.49 / 2.30 ps | 2.11 / 1.37 / 1.47 ps |
-| bandwidth in use N = 14 / 16 / 18 | 4.90 / 4.68 / 4.55 MHz | 3.36 / 3.89 / 4.15 MHz | 5.08 / 6.62 / 6.15 MHz |
+| fine LSB N = 14 / 15 / 16 / 17 / 18, MHz | 0.61 / 0.62 / 0.70 / 0.70 / 0.79 | 0.55 / 0.57 / 0.65 / 0.67 / 0.75 | 0.74 / 0.71 / 0.81 / 0.78 / 0.88 |
+| spread with no tone N = 14 / 15 / 16 / 17 / 18, ps | 1.84 / 1.47 / 1.98 / 2.26 / 2.07 | 3.07 / 2.68 / 2.49 / 2.40 / 2.28 | 2.35 / 1.31 / 1.37 / 1.48 / 1.47 |
+| bandwidth in use N = 14, MHz | 4.90, 8.9% | 3.36, 9.5% | 4.73, 10.5% |
+| bandwidth in use N = 15, MHz | 5.45, 8.2% | 3.59, 9.4% | 6.54, 8.6% |
+| bandwidth in use N = 16, MHz | 4.68, 9.1% | 3.89, 8.6% | 6.62, 9.0% |
+| bandwidth in use N = 17, MHz | 4.15, 9.5% | 3.91, 8.1% | 5.87, 9.4% |
+| bandwidth in use N = 18, MHz | 4.55, 8.8% | 4.17, 7.6% | 6.15, 8.9% |
+| `bandwidth_mhz` | 5.45 MHz (N = 15), missed | 4.17 MHz (N = 18), met | withheld, N = 14 uncertain by 10.5% |
+| linearised peaking in use, largest | 9.8 dB | 11.1 dB | 9.1 dB |
+| tone at N = 16, 2 / 3 / 4 MHz: transfer against linearised \|H\| | 2.73 / 2.90, 1.00 / 0.80, 0.73 / 0.52 | 3.36 / 2.97, 0.74 / 0.90, 0.34 / 0.45 | 1.35 / 1.39, 0.39 / 1.18, 0.73 / 0.76 |
 | phase step, reference rising edge | -1.8 ± 8.8 fs | -3.2 ± 7.0 fs | -1.7 ± 10.8 fs |
 | phase step, reference falling edge | -1.7 ± 2.4 fs | -3.1 ± 1.9 fs | +2.0 ± 3.0 fs |
 | phase step, register clock | +1.9 ± 3.1 fs | -1.1 ± 2.5 fs | +1.3 ± 3.3 fs |
 | phase step, one fine unit on | -11.8 ± 0.6 fs | -12.3 ± 0.5 fs | -11.3 ± 0.7 fs |
 | phase step, dither on | -14.5 ± 4.2 fs | +4.0 ± 4.6 fs | -34.5 ± 5.9 fs |
-| `spur_dbc`, worst N, RSS on | -94.4 dBc (N = 15) | -75.8 dBc (N = 15) | -85.3 dBc (N = 17) |
-| spur N = 16, RSS on / off | -101.8 / -91.8 dBc | -87.6 / -89.6 dBc | -85.4 / -99.9 dBc |
-| floor beside 250 MHz, N = 16, RSS on / off | -89.8 / -94.8 dBc | -89.4 / -90.8 dBc | -90.6 / -94.3 dBc |
-| `rss_gain_db`, least of N | -22.2 dB | -4.3 dB | -14.4 dB |
+| `spur_dbc`, worst N, RSS on | -68.0 dBc (N = 17), bound | -68.2 dBc (N = 15), bound | -69.8 dBc (N = 18), bound |
+| 250 MHz bin and floor, N = 16, RSS on | -94.9, -88.4 dBc | -90.2, -93.2 dBc | -88.8, -92.9 dBc |
+| 250 MHz bin and floor, N = 16, RSS off | -96.1, -101.5 dBc | -92.0, -93.7 dBc | -110.6, -104.2 dBc |
+| `rss_gain_db` | withheld, no line | withheld, no line | withheld, no line |
 | `rj_ps`, N = 16 | 1.98 ps | 2.78 ps | 1.30 ps |
 | of which DCO / detector / reference / divider | 1.91 / 0.49 / 0.10 / 0.02 ps | 2.72 / 0.58 / 0.10 / 0.02 ps | 1.24 / 0.37 / 0.12 / 0.02 ps |
-| calibration in place (11.35 ns of the core) | 7.2 CPU min | 6.7 CPU min | 7.0 CPU min |
-| bench CPU | 33.6 min | 32.5 min | 34.4 min |
+| DCO variance between 2 and 5 MHz | 77.1% | 74.6% | 64.1% |
+| calibration in place (11.35 ns of the core) | 5.7 CPU min | 5.2 CPU min | 5.8 CPU min |
+| bench CPU | 20.6 min | 19.5 min | 21.4 min |
 
-`bandwidth_mhz` is withheld at tt and slow, where four and two of the six values are uncertain by over 10%
-(doc/notes/model-bandwidth-noise.md gives the cause and the attempts); at fast all six are known within 10%. The
-bandwidth in use at fast is above 5 MHz at every N: with no test tone the detector sees 1.4 to 2.1 ps of error
-there, and the fine LSB is 15% larger than at tt. The spur of every run sits at the level of the bins beside it
-("Reference spur" above), and the phase steps at the reference edges and the register clock are within their
-uncertainties of zero at every corner. The dither's step moves from corner to corner by more than its
-uncertainty, and it is one toggle in the run, so it is the least certain of the code steps.
+No 250 MHz bin stands 10 dB above the bins beside it with RSS on at any N or corner, so every `spur_dbc` is the
+floor plus 10 dB, and `rss_gain_db` is withheld. With RSS off only N = 14 at fast holds a line. The bandwidth in
+use misses 5 MHz at tt (N = 15) and at fast at four of the five N, where the fine LSB is 15% larger than at tt and
+the detector sees 1.3 to 1.5 ps of error. Each value is known within 10% but N = 14 at fast, 10.5%. The tone points lie
+within two of their standard uncertainties of the linearised loop, the furthest at 3 MHz at fast, 0.39 ± 0.47
+against 1.18. The
+dither's step moves from corner to corner by more than its uncertainty, and it is one toggle in the run, so it is
+the least certain of the code steps.
 
 ## Block delays from the core
 

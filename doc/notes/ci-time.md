@@ -51,6 +51,10 @@ The figures below are from runs with four to eight others going, as in CI.
 | The `model` bench's calibration takes the delays alone: the row flips before the first register clock | 7.8 ns, not 13.15 (5.8 ns left the divider's first edge out of the run at fast, commit 7b305e8) | at tt `fb` 40.37 ps after the output, `rm_clk` 62.33 and the registers 67.22 ps, against 40.35, 56.42 and 66.95 in the `loop` bench, which holds another code (`rm_clk` read 5 to 8 ps later in the `model` bench before as well) | yes |
 | Runs from reset end 100 cycles after lock first rises, not at 5 us | about a quarter of their cycles | lock times and settled codes as before at tt | yes |
 | Tones every 0.5 MHz from 1.5 to 5.5 MHz and a run with no tone for the linearised bandwidth | about 2.4 CPU minutes more a corner here | the bandwidth is the linearised loop's (`doc/model.md`) | yes |
+| One job a run of the sign-off (29), `step` at nice -15, `loop` -10, `model` -5, the short benches after them (commit 14b78f8) | every run starts at once; the `step` runs keep a core each | none | yes |
+| Every bench may take 150 minutes, as the short benches wait behind the transistor runs (commit f3bb533) | none; at 30 minutes `dco`, `phases`, `bbpd` and `code_reg` timed out in the clean-clone run of ddd55cc | none | yes |
+| The `step` run holds one cycle before the step, not two, and ends at its last compared edge | 101.8 ns of deck in place of 109.8 | `step` at tt 1.24% (1.3% in the CI run of 48a3129), outside CI | yes |
+| The `model` bench's 54 tone runs a corner cut to three at N = 16, the bandwidth in use at all five N, two more local fits, spur windows of 254 cycles, not 200 | `model` bench at tt 19.1 CPU minutes outside CI at commit d054215, 33.6 in the CI run of 48a3129 | the bandwidth row is the loop in use (`doc/model.md`) | yes |
 
 ## Result
 
@@ -95,8 +99,28 @@ thread for about its first 16 minutes, a `signoff sim` of two block benches for 
 crossing runs on two cores from about 2 to 59 minutes in and again over its last 8 minutes. The table converts its 482 CPU minutes of benches to 744 at 1.4 ns a CPU minute,
 93 minutes on 8 cores, and its sign-off to about 126 minutes, a figure that the shared cores inflate.
 
-So CI does not yet come under 100 minutes at the slower rate. The `step` bench sets the wall time: its 120 ns of
-transistor deck (10.65 of calibration and 109.8 of run) take about 86 CPU minutes at 1.4 on one thread, after its
-DCO sweeps and the detector's offset, and it is over its budget of 90 by 2 to 4. The model bench came over its 40
-by 2 to 4 when its calibration grew to 7.8 ns and the nine tones replaced seven, and the dco bench is over its 8 by
-1.4 to 2.5; neither is on the longest path. `ci_time` stays on `signoff/pending` with these figures.
+The `.ci/run` of commit ac6cf3c, with one job a run and the priorities set by length, passed ("420 passed, 0
+failed", SIGNOFF OPEN) in about 57 minutes, 52.2 of them the sign-off, the faults' 179 s included. Its table
+converts every run by one host factor, 2.08, from the `loop` and `step` runs' deck rates (2.91 ns a CPU minute,
+the median), so the sign-off comes to about 108 minutes at 1.4. CPU minutes a run, at 1.4 in parentheses:
+
+| Bench | tt | slow | fast | Budget at 1.4 |
+|---|---|---|---|---|
+| step | 42.4 (88.0) | 40.0 (83.0) | 45.5 (94.3) | 88 |
+| loop | 37.5 (77.7) | 34.5 (71.7) | 39.7 (82.3) | 75 |
+| model | 23.9 (49.7) | 22.6 (46.8) | 25.1 (52.1) | 40 |
+| dco | 5.1 (10.5) | 4.9 (10.1) | 5.2 (10.8) | 8 |
+| phases | | 7.4 (15.4) | | 15 |
+
+Every run started within a few seconds of the first. The `step` runs ended at 39.9 to 45.2 minutes, the `loop`
+runs at 41.1 to 46.2 and the `model` runs at 47.1 to 49.2; the short benches ran last, as their priority says,
+and the `dco` runs ended at 48.3 to 48.9. The plain decks print no CPU time, so the table counts their wall
+minutes, which here are mostly waiting (29 to 40 minutes for decks that take a few CPU minutes alone), and the
+"all runs" total of 1691 at 1.4 overstates the benches for that reason.
+
+So CI does not yet come under 100 minutes at the slower rate. The sign-off's wall time is set by the transistor
+runs together, not by one chain: with every run started at once the eight cores are shared by nine long runs, and
+the `step` run at fast, 94 at 1.4 against its 88, ends only a few minutes before the last `model` run. The `model`
+bench is over its 40 by 7 to 12, mostly the calibration in place at a 1 ps step (5.2 to 5.8 CPU minutes here) and
+the five local fits of the bandwidth in use; the `loop` bench is over its 75 at tt and fast. `ci_time` stays on
+`signoff/pending` with these figures.

@@ -32,3 +32,11 @@ samples of that ringing, and both what the bench measures from it are uncertain:
 **Open.** The bench prints the six values with their uncertainties, the bandwidth in use and the linearised
 peaking, and `loop_bandwidth` stays on `signoff/pending` with them. Longer tone runs at 2 ps, or several seeds a
 tone, are what would bound sigma; either costs more than the bench's 40 CPU minutes a corner.
+
+**Resolution.** The row now reads the loop the product runs: `bandwidth_mhz` is the bandwidth in use, linearised
+at the spread of 400 cycles with no tone, at every N from 14 to 18 (N = 14, 16 and 18 did not bound the others,
+since the value is not monotonic in N). With no tone the spread is known to 12 to 15%, and the bandwidth to 7.6 to
+10.5%. Three 2 ps tone points at N = 16 remain as a check of the linearisation and gate nothing. In the clean-clone
+CI run of ac6cf3c the row prints 5.45 MHz at tt (N = 15, missed) and 4.17 MHz at slow (met), and is withheld at
+fast, where N = 14 is uncertain by 10.5% and four of the five N run at 5.87 to 6.62 MHz. The miss is a design
+matter, the fine LSB or the loop gain, and is listed on `signoff/pending`.

@@ -26,3 +26,9 @@ clean-clone CI run of 48a3129 (RSS on, 20 cycles, 2 ps step with 1 ps windows) t
 -77.4, -80.5 and -79.8 against -85.4, -83.0 and -78.3 dBc; 20 cycles leave every one of these within a few dB of
 its own floor. The spur row itself holds by
 over 40 dB whichever estimate is taken. The comparison stays on `signoff/pending` as `spur_transistor_agreement`.
+
+**Resolution.** Both bins were noise, not lines, so the dB difference of two floors said nothing of agreement.
+The comparison now uses the model bench's rule (`::measure::spur_agreement`): a line 10 dB above the 16 bins
+beside it in both runs within 6 dB, or a line in neither. In the clean-clone CI run of ac6cf3c the `loop` bench's
+20 compared cycles with RSS on hold no line in either run at tt, slow or fast, and `spur_agreement` reads 1 at
+each.
