@@ -120,11 +120,10 @@ noise by up to 8.7 dB over the free-running ring (`doc/plots/phase_noise.png`). 
 their spacing within 2.12 ps (seed 199) over 20 mismatch seeds at slow (`doc/phases.md`), and each block's bench meets its rows
 at the four conditions beyond the corners (`doc/crossings.md`).
 
-With every wire load doubled, which stands in for layout, the `dco` bench's windows now hold their edges and its
-range and overlap rows print and are met at every corner (`signoff sim dco -D wire_scale=2` of 89f428e,
-`doc/notes/wire2-dco-slow-probe.md`). The other rows with the wires doubled are those of a `signoff run -D
-wire_scale=2` of 48a3129 in `doc/wire-doubling.md`: every row that printed there is still met, the static phase
-error becoming 2.66, 4.75 and 1.44 ps at tt, slow and fast and the `step` figure 4.4, 7.6 and 1.3%.
+With every wire load doubled, which stands in for layout, every row that prints a figure is still met, the range
+and overlap rows included (`doc/wire-doubling.md`, a `signoff run -D wire_scale=2` of 289f2a7 against the CI run
+of ac6cf3c). The loop bandwidth in use reads 5.02, 4.29 and 8.43 MHz at tt, slow and fast there, and stays on
+`signoff/pending`.
 
 ## Running
 
