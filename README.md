@@ -120,7 +120,7 @@ noise by up to 8.7 dB over the free-running ring (`doc/plots/phase_noise.png`). 
 their spacing within 2.12 ps (seed 199) over 20 mismatch seeds at slow (`doc/phases.md`), and each block's bench meets its rows
 at the four conditions beyond the corners (`doc/crossings.md`).
 
-With every wire load doubled, which stands in for layout, every row that prints a figure is still met, the range
+With every wire load doubled, which stands in for layout, every row met at `wire_scale` = 1 is still met, the range
 and overlap rows included (`doc/wire-doubling.md`, a `signoff run -D wire_scale=2` of 289f2a7 against the CI run
 of ac6cf3c). The loop bandwidth in use reads 5.02, 4.29 and 8.43 MHz at tt, slow and fast there, and stays on
 `signoff/pending`.
