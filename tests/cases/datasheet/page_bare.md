@@ -1,0 +1,3 @@
+# Page
+
+No markers here.
