@@ -339,14 +339,11 @@ module sear_ctrl (
   logic               block_changed_now;
   logic               block_end;
   logic [9:0]         window_count;
-  logic signed [7:0]  window_balance;
   logic               window_stop;
   logic signed [10:0] count_error;
   logic [10:0]        count_error_size;
-  logic signed [7:0]  gear_balance;
   logic               gear_clip;
   logic               gear_window_end;
-  logic [7:0]         gear_length;
   logic               balance_small;
   logic               balance_large;
   logic               lock_good;
@@ -354,9 +351,38 @@ module sear_ctrl (
   logic               lock_lost;
   logic [8:0]         stop_limit;
 
+  // early_q arrives half a reference cycle late, so the balance sums and their limits are formed for
+  // both decisions and early_q only selects between them.
+  for (genvar d = 0; d < 2; d++) begin : g_decision
+    logic signed [5:0] balance_now;
+    logic signed [7:0] window_balance;
+    logic signed [7:0] gear_balance;
+    logic [7:0]        gear_length;
+    logic              within_quarter;
+    logic              beyond_three_quarters;
+    logic              balance_in_lock;
+    logic              lopsided;
+
+    always_comb begin
+      balance_now = (d == 1) ? block_balance + 6'sd1 : block_balance - 6'sd1;
+      window_balance = 8'(balance_now) + balance_back[0] + balance_back[1] + balance_back[2];
+      if (gear < 4'd4) begin
+        gear_balance = 8'(balance_now);
+        gear_length = 8'd16;
+      end else begin
+        gear_balance = 8'(balance_now) + balance_back[0];
+        gear_length = 8'd32;
+      end
+      within_quarter = magnitude(gear_balance) <= (gear_length >> 2);
+      beyond_three_quarters = magnitude(gear_balance) > (gear_length >> 2) * 8'd3;
+      balance_in_lock = magnitude(window_balance) <= 8'd16;
+      lopsided = magnitude(window_balance) > 8'd48;
+    end
+  end
+
   always_comb begin
     block_count_now = block_count + {3'd0, delta};
-    block_balance_now = early_q ? block_balance + 6'sd1 : block_balance - 6'sd1;
+    block_balance_now = early_q ? g_decision[1].balance_now : g_decision[0].balance_now;
     block_stop_now = block_stop || at_stop;
     block_clip_now = block_clip || clipped;
     block_changed_now = block_changed || (have_decision && early_q != last_decision);
@@ -364,27 +390,23 @@ module sear_ctrl (
 
     window_count = {2'd0, block_count_now} + {2'd0, count_back[0]} + {2'd0, count_back[1]}
                    + {2'd0, count_back[2]};
-    window_balance = 8'(block_balance_now) + balance_back[0] + balance_back[1] + balance_back[2];
     window_stop = block_stop_now || (|history_stop);
     count_error = $signed({1'b0, window_count}) - $signed({2'd0, ndiv, 4'd0});
     count_error_size = (count_error < 0) ? 11'(-count_error) : 11'(count_error);
 
     if (gear < 4'd4) begin
-      gear_balance = 8'(block_balance_now);
       gear_clip = block_clip_now && block_changed_now;
       gear_window_end = 1'b1;
-      gear_length = 8'd16;
     end else begin
-      gear_balance = 8'(block_balance_now) + balance_back[0];
       gear_clip = (block_clip_now || history_clip) && (block_changed_now || history_changed);
       gear_window_end = gear_half;
-      gear_length = 8'd32;
     end
-    balance_small = magnitude(gear_balance) <= (gear_length >> 2);
-    balance_large = magnitude(gear_balance) > (gear_length >> 2) * 8'd3;
+    balance_small = early_q ? g_decision[1].within_quarter : g_decision[0].within_quarter;
+    balance_large = early_q ? g_decision[1].beyond_three_quarters : g_decision[0].beyond_three_quarters;
+    one_sided = early_q ? g_decision[1].lopsided : g_decision[0].lopsided;
 
-    lock_good = count_error_size <= 11'd1 && magnitude(window_balance) <= 8'd16 && !window_stop;
-    one_sided = magnitude(window_balance) > 8'd48;
+    lock_good = count_error_size <= 11'd1 && !window_stop
+                && (early_q ? g_decision[1].balance_in_lock : g_decision[0].balance_in_lock);
     lock_lost = count_error_size >= 11'd2 || (one_sided && one_sided_run >= ONE_SIDED_LIMIT - 4'd1);
     stop_limit = ever_locked ? 9'd64 : 9'd256;
   end

@@ -41,27 +41,49 @@ module sear_filter (
       return value;
   endfunction
 
-  logic signed [15:0] moved;
-  logic signed [15:0] held;
+  // early_q arrives half a reference cycle late, so the update is formed for both decisions and
+  // early_q only selects the result.
   logic signed [15:0] offset;
-  logic signed [15:0] integ_next;
-  logic signed [15:0] code_raw;
+
+  assign offset = $signed({4'd0, midstep, 3'd0});
+
+  for (genvar d = 0; d < 2; d++) begin : g_decision
+    logic signed [15:0] moved;
+    logic signed [15:0] held;
+    logic signed [15:0] integ_new;
+    logic signed [15:0] code_raw;
+    logic               up;
+    logic               down;
+    logic               clip;
+    logic signed [15:0] code_new;
+
+    always_comb begin
+      moved = (d == 1) ? $signed({3'd0, integ}) + gain(ki_index)
+                       : $signed({3'd0, integ}) - gain(ki_index);
+      held = clamp(moved);
+      up = handover && held >= FULL_SCALE - NEAR_END && mid != 3'd7;
+      down = handover && held <= NEAR_END && mid != 3'd0;
+      if (up)
+        integ_new = clamp(held - offset);
+      else if (down)
+        integ_new = clamp(held + offset);
+      else
+        integ_new = held;
+      code_raw = (d == 1) ? integ_new + gain(kp_index) : integ_new - gain(kp_index);
+      clip = code_raw < 0 || code_raw > FULL_SCALE;
+      code_new = clamp(code_raw);
+    end
+  end
+
+  logic [12:0] integ_next;
+  logic [12:0] code_next;
 
   always_comb begin
-    moved = early_q ? $signed({3'd0, integ}) + gain(ki_index)
-                    : $signed({3'd0, integ}) - gain(ki_index);
-    held = clamp(moved);
-    offset = $signed({4'd0, midstep, 3'd0});
-    mid_up = handover && held >= FULL_SCALE - NEAR_END && mid != 3'd7;
-    mid_down = handover && held <= NEAR_END && mid != 3'd0;
-    if (mid_up)
-      integ_next = clamp(held - offset);
-    else if (mid_down)
-      integ_next = clamp(held + offset);
-    else
-      integ_next = held;
-    code_raw = early_q ? integ_next + gain(kp_index) : integ_next - gain(kp_index);
-    clipped = code_raw < 0 || code_raw > FULL_SCALE;
+    integ_next = 13'(early_q ? g_decision[1].integ_new : g_decision[0].integ_new);
+    code_next = 13'(early_q ? g_decision[1].code_new : g_decision[0].code_new);
+    mid_up = early_q ? g_decision[1].up : g_decision[0].up;
+    mid_down = early_q ? g_decision[1].down : g_decision[0].down;
+    clipped = early_q ? g_decision[1].clip : g_decision[0].clip;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -72,8 +94,8 @@ module sear_filter (
       integ <= load_value;
       code <= load_value;
     end else if (apply) begin
-      integ <= 13'(integ_next);
-      code <= 13'(clamp(code_raw));
+      integ <= integ_next;
+      code <= code_next;
     end
   end
 
