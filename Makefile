@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test loop plots signoff wire2 crossings check clean
+.PHONY: all netlist rtl test loop plots flow signoff wire2 crossings check clean
 
 all: netlist rtl
 
@@ -37,6 +37,10 @@ plots:
 	    "model bench, tt, N = 16, 254 reference cycles without random noise, $(RUN_NAME)"
 	tclsh scripts/plot_jitter.tcl $(MODEL_RUN)/jitter/phase_noise.txt doc/plots/phase_noise.png \
 	    "model bench, tt, N = 16, phase noise by source (estimate), $(RUN_NAME)"
+
+# sear_ctrl through the stock OpenROAD flow as the flow bench runs it, with the picture of the routed block
+flow:
+	tclsh scripts/flow.tcl --work build/flow --image doc/plots/sear_ctrl_routed.png
 
 # one job a run of the sign-off, so that every run starts at once and the benches' nice values order them;
 # signoff takes its runs in the order of the rows, so with fewer jobs the last rows' runs would start late
