@@ -73,15 +73,23 @@ three register clocks at a 1 ps step throughout, 11.35 ns for copy 1:
 ## Model bench
 
 The model runs from reset through the real sequencer at N = 14 to 18, with the DCO started at two phases of its
-period, and prints the time at which `lock` first rises in each run and their worst as `lock_time_us`. At N =
-14, 16 and 18 it then fits the local law where the sequencer settled and measures the closed-loop bandwidth at
-2 and 3 to 5.5 MHz with 2 and 4 ps of sinusoidal reference modulation, with the ring's period jitter measured at
-the corner in the model's DCO. `bandwidth_mhz` is the one of the six bandwidths with the least margin to the
-limits, printed only when each is known within 10% (`doc/model.md`). At every N it then runs 200 reference cycles
-with RSS on and again with it off, with the phase steps measured in the core and no random noise, and prints the
-spur at 250 MHz of each (`spur_n*_rss_on_dbc`, `spur_n*_rss_off_dbc`), the worst with RSS on as `spur_dbc` and the
-least improvement as `rss_gain_db`. Last, `rj_ps` is the random-jitter estimate at N = 16 (`doc/model.md`,
-"Random jitter").
+period, and prints the time at which `lock` first rises in each run and their worst as `lock_time_us`. The ring's
+random noise is then measured on the transistor DCO at the code where N = 16 settled, and the model's DCO carries
+that white period jitter at every N.
+
+At every N the bench fits the local law where the sequencer settled and runs the model from that code with the
+ring's jitter and no tone, 400 cycles after 100 of settling. The loop linearised at the spread of its own error
+there is the bandwidth in use. `bandwidth_mhz` is the one of the five with the least margin to 2 and 5 MHz, printed
+only when each is known within 10%. Three tone runs at N = 16, 2 ps at 2, 3 and 4 MHz, print their transfer
+beside the linearised |H| as a check of the linearisation and gate nothing.
+
+At every N it then runs 254 reference cycles, two PRBS periods, after 60 of settling, once with RSS on and once
+with it off, with the phase steps measured in the core and no random noise. The 250 MHz bin counts as a line only
+where it stands 10 dB above the mean of the 16 bins beside it, and otherwise the spur is given as that floor plus
+10 dB. `spur_dbc` is the worst with RSS on, and `rss_gain_db`, the least over N of RSS off less RSS on, is printed only
+when both runs hold a line at every N. Last, `rj_ps` is the random-jitter estimate at N = 16, through the loop linearised at the
+spread in use. The method and the figures by corner are in `doc/model.md` ("Closed-loop bandwidth", "Reference
+spur", "Random jitter" and "Results").
 
 ## Loop bench
 
