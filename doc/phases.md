@@ -2,12 +2,14 @@
 
 ## Bench
 
-The `phases` bench (`benches/phases.tcl`) measures how evenly the DCO's eight phases are spaced at 4 GHz when
-every transistor carries a random threshold offset. It builds the same core as the `dco` bench, the DCO with its
-eight `out_buf` copies each driving 10 fF, through `dco::deck` of `scripts/dco.tcl`. The DCO and the buffers are
-then flattened into one subcircuit a copy, so that each of the 680 devices (616 in the DCO, 64 in the buffers) can
-take its own `delvtrand`. With every offset at zero, the flat core gives the same period and spacings as the
-hierarchical deck to within 0.001 ps.
+The `phases` bench (`benches/phases.tcl`) measures how evenly the DCO's eight phases are spaced at 4 GHz when every
+transistor carries a random threshold offset. It builds the same core as the `dco` bench, the DCO with its eight
+`out_buf` copies each driving 10 fF, through `dco::deck` of `scripts/dco.tcl`. The DCO and the buffers are then
+flattened into one subcircuit a copy, so that each of the 680 devices can take its own `delvtrand`. The DCO holds
+616 of them, counted from `spice/dco.spice` and its cells: 224 in the stages, 56 in the coarse and mid banks, 280 in
+the fine units, 16 bare units, 16 hold switches and 24 in the twelve inverters, the dummies' tie-low inverter
+included. The buffers hold the other 64. The bench's log prints the count it flattened. With every offset at zero,
+the flat core gives the same period and spacings as the hierarchical deck to within 0.001 ps.
 
 The spacing error of the adjacent pair k, k+1 (modulo 8) is the mean time from the rising half-supply crossing at
 `out<k>` to the one at `out<k+1>`, less a period over 8. Phase 0 marks the cycles, and the other seven must each
