@@ -363,12 +363,6 @@ proc ::measure::least_squares_uncertain {rows values} {
     return [list $coefficients $uncertainties [expr {sqrt($sum / $count)}]]
 }
 
-# Amplitude sqrt(a^2 + b^2) and phase atan2(-b, a) of the fit above
-proc ::measure::sine_fit {times values frequency} {
-    lassign [sine_terms $times $values $frequency] a b
-    return [list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a)}]]
-}
-
 # Gaussian elimination with partial pivoting on an augmented matrix
 proc ::measure::solve {matrix} {
     set size [llength $matrix]
@@ -403,19 +397,8 @@ proc ::measure::displacements {edges fout start stop} {
     return [list $edges $values]
 }
 
-# Reference spur in dBc at offset fref from the phase of the edges in [start, stop).
-# The phase deviation is sampled once a DCO cycle; small-angle dBc = 20 log10(amplitude / 2).
-proc ::measure::spur_dbc {edges n fref start stop} {
-    set fout [expr {$n * $fref}]
-    lassign [displacements $edges $fout $start $stop] times values
-    set phases [lmap value $values {expr {2.0 * acos(-1) * $fout * $value}}]
-    lassign [sine_fit $times $phases $fref] amplitude
-    if {$amplitude <= 0} { return -Inf }
-    return [expr {20.0 * log10($amplitude / 2.0)}]
-}
-
 # Spectrum of the output phase, sampled at the edges in [start, stop), at every multiple of fout / M from
-# lowest to highest (M the edge count), in dBc as spur_dbc reads a line: a straight line through the
+# lowest to highest (M the edge count), in dBc of a line (small-angle, 20 log10 of half the phase amplitude): a straight line through the
 # displacement is removed first, and each bin is the fitted amplitude 2 |X| / M. Returns {offset dbc} pairs.
 proc ::measure::phase_spectrum {edges fout start stop highest {lowest 0}} {
     lassign [displacements $edges $fout $start $stop] times values

@@ -590,8 +590,8 @@ proc ::model::settled_state {result k} {
         dco_period [expr {$next - $previous}]]]
 }
 
-# Figures of a settled run: TIE peak-to-peak over the last window cycles, static phase error
-# and reference spur from cycle settle to the end
+# Figures of a settled run: TIE peak-to-peak over the last window cycles and static phase error from cycle
+# settle to the end
 proc ::model::figures {result {settle 100} {window 20}} {
     set edges [edges $result]
     set refs [dict get $edges ref]
@@ -603,8 +603,7 @@ proc ::model::figures {result {settle 100} {window 20}} {
     set last [lindex $refs end-[expr {$window + 1}]]
     return [dict create \
         tie_pp [::measure::tie [dict get $edges out] $n $fref $last $window] \
-        static_phase_error [::measure::static_phase_error [dict get $edges fb] $refs $start $stop] \
-        spur_dbc [::measure::spur_dbc [dict get $edges out] $n $fref $start $stop]]
+        static_phase_error [::measure::static_phase_error [dict get $edges fb] $refs $start $stop]]
 }
 
 # Reference spur of a run over cycles reference cycles after settle: spur_line of the output edges, with the
