@@ -53,8 +53,8 @@ stage can reach:
 
 A band probed at its centre (mid 4, fine 16) would leave the target up to a whole band step below the centre,
 40 LSB beyond the band's slow end at 36% overlap. With the probes above, the logic bench's 5,611 starts at
-N = 14 to 18 over its envelope of fits left the target at fine 10.1 to 57.2 after the mid search, inside the 4 to
-60 LSB that tracking keeps clear of the ends.
+N = 14 to 18 over its envelope of fits left the target at fine 10.1 to 57.2 after the mid search (logic bench of
+commit eda2e36), inside the 4 to 60 LSB that tracking keeps clear of the ends.
 
 When the mid search ends at mid 7, the reach check counts the band at mid 7, fine 64 (its slowest code), and at
 mid 0 it counts mid 0, fine 0. A target beyond that end moves the band by one and repeats the mid search, once.
@@ -98,8 +98,12 @@ so F = 64 sets every row and no column. The next three fractional bits feed the 
 
 In tracking, an integrator within 4 LSB of either end (at most 256 or at least 3840) steps the mid code by one
 toward that end and moves the integrator back by MIDSTEP in the same update, so the mid step and the offset reach
-the DCO through the same output bank load. MIDSTEP resets to 32.5 LSB (260), the mid step that the `dco` bench
-measures at every corner (32.4 to 32.5). There is no handover beyond mid 0 or 7.
+the DCO through the same output bank load. MIDSTEP resets to 32.5 LSB (260), the mid step at N = 16 that the `dco`
+bench measures at tt and fast in the clean-clone CI run of 48a3129. At slow the same run reads 32.8 (`doc/dco.md`),
+so a handover at the reset value leaves about 0.3 LSB of error there. The model and the transistor benches write
+8 tm/tf from the corner's own law, and the logic bench's low_overlap fit, whose mid step is also 32.8, hands over
+at the reset value in S2_P2_drift without a loss of lock (logic bench of commit eda2e36). There is no handover
+beyond mid 0 or 7.
 
 Lock is judged over 64-cycle windows built from four 16-cycle blocks and evaluated at every block end once four
 blocks exist, so the window may reach back into acquisition.
@@ -179,6 +183,13 @@ falling edge, 2 ns away. The counter crosses into `clk_ref` as a 5-bit Gray word
 taken during a change is off by one count at most; `clk_cnt` makes at most about 9 edges a reference cycle. The
 watchdog's alarm and its acknowledge are toggles through two-flop synchronisers. The reset state is the first PVT
 probe (pvt 4, band 8, mid 4, fine 16, dither 0, copy 0), DCO held, divider held at N = 16.
+
+The detector registers `early_q` on the falling reference edge, so everything that depends on the decision has
+half a reference cycle before the next rising edge, against a full cycle for the rest of the `clk_ref` logic. We
+therefore form the result for both decisions and let `early_q` only select. `sear_filter` forms the integrator,
+the code, the clip flag and the handover requests for an early and for a late decision, and the block accounting
+in `sear_ctrl` forms the balance sums with their gear and lock limits for both. The reason is in
+`doc/notes/flow-early-q-half-cycle.md`.
 
 ## Ports
 
@@ -322,14 +333,20 @@ unknown bits on every output and on the read-back of all eight addresses.
 
 ## Results
 
-| Run | Result |
-|---|---|
-| tests/rtl/sear_ctrl_tb.sv, Icarus 13 | 414 checks, 0 failures; lock 3.38 to 3.78 µs after reset at N = 14 to 18; early decisions drop lock after 228 cycles |
-| tests/rtl/sear_cosim_tb.sv, Icarus 13, both modes, 14 bad start files, two short presets | 0 failures, state 1238 0 96 9 6 19 0 4 after four decisions |
-| model/cosim/smoke.cir, ngspice 45 with d_cosim | fine 31 after the load (integ 31.25), 38 after 25 early decisions, 30 after 25 late ones |
-| benches/logic/reset_tb.sv, Icarus 13 | 277 samples, 0 unknown bits; 312 with the sigma-delta reset dropped |
-| Yosys 0.69 read_slang synthesis of sear_ctrl | 302 flops (4 on the falling edge), 2529 cells, no latch, `check -assert` clean |
-| Verilator 5.046 lint, -Wall | clean |
+Each figure is from the run recorded with the commit named beside it.
+
+| Run | Result | Commit |
+|---|---|---|
+| tests/rtl/sear_ctrl_tb.sv, Icarus 13 | 414 checks, 0 failures; lock 3.38 to 3.78 µs after reset at N = 14 to 18; early decisions drop lock after 228 cycles | eda2e36 |
+| tests/rtl/sear_cosim_tb.sv, Icarus 13, both modes, 14 bad start files, two short presets | 0 failures, state 1238 0 96 9 6 19 0 4 after four decisions | 5ce2317 |
+| model/cosim/smoke.cir, ngspice 45 with d_cosim | fine 31 after the load (integ 31.25), 38 after 25 early decisions, 30 after 25 late ones | 5ce2317 |
+| benches/logic/reset_tb.sv, Icarus 13 | 277 samples, 0 unknown bits; 312 with the sigma-delta reset dropped | 5ce2317 |
+| Yosys 0.69 read_slang synthesis of sear_ctrl | 302 flops (4 on the falling edge), 2529 cells, no latch, `check -assert` clean | eda2e36 |
+| Verilator 5.046 lint, -Wall | clean | fb93e67 |
+| Yosys equivalence check (equiv_simple, equiv_induct) of the RTL before and after the decision select | equal over 797 registers and outputs | 03f9237 |
+| rtl tests and logic bench on the RTL with the decision select | rtl tests 24 passed; logic bench 0 failures, 0 unknown outputs | 03f9237 |
+
+The synthesis figures of the RTL with the decision select are not recorded.
 
 ## Logic bench
 
@@ -369,12 +386,14 @@ end of the band search and the start of the divider restart.
 ### Envelope
 
 The DCO law has no corner, so the bench sweeps its parameters over an envelope that contains the `dco` bench's
-figures at tt, slow and fast with margin: a coarse range of 1.68 to 1.79 at one setting, 36.8% overlap, a mid step
-of 32.5 to 32.7 LSB, a fine LSB of 0.65 to 0.80 MHz at 4 GHz, PVT steps of 1.20 down to 1.09, and a corner spread of
-0.73 to 1.32 against typical (`doc/dco.md` holds the corner table). The table at the top of the harness holds the
-envelope. Each fit is normalised so that band 8, mid 4, fine 16 runs at 4.0 GHz with s = 1 and
-scale = 1. Since every bank is built from one capacitor device, the overlap (13 of 36 fins a node) and the mid
-step in fine LSB hold over corners, and the band ratio, the overlap and the mid step set the fine LSB.
+figures at tt, slow and fast. In the clean-clone CI run of 48a3129 these are a coarse range of 1.60 to 1.77 at one
+setting, 36.8 to 36.9% overlap, a mid step of 32.5 to 32.8 LSB at N = 16, a fine LSB of 0.65 to 0.80 MHz at 4 GHz,
+PVT steps of 1.20 down to 1.09, and a corner spread of 0.73 to 1.32 against typical (`doc/dco.md` holds the corner
+table). The fits' mid steps run from 32.1 to 32.8, so the slow corner's 32.8 lies at the envelope's edge, on the
+low_overlap fit. The table at the top of the harness holds the envelope. Each fit is normalised so that band 8, mid
+4, fine 16 runs at 4.0 GHz with s = 1 and scale = 1. Since every bank is built from one capacitor device, the
+overlap (13 of 36 fins a node) and the mid step in fine LSB hold over corners, and the band ratio, the overlap and
+the mid step set the fine LSB.
 
 | Fit | Band ratio | Overlap | Band step (LSB) | Mid step (LSB) | Mid step at 4 GHz | Fine LSB at 4 GHz |
 |---|---|---|---|---|---|---|
@@ -449,8 +468,10 @@ one-sided, so the rule drops it within 260 cycles.
 
 ### Results
 
-Logic bench on the RTL in the tree, behavioural DCO law, no corner; Verilator 5.046, 14 cases, 32 s of CPU for the
-run and 7 s for the build.
+Logic bench on the RTL of commit eda2e36, behavioural DCO law, no corner; Verilator 5.046, 14 cases, 32 s of CPU
+for the run and 7 s for the build, as recorded with that commit. On the RTL of 03f9237, which forms the decision's
+results for both values (Clocks and reset, above), the bench read 0 failures, and its per-case figures were not
+recorded.
 
 | Case | Result | Figures |
 |---|---|---|
