@@ -114,9 +114,13 @@ second fails every lane.
 
 ## Results
 
-All figures below come from `benches/divider.sp` on the schematic netlists of `dm45`, `div_ctl` and
-`tspc_dff` with the corner's models, supply and temperature and `wire_scale = 1`. Every lane divided by
-its own N over all four intervals at every corner, so `divide_ok = 1` at tt, slow and fast.
+The table was recorded with commit fb93e67 from `benches/divider.sp`, when its five lanes still ran side by side
+in one deck, on the schematic netlists of `dm45`, `div_ctl` and `tspc_dff` with the corner's models, supply and
+temperature and `wire_scale = 1`. Every lane divided by its own N over all four intervals at every corner, so
+`divide_ok = 1` at tt, slow and fast. No document records the lane figures of the bench as it runs now, one lane a
+run since commit 932da93. That commit gives the largest moves as within the old step's own error against a 0.25 ps
+run, and the bench keeps `divide_ok = 1` (row `divider_ratios`) at tt, slow and fast in the clean-clone CI run of
+ac6cf3c, and with the wires doubled in the run of 289f2a7 (`doc/wire-doubling.md`).
 
 | Corner | N | Ratio | t_div (ps) | fb duty (%) | c0 to first fb (ns) | c0 to first fb (clk periods) | fb_b fall after fb rise (ps) |
 |---|---|---|---|---|---|---|---|
@@ -143,30 +147,34 @@ The delay from `c0` to the first `fb` edge is N - 0.245 periods at every corner 
 The divider draws 9.9 to 11.8 uW from its own supply at typical and 11.4 to 13.6 uW at fast, rising
 with N from 14 to 18. This leaves out the charge of the `clk` input, which the phase buffer supplies.
 
-With every wire load doubled (`wire_scale = 2`) at the slow corner all five lanes still divided
-correctly. t_div grew to 34.1 to 34.3 ps, `fb_b` fell 9.7 to 9.8 ps after `fb` rose, and the first `fb`
-edge came N - 0.253 periods after `c0`.
+With every wire load doubled (`wire_scale = 2`) at the slow corner, recorded with commit 538a40d, all five lanes
+still divided correctly. t_div grew to 34.1 to 34.3 ps, `fb_b` fell 9.7 to 9.8 ps after `fb` rose, and the first
+`fb` edge came N - 0.253 periods after `c0`.
 
-The timing margins quoted in the design sections come from a single-lane copy of the bench at the slow
-corner and N = 18 with the internal nodes written out. The same single-lane copy with `clk` at 7 GHz and at
-9 GHz still divided by 18 at the slow corner, so the prescaler has about twice the speed it needs.
+The timing margins quoted in the design sections come from a single-lane copy of the bench of fb93e67 at the slow
+corner and N = 18 with the internal nodes written out. The same single-lane copy with `clk` at 7 GHz and at 9 GHz
+still divided by 18 at the slow corner, so the prescaler has about twice the speed it needs.
 
 The five lanes once ran side by side in one simulation, and each then took the short steps of all the others'
-edges: 564 s and 642 s of CPU at typical for 25 ns. One lane a run, with the step ceiling at a two-hundredth of
-a clock period (1.1 to 1.4 ps), the bench takes 3.5 CPU minutes at tt and 4.0 at fast on the shared machine,
-and t_div moves by under 0.1 ps against a run at 0.25 ps. A single lane on its own (108 divider devices and 26
-bench devices, tt, N = 16) ran at 23 and 33 ns per CPU minute in two runs, which is the figure to use for the
-divider inside the transistor loop.
+edges: 564 s and 642 s of CPU at typical for 25 ns. One lane a run, with the step ceiling at a two-hundredth of a
+clock period (1.1 to 1.4 ps), the bench of 932da93 took 3.5 CPU minutes at tt and 4.0 at fast on the shared
+machine, and t_div moved by under 0.1 ps against a run at 0.25 ps. A single lane on its own (108 divider devices
+and 26 bench devices, tt, N = 16) ran at 23 and 33 ns per CPU minute in two runs recorded with 538a40d, which is
+the figure to use for the divider inside the transistor loop.
+
+At the four crossings of `doc/crossings.md` (`make crossings` on 9580967: slow-cold, fast-hot at low supply, and
+the capacitors 10% against the process) every lane divided by its own N, with t_div of 12.2 to 22.6 ps.
 
 ## Open items
 
 - `fb_b` falls 4 to 6.5 ps after `fb` rises, because the flop's q falls one stage later than it rises.
-  The detector therefore sees the crossing of `fb` and `fb_b` 2 to 3 ps after the edge of `fb`, a fixed
-  offset that adds to the static phase error.
+  The `bbpd` bench drives the detector through two flops as the divider does, so its offset holds the
+  skew's effect, which is far less than half the skew (`doc/bbpd.md`), and every model run takes that
+  offset (`doc/model.md`).
 - The first `fb` edge after a restart is exact only when `hold` reaches F1 before the first `clk` edge
   after `c0`. With `ph_s` a quarter period behind `ph_d` that leaves about 120 ps at the slow corner. If
   the core's phases are changed so that `c0` comes just before a `clk` edge, the first `fb` edge will
   come one period later.
-- No mismatch run and none of the slow-cold or fast-hot crossings has been made on this block.
+- No mismatch run has been made on this block.
 - `tests/divider_bench.test` checks the bench's measurement with a digital stand-in for the divider,
   which still needs the transistor clock chains, so it takes a few minutes.
