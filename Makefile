@@ -93,3 +93,20 @@ check: all
 
 clean:
 	rm -rf build
+
+# the datasheet's DCO tuning curves and bands from dco runs at tt, slow and fast, the lock transient from reset at
+# N = 16 from a model run at tt, and the floorplan sketch, by default from the last whole sign-off; DCO_TT, DCO_SLOW
+# and DCO_FAST name other dco run folders, LOGIC_UM the width and height at which the logic is drawn
+DCO_RUN := build/signoff/sear/spec/dco
+DCO_TT := $(DCO_RUN)/tt
+DCO_SLOW := $(DCO_RUN)/slow
+DCO_FAST := $(DCO_RUN)/fast
+LOGIC_UM := 25 25
+.PHONY: datasheet-plots
+datasheet-plots:
+	tclsh scripts/plot_dco.tcl doc/plots/dco_tuning.png doc/plots/dco_bands.png "dco bench, transistors, $(RUN_NAME)" \
+	    tt=$(DCO_TT) slow=$(DCO_SLOW) fast=$(DCO_FAST)
+	tclsh scripts/plot_reset.tcl $(MODEL_RUN) 16 doc/plots/lock_reset.png \
+	    "model bench, tt, N = 16, run from reset, model ($(RUN_NAME))"
+	tclsh scripts/plot_floorplan.tcl doc/plots/floorplan.png $(LOGIC_UM) \
+	    "SEAR floorplan sketch, wire lengths of spice/sear_analog.spice at $$(git log -1 --format=%h -- spice/sear_analog.spice)"
