@@ -1,0 +1,228 @@
+# SEAR datasheet
+
+SEAR is a bang-bang all-digital PLL for the transmit clock of a quarter-rate serial link at 14 to 18 Gb/s, on
+ASAP7. It multiplies a 250 MHz reference by N = 14 to 18 to 3.5 to 4.5 GHz and hands the serializer four phases of
+that clock, 90 degrees apart. The oscillator is a four-stage differential ring with eight phases, tuned by a PVT
+bank of drive legs and by coarse, mid and fine capacitor banks. A StrongARM detector compares the reference with
+the divided clock once a reference cycle, and the logic (`sear_ctrl`) filters its decisions into the DCO code. The
+code registers are clocked at one of eight DCO-retimed copies of the reference, picked at random each cycle by a
+PRBS, so the disturbance of a code update is spread away from the reference frequency (random sampling, RSS).
+
+SEAR is a pre-layout design on the kit's predictive models. The analog core is drawn as schematics and simulated
+on transistors, and the logic is RTL that runs in every loop simulation and goes through the OpenROAD flow. The
+design of each block is in its own document in `doc/`.
+
+## Block diagram
+
+```
+ ref_in ─► ref_buf ─┬──────────────────────────────► bbpd ─► early_q (on ref fall) ──┐
+                    │                                  ▲ fb, fb_b                     │
+                    ├─► rss_chain (10 TSPC on ph_s)    │                              ▼
+                    │     c0..c8 ─► rss_mux ─► rm_clk  │                   sear_ctrl (SystemVerilog)
+                    │     c0 ─► divider restart        │              clk_ref, clk_cnt, upd_clk, reg_*
+                    │     c9 = upd_clk ─────────────────────────────────────► output bank
+                    │                │                 │                              │ code, sel
+                    │                ▼                 │                              ▼
+                    │   code_reg (on rm_clk) ─► pvt[2:0] coarse[3:0] mid[2:0] row[7:0] col[6:0] dither ─► dco
+                    │                                  │                              │ ph[7:0]
+                    └─► sear_ctrl clk_ref         divider (TSPC, N = 14..18) ◄─ ph_d   ▼
+                                                  prescale ÷4 ─► clk_cnt        out_buf ─► clk_out[3:0]
+```
+
+`ph_d`, `ph_s` and `ph_c` are buffered copies of ph1, ph3 and ph5 for the divider, the RSS chain and the prescaler,
+and `clk_out[3:0]` are ph0, ph2, ph4 and ph6 through the same buffer.
+
+After reset the logic starts the ring, chooses one of the eight PVT settings, a band and a mid code by counted
+binary searches on `clk_cnt` (the DCO divided by 4), restarts the divider and acquires phase with gains that step
+down from 16 and 2 fine LSB to 1/8 and 1/64 LSB. In tracking it hands the fine code over to the mid bank before it
+reaches an end. `doc/logic.md` describes the sequence and the filter.
+
+## Ports
+
+| Port | Dir | Bits | Description |
+|---|---|---|---|
+| ref_in | in | 1 | 250 MHz reference, full-swing CMOS |
+| rst_n | in | 1 | asynchronous reset, active low |
+| reg_addr | in | 3 | register address |
+| reg_wdata | in | 24 | register write data |
+| reg_we | in | 1 | register write enable, taken on the rising edge of the buffered reference |
+| reg_rdata | out | 24 | data of the addressed register, combinational |
+| clk_out | out | 4 | serializer clocks at N × 250 MHz, clk_out[k] at k × 90 degrees |
+| lock | out | 1 | loop locked |
+| cal_fail | out | 1 | the target frequency is out of the banks' reach, and the sequencer has stopped |
+| vdd, vss | supply | | 0.7 V, one supply for the core and the logic |
+
+Inside SEAR the analog core (`spice/sear_analog.spice`) and the logic (`rtl/sear_ctrl.sv`) meet at these nets:
+
+| Net | From | To | Description |
+|---|---|---|---|
+| clk_ref | ref_buf | logic, bbpd, rss_chain | buffered reference, the logic's main clock |
+| early_q | bbpd | logic | decision, 1 when the feedback is ahead |
+| clk_cnt | prescale | logic | DCO divided by 4, for the frequency counter and the watchdog |
+| upd_clk | rss_chain (`c9`) | logic | clock of the logic's output bank |
+| pvt, coarse, mid, row, col, dither | logic | code_reg | DCO code, 26 bits |
+| sel | logic | rss_mux | one-hot copy selection, 8 bits |
+| dco_en | logic | DCO | ring running |
+| div_restart, div_p4, div_s | logic | divider | divider hold and ratio, N = 4P + S |
+
+## Registers
+
+The register port is synchronous to `clk_ref`, the buffered reference. A write takes `reg_wdata` on the rising
+edge at which `reg_we` is high, so the host drives the port from the reference's clock domain; our benches change it
+on the falling edge. Bits not listed read 0.
+
+| Address | Register | Bits | Reset | Content |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 rss_en, 2 manual, 3 restart | 0x3 | restart is a strobe and reads 0 |
+| 1 | NDIV | 4:0 | 16 | N, 14 to 18; other values are refused |
+| 2 | GEAR | 3:0 final Kp shift, 7:4 final Ki shift | 0x63 | final Kp = 16 LSB >> shift, Ki = 2 LSB >> shift; shifts above 6 are refused |
+| 3 | CODE | 2:0 frac, 9:3 fine, 12:10 mid, 16:13 coarse, 19:17 pvt | pvt 4, coarse 8, mid 4, fine 32.0 | written: the manual code; read: the live code |
+| 4 | STATE | 2:0 sigma-delta, 9:3 PRBS, 12:10 integrator 1/64 LSB bits | 0, 0x7F, 0 | written: loads the loop state; read: the live state |
+| 5 | MIDSTEP | 8:0 | 260 | mid step in fine LSB with three fractional bits (32.5 LSB) |
+| 6 | STATUS | 0 lock, 1 cal_fail, 5:2 state, 13:6 slips | 0 | a write clears slips |
+| 7 | | | | reads 0 |
+
+With the reset values SEAR runs the whole sequence by itself and locks at N = 16 (4 GHz). Setting CTRL.enable or
+CTRL.restart, or clearing CTRL.manual, starts the sequence at the PVT search. CTRL.manual holds the DCO at the CODE
+register's code with the loop open, and STATE loads a settled loop state; both are for test. STATUS.state is the
+sequencer state of `doc/logic.md` (8 is tracking, 10 is failed), and STATUS.slips counts losses of a set lock.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 0.70 V ±5% (0.665 to 0.735 V) |
+| Temperature | -40 to 125 °C |
+| Reference | 250 MHz |
+| Divide ratio N | 14 to 18 |
+| Output | N × 250 MHz, 3.5 to 4.5 GHz, four phases |
+| Load on each clk_out | 10 fF and 20 µm of wire, as the benches drive it |
+
+Every row is held at three corners, which combine the process, the supply and the temperature:
+
+| Corner | Process | Supply | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 0.700 V | 25 °C | nominal | nominal |
+| slow | ss | 0.665 V | 125 °C | +15% | +10% |
+| fast | ff | 0.735 V | -40 °C | -15% | -10% |
+
+Every local net carries 0.15 fF of wire, and the nets between blocks carry the lengths of the floorplan sketch
+below at 0.2 fF/µm. A run with `-D wire_scale=2` doubles all of them, which stands in for layout
+(`doc/wire-doubling.md`).
+
+## Integration
+
+**Supply.** The core and the logic share one 0.7 V supply. The ring's frequency follows the supply, so the supply's
+content at 250 MHz must stay below the ripple given under "Supply ripple" below, 1.39 mV at the slow corner.
+
+**Reference.** `ref_in` takes a full-swing 250 MHz clock, which `ref_buf` buffers for the detector, the RSS chain
+and the logic. The random-jitter estimate takes a reference with a white floor of -150 dBc/Hz, so a noisier
+reference adds its own jitter inside the loop bandwidth.
+
+**Reset and lock.** The reference must run when `rst_n` is released, because the reset is released through two-flop
+synchronisers on `clk_ref` and on `clk_cnt`. While `rst_n` is low the ring is held and `clk_out` is static. After the
+release the logic starts the ring and searches for the PVT setting, the band and the mid code, which takes about
+2.65 µs at N = 16, and then acquires phase until `lock` rises (`doc/plots/lock_reset.png`). A ratio other than 16 is written to
+NDIV, at any time after the release. A write clears `lock` and starts the sequence again. The specification allows
+5 µs from reset to lock. The worst lock time of the model over N = 14 to 18 and two start phases was 3.63 µs at tt,
+3.77 µs at slow and 3.56 µs at fast (`model` bench, model, clean-clone CI run of ac6cf3c), and the logic bench's
+worst over its envelope of DCO fits was 4.11 µs (`doc/logic.md`). Until `lock` is high the serializer must not use
+`clk_out`, because during the searches it runs at the probe codes, up to 5.49 GHz at tt and 6.96 GHz at fast
+(`f_probe_max_ghz`, `dco` bench, transistors, clean-clone CI run of 48a3129).
+
+**Serializer clocks.** `clk_out[3:0]` are buffered from the ring phases ph0, ph2, ph4 and ph6, so they rise at 0, 90,
+180 and 270 degrees of the output period. All eight phases carry the same buffer, whose input is the only load it
+puts on the ring, so the ring sees equal loads whatever each buffer drives. The adjacent spacing of the eight phases at 4 GHz stays within 2.12 ps of a period over 8
+for 20 mismatch seeds at slow (`phases` bench, transistors, clean-clone CI run of ac6cf3c), against the
+specification's 3 ps.
+
+**Loss of lock.** `lock` falls on a slipped cycle (a count error of two in 64 cycles), on a fine code held at an end
+stop, or when the decisions stay one-sided for 240 cycles. The logic then restarts the mid search, or the band search
+when the frequency is off by more than a band, and raises `lock` again by itself. The reference watchdog clears
+`lock` when no reference edge comes for 64 `clk_cnt` cycles, and the sequence restarts when the reference returns.
+
+**cal_fail.** `cal_fail` rises when the target N × 250 MHz lies beyond what the banks reach at the chosen
+setting, after at most one retry in the neighbouring band. The sequencer then stops with the code held, `lock` low
+and the divider held, and waits for CTRL.restart or a new NDIV. The logic bench checks that it is right for
+targets 1% inside and outside the fastest and the slowest codes (`doc/logic.md`). The DCO reaches 1.85 to 7.43 GHz
+at tt, 1.37 to 5.42 GHz at slow and 2.33 to 9.79 GHz at fast (`dco` bench, transistors, clean-clone CI run of
+ac6cf3c), far beyond 3.5 to 4.5 GHz, so with a 250 MHz reference `cal_fail` means a reference far off its
+frequency or a fault.
+
+## Results
+
+<!-- results: generated by scripts/datasheet.tcl; do not edit -->
+The results table comes from the last whole sign-off and is written here by `scripts/datasheet.tcl`.
+<!-- end of results -->
+
+## Supply ripple
+
+A ripple of amplitude A at fm = 250 MHz on the supply frequency-modulates the ring, and with a supply sensitivity K
+each sideband is 20 log10(K·A / (2 fm)) dBc. The ripple that brings the reference spur to -35 dBc is therefore
+A = 2 · 10^(-35/20) · fm / K (`doc/dco.md`, "Supply sensitivity"). The `dco` bench measures K at the N = 16 code
+with every supply of its deck moved by ±5 mV (transistors, `wire_scale` = 1):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| supply_sensitivity_mhz_per_mv | 5.34 | 6.39 | 3.68 |
+| ripple_35dbc_mv, 250 MHz ripple for a -35 dBc spur | 1.67 | 1.39 | 2.42 |
+
+These are the figures of the clean-clone CI run of ac6cf3c at tt (README) and of `signoff sim` runs of 89f428e at
+all three corners (`doc/dco.md`), and `signoff sim` runs of 5c30603 read the same to three digits. The spur of the
+loop itself on an ideal supply is a bound of -68.0 dBc at tt (`model` bench, model, clean-clone CI run of ac6cf3c),
+so the ripple sets the spur in practice. For -35 dBc the supply's 250 MHz content must stay under 1.39 mV in
+amplitude, the slow corner's figure. With every wire load doubled the slow corner reads 6.62 MHz/mV and 1.34 mV (`signoff sim` of 89f428e
+with `-D wire_scale=2`, `doc/dco.md`).
+
+## Jitter peaking
+
+The bang-bang loop linearised at the spread of its own error peaks by 9.8 dB at tt, 11.1 dB at slow and 9.1 dB at
+fast (`peaking_db`, largest of N = 14 to 18, `model` bench, model, clean-clone CI run of ac6cf3c). The peak lies near
+2 to 3 MHz, because the final gains put the integral path's zero near 5 MHz, above the crossover, and the three
+cycles of latency leave little phase margin (`doc/model.md`). Most of the random jitter is the ring's noise in that
+band. At tt 77% of the DCO's variance inside the loop lies between 2 and 5 MHz, where the loop raises the ring's
+noise by up to 8.7 dB over the free-running ring, and the random jitter from 1 to 125 MHz is 1.98 ps against the
+specification's 5 ps (`doc/plots/phase_noise.png`). A `signoff sim` of the model bench at tt of 5c30603 read
+9.82 dB of peaking and 1.98 ps.
+
+## Plots
+
+| Plot | Content | Run |
+|---|---|---|
+| `doc/plots/dco_tuning.png` | frequency of the eight PVT settings at the fastest code, the PVT search probe and the slowest code, against the fine units switched on | `dco` bench, tt, slow and fast, transistors, `signoff sim` of 5c30603 |
+| `doc/plots/dco_bands.png` | the 16 bands at the setting that the calibration picks for N = 16, each from mid 7 fine 64 to mid 0 fine 0 | same runs |
+| `doc/plots/lock_reset.png` | DCO frequency each reference cycle, fine code, sequencer state and lock from reset, N = 16 | `model` bench, tt, model, `signoff sim` of 5c30603 |
+| `doc/plots/lock_transient.png` | phase error of the transistor loop started in lock, against the model from the same state | `loop` bench, tt, transistors with the logic's RTL, clean-clone CI run of ac6cf3c |
+| `doc/plots/phase_noise.png` | phase noise by source at N = 16, with the free-running ring | `model` bench, tt, estimate from the ring's measured noise, clean-clone CI run of ac6cf3c |
+| `doc/plots/spur_rss.png` | output phase spectrum at N = 16 with RSS off and on, 254 reference cycles | `model` bench, tt, model, clean-clone CI run of ac6cf3c |
+| `doc/plots/floorplan.png` | floorplan sketch of the analog core and the logic | no run; the wire lengths of `spice/sear_analog.spice` |
+
+The tuning curves have three measured codes a setting, because the `dco` bench measures each setting at the ends of
+its coarse range and at the probe. The lines through them take the period as linear in the units switched on
+(184 a band, 32 a mid step, 3048 at the slowest code), and the probe point shows how closely that holds. The bands
+panel shows the overlap that the `band_overlap` row holds, 36.8 to 36.9% at the three corners in these runs.
+
+![DCO tuning](plots/dco_tuning.png)
+
+![DCO bands](plots/dco_bands.png)
+
+In the lock transient from reset the PVT search probes three settings at band 8, the band search four bands and
+the mid search three mid codes, each with its count window. The divider restarts at 2.66 µs with the integrator
+at fine 32, the fine code settles near fine 15 as the gears step down, and `lock` rises at 3.50 µs.
+
+![Lock from reset](plots/lock_reset.png)
+
+![Lock transient on transistors](plots/lock_transient.png)
+
+![Phase noise](plots/phase_noise.png)
+
+![Spectrum with RSS off and on](plots/spur_rss.png)
+
+The floorplan is a sketch, not a layout, since only the logic is placed and routed. It shows where the blocks sit
+and which nets cross between them, and its wire lengths are those that `spice/sear_analog.spice` loads each net
+with. The logic's extent is drawn at 25 × 25 µm until the flow bench gives the routed size.
+
+![Floorplan sketch](plots/floorplan.png)
+
+The plots are drawn with gnuplot by `scripts/plot_dco.tcl`, `scripts/plot_reset.tcl`, `scripts/plot_floorplan.tcl`,
+`scripts/plot_lock.tcl`, `scripts/plot_jitter.tcl` and `scripts/plot_spur.tcl`.
