@@ -45,34 +45,40 @@ First review
      - critical
      - Every bank is built from one FinFET gate-capacitor device, a 3-bit mid bank widens each band, overlap is
        measured at the codes the logic can reach.
-     - ``dco`` bench at every corner in CI, overlap of every adjacent pair printed (36.8% at tt, slow and
-       fast, ``doc/dco.md``). The wire-doubling run and the slow-cold and fast-hot crossings are not run yet;
-       listed.
+     - ``dco`` bench at every corner in CI, overlap of every adjacent pair printed (36.8% at tt and slow and 36.9%
+       at fast in the clean-clone CI run of 48a3129, ``doc/dco.md``). With every wire load doubled, in a sign-off of
+       289f2a7 with ``wire_scale`` = 2 against the CI run of ac6cf3c, the range and overlap rows are met, at 36.74
+       to 36.85% overlap (``doc/wire-doubling.md``), and ``make crossings`` on 9580967 meets them at slow-cold,
+       fast-hot at low supply and with the capacitors 10% against the process, at 36.67 to 36.93%
+       (``doc/crossings.md``).
    * - R4
      - With the proportional path alone the bandwidth looked like 3 MHz, but the integral zero and three cycles
        of latency give 8 to 10 MHz with peaking at a 2 MHz fine LSB.
      - critical
      - The mid bank frees the fine LSB from coverage, the LSB is set from the model's measured closed-loop
        bandwidth with the noise present.
-     - ``model`` bench measures the closed-loop bandwidth at N = 14, 16 and 18 at every corner, from the law
-       fitted where the sequencer settled, at 2 and 4 ps of modulation, with the ring's measured period jitter
-       in the model; ``bandwidth_mhz`` is printed as in C4.
+     - ``model`` bench at every corner: ``bandwidth_mhz`` is the bandwidth in use, the loop linearised at the spread
+       of its own error with the ring's measured period jitter and no tone, at all five N, each known within 10%;
+       three 2 ps tone points at N = 16 check the linearisation and gate nothing (E4, G5). In the clean-clone CI run
+       of ac6cf3c it read 5.45 MHz (N = 15) at tt, a miss, 4.17 MHz (N = 18) at slow, met, and was withheld at fast,
+       where N = 14 is uncertain by 10.5% (``doc/model.md``); ``loop_bandwidth`` is listed.
    * - R5
      - A transistor run from a large phase error does not settle within any affordable window, so its TIE and
        static phase error come from the injected offset.
      - major
      - The model settles, and the transistors start from its settled state with 3 ps of error.
-     - ``loop`` bench prints the model's TIE from the transistor run's start and window beside the model's own
-       steady-state TIE. At tt they read 3.4 and 1.3 ps, so the 24-cycle window still holds the start transient
-       and the 1 ps check is not met; listed as ``model_start_window``.
+     - Superseded by L1: the transistors start in lock from the model's settled state with no added error, and
+       ``model_start_window`` left ``signoff/pending`` with commit eaa53fe. The ``loop`` bench still prints
+       ``model_tie_window_pp_ps`` beside ``model_tie_steady_pp_ps``; no document records their figures since.
    * - R6
      - ``early`` read on the edge that launches the next decision has a data-dependent latency and can go
        metastable.
      - major
      - One falling-edge flop in ``bbpd`` registers ``early_q``, and the logic reads only ``early_q``.
      - ``bbpd`` bench sweeps the input error from 0.05 to 50 ps in both signs at every corner, and the row
-       ``detector_latency`` holds one fixed read latency. The two smallest errors fall inside the detector's
-       0.2 to 0.3 ps offset and are decided by it.
+       ``detector_latency`` holds one fixed read latency (met at tt, slow and fast in the clean-clone CI run of
+       ac6cf3c, ``doc/wire-doubling.md``). The points decided wrong all lie between zero and the detector's offset,
+       -0.06, -0.89 and +0.17 ps at tt, slow and fast (``doc/bbpd.md``, recorded with commit 9010f72).
    * - R7
      - Consecutive 3-bit selections of a once-stepped LFSR are shifted copies, so updates never span the full
        1 ± 7/N.
@@ -92,7 +98,10 @@ First review
        probably out of reach.
      - minor
      - None now. The row stays a printed stretch.
-     - ``model`` bench, once the disturbances are in the model (S1); listed.
+     - ``model`` bench: ``spur_dbc`` with RSS on and off at N = 14 to 18 from the measured steps (S1), by the
+       line-or-bound rule (E2). In the clean-clone CI run of ac6cf3c no 250 MHz bin with RSS on stands as a line at
+       any N or corner, so ``rss_gain_db`` is withheld (``doc/model.md``); by analysis eight copies lower a line
+       tied to the register clock by only 3.0 to 5.2 dB (E3), and ``rss_gain_stretch`` is listed.
    * - R10
      - At odd N ``fb`` is not 50% duty, which biases the sampling detector from large errors.
      - minor
@@ -128,15 +137,17 @@ Second review
        the mid search, dropping the transmit clock.
      - major
      - In tracking, step the mid bank by one near a fine end and offset the fine code by the measured step.
-     - ``logic`` bench case S2_P2_drift: noiseless, seven handovers in both directions with no loss of lock
-       and 1.6 ps of worst error; with 126 fs of period jitter it passes too, with 29.7 ps of worst error.
+     - ``logic`` bench case S2_P2_drift: 3 or 4 handovers in each direction in every run with no loss of lock, and a
+       worst phase error in lock of 1.7 to 3.7 ps noiseless and 29.7 ps with 126 fs of period jitter (logic bench of
+       commit eda2e36, ``doc/logic.md``); the bench read 0 failures on the RTL of 03f9237.
    * - S3
      - Divide-by-5 is never run on transistors, so N = 14, 15, 17 and 18 can miscount unseen.
      - major
      - Clock the transistor divider at N x 250 MHz for all five N at each corner.
-     - ``divider`` bench, all five N, at every corner in CI as the row ``divider_ratios``, with a planted
-       modulus-gate slip that it must catch. Folding the count into ``locked`` and the model at all five N are
-       not built yet; listed.
+     - ``divider`` bench, all five N, at every corner in CI as the row ``divider_ratios`` (met in the clean-clone CI
+       run of ac6cf3c and at the four crossings of ``doc/crossings.md``), with a planted modulus-gate slip that it
+       must catch. The model runs all five N from reset, and ``locked`` counts N output edges in every cycle of the
+       transistor loop at N = 16; a transistor loop at the other N is not built (``locked_all_ratios``, listed).
    * - S4
      - Acquisition can hang when the mid search leaves the target near a fine end stop.
      - major
@@ -148,8 +159,11 @@ Second review
        correction, and ``locked`` accepts an error that never moves.
      - major
      - Run ``step`` at a higher gear, and make ``locked`` require the initial error to cross zero.
-     - ``locked`` requires the initial 3 ps error to cross zero, which it does at cycle 12 at tt. The ``step``
-       bench is not built yet; listed.
+     - ``locked`` needs two sign changes of the decisions and under 1 ps of drift against the model from a start in
+       lock (L1). The ``step`` bench (``benches/loop.tcl step``) runs a 20 ps reference step at Kp 1 and Ki 1/8 LSB
+       on transistors and in the model from one state, and the row ``model_agreement`` bounds ``step_error_pct`` at
+       20%: 1.24, 0.76 and 2.77% at tt, slow and fast in the clean-clone CI run of ac6cf3c
+       (``doc/wire-doubling.md``).
    * - S6
      - 64-cycle mid counts can leave the target outside the fine range.
      - major
@@ -183,12 +197,13 @@ measurement code; no circuit was simulated for it.
        calibration of the integrator; ``::measure::lock_judgement`` needs N edges every cycle, the error within
        15 ps, two sign changes of the decisions and under 1 ps of drift of transistor less model over the last
        20 cycles. TIE and static phase error are printed only when it holds.
-     - ``tests/measure.test``: an open-loop ramp, a wrong-sign loop, a 10 ps offset the model lacks and the
-       first build's recorded trajectory (``tests/cases/loop_first_build.txt``) all read 0, and a correct loop
-       at every phase of its limit cycle reads 1. The ``loop`` bench at 2 ps reads 1 at tt (three sign changes,
-       -0.14 ps of drift against the model) and at fast (two, -0.60 ps); at slow it reads 0 with -2.8 ps of
-       drift, the detector's offset that the model lacks (``doc/notes/loop-slow-drift.md``), and the rows it
-       misses are listed.
+     - ``tests/measure.test``: an open-loop ramp, a wrong-sign loop, a 10 ps offset the model lacks and the first
+       build's recorded trajectory (``tests/cases/loop_first_build.txt``) all read 0, and a correct loop at every
+       phase of its limit cycle reads 1. The ``loop`` bench at 2 ps first read 1 at tt and fast and 0 at slow, where
+       the model lacked the detector's offset (``doc/notes/loop-slow-drift.md``). Since the model takes it (C2), the
+       bench reads 1 at tt, slow and fast, with drifts of +0.36, -0.07 and -0.58 ps in the clean-clone CI run of
+       6e5112c (``doc/loop.md``), and the row ``lock_corners`` is met at all three in that of ac6cf3c
+       (``doc/wire-doubling.md``).
    * - L2
      - TIE and spur extraction read a 2 GHz clock judged at 4 GHz, a clock missing every fourth edge, or two
        edges as a small TIE.
@@ -201,7 +216,9 @@ measurement code; no circuit was simulated for it.
        circuit does.
      - major
      - Neither is printed until the measured disturbances are in the model (S1).
-     - Both are printed at every corner from the measured steps (S1); ``rss_gain_db`` is a stretch row.
+     - ``spur_dbc`` is printed at every corner from the measured steps (S1) by the line-or-bound rule (E2).
+       ``rss_gain_db``, a stretch row, comes only from two lines and is withheld at every corner in the clean-clone
+       CI run of ac6cf3c (R9).
    * - L4
      - The noiseless bandwidth depends on the test amplitude and moved between two runs.
      - major
@@ -215,10 +232,11 @@ measurement code; no circuit was simulated for it.
        ``fb_b`` skew were not the circuit's.
      - major
      - Every block figure measured at the corner in the same script run and passed to the model.
-     - The DCO law, the PVT scales, a local fit where each N settles and the mid step come from the corner in
-       the same run. The block delays, clock phases, duty, offset and skew do not yet; listed as
-       ``model_block_figures``. At slow the transistor loop settles with the detector's -0.89 ps offset and
-       reads unlocked against the model for it (``doc/notes/loop-slow-drift.md``).
+     - The DCO law, the PVT scales, a local fit where each N settles and the mid step come from the corner in the
+       same run, and since C2 so do the detector's offset, which holds the effect of the ``fb_b`` skew, and the
+       delays of ``fb``, ``rm_clk`` and the code registers (``doc/model.md``, "Block delays from the core"). The
+       divider's duty, which nothing in the loop reads, is not taken (D5), and ``model_block_figures`` has left
+       ``signoff/pending``.
    * - L6
      - A 4 ps maximum step lengthens the period by 0.13%, and the calibration absorbs only its mean.
      - major
@@ -242,8 +260,9 @@ measurement code; no circuit was simulated for it.
        reaches the range at slow or fast.
      - critical
      - PVT bank of driver and cross-coupled legs, 2.4:1 in eight settings, found by a counted search.
-     - ``dco`` bench: 1.89 to 7.69 GHz at tt, 1.40 to 5.60 at slow, 2.39 to 10.16 at fast, 36.8% overlap at
-       each (``doc/dco.md``); the crossings are not run yet (listed).
+     - ``dco`` bench, clean-clone CI run of 48a3129: 1.85 to 7.43 GHz at tt, 1.37 to 5.42 at slow, 2.33 to 9.80 at
+       fast, 36.8 to 36.9% overlap (``doc/dco.md``). The range and overlap rows are met with the wires doubled
+       (``doc/wire-doubling.md``) and at the four crossings (``doc/crossings.md``).
    * - L9
      - The transistor deck's ``uic`` start stopped with a time step too small at 34 ps at the fast corner.
      - major
@@ -286,15 +305,16 @@ measurement code; no circuit was simulated for it.
      - critical
      - Start in lock with no added error and bound the drift of transistor less model.
      - As L1. The ``step`` bench compares a 20 ps reference step at Kp 1 and Ki 1/8 LSB with the model;
-       ``tests/measure.test`` shows that no feedback, the wrong sign or half the gain read over 20%. In CI its
-       transistor decks had the logic bridges' thresholds at 0 V through a bench bug, since mended, so
-       ``model_agreement`` stays listed until a step run finishes.
+       ``tests/measure.test`` shows that no feedback, the wrong sign or half the gain read over 20%. The row
+       ``model_agreement`` read 1.24, 0.76 and 2.77% at tt, slow and fast in the clean-clone CI run of ac6cf3c (S5).
    * - P2
      - A mid step counted during the search is known only to 7 to 10 LSB, and a handover with 1 LSB of error
        costs lock.
      - major
      - MIDSTEP register in fine LSB with three fractional bits; the model writes 8 tm/tf from the corner's fit.
-     - ``logic`` bench S2_P2_drift, noiseless: seven handovers in both directions without loss of lock.
+     - ``logic`` bench S2_P2_drift: 3 or 4 handovers in each direction without loss of lock, noiseless and with 126
+       fs of jitter, on the typical, low_overlap and high_overlap fits with MIDSTEP at its reset value and on the
+       typical fit with it written to the fit's own step (logic bench of commit eda2e36, ``doc/logic.md``).
    * - P3
      - The CPU budgets were short by 1.3 to 4 times.
      - major
@@ -309,8 +329,8 @@ measurement code; no circuit was simulated for it.
      - Integrator windup at the top gears made acquisition take up to 670 cycles.
      - major
      - 16-cycle windows at the four top gears, 16-cycle PVT counts.
-     - ``model`` bench runs every N from reset at two start phases: every run locks within 3.37 to 3.63 µs
-       at tt, slow and fast.
+     - ``model`` bench runs every N from reset at two start phases: the worst lock time is 3.63, 3.77 and 3.56 µs at
+       tt, slow and fast in the clean-clone CI run of ac6cf3c (``doc/model.md``).
 
 Review of the corners
 ---------------------
@@ -375,17 +395,18 @@ revision answers; the others stand on ``signoff/pending``.
      - ``bandwidth_mhz`` is the least-margin value of the six over N and both amplitudes. Each transfer point
        carries its uncertainty from the run's residual and the -3 dB frequency its own, which must stay under
        10%. The amplitude differences are printed and gate nothing.
-     - ``model`` bench at every corner and ``tests/measure.test``. Over three modulation periods most of the
-       six crossings are uncertain by more than 10%, so ``loop_bandwidth`` is listed
-       (``doc/notes/model-bandwidth-noise.md``).
+     - ``model`` bench at every corner and ``tests/measure.test``. Over three modulation periods most of the six
+       crossings were uncertain by more than 10% (``doc/notes/model-bandwidth-noise.md``). Since E4 and G5 the row
+       takes the bandwidth in use at all five N, and ``loop_bandwidth`` stays listed because that figure misses
+       (R4).
    * - C5
      - The jitter transfer peaks near 2 MHz at every corner, from the ratio of the final gains and three cycles
        of latency.
      - major
-     - ``peaking_n*_db`` at each N and ``peaking_db``; the random-jitter estimate is to integrate through the
-       measured transfer.
-     - ``model`` bench: 9.1, 11.7 and 11.5 dB at tt, slow and fast in the clean-clone CI run of 06d6354
-       (``doc/model.md``).
+     - ``peaking_in_use_n*_db`` at each N and ``peaking_db``; the random-jitter estimate integrates through the
+       linearised transfer (C8).
+     - ``model`` bench: the loop in use peaks at 9.8, 11.1 and 9.1 dB at tt, slow and fast in the clean-clone CI run
+       of ac6cf3c (``doc/model.md``); the tone runs of 06d6354 read 9.1, 11.7 and 11.5 dB.
    * - C6
      - The README's lock-transient plot was the first build's open-loop ramp, shown as the loop's lock.
      - minor
@@ -403,10 +424,13 @@ revision answers; the others stand on ``signoff/pending``.
        of -164.3 dB, within 1 dB of the thermal limit of an ideal CMOS ring (-165.2 dB at 300 K). Published rings
        sit 3 to 7 dB above it, so the estimate is likely optimistic.
      - major
-     - Open: the impulse sensitivity function is to be checked with one injected, seeded noise current of known
-       density at a ring node, and one stage's ``.noise`` densities against 4kT gamma gm, with the figure of
-       merit stated beside the bound. Both belong to the random-jitter estimate, which is not built.
-     - Not run; ``random_jitter`` and ``dco_noise`` stand on ``signoff/pending``.
+     - The random-jitter estimate is built (``doc/model.md``, "Random jitter"). Still open: the impulse sensitivity
+       function is to be checked with one injected, seeded noise current of known density at a ring node, and one
+       stage's ``.noise`` densities against 4kT gamma gm, with the figure of merit stated beside the bound.
+     - ``model`` bench prints ``rj_ps`` through the loop linearised at the spread in use: 1.98, 2.78 and 1.30 ps at
+       tt, slow and fast in the clean-clone CI run of ac6cf3c, and the row ``random_jitter`` is met
+       (``doc/model.md``). The two checks of the noise estimate are not run; ``dco_noise`` stands on
+       ``signoff/pending``.
    * - V1
      - The first budgets (loop and step 45, model 20 CPU minutes) priced a transistor reference cycle at 1.25
        CPU minutes; at 1.65 to 1.76 simulated ns a CPU minute it costs about 2.4. The calibration was also
@@ -422,7 +446,7 @@ revision answers; the others stand on ``signoff/pending``.
        as seen between transistors and model after the step at tt, builds to about 19% of the step there
        against 26% at Kp 1. The faster gear could pass a model that is off.
      - major
-     - The ``step`` bench stays at Kp 1 and Ki 1/8 LSB with 32 cycles.
+     - The ``step`` bench stays at Kp 1 and Ki 1/8 LSB, with 32 cycles then and 24 after the step since D2.
      - ``step`` bench.
    * - V4
      - A 10% bound on every transfer point cannot be met near 0.1 of transfer, and the real error sat in the
@@ -491,8 +515,9 @@ reader then checked the revised budgets against the specification and the limits
        each tone run, the fine gain fitted at that N and corner, the final gains and three cycles of latency, with
        its uncertainty from those measured quantities; the tone points every 0.5 MHz from 1.5 to 5.5 MHz are
        printed beside it and gate nothing; the bandwidth in use and the linearised peaking are printed.
-     - ``model`` bench at every corner; ``tests/measure.test`` (first-order and one-cycle closed forms, the
-       bench's loop against a transfer written out by hand, garbled inputs).
+     - ``model`` bench at every corner; ``tests/measure.test`` (first-order and one-cycle closed forms, the bench's
+       loop against a transfer written out by hand, garbled inputs). The tone points were cut to three at N = 16 in
+       G1, and the row took the bandwidth in use in E4.
    * - D4
      - ``spice/divider.spice`` said that the detector sees no skew between ``fb`` and ``fb_b``; the benches
        measure 4.6, 5.7 and 3.7 ps at tt, slow and fast.
