@@ -646,7 +646,11 @@ second reader then checked the revised budgets against the specification and the
      - major
      - The layout fault is a slip in the flow's last stage, checked again on a copy of the routed database; the
        model-row fault fails lock at the first run from reset, where the ``model`` bench stops.
-     - Not built yet: the flow and both faults stand on ``signoff/pending``.
+     - The model-row fault is built: the weight-16 DCO legs at twice their size
+       (``tests/faults/dco_pvt2_leg_double.patch``). On a patched copy the ``model`` bench found no lock from reset
+       at N = 14 at slow and at N = 18 at tt and stopped there, after 8.9 and 14.9 CPU minutes, while at fast it
+       locked at every N and ran the whole bench in 26.7 (commit 3fbeddd). The flow and its layout fault are not
+       committed yet, and ``ci_time`` on ``signoff/pending`` counts them as still to come.
    * - G4
      - A floor given as the spur understates a hidden line by up to 10 dB, and a raised floor would hide one.
      - major
