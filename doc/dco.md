@@ -87,8 +87,8 @@ The ring devices are 40 nm (twice the minimum length). At 66 nm the legs' own ga
 strongest setting to 4.9 GHz at typical, well short of the 6.3 GHz that 4.5 GHz at the slow corner needs
 (`doc/notes/dco-pvt-channel-length.md`).
 
-The DCO holds 614 devices: 224 in the stages, 56 in the coarse and mid banks, 280 in the 56 fine units with their
-gates, 16 bare units (column 7, dither and dummies), 16 hold switches and 22 in the inverters. The eight output
+The DCO holds 616 devices: 224 in the stages, 56 in the coarse and mid banks, 280 in the 56 fine units with their
+gates, 16 bare units (column 7, dither and dummies), 16 hold switches and 24 in the inverters, the dummies' tie-low included. The eight output
 buffers hold 64. Ring nodes carry a 6 µm wire and the code lines (the PVT lines and their complements included) a
 20 µm wire inside the block, on top of the 0.15 fF that every leaf net gets.
 
@@ -215,7 +215,7 @@ calibration's choice for each N from the measured ends of each setting's coarse 
 fine units switched on (a band step is 184 units, a mid step 32), which puts the fine code for N × 250 MHz within
 18 to 44 of the measured span.
 
-With KLU the DCO with its buffers (678 devices) runs at 11 to 13 ns of simulated time per CPU minute with a 4 ps
+With KLU the DCO with its buffers (680 devices) runs at 11 to 13 ns of simulated time per CPU minute with a 4 ps
 maximum step (tt, one thread). The bench's four runs simulate 77.7 to 79.0 ns and report ngspice's own CPU time.
 The windows by the rule take 74.8 to 76.2 ns of that, against 76.1 ns with the earlier fixed lengths, and the two
 supply runs 2.8 ns. On one quiet host the bench printed 3.65 and 3.52 CPU minutes at tt and slow before the rule
