@@ -67,16 +67,16 @@ Inside SEAR the analog core (`spice/sear_analog.spice`) and the logic (`rtl/sear
 
 ## Registers
 
-The register port is synchronous to `clk_ref`, the buffered reference. A write takes `reg_wdata` on the rising
-edge at which `reg_we` is high, so the host drives the port from the reference's clock domain; our benches change it
-on the falling edge. Bits not listed read 0.
+The register port is synchronous to `clk_ref`, the buffered reference. A write takes `reg_wdata` on the rising edge
+at which `reg_we` is high, so the host drives the port from the reference's clock domain; our benches change it on
+the falling edge. Bits not listed read 0.
 
 | Address | Register | Bits | Reset | Content |
 |---|---|---|---|---|
 | 0 | CTRL | 0 enable, 1 rss_en, 2 manual, 3 restart | 0x3 | restart is a strobe and reads 0 |
 | 1 | NDIV | 4:0 | 16 | N, 14 to 18; other values are refused |
 | 2 | GEAR | 3:0 final Kp shift, 7:4 final Ki shift | 0x63 | final Kp = 16 LSB >> shift, Ki = 2 LSB >> shift; shifts above 6 are refused |
-| 3 | CODE | 2:0 frac, 9:3 fine, 12:10 mid, 16:13 coarse, 19:17 pvt | pvt 4, coarse 8, mid 4, fine 32.0 | written: the manual code; read: the live code |
+| 3 | CODE | 2:0 frac, 9:3 fine, 12:10 mid, 16:13 coarse, 19:17 pvt | manual code pvt 4, coarse 8, mid 4, fine 32.0 | written: the manual code; read: the live code |
 | 4 | STATE | 2:0 sigma-delta, 9:3 PRBS, 12:10 integrator 1/64 LSB bits | 0, 0x7F, 0 | written: loads the loop state; read: the live state |
 | 5 | MIDSTEP | 8:0 | 260 | mid step in fine LSB with three fractional bits (32.5 LSB) |
 | 6 | STATUS | 0 lock, 1 cal_fail, 5:2 state, 13:6 slips | 0 | a write clears slips |
@@ -119,27 +119,28 @@ content at 250 MHz must stay below the ripple given under "Supply ripple" below,
 and the logic. The random-jitter estimate takes a reference with a white floor of -150 dBc/Hz, so a noisier
 reference adds its own jitter inside the loop bandwidth.
 
-**Reset and lock.** The reference must run when `rst_n` is released, because the reset is released through two-flop
-synchronisers on `clk_ref` and on `clk_cnt`. While `rst_n` is low the ring is held and `clk_out` is static. After the
-release the logic starts the ring and searches for the PVT setting, the band and the mid code, which takes about
-2.65 µs at N = 16, and then acquires phase until `lock` rises (`doc/plots/lock_reset.png`). A ratio other than 16 is written to
-NDIV, at any time after the release. A write clears `lock` and starts the sequence again. The specification allows
-5 µs from reset to lock. The worst lock time of the model over N = 14 to 18 and two start phases was 3.63 µs at tt,
-3.77 µs at slow and 3.56 µs at fast (`model` bench, model, clean-clone CI run of ac6cf3c), and the logic bench's
-worst over its envelope of DCO fits was 4.11 µs (`doc/logic.md`). Until `lock` is high the serializer must not use
-`clk_out`, because during the searches it runs at the probe codes, up to 5.49 GHz at tt and 6.96 GHz at fast
-(`f_probe_max_ghz`, `dco` bench, transistors, clean-clone CI run of 48a3129).
+**Reset and lock.** The reference must run when `rst_n` is released, because the logic leaves reset through a
+two-flop synchroniser on `clk_ref`. While `rst_n` is low the ring is held and `clk_out` is static. After
+the release the logic starts the ring and searches for the PVT setting, the band and the mid code, which takes
+about 2.65 µs at N = 16, and then acquires phase until `lock` rises (`doc/plots/lock_reset.png`). A ratio other
+than 16 is written to NDIV, at any time after the release. A write clears `lock` and starts the sequence again. The
+specification allows 5 µs from reset to lock. The worst lock time of the model over N = 14 to 18 and two start
+phases was 3.63 µs at tt, 3.77 µs at slow and 3.56 µs at fast (`model` bench, model, clean-clone CI run of
+ac6cf3c), and the logic bench's worst over its envelope of DCO fits was 4.11 µs (`doc/logic.md`). Until `lock` is
+high the serializer must not use `clk_out`, because during the searches it runs at the probe codes, up to 5.49 GHz
+at tt and 6.96 GHz at fast (`f_probe_max_ghz`, `dco` bench, transistors, clean-clone CI run of 48a3129).
 
-**Serializer clocks.** `clk_out[3:0]` are buffered from the ring phases ph0, ph2, ph4 and ph6, so they rise at 0, 90,
-180 and 270 degrees of the output period. All eight phases carry the same buffer, whose input is the only load it
-puts on the ring, so the ring sees equal loads whatever each buffer drives. The adjacent spacing of the eight phases at 4 GHz stays within 2.12 ps of a period over 8
-for 20 mismatch seeds at slow (`phases` bench, transistors, clean-clone CI run of ac6cf3c), against the
-specification's 3 ps.
+**Serializer clocks.** `clk_out[3:0]` are buffered from the ring phases ph0, ph2, ph4 and ph6, so they rise at 0,
+90, 180 and 270 degrees of the output period. All eight phases carry the same buffer, whose input is the only load
+it puts on the ring, so the ring sees equal loads whatever each buffer drives. The adjacent spacing of the eight
+phases at 4 GHz stays within 2.12 ps of a period over 8 for 20 mismatch seeds at slow (`phases` bench, transistors,
+clean-clone CI run of ac6cf3c), against the specification's 3 ps.
 
-**Loss of lock.** `lock` falls on a slipped cycle (a count error of two in 64 cycles), on a fine code held at an end
-stop, or when the decisions stay one-sided for 240 cycles. The logic then restarts the mid search, or the band search
-when the frequency is off by more than a band, and raises `lock` again by itself. The reference watchdog clears
-`lock` when no reference edge comes for 64 `clk_cnt` cycles, and the sequence restarts when the reference returns.
+**Loss of lock.** `lock` falls on a slipped cycle (a count error of two in 64 cycles), on a fine code held at an
+end stop, or when the decisions stay one-sided for 240 cycles. The logic then restarts the mid search, or the band
+search when the frequency is off by more than a band, and raises `lock` again by itself. The reference watchdog
+clears `lock` when no reference edge comes for 64 `clk_cnt` cycles, and the sequence restarts when the reference
+returns.
 
 **cal_fail.** `cal_fail` rises when the target N × 250 MHz lies beyond what the banks reach at the chosen
 setting, after at most one retry in the neighbouring band. The sequencer then stops with the code held, `lock` low
@@ -171,18 +172,18 @@ These are the figures of the clean-clone CI run of ac6cf3c at tt (README) and of
 all three corners (`doc/dco.md`), and `signoff sim` runs of 5c30603 read the same to three digits. The spur of the
 loop itself on an ideal supply is a bound of -68.0 dBc at tt (`model` bench, model, clean-clone CI run of ac6cf3c),
 so the ripple sets the spur in practice. For -35 dBc the supply's 250 MHz content must stay under 1.39 mV in
-amplitude, the slow corner's figure. With every wire load doubled the slow corner reads 6.62 MHz/mV and 1.34 mV (`signoff sim` of 89f428e
-with `-D wire_scale=2`, `doc/dco.md`).
+amplitude, the slow corner's figure. With every wire load doubled the slow corner reads 6.62 MHz/mV and 1.34 mV
+(`signoff sim` of 89f428e with `-D wire_scale=2`, `doc/dco.md`).
 
 ## Jitter peaking
 
 The bang-bang loop linearised at the spread of its own error peaks by 9.8 dB at tt, 11.1 dB at slow and 9.1 dB at
-fast (`peaking_db`, largest of N = 14 to 18, `model` bench, model, clean-clone CI run of ac6cf3c). The peak lies near
-2 to 3 MHz, because the final gains put the integral path's zero near 5 MHz, above the crossover, and the three
-cycles of latency leave little phase margin (`doc/model.md`). Most of the random jitter is the ring's noise in that
-band. At tt 77% of the DCO's variance inside the loop lies between 2 and 5 MHz, where the loop raises the ring's
-noise by up to 8.7 dB over the free-running ring, and the random jitter from 1 to 125 MHz is 1.98 ps against the
-specification's 5 ps (`doc/plots/phase_noise.png`). A `signoff sim` of the model bench at tt of 5c30603 read
+fast (`peaking_db`, largest of N = 14 to 18, `model` bench, model, clean-clone CI run of ac6cf3c). The peak lies
+near 2 to 3 MHz, because the final gains put the integral path's zero near 5 MHz, above the crossover, and the
+three cycles of latency leave little phase margin (`doc/model.md`). Most of the random jitter is the ring's noise
+in that band. At tt 77% of the DCO's variance inside the loop lies between 2 and 5 MHz, where the loop raises the
+ring's noise by up to 8.7 dB over the free-running ring, and the random jitter from 1 to 125 MHz is 1.98 ps against
+the specification's 5 ps (`doc/plots/phase_noise.png`). A `signoff sim` of the model bench at tt of 5c30603 read
 9.82 dB of peaking and 1.98 ps.
 
 ## Plots
