@@ -209,6 +209,31 @@ in `sear_ctrl` forms the balance sums with their gear and lock limits for both. 
 | div_p4, div_s | out | 1, 2 | divider (P, S): N = 4P + S, P = 4 when div_p4 |
 | lock, cal_fail | out | 1, 1 | status |
 
+## Layout
+
+`sear_ctrl` is placed and routed by the kit's stock OpenROAD flow (`scripts/flow.tcl`, its configuration
+`scripts/flow.mk` and its constraints `scripts/flow.sdc`, in ps and fF). Synthesis runs at the slow library, the
+flow repairs setup and hold at the slow and the fast library together with a 20 ps hold margin, and the SDC
+derates every delay by 5% early and late. The `flow` bench then times the routed block again with the slow and
+the fast library each loaded alone, on wires extracted from the layout, and prints the worse slack of the two. A
+register without a clock or an endpoint without a constraint would be missing from that slack, so the bench then
+prints no slack at all (the planted fault `tests/faults/flow_sdc_upd_clk.patch` drops the `upd_clk` clock).
+
+| Clock or path | Constraint | Reason |
+|---|---|---|
+| clk_ref | 4000 ps | 250 MHz reference |
+| clk_cnt | 555 ps | a quarter of 7.2 GHz, above the searches' highest probe at fast (6.96 GHz) |
+| upd_clk | 4000 ps, rising 2000 ps after clk_ref | `c9` comes nine DCO periods after `c0`, 2.0 ns after the reference edge at N = 18 at the earliest |
+| early_q | input 150 ps after the falling clk_ref edge | registered by the detector on the falling edge |
+| code and sel outputs | 2600 ps after upd_clk | the next cycle's first `rm_clk` pulse comes at least 1.4 ns after `upd_clk` |
+| divider outputs | by the next rising clk_ref edge | the divider samples them on `c0`, one DCO period later |
+| clk_cnt and clk_ref | false paths both ways | only the Gray word and the handshake toggles cross, each through two flops |
+| rst_n | false path | synchronised in each domain |
+
+Power is taken at the typical library in lock at N = 16, with `clk_cnt` at 1 GHz and the data inputs toggling once
+in ten reference cycles. The results are in the README's table and `doc/plots/sear_ctrl_routed.png` shows the
+routed block.
+
 ## Co-simulation
 
 The model and the transistor deck run the RTL itself in ngspice through `d_cosim` with Icarus
