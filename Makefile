@@ -101,7 +101,7 @@ DCO_RUN := build/signoff/sear/spec/dco
 DCO_TT := $(DCO_RUN)/tt
 DCO_SLOW := $(DCO_RUN)/slow
 DCO_FAST := $(DCO_RUN)/fast
-LOGIC_UM := 25 25
+LOGIC_UM := 30.3 30.3
 .PHONY: datasheet-plots
 datasheet-plots:
 	tclsh scripts/plot_dco.tcl doc/plots/dco_tuning.png doc/plots/dco_bands.png "dco bench, transistors, $(RUN_NAME)" \

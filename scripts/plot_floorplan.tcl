@@ -60,7 +60,7 @@ foreach block $blocks {
 incr number
 lappend commands [format "set object %d rect from 0,%g to %g,%g fc rgb '#f3e6d0' fs solid border lc rgb 'sienna4'" \
     $number $logic_y $logic_width [expr {$logic_y + $logic_height}]]
-lappend commands [format "set label %d \"sear_ctrl, the logic\\nsize not yet known, drawn %g x %g um\" at %g,%g center front" \
+lappend commands [format "set label %d \"sear_ctrl, the logic\\n%g x %g um as the flow bench routes it\" at %g,%g center front" \
     $number $logic_width $logic_height [expr {$logic_width / 2.0}] [expr {$logic_y + $logic_height / 2.0}]]
 
 set arrow 0

@@ -231,8 +231,21 @@ prints no slack at all (the planted fault `tests/faults/flow_sdc_upd_clk.patch` 
 | rst_n | false path | synchronised in each domain |
 
 Power is taken at the typical library in lock at N = 16, with `clk_cnt` at 1 GHz and the data inputs toggling once
-in ten reference cycles. The results are in the README's table and `doc/plots/sear_ctrl_routed.png` shows the
-routed block.
+in ten reference cycles. `doc/plots/sear_ctrl_routed.png` shows the routed block.
+
+| Figure | Value |
+|---|---|
+| cells after synthesis | 2,872 |
+| die, core utilization | 30.3 µm square, 400 µm² of cells, 50% |
+| violations after detailed routing, antenna violations | 0, 0 |
+| setup slack, slow and fast library | 104 ps, 325 ps |
+| hold slack, slow and fast library | 26 ps, 16 ps |
+| power in lock, typical library | 0.83 mW |
+| CPU time of the bench | 13.5 minutes on one thread |
+
+These are the `flow` bench's figures in the clean-clone CI run of 52b5fcd. The worst setup path at the slow
+library is the watchdog's count on `clk_cnt` at 1.8 GHz. On `clk_ref` the worst path has 570 ps to spare, now that
+`early_q` only selects between the two precomputed updates.
 
 ## Co-simulation
 

@@ -124,3 +124,23 @@ the `step` run at fast, 94 at 1.4 against its 88, ends only a few minutes before
 bench is over its 40 by 7 to 12, mostly the calibration in place at a 1 ps step (5.2 to 5.8 CPU minutes here) and
 the five local fits of the bandwidth in use; the `loop` bench is over its 75 at tt and fast. `ci_time` stays on
 `signoff/pending` with these figures.
+
+The `.ci/run` of commit 52b5fcd adds the `flow` bench and two faults, the layout fault on the flow and the circuit
+fault on the model's lock time. It passed ("445 passed, 0 failed", SIGNOFF OPEN) in 72 minutes, 71.9 of them the
+sign-off, with the deck at 2.63 ns a CPU minute. The runs ended 53.1 minutes in, about 100 at 1.4, and the faults
+took 18.8 minutes more. The circuit fault sets that time: at fast the doubled legs leave every N within reach, so
+the `model` bench locks and runs to its end on the patched copy, while at tt and slow it stops at the first run
+without lock. The sign-off comes to about 135 minutes at 1.4. CPU minutes a run, at 1.4 in parentheses:
+
+| Bench | tt | slow | fast | Budget at 1.4 |
+|---|---|---|---|---|
+| step | 45.4 (85.5) | 43.6 (82.0) | 49.1 (92.5) | 88 |
+| loop | 39.4 (74.0) | 37.3 (70.2) | 41.9 (78.8) | 75 |
+| model | 24.7 (46.5) | 23.4 (44.0) | 25.3 (47.7) | 40 |
+| dco | 4.7 (8.9) | 4.5 (8.5) | 5.0 (9.4) | 8 |
+| phases | | 7.5 (14.1) | | 15 |
+| flow | 13.5 (25.4) | | | 20 |
+
+The `flow` bench runs on one thread at the `model` bench's priority and ended 45.3 minutes in, inside the
+transistor runs. A circuit fault that also stops the lock at fast, or a cheaper model row to aim it at, would take
+most of the 18.8 minutes off.

@@ -9,4 +9,5 @@ decision.
 The filter now forms the integrator, the code, the clip flag and the handover requests for both decisions, and
 the block accounting forms the balance sums and their limits for both, so that `early_q` only selects between the
 two results. A Yosys equivalence check of the old and new RTL (equiv_make, equiv_simple and equiv_induct over
-797 registers and outputs) proved them equal, and the routed block then met setup with 99 ps to spare at slow.
+797 registers and outputs) proved them equal, and the routed block then met setup with 104 ps to spare at slow
+(`flow` bench, clean-clone CI run of 52b5fcd).
