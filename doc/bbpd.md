@@ -87,7 +87,9 @@ the corner, header and netlists from the `SIGNOFF_*` variables.
 ## Results
 
 The table holds the figures of `signoff sim signoff/sear.toml bbpd --corner C` on schematic netlists with
-wire loads (`wire_scale` = 1), one run per corner, no mismatch.
+wire loads (`wire_scale` = 1), one run per corner, no mismatch, recorded with commit 9010f72. The clean-clone
+CI run of 52b5fcd read the same latency, min_resolved_ps and fb_skew_ps, offset_ps -0.054, -0.896 and 0.174 ps and
+hysteresis_ps -0.001, 0.007 and 0.003 ps at tt, slow and fast.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
