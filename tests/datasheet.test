@@ -11,7 +11,7 @@ file mkdir $scratch
 proc case {name} { file join $::cases $name }
 proc setup {} { ::datasheet::configuration [case config.toml] $::root }
 proc pending {} { ::datasheet::pending [case pending] }
-proc read_case {name} { ::datasheet::slurp [case $name] }
+proc read_case {name} { ::cpu_table::slurp [case $name] }
 
 proc generate {values args} {
     set page [file join $::scratch page.md]
@@ -62,15 +62,15 @@ test source-kinds {model, schematic and model, schematic, event simulation and f
 
 test known-table {the whole spliced page with the doubled-wire column} -body {
     set page [generate values.csv -wire [case values_wire.csv] -wire-run "a doubled test run"]
-    expr {[::datasheet::slurp $page] eq [read_case expected.md] ? "same" : [::datasheet::slurp $page]}
+    expr {[::cpu_table::slurp $page] eq [read_case expected.md] ? "same" : [::cpu_table::slurp $page]}
 } -result same
 
 test splice-again {a second run over its own output gives the same page} -body {
     set page [generate values.csv -wire [case values_wire.csv] -wire-run "a doubled test run"]
-    set once [::datasheet::slurp $page]
+    set once [::cpu_table::slurp $page]
     ::datasheet::main [list -run "the test run" -config [case config.toml] -pending [case pending] \
         -wire [case values_wire.csv] -wire-run "a doubled test run" [case values.csv] $page] $::root
-    expr {[::datasheet::slurp $page] eq $once}
+    expr {[::cpu_table::slurp $page] eq $once}
 } -result 1
 
 test missing-values {a missing values.csv fails} -body {
@@ -102,7 +102,7 @@ test no-markers {a file without the marker lines fails and is left as it was} -b
     file copy -force [case page_bare.md] $page
     set code [catch {::datasheet::main [list -run "the test run" -config [case config.toml] -pending [case pending] \
         [case values.csv] $page] $::root} message]
-    list $code [string match "*needs exactly one line*" $message] [expr {[::datasheet::slurp $page] eq [read_case page_bare.md]}]
+    list $code [string match "*needs exactly one line*" $message] [expr {[::cpu_table::slurp $page] eq [read_case page_bare.md]}]
 } -result {1 1 1}
 
 test no-run {the run must be named} -body {
