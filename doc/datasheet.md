@@ -124,7 +124,8 @@ reference adds its own jitter inside the loop bandwidth.
 **Reset and lock.** The reference must run when `rst_n` is released, because the logic leaves reset through a
 two-flop synchroniser on `clk_ref`. While `rst_n` is low the ring is held and `clk_out` is static. After
 the release the logic starts the ring and searches for the PVT setting, the band and the mid code, which takes
-about 2.65 µs at N = 16, and then acquires phase until `lock` rises (`doc/plots/lock_reset.png`). A ratio other
+about 2.65 µs at N = 16, and then acquires phase until `lock` rises, at 3.50 µs in the run of
+`doc/plots/lock_reset.png` (`model` bench, tt, model, `signoff sim` of 5c30603). A ratio other
 than 16 is written to NDIV, at any time after the release. A write clears `lock` and starts the sequence again. The
 specification allows 5 µs from reset to lock. The worst lock time of the model over N = 14 to 18 and two start
 phases was 3.63 µs at tt, 3.77 µs at slow and 3.56 µs at fast (`model` bench, model, clean-clone CI run of
