@@ -26,8 +26,10 @@ namespace {
 // (7 mid steps and 64 fine LSB) that the next band repeats, and midToFine is the mid step in fine LSB. Since
 // every bank is built from one capacitor, the overlap (13 of 36 fins a node) and the mid step (32 units) hold
 // over corners, and the fine LSB follows from the three. The fits contain the dco bench's figures at tt,
-// slow and fast with margin: coarse range 1.68 to 1.79 at one setting, overlap 36.8% at all three, mid step
-// 32.5 to 32.7 LSB, fine LSB 0.61 to 0.88 MHz over N = 14 to 18.
+// slow and fast in the clean-clone CI run of 48a3129 (doc/logic.md, Envelope): a coarse range of 1.60 to 1.77
+// at one setting, 36.8 to 36.9% overlap, a mid step of 32.5 to 32.8 LSB at N = 16 and a fine LSB of 0.65 to
+// 0.80 MHz at 4 GHz. The fits' mid steps run from 32.1 to 32.8, so the slow corner's 32.8 lies at the
+// envelope's edge, on the low_overlap fit.
 struct Fit {
     const char* name;
     double bandRatio;

@@ -141,23 +141,21 @@ wrong sign or a detector offset that the model lacks drifts against the model an
 
 ## Results by corner
 
-The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, from the `.ci/run` on a
-clean clone of commit 6e5112c, with every model run at the block figures measured in the same run:
+The `loop` and `step` benches at 2 ps, transistors with the logic's RTL, N = 16, RSS on, in the `.ci/run` on a
+clean clone of commit 52b5fcd, with every model run at the block figures measured in the same run. The figures are
+those of README's results rows on lock at every corner, time-interval error, static phase error, power of the
+analog blocks and model agreement on the 20 ps step. A dash marks a corner at which that table holds no figure.
 
-| Corner | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | Drift against the model (ps) | step_error_pct |
-|---|---|---|---|---|---|---|
-| tt | 1 | 1.13 | 0.16 | 0.98 | +0.36 | 0.94 |
-| slow | 1 | 1.22 | 1.18 | 0.84 | -0.07 | 1.49 |
-| fast | 1 | 1.91 | 0.15 | 1.23 | -0.58 | 1.25 |
+| Corner | locked | TIE (ps pp) | Static phase error (ps) | Power (mW) | step_error_pct |
+|---|---|---|---|---|---|
+| tt | 1 | 1.132 | 0.1688 | 1.301 | 1.236 |
+| slow | 1 | 1.071 | 0.8172 | - | 0.7581 |
+| fast | 1 | 2.084 | 0.04957 | - | 2.765 |
 
-The signed static phase errors are -0.16, -1.18 and +0.15 ps, mostly the detector's offset (-0.08, -0.92 and
-+0.17 ps). The CI run of 06d6354, with the calibration's second period over a whole reference cycle and 30 cycles
-after the step, read TIE 0.99, 1.62 and 1.82 ps, static phase errors 0.14, 1.08 and 0.19 ps and `step_error_pct`
-1.1, 0.8 and 1.3%. Before the model took the offset, the slow loop settled about 1 ps away from the model and read
-`locked` 0 (`doc/notes/loop-slow-drift.md`). Before both runs started from one settled state, the calibration moved
-the transistor integrator alone by a rounded count, the held codes of the `step` runs could differ by a fine LSB,
-and `step_error_pct` read 5.9, 9.6 and 13.1% (clean-clone CI run of 80d60fe); before both step runs were held until
-the step's decision, 6.6, 26.0 and 38.7% (`doc/notes/step-start-decisions.md`).
+The static phase error at slow is mostly the detector's offset, which the `bbpd` bench reads in the same run
+(`offset_ps`, `doc/bbpd.md`). Before the model took the offset, the slow loop settled about 1 ps away from the
+model and read `locked` 0 (`doc/notes/loop-slow-drift.md`). Before both runs started from one settled state and
+were held until the step's decision, `step_error_pct` read up to 38.7% (`doc/notes/step-start-decisions.md`).
 
 ## Step bench
 

@@ -12,3 +12,6 @@ seconds for 103 ns (4.6 ns per CPU minute) when run directly, and 1,540 (4.0 ns 
 `signoff run` of CI, so 24 reference cycles after the lead-in cost 22 to 26 CPU minutes, and the whole bench with
 the DCO fit, the model and the calibration about 32. The CI run took 49 minutes on 8 cores. TIE and
 static phase error come from the last 20 of the 24 cycles.
+
+The maximum step is now 2 ps, because 4 ps moved the trajectory and lengthened the period in place
+(`doc/notes/loop-step-size.md`).
