@@ -434,5 +434,8 @@ if failures = 0 & wrong_bits = 0
 else
   echo code_reg failed: $&failures missing measures, $&wrong_bits wrong bits
 end
+
+* CPU time of this run, for the sign-off's time table
+shell sh $ROOT/scripts/deck_cpu.sh
 .endc
 .end

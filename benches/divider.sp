@@ -158,6 +158,8 @@ if lanes_ok = 5 & short_runs = 0
   let divide_ok = 1
 end
 echo "divide_ok = $&divide_ok"
-rusage cputime
+
+* CPU time of this run, for the sign-off's time table
+shell sh $ROOT/scripts/deck_cpu.sh
 .endc
 .end

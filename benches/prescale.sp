@@ -150,5 +150,8 @@ if failures = 0 & tested > 3
 else
   echo prescale failed: $&failures of $&tested frequencies counted wrong
 end
+
+* CPU time of this run, for the sign-off's time table
+shell sh $ROOT/scripts/deck_cpu.sh
 .endc
 .end

@@ -276,5 +276,8 @@ if failures = 0 & edges_min = 1 & edges_max = 1
 else
   echo rss failed: $&failures missing or misplaced edges, rm_clk edges per cycle $&edges_min to $&edges_max
 end
+
+* CPU time of this run, for the sign-off's time table
+shell sh $ROOT/scripts/deck_cpu.sh
 .endc
 .end

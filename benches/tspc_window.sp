@@ -120,5 +120,8 @@ if failures = 0
 else
   echo tspc_window failed: $&failures missing measures
 end
+
+* CPU time of this run, for the sign-off's time table
+shell sh $ROOT/scripts/deck_cpu.sh
 .endc
 .end
