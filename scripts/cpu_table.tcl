@@ -9,6 +9,10 @@ namespace eval ::cpu_table {
     variable reference_rate 1.4
     variable budgets {dco 8 phases 15 model 40 loop 75 step 88 blocks 15 logic 5 flow 20}
     variable total_budget 720
+    # each fault's rerun, a corner
+    variable fault_budget 10
+    # the whole of CI, wall minutes at the reference rate
+    variable ci_budget 100
     variable blocks {divider rss bbpd code_reg prescale tspc_window}
     # The paced transistor decks of these benches measure the host. The model bench's calibration runs at a
     # 1 ps step throughout and the detector bench's deck is small, so their rates are left out.
@@ -227,40 +231,79 @@ proc ::cpu_table::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# Table of a sign-off's spec folder. Every run converts by one host rate, the median of the rates that the
-# paced runs printed. Runs are timed from the start of the first.
-proc ::cpu_table::report {spec_dir} {
-    variable reference_rate
-    variable budgets
-    variable total_budget
-    variable blocks
-    variable paced
+# Transistor-deck seconds that a run printed: the calibration in place and the loop's own run
+proc ::cpu_table::deck_seconds {folder} {
+    set text [read_log $folder]
+    set seconds 0.0
+    foreach name {calibration_cpu_s transistor_cpu_s} {
+        set value [printed $text $name]
+        if {$value ne ""} { set seconds [expr {$seconds + $value}] }
+    }
+    return $seconds
+}
 
+# Runs of a spec folder (BENCH/CORNER below it), each a dict; fault names the fault that made them, if any
+proc ::cpu_table::spec_runs {spec_dir {fault ""}} {
     set runs {}
-    set rates {}
     foreach bench_folder [lsort [glob -nocomplain -directory $spec_dir -type d *]] {
         set bench [file tail $bench_folder]
         foreach corner_folder [lsort [glob -nocomplain -directory $bench_folder -type d *]] {
             lassign [times $corner_folder] start end
             lassign [run_minutes $corner_folder $start $end] minutes kind
-            if {$bench in $paced} { lappend rates {*}[deck_rates $corner_folder] }
             lappend runs [dict create bench $bench corner [file tail $corner_folder] minutes $minutes kind $kind \
-                start $start end $end]
+                start $start end $end folder $corner_folder fault $fault deck_s [deck_seconds $corner_folder]]
         }
     }
+    return $runs
+}
+
+# Reruns of the faults: FAULT/run/spec/BENCH/CORNER below the faults folder. A fault that left no run
+# folder (a build that failed, or a check that needs none) is listed with no runs.
+proc ::cpu_table::fault_runs {faults_dir} {
+    if {![file isdirectory $faults_dir]} { error "no faults folder $faults_dir" }
+    set runs {}
+    set names {}
+    foreach fault_folder [lsort [glob -nocomplain -directory $faults_dir -type d *]] {
+        set name [file tail $fault_folder]
+        lappend names $name
+        lappend runs {*}[spec_runs [file join $fault_folder run spec] $name]
+    }
+    if {$names eq ""} { error "no fault folders in $faults_dir" }
+    return [list $runs $names]
+}
+
+# Table of a sign-off's spec folder, and of its faults' reruns when a faults folder is given. Every run
+# converts by one host rate, the median of the rates that the paced runs printed. Runs are timed from the
+# start of the first.
+proc ::cpu_table::report {spec_dir {faults_dir ""}} {
+    variable reference_rate
+    variable budgets
+    variable total_budget
+    variable fault_budget
+    variable blocks
+    variable paced
+
+    set runs [spec_runs $spec_dir]
     if {$runs eq ""} { error "no run folders in $spec_dir" }
+    set rates {}
+    foreach run $runs {
+        if {[dict get $run bench] in $paced} { lappend rates {*}[deck_rates [dict get $run folder]] }
+    }
+    set faulted {}
+    set fault_names {}
+    if {$faults_dir ne ""} { lassign [fault_runs $faults_dir] faulted fault_names }
     if {$rates eq ""} { error "no [join $paced { or }] run in $spec_dir, so the host's rate of the whole transistor deck is unknown" }
     set host_rate [median $rates]
     set factor [expr {$host_rate / $reference_rate}]
 
-    set first [tcl::mathfunc::min {*}[lmap run $runs {dict get $run start}]]
+    set first [tcl::mathfunc::min {*}[lmap run [concat $runs $faulted] {dict get $run start}]]
     set last [tcl::mathfunc::max {*}[lmap run $runs {dict get $run end}]]
     set total 0.0
     set total_reference 0.0
     set longest {0.0 {}}
     set ended_last {}
     set sums {}
-    set lines [list [format "  %-20s %8s %8s %7s %7s  %s" run "CPU min" "at $reference_rate" start end budget]]
+    set lines [list [format "  %-36s %8s %8s %7s %7s  %s" run "CPU min" "at $reference_rate" start end budget]]
     foreach run $runs {
         dict with run {
             set reference [expr {$minutes * $factor}]
@@ -278,7 +321,7 @@ proc ::cpu_table::report {spec_dir} {
             } else {
                 set budget "none"
             }
-            lappend lines [format "  %-20s %7.1f%s %8.1f %7.1f %7.1f  %s" "$bench $corner" $minutes \
+            lappend lines [format "  %-36s %7.1f%s %8.1f %7.1f %7.1f  %s" "$bench $corner" $minutes \
                 [expr {$kind eq "wall" ? "w" : " "}] $reference [expr {($start - $first) / 60.0}] \
                 [expr {($end - $first) / 60.0}] $budget]
         }
@@ -286,9 +329,37 @@ proc ::cpu_table::report {spec_dir} {
     foreach key [lsort [dict keys $sums "blocks *"]] {
         set sum [tcl::mathop::+ {*}[dict get $sums $key]]
         set budget [dict get $budgets blocks]
-        lappend lines [format "  %-20s %8s %8.1f %7s %7s  %s%s" "$key together" "" $sum "" "" $budget \
+        lappend lines [format "  %-36s %8s %8.1f %7s %7s  %s%s" "$key together" "" $sum "" "" $budget \
             [expr {$sum > $budget ? ", over" : ""}]]
     }
+    set deck_reference [expr {[tcl::mathop::+ 0.0 {*}[lmap run $runs {dict get $run deck_s}]] / 60.0 * $factor}]
+
+    # faults, each rerun against its own budget
+    set fault_total 0.0
+    set fault_reference 0.0
+    set fault_last $last
+    if {$faults_dir ne ""} {
+        lappend lines "  faults, each rerun:"
+        foreach name $fault_names {
+            set these [lmap run $faulted {expr {[dict get $run fault] eq $name ? $run : [continue]}}]
+            if {$these eq ""} {
+                lappend lines [format "  %-36s %s" $name "no bench rerun"]
+                continue
+            }
+            foreach run $these {
+                dict with run {
+                    set reference [expr {$minutes * $factor}]
+                    set fault_total [expr {$fault_total + $minutes}]
+                    set fault_reference [expr {$fault_reference + $reference}]
+                    set fault_last [expr {max($fault_last, $end)}]
+                    lappend lines [format "  %-36s %7.1f%s %8.1f %7.1f %7.1f  %s%s" "$name: $bench $corner" $minutes \
+                        [expr {$kind eq "wall" ? "w" : " "}] $reference [expr {($start - $first) / 60.0}] \
+                        [expr {($end - $first) / 60.0}] $fault_budget [expr {$reference > $fault_budget ? ", over" : ""}]]
+                }
+            }
+        }
+    }
+
     set span [expr {($last - $first) / 60.0}]
     lappend lines [format "  host: the whole transistor deck ran at %.2f ns a CPU minute (median of the loop and step\
         runs' rates), %.2f times the rate of %.1f" $host_rate $factor $reference_rate]
@@ -297,8 +368,48 @@ proc ::cpu_table::report {spec_dir} {
         [lindex $longest 1] [lindex $longest 0]]
     lappend lines [format "  runs: %.1f wall minutes from the first start to the end of %s, about %.0f at %.1f ns a CPU minute" \
         $span $ended_last [expr {$span * $factor}] $reference_rate]
+    set fault_span [expr {($fault_last - $last) / 60.0}]
+    if {$faults_dir ne ""} {
+        lappend lines [format "  faults: %.0f CPU minutes, %.0f at %.1f; %.1f wall minutes after the runs, about %.0f at %.1f" \
+            $fault_total $fault_reference $reference_rate $fault_span [expr {$fault_span * $factor}] $reference_rate]
+    }
     return [dict create lines $lines host_rate $host_rate factor $factor total $total total_reference $total_reference \
-        longest $longest span $span ended_last $ended_last runs $runs first $first]
+        longest $longest span $span ended_last $ended_last runs $runs first $first faults $faulted \
+        fault_total $fault_total fault_reference $fault_reference fault_span $fault_span deck_reference $deck_reference]
+}
+
+# Devices (instances named N or M) of a subcircuit and everything it instantiates, from the SPICE files
+# given; a subcircuit that is instantiated and defined nowhere fails
+proc ::cpu_table::devices {top files} {
+    set bodies {}
+    foreach file $files {
+        set current ""
+        foreach line [split [slurp $file] \n] {
+            set tokens [regexp -all -inline {\S+} [string tolower $line]]
+            if {$tokens eq "" || [string index [lindex $tokens 0] 0] in {* +}} continue
+            switch -glob -- [lindex $tokens 0] {
+                .subckt { set current [lindex $tokens 1]; dict set bodies $current {devices 0 cells {}} }
+                .ends { set current "" }
+                n* - m* { if {$current ne ""} { dict with bodies $current { incr devices } } }
+                x* {
+                    if {$current eq ""} continue
+                    set cell [lindex [lmap token [lrange $tokens 1 end] {expr {[string match *=* $token] ? [continue] : $token}}] end]
+                    dict with bodies $current { lappend cells $cell }
+                }
+            }
+        }
+    }
+    return [count_devices $bodies [string tolower $top] {}]
+}
+
+proc ::cpu_table::count_devices {bodies cell path} {
+    if {![dict exists $bodies $cell]} { error "no subcircuit $cell below [join $path { > }]" }
+    if {$cell in $path} { error "subcircuit $cell instantiates itself" }
+    set total [dict get $bodies $cell devices]
+    foreach child [dict get $bodies $cell cells] {
+        incr total [count_devices $bodies $child [concat $path $cell]]
+    }
+    return $total
 }
 
 # tclsh scripts/cpu_table.tcl jobs CONFIG prints the jobs that signoff run needs

@@ -1,6 +1,7 @@
 # CPU table of a sign-off run, and the runs of a configuration
 package require tcltest 2
 namespace import ::tcltest::*
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts cpu_table.tcl]
@@ -112,6 +113,80 @@ test no-start {a run folder without signoff's own files has no start} -body {
 test missing {a missing spec folder fails} -body {
     ::cpu_table::report [file join $cases nothing]
 } -returnCodes error -match glob -result {no run folders*}
+
+# faults' reruns
+
+set fault_times {
+    {spec loop tt} 0 40   {spec step tt} 0 50   {faults dco_slip run spec model tt} 52 58
+    {faults dco_slip run spec model fast} 51 54
+}
+
+test faults-known {each fault's rerun at the one host factor against its own budget, after the runs} -body {
+    set table [::cpu_table::report [file join [timed faulted $fault_times] spec] [file join $scratch faulted faults]]
+    list [near [dict get $table fault_total] 9.0 1e-9] [near [dict get $table fault_reference] 18.0 1e-9] \
+        [near [dict get $table fault_span] 8.0 1e-9] [near [dict get $table span] 50.0 1e-9] \
+        [regexp {^\s+dco_slip: model tt\s+6\.0\s+12\.0\s+52\.0\s+58\.0\s+10, over$} [line_of $table "*dco_slip: model tt*"]] \
+        [regexp {^\s+dco_slip: model fast\s+3\.0\s+6\.0\s+51\.0\s+54\.0\s+10$} [line_of $table "*dco_slip: model fast*"]] \
+        [regexp {^\s+logic_slip\s+no bench rerun$} [line_of $table "*logic_slip*"]] \
+        [string match "*9 CPU minutes, 18 at 1.4; 8.0 wall minutes after the runs, about 16 at 1.4" \
+            [line_of $table "  faults:*"]]
+} -result {ok ok ok ok 1 1 1 1}
+
+test faults-deck {the transistor-deck minutes of the runs alone, at 1.4, for the room they leave} -body {
+    set table [::cpu_table::report [file join [timed faulted $fault_times] spec] [file join $scratch faulted faults]]
+    near [dict get $table deck_reference] 140.0 1e-9
+} -result ok
+
+test faults-missing {a faults folder that is not there, or holds no fault, fails} -body {
+    set copy [timed faulted $fault_times]
+    set missing [catch {::cpu_table::report [file join $copy spec] [file join $copy nothing]} message]
+    file mkdir [file join $copy empty]
+    set empty [catch {::cpu_table::report [file join $copy spec] [file join $copy empty]} other]
+    list $missing [string match "no faults folder*" $message] $empty [string match "no fault folders*" $other]
+} -result {1 1 1 1}
+
+# devices of the core
+
+set spice [file join $root tests cases devices core.spice]
+
+test devices-known {devices of a cell and of everything below it} -body {
+    list [::cpu_table::devices top [list $spice]] [::cpu_table::devices pair [list $spice]] \
+        [::cpu_table::devices LEAF [list $spice]]
+} -result {7 4 2}
+
+test devices-missing {a cell that is defined nowhere fails} -body {
+    ::cpu_table::devices lost [list $spice]
+} -returnCodes error -match glob -result {no subcircuit nowhere below lost}
+
+test devices-recursive {a cell that instantiates itself fails} -body {
+    ::cpu_table::devices loop [list $spice]
+} -returnCodes error -result {subcircuit loop instantiates itself}
+
+test devices-project {the core's devices from the project's netlists} -body {
+    set count [::cpu_table::devices sear_analog [concat [glob [file join $root spice *.spice]] \
+        [glob [file join $root build netlist *.spice]]]]
+    expr {$count > 1000 && $count < 3000}
+} -result 1
+
+# CPU minutes a plain deck prints of its own ngspice run
+
+test deck-cpu-known {a deck's own CPU minutes, within 5% of those the shell measures for the same ngspice} -constraints ngspice -body {
+    set folder [file join $scratch deck]
+    file mkdir $folder
+    set text [string map [list {$ROOT} $root] [::cpu_table::slurp [file join $root tests cases devices burn.sp]]]
+    set handle [open [file join $folder burn.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    set output [exec bash -c "cd [list $folder] && ngspice -b burn.sp 2>&1; times"]
+    regexp -line {^bench_cpu_min = (\S+)$} $output -> printed
+    regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s\s*$} $output -> um us sm ss
+    set measured [expr {(60 * $um + $us + 60 * $sm + $ss) / 60.0}]
+    list [expr {$measured > 0.005}] [near $printed $measured [expr {0.05 * $measured + 0.002}]]
+} -result {1 ok}
+
+test deck-cpu-no-ngspice {outside an ngspice run it finds no process to read and fails} -body {
+    exec sh [file join $root scripts deck_cpu.sh]
+} -returnCodes error -match glob -result {*no ngspice process above*}
 
 # runs of a configuration
 
