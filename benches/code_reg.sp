@@ -1,16 +1,17 @@
 Code registers: all 26 bits load and hold on rm_clk, with the DCO code-line loads
 .include $ROOT/spice/code_reg.spice
 
-* rm_clk edges: a long update interval (N = 14, copy 0 then copy 7), a short one (copy 7 then copy 0), twice
-.param tlong=6n tshort=2n twidth=250p tdata=600p
-.param e1=0.5n e2={e1+tlong} e3={e2+tshort} e4={e3+tlong} e5={e4+tshort} tstop={e5+1n}
+* rm_clk edges: a long update interval (N = 14, copy 0 then copy 7), a short one (copy 7 then copy 0), twice,
+* then twice the long interval without rm_clk, as before the ring starts
+.param tlong=6n tshort=2n twidth=220p tdata=600p tabsent={2*tlong}
+.param e1=0.5n e2={e1+tlong} e3={e2+tshort} e4={e3+tlong} e5={e4+tshort} tstop={e5+tabsent}
 .param tring=250p tring_edge=40p
-.csparam e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} tstop={tstop}
+.csparam e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} tstop={tstop} tabsent={tabsent}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* rm_clk: one DCO period wide, driven like the mux output
+* rm_clk: one DCO period wide at 4.5 GHz, the mux's narrowest pulse, driven like the mux output
 vclock clock_src 0 pwl(0 0 {e1-30p} 0 {e1-10p} {vdd} {e1+twidth-30p} {vdd} {e1+twidth-10p} 0
 + {e2-30p} 0 {e2-10p} {vdd} {e2+twidth-30p} {vdd} {e2+twidth-10p} 0
 + {e3-30p} 0 {e3-10p} {vdd} {e3+twidth-30p} {vdd} {e3+twidth-10p} 0
@@ -25,11 +26,12 @@ Nclock_n2 rm_clk clock_i vss vss nmos_lvt l=20n nfin=3
 Crm_clk rm_clk vss {(cwire + 0.2f*14)*wire_scale}
 
 * data, changed 0.6 ns after each edge as by upd_clk. Bits on data_a load 1 1 0 1 0 at the five
-* edges from a held 0; bits on data_b load the complement from a held 1.
+* edges from a held 0; bits on data_b load the complement from a held 1. After the last edge every d
+* turns against its bit for the whole time without rm_clk.
 vdata_a a_src 0 pwl(0 {vdd} {e2+tdata} {vdd} {e2+tdata+20p} 0 {e3+tdata} 0 {e3+tdata+20p} {vdd}
-+ {e4+tdata} {vdd} {e4+tdata+20p} 0)
++ {e4+tdata} {vdd} {e4+tdata+20p} 0 {e5+tdata} 0 {e5+tdata+20p} {vdd})
 vdata_b b_src 0 pwl(0 0 {e2+tdata} 0 {e2+tdata+20p} {vdd} {e3+tdata} {vdd} {e3+tdata+20p} 0
-+ {e4+tdata} 0 {e4+tdata+20p} {vdd})
++ {e4+tdata} 0 {e4+tdata+20p} {vdd} {e5+tdata} {vdd} {e5+tdata+20p} 0)
 ra a_src a_r {300*rscale}
 Na_p1 a_i a_r vdd vdd pmos_lvt l=20n nfin=2
 Na_n1 a_i a_r vss vss nmos_lvt l=20n nfin=2
@@ -236,14 +238,14 @@ Xdither ph7 q25 vdd vss cap_unit
 
 * trap at 200 steps a ring period, for clock to q
 .options method=trap
-* start state of every flop, for a start without an operating point
-.ic v(xreg.xpvt0.b)={vdd} v(xreg.xpvt0.qk)=0 v(xreg.xpvt0.z)={vdd} v(xreg.xpvt0.k)={vdd} v(q0)=0
-.ic v(xreg.xpvt1.b)={vdd} v(xreg.xpvt1.qk)={vdd} v(xreg.xpvt1.z)=0 v(xreg.xpvt1.k)={vdd} v(q1)={vdd}
-.ic v(xreg.xpvt2.b)={vdd} v(xreg.xpvt2.qk)=0 v(xreg.xpvt2.z)={vdd} v(xreg.xpvt2.k)={vdd} v(q2)=0
-.ic v(xreg.xcoarse0.b)={vdd} v(xreg.xcoarse0.qk)={vdd} v(xreg.xcoarse0.z)=0 v(xreg.xcoarse0.k)={vdd} v(q3)={vdd}
-.ic v(xreg.xcoarse1.b)={vdd} v(xreg.xcoarse1.qk)=0 v(xreg.xcoarse1.z)={vdd} v(xreg.xcoarse1.k)={vdd} v(q4)=0
-.ic v(xreg.xcoarse2.b)={vdd} v(xreg.xcoarse2.qk)={vdd} v(xreg.xcoarse2.z)=0 v(xreg.xcoarse2.k)={vdd} v(q5)={vdd}
-.ic v(xreg.xcoarse3.b)={vdd} v(xreg.xcoarse3.qk)=0 v(xreg.xcoarse3.z)={vdd} v(xreg.xcoarse3.k)={vdd} v(q6)=0
+* start state of every flop and latch, for a start without an operating point
+.ic v(xreg.xpvt0.store)=0 v(q0)=0
+.ic v(xreg.xpvt1.store)={vdd} v(q1)={vdd}
+.ic v(xreg.xpvt2.store)=0 v(q2)=0
+.ic v(xreg.xcoarse0.store)={vdd} v(q3)={vdd}
+.ic v(xreg.xcoarse1.store)=0 v(q4)=0
+.ic v(xreg.xcoarse2.store)={vdd} v(q5)={vdd}
+.ic v(xreg.xcoarse3.store)=0 v(q6)=0
 .ic v(xreg.xmid0.b)={vdd} v(xreg.xmid0.qk)={vdd} v(xreg.xmid0.z)=0 v(xreg.xmid0.k)={vdd} v(q7)={vdd}
 .ic v(xreg.xmid1.b)={vdd} v(xreg.xmid1.qk)=0 v(xreg.xmid1.z)={vdd} v(xreg.xmid1.k)={vdd} v(q8)=0
 .ic v(xreg.xmid2.b)={vdd} v(xreg.xmid2.qk)={vdd} v(xreg.xmid2.z)=0 v(xreg.xmid2.k)={vdd} v(q9)={vdd}
@@ -290,8 +292,9 @@ let edge_times[2] = e3
 let edge_times[3] = e4
 let edge_times[4] = e5
 
-* rm_clk edges and the clock tree delay
+* rm_clk edges, the clock tree delay and the closing of the latches' p pass gates
 let t_edges = vector(5)
+let t_closes = vector(5)
 let tree_max = 0
 let edge = 0
 while edge < 5
@@ -302,6 +305,12 @@ while edge < 5
     let failures = failures + 1
   end
   let t_edges[edge] = t_rm
+  let t_close = -1
+  meas tran t_close when v(xreg.clock_b)=$&vh rise=1 from=$&t_rm
+  if t_close < 0
+    let failures = failures + 1
+  end
+  let t_closes[edge] = t_close
   let branch = 0
   while branch < 4
     let t_branch = -1
@@ -325,6 +334,11 @@ let disturb_max = 0
 let droop_max = 0
 let qb_droop_max = 0
 let ripple_max = 0
+let settle_max = 0
+let margin_min = 1
+let absent_droop_max = 0
+let absent_qb_droop_max = 0
+set latch_names = ( pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 )
 let edge = 0
 while edge < 5
   let edge_number = edge + 1
@@ -355,6 +369,20 @@ while edge < 5
     if abs(level - expected*vdd_level) > 0.1*vdd_level
       let wrong_bits = wrong_bits + 1
       echo edge $&edge_number bit $&bit: $&level V, expected $&expected
+    end
+
+    * both storage nodes at the end of the time without rm_clk, with d against the bit
+    if edge = 4
+      let absent_droop = abs(level - expected*vdd_level)
+      if absent_droop > absent_droop_max
+        let absent_droop_max = absent_droop
+      end
+      let qb_level = -1
+      meas tran qb_level find v(xreg.q_b$&bit) at=$&t_check
+      let qb_droop = abs(qb_level - (1 - expected)*vdd_level)
+      if qb_droop > absent_qb_droop_max
+        let absent_qb_droop_max = qb_droop
+      end
     end
 
     * droop of both storage nodes and the largest excursion over the last 4 ns of a long interval
@@ -400,6 +428,35 @@ while edge < 5
       if bit > 9 & delay > fine_delay_max
         let fine_delay_max = delay
       end
+
+      * latch write: store and qb within 10% of their new rails, and how long before the pass gate closes
+      if bit < 7
+        let position = bit + 1
+        set bit_name = $latch_names[$&position]
+        let store_target = 0.1*vdd_level
+        let qb_target = 0.9*vdd_level
+        if expected = 1
+          let store_target = 0.9*vdd_level
+          let qb_target = 0.1*vdd_level
+        end
+        let t_store = -1
+        let t_qb = -1
+        meas tran t_store when v(xreg.x{$bit_name}.store)=$&store_target cross=1 from=$&t_edge
+        meas tran t_qb when v(xreg.q_b$&bit)=$&qb_target cross=1 from=$&t_edge
+        if t_store < 0 | t_qb < 0
+          let failures = failures + 1
+        end
+        let t_settled = t_store
+        if t_qb > t_settled
+          let t_settled = t_qb
+        end
+        if t_settled - t_edge > settle_max
+          let settle_max = t_settled - t_edge
+        end
+        if t_closes[edge] - t_settled < margin_min
+          let margin_min = t_closes[edge] - t_settled
+        end
+      end
     else
       let t_end = t_edge + 300p
       let q_max = -1
@@ -431,6 +488,11 @@ if failures = 0 & wrong_bits = 0
   let hold_disturb_mv = disturb_max*1e3
   print bits_loaded clk_to_q_max_ps clk_to_q_min_ps clk_to_q_fine_max_ps clock_tree_ps
   print hold_droop_mv qb_droop_mv hold_ripple_mv hold_disturb_mv
+  let latch_settle_ps = settle_max*1e12
+  let latch_write_margin_ps = margin_min*1e12
+  let absent_droop_mv = absent_droop_max*1e3
+  let absent_qb_droop_mv = absent_qb_droop_max*1e3
+  print latch_settle_ps latch_write_margin_ps absent_droop_mv absent_qb_droop_mv
 else
   echo code_reg failed: $&failures missing measures, $&wrong_bits wrong bits
 end

@@ -6,7 +6,7 @@ namespace eval ::core {
         row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 dither}
 }
 
-# Instances of tspc_dff or code_dff in a block file: list of {instance qb_net}
+# Instances of tspc_dff, code_dff or code_latch in a block file: list of {instance qb_net cell}
 proc ::core::flops {file} {
     set handle [open $file]
     set text [read $handle]
@@ -14,35 +14,80 @@ proc ::core::flops {file} {
     set found {}
     foreach line [split $text \n] {
         set tokens [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $tokens end] in {tspc_dff code_dff} && [string index [lindex $tokens 0] 0] eq "x"} {
-            lappend found [list [lindex $tokens 0] [lindex $tokens 4]]
+        if {[string index [lindex $tokens 0] 0] ne "x"} continue
+        set cell [lindex $tokens end]
+        switch -- $cell {
+            tspc_dff - code_dff { lappend found [list [lindex $tokens 0] [lindex $tokens 4] $cell] }
+            code_latch { lappend found [list [lindex $tokens 0] [lindex $tokens 5] $cell] }
         }
     }
     return $found
 }
 
+# Nets of a leaf cell as netlisted into build/netlist, for the start conditions' node names
+proc ::core::cell_nets {root cell} {
+    set file [file join $root build netlist $cell.spice]
+    if {![file exists $file]} { error "no netlist of $cell in build/netlist; run make netlist" }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set nets {}
+    foreach line [split [string tolower $text] \n] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {$tokens eq "" || [string match {[*.]*} [lindex $tokens 0]]} continue
+        foreach token [lrange $tokens 1 end] {
+            if {[string first = $token] < 0} { lappend nets $token }
+        }
+    }
+    return [lsort -unique $nets]
+}
+
 # Initial conditions for every flop of the core. A TSPC flop has no DC solution while its clock
-# is low, so each starts with b precharged and its state on qb, and the run uses uic.
+# is low, so each starts with b precharged and its state on qb, and the run uses uic. A code latch
+# starts with store at its bit and qb at the complement, which its feedback then holds.
 proc ::core::flop_conditions {root code_bits level} {
+    variable code_lines
+    if {[llength $code_bits] != [llength $code_lines]} {
+        error "[llength $code_bits] code bits for [llength $code_lines] code lines"
+    }
     set instances {divider xdiv prescale xpre bbpd xpd rss_chain xrss code_reg xreg}
+    set inner {tspc_dff {b a} code_dff {b qk} code_latch {store}}
+    dict for {cell nodes} $inner {
+        set nets [cell_nets $root $cell]
+        foreach node $nodes {
+            if {$node ni $nets} { error "$cell has no node $node to start from" }
+        }
+    }
     set conditions {}
     foreach {block instance} $instances {
         set flops [flops [file join $root spice $block.spice]]
         if {$flops eq ""} { error "no flop found in spice/$block.spice" }
+        set bits_found {}
         foreach flop $flops {
-            lassign $flop name qb
+            lassign $flop name qb cell
             set value 0
             if {$block eq "code_reg"} {
-                if {![regexp {^q_b(\d+)$} $qb -> bit]} { error "code_reg flop $name has qb on $qb" }
+                if {![regexp {^q_b(\d+)$} $qb -> bit] || $bit >= [llength $code_bits]} {
+                    error "code_reg flop $name has qb on $qb"
+                }
+                if {$bit in $bits_found} { error "code_reg holds bit $bit twice" }
+                lappend bits_found $bit
                 set value [lindex $code_bits $bit]
             }
             set qb_level [expr {$value ? 0 : $level}]
+            if {$cell eq "code_latch"} {
+                lappend conditions "v(xcore.$instance.$name.store)=[expr {$level - $qb_level}] v(xcore.$instance.$qb)=$qb_level"
+                continue
+            }
             set condition "v(xcore.$instance.$name.b)=$level v(xcore.$instance.$qb)=$qb_level"
             # the code flops' keeper inverter must agree with qb, or the keeper fights the state
-            if {$block eq "code_reg"} { append condition " v(xcore.$instance.$name.qk)=[expr {$level - $qb_level}]" }
+            if {$cell eq "code_dff"} { append condition " v(xcore.$instance.$name.qk)=[expr {$level - $qb_level}]" }
             # the detector's flop runs on the inverted reference, high at the start, where a floats
             if {$block eq "bbpd"} { append condition " v(xcore.$instance.$name.a)=$level" }
             lappend conditions $condition
+        }
+        if {$block eq "code_reg" && [llength $bits_found] != [llength $code_bits]} {
+            error "spice/code_reg.spice holds [llength $bits_found] of the [llength $code_bits] code bits in flops or latches it knows"
         }
     }
     return $conditions
