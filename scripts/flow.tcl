@@ -37,23 +37,36 @@ proc ::flow::route_figures {text} {
         antenna [last_number $text {\[INFO ANT-0002\] Found (\S+) net violations} "antenna check after routing"]
 }
 
-# Slack in ps, area and the registers and endpoints left out of the timing, from a timing log of
-# scripts/flow_sta.tcl; check_setup prints a count only where it is not zero
+# Registers without a clock and endpoints without a constraint, from the lines that check_setup prints
+# between the markers of scripts/flow_sta.tcl; it prints a count only where it is not zero
+proc ::flow::constraint_figures {text} {
+    set lines [split $text \n]
+    set begin [lsearch -exact $lines "check_setup begin"]
+    set done [lsearch -exact $lines "check_setup done"]
+    if {$begin < 0 || $done < $begin} { error "the log has no check_setup result" }
+    set figures [dict create unclocked 0 unconstrained 0]
+    foreach line [lrange $lines $begin+1 $done-1] {
+        if {[string trim $line] eq ""} { continue }
+        if {[regexp {^Warning: There (?:is|are) (\S+) unclocked register/latch pins?\.$} $line -> count]} {
+            set key unclocked
+        } elseif {[regexp {^Warning: There (?:is|are) (\S+) unconstrained endpoints?\.$} $line -> count]} {
+            set key unconstrained
+        } else {
+            error "unparsed line in the check_setup result: $line"
+        }
+        if {![string is digit -strict $count]} { error "count of $key endpoints reads '$count'" }
+        dict set figures $key [scan $count %d]
+    }
+    return $figures
+}
+
+# Slack in ps, area and the constraint check, from a timing log of scripts/flow_sta.tcl
 proc ::flow::timing_figures {text} {
-    if {![regexp -line {^check_setup done$} $text]} { error "the timing log has no check_setup result" }
-    set figures [dict create \
+    dict merge [constraint_figures $text] [dict create \
         setup [last_number $text {^worst slack max (\S+)$} "setup slack"] \
         hold [last_number $text {^worst slack min (\S+)$} "hold slack"] \
         area [last_number $text {^Design area (\S+) um\^2} "design area"] \
         utilization [last_number $text {^Design area \S+ um\^2 (\S+)% utilization} "utilization"]]
-    foreach {key pattern} {unclocked {There are (\S+) unclocked register/latch pins}
-                           unconstrained {There are (\S+) unconstrained endpoints}} {
-        dict set figures $key 0
-        if {[regexp -line $pattern $text]} {
-            dict set figures $key [last_number $text $pattern "count of $key endpoints"]
-        }
-    }
-    return $figures
 }
 
 # Total power in W from report_power
@@ -93,6 +106,15 @@ proc ::flow::timed {log args} {
 proc ::flow::make_args {work} {
     variable root
     list -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root scripts flow.mk] SEAR_ROOT=$root WORK_HOME=$work
+}
+
+# One target of the flow's makefile, with its log in the work folder
+proc ::flow::flow_step {work target} {
+    set log [file join $work flow_$target.log]
+    if {[timed $log make {*}[make_args $work] NUM_CORES=1 $target]} {
+        set tail [lrange [split [string trim [read_text $log]] \n] end-15 end]
+        error "the flow failed at $target, see $log:\n[join $tail \n]"
+    }
 }
 
 # A variable of the flow's makefiles, the platform's included
@@ -147,21 +169,34 @@ proc ::flow::main {argv} {
     set results [file join $work results asap7 sear_ctrl base]
     set logs [file join $work logs asap7 sear_ctrl base]
 
-    # flow
+    # synthesis
     file delete -force $work
     file mkdir $work
-    set log [file join $work flow.log]
-    if {[timed $log make {*}[make_args $work] NUM_CORES=1 finish]} {
-        set tail [lrange [split [string trim [read_text $log]] \n] end-15 end]
-        error "the flow failed, see $log:\n[join $tail \n]"
+    set slow_libs [platform_value $work WC_NLDM_LIB_FILES]
+    flow_step $work synth
+    set synth [read_text [file join $work reports asap7 sear_ctrl base synth_stat.txt]]
+    figure synth_cells [last_number $synth {^\s*(\d+)\s+[\d.]+\s+cells\s*$} "cell count in synth_stat.txt"] %d
+
+    # constraints against the netlist
+    set check [constraint_figures [sta $work check $slow_libs synth [file join $results 1_synth.odb]]]
+    foreach key {unclocked unconstrained} {
+        figure ${key}_synth [dict get $check $key] %d
     }
+    if {[dict get $check unclocked] > 0 || [dict get $check unconstrained] > 0} {
+        puts "# setup_slack_ns and hold_slack_ns are withheld and the layout is not run, since the SDC leaves\
+            [dict get $check unclocked] register pins unclocked and [dict get $check unconstrained] endpoints\
+            unconstrained in the synthesized netlist"
+        figure bench_cpu_min [expr {$cpu_seconds / 60.0}] %.2f
+        return
+    }
+
+    # placement, routing and the final report
+    flow_step $work finish
     set odb [file join $results 6_final.odb]
     if {![file isfile $odb]} { error "the flow left no $odb" }
     figure flow_cpu_min [expr {$cpu_seconds / 60.0}] %.2f
 
-    # size and routing
-    set synth [read_text [file join $work reports asap7 sear_ctrl base synth_stat.txt]]
-    figure synth_cells [last_number $synth {^\s*(\d+)\s+[\d.]+\s+cells\s*$} "cell count in synth_stat.txt"] %d
+    # routing
     set route [route_figures [read_text [file join $logs 5_2_route.log]]]
     figure drc_violations [dict get $route drc] %d
     figure antenna_violations [dict get $route antenna] %d

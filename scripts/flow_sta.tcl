@@ -1,14 +1,31 @@
-# Timing or power of the routed sear_ctrl with one library set loaded, run by scripts/flow.tcl in openroad.
-# FLOW_ODB, FLOW_SDC, FLOW_LIBS, FLOW_RCX, FLOW_MODE (timing or power) and, for power, FLOW_ACTIVITY and
-# FLOW_CNT_PS come from the environment.
+# Timing or power of the routed sear_ctrl with one library set loaded, or the constraint check of its
+# synthesized netlist, run by scripts/flow.tcl in openroad. FLOW_ODB, FLOW_SDC, FLOW_LIBS, FLOW_RCX, FLOW_MODE
+# (check, timing or power) and, for power, FLOW_ACTIVITY and FLOW_CNT_PS come from the environment.
 
 foreach name {FLOW_ODB FLOW_SDC FLOW_LIBS FLOW_RCX FLOW_MODE} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
+}
+if {$::env(FLOW_MODE) ni {check timing power}} {
+    error "FLOW_MODE is '$::env(FLOW_MODE)', not check, timing or power"
+}
+
+# A register without a clock or an endpoint without a constraint is missing from the slack. The markers
+# let scripts/flow.tcl read every line that check_setup prints.
+proc check_constraints {} {
+    puts "check_setup begin"
+    check_setup -unconstrained_endpoints -no_clock
+    puts "check_setup done"
 }
 
 foreach lib $::env(FLOW_LIBS) { read_liberty $lib }
 read_db $::env(FLOW_ODB)
 read_sdc $::env(FLOW_SDC)
+
+# The synthesized netlist has no clock tree and no wires
+if {$::env(FLOW_MODE) eq "check"} {
+    check_constraints
+    exit
+}
 set_propagated_clock [all_clocks]
 
 # wires from the routed layout
@@ -18,9 +35,7 @@ extract_parasitics -ext_model_file $::env(FLOW_RCX)
 switch -- $::env(FLOW_MODE) {
     timing {
         report_design_area
-        # a register without a clock or an endpoint without a constraint is missing from the slack
-        check_setup -unconstrained_endpoints -no_clock
-        puts "check_setup done"
+        check_constraints
         report_worst_slack -max -digits 2
         report_worst_slack -min -digits 2
         report_tns -digits 2
@@ -34,5 +49,4 @@ switch -- $::env(FLOW_MODE) {
         set_power_activity -input -activity $::env(FLOW_ACTIVITY) -clock clk_ref
         report_power -digits 6
     }
-    default { error "FLOW_MODE is '$::env(FLOW_MODE)', not timing or power" }
 }

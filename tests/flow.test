@@ -44,6 +44,40 @@ test timing-missing-slack {a log without the hold slack fails} -body {
     ::flow::timing_figures [string map {{worst slack min 27.60} {}} [case timing_slow.log]]
 } -returnCodes error -match glob -result {*no hold slack*}
 
+test check-unclocked {the check of the synthesized netlist counts unclocked registers and unconstrained endpoints} -body {
+    ::flow::constraint_figures [case check_unclocked.log]
+} -result {unclocked 34 unconstrained 68}
+
+test check-clean {a check without warnings counts zero} -body {
+    ::flow::constraint_figures [case check_clean.log]
+} -result {unclocked 0 unconstrained 0}
+
+test check-singular {check_setup words a count of one in the singular} -body {
+    ::flow::constraint_figures [string map {{There are 68 unconstrained endpoints} {There is 1 unconstrained endpoint}} \
+        [case check_unclocked.log]]
+} -result {unclocked 34 unconstrained 1}
+
+test check-garbled-count {a garbled count fails} -body {
+    ::flow::constraint_figures [string map {{are 34 } {are 3x4 }} [case check_unclocked.log]]
+} -returnCodes error -match glob -result {*unclocked endpoints reads '3x4'*}
+
+test check-unparsed-line {a line of the check that is not a known count fails} -body {
+    ::flow::constraint_figures [string map {{unconstrained endpoints.} {unconstrained endpoint pins.}} \
+        [case check_unclocked.log]]
+} -returnCodes error -match glob -result {*unparsed line*}
+
+test check-cut-short {a check that ends before its result fails} -body {
+    ::flow::constraint_figures [string map {{check_setup done} {}} [case check_unclocked.log]]
+} -returnCodes error -match glob -result {*no check_setup result*}
+
+test check-missing {a log without the check fails} -body {
+    ::flow::constraint_figures [regsub -all -line {^check_setup.*$} [case check_clean.log] {}]
+} -returnCodes error -match glob -result {*no check_setup result*}
+
+test check-missing-file {a missing check log fails} -body {
+    ::flow::constraint_figures [case no_such_check.log]
+} -returnCodes error -match glob -result {missing file*}
+
 test route-last-count {routing takes the last count of detailed routing, not an earlier iteration's} -body {
     ::flow::route_figures [case route.log]
 } -result {drc 0 antenna 0}
