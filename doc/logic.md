@@ -217,7 +217,15 @@ flow repairs setup and hold at the slow and the fast library together with a 20 
 derates every delay by 5% early and late. The `flow` bench then times the routed block again with the slow and
 the fast library each loaded alone, on wires extracted from the layout, and prints the worse slack of the two. A
 register without a clock or an endpoint without a constraint would be missing from that slack, so the bench then
-prints no slack at all (the planted fault `tests/faults/flow_sdc_upd_clk.patch` drops the `upd_clk` clock).
+prints no slack at all.
+
+The bench runs the flow in two make steps with a constraint check between them. After synthesis it loads the
+netlist with the slow library and the SDC and runs `check_setup` for unclocked registers and unconstrained
+endpoints. If it finds any, it prints the two counts, withholds the slack rows and stops before placement, since
+a layout timed against such constraints could not be signed anyway. A check that does not finish, or prints a
+line the bench does not know, fails the bench. The same check runs again on the routed block at each library.
+With the planted fault `tests/faults/flow_sdc_upd_clk.patch`, which drops the `upd_clk` clock, the bench stops
+after 0.60 CPU minutes with 34 unclocked register pins and 68 unconstrained endpoints.
 
 | Clock or path | Constraint | Reason |
 |---|---|---|
@@ -233,19 +241,42 @@ prints no slack at all (the planted fault `tests/faults/flow_sdc_upd_clk.patch` 
 Power is taken at the typical library in lock at N = 16, with `clk_cnt` at 1 GHz and the data inputs toggling once
 in ten reference cycles. `doc/plots/sear_ctrl_routed.png` shows the routed block.
 
+Detailed routing takes three quarters of the bench. Its first three iterations reroute every net, and each leaves
+violations for the next, about 700 after the first, 70 after the second and 20 after the third. Most of them sit
+on M2 at the pins of the flops and of the larger cells (AO221, OA222, AO32, the full adder), so a larger die or
+fewer routing layers hardly changes them. What did pay is one free site beside every cell. Pin access then takes
+each cell alone instead of every run of abutting cells, and falls from 3.6 to 1.0 CPU minutes over global and
+detailed routing. The flow's own metrics reports are also left out, as the bench times and powers the block
+itself. The table gives each setting we tried with the CPU minutes of `make finish` on one thread and its
+figures. The machine was shared with other runs, and the same flow varied by about 10% from run to run.
+
+| Setting against the former flow.mk | CPU minutes, all, detailed routing | Violations after each iteration | Setup, hold slack | Power |
+|---|---|---|---|---|
+| none (45% utilization, density 0.60) | 24.6, 18.2 | 674, 67, 32, 0 | 104 ps, 16 ps | 0.83 mW |
+| 30% utilization, density 0.45 | 20.0, 14.0 | 668, 38, 34, 0 | 104 ps, 17 ps | 0.83 mW |
+| routing up to M5 | stopped after 17 minutes of detailed routing | 712, 72, 65, 4, 4 | | |
+| routing up to M4 | no flow, the clock layers start at M4 | | | |
+| one site of padding | 19.3, 14.2 | 742, 72, 20, 0 | 104 ps, 17 ps | 0.83 mW |
+| two sites of padding | 20.6, 14.9 | 689, 75, 16, 0 | 99 ps, 17 ps | 0.83 mW |
+| one site of padding, no metrics reports, 30% utilization, density 0.45 | 19.2, 14.5 | 678, 66, 17, 0 | 99 ps, 15 ps | 0.84 mW |
+| one site of padding, no adder cells in synthesis | stopped after the first iteration, 6.4 minutes for it | 833 | | |
+| one site of padding, no via generation in detailed routing | first iteration only, 4.8 minutes | 742 | | |
+
+We keep one site of padding without the metrics reports, at 45% utilization. The figures below are from the
+`flow` bench of `signoff sim` at commit 37cf788.
+
 | Figure | Value |
 |---|---|
 | cells after synthesis | 2,872 |
-| die, core utilization | 30.3 µm square, 400 µm² of cells, 50% |
+| die, core utilization | 30.3 µm square, 399 µm² of cells, 50% |
 | violations after detailed routing, antenna violations | 0, 0 |
 | setup slack, slow and fast library | 104 ps, 325 ps |
-| hold slack, slow and fast library | 26 ps, 16 ps |
+| hold slack, slow and fast library | 20 ps, 17 ps |
 | power in lock, typical library | 0.83 mW |
-| CPU time of the bench | 13.5 minutes on one thread |
+| CPU time of the bench | 20.3 minutes on one thread, 15.2 of them in detailed routing |
 
-These are the `flow` bench's figures in the clean-clone CI run of 52b5fcd. The worst setup path at the slow
-library is the watchdog's count on `clk_cnt` at 1.8 GHz. On `clk_ref` the worst path has 570 ps to spare, now that
-`early_q` only selects between the two precomputed updates.
+The worst setup path at the slow library is the watchdog's count on `clk_cnt` at 1.8 GHz. On `clk_ref` the worst
+path has 570 ps to spare, now that `early_q` only selects between the two precomputed updates.
 
 ## Co-simulation
 
