@@ -20,9 +20,16 @@ proc code {pvt coarse mid fine args} {
 
 proc frequency {result} { dict get $result frequency }
 
-# A code with the slowest frequency expected at it, from ranges by setting or else the slow corner's
-proc expect {code {ranges {}}} {
-    dict set code expected [dco::expected_frequency $code $ranges]
+# Margin of the frequency expected at a code under the one measured: the ranges the windows are sized from
+# are this corner's own, stored or measured, and a window that still holds under the rule's periods at the
+# frequency measured fails the run (dco::windows)
+set margin 0.02
+
+# A code with the slowest frequency expected at it, from ranges by setting; a code at a supply of its own
+# (5 mV under the corner's slows the ring by up to 0.8%) takes 2% more margin
+proc expect {code ranges} {
+    set margin [expr {$::margin + ([dict exists $code supply] ? 0.02 : 0.0)}]
+    dict set code expected [dco::expected_frequency $code $ranges $margin]
     return $code
 }
 
@@ -34,8 +41,12 @@ proc lengths {codes} {
     }
 }
 
+# Settling time of each window: 0.15 ns where only the mid, fine and dither lines or the supply change, and
+# 0.7 ns where the setting changes or coarse3 turns on
+proc settles {codes} { dco::settles $codes 0.15e-9 0.7e-9 }
+
 proc windows {codes} {
-    lmap settle [dco::settles $codes] length [lengths $codes] {expr {$settle + $length}}
+    lmap settle [settles $codes] length [lengths $codes] {expr {$settle + $length}}
 }
 
 proc main {} {
@@ -43,17 +54,22 @@ proc main {} {
     set netlist [setting SIGNOFF_NETLIST]
     set folder [file join [setting SIGNOFF_DIR] dco]
     set corner [setting SIGNOFF_CORNER]
+    set vdd [setting SIGNOFF_VDD]
     set start [clock milliseconds]
 
     # run 1: every setting at the ends of the coarse range and at the PVT search probe, with a start
-    # from dco_en at the weakest and the strongest setting
+    # from dco_en at the weakest and the strongest setting; the strongest setting's fastest code is
+    # measured in the window that starts it. Each window is sized from the ranges stored for this
+    # corner (the slow corner's for a corner or crossing without its own).
+    set stored [dco::corner_ranges $corner]
     set codes [list [code 0 15 7 64 enable 0]]
     for {set pvt 0} {$pvt < 8} {incr pvt} {
-        lappend codes [expect [code $pvt 15 7 64]] [expect [code $pvt 8 4 16]] [expect [code $pvt 0 0 0]]
+        lappend codes [expect [code $pvt 15 7 64] $stored] [expect [code $pvt 8 4 16] $stored]
+        if {$pvt < 7} { lappend codes [expect [code $pvt 0 0 0] $stored] }
     }
-    lappend codes [code 7 0 0 0 enable 0] [expect [code 7 0 0 0]]
+    lappend codes [code 7 0 0 0 enable 0] [expect [code 7 0 0 0] $stored]
     set results [dco::measure $header $netlist [file join $folder settings] $codes -step 4e-12 \
-        -window [windows $codes] -settle [dco::settles $codes]]
+        -window [windows $codes] -settle [settles $codes]]
 
     set weak_start [dict get [lindex $results 1] start_periods]
     set strong_start [dict get [lindex $results end] start_periods]
@@ -63,6 +79,7 @@ proc main {} {
     set points {}
     for {set pvt 0} {$pvt < 8} {incr pvt} {
         lassign [lrange $results [expr {1 + 3 * $pvt}] [expr {3 + 3 * $pvt}]] low probe high
+        if {$pvt == 7} { set high [lindex $results end] }
         dict set ends $pvt [dict create f_low [frequency $low] f_high [frequency $high] probe [frequency $probe]]
         lappend points $low $high
     }
@@ -96,44 +113,74 @@ proc main {} {
             [bands::code_for [dict get $ends $pvt] [expr {$n * $::fref}]]]
     }
 
-    # run 2: the 16 bands at the setting chosen for N = 16, then each N's fine span, the mid step and
-    # power at N = 16, and the top band's search probe at the setting chosen for N = 18; each window is
-    # sized from the ranges that run 1 measured at this corner
+    # run 2: the 16 bands at the setting chosen for N = 16, from band 15 down, each band's two ends one
+    # after the other so that every other window changes only the mid and fine lines; band 15's slow
+    # end and band 0's fast end are the ends of the setting's coarse range that run 1 measured. After
+    # the band of the N = 16 code come, changing only the mid and fine lines or the supply, its fine span,
+    # the mid step, the code itself for power and the code at the corner's supply less and plus 5 mV (every
+    # supply of the deck together: ring, banks, code lines and buffers, which share one supply in the core).
+    # Then the fine spans at N = 14 and 18, and the top band's search probe at the setting chosen for N = 18.
+    # Each window is sized from the ranges that run 1 measured.
     set pvt [dict get $choices 16 pvt]
+    lassign [lmap key {coarse mid fine} {dict get $choices 16 $key}] coarse16 mid16 fine16
     set codes {}
-    for {set coarse 0} {$coarse < 16} {incr coarse} {
-        lappend codes [code $pvt $coarse 0 0] [code $pvt $coarse 7 64]
+    set band_codes {}
+    for {set coarse 15} {$coarse >= 0} {incr coarse -1} {
+        set pair [list [list $coarse 0 0] [list $coarse 7 64]]
+        if {$coarse % 2} { set pair [lreverse $pair] }
+        foreach end $pair {
+            if {$end eq {15 7 64} || $end eq {0 0 0}} continue
+            lappend codes [code $pvt {*}$end]
+            lappend band_codes $end
+        }
+        if {$coarse == $coarse16} {
+            set n16_index [llength $codes]
+            lappend codes [code $pvt $coarse16 $mid16 0] [code $pvt $coarse16 $mid16 64] \
+                [code $pvt $coarse16 [expr {min($mid16 + 1, 7)}] 0] [code $pvt $coarse16 $mid16 $fine16]
+            foreach offset {-0.005 0.005} {
+                lappend codes [code $pvt $coarse16 $mid16 $fine16 supply [format %.6g [expr {$vdd + $offset}]]]
+            }
+        }
     }
-    foreach n {14 16 18} {
-        lassign [lmap key {pvt coarse mid} {dict get $choices $n $key}] chosen coarse mid
-        lappend codes [code $chosen $coarse $mid 0] [code $chosen $coarse $mid 64]
+    set others_index [llength $codes]
+    foreach n {14 18} {
+        lassign [lmap key {pvt coarse mid} {dict get $choices $n $key}] chosen band_n mid_n
+        lappend codes [code $chosen $band_n $mid_n 0] [code $chosen $band_n $mid_n 64]
     }
-    lassign [lmap key {coarse mid fine} {dict get $choices 16 $key}] coarse mid fine
-    lappend codes [code $pvt $coarse [expr {min($mid + 1, 7)}] 0] [code $pvt $coarse $mid $fine]
     lappend codes [code [dict get $choices 18 pvt] 0 4 16]
     set codes [lmap code $codes {expect $code $ends}]
     set results [dco::measure $header $netlist [file join $folder bands] $codes -step 4e-12 \
-        -window [windows $codes] -settle [dco::settles $codes]]
+        -window [windows $codes] -settle [settles $codes]]
+    lassign [lrange $results $n16_index [expr {$n16_index + 5}]] fine_top16 fine_bottom16 mid_up centre supply_low supply_high
+    set supply_points [lmap result [list $supply_low $supply_high] {
+        dict create supply [dict get $result code supply] frequency [frequency $result]
+    }]
+    set spans [dict create 16 [list $fine_top16 $fine_bottom16] \
+        14 [lrange $results $others_index [expr {$others_index + 1}]] \
+        18 [lrange $results [expr {$others_index + 2}] [expr {$others_index + 3}]]]
+    set probe_top [lindex $results end]
+    set band_results [concat [lrange $results 0 [expr {$n16_index - 1}]] \
+        [lrange $results [expr {$n16_index + 6}] [expr {$others_index - 1}]]]
 
-    # runs 3 and 4: the N = 16 code at the corner's supply less and plus 5 mV, every supply of the deck
-    # together (ring, banks, code lines and buffers), which share one supply in the core
-    set vdd [setting SIGNOFF_VDD]
-    set centre [expect [code $pvt $coarse $mid $fine] $ends]
-    set settle 0.45e-9
-    set supply_points {}
-    foreach {name offset} {supply_low -0.005 supply_high 0.005} {
-        set supply [expr {$vdd + $offset}]
-        set result [dco::measure $header $netlist [file join $folder $name] [list $centre] -step 4e-12 \
-            -supply $supply -settle $settle -window [expr {$settle + [dco::window_length [dict get $centre expected]]}]]
-        lappend supply_points [dict create supply $supply frequency [frequency [lindex $result 0]]]
-    }
     # ngspice's own CPU time, and the bench's time outside ngspice
     set outside [expr {([clock milliseconds] - $start) / 1000.0 - $dco::run_seconds}]
     set cpu [expr {($dco::cpu_seconds + $outside) / 60.0}]
 
+    # the bands by coarse code, with the two ends from run 1
+    set band_ends [dict create [list 15 7 64] [dict get $ends $pvt f_low] [list 0 0 0] [dict get $ends $pvt f_high]]
+    if {[llength $band_results] != [llength $band_codes]} {
+        error "[llength $band_results] band windows for [llength $band_codes] band ends"
+    }
+    foreach end $band_codes result $band_results {
+        if {[lmap key {coarse mid fine} {dict get $result code $key}] ne $end} {
+            error "band window out of order: [dict get $result code] for band end $end"
+        }
+        dict set band_ends $end [frequency $result]
+    }
     set table {}
-    foreach {high low} [lrange $results 0 31] {
-        lappend table [dict create f_low [frequency $low] f_high [frequency $high]]
+    for {set coarse 0} {$coarse < 16} {incr coarse} {
+        lappend table [dict create f_low [dict get $band_ends [list $coarse 7 64]] \
+            f_high [dict get $band_ends [list $coarse 0 0]]]
     }
     set summary [bands::summary $table]
     puts "# bands at setting $pvt in frequency order (coarse, f_low GHz, f_high GHz)"
@@ -149,10 +196,8 @@ proc main {} {
         incr pair
     }
 
-    set index 32
     foreach n {14 16 18} {
-        lassign [lrange $results $index [expr {$index + 1}]] fine_low fine_high
-        incr index 2
+        lassign [dict get $spans $n] fine_low fine_high
         set choice [dict get $choices $n]
         set position [dict get $choice position]
         set lsb [expr {([frequency $fine_low] - [frequency $fine_high]) / 64}]
@@ -165,10 +210,9 @@ proc main {} {
         figure fine_lsb_n${n}_mhz [expr {$lsb / 1e6}]
         # fine units from the fine-0 end to N x 250 MHz; 0 to 64 means the target is within the span
         figure fine_at_n$n [expr {([frequency $fine_low] - $target) / $lsb}]
-        if {$n == 16} { set lsb16 $lsb; set fine_top16 [frequency $fine_low] }
+        if {$n == 16} { set lsb16 $lsb }
     }
-    lassign [lrange $results $index end] mid_up centre probe_top
-    figure midstep_lsb_n16 [expr {($fine_top16 - [frequency $mid_up]) / $lsb16}]
+    figure midstep_lsb_n16 [expr {([frequency $fine_top16] - [frequency $mid_up]) / $lsb16}]
     figure centre_ghz [expr {[frequency $centre] / 1e9}]
     figure dco_power_mw [expr {[dict get $centre power] * 1e3}]
     figure out_buf_power_mw [expr {[dict get $centre power_buf] * 1e3}]

@@ -21,8 +21,30 @@ namespace eval ::dco {
         4 {f_low 2.4818e9 f_high 4.0182e9} 5 {f_low 2.7665e9 f_high 4.4842e9}
         6 {f_low 3.0510e9 f_high 4.9514e9} 7 {f_low 3.3385e9 f_high 5.4196e9}
     }
+    # The same ends at the typical and fast corners (dco bench, commit e90204d), so that a bench that runs at
+    # one of them can size its windows for it; any other corner or crossing takes the slow corner's
+    # (::dco::corner_ranges)
+    variable corner_ranges [dict create slow $slow_ranges tt {
+        0 {f_low 1.8478e9 f_high 3.0605e9} 1 {f_low 2.2182e9 f_high 3.6800e9}
+        2 {f_low 2.5884e9 f_high 4.3005e9} 3 {f_low 2.9625e9 f_high 4.9258e9}
+        4 {f_low 3.3331e9 f_high 5.5487e9} 5 {f_low 3.7100e9 f_high 6.1766e9}
+        6 {f_low 4.0846e9 f_high 6.8051e9} 7 {f_low 4.4627e9 f_high 7.4333e9}
+    } fast {
+        0 {f_low 2.3334e9 f_high 4.1129e9} 1 {f_low 2.7908e9 f_high 4.9231e9}
+        2 {f_low 3.2470e9 f_high 5.7326e9} 3 {f_low 3.7073e9 f_high 6.5457e9}
+        4 {f_low 4.1629e9 f_high 7.3554e9} 5 {f_low 4.6264e9 f_high 8.1702e9}
+        6 {f_low 5.0851e9 f_high 8.9893e9} 7 {f_low 5.5483e9 f_high 9.7944e9}
+    }]
     variable window_periods 2.5
     variable frequency_margin 0.05
+}
+
+# Ends of each setting's coarse range stored for a corner: the typical and fast corners' own, and the slow
+# corner's for any other corner or crossing
+proc ::dco::corner_ranges {corner} {
+    variable corner_ranges
+    if {[dict exists $corner_ranges $corner]} { return [dict get $corner_ranges $corner] }
+    return [dict get $corner_ranges slow]
 }
 
 # Code to line levels
@@ -89,12 +111,17 @@ proc ::dco::wire_scale {} {
 
 # Slowest frequency expected at a code: the period is linear in the fine units switched on (184 a band, 32 a
 # mid step, 3048 at coarse 15 mid 7 fine 64) between the ends of the setting's coarse range, taken from
-# ranges (setting to f_low and f_high) or else from the slow corner, less the margin
-proc ::dco::expected_frequency {code {ranges {}}} {
+# ranges (setting to f_low and f_high) or else from the slow corner, less the margin (the namespace's 5% unless
+# given, as a share)
+proc ::dco::expected_frequency {code {ranges {}} {margin {}}} {
     variable slow_ranges
     variable frequency_margin
     levels $code
     if {$ranges eq ""} { set ranges $slow_ranges }
+    if {$margin eq ""} { set margin $frequency_margin }
+    if {![string is double -strict $margin] || !($margin >= 0 && $margin < 0.5)} {
+        error "frequency margin is not a share from 0 to 0.5: $margin"
+    }
     set pvt [dict get $code pvt]
     if {![dict exists $ranges $pvt]} { error "no coarse range for setting $pvt" }
     foreach key {f_low f_high} {
@@ -108,7 +135,7 @@ proc ::dco::expected_frequency {code {ranges {}}} {
     set units [expr {184 * [dict get $code coarse] + 32 * [dict get $code mid] + [dict get $code fine] \
         + [dict get $code dither]}]
     set period [expr {1.0 / $f_high + (1.0 / $f_low - 1.0 / $f_high) * $units / 3048.0}]
-    return [expr {(1 - $frequency_margin) / $period}]
+    return [expr {(1 - $margin) / $period}]
 }
 
 # Measured length of a window: 2.5 periods of the slowest frequency expected in it, times the wire scale,
@@ -176,12 +203,37 @@ proc ::dco::deck {header netlist codes options} {
     if {$supply ne "vdd" && (![string is double -strict $supply] || $supply <= 0)} {
         error "supply is neither vdd nor a positive voltage: $supply"
     }
+    # a code may carry a supply of its own (V) for its window; the others run at the deck's
+    set supplies [lmap code $codes {
+        if {![dict exists $code supply]} { set supply } else {
+            set own [dict get $code supply]
+            if {![string is double -strict $own] || !($own > 0 && $own < 10)} {
+                error "supply of code [dict remove $code expected] is not a positive voltage: $own"
+            }
+            set own
+        }
+    }]
 
     set text "* dco code sweep\n"
     append text ".include $header\n.include $netlist\n.include [file join $root spice dco.spice]\n\n"
 
     append text "* supplies: the ring and its banks apart from the buffers\n"
-    append text "Vdco vdd_dco 0 {$supply}\nVbuf vdd_buf 0 {$supply}\nVcode vdd_code 0 {$supply}\n\n"
+    if {[llength [lsort -unique $supplies]] == 1} {
+        set source "{[lindex $supplies 0]}"
+    } else {
+        # every supply steps together at the window that changes it, with the code lines' edge
+        set source "PWL( 0 {[lindex $supplies 0]}"
+        for {set i 1} {$i < [llength $supplies]} {incr i} {
+            set previous [lindex $supplies [expr {$i - 1}]]
+            if {[lindex $supplies $i] ne $previous} {
+                set t [lindex $bounds $i 0]
+                append source " [format %.6g $t] {$previous} [format %.6g [expr {$t + $edge}]] {[lindex $supplies $i]}"
+            }
+        }
+        append source ")"
+    }
+    append text "Vdco vdd_dco 0 $source\nVbuf vdd_buf 0 $source\nVcode vdd_code 0 $source\n\n"
+    set supply [lindex $supplies 0]
 
     append text "Xdco [join $code_lines] dco_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_dco 0 dco\n"
     foreach k {0 1 2 3 4 5 6 7} {
@@ -191,31 +243,35 @@ proc ::dco::deck {header netlist codes options} {
 
     append text "\n* code lines: PWL edges through the register's output resistance\n"
     foreach line [concat $code_lines dco_en] {
+        # points of time, level and supply; a line high follows its window's supply
         if {$line ne "dco_en"} {
             set steps [lmap window $levels {dict get $window $line}]
             set level [lindex $steps 0]
-            set points [list 0 $level]
+            set points [list 0 $level $supply]
         } else {
             # held from time zero, and released in the lead-in when the first window runs
             set steps $enables
             set level 0
-            set points {0 0}
+            set points [list 0 0 $supply]
             if {[lindex $steps 0]} {
                 set t [dict get $options enable]
-                lappend points $t 0 [expr {$t + $edge}] 1
+                lappend points $t 0 $supply [expr {$t + $edge}] 1 $supply
                 set level 1
             }
         }
+        set on $supply
         for {set i 1} {$i < [llength $steps]} {incr i} {
             set next [lindex $steps $i]
-            if {$next != $level} {
+            set next_on [lindex $supplies $i]
+            if {$next != $level || ($next && $next_on ne $on)} {
                 set t [lindex $bounds $i 0]
-                lappend points $t $level [expr {$t + $edge}] $next
+                lappend points $t $level $on [expr {$t + $edge}] $next $next_on
                 set level $next
             }
+            set on $next_on
         }
         set pwl {}
-        foreach {t v} $points { append pwl " [format %.6g $t] {[expr {$v}]*$supply}" }
+        foreach {t v on} $points { append pwl " [format %.6g $t] {[expr {$v}]*$on}" }
         append text "V_$line ${line}_src 0 PWL($pwl)\n"
         append text "R_$line ${line}_src $line {[dict get $options resistance]*rscale}\n"
     }
@@ -251,13 +307,36 @@ proc ::dco::deck {header netlist codes options} {
 
 # Settling time of each window. The PVT lines and coarse3 are the heaviest code lines (the switch
 # gates of all four stages, and 1,472 capacitor fins) and take about 0.3 ns to settle through 1 kOhm,
-# so a window that changes either waits longer before it measures.
-proc ::dco::settles {codes} {
+# so a window that changes either waits longer before it measures. When light is given, a running window
+# that keeps the setting, the coarse code and the enable of the running window before it (so that only the
+# mid, fine and dither lines or the supply change) waits light instead. When rising is given, a running
+# window that changes the setting or turns coarse3 on waits rising instead: the ring's period still
+# moves by tenths of a ps 0.45 ns after such a change, and by hundredths after 0.7 ns.
+proc ::dco::settles {codes {light {}} {rising {}}} {
+    if {$light ne "" && (![string is double -strict $light] || !($light > 0 && $light < 0.25e-9))} {
+        error "light settling time is not between 0 and 0.25 ns: $light"
+    }
+    if {$rising ne "" && (![string is double -strict $rising] || !($rising >= 0.45e-9 && $rising < 5e-9))} {
+        error "rising settling time is not between 0.45 and 5 ns: $rising"
+    }
     set previous {}
+    set kept {}
+    set running 0
     lmap code $codes {
         set heavy [list [dict get $code pvt] [expr {[dict get $code coarse] >> 3}]]
-        set settle [expr {$previous ne "" && $heavy ne $previous ? 0.45e-9 : 0.25e-9}]
+        set enable [expr {[dict exists $code enable] ? [dict get $code enable] : 1}]
+        set keep [list [dict get $code pvt] [dict get $code coarse] $enable]
+        if {$light ne "" && $enable == 1 && $keep eq $kept} {
+            set settle $light
+        } elseif {$rising ne "" && $enable == 1 && $running && $previous ne ""
+                && ([lindex $heavy 0] != [lindex $previous 0] || [lindex $heavy 1] > [lindex $previous 1])} {
+            set settle $rising
+        } else {
+            set settle [expr {$previous ne "" && $heavy ne $previous ? 0.45e-9 : 0.25e-9}]
+        }
         set previous $heavy
+        set kept $keep
+        set running $enable
         set settle
     }
 }
@@ -335,26 +414,36 @@ proc ::dco::start_periods {rows t_enable to period supply} {
 # Period, frequency and supply power of each window, measured after its settling time (settle, once
 # or per code). A held window (enable 0) gives held 1, the number of rising edges after its settling,
 # and the swing of ph0 - ph4 there as a share of twice the supply; a window that releases the ring
-# also gives start_periods.
+# also gives start_periods. A window whose code carries the frequency expected at it was sized by the
+# rule, and it must hold the rule's periods at the frequency measured there too, or the run fails.
 proc ::dco::windows {rows codes options} {
+    variable window_periods
     set bounds [schedule $codes $options]
     set enables [enables $codes]
     set results {}
     set i 0
+    # each window reads only its own rows and one either side; the rows are in time order
+    set count [llength $rows]
+    set first 0
     foreach code $codes bound $bounds enable $enables settle [per_code $codes $options settle] {
         lassign $bound begin end
         set from [expr {$begin + $settle}]
-        set edges [crossings $rows $from $end]
+        set lead [expr {$i == 0 ? 0.0 : $begin}]
+        while {$first < $count - 1 && [lindex $rows $first+1 0] <= $lead} { incr first }
+        set last $first
+        while {$last < $count - 1 && [lindex $rows $last 0] <= $end} { incr last }
+        set part [lrange $rows $first $last]
+        set edges [crossings $part $from $end]
         if {!$enable} {
-            set supply [mean $rows 4 $from $end]
+            set supply [mean $part 4 $from $end]
             lappend results [dict create code $code held 1 edges [llength $edges] \
-                swing [expr {[swing $rows $from $end] / (2 * $supply)}]]
+                swing [expr {[swing $part $from $end] / (2 * $supply)}]]
             incr i
             continue
         }
         if {[llength $edges] < 2} {
-            set supply [mean $rows 4 $from $end]
-            set swing [swing $rows $from $end]
+            set supply [mean $part 4 $from $end]
+            set swing [swing $part $from $end]
             set expected [expr {[dict exists $code expected]
                 ? [format ", %.4f GHz expected" [expr {[dict get $code expected] / 1e9}]] : ""}]
             error [format "window %d (%s%s): %d rising edges of ph0 - ph4 from %.4f to %.4f ns%s, swing %.3f V\
@@ -364,17 +453,23 @@ proc ::dco::windows {rows codes options} {
                 [expr {[llength $edges] ? " at [join [lmap t $edges {format %.4f [expr {$t * 1e9}]}] {, }] ns" : ""}] \
                 $swing [expr {100 * $swing / (2 * $supply)}]]
         }
-        set first [lindex $edges 0]
-        set last [lindex $edges end]
-        set period [expr {($last - $first) / ([llength $edges] - 1)}]
-        set supply [mean $rows 4 $first $last]
-        set power [expr {-[mean $rows 2 $first $last] * $supply}]
-        set power_buf [expr {-[mean $rows 3 $first $last] * $supply}]
+        set first_edge [lindex $edges 0]
+        set last_edge [lindex $edges end]
+        set period [expr {($last_edge - $first_edge) / ([llength $edges] - 1)}]
+        if {[dict exists $code expected] && ($end - $from) / $period < $window_periods * (1 - 1e-9)} {
+            error [format "window %d (%s): %.3f ns after settling holds %.2f periods of the %.4f GHz measured there,\
+                under the rule's %g (%.4f GHz was expected)" $i [dict remove $code expected] \
+                [expr {($end - $from) * 1e9}] [expr {($end - $from) / $period}] [expr {1e-9 / $period}] \
+                $window_periods [expr {[dict get $code expected] / 1e9}]]
+        }
+        set supply [mean $part 4 $first_edge $last_edge]
+        set power [expr {-[mean $part 2 $first_edge $last_edge] * $supply}]
+        set power_buf [expr {-[mean $part 3 $first_edge $last_edge] * $supply}]
         set result [dict create code $code held 0 period $period frequency [expr {1.0 / $period}] \
             power $power power_buf $power_buf cycles [expr {[llength $edges] - 1}]]
         if {$i == 0 || ![lindex $enables [expr {$i - 1}]]} {
             set t_enable [expr {$i == 0 ? [dict get $options enable] : $begin}]
-            dict set result start_periods [start_periods $rows $t_enable $end $period $supply]
+            dict set result start_periods [start_periods $part $t_enable $end $period $supply]
         }
         lappend results $result
         incr i

@@ -307,6 +307,67 @@ test dco-window-stopped {a window with no edge fails with its swing} -body {
     set message
 } -result {window 0 (pvt 3 coarse 0 mid 0 fine 0 dither 0): 0 rising edges of ph0 - ph4 from 0.1000 to 0.4500 ns, swing 0.200 V (14% of twice the supply), the period is not measured}
 
+test dco-window-measured-short {a window sized for 4 GHz that measures 3.33 GHz holds 2.08 periods and fails} -setup {
+    set saved [array get ::env SIGNOFF_WIRE_SCALE]
+    unset -nocomplain ::env(SIGNOFF_WIRE_SCALE)
+} -body {
+    # 0.625 ns of 2.5 periods at 4 GHz after 0.1 ns of settling; the ring runs at 300 ps, two rising edges
+    set options [dict create start 0 window 0.725e-9 settle 0.1e-9 enable 0]
+    set code [dict merge [code 0 0 0] {expected 4e9}]
+    catch {dco::windows [full_sine 300e-12 0.8e-9] [list $code] $options} message
+    set message
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_WIRE_SCALE)
+    array set ::env $saved
+} -result {window 0 (pvt 3 coarse 0 mid 0 fine 0 dither 0): 0.625 ns after settling holds 2.08 periods of the 3.3333 GHz measured there, under the rule's 2.5 (4.0000 GHz was expected)}
+
+test dco-window-measured-held {the same window holds 2.5 periods of a ring at 4 GHz, and one without an expected frequency is not checked} -body {
+    set options [dict create start 0 window 0.725e-9 settle 0.1e-9 enable 0]
+    list [format %.2f [expr {[dict get [lindex [dco::windows [full_sine 250e-12 0.8e-9] \
+            [list [dict merge [code 0 0 0] {expected 4e9}]] $options] 0] period] * 1e12}]] \
+        [format %.2f [expr {[dict get [lindex [dco::windows [full_sine 300e-12 0.8e-9] [list [code 0 0 0]] $options] 0] \
+            period] * 1e12}]]
+} -result {250.00 300.00}
+
+test dco-windows-first-start {the first window's start counts from the release in the lead-in, with later windows read from their own rows} -body {
+    # released at 0.2 ns, first window from 0.3 ns: full swing ends 2.25 periods after the release
+    set options [dict create start 0.3e-9 window {0.6e-9 0.6e-9} settle 0.1e-9 enable 0.2e-9]
+    set result [dco::windows [release] [list [code 0 0 0] [code 1 0 0]] $options]
+    list [format %.3f [dict get [lindex $result 0] start_periods]] [dict exists [lindex $result 1] start_periods] \
+        [lmap w $result {format %.2f [expr {[dict get $w period] * 1e12}]}]
+} -result {2.250 0 {250.00 250.00}}
+
+# settling times: a change of setting or coarse3 waits 0.45 ns, any other 0.25 ns; with a light time given a
+# running window that keeps setting, coarse code and enable waits that, and with a rising time a running window
+# after a running one that changes the setting or turns coarse3 on waits that
+test dco-settles {the settling time of each window, without and with light and rising times} -body {
+    set codes [list [code 5 4 0 0 2] [code 5 4 64 0 2] [dict merge [code 5 4 64 0 2] {supply 0.695}] [code 6 4 0 0 2] \
+        [dict merge [code 6 4 0 0 2] {enable 0}] [code 6 4 0 0 2] [code 8 1 0 0 2] [code 8 1 16 1 2] [code 8 1 16 1 3] \
+        [code 0 1 16 1 3] [dict merge [code 0 1 16 1 4] {enable 0}] [code 8 1 16 1 4]]
+    lmap settles [list [dco::settles $codes] [dco::settles $codes 0.15e-9] [dco::settles $codes 0.15e-9 0.7e-9]] {
+        lmap t $settles {format %.2f [expr {$t * 1e9}]}
+    }
+} -result {{0.25 0.25 0.25 0.25 0.25 0.25 0.45 0.25 0.45 0.45 0.45 0.45} {0.25 0.15 0.15 0.25 0.25 0.25 0.45 0.15 0.45 0.45 0.45 0.45} {0.25 0.15 0.15 0.25 0.25 0.25 0.70 0.15 0.70 0.45 0.45 0.45}}
+
+test dco-settles-garbled {a light time of zero, at or over 0.25 ns or not a number, or a rising time under 0.45 ns, fails} -body {
+    set codes [list [code 0 0 0] [code 0 0 16]]
+    list [catch {dco::settles $codes 0} a] [string match {light settling*} $a] [catch {dco::settles $codes 0.25e-9}] \
+        [catch {dco::settles $codes x}] [catch {dco::settles $codes 0.15e-9 0.3e-9} b] [string match {rising settling*} $b] \
+        [catch {dco::settles $codes {} y}]
+} -result {1 1 1 1 1 1 1}
+
+test dco-corner-ranges {the typical and fast corners have their own ranges, any other corner the slow one's} -body {
+    lmap corner {tt fast slow slow_cold fast_hot_low} {format %.4f [expr {[dict get [dco::corner_ranges $corner] 0 f_low] / 1e9}]}
+} -result {1.8478 2.3334 1.3661 1.3661 1.3661}
+
+test dco-expected-margin {a margin of 2% instead of the 5%, and a garbled margin fails} -body {
+    set ranges {3 {f_low 2e9 f_high 4e9}}
+    list [format %.4f [expr {[dco::expected_frequency [code 8 1 20] $ranges 0.02] / 1e9}]] \
+        [format %.4f [expr {[dco::expected_frequency [code 8 1 20] $ranges] / 1e9}]] \
+        [catch {dco::expected_frequency [code 8 1 20] $ranges -0.1}] [catch {dco::expected_frequency [code 8 1 20] $ranges x}] \
+        [catch {dco::expected_frequency [code 8 1 20] $ranges 0.5}]
+} -result {2.6133 2.5333 1 1 1}
+
 # supply sensitivity and the ripple that reaches a spur
 test dco-supply-sensitivity {60 MHz over 10 mV is 6 GHz a volt, in either order} -body {
     set low [dict create supply 0.695 frequency 3.97e9]
@@ -345,6 +406,25 @@ test dco-supply-deck {a supply of 0.705 V sets the supplies, code lines and held
         [regexp -all {\{vdd\}|\*vdd\}} $text] \
         [catch {dco::deck header.spice netlist.spice [list [code 0 0 0]] [dict replace $options supply -1]}]
 } -result {{{Vdco vdd_dco 0 {0.705}} {Vbuf vdd_buf 0 {0.705}} {Vcode vdd_code 0 {0.705}}} {1*0.705 1*0.705 0*0.705} 0 1}
+
+test dco-supply-steps {codes that carry their own supply step every supply and the high code lines at their windows} -body {
+    set options [dict create start 0.3e-9 window 1e-9 edge 20e-12 enable 50e-12 step 4e-12 resistance 1000 load 10e-15]
+    set codes [list [code 15 7 64] [dict merge [code 15 7 64] {supply 0.695}] [dict merge [code 15 7 64] {supply 0.705}] [code 0 0 0]]
+    lassign [dco::deck header.spice netlist.spice $codes $options] text stop
+    regexp -line {^Vdco .*$} $text vdco
+    regexp -line {^V_coarse0 .*$} $text high
+    regexp -line {^V_dco_en .*$} $text enable
+    list [regexp -all -inline {[0-9.e+-]+ \{[0-9a-z.]+\}} $vdco] [regexp -all -inline {[0-9.e+-]+ \{[01]\*[0-9a-z.]+\}} $high] \
+        [regexp -all -inline {[0-9.e+-]+ \{[01]\*[0-9a-z.]+\}} $enable] [regexp -all {^Vbuf .*PWL} $text] \
+        [regexp -line -all {^Vcode vdd_code 0 PWL} $text]
+} -result {{{0 {vdd}} {1.3e-09 {vdd}} {1.32e-09 {0.695}} {2.3e-09 {0.695}} {2.32e-09 {0.705}} {3.3e-09 {0.705}} {3.32e-09 {vdd}}} {{0 {1*vdd}} {1.3e-09 {1*vdd}} {1.32e-09 {1*0.695}} {2.3e-09 {1*0.695}} {2.32e-09 {1*0.705}} {3.3e-09 {1*0.705}} {3.32e-09 {0*vdd}}} {{0 {0*vdd}} {5e-11 {0*vdd}} {7e-11 {1*vdd}} {1.3e-09 {1*vdd}} {1.32e-09 {1*0.695}} {2.3e-09 {1*0.695}} {2.32e-09 {1*0.705}} {3.3e-09 {1*0.705}} {3.32e-09 {1*vdd}}} 0 1}
+
+test dco-supply-steps-garbled {a code's supply that is not a positive voltage fails} -body {
+    set options [dict create start 0.3e-9 window 1e-9 edge 20e-12 enable 50e-12 step 4e-12 resistance 1000 load 10e-15]
+    list [catch {dco::deck header.spice netlist.spice [list [code 0 0 0] [dict merge [code 0 0 0] {supply -0.7}]] $options} a] \
+        [string match {supply of code * is not a positive voltage: -0.7} $a] \
+        [catch {dco::deck header.spice netlist.spice [list [dict merge [code 0 0 0] {supply 0.7V}]] $options}]
+} -result {1 1 1}
 
 test dco-missing {a missing header fails before simulating} -body {
     dco::measure /nonexistent/header.spice /nonexistent/netlist.spice [makeDirectory dco_missing] [list [code 0 0 0]]

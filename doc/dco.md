@@ -98,8 +98,12 @@ Bench `dco` (`signoff sim signoff/sear.toml dco --corner X`), transistors, with 
 10 fF, code lines driven by PWL edges of 20 ps through 1 kΩ, `wire_scale = 1`, 4 ps maximum step. The first run
 measures every setting at coarse 15 mid 7 fine 64 (the slowest code), at coarse 8 mid 4 fine 16 (the PVT search
 probe) and at coarse 0 mid 0 fine 0 (the fastest code), and starts the ring from `dco_en` at the weakest and the
-strongest setting. The second run measures the 16 bands at the setting chosen for N = 16 and, for each N, fine 0
-and fine 64 at the band and mid step that the period law gives for N × 250 MHz. The fine LSB is that span over 64.
+strongest setting; the strongest setting's fastest code is read in the window that starts it. The second run
+measures the 16 bands at the setting chosen for N = 16, from band 15 down with each band's two ends one after the
+other (band 15's slowest and band 0's fastest code are that setting's range ends from the first run), and, for
+each N, fine 0 and fine 64 at the band and mid step that the period law gives for N × 250 MHz. The N = 16 codes,
+the mid step above and the supply runs below follow the N = 16 band, so that only the mid and fine lines or the
+supply change between them. The fine LSB is that span over 64.
 The target's place is linear in frequency across the setting's coarse range, and it counts as inside when it lies
 within the middle 70%. The figures are from the `.ci/run` on a clean clone of commit 48a3129.
 
@@ -168,7 +172,8 @@ coarse range, inside the middle 70% by 1.5 points (`doc/notes/wire2-dco-slow-pro
 A ring's frequency follows its supply, so a supply ripple at 250 MHz frequency-modulates the output and puts
 sidebands at the reference offset. The bench runs the N = 16 code twice more, at the corner's supply less and
 plus 5 mV, with every supply of the deck moved together (ring, banks, code lines and buffers), since the core
-has one supply. The sensitivity K is the difference of the two frequencies over 10 mV. By narrow-band FM a
+has one supply; the two windows follow the N = 16 code in the second run, each supply stepping at its window's
+start with the code lines' 20 ps edge. The sensitivity K is the difference of the two frequencies over 10 mV. By narrow-band FM a
 ripple of amplitude A at fm = 250 MHz deviates the frequency by K·A, the modulation index is K·A/fm, and each
 sideband is 20 log10(K·A / (2 fm)) dBc, so the ripple that brings the reference spur to -35 dBc is
 A = 2 · 10^(-35/20) · fm / K (`dco::ripple_for_spur`). These figures gate no row. From
@@ -188,24 +193,36 @@ For the reference spur to stay under -35 dBc from the supply alone, the supply's
 
 `scripts/dco.tcl` (package `dco`) writes one deck for a list of codes and steps the code lines window by window through
 PWL sources behind the register's output resistance. A code is a dict of pvt, coarse, mid, fine and dither, and may
-carry `enable 0` to hold the ring for its window. Each window has its own length and settling time. A window that
-changes a PVT bit or coarse3, the heaviest code lines, settles for 0.45 ns and any other for 0.25 ns, and is then
-measured from the rising zero crossings of ph0 - ph4, with its power from the DCO's own supply over the same whole
-periods. A window that releases the ring also gives the periods from the `dco_en` edge to the end of the first cycle
+carry `enable 0` to hold the ring for its window, and `supply V` to run its window at a supply of its own. Each
+window has its own length and settling time. A window that changes a PVT bit or coarse3, the heaviest code lines,
+settles for 0.45 ns and any other for 0.25 ns (`dco::settles`), and is then measured from the rising zero
+crossings of ph0 - ph4, with its power from the DCO's own supply over the same whole periods. The `dco` bench
+gives two more settling times: 0.15 ns where only the mid, fine and dither lines or the supply change, and 0.7 ns
+where the setting changes or coarse3 turns on. In long windows after such changes (tt and slow, 4 ps step) the
+period settled within 0.02 ps by 0.11 to 0.2 ns after a mid and fine change, by 0.25 to 0.4 ns after one of
+coarse0 to coarse2 or coarse3 turning off, and by 0.5 to 0.8 ns after a change of setting or coarse3 turning on,
+where 0.45 ns still left 0.25 to 1.2 ps; the settling of the coarse3 line through 1 kΩ is about 110 ps.
+A window that releases the ring also gives the periods from the `dco_en` edge to the end of the first cycle
 of full swing (90% of twice the supply in ph0 - ph4). The run starts from the held state with `uic`
 (`doc/notes/dco-held-operating-point.md`). The deck's supplies and code-line levels are the corner's `vdd`, or
-the voltage given as `-supply`.
+the voltage given as `-supply`, or a code's own supply, to which every supply and every high code line steps at
+the start of its window.
 
 Each measured window holds at least 2.5 periods of the slowest frequency expected in it, times the wire scale
 (`SIGNOFF_WIRE_SCALE`, 1 when unset), rounded up to a whole ps (`dco::window_length`). At 2.5 periods a window
 holds two rising edges wherever they fall. The expected frequency (`dco::expected_frequency`) takes the period
-linear in the fine units switched on between the ends of the code's coarse range, less 5%. The first run of the
-bench and the setting sweep of `benches/loop.tcl` take those ends from the slow corner (this bench at slow, commit
-c8e4820), the slowest corner and crossing; the second run and the supply runs take them from the ranges the first
-run measured at the same corner. A code carries its expected frequency, and the schedule refuses a window shorter
-than the rule before anything is simulated. A window that still shows fewer than two edges fails the bench with
-its edge times and the swing of ph0 - ph4 (`doc/notes/wire2-dco-slow-probe.md`). The held windows keep 0.3 ns. In
-the runs of commit 89f428e the least window held 2.63 periods at `wire_scale` = 1 and 4.64 at 2.
+linear in the fine units switched on between the ends of the code's coarse range, less 5%, or less the margin
+given; the `dco` bench gives 2%. The setting sweep of `benches/loop.tcl` takes those ends from the slow corner
+(this bench at slow, commit c8e4820), the slowest corner and crossing. The first run of this bench takes them
+from the ranges stored for the corner it runs at (`dco::corner_ranges`: this bench at tt, slow and fast, commit
+e90204d), and from the slow corner's at any other corner or crossing; the second run takes them from the ranges
+the first run measured at the same corner. A code carries its expected frequency, and the schedule refuses a
+window shorter than the rule before anything is simulated. A window that still shows fewer than two edges fails
+the bench with its edge times and the swing of ph0 - ph4 (`doc/notes/wire2-dco-slow-probe.md`), and a window
+whose code carries its expected frequency fails it when it holds fewer than 2.5 periods of the frequency measured
+there, so a corner slower than the ranges it was sized from stops the bench rather than measuring on fewer
+edges. The held windows keep 0.3 ns. In the runs of commit 89f428e the least window held 2.63 periods at
+`wire_scale` = 1 and 4.64 at 2, and with the ranges of each corner and the 2% margin 2.55 at tt, slow and fast.
 
 `dco::fit` gives the least-squares period law T = t0 + tc·coarse + tm·mid + tf·fine + td·dither for the behavioural
 model, over points of one PVT setting, and refuses points of mixed settings. `dco::pvt_scale` gives each setting's
@@ -216,9 +233,16 @@ fine units switched on (a band step is 184 units, a mid step 32), which puts the
 18 to 44 of the measured span.
 
 With KLU the DCO with its buffers (680 devices) runs at 11 to 13 ns of simulated time per CPU minute with a 4 ps
-maximum step (tt, one thread). The bench's four runs simulate 77.7 to 79.0 ns and report ngspice's own CPU time.
-The windows by the rule take 74.8 to 76.2 ns of that, against 76.1 ns with the earlier fixed lengths, and the two
-supply runs 2.8 ns. On one quiet host the bench printed 3.65 and 3.52 CPU minutes at tt and slow before the rule
-(commit c8e4820) and 3.69 and 3.65 after it (89f428e), 1% and 4% more with the supply runs. The sparse
-default solver spent 60% of its time in factoring and ran three times slower. A 4 ps step reads frequencies 0.1 to
-0.2% lower than 2 ps at typical.
+maximum step (tt, one thread), nearly all of it in device evaluation at about four Newton iterations a time
+point, which looser tolerances do not change; a run costs its simulated time. The bench's two runs simulate 66.2,
+71.9 and 63.3 ns at tt, slow and fast and report ngspice's own CPU time: 20.4 ns of settling, 0.6 ns of lead-in,
+0.6 ns of held windows, and measured windows of 44.6, 50.3 and 41.7 ns, which at exactly the rule's 2.5 periods
+of the frequency measured would still take 43.7, 49.3 and 40.9 ns. Before (commit e90204d) the bench ran the supply runs as two decks of their own, sized
+the first run's windows from the slow corner at every corner, read band 15's slow and band 0's fast end and the
+strongest setting's fastest code twice, and settled every window at least 0.25 ns, for 78.1, 77.6 and 79.0 ns,
+and its Tcl read every window from the whole waveform, about 10 s a run. On a host shared with other runs (load
+7 to 21 on 8 cores) it printed 8.72, 8.91 and 9.22 CPU minutes at tt, slow and fast before and 7.18, 7.48 to 8.27 and
+7.67 to 9.00 after, the spread of two runs of the same decks coming from the load. On one quiet host
+the bench printed 3.65 and 3.52 CPU minutes at tt and slow before the window rule (commit c8e4820) and 3.69 and
+3.65 after it (89f428e), 1% and 4% more with the supply runs. The sparse default solver spent 60% of its time in
+factoring and ran three times slower. A 4 ps step reads frequencies 0.1 to 0.2% lower than 2 ps at typical.
