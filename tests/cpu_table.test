@@ -5,6 +5,8 @@ testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts cpu_table.tcl]
+# the cases' yardstick rates are written against a reference of 2 ns a CPU minute
+set ::cpu_table::yardstick_reference 2.0
 set cases [file join $root tests cases cpu]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] cpu_table_test_[pid]]
 
@@ -36,9 +38,16 @@ set run_times {
 }
 proc line_of {table pattern} { lsearch -inline [dict get $table lines] $pattern }
 
-test host-rate-paced {one host rate from the loop and step runs alone, not the model's or the detector's} -body {
-    near [dict get [::cpu_table::report [timed run $run_times]] host_rate] 3.5 1e-9
-} -result ok
+test host-rate-paced {the host's rate is the yardstick's, from the loop and step runs alone, not the model's or the detector's} -body {
+    set table [::cpu_table::report [timed run $run_times]]
+    list [near [dict get $table host_rate] 5.0 1e-9] [near [dict get $table deck_rate] 3.5 1e-9] \
+        [string match "*yardstick ran at 5.00 ns a CPU minute*2.50 times its 2.00*deck ran at 3.50 here*so at 1.40 on the\
+            reference host*" [line_of $table "  host:*"]]
+} -result {ok ok 1}
+
+test no-yardstick {a paced run that printed no yardstick rate fails} -body {
+    ::cpu_table::report [timed noyard {{loop tt} 0 30}]
+} -returnCodes error -match glob -result {loop tt printed no yardstick_ns_per_cpu_min*}
 
 test known-answer {every run converts by the one host factor, 3.5 / 1.4} -body {
     set table [::cpu_table::report [timed run $run_times]]
