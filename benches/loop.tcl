@@ -3,7 +3,7 @@
 # then the transistor loop started in lock from the model's settled state
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {measure dco dco_noise bands model core jitter} {
+foreach library {measure dco dco_noise bands model core jitter yardstick} {
     source [file join $root scripts $library.tcl]
 }
 
@@ -104,6 +104,19 @@ proc progress {folder deck log stop} {
     }
 }
 
+# The host's yardstick under the load the bench runs in, beside its own transistor rate
+proc host_yardstick {folder} {
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] \
+        "set num_threads=1\nosdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]\n"
+    write_text [file join $folder yardstick.sp] \
+        [::yardstick::deck [file join $::env(PDK_ROOT) asap7 models ngspice 7nm_TT.pm]]
+    set cpu [run_ngspice $folder yardstick.sp yardstick.log]
+    set ::yardstick_cpu $cpu
+    figure yardstick_ns_per_cpu_min [::yardstick::rate [read_text [file join $folder yardstick.log]] $cpu] %.3f
+}
+set yardstick_cpu 0.0
+
 # Model runs report their progress as they finish
 proc model_run {params} {
     set result [::model::run $params]
@@ -181,6 +194,24 @@ proc local_fit {folder pvt coarse mid} {
         [code $pvt $coarse $mid 48] [code $pvt $coarse $m_next 32] [code $pvt $c_next $mid 32]]
     set points [measure_codes $folder $codes 1.2e-9 0.45e-9 -step 2e-12]
     set fit [with_dither $points]
+    dict set fit tf_uncertainty [::dco::fine_gain_uncertainty $points]
+    return $fit
+}
+
+# Fine and dither gains around the code where the sequencer settled, for the model bench's loop in use: the
+# band and mid steps come from the law over the coarse range at its own setting, since the loop in use holds
+# its band and seldom hands over a mid step, and t0 puts the law through the settled code at fine 32.
+proc fine_fit {folder global scales pvt coarse mid} {
+    set codes [list [code $pvt $coarse $mid 32] [code $pvt $coarse $mid 32 1] [code $pvt $coarse $mid 16] \
+        [code $pvt $coarse $mid 48]]
+    set points [measure_codes $folder $codes 1.2e-9 0.45e-9 -step 2e-12]
+    set periods [lmap point $points {dict get $point period}]
+    lassign $periods base dither low high
+    set ratio [expr {[lindex $scales $pvt] / [lindex $scales [dict get $global pvt]]}]
+    set tf [expr {($high - $low) / 32.0}]
+    set fit [dict create pvt $pvt tc [expr {[dict get $global tc] * $ratio}] tm [expr {[dict get $global tm] * $ratio}] \
+        tf $tf td [expr {$dither - $base}]]
+    dict set fit t0 [expr {$base - [dict get $fit tc] * $coarse - [dict get $fit tm] * $mid - 32 * $tf}]
     dict set fit tf_uncertainty [::dco::fine_gain_uncertainty $points]
     return $fit
 }
@@ -269,8 +300,8 @@ proc from_reset {result} {
     set last [lindex $rows end]
     if {![dict get $last lock]} { set locked_at "" }
     return [dict create locked_at $locked_at pvt [dict get $last pvt] coarse [dict get $last coarse] \
-        mid [dict get $last mid] fine [dict get $last fine] state [dict get $last state] \
-        cal_fail [dict get $last cal_fail]]
+        mid [dict get $last mid] fine [dict get $last fine] integ [dict get $last integ] \
+        state [dict get $last state] cal_fail [dict get $last cal_fail]]
 }
 
 # Transistor runs
@@ -593,15 +624,17 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_COR
 }
 
 # Maximum time step outside the paced windows. With 4 ps the transistor error at tt moved by up to 0.87 ps
-# in a cycle against 2 ps, the period in place ran 0.12% long, and fast runs stopped at 23 and 26 ns.
+# in a cycle against 2 ps, the period in place ran 0.12% long, and fast runs stopped at 23 and 26 ns; 2.5 ps
+# moved the loop's and the step's figures at tt by under a tenth of their limits (doc/notes/loop-step-size.md).
 # SEAR_MAXSTEP sets another step for runs outside CI.
-set maxstep 2p
+set maxstep 2.5p
 if {[info exists env(SEAR_MAXSTEP)]} { set maxstep $env(SEAR_MAXSTEP) }
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set started [clock milliseconds]
 
-# blocks at the corner
-start_offset [file join $dir bbpd]
+# blocks at the corner; the model bench measures the detector's offset later, beside the core in place
+set offset_cpu 0.0
+if {$mode ne "model"} { start_offset [file join $dir bbpd] }
 set sweep [setting_sweep [file join $dir dco settings]]
 set ranges [dict get $sweep ranges]
 lassign [::bands::nearest_setting $ranges [expr {16 * $fref}]] setting16
@@ -619,42 +652,60 @@ proc reset_run {law n phase folder} {
     return [from_reset [model_run $params]]
 }
 
-proc cpu_figures {} {
+# CPU minutes by part: the model runs, the DCO sweeps, and with the detector's offset and the core's transistor
+# runs the whole bench
+proc cpu_figures {{transistors {}}} {
+    if {$transistors eq ""} {
+        set transistors [expr {[info exists ::calibration] ? [dict get $::calibration cpu_s] : 0.0}]
+    }
     figure model_cpu_min [expr {$::model_cpu / 60.0}]
     figure dco_cpu_min [expr {$::dco::cpu_seconds / 60.0}]
-    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + [dict get $::calibration cpu_s]) / 60.0}]
+    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + $::yardstick_cpu + $transistors) / 60.0}]
+}
+
+# A run from reset that does not lock stops the bench with the figures it has: the figures after it need a
+# settled loop at every N, and a fault that stops the lock then costs the bench's head alone.
+proc stop_unlocked {run n phase} {
+    note "N = $n, start phase $phase: no lock in $::reset_cycles cycles (sequencer state [dict get $run state],\
+        cal_fail [dict get $run cal_fail]); the bench stops here, and lock_time_us, the noise and the\
+        bandwidth are not printed"
+    cpu_figures
+    exit 0
 }
 
 if {$mode eq "model"} {
-    set global [law [band_fit [file join $dir dco bands] $setting16] [dict get $sweep scales]]
+    set global_fit [band_fit [file join $dir dco bands] $setting16]
+    set global [law $global_fit [dict get $sweep scales]]
     note "DCO law at $::env(SIGNOFF_CORNER), setting $setting16: [dict map {key value} $global {
         expr {$key eq "scales" ? [lmap x $value {format %.4f $x}] : [format %.4g $value]}}]"
-    detector
-    # block delays from the core holding the law's code for N = 16 in place
-    set preset [::model::preset_codes [::model::merge [dict merge $global [dict create n 16 pvt $setting16]]]]
+
+    # The sequencer runs from reset at N = 16 on the law first, with the model's own detector and block delays,
+    # and the core in place then holds the code it settled at. A law that the sequencer can't calibrate and lock
+    # stops the bench here, before any transistor run.
+    set first [reset_run $global 16 0.0 [file join $dir model first_n16]]
+    if {[dict get $first locked_at] eq ""} { stop_unlocked $first 16 0.0 }
+    note [format "first run from reset, N = 16: lock at %.3f us, settled at pvt %d coarse %d mid %d fine %d" \
+        [expr {[dict get $first locked_at] * 1e6}] {*}[lmap key {pvt coarse mid fine} {dict get $first $key}]]
+
+    # detector offset, and block delays from the core holding that code in place with the dither held off
     # SEAR_HELD_PRBS sets another PRBS state, and so another RSS copy, for the calibration of runs outside CI
+    start_offset [file join $dir bbpd]
     set prbs 1
     if {[info exists ::env(SEAR_HELD_PRBS)]} { set prbs $::env(SEAR_HELD_PRBS) }
-    set held [dict merge $preset [dict create pvt $setting16 sd 0 prbs $prbs]]
+    set held [dict create pvt [dict get $first pvt] coarse [dict get $first coarse] mid [dict get $first mid] \
+        integ [expr {[dict get $first integ] & ~63}] sd 0 prbs $prbs]
     set calibration [calibrate [file join $dir calibration] [transistor_settings $dir 16] $held $global 1]
+    detector
     figure calibration_cpu_s [dict get $calibration cpu_s]
     calibration_rate $calibration
     set blocks [dict merge $blocks [block_figures $calibration] [step_figures $calibration]]
-    # The bench stops at the first run that does not lock, with the figures it has: the figures after it need a
-    # settled loop at every N, and a fault that stops the lock then costs the bench's head alone.
     set worst_lock 0.0
     set settled {}
     foreach n {14 15 16 17 18} {
         foreach phase {0.0 0.5} {
             set run [reset_run $global $n $phase [file join $dir model reset_n${n}_$phase]]
             set at [dict get $run locked_at]
-            if {$at eq ""} {
-                note "N = $n, start phase $phase: no lock in $::reset_cycles cycles (sequencer state [dict get $run state],\
-                    cal_fail [dict get $run cal_fail]); the bench stops here, and lock_time_us, the noise and the\
-                    bandwidth are not printed"
-                cpu_figures
-                exit 0
-            }
+            if {$at eq ""} { stop_unlocked $run $n $phase }
             figure lock_time_n${n}_phase${phase}_us [expr {$at * 1e6}]
             set worst_lock [expr {max($worst_lock, $at)}]
             if {$phase == 0.0} { dict set settled $n $run }
@@ -694,7 +745,7 @@ if {$mode eq "model"} {
     set folder [file join $dir model]
     foreach n {14 15 16 17 18} {
         lassign [lmap key {pvt coarse mid} {dict get $settled $n $key}] pvt coarse mid
-        set fit [local_fit [file join $dir dco local$n] $pvt $coarse $mid]
+        set fit [fine_fit [file join $dir dco local$n] $global_fit [dict get $sweep scales] $pvt $coarse $mid]
         set local [law $fit [dict get $sweep scales]]
         figure fine_lsb_n${n}_mhz [expr {[dict get $local tf] * ($n * $fref) ** 2 / 1e6}]
         figure dither_weight_n${n}_lsb [expr {[dict get $local td] / [dict get $local tf]}]
@@ -913,6 +964,7 @@ if {$mode eq "step"} {
     dict set settings ref_step $step_size
     dict set settings ref_step_edge [expr {$step_lead + 1}]
 }
+host_yardstick [file join $dir yardstick]
 set loop [run_transistors [file join $dir transistors] $settings $start $local]
 set simulated [dict get $settings tstop]
 figure transistor_cpu_s [dict get $loop cpu_s]
@@ -967,8 +1019,7 @@ if {$mode eq "step"} {
         lappend lines [format "%d %.4f %.4f" $index [expr {$error * 1e12}] [expr {$model_error * 1e12}]]
     }
     write_text [file join $dir step_response.txt] "[join $lines \n]\n"
-    set transistor_cpu [expr {[dict get $calibration cpu_s] + [dict get $loop cpu_s]}]
-    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + $transistor_cpu) / 60.0}]
+    cpu_figures [expr {[dict get $calibration cpu_s] + [dict get $loop cpu_s]}]
     exit 0
 }
 
@@ -1042,5 +1093,4 @@ foreach error $errors model_error $model_errors margin $margins decision $decisi
         [expr {$margin * 1e12}] $decision]
 }
 write_text [file join $dir lock_transient.txt] "[join $lines \n]\n"
-set transistor_cpu [expr {[dict get $calibration cpu_s] + [dict get $loop cpu_s]}]
-figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + $transistor_cpu) / 60.0}]
+cpu_figures [expr {[dict get $calibration cpu_s] + [dict get $loop cpu_s]}]

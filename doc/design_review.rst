@@ -249,7 +249,8 @@ measurement code; no circuit was simulated for it.
      - The code registers held their outputs dynamically for up to 5.7 ns, with 71 mV of droop after 4 ns at
        slow; a flipped coarse bit moves the DCO by a band.
      - major
-     - Static flops (``cells/code_dff.sch``) with a clock-gated keeper fed from its own inverter.
+     - Static flops (``cells/code_dff.sch``) with a clock-gated keeper fed from its own inverter; the PVT and
+       band bits, which change only during the searches, in static latches (``cells/code_latch.sch``).
      - ``code_reg`` bench at 6 and 2 ns spacing with the DCO's cells as loads at every corner, and once at
        fast-hot outside CI: at most 8.8 mV of droop after 6 ns (``doc/code_reg.md``). ``make crossings`` runs
        it again at slow-cold, fast-hot at low supply and with the capacitors 10% against the process
@@ -646,11 +647,12 @@ second reader then checked the revised budgets against the specification and the
      - major
      - The layout fault is a slip in the flow's last stage, checked again on a copy of the routed database; the
        model-row fault fails lock at the first run from reset, where the ``model`` bench stops.
-     - The model-row fault is built: the weight-16 DCO legs at twice their size
-       (``tests/faults/dco_pvt2_leg_double.patch``). On a patched copy the ``model`` bench found no lock from reset
-       at N = 14 at slow and at N = 18 at tt and stopped there, after 8.9 and 14.9 CPU minutes, while at fast it
-       locked at every N and ran the whole bench in 26.7 (commit 3fbeddd). The flow and its layout fault are not
-       committed yet, and ``ci_time`` on ``signoff/pending`` counts them as still to come.
+     - The model-row fault is the fine unit's capacitor drawn as an nfet (``tests/faults/fine_unit_nfet_cap.patch``),
+       which turns the fine gain's sign. The ``model`` bench runs the sequencer from reset at N = 16 on the DCO law
+       before any transistor run, and on a patched copy it found no lock there and stopped at tt, slow and fast
+       after 5.3, 5.2 and 5.8 CPU minutes, under the load of other runs. The layout fault, the SDC without
+       ``upd_clk``, is found by the flow bench's check of the SDC after synthesis, in 0.6 CPU minutes. The CPU
+       table of ``make check`` prints each fault's rerun against 10 CPU minutes at the reference rate.
    * - G4
      - A floor given as the spur understates a hidden line by up to 10 dB, and a raised floor would hide one.
      - major

@@ -183,10 +183,12 @@ proc ::model::divider_table {n} {
 # Start file of the logic: a settled state to continue from, or a start from reset
 proc ::model::preset_text {params} {
     dict with params {}
-    if {$midstep eq "auto"} { set midstep [expr {round(8.0 * $tm / $tf)}] }
     if {$start eq "reset"} {
-        set lines [list "mode reset" "ndiv $n" "rss_en $rss_en" "midstep $midstep"]
+        # MIDSTEP keeps its reset value from reset, as the product does, unless the run names one
+        set lines [list "mode reset" "ndiv $n" "rss_en $rss_en"]
+        if {$midstep ne "auto"} { lappend lines "midstep $midstep" }
     } else {
+        if {$midstep eq "auto"} { set midstep [expr {round(8.0 * $tm / $tf)}] }
         set lines [list "mode state" "ndiv $n" "rss_en $rss_en" "midstep $midstep"]
         foreach key {pvt coarse mid integ sd prbs kp_shift ki_shift} {
             lappend lines "$key [dict get $params $key]"

@@ -52,9 +52,20 @@ test after-lock-deck {after_lock ends the run on lock delayed by that many cycle
         [regexp {stop when|lock_late} $without]
 } -result {1 1 0}
 
-test start-file-reset {a start from reset writes only the ratio, RSS and the mid step} -body {
+test start-file-reset {a start from reset writes only the ratio and RSS, and MIDSTEP keeps its reset value} -body {
     ::model::preset_text [::model::resolve {start reset n 15 tm 1.6e-12 tf 50e-15}]
-} -result "mode reset\nndiv 15\nrss_en 1\nmidstep 256\n"
+} -result "mode reset\nndiv 15\nrss_en 1\n"
+
+test start-file-reset-midstep {a start from reset writes the mid step that the run names} -body {
+    ::model::preset_text [::model::resolve {start reset n 15 tm 1.6e-12 tf 50e-15 midstep 258}]
+} -result "mode reset\nndiv 15\nrss_en 1\nmidstep 258\n"
+
+test start-file-state {a start from a state writes the law's mid step, eight times tm over tf} -body {
+    set text [::model::preset_text [::model::resolve {start state n 15 tm 1.6e-12 tf 50e-15 pvt 3 coarse 8 mid 4
+        integ 2048 sd 0 prbs 1}]]
+    regexp -line {^midstep (\d+)$} $text -> midstep
+    set midstep
+} -result 256
 
 test preset-codes {the default fit reaches 4 GHz at band 8, mid 4, fine 32} -body {
     ::model::preset_codes [::model::defaults]

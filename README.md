@@ -40,8 +40,8 @@ corner.
 | ref_buf | `cells/ref_buf.sch` | 4 |
 | rss_chain | `spice/rss_chain.spice` | 114 |
 | rss_mux | `cells/rss_mux.sch` | 68 |
-| code_reg | `spice/code_reg.spice`, leaf `code_dff` | 426 |
-| sear_ctrl | `rtl/sear_ctrl.sv` and its submodules | 2,872 cells after the flow's synthesis, 400 µm² placed on a 30.3 µm square die |
+| code_reg | `spice/code_reg.spice`, leaves `code_dff` and `code_latch` | 370 |
+| sear_ctrl | `rtl/sear_ctrl.sv` and its submodules | 2,872 cells after the flow's synthesis, 399 µm² placed on a 30.3 µm square die |
 
 The whole analog core is `spice/sear_analog.spice`. The design of each block is in `doc/`, and the design review
 with its cases is in `doc/design_review.rst`.
@@ -112,7 +112,7 @@ of latency leave little phase margin; no fine LSB brings the peak under about 7 
 Every model run takes what the bench measured on transistors at its corner in the same run: the DCO law, the
 detector's offset, and the delays of `fb`, the registers' clock and the code lines from a run of the whole core
 holding one code (`doc/model.md`). The transistor loop runs with paced time steps around the reference edges and
-a 2 ps step (`doc/notes/loop-time-step.md`), from the model's settled state at the law matched to the period and
+a 2.5 ps step (`doc/notes/loop-time-step.md`, `doc/notes/loop-step-size.md`), from the model's settled state at the law matched to the period and
 the fine gain in place, so both runs start with the same integrator. It holds lock at tt, slow and fast, with 1.13,
 1.07 and 2.08 ps of TIE and static phase errors of 0.17, 0.82 and 0.05 ps, most of them the detector's offset
 (`doc/loop.md`). After a 20 ps reference step the transistor loop follows the model within 1.24%, 0.76% and 2.77%
@@ -141,9 +141,10 @@ The logic goes through the kit's stock OpenROAD flow by `scripts/flow.tcl`: 2,87
 routed with no violation, with 104 ps of setup slack at the slow library and 16 ps of hold slack at the fast one,
 each loaded alone with a 5% derate, and 0.83 mW at the typical library in lock, so SEAR takes 2.13 mW in all
 (`doc/logic.md`, "Layout"; `doc/plots/sear_ctrl_routed.png`). The four planted faults are each caught: the
-sigma-delta without its reset (`logic_reset`), the divider's modulus gate miswired (`divider_ratios`), the DCO's
-weight-16 legs at twice their size, which leaves the model's calibration without lock at tt and slow
-(`lock_time`), and the SDC without `upd_clk`, which withholds the flow's slack rows (`logic_setup_slack`).
+sigma-delta without its reset (`logic_reset`), the divider's modulus gate miswired (`divider_ratios`), the fine
+unit's capacitor drawn as an nfet, which turns the fine gain's sign so that the model bench's first run from reset
+finds no lock at any corner (`lock_time`), and the SDC without `upd_clk`, which the flow bench finds unclocked
+before placement and so withholds its slack rows (`logic_setup_slack`).
 
 With every wire load doubled, which stands in for layout, every row met at `wire_scale` = 1 is still met, the range
 and overlap rows included (`doc/wire-doubling.md`, a `signoff run -D wire_scale=2` of 289f2a7 against the CI run

@@ -12,31 +12,38 @@ Sweeps of the transistor DCO with its eight buffers (`::dco::measure`) give the 
    (`::dco::pvt_scale`) and its coarse range.
 2. At the setting that puts 4 GHz nearest the middle of its coarse range, nine codes over the whole range give
    the band law (t0, tc, tm, tf, td) that the searches see. Only the model bench needs it.
-3. Around the code where the loop settles, six codes give the local law that sets the loop's gain. Every window
-   waits 0.45 ns, because the fine units' control nodes settle through their transmission gates, and the
-   dither point follows the code it differs from by the dither alone.
+3. Around the code where the loop settles, the local law sets the loop's gain. The `loop` and `step` benches
+   measure six codes there (fine 16, 32 and 48, the dither, the next mid code and the next band). The `model`
+   bench measures the four that the loop in use needs at each N (fine 16, 32 and 48 and the dither) and takes the
+   band and mid steps from the band law of item 2, scaled to the setting, because the loop in use holds its band
+   and seldom hands over a mid step (`fine_fit`). Every window waits 0.45 ns, because the fine units' control
+   nodes settle through their transmission gates, and the dither point follows the code it differs from by the
+   dither alone.
 
-The model writes MIDSTEP as 8 tm/tf from the law it runs, so its tracking handover uses the corner's mid step.
+A model run that starts from a settled state writes MIDSTEP as 8 tm/tf from the law it runs, so its tracking
+handover uses the corner's mid step. A run from reset leaves MIDSTEP at its reset value of 260, as the product
+does.
 
 ## Detector offset at the corner
 
-Beside the DCO sweeps every bench runs the `bbpd` bench's offset bisection on the transistor detector (`tclsh
-benches/bbpd.tcl --offset-only 1`, `doc/bbpd.md`) in a folder `bbpd` of its own. Every model run of the bench
-takes the offset as `bbpd_offset`, and the bench prints it as `bbpd_offset_ps` with `fb_skew_ps`. The run costs
-1.1 to 1.4 CPU minutes (`bbpd_offset_cpu_min`), which `bench_cpu_min` includes, and it ends with the first DCO
-sweep, so it adds no wall time.
+Every bench runs the `bbpd` bench's offset bisection on the transistor detector (`tclsh benches/bbpd.tcl
+--offset-only 1`, `doc/bbpd.md`) in a folder `bbpd` of its own, the `loop` and `step` benches beside the DCO
+sweeps and the `model` bench beside the core in place. Every later model run of the bench takes the offset as
+`bbpd_offset`, and the bench prints it as `bbpd_offset_ps` with `fb_skew_ps`. The run costs 1.1 to 1.4 CPU minutes
+(`bbpd_offset_cpu_min`), which `bench_cpu_min` includes, and it adds no wall time.
 
 ## The core in place: period, fine gain and block delays
 
 Every bench runs the whole analog core with the logic holding one code, the loop open (`calibrate`). The model
-bench holds the law's code for N = 16, the `loop` and `step` benches the code of the model's settled state. The
+bench holds the code where its first run from reset settled at N = 16, the `loop` and `step` benches the code of
+the model's settled state. The
 run in the `loop` and `step` benches ends half a reference cycle and 0.45 ns after the latest time at which the
 registers' clock of the reference edge at 5.6 ns can come for the RSS copy that the held PRBS state selects, which is
 10.65 ns at N = 16 for copy 7. The `model` bench needs the block delays and the ring's phase steps, so its run holds
 three register clocks at a 1 ps step throughout, 11.35 ns for copy 1:
 
 - The mean period over exactly one reference cycle from 1.5 ns, when the ring has settled from its start at
-  0.2 ns. The deck steps by 1 ps around both reference edges and by 2 ps elsewhere, and every change of step
+  0.2 ns. The deck steps by 1 ps around both reference edges and by 2.5 ps elsewhere, and every change of step
   moves the ring's phase by about 0.2 ps, so a window cut elsewhere is biased; over two cycles the mean moved by
   0.3 and 0.7 fs at tt. With a 1 ps step throughout the same run shows no such move (periods within 3 fs).
 - At 4.5 ns, after the code registers' clock of the reference edge at 1.6 ns and before that of the edge at
@@ -72,8 +79,12 @@ three register clocks at a 1 ps step throughout, 11.35 ns for copy 1:
 
 ## Model bench
 
-The model runs from reset through the real sequencer at N = 14 to 18, with the DCO started at two phases of its
-period, and prints the time at which `lock` first rises in each run and their worst as `lock_time_us`. The ring's
+The model first runs from reset through the real sequencer at N = 16 on the band law alone, with the model's own
+detector and block delays, and the core in place then holds the code where it settled. A law that the sequencer
+can't calibrate and lock stops the bench there, before any transistor run, with `lock_time_us` unprinted. With the
+block figures of the core in place, the model then runs from reset at N = 14 to 18, with the DCO started at two
+phases of its period, and prints the time at which `lock` first rises in each run and their worst as
+`lock_time_us`. The first run that does not lock stops the bench in the same way. The ring's
 random noise is then measured on the transistor DCO at the code where N = 16 settled, and the model's DCO carries
 that white period jitter at every N.
 

@@ -226,7 +226,8 @@ wrapper turns into register writes (`doc/logic.md`), and twelve `clk_ref` boot p
 the reset and carry the writes before the first reference edge at `t_first` (1 ns). One `upd_clk` pulse then
 fills the output bank.
 
-A run from reset (`start reset`) writes only NDIV, RSS on and MIDSTEP, and the sequencer takes the loop from
+A run from reset (`start reset`) writes only NDIV and RSS on, and leaves MIDSTEP at its reset value unless the run
+names one, and the sequencer takes the loop from
 `dco_en` through the PVT, band and mid searches, the divider restart and acquisition into tracking. The DCO
 starts held and runs from the logic's `dco_en` at the phase `dco_phase`. These runs give the lock time and the
 code at which each N settles.
@@ -252,7 +253,7 @@ OSDI models and the Icarus image under build/model when a source is newer.
 | `t0 tc tm tf td` | 161.2, 10, 1.8, 0.05, 0.05 ps | DCO period fit (T = 250 ps at band 8, mid 4, fine 32, a fine LSB of 0.8 MHz) |
 | `scales` | eight ones | period scale of each PVT setting against the setting of the fit |
 | `start`, `dco_phase` | state, 0 | settled start or start from reset, and the DCO's phase at `dco_en` from reset |
-| `midstep` | auto | MIDSTEP written to the logic, 8 tm/tf unless given |
+| `midstep` | auto | MIDSTEP written to the logic: 8 tm/tf from a settled state, the reset value from reset, unless given |
 | `n`, `fref` | 16, 250 MHz | divide ratio and reference |
 | `t_div t_cq t_mux t_reg t_decide t_early t_pre t_logic` | 60, 20, 30, 25, 40, 30, 30, 50 ps | block delays; the benches give `t_div`, `t_mux` and `t_reg` from the core in place (below) |
 | `bbpd_offset` | 0 | fb less reference error at the detector at which its decisions balance (s) |
@@ -308,7 +309,7 @@ decision grows as sqrt(2/pi)/sigma per second of error near zero, and the loop l
     L(z) = Kbb g (Kp + Ki / (1 - z^-1)) z^-3 / (1 - z^-1),   H = L / (1 + L),   z = exp(j 2 pi f / fref)
 
 with Kbb = sqrt(2/pi)/sigma, g = N tf the time that one fine LSB held for a reference cycle moves `fb`, tf the
-fine gain fitted on transistors at that N and corner (`local_fit`, codes 16, 32 and 48 around where the sequencer
+fine gain fitted on transistors at that N and corner (`fine_fit`, codes 16, 32 and 48 around where the sequencer
 settled), the final gains Kp = 1/8 and Ki = 1/64 LSB, and three reference cycles from a decision to the `fb` error
 it moves (`::model::linear_loop`). `bandwidth_mhz` is the highest frequency where |H| falls through 1/sqrt(2), found
 by a scan of 100 points a decade from 10 kHz to fref/2 and bisection, and `peaking_db` the largest |H|.
@@ -405,8 +406,8 @@ in place"), and every model run of the bench takes what it measures:
 | `bbpd_offset` | the `bbpd` bench's bisection (`bbpd_offset_ps`) | -0.077 | -0.916 | +0.167 |
 
 Delays in ps, `loop` bench, clean-clone CI run of commit 6e5112c (those of 06d6354 within 0.1 ps); the gain in place is within 0.3% of the local
-law's LSB at every corner (`fine_gain_in_place_ratio`). The `model` bench holds the law's code for N = 16, not the settled
-one, and reads `rm_clk` 5 to 8 ps later; what moves it was not measured. The core's divider runs on ph1
+law's LSB at every corner (`fine_gain_in_place_ratio`). The `model` bench holds another code, where its first run from reset settled at
+N = 16, and read `rm_clk` 5 to 8 ps later when it held the law's code for N = 16; what moves it was not measured. The core's divider runs on ph1
 through a lighter buffer than the output's, so its `fb` comes 9 ps after the ideal ph1 at tt; the model clocks its
 divider on ph0 and puts the whole delay from the output in `t_div`, which gives the same `fb` against the output
 edges. The divider's duty at each N is the model's table (half the count high), not a measured figure. Nothing

@@ -66,10 +66,10 @@ The copies see equal loads inside the mux for k = 1 to 7. `c0` also clocks the d
 
 ## Code registers and prescaler
 
-`code_reg` holds 26 `code_dff` flops on `rm_clk` in the bit order of the interface (pvt 0 to 2, coarse 3 to 6,
-mid 7 to 9, row 10 to 17, col 18 to 24, dither 25). `rm_clk` enters a 6-fin inverter that drives four 10/8-fin
-inverters, each clocking six or seven flops. The block has 426 devices. Its storage, start state, bench and
-figures are in `doc/code_reg.md`.
+`code_reg` holds the 26 code bits on `rm_clk` in the bit order of the interface (pvt 0 to 2, coarse 3 to 6,
+mid 7 to 9, row 10 to 17, col 18 to 24, dither 25): the PVT and band bits in `code_latch` latches, which change
+only during the searches, and the rest in `code_dff` flops. The block has 370 devices. Its clock tree, storage,
+start state, bench and figures are in `doc/code_reg.md`.
 
 `prescale` is a two-flop Johnson counter on a 2/6-fin clock buffer, giving `clk_cnt` at a quarter of `clk` with
 50% duty. It has 26 devices. The PVT and band searches count `clk_cnt` while the DCO runs well above 4.5 GHz,
@@ -137,7 +137,7 @@ frequency needs, which takes 20 to 78% off each.
 | Deck | Devices | CPU per simulated ns |
 |---|---|---|
 | `rss.sp` | about 300 | 9.3 s at tt (709 s for 76 ns), 10.6 s at slow (804 s) |
-| `code_reg.sp` | 845, 426 of them the register | about 21 s at fast and fast-hot (383 s and 374 s for 18 ns) |
+| `code_reg.sp` | 845 before the latches, 426 of them the register (370 now) | about 21 s at fast and fast-hot (383 s and 374 s for 18 ns) |
 | `prescale.sp` | about 250, seven prescalers | about 5 s at tt (38 s for 7.1 ns) |
 | `tspc_window.sp` | about 70, 48 short runs | 104 s in all at tt, 121 s at slow |
 

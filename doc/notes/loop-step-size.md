@@ -9,6 +9,22 @@ LSB), where the 4 ps run measured 250.3 ps (-7.09 LSB), so the longer step lengt
 by 0.02 ps on average and by at most 0.87 ps in one cycle (cycle 11, where the two runs took different decisions
 and moved apart by one limit-cycle step). The point-by-point bound of 0.5 ps was therefore missed.
 
-CI now runs the `loop` and `step` benches at 2 ps at every corner. The calibration's correction is then a
+CI then ran the `loop` and `step` benches at 2 ps at every corner. The calibration's correction is then a
 fraction of an LSB, so an error in the fitted LSB no longer leaves a frequency offset of the same order
 (`doc/notes/loop-slow-drift.md`).
+
+The transistor runs cost their time points, so 2.5 ps was tried against 2 ps, both at tt on commit 26cb008 with
+`SEAR_MAXSTEP`. Every figure moved by under a tenth of its limit, and the transistor runs took 7 and 11% less CPU
+time (the two ran side by side under the same load):
+
+| Figure at tt | 2 ps | 2.5 ps |
+|---|---|---|
+| `loop` `locked` | 1 | 1 |
+| `loop` `tie_pp_ps` | 1.132 | 1.086 |
+| `loop` `static_phase_error_ps` | 0.169 | 0.207 |
+| `loop` `power_mw` | 1.301 | 1.300 |
+| `loop` `calibration_correction_lsb` | -0.45 | +0.78 |
+| `step` `step_error_pct` | 1.24 | 1.59 |
+| `loop` and `step` `transistor_cpu_s` | 3187 and 3875 | 2969 and 3459 |
+
+CI runs them at 2.5 ps.
