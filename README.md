@@ -164,6 +164,12 @@ end with a line `N passed, N failed`:
 
     make check
 
+Before the open list they print the CPU table: each run's and each fault's rerun CPU minutes, the same on the
+slower reference host, where the whole transistor deck of commit 26cb008 runs at 1.4 ns a CPU minute, against its
+budget, and the whole check's wall time there against 100 minutes (`doc/notes/ci-time.md`). The host is measured
+by a fixed deck of kit inverters that the `loop` and `step` benches run beside their own (`scripts/yardstick.tcl`),
+so that a cheaper transistor deck shows as cheaper.
+
 `.ci/run` installs what the checks use and runs `make check`.
 
 Every row again with all wire loads doubled, which stands in for layout, compared with the last whole sign-off at
