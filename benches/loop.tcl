@@ -624,10 +624,10 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_COR
 }
 
 # Maximum time step outside the paced windows. With 4 ps the transistor error at tt moved by up to 0.87 ps
-# in a cycle against 2 ps, the period in place ran 0.12% long, and fast runs stopped at 23 and 26 ns; 2.5 ps
-# moved the loop's and the step's figures at tt by under a tenth of their limits (doc/notes/loop-step-size.md).
+# in a cycle against 2 ps, the period in place ran 0.12% long, and fast runs stopped at 23 and 26 ns; with
+# 2.5 ps the calibration in place stopped on a time step too small at fast and slow (doc/notes/loop-step-size.md).
 # SEAR_MAXSTEP sets another step for runs outside CI.
-set maxstep 2.5p
+set maxstep 2p
 if {[info exists env(SEAR_MAXSTEP)]} { set maxstep $env(SEAR_MAXSTEP) }
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set started [clock milliseconds]

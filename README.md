@@ -112,7 +112,7 @@ of latency leave little phase margin; no fine LSB brings the peak under about 7 
 Every model run takes what the bench measured on transistors at its corner in the same run: the DCO law, the
 detector's offset, and the delays of `fb`, the registers' clock and the code lines from a run of the whole core
 holding one code (`doc/model.md`). The transistor loop runs with paced time steps around the reference edges and
-a 2.5 ps step (`doc/notes/loop-time-step.md`, `doc/notes/loop-step-size.md`), from the model's settled state at the law matched to the period and
+a 2 ps step (`doc/notes/loop-time-step.md`, `doc/notes/loop-step-size.md`), from the model's settled state at the law matched to the period and
 the fine gain in place, so both runs start with the same integrator. It holds lock at tt, slow and fast, with 1.13,
 1.07 and 2.08 ps of TIE and static phase errors of 0.17, 0.82 and 0.05 ps, most of them the detector's offset
 (`doc/loop.md`). After a 20 ps reference step the transistor loop follows the model within 1.24%, 0.76% and 2.77%

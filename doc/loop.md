@@ -43,7 +43,7 @@ registers' clock of the reference edge at 5.6 ns can come for the RSS copy that 
 three register clocks at a 1 ps step throughout, 11.35 ns for copy 1:
 
 - The mean period over exactly one reference cycle from 1.5 ns, when the ring has settled from its start at
-  0.2 ns. The deck steps by 1 ps around both reference edges and by 2.5 ps elsewhere, and every change of step
+  0.2 ns. The deck steps by 1 ps around both reference edges and by 2 ps elsewhere, and every change of step
   moves the ring's phase by about 0.2 ps, so a window cut elsewhere is biased; over two cycles the mean moved by
   0.3 and 0.7 fs at tt. With a 1 ps step throughout the same run shows no such move (periods within 3 fs).
 - At 4.5 ns, after the code registers' clock of the reference edge at 1.6 ns and before that of the edge at

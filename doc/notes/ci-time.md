@@ -60,6 +60,15 @@ the worst `dco` and `flow` runs read 12.2 and 27.7 CPU minutes at 1.4.
   lock times and settled codes at tt as before.
 - Every run has a job of its own and all start at once, `step` at nice -15, `loop` -10 and `model` -5, with the
   short benches after them, so each `step` run keeps a core (commit 14b78f8).
+- The PVT and band bits of the code register are static latches (`code_latch`, 8 devices against 16), since they
+  change only during the searches: 56 devices fewer in every transistor run, 1,411 in the core.
+- The `model` bench runs the sequencer from reset at N = 16 on the DCO law before its transistor run, so that a law
+  that can't lock stops it after the sweeps, and measures the detector's offset beside the core in place; its fine
+  gains at each N come from four codes, not six.
+- The `dco` bench sizes its windows from the corner's own ranges at tt and fast and settles for as long as each
+  change of code needs, 15, 7 and 20% less simulated time at tt, slow and fast.
+- The `flow` bench checks the SDC after synthesis and stops there when a register is unclocked, and pads every
+  cell by one site, which cut pin access from 3.6 to 1.0 CPU minutes (`doc/logic.md`, "Layout").
 
 ## Current budget
 

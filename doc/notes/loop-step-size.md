@@ -27,4 +27,8 @@ time (the two ran side by side under the same load):
 | `step` `step_error_pct` | 1.24 | 1.59 |
 | `loop` and `step` `transistor_cpu_s` | 3187 and 3875 | 2969 and 3459 |
 
-CI runs them at 2.5 ps.
+In the clean-clone CI run of a6ea2fe, with the code register's latches in the deck, the calibration in place
+at 2.5 ps stopped on a time step too small in the `loop` and `step` benches at fast, 0.37 ns into the run as the
+ring started (node `en_drive`), and at slow at its stop time (node `vflip_row4#branch`). The same decks at 2 ps
+ran through. The margin to the integrator's step control is thin at 2.5 ps and moves with the deck, so CI stays at
+2 ps.
