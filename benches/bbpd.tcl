@@ -198,14 +198,19 @@ set simulated_ns 0.0
 proc run_deck {name stop} {
     global work cpu_seconds simulated_ns
     file delete -force [file join $work $name.txt]
-    set started [clock milliseconds]
-    set status [catch {exec sh -c "cd [list $work] && ngspice -b $name.sp > $name.log 2>&1"} message]
-    set cpu_seconds [expr {$cpu_seconds + ([clock milliseconds] - $started) / 1000.0}]
+    # CPU time from the shell's times builtin, its children's user and system
+    set status [catch {exec bash -c "cd [list $work] && ngspice -b $name.sp > $name.log 2>&1; echo status=\$?; times"} message]
     set log [file join $work $name.log]
+    if {$status || ![regexp {status=(\d+)} $message -> code] || $code != 0} {
+        error "ngspice failed on $name: $message (see $log)"
+    }
+    if {![regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s\s*$} $message -> um us sm ss]} {
+        error "no CPU time for $name in '$message'"
+    }
+    set cpu_seconds [expr {$cpu_seconds + 60 * $um + $us + 60 * $sm + $ss}]
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {$status} { error "ngspice failed on $name: $message (see $log)" }
     if {[regexp -nocase {timestep too small|aborted|singular matrix|error on line|could not find} $text line]} {
         error "ngspice run $name: $line (see $log)"
     }
@@ -344,3 +349,4 @@ puts [format "flop_delay_ps = %.2f" [expr {[dict get $verdict worst_flop_delay] 
 puts [format "read_slack_ns = %.3f" [expr {[dict get $verdict worst_slack] * 1e9}]]
 puts [format "fb_skew_ps = %.2f" [expr {[dict get [lindex $cycles 1] fb_skew] * 1e12}]]
 puts [format "rate_ns_per_cpu_min = %.2f" [expr {$simulated_ns / ($cpu_seconds / 60.0)}]]
+puts [format "bench_cpu_min = %.3f" [expr {$cpu_seconds / 60.0}]]

@@ -27,16 +27,35 @@ if {[info exists env(SIGNOFF_DIR)]} {
 }
 file mkdir $work
 
+# Runs a command under /usr/bin/time and adds its CPU seconds, its children's included, to cpu_seconds
+set cpu_seconds 0.0
+proc timed {args} {
+    global work cpu_seconds
+    set times [file join $work cpu.txt]
+    file delete -force $times
+    set status [catch {exec /usr/bin/time -f {%U %S} -o $times {*}$args 2>@1} log]
+    if {![file readable $times]} { return -code error "no CPU time for [lindex $args 0]: $log" }
+    set handle [open $times]
+    set used [lindex [split [string trim [read $handle]] \n] end]
+    close $handle
+    if {[llength $used] != 2 || ![string is double -strict [lindex $used 0]] || ![string is double -strict [lindex $used 1]]} {
+        return -code error "no CPU time for [lindex $args 0]: $used"
+    }
+    set cpu_seconds [expr {$cpu_seconds + [lindex $used 0] + [lindex $used 1]}]
+    if {$status} { return -code error $log }
+    return $log
+}
+
 # build and run
 set image [file join $work reset_tb.vvp]
 set status [catch {
-    exec iverilog -g2012 -o $image -s reset_tb [file join $root benches logic reset_tb.sv] {*}$sources 2>@1
+    timed iverilog -g2012 -o $image -s reset_tb [file join $root benches logic reset_tb.sv] {*}$sources
 } log]
 if {$status} {
     puts stderr "iverilog failed:\n$log"
     exit 1
 }
-set status [catch {exec vvp -n $image 2>@1} log]
+set status [catch {timed vvp -n $image} log]
 set handle [open [file join $work reset_tb.log] w]
 puts $handle $log
 close $handle
@@ -72,8 +91,8 @@ set objects [file join $work logic_obj]
 file delete -force $objects
 set started [clock milliseconds]
 set status [catch {
-    exec verilator --cc --exe --build -j 2 --top-module sear_ctrl -Wno-fatal --Mdir $objects -o logic_bench \
-        -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" {*}$sources [file join $root benches logic logic_bench.cpp] 2>@1
+    timed verilator --cc --exe --build -j 2 --top-module sear_ctrl -Wno-fatal --Mdir $objects -o logic_bench \
+        -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" {*}$sources [file join $root benches logic logic_bench.cpp]
 } log]
 set handle [open [file join $work logic_build.log] w]
 puts $handle $log
@@ -82,8 +101,9 @@ set binary [file join $objects logic_bench]
 if {$status || ![file executable $binary]} { give_up "Verilator build failed:\n[string range $log end-3000 end]" }
 set built [expr {([clock milliseconds] - $started) / 1000.0}]
 
-# The watchdog only guards against a hung run; the bench itself stops every run by simulated time.
-set status [catch {exec timeout 1800 $binary {*}$cases 2>@1} log]
+# The watchdog only guards against a hung run; the bench itself stops every run by simulated time. It limits
+# CPU time, 600 s against the 50 s a run takes, and not wall time, since the bench may wait long for a core.
+set status [catch {timed prlimit --cpu=600 $binary {*}$cases} log]
 set handle [open [file join $work logic_bench.log] w]
 puts $handle $log
 close $handle
@@ -107,3 +127,4 @@ if {![regexp -line {^cases (\d+), failed (\d+)$} $log -> count reported]
 if {$temporary} { file delete -force $work }
 puts "logic bench: $listed cases, build $built s, run $cpu s of CPU"
 puts "failures = $failed"
+puts [format "bench_cpu_min = %.3f" [expr {$cpu_seconds / 60.0}]]

@@ -3,7 +3,7 @@
 # then the transistor loop started in lock from the model's settled state
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {measure dco dco_noise bands model core jitter yardstick} {
+foreach library {measure dco dco_noise bands model core jitter} {
     source [file join $root scripts $library.tcl]
 }
 
@@ -103,19 +103,6 @@ proc progress {folder deck log stop} {
         puts stderr [format "# %s: %.2f ns simulated" $where [expr {$reached * 1e9}]]
     }
 }
-
-# The host's yardstick under the load the bench runs in, beside its own transistor rate
-proc host_yardstick {folder} {
-    file mkdir $folder
-    write_text [file join $folder .spiceinit] \
-        "set num_threads=1\nosdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]\n"
-    write_text [file join $folder yardstick.sp] \
-        [::yardstick::deck [file join $::env(PDK_ROOT) asap7 models ngspice 7nm_TT.pm]]
-    set cpu [run_ngspice $folder yardstick.sp yardstick.log]
-    set ::yardstick_cpu $cpu
-    figure yardstick_ns_per_cpu_min [::yardstick::rate [read_text [file join $folder yardstick.log]] $cpu] %.3f
-}
-set yardstick_cpu 0.0
 
 # Model runs report their progress as they finish
 proc model_run {params} {
@@ -660,7 +647,7 @@ proc cpu_figures {{transistors {}}} {
     }
     figure model_cpu_min [expr {$::model_cpu / 60.0}]
     figure dco_cpu_min [expr {$::dco::cpu_seconds / 60.0}]
-    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + $::yardstick_cpu + $transistors) / 60.0}]
+    figure bench_cpu_min [expr {($::model_cpu + $::dco::cpu_seconds + $::offset_cpu + $transistors) / 60.0}]
 }
 
 # A run from reset that does not lock stops the bench with the figures it has: the figures after it need a
@@ -964,7 +951,6 @@ if {$mode eq "step"} {
     dict set settings ref_step $step_size
     dict set settings ref_step_edge [expr {$step_lead + 1}]
 }
-host_yardstick [file join $dir yardstick]
 set loop [run_transistors [file join $dir transistors] $settings $start $local]
 set simulated [dict get $settings tstop]
 figure transistor_cpu_s [dict get $loop cpu_s]

@@ -85,7 +85,8 @@ if {!$counted} {
 puts "\nRuns of the sign-off ($jobs jobs): CPU minutes on one thread (w: wall minutes, where a bench prints no CPU\
     time), the same at $::cpu_table::reference_rate simulated ns a CPU minute of the whole transistor deck, and the\
     start and end in minutes after the first run started:"
-if {[catch {::cpu_table::report build/signoff/sear/spec build/signoff/sear/faults} table]} {
+if {[catch {::cpu_table::devices sear_analog [concat [glob spice/*.spice] [glob build/netlist/*.spice]]} devices]
+    || [catch {::cpu_table::report build/signoff/sear/spec build/signoff/sear/faults $devices} table]} {
     puts "the CPU table cannot be made: $table"
     incr failed
 } else {
@@ -103,18 +104,13 @@ if {[catch {::cpu_table::report build/signoff/sear/spec build/signoff/sear/fault
         [expr {$ci_reference > $::cpu_table::ci_budget ? ", over" : ""}]]
 
     # room at the reference rate for more devices in every transistor run
-    if {[catch {::cpu_table::devices sear_analog [concat [glob spice/*.spice] [glob build/netlist/*.spice]]} devices]} {
-        puts "the core's devices cannot be counted: $devices"
-        incr failed
-    } else {
-        set added 140
-        set more [expr {[dict get $table deck_reference] * $added / $devices}]
-        set room [expr {$::cpu_table::ci_budget - $ci_reference}]
-        puts [format "  room: %.0f minutes %s the budget at %.1f; the transistor runs took %.0f CPU minutes at %.1f\
-            on the core's %d devices, so %d more devices would add about %.0f, about %.0f wall minutes on %d cores" \
-            [expr {abs($room)}] [expr {$room < 0 ? "over" : "under"}] $rate [dict get $table deck_reference] $rate \
-            $devices $added $more [expr {$more / $cores}] $cores]
-    }
+    set added 140
+    set more [expr {[dict get $table deck_reference] * $added / $devices}]
+    set room [expr {$::cpu_table::ci_budget - $ci_reference}]
+    puts [format "  room: %.0f minutes %s the budget at %.1f; the transistor runs took %.0f CPU minutes at %.1f\
+        on the core's %d devices, so %d more devices would add about %.0f, about %.0f wall minutes on %d cores" \
+        [expr {abs($room)}] [expr {$room < 0 ? "over" : "under"}] $rate [dict get $table deck_reference] $rate \
+        $devices $added $more [expr {$more / $cores}] $cores]
 }
 
 # open items

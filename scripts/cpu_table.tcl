@@ -14,16 +14,13 @@ namespace eval ::cpu_table {
     # the whole of CI, wall minutes at the reference rate
     variable ci_budget 100
     variable blocks {divider rss bbpd code_reg prescale tspc_window}
-    # The loop and step benches print their whole transistor deck's rates, and before their transistor run the
-    # rate of the host yardstick (scripts/yardstick.tcl), a fixed deck that measures the host apart from the
-    # design, so that a cheaper deck shows as cheaper
+    # The paced transistor decks of these benches measure the host. The model bench's calibration runs at a
+    # 1 ps step throughout and the detector bench's deck is small, so their rates are left out.
     variable paced {loop step}
     variable rate_names {rate_ns_per_cpu_min calibration_rate_ns_per_cpu_min}
-    # The yardstick's rate on a host that runs the whole transistor deck of commit 26cb008 (the step bench's
-    # transistor run at tt, 2 ps, over its first 9 ns) at the reference rate. Side by side on one host, under the
-    # load of other runs, the yardstick ran at 1.06 and 1.13 times that deck's rate in two trials.
-    variable yardstick_ratio 1.09
-    variable yardstick_reference [expr {$reference_rate * $yardstick_ratio}]
+    # The reference rate is that of the whole transistor deck of commit 26cb008, 1,467 devices. A transistor run
+    # costs by the device, so a core of other size runs at the reference host at 1.4 times 1,467 over its count.
+    variable reference_devices 1467
     # files that signoff writes into a run folder before the run starts
     variable start_files {cells.spice header.spice command.log.cmd run.log.cmd}
 }
@@ -229,15 +226,6 @@ proc ::cpu_table::deck_rates {folder} {
     return $rates
 }
 
-# The yardstick's rate that a paced run printed; a run without it fails
-proc ::cpu_table::yardstick_rate {folder} {
-    set rate [printed [read_log $folder] yardstick_ns_per_cpu_min]
-    if {$rate eq ""} {
-        error "[file tail [file dirname $folder]] [file tail $folder] printed no yardstick_ns_per_cpu_min, so the host's rate is unknown"
-    }
-    return $rate
-}
-
 proc ::cpu_table::median {values} {
     set sorted [lsort -real $values]
     set count [llength $sorted]
@@ -288,11 +276,11 @@ proc ::cpu_table::fault_runs {faults_dir} {
 }
 
 # Table of a sign-off's spec folder, and of its faults' reruns when a faults folder is given. Every run
-# converts by one host rate, the median of the rates that the paced runs printed. Runs are timed from the
-# start of the first.
-proc ::cpu_table::report {spec_dir {faults_dir ""}} {
+# converts by one host factor, the median of the rates that the paced runs printed over the reference host's
+# rate for a core of the given devices. Runs are timed from the start of the first.
+proc ::cpu_table::report {spec_dir {faults_dir ""} {devices ""}} {
     variable reference_rate
-    variable yardstick_reference
+    variable reference_devices
     variable budgets
     variable total_budget
     variable fault_budget
@@ -301,20 +289,19 @@ proc ::cpu_table::report {spec_dir {faults_dir ""}} {
 
     set runs [spec_runs $spec_dir]
     if {$runs eq ""} { error "no run folders in $spec_dir" }
+    if {$devices eq ""} { set devices $reference_devices }
+    if {![string is integer -strict $devices] || $devices <= 0} { error "the core's device count is not positive: $devices" }
     set rates {}
-    set yardsticks {}
     foreach run $runs {
-        if {[dict get $run bench] ni $paced} continue
-        lappend rates {*}[deck_rates [dict get $run folder]]
-        lappend yardsticks [yardstick_rate [dict get $run folder]]
+        if {[dict get $run bench] in $paced} { lappend rates {*}[deck_rates [dict get $run folder]] }
     }
     set faulted {}
     set fault_names {}
     if {$faults_dir ne ""} { lassign [fault_runs $faults_dir] faulted fault_names }
     if {$rates eq ""} { error "no [join $paced { or }] run in $spec_dir, so the host's rate is unknown" }
-    set host_rate [median $yardsticks]
-    set deck_rate [median $rates]
-    set factor [expr {$host_rate / $yardstick_reference}]
+    set host_rate [median $rates]
+    set host_reference [expr {$reference_rate * $reference_devices / double($devices)}]
+    set factor [expr {$host_rate / $host_reference}]
 
     set first [tcl::mathfunc::min {*}[lmap run [concat $runs $faulted] {dict get $run start}]]
     set last [tcl::mathfunc::max {*}[lmap run $runs {dict get $run end}]]
@@ -381,10 +368,9 @@ proc ::cpu_table::report {spec_dir {faults_dir ""}} {
     }
 
     set span [expr {($last - $first) / 60.0}]
-    lappend lines [format "  host: the yardstick ran at %.2f ns a CPU minute (median of the loop and step runs'), %.2f\
-        times its %.2f on the reference host; the whole transistor deck ran at %.2f here (median of their rates),\
-        so at %.2f on the reference host, where the deck of 26cb008 ran at %.1f" $host_rate $factor \
-        $yardstick_reference $deck_rate [expr {$deck_rate / $factor}] $reference_rate]
+    lappend lines [format "  host: the whole transistor deck of %d devices ran at %.2f ns a CPU minute (median of the loop\
+        and step runs' rates), %.2f times the %.2f it runs at on the reference host, where the %d devices of\
+        26cb008 ran at %.1f" $devices $host_rate $factor $host_reference $reference_devices $reference_rate]
     lappend lines [format "  all runs: %.0f CPU minutes, %.0f at %.1f ns a CPU minute (budget %d%s); longest run %s, %.1f" \
         $total $total_reference $reference_rate $total_budget [expr {$total_reference > $total_budget ? ", over" : ""}] \
         [lindex $longest 1] [lindex $longest 0]]
@@ -395,7 +381,7 @@ proc ::cpu_table::report {spec_dir {faults_dir ""}} {
         lappend lines [format "  faults: %.0f CPU minutes, %.0f at %.1f; %.1f wall minutes after the runs, about %.0f at %.1f" \
             $fault_total $fault_reference $reference_rate $fault_span [expr {$fault_span * $factor}] $reference_rate]
     }
-    return [dict create lines $lines host_rate $host_rate deck_rate $deck_rate factor $factor total $total total_reference $total_reference \
+    return [dict create lines $lines host_rate $host_rate host_reference $host_reference factor $factor total $total total_reference $total_reference \
         longest $longest span $span ended_last $ended_last runs $runs first $first faults $faulted \
         fault_total $fault_total fault_reference $fault_reference fault_span $fault_span deck_reference $deck_reference]
 }

@@ -5,8 +5,6 @@ testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts cpu_table.tcl]
-# the cases' yardstick rates are written against a reference of 2 ns a CPU minute
-set ::cpu_table::yardstick_reference 2.0
 set cases [file join $root tests cases cpu]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] cpu_table_test_[pid]]
 
@@ -38,16 +36,20 @@ set run_times {
 }
 proc line_of {table pattern} { lsearch -inline [dict get $table lines] $pattern }
 
-test host-rate-paced {the host's rate is the yardstick's, from the loop and step runs alone, not the model's or the detector's} -body {
-    set table [::cpu_table::report [timed run $run_times]]
-    list [near [dict get $table host_rate] 5.0 1e-9] [near [dict get $table deck_rate] 3.5 1e-9] \
-        [string match "*yardstick ran at 5.00 ns a CPU minute*2.50 times its 2.00*deck ran at 3.50 here*so at 1.40 on the\
-            reference host*" [line_of $table "  host:*"]]
+test host-rate-paced {one host rate from the loop and step runs alone, not the model's or the detector's} -body {
+    near [dict get [::cpu_table::report [timed run $run_times]] host_rate] 3.5 1e-9
+} -result ok
+
+test host-devices {a core of twice the reference's devices runs at half the reference rate on the reference host} -body {
+    set table [::cpu_table::report [timed run $run_times] "" 2934]
+    list [near [dict get $table host_reference] 0.7 1e-9] [near [dict get $table factor] 5.0 1e-9] \
+        [string match "*deck of 2934 devices ran at 3.50 ns a CPU minute*5.00 times the 0.70*1467 devices*" \
+            [line_of $table "  host:*"]]
 } -result {ok ok 1}
 
-test no-yardstick {a paced run that printed no yardstick rate fails} -body {
-    ::cpu_table::report [timed noyard {{loop tt} 0 30}]
-} -returnCodes error -match glob -result {loop tt printed no yardstick_ns_per_cpu_min*}
+test host-devices-garbled {a device count that is not a positive whole number fails} -body {
+    list [catch {::cpu_table::report [timed run $run_times] "" 0}] [catch {::cpu_table::report [timed run $run_times] "" x}]
+} -result {1 1}
 
 test known-answer {every run converts by the one host factor, 3.5 / 1.4} -body {
     set table [::cpu_table::report [timed run $run_times]]

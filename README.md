@@ -167,8 +167,8 @@ end with a line `N passed, N failed`:
 Before the open list they print the CPU table: each run's and each fault's rerun CPU minutes, the same on the
 slower reference host, where the whole transistor deck of commit 26cb008 runs at 1.4 ns a CPU minute, against its
 budget, and the whole check's wall time there against 100 minutes (`doc/notes/ci-time.md`). The host is measured
-by a fixed deck of kit inverters that the `loop` and `step` benches run beside their own (`scripts/yardstick.tcl`),
-so that a cheaper transistor deck shows as cheaper.
+by the rate of the `loop` and `step` benches' transistor decks, scaled by the core's device count, since a
+transistor run costs by the device.
 
 `.ci/run` installs what the checks use and runs `make check`.
 

@@ -4,14 +4,15 @@ CI runs on whichever host it gets, so its time is budgeted at the slower host's 
 whole transistor deck a CPU minute. CI must take under 100 minutes there, against the limit of 120. The budgets of
 a run at 1.4 are step 88, loop 75, model 40, dco 8, flow 20 and phases 15 CPU minutes, the block decks together 15
 and the logic 5, with 720 for all runs, and each planted fault's rerun must stay under 10 CPU minutes a corner. The
-CPU table (`scripts/cpu_table.tcl`) converts every run by one host factor. Through 26cb008 that factor was the
-median of the deck rates that the `loop` and `step` benches print (`rate_ns_per_cpu_min`,
-`calibration_rate_ns_per_cpu_min`) divided by 1.4, so a cheaper deck raised the factor and showed no gain. The
-benches now run a fixed yardstick deck of kit inverters before their transistor run (`scripts/yardstick.tcl`), and
-the factor is the median yardstick rate over the yardstick's rate on the reference host, 1.09 times 1.4 ns a CPU
-minute: side by side on one host under load, the yardstick ran at 1.06 and 1.13 times the rate of the deck of
-26cb008 (its `step` run at tt, 2 ps, over the first 9 ns). The block decks print their own CPU minutes through
-`scripts/deck_cpu.sh`; before that the table counted their wall minutes, most of it waiting for a core.
+CPU table (`scripts/cpu_table.tcl`) converts every run by one host factor, the median of the deck rates that the
+`loop` and `step` benches print (`rate_ns_per_cpu_min`, `calibration_rate_ns_per_cpu_min`) over the reference
+host's rate for the core's device count. That rate is 1.4 for the 1,467 devices of 26cb008 and scales inversely
+with the count, since a transistor run costs by the device, so a core with fewer devices shows as cheaper. A fixed
+yardstick deck of kit inverters was tried as the host's measure instead. Beside the deck under the load of a few
+other runs it ran at 1.06 and 1.13 times the deck's rate, but in the CI run of 1bc7a7e, under the load of every run
+at once, at 0.90 times, so its ratio to the deck moves with the load by more than the gains it was to show, and
+it went. The block decks, the detector bench and the logic bench print their own CPU minutes; before that the
+table counted their wall minutes, most of it waiting for a core.
 
 The clean-clone CI runs, with the CI's own wall minutes in parentheses where the record gives them. A dash marks a
 figure the record does not hold.
