@@ -140,6 +140,8 @@ proc main {} {
             foreach offset {-0.005 0.005} {
                 lappend codes [code $pvt $coarse16 $mid16 $fine16 supply [format %.6g [expr {$vdd + $offset}]]]
             }
+            # mid 7 and 2, the two ends of a band handover's mid step
+            lappend codes [code $pvt $coarse16 7 0] [code $pvt $coarse16 2 0]
         }
     }
     set others_index [llength $codes]
@@ -151,7 +153,8 @@ proc main {} {
     set codes [lmap code $codes {expect $code $ends}]
     set results [dco::measure $header $netlist [file join $folder bands] $codes -step 4e-12 \
         -window [windows $codes] -settle [settles $codes]]
-    lassign [lrange $results $n16_index [expr {$n16_index + 5}]] fine_top16 fine_bottom16 mid_up centre supply_low supply_high
+    lassign [lrange $results $n16_index [expr {$n16_index + 7}]] fine_top16 fine_bottom16 mid_up centre supply_low \
+        supply_high mid_seven mid_two
     set supply_points [lmap result [list $supply_low $supply_high] {
         dict create supply [dict get $result code supply] frequency [frequency $result]
     }]
@@ -160,7 +163,7 @@ proc main {} {
         18 [lrange $results [expr {$others_index + 2}] [expr {$others_index + 3}]]]
     set probe_top [lindex $results end]
     set band_results [concat [lrange $results 0 [expr {$n16_index - 1}]] \
-        [lrange $results [expr {$n16_index + 6}] [expr {$others_index - 1}]]]
+        [lrange $results [expr {$n16_index + 8}] [expr {$others_index - 1}]]]
 
     # ngspice's own CPU time, and the bench's time outside ngspice
     set outside [expr {([clock milliseconds] - $start) / 1000.0 - $dco::run_seconds}]
@@ -213,6 +216,27 @@ proc main {} {
         if {$n == 16} { set lsb16 $lsb }
     }
     figure midstep_lsb_n16 [expr {([frequency $fine_top16] - [frequency $mid_up]) / $lsb16}]
+
+    # Band handover offset in fine LSB of period: the band step less the step from mid 2 to mid 7 (five
+    # mid steps, bits 0 and 2), for every pair of adjacent bands at both ends of the band, with the mid
+    # codes and fine LSB of the N = 16 band
+    set unit [expr {(1.0 / [frequency $fine_bottom16] - 1.0 / [frequency $fine_top16]) / 64}]
+    set mid_period [expr {1.0 / [frequency $mid_seven] - 1.0 / [frequency $mid_two]}]
+    if {$mid_period <= 0} { error "mid 7 runs no slower than mid 2 at the N = 16 band" }
+    set offsets {}
+    for {set coarse 0} {$coarse < 15} {incr coarse} {
+        foreach end {{0 0} {7 64}} {
+            set step [expr {1.0 / [dict get $band_ends [list [expr {$coarse + 1}] {*}$end]] \
+                - 1.0 / [dict get $band_ends [list $coarse {*}$end]]}]
+            lappend offsets [expr {($step - $mid_period) / $unit}]
+        }
+    }
+    set sorted [lsort -real $offsets]
+    set total 0.0
+    foreach offset $offsets { set total [expr {$total + $offset}] }
+    figure bandstep_lsb_n16 [expr {$total / [llength $offsets]}]
+    figure bandstep_low_lsb [lindex $sorted 0]
+    figure bandstep_high_lsb [lindex $sorted end]
     figure centre_ghz [expr {[frequency $centre] / 1e9}]
     figure dco_power_mw [expr {[dict get $centre power] * 1e3}]
     figure out_buf_power_mw [expr {[dict get $centre power_buf] * 1e3}]

@@ -2,6 +2,7 @@
 # logic bench: the Icarus reset test of sear_ctrl, then the Verilator bench around the DCO law
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts event_loop.tcl]
 set rtl [file join $root rtl]
 set cases {}
 foreach {option value} $argv {
@@ -27,24 +28,7 @@ if {[info exists env(SIGNOFF_DIR)]} {
 }
 file mkdir $work
 
-# Runs a command under /usr/bin/time and adds its CPU seconds, its children's included, to cpu_seconds
-set cpu_seconds 0.0
-proc timed {args} {
-    global work cpu_seconds
-    set times [file join $work cpu.txt]
-    file delete -force $times
-    set status [catch {exec /usr/bin/time -f {%U %S} -o $times {*}$args 2>@1} log]
-    if {![file readable $times]} { return -code error "no CPU time for [lindex $args 0]: $log" }
-    set handle [open $times]
-    set used [lindex [split [string trim [read $handle]] \n] end]
-    close $handle
-    if {[llength $used] != 2 || ![string is double -strict [lindex $used 0]] || ![string is double -strict [lindex $used 1]]} {
-        return -code error "no CPU time for [lindex $args 0]: $used"
-    }
-    set cpu_seconds [expr {$cpu_seconds + [lindex $used 0] + [lindex $used 1]}]
-    if {$status} { return -code error $log }
-    return $log
-}
+proc timed {args} { ::event_loop::timed $::work {*}$args }
 
 # build and run
 set image [file join $work reset_tb.vvp]
@@ -87,18 +71,8 @@ proc give_up {message} {
     exit 1
 }
 
-set objects [file join $work logic_obj]
-file delete -force $objects
 set started [clock milliseconds]
-set status [catch {
-    timed verilator --cc --exe --build -j 2 --top-module sear_ctrl -Wno-fatal --Mdir $objects -o logic_bench \
-        -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" {*}$sources [file join $root benches logic logic_bench.cpp]
-} log]
-set handle [open [file join $work logic_build.log] w]
-puts $handle $log
-close $handle
-set binary [file join $objects logic_bench]
-if {$status || ![file executable $binary]} { give_up "Verilator build failed:\n[string range $log end-3000 end]" }
+if {[catch {::event_loop::build $rtl $work} binary]} { give_up $binary }
 set built [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # The watchdog only guards against a hung run; the bench itself stops every run by simulated time. It limits
@@ -127,4 +101,4 @@ if {![regexp -line {^cases (\d+), failed (\d+)$} $log -> count reported]
 if {$temporary} { file delete -force $work }
 puts "logic bench: $listed cases, build $built s, run $cpu s of CPU"
 puts "failures = $failed"
-puts [format "bench_cpu_min = %.3f" [expr {$cpu_seconds / 60.0}]]
+puts [format "bench_cpu_min = %.3f" [expr {$::event_loop::cpu_seconds / 60.0}]]

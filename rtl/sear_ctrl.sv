@@ -1,9 +1,10 @@
 // Loop logic of SEAR. After reset it starts the DCO and calibrates it by three counted binary
 // searches (PVT setting, band, mid code), restarts the divider, acquires phase with a bang-bang
 // filter whose gains step down by halves, and then tracks, handing the fine code over to the mid
-// bank near its ends. Lock and loss of lock come from the counted frequency, the decision balance
-// and the fine end stops. A register block on clk_ref controls and observes it all, and the code
-// and copy selection reach the DCO through an output bank on upd_clk.
+// bank near its ends and to the band at the mid bank's ends. Lock and loss of lock come from the
+// counted frequency, the decision balance and the fine end stops. A register block on clk_ref
+// controls and observes it all, and the code and copy selection reach the DCO through an output
+// bank on upd_clk.
 `timescale 1ps/1ps
 
 module sear_ctrl (
@@ -55,12 +56,18 @@ module sear_ctrl (
   localparam logic [2:0] ADDR_STATE = 3'd4;
   localparam logic [2:0] ADDR_MIDSTEP = 3'd5;
   localparam logic [2:0] ADDR_STATUS = 3'd6;
+  localparam logic [2:0] ADDR_BANDSTEP = 3'd7;
 
   // Probe codes of the searches; fine values in 1/64 LSB
+  // The PVT search keeps the strongest setting whose probe is still slower than the target, which
+  // leaves the target up to one PVT step (3 to 6 bands) faster than the probe. A temperature change
+  // after calibration moves the ring by 25 to 34% and tracking can then only move the band, so the
+  // probe sits at band 10, mid 2, about two bands above the range's centre, where the target keeps
+  // the most room toward both ends of the coarse range.
   localparam logic [2:0]  PVT_START = 3'd4;
-  localparam logic [3:0]  PVT_COARSE = 4'd8;
-  localparam logic [2:0]  PVT_MID = 3'd4;
-  localparam logic [12:0] PVT_FINE = 13'd1024;
+  localparam logic [3:0]  PVT_COARSE = 4'd10;
+  localparam logic [2:0]  PVT_MID = 3'd2;
+  localparam logic [12:0] PVT_FINE = 13'd0;
   localparam logic [3:0]  BAND_START = 4'd8;
   localparam logic [2:0]  MID_START = 3'd4;
   localparam logic [12:0] ACQUIRE_FINE = 13'd2048;
@@ -89,6 +96,11 @@ module sear_ctrl (
   // Mid step in fine LSB with three fractional bits: 32.5 LSB, as the dco bench measures it at
   // every corner (32.4 to 32.5), against 32 units of capacitance by construction
   localparam logic [8:0] MIDSTEP_RESET = 9'd260;
+
+  // Band handover offset, a band step less the step from mid 2 to mid 7, in fine LSB with three
+  // fractional bits: 24.25 LSB, the mean of 24.2, 24.7 and 23.9 that the dco bench measures at tt,
+  // slow and fast (22.2 to 25.9 over the pairs of adjacent bands)
+  localparam logic [8:0] BANDSTEP_RESET = 9'd194;
 
   function automatic logic [7:0] rows_of(input logic [3:0] count);
     for (int r = 0; r < 8; r++)
@@ -143,6 +155,7 @@ module sear_ctrl (
   logic [3:0]  ki_final;
   logic [19:0] manual_code;
   logic [8:0]  midstep;
+  logic [8:0]  bandstep;
   logic [7:0]  slips;
   logic        slip;
 
@@ -153,6 +166,7 @@ module sear_ctrl (
   logic write_state;
   logic write_midstep;
   logic write_status;
+  logic write_bandstep;
   logic ndiv_valid;
   logic gear_valid;
 
@@ -163,6 +177,7 @@ module sear_ctrl (
   assign write_state = reg_we && reg_addr == ADDR_STATE;
   assign write_midstep = reg_we && reg_addr == ADDR_MIDSTEP;
   assign write_status = reg_we && reg_addr == ADDR_STATUS;
+  assign write_bandstep = reg_we && reg_addr == ADDR_BANDSTEP;
   assign ndiv_valid = reg_wdata[4:0] >= 5'd14 && reg_wdata[4:0] <= 5'd18;
   assign gear_valid = reg_wdata[3:0] <= 4'd6 && reg_wdata[7:4] <= 4'd6;
 
@@ -177,6 +192,7 @@ module sear_ctrl (
       ki_final <= 4'd6;
       manual_code <= {PVT_START, PVT_COARSE, PVT_MID, 7'd32, 3'd0};
       midstep <= MIDSTEP_RESET;
+      bandstep <= BANDSTEP_RESET;
       slips <= 8'd0;
     end else begin
       if (write_ctrl)
@@ -189,6 +205,8 @@ module sear_ctrl (
         manual_code <= reg_wdata[19:0];
       if (write_midstep)
         midstep <= reg_wdata[8:0];
+      if (write_bandstep)
+        bandstep <= reg_wdata[8:0];
       if (write_status)
         slips <= 8'd0;
       else if (slip && slips != 8'hFF)
@@ -233,8 +251,19 @@ module sear_ctrl (
   assign kp_last = kp_final + 4'd4;
   assign ki_last = ki_final + 4'd4;
   assign gear_final = (kp_last > ki_final + 4'd1) ? kp_last : ki_final + 4'd1;
-  assign kp_index = (state == TRACK) ? kp_last : smaller(gear, kp_last);
-  assign ki_index = (state == TRACK) ? ki_last : smaller(gear + 4'd3, ki_last);
+  // A band handover moves the DCO by the band step less five mid steps, which BANDSTEP knows only
+  // to 1 to 2 LSB from band to band and corner to corner. Tracking therefore runs at gear 4 (Kp 1,
+  // Ki 1/8 LSB) for 64 cycles after it, so the integrator takes up the rest within about 8 cycles a
+  // LSB instead of 64.
+  localparam logic [5:0] RECOVERY_CYCLES = 6'd63;
+  localparam logic [3:0] RECOVERY_GEAR = 4'd4;
+
+  logic [5:0] recovery;
+
+  assign kp_index = (state != TRACK) ? smaller(gear, kp_last)
+                    : (recovery != '0) ? smaller(RECOVERY_GEAR, kp_last) : kp_last;
+  assign ki_index = (state != TRACK) ? smaller(gear + 4'd3, ki_last)
+                    : (recovery != '0) ? smaller(RECOVERY_GEAR + 4'd3, ki_last) : ki_last;
 
   // Sequencer registers
   logic [1:0]  step;
@@ -295,6 +324,8 @@ module sear_ctrl (
   logic        clipped;
   logic        mid_up;
   logic        mid_down;
+  logic        band_up;
+  logic        band_down;
 
   // Search measurement
   logic [7:0]  length;
@@ -349,6 +380,7 @@ module sear_ctrl (
   logic               lock_good;
   logic               one_sided;
   logic               lock_lost;
+  logic               slipped;
   logic [8:0]         stop_limit;
 
   // early_q arrives half a reference cycle late, so the balance sums and their limits are formed for
@@ -407,8 +439,26 @@ module sear_ctrl (
 
     lock_good = count_error_size <= 11'd1 && !window_stop
                 && (early_q ? g_decision[1].balance_in_lock : g_decision[0].balance_in_lock);
-    lock_lost = count_error_size >= 11'd2 || (one_sided && one_sided_run >= ONE_SIDED_LIMIT - 4'd1);
+    lock_lost = count_error_size >= 11'd2 || slipped
+                || (one_sided && one_sided_run >= ONE_SIDED_LIMIT - 4'd1);
     stop_limit = ever_locked ? 9'd64 : 9'd256;
+  end
+
+  // Phase count since lock
+  // The counts since lock rose, less N/4 a cycle, in quarter counts: a loop that holds the reference
+  // stays within one count of it, and one that slips cycles at a frequency error too small for the
+  // 64-cycle window (0.25% reads 0.6 counts there) leaves it steadily. Two counts are 8 DCO periods.
+  logic signed [9:0] phase_count;
+
+  assign slipped = phase_count >= 10'sd8 || phase_count <= -10'sd8;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      phase_count <= '0;
+    else if (!lock_ref)
+      phase_count <= '0;
+    else if (!slipped)
+      phase_count <= phase_count + $signed({3'd0, delta, 2'd0}) - $signed({5'd0, ndiv});
   end
 
   // Sequencer
@@ -609,10 +659,17 @@ module sear_ctrl (
         ACQUIRE, TRACK: begin
           apply = 1'b1;
           handover = state == TRACK;
-          if (handover && mid_up)
+          if (band_up) begin
+            coarse_next = coarse_code + 4'd1;
+            mid_next = mid_code - 3'd5;
+          end else if (band_down) begin
+            coarse_next = coarse_code - 4'd1;
+            mid_next = mid_code + 3'd5;
+          end else if (mid_up) begin
             mid_next = mid_code + 3'd1;
-          else if (handover && mid_down)
+          end else if (mid_down) begin
             mid_next = mid_code - 3'd1;
+          end
           stop_next = at_stop ? stop_run + 9'd1 : '0;
 
           if (stop_next >= stop_limit) begin
@@ -711,6 +768,7 @@ module sear_ctrl (
       ever_locked <= 1'b0;
       dco_en_ref <= 1'b0;
       stop_run <= '0;
+      recovery <= '0;
       last_decision <= 1'b0;
       have_decision <= 1'b0;
     end else begin
@@ -729,6 +787,12 @@ module sear_ctrl (
       ever_locked <= ever_next;
       dco_en_ref <= state_next != IDLE;
       stop_run <= stop_next;
+      if (state_next != TRACK || write_state)
+        recovery <= '0;
+      else if (band_up || band_down)
+        recovery <= RECOVERY_CYCLES;
+      else if (recovery != '0)
+        recovery <= recovery - 6'd1;
       if (apply)
         last_decision <= early_q;
       have_decision <= apply && !window_reset;
@@ -797,7 +861,8 @@ module sear_ctrl (
 
   sear_filter filter (
     .clk(clk_ref), .rst_n(rst_ref_n), .early_q, .apply, .kp_index, .ki_index, .handover,
-    .mid(mid_code), .midstep, .load, .load_value, .integ, .code, .clipped, .mid_up, .mid_down
+    .coarse(coarse_code), .mid(mid_code), .midstep, .bandstep, .load, .load_value, .integ, .code, .clipped,
+    .mid_up, .mid_down, .band_up, .band_down
   );
 
   sear_sigma_delta sigma_delta (
@@ -822,7 +887,7 @@ module sear_ctrl (
       ADDR_STATE: reg_rdata = {11'd0, residue, prbs_state, sd_state};
       ADDR_MIDSTEP: reg_rdata = {15'd0, midstep};
       ADDR_STATUS: reg_rdata = {10'd0, slips, state, cal_fail_ref, lock};
-      default: reg_rdata = '0;
+      default: reg_rdata = {15'd0, bandstep};
     endcase
   end
 

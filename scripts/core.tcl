@@ -155,7 +155,7 @@ proc ::core::deck {settings {phase run}} {
     lappend lines "abridge_in \[clk_ref rst_src upd_clk early_q clk_cnt preset_src boot_src\]"
     lappend lines "+ \[d_ref d_rst_n d_upd_clk d_early_q d_clk_cnt d_preset d_boot\] to_digital"
     lappend lines ".model to_digital adc_bridge in_low=[expr {$level / 2}] in_high=[expr {$level / 2}] rise_delay=1p fall_delay=1p"
-    # The register writes of the start file take eight clk_ref edges. Twelve boot pulses give them
+    # The register writes of the start file take nine clk_ref edges. Twelve boot pulses give them
     # before the first reference edge, so the run needs no reference cycles spent on them.
     lappend lines "vboot boot_src 0 pwl([::model::pulse_train 12 20 30 12])"
     lappend lines ".model merge d_or rise_delay=1p fall_delay=1p"

@@ -25,7 +25,7 @@ proc ::model::defaults {} {
         rss_en 1 \
         step_rise 0.0 step_fall 0.0 step_clock 0.0 step_unit 0.0 step_dither 0.0 \
         start state pvt 4 coarse auto mid auto integ auto sd 0 prbs 1 kp_shift 3 ki_shift 6 early 0 \
-        midstep auto dco_phase 0.0 \
+        midstep auto bandstep auto dco_phase 0.0 \
         fine auto dither auto \
         phase_error 3e-12 \
         cycles 200 after_lock 0 \
@@ -180,16 +180,26 @@ proc ::model::divider_table {n} {
     return "[join $lines \n]\n"
 }
 
+# BANDSTEP of a law: a band step less five mid steps in fine LSB with three fractional bits
+proc ::model::bandstep {tc tm tf} {
+    set value [expr {round(8.0 * ($tc - 5 * $tm) / $tf)}]
+    if {$value < 0 || $value > 511} { error "the band step less five mid steps, [expr {$value / 8.0}] LSB, is outside BANDSTEP" }
+    return $value
+}
+
 # Start file of the logic: a settled state to continue from, or a start from reset
 proc ::model::preset_text {params} {
     dict with params {}
     if {$start eq "reset"} {
-        # MIDSTEP keeps its reset value from reset, as the product does, unless the run names one
+        # MIDSTEP and BANDSTEP keep their reset values from reset, as the product does, unless the run
+        # names them
         set lines [list "mode reset" "ndiv $n" "rss_en $rss_en"]
         if {$midstep ne "auto"} { lappend lines "midstep $midstep" }
+        if {$bandstep ne "auto"} { lappend lines "bandstep $bandstep" }
     } else {
         if {$midstep eq "auto"} { set midstep [expr {round(8.0 * $tm / $tf)}] }
-        set lines [list "mode state" "ndiv $n" "rss_en $rss_en" "midstep $midstep"]
+        if {$bandstep eq "auto"} { set bandstep [::model::bandstep $tc $tm $tf] }
+        set lines [list "mode state" "ndiv $n" "rss_en $rss_en" "midstep $midstep" "bandstep $bandstep"]
         foreach key {pvt coarse mid integ sd prbs kp_shift ki_shift} {
             lappend lines "$key [dict get $params $key]"
         }
@@ -352,9 +362,9 @@ proc ::model::deck {params} {
     lappend d ""
     # Boot pulses on clk_ref release the reset and make the register writes, and one upd_clk pulse
     # fills the output bank, all before the first reference edge. From reset there are exactly the
-    # six the writes need, because the sequencer counts every clk_ref edge after the NDIV write as a
+    # seven the writes need, because the sequencer counts every clk_ref edge after the NDIV write as a
     # reference cycle: with twelve, the first PVT probe counted six cycles without the DCO running.
-    set boot_count [expr {$start eq "reset" ? 6 : 12}]
+    set boot_count [expr {$start eq "reset" ? 7 : 12}]
     lappend d "* Start-up of the logic"
     lappend d "vrst rst_a 0 pwl(0 0 20p 0 21p {vdd})"
     lappend d "vpreset preset_a 0 pwl(0 {vdd} [seconds $release] {vdd} [seconds [expr {$release + 1e-12}]] 0)"

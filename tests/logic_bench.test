@@ -93,7 +93,7 @@ test logic-bench-rtl {the bench on the RTL prints one line per case and a failur
     lassign [run_logic_bench {}] status log
     list $status [case_lines $log] [expr {[failures_figure $log] == [fail_lines $log]}] \
         [regexp -line {^envelope corner scale} $log]
-} -result {0 14 1 1}
+} -result {0 15 1 1}
 
 test logic-bench-prbs-slip {a PRBS stepped once a cycle fails R7 and only R7} -setup {
     file delete -force $work
@@ -133,15 +133,26 @@ test logic-bench-single-window {a loss on one window beyond 48 drops lock under 
         [regexp -line {^case R2_real_loss FAIL lock fell before the disturbance} $log]
 } -result {0 2 1 1}
 
-test logic-bench-no-balance {without the balance rule a stuck detector or a small DCO step holds lock and fails R2_real_loss} -setup {
+test logic-bench-no-balance {without the balance rule a stuck detector drops lock only once it slips, too late for R2_real_loss} -setup {
     file delete -force $work
     file mkdir [file join $work bench]
     set folder [rtl_variant unbalanced "(one_sided && one_sided_run >= ONE_SIDED_LIMIT - 4'd1)" "1'b0"]
 } -body {
     lassign [run_logic_bench {} --rtl $folder --cases {R2_lock_hold R2_real_loss}] status log
-    list $status [failures_figure $log] [regexp -line {^case R2_real_loss FAIL lock held 4 us, decisions stuck early.* \(4 misses\)$} $log] \
+    list $status [failures_figure $log] [regexp -line {^case R2_real_loss FAIL lock fell 2\.\d+ us after it, beyond 1\.04 us, decisions stuck early.* \(2 misses\)$} $log] \
         [regexp -line {^R2_real_loss: DCO 2% slower.*lock fell 0\.\d+ us} $log] [regexp -line {^case R2_lock_hold pass$} $log]
 } -result {0 1 1 1 1}
+
+test logic-bench-no-phase-count {without the phase count a loop slipping cycles 0.25% slow holds lock and fails R2_real_loss} -setup {
+    file delete -force $work
+    file mkdir [file join $work bench]
+    set folder [rtl_variant unslipped "assign slipped = phase_count >= 10'sd8 || phase_count <= -10'sd8;" \
+        "assign slipped = 1'b0;"]
+} -body {
+    lassign [run_logic_bench {} --rtl $folder --cases {R2_real_loss}] status log
+    list $status [failures_figure $log] [regexp -line {^case R2_real_loss FAIL lock held 4 us, DCO 0\.25% slower} $log] \
+        [regexp -line {^R2_real_loss: decisions stuck early.*lock fell 0\.\d+ us} $log]
+} -result {0 1 1 1}
 
 test logic-bench-no-verilator {without Verilator the bench fails and prints no failures figure} -setup {
     file delete -force $work

@@ -95,15 +95,15 @@ test cosim-bench {mode state: held outputs over the writes, then the loop from e
 
 test cosim-reset {mode reset: registers written, then the PVT search at N = 15} -body {
     lassign [run $build vvp -n sear_cosim_tb.vvp +preset_file+[file join $cases sear_preset_reset.txt] \
-        +state_file+cosim_reset_state.txt +preset_edges+6] code log
+        +state_file+cosim_reset_state.txt +preset_edges+7] code log
     lassign [summary sear_cosim_tb $log] checks failures fail_lines
     if {$failures || $fail_lines} { puts $log }
     list $code $checks $failures $fail_lines [regexp {sear_cosim: ERROR} $log]
 } -result {0 4 0 0 0}
 
 foreach {name file edges} {
-    state-short sear_preset_ok.txt    7
-    reset-short sear_preset_reset.txt 5
+    state-short sear_preset_ok.txt    8
+    reset-short sear_preset_reset.txt 6
 } {
     test cosim-$name "preset released one edge before the writes are done ($file) is an error" -body {
         set state_file [file join $build cosim_short_state.txt]

@@ -7,11 +7,14 @@
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
+#include <fstream>
 #include <functional>
 #include <limits>
+#include <map>
 #include <memory>
 #include <random>
 #include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -69,6 +72,7 @@ const int regNdiv = 1;
 const int regCode = 3;
 const int regMidstep = 5;
 const int regStatus = 6;
+const int regBandstep = 7;
 
 const uint32_t ctrlEnable = 1u << 0;
 const uint32_t ctrlRss = 1u << 1;
@@ -171,6 +175,9 @@ const double never = std::numeric_limits<double>::infinity();
 class Loop {
 public:
     Law law;
+    // law the DCO moves toward, as a share of the way from law (temperature drift)
+    Law drift;
+    double mix = 0;
     double jitter;
     double time = 0;
 
@@ -476,6 +483,9 @@ private:
 
         double period = law.period(codeRegister.pvt, codeRegister.coarse, codeRegister.mid, codeRegister.units(),
                                    codeRegister.dither);
+        if (mix > 0)
+            period = (1 - mix) * period + mix * drift.period(codeRegister.pvt, codeRegister.coarse, codeRegister.mid,
+                                                             codeRegister.units(), codeRegister.dither);
         if (jitter > 0) period += jitter * gauss(random);
         dcoEdge = time + period;
         lastPeriod = period;
@@ -1205,7 +1215,7 @@ void selection() {
     conclude(outcome);
 }
 
-// R8: CODE holds fine 0 and 64
+// R8: CODE holds fine 0 and 64, BANDSTEP reads back
 void codeRegister() {
     Outcome outcome{"R8_code", {}, {}};
     const Fit& fit = fitNamed("typical");
@@ -1228,8 +1238,18 @@ void codeRegister() {
             outcome.misses.push_back(format("CODE fine %d reaches the DCO as PVT %d band %d mid %d and %d fine units",
                                             fine, held.pvt, held.coarse, held.mid, held.units()));
     }
+
+    // BANDSTEP at reset and after a write
+    uint32_t bandstep = loop.read(regBandstep);
+    if (bandstep != 194) outcome.misses.push_back(format("BANDSTEP reads %u after reset, not 194", bandstep));
+    loop.write(regBandstep, 262);
+    bandstep = loop.read(regBandstep);
+    if (bandstep != 262) outcome.misses.push_back(format("BANDSTEP written 262 reads %u", bandstep));
+    uint32_t midstep = loop.read(regMidstep);
+    if (midstep != 260) outcome.misses.push_back(format("MIDSTEP reads %u after the BANDSTEP write, not 260", midstep));
     outcome.notes.push_back(
         "manual codes with fine 0, 64 and 37 written, read back and counted at the DCO's fine array");
+    outcome.notes.push_back("BANDSTEP read at reset and after a write of 262, MIDSTEP unchanged by it");
     conclude(outcome);
 }
 
@@ -1325,6 +1345,104 @@ void drift() {
     conclude(outcome);
 }
 
+// S2: slow drift across bands hands over to the band
+// With the law scaled so that N x 250 MHz sits at the band 7 centre of PVT setting 4, the code rises until it is
+// 16 LSB past its second band handover up, holds, then falls until it is 16 LSB past its second one down and holds.
+// At 1/512 LSB a cycle, four times the rate of S2_P2_drift, the integrator follows with a bias of 8 in 64 decisions.
+void bandDrift() {
+    Outcome outcome{"S2_band_drift", {}, {}};
+    int runs = 0;
+    const double rate = 1.0 / 512;
+    const double margin = 16;
+    // the overlap fits write BANDSTEP with their own value, the typical runs keep the reset value
+    for (const char* name : {"typical", "low_overlap", "high_overlap", "typical"}) {
+        const Fit& fit = fitNamed(name);
+        Law unit = makeLaw(fit, 1.0);
+        double scale = targetPeriod(16) / unit.bandCentre(4, 7);
+        double jitter = runs == 3 ? noiseJitter : 0;
+        bool written = std::string(name) != "typical";
+        int bandstep = int(std::lround(8 * (unit.tc - 5 * unit.tm) / unit.tf));
+        Start start{&fit, scale, 16, seedOf(13, runs++), jitter};
+        Loop loop(makeLaw(fit, scale), start.seed, jitter);
+        std::string where = describe(start) + (jitter > 0 ? format(", noise %.0f fs", jitter * 1e15) : ", noiseless");
+        where += written ? format(", BANDSTEP written %d", bandstep)
+                         : format(", BANDSTEP at reset 194 against the fit's %d", bandstep);
+        if (lockAndHold(loop, 16, 12e-6, 1) < 0) {
+            outcome.misses.push_back(format("no lock in 12 us, %s", where.c_str()));
+            continue;
+        }
+        if (written) loop.write(regBandstep, uint32_t(bandstep));
+        loop.cycles(1250);
+
+        // The scale moves the code by exactly the given LSB, and the band hands over at 60 LSB of mid 7 and at
+        // 4 LSB of mid 0.
+        Code code = loop.codeRegister;
+        double scale0 = loop.law.scale;
+        double lsb = loop.law.tf / loop.law.period(code.pvt, code.coarse, code.mid, code.units(), 0) * scale0 *
+                     loop.law.s[code.pvt];
+        double position = code.mid * fit.midToFine + code.units();
+        double top = 7 * fit.midToFine + 60;
+        double rise = top - position + unit.tc / unit.tf + margin;
+        double fall = top - 4 + 2 * margin;
+
+        int falls = loop.lockFalls;
+        double begin = loop.time;
+        int ups = 0, downs = 0;
+        double worstError = 0;
+        int band = loop.outputs().coarse;
+        double moved = 0;
+        double lastHandover = -1;
+        std::string firstFall;
+        bool wasLocked = loop.lock();
+        auto ramp = [&](double total, long hold) {
+            long steps = long(std::fabs(total) / rate);
+            for (long k = 0; k < steps + hold; k++) {
+                if (k < steps) moved += total > 0 ? rate : -rate;
+                loop.law.scale = scale0 / (1 + moved * lsb);
+                loop.untilRising();
+                if (loop.lock()) worstError = std::max(worstError, std::fabs(loop.phaseError));
+                Code now = loop.outputs();
+                if (now.coarse > band) ups++;
+                if (now.coarse < band) downs++;
+                if (now.coarse != band) lastHandover = loop.time;
+                if (wasLocked && !loop.lock() && firstFall.empty())
+                    firstFall = format(
+                        "first fall %.2f us into the drift, %s, at PVT %d band %d mid %d fine %d, phase error %.2f ps, "
+                        "STATUS state %d",
+                        (loop.time - begin) * 1e6,
+                        lastHandover < 0
+                            ? "no band handover before it"
+                            : format("%.3f us after a band handover", (loop.time - lastHandover) * 1e6).c_str(),
+                        now.pvt, now.coarse, now.mid, loop.codeRegister.units(), loop.phaseError * 1e12,
+                        statusState(loop.status()));
+                wasLocked = loop.lock();
+                band = now.coarse;
+            }
+        };
+        ramp(rise, 2500);
+        int upsFirst = ups, downsFirst = downs;
+        ramp(-fall, 2500);
+        int upsSecond = ups - upsFirst, downsSecond = downs - downsFirst;
+        double high = loop.lockHighTime(begin, loop.time);
+        if (loop.lockFalls > falls || high < (loop.time - begin) * (1 - 1e-9))
+            outcome.misses.push_back(format("lock fell %d time%s, high %.1f of %.1f us, %s; %s", loop.lockFalls - falls,
+                                            loop.lockFalls - falls == 1 ? "" : "s", high * 1e6,
+                                            (loop.time - begin) * 1e6, where.c_str(),
+                                            firstFall.empty() ? "lock low from the start" : firstFall.c_str()));
+        if (upsFirst < 2 || downsSecond < 2)
+            outcome.misses.push_back(format("%d band handovers up on the rise and %d down on the fall, %s", upsFirst,
+                                            downsSecond, where.c_str()));
+        outcome.notes.push_back(
+            format("%s: from PVT %d band %d mid %d fine %d, code %+.0f then %+.0f LSB, band handovers %d up and %d "
+                   "down on the rise, %d up and %d down on the fall, ends at band %d, over %.0f us, worst phase error "
+                   "in lock %.2f ps",
+                   where.c_str(), code.pvt, code.coarse, code.mid, code.units(), rise, -fall, upsFirst, downsFirst,
+                   upsSecond, downsSecond, loop.outputs().coarse, (loop.time - begin) * 1e6, worstError * 1e12));
+    }
+    outcome.notes.push_back("drift of 1/512 fine LSB of period a reference cycle, each ramp followed by 10 us held");
+    conclude(outcome);
+}
+
 // S4: a target left near a fine end stop
 void endStop() {
     Outcome outcome{"S4_end_stop", {}, {}};
@@ -1354,6 +1472,120 @@ void endStop() {
     conclude(outcome);
 }
 
+// Temperature drift after calibration, for the model bench
+// The file gives DCO laws fitted on transistors (law NAME t0 tc tm tf td s0 .. s7, seconds, s against the fitted
+// setting), the white period jitter (jitter SECONDS) and the cases (case NAME N FROM TO RAMP HOLD SEED). A case
+// calibrates from reset on law FROM, holds lock for 1250 cycles, then moves every code's period linearly to law TO
+// over RAMP reference cycles and holds it there for HOLD more. Each case prints the lock losses after the first
+// lock and the share of the ramp at the first one.
+int temperatureDrift(const char* file) {
+    std::ifstream input(file);
+    if (!input) {
+        std::printf("cannot read %s\n", file);
+        return 2;
+    }
+    struct DriftCase {
+        std::string name, from, to;
+        int n;
+        long ramp, hold;
+        uint64_t seed;
+    };
+    std::map<std::string, Law> laws;
+    std::vector<DriftCase> cases;
+    double jitter = -1;
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        number++;
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream words(line);
+        std::string kind, extra;
+        words >> kind;
+        bool good = false;
+        if (kind == "law") {
+            std::string name;
+            Law law;
+            words >> name >> law.t0 >> law.tc >> law.tm >> law.tf >> law.td;
+            for (double& s : law.s) words >> s;
+            good = bool(words) && !(words >> extra) && law.tf > 0 && law.t0 > 0 && !laws.count(name);
+            for (double s : law.s) good = good && s > 0;
+            if (good) laws[name] = law;
+        } else if (kind == "jitter") {
+            words >> jitter;
+            good = bool(words) && !(words >> extra) && jitter >= 0 && jitter < 1e-12;
+        } else if (kind == "case") {
+            DriftCase item;
+            unsigned long long seed = 0;
+            words >> item.name >> item.n >> item.from >> item.to >> item.ramp >> item.hold >> seed;
+            item.seed = seed;
+            good = bool(words) && !(words >> extra) && item.n >= 14 && item.n <= 18 && item.ramp > 0 &&
+                   item.hold >= 0 && laws.count(item.from) && laws.count(item.to);
+            if (good) cases.push_back(item);
+        }
+        if (!good) {
+            std::printf("bad line %d of %s: %s\n", number, file, line.c_str());
+            return 2;
+        }
+    }
+    if (cases.empty() || jitter < 0) {
+        std::printf("%s holds no case or no jitter\n", file);
+        return 2;
+    }
+
+    for (auto& item : cases) {
+        Loop loop(laws[item.from], item.seed, jitter);
+        loop.drift = laws[item.to];
+        Sequence sequence = runSequence(loop, item.n, 12e-6, 64);
+        if (sequence.lockTime < 0 || !loop.lock()) {
+            std::printf("temperature %s: no lock in 12 us from reset on law %s, STATUS state %d, cal_fail %d\n",
+                        item.name.c_str(), item.from.c_str(), statusState(loop.status()), loop.calFail());
+            std::printf("temperature_case %s losses 1 first_loss 0 worst_error_ps 0 band_steps 0 0\n",
+                        item.name.c_str());
+            continue;
+        }
+        loop.cycles(1250);
+        Code start = loop.outputs();
+        int falls = loop.lockFalls;
+        double firstLoss = -1, worstError = 0;
+        int bandUp = 0, bandDown = 0, midUp = 0, midDown = 0;
+        Code previous = start;
+        std::string lossNote;
+        for (long k = 1; k <= item.ramp + item.hold; k++) {
+            loop.mix = double(std::min(k, item.ramp)) / item.ramp;
+            loop.untilRising();
+            Code now = loop.outputs();
+            bandUp += now.coarse > previous.coarse;
+            bandDown += now.coarse < previous.coarse;
+            midUp += now.mid > previous.mid;
+            midDown += now.mid < previous.mid;
+            previous = now;
+            if (loop.lock()) worstError = std::max(worstError, std::fabs(loop.phaseError));
+            if (firstLoss < 0 && loop.lockFalls > falls) {
+                firstLoss = loop.mix;
+                lossNote = format(", first at %.4f of the way at PVT %d band %d mid %d fine %d, STATUS state %d, "
+                                  "phase error %.1f ps",
+                                  loop.mix, now.pvt, now.coarse, now.mid, now.units(), statusState(loop.status()),
+                                  loop.phaseError * 1e12);
+            }
+        }
+        Code end = loop.outputs();
+        int losses = loop.lockFalls - falls;
+        std::printf("temperature %s: N %d, law %s to %s over %ld cycles and %ld held, calibrated at PVT %d band %d "
+                    "mid %d fine %d, lock at %.2f us; bands %d up %d down, mid steps %d up %d down; ends at PVT %d "
+                    "band %d mid %d fine %d, lock %d; %d lock losses%s; worst phase error in lock %.2f ps\n",
+                    item.name.c_str(), item.n, item.from.c_str(), item.to.c_str(), item.ramp, item.hold, start.pvt,
+                    start.coarse, start.mid, start.units(), sequence.lockTime * 1e6, bandUp, bandDown, midUp, midDown,
+                    end.pvt, end.coarse, end.mid, end.units(), loop.lock(), losses, lossNote.c_str(),
+                    worstError * 1e12);
+        std::printf("temperature_case %s losses %d first_loss %.6f worst_error_ps %.3f band_steps %d %d\n",
+                    item.name.c_str(), losses, firstLoss, worstError * 1e12, bandUp, bandDown);
+        std::fflush(stdout);
+    }
+    std::printf("temperature cases %zu\n", cases.size());
+    std::printf("run cpu %.1f s\n", double(std::clock()) / CLOCKS_PER_SEC);
+    return 0;
+}
+
 void printEnvelope() {
     for (auto& fit : fits) {
         Law law = makeLaw(fit, 1.0);
@@ -1379,9 +1611,10 @@ void printEnvelope() {
 int main(int argc, char** argv) {
     const std::set<std::string> known = {
         "R1_bands", "S6_P4", "sequence", "R1_cal_fail", "R2_lock_hold", "R2_pattern", "R2_ndiv", "R2_ref_stop",
-        "R2_real_loss", "R7_selection", "R8_code", "S2_P2_drift", "S4_end_stop", "cal_fail_stop"};
+        "R2_real_loss", "R7_selection", "R8_code", "S2_P2_drift", "S2_band_drift", "S4_end_stop", "cal_fail_stop"};
     std::set<std::string> only;
     bool noiseGiven = false;
+    if (argc == 3 && std::string(argv[1]) == "--temperature") return temperatureDrift(argv[2]);
     for (int k = 1; k < argc; k++) {
         std::string word = argv[k];
         if (word == "--trace") {
@@ -1421,6 +1654,7 @@ int main(int argc, char** argv) {
     if (wanted("R7_selection")) selection();
     if (wanted("R8_code")) codeRegister();
     if (wanted("S2_P2_drift")) drift();
+    if (wanted("S2_band_drift")) bandDrift();
     if (wanted("S4_end_stop")) endStop();
     if (wanted("cal_fail_stop")) calFailStop();
 

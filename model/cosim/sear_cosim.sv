@@ -38,6 +38,7 @@ module sear_cosim (
   localparam [2:0] STATE = 3'd4;
   localparam [2:0] MIDSTEP = 3'd5;
   localparam [2:0] STATUS = 3'd6;
+  localparam [2:0] BANDSTEP = 3'd7;
 
   // Register port
   wire [2:0]  reg_addr;
@@ -111,8 +112,8 @@ module sear_cosim (
   integer         value;
   integer         fields;
   integer         lines_read;
-  reg [11:0]      seen;
-  reg [11:0]      required;
+  reg [12:0]      seen;
+  reg [12:0]      required;
 
   // Start file values
   integer mode_state = 0;
@@ -121,6 +122,7 @@ module sear_cosim (
   integer kp_final = 3;
   integer ki_final = 6;
   integer midstep = 260;
+  integer bandstep = 194;
   integer start_pvt = 0;
   integer start_coarse = 0;
   integer start_mid = 0;
@@ -129,8 +131,8 @@ module sear_cosim (
   integer start_prbs = 1;
 
   // Writes
-  reg [2:0]  write_address [0:5];
-  reg [23:0] write_data [0:5];
+  reg [2:0]  write_address [0:6];
+  reg [23:0] write_data [0:6];
   integer    write_count = 0;
   integer    write_index = 0;
   reg        loaded = 1'b0;
@@ -262,7 +264,8 @@ module sear_cosim (
       "prbs": index_of = 10;
       "kp_shift": index_of = 2;
       "ki_shift": index_of = 3;
-      default: index_of = 11;
+      "bandstep": index_of = 11;
+      default: index_of = 12;
     endcase
   endfunction
 
@@ -279,7 +282,7 @@ module sear_cosim (
       0: highest = 18;
       1: highest = 1;
       2, 3: highest = 6;
-      4: highest = 511;
+      4, 11: highest = 511;
       5, 7, 9: highest = 7;
       6: highest = 15;
       8: highest = 4096;
@@ -328,11 +331,11 @@ module sear_cosim (
               disable load_start_file;
             end
             mode_state = (text == "state");
-            required = mode_state ? 12'b0111_1110_1111 : 12'b0000_0000_0011;
+            required = mode_state ? 13'b0_0111_1110_1111 : 13'b0_0000_0000_0011;
           end else begin
             index = index_of(key);
-            if (index == 11 || (mode_state ? (key == "kp_final" || key == "ki_final")
-                                           : (index >= 5 || key == "kp_shift"
+            if (index == 12 || (mode_state ? (key == "kp_final" || key == "ki_final")
+                                           : ((index >= 5 && index != 11) || key == "kp_shift"
                                               || key == "ki_shift"))) begin
               fail("unknown name in", preset_name);
               disable load_start_file;
@@ -361,7 +364,8 @@ module sear_cosim (
               7: start_mid = value;
               8: start_integ = value;
               9: start_sd = value;
-              default: start_prbs = value;
+              10: start_prbs = value;
+              default: bandstep = value;
             endcase
           end
           lines_read = lines_read + 1;
@@ -384,22 +388,24 @@ module sear_cosim (
       write_address[1] = NDIV;    write_data[1] = ndiv;
       write_address[2] = GEAR;    write_data[2] = {16'd0, ki_final[3:0], kp_final[3:0]};
       write_address[3] = MIDSTEP; write_data[3] = midstep;
-      write_address[4] = CODE;    write_data[4] = {4'd0, start_pvt[2:0], start_coarse[3:0],
+      write_address[4] = BANDSTEP; write_data[4] = bandstep;
+      write_address[5] = CODE;    write_data[5] = {4'd0, start_pvt[2:0], start_coarse[3:0],
                                                    start_mid[2:0], start_integ[12:3]};
-      write_address[5] = STATE;   write_data[5] = {11'd0, start_integ[2:0], start_prbs[6:0],
+      write_address[6] = STATE;   write_data[6] = {11'd0, start_integ[2:0], start_prbs[6:0],
                                                    start_sd[2:0]};
-      write_count = 6;
-      $display("sear_cosim: %0s mode state ndiv %0d pvt %0d coarse %0d mid %0d integ %0d sd %0d prbs %0d kp_shift %0d ki_shift %0d rss_en %0d midstep %0d",
+      write_count = 7;
+      $display("sear_cosim: %0s mode state ndiv %0d pvt %0d coarse %0d mid %0d integ %0d sd %0d prbs %0d kp_shift %0d ki_shift %0d rss_en %0d midstep %0d bandstep %0d",
                preset_name, ndiv, start_pvt, start_coarse, start_mid, start_integ, start_sd,
-               start_prbs, kp_final, ki_final, rss_en, midstep);
+               start_prbs, kp_final, ki_final, rss_en, midstep, bandstep);
     end else begin
       write_address[0] = CTRL;    write_data[0] = {21'd0, 1'b0, rss_en[0], 1'b1};
       write_address[1] = GEAR;    write_data[1] = {16'd0, ki_final[3:0], kp_final[3:0]};
       write_address[2] = MIDSTEP; write_data[2] = midstep;
-      write_address[3] = NDIV;    write_data[3] = ndiv;
-      write_count = 4;
-      $display("sear_cosim: %0s mode reset ndiv %0d rss_en %0d kp_final %0d ki_final %0d midstep %0d",
-               preset_name, ndiv, rss_en, kp_final, ki_final, midstep);
+      write_address[3] = BANDSTEP; write_data[3] = bandstep;
+      write_address[4] = NDIV;    write_data[4] = ndiv;
+      write_count = 5;
+      $display("sear_cosim: %0s mode reset ndiv %0d rss_en %0d kp_final %0d ki_final %0d midstep %0d bandstep %0d",
+               preset_name, ndiv, rss_en, kp_final, ki_final, midstep, bandstep);
     end
     $fdisplay(state_fd, "# integ sd prbs coarse mid fine dither decisions time_ps pvt lock cal_fail state kp_shift ki_shift");
     $fflush(state_fd);

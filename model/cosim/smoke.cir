@@ -3,7 +3,7 @@ SEAR loop logic under d_cosim (Icarus), codes following early_q
 * Run from build/cosim after building build/cosim/sear_cosim.vvp:
 *   cd build/cosim && ngspice -b ../../model/cosim/smoke.cir
 * Ideal sources are fine here: this deck exercises the logic alone.
-* preset is high over the first ten clk_ref edges; the wrapper needs eight after reset.
+* preset is high over the first eleven clk_ref edges; the wrapper needs nine after reset.
 
 .param vdd=0.7
 .param tref=4n
@@ -12,7 +12,7 @@ SEAR loop logic under d_cosim (Icarus), codes following early_q
 vclk clk_ref_a 0 pulse(0 {vdd} 0 20p 20p {tref/2-20p} {tref})
 vupd upd_clk_a 0 pulse(0 {vdd} 2.3n 20p 20p {tref/2-20p} {tref})
 vcnt clk_cnt_a 0 pulse(0 {vdd} 0.1n 20p 20p 480p 1n)
-vrst rst_n_a 0 pwl(0 0 10n 0 10.02n {vdd})
+vrst rst_n_a 0 pwl(0 0 6n 0 6.02n {vdd})
 vpre preset_a 0 pwl(0 {vdd} 41n {vdd} 41.02n 0)
 * early_q changes on the falling edge of clk_ref: early 100 ns, late 100 ns, then alternating
 vearly early_q_a 0 pwl(0 0 42n 0 42.02n {vdd} 142n {vdd} 142.02n 0 242n 0 242.02n {vdd}

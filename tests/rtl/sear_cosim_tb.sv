@@ -66,7 +66,7 @@ module sear_cosim_tb;
 
   initial begin
     if (!$value$plusargs("preset_edges+%d", edges))
-      edges = 8;
+      edges = 9;
     #100 rst_n = 1'b0;
     #1000;
 
@@ -95,7 +95,7 @@ module sear_cosim_tb;
                                            held_edges, edges));
       preset = 1'b0;
       #1;
-      if (edges < 8) begin
+      if (edges < 9) begin
         // Too few edges for the writes: the wrapper must refuse the run
         step(2);
         check(out === {41{1'bx}}, $sformatf("outputs not unknown after a short preset: %b", out));
@@ -122,22 +122,23 @@ module sear_cosim_tb;
       check(bits[33:26] == wrapper.dut.sel && bits[25] == wrapper.dut.dither,
             "sel and dither from the output bank");
     end else begin
-      // Reset mode: the wrapper writes CTRL, GEAR, MIDSTEP and NDIV, then SEAR runs by itself
-      check(reversed(out) === {1'b0, 1'b0, 2'd0, 1'b1, 1'b1, 1'b0, 8'd1, 1'b0, 7'd0, 8'h03, 3'd4,
-                               4'd8, 3'd4}, $sformatf("reset vector %b", out));
+      // Reset mode: the wrapper writes CTRL, GEAR, MIDSTEP, BANDSTEP and NDIV, then SEAR runs by itself
+      check(reversed(out) === {1'b0, 1'b0, 2'd0, 1'b1, 1'b1, 1'b0, 8'd1, 1'b0, 7'd0, 8'h00, 3'd2,
+                               4'd10, 3'd4}, $sformatf("reset vector %b", out));
       @(negedge clk_ref);
       rst_n = 1'b1;
       preset = 1'b1;
       step(edges);
       preset = 1'b0;
-      if (edges < 6) begin
+      if (edges < 7) begin
         step(2);
         check(out === {41{1'bx}}, $sformatf("outputs not unknown after a short preset: %b", out));
         $display("sear_cosim_tb: %0d checks, %0d failures", checks, failures);
         $finish;
       end
       check(wrapper.dut.ndiv == 5'd15 && wrapper.dut.kp_final == 4'd2 && wrapper.dut.ki_final == 4'd5
-            && wrapper.dut.midstep == 9'd260 && wrapper.dut.ctrl_manual == 1'b0
+            && wrapper.dut.midstep == 9'd260 && wrapper.dut.bandstep == 9'd194
+            && wrapper.dut.ctrl_manual == 1'b0
             && wrapper.dut.ctrl_rss == 1'b0, "registers written from the start file");
       step(2);
       bits = reversed(out);

@@ -10,6 +10,7 @@ module sear_ctrl_tb;
   localparam logic [2:0] STATE = 3'd4;
   localparam logic [2:0] MIDSTEP = 3'd5;
   localparam logic [2:0] STATUS = 3'd6;
+  localparam logic [2:0] BANDSTEP = 3'd7;
 
   localparam int IDLE = 0;
   localparam int PVT_SEARCH = 2;
@@ -282,12 +283,12 @@ module sear_ctrl_tb;
     expect_read(CTRL, 24'h3, "CTRL reset value");
     expect_read(NDIV, 24'd16, "NDIV reset value");
     expect_read(GEAR, 24'h63, "GEAR reset value");
-    expect_read(CODE, {4'd0, 3'd4, 4'd8, 3'd4, 7'd16, 3'd0}, "CODE reset value");
+    expect_read(CODE, {4'd0, 3'd4, 4'd10, 3'd2, 7'd0, 3'd0}, "CODE reset value");
     expect_read(STATE, {11'd0, 3'd0, 7'h7F, 3'd0}, "STATE reset value");
     expect_read(MIDSTEP, 24'd260, "MIDSTEP reset value");
     expect_read(STATUS, 24'd0, "STATUS reset value");
-    expect_read(3'd7, 24'd0, "address 7 reads 0");
-    check(pvt == 3'd4 && coarse == 4'd8 && mid == 3'd4 && row == 8'h03 && col == 7'h00
+    expect_read(BANDSTEP, 24'd194, "BANDSTEP reset value");
+    check(pvt == 3'd4 && coarse == 4'd10 && mid == 3'd2 && row == 8'h00 && col == 7'h00
           && dither == 1'b0 && sel == 8'h01, "output bank reset to the first PVT probe");
     check(dco_en == 1'b0 && div_restart == 1'b1 && div_p4 == 1'b1 && div_s == 2'd0 && lock == 1'b0
           && cal_fail == 1'b0, "control outputs in reset");
@@ -323,6 +324,11 @@ module sear_ctrl_tb;
     write_reg(MIDSTEP, 24'd259);
     expect_read(MIDSTEP, 24'd259, "MIDSTEP write");
     write_reg(MIDSTEP, 24'd256);
+    write_reg(BANDSTEP, 24'd205);
+    expect_read(BANDSTEP, 24'd205, "BANDSTEP write");
+    expect_read(MIDSTEP, 24'd256, "MIDSTEP kept over the BANDSTEP write");
+    write_reg(BANDSTEP, {15'h7FFF, 9'd200});
+    expect_read(BANDSTEP, 24'd200, "BANDSTEP keeps bits 8:0");
     write_reg(NDIV, 24'd16);
 
     // Manual code, fine 0 and 64 (the DCO runs in manual)
@@ -403,10 +409,60 @@ module sear_ctrl_tb;
             $sformatf("handover down: mid %0d integ %0d from %0d", dut.mid_code, dut.integ,
                       before_integ));
     end
-    write_reg(CODE, {4'd0, 3'd5, 4'd9, 3'd0, 7'd4, 3'd0});
+
+    // Tracking handover to the band at the mid ends, at BANDSTEP 25.0 LSB (written above)
+    forced = 1;
+    write_reg(CODE, {4'd0, 3'd5, 4'd9, 3'd7, 7'd59, 3'd7});
+    write_reg(STATE, {11'd0, 3'd6, 7'd1, 3'd0});
+    begin
+      logic [12:0] before_integ;
+      before_integ = dut.integ;
+      while (dut.coarse_code == 4'd9) begin
+        before_integ = dut.integ;
+        cycles(1);
+      end
+      check(dut.coarse_code == 4'd10 && dut.mid_code == 3'd2
+            && dut.integ == before_integ + 13'd1 - 13'd1600,
+            $sformatf("band handover up: band %0d mid %0d integ %0d from %0d", dut.coarse_code,
+                      dut.mid_code, dut.integ, before_integ));
+      @(posedge upd_clk);
+      #10;
+      check(coarse == 4'd10 && mid == 3'd2 && row == 8'h0F,
+            $sformatf("bank after the band handover: band %0d mid %0d row %b", coarse, mid, row));
+    end
+    forced = 0;
+    write_reg(CODE, {4'd0, 3'd5, 4'd9, 3'd0, 7'd4, 3'd1});
+    write_reg(STATE, {11'd0, 3'd0, 7'd1, 3'd0});
+    begin
+      logic [12:0] before_integ;
+      before_integ = dut.integ;
+      while (dut.coarse_code == 4'd9) begin
+        before_integ = dut.integ;
+        cycles(1);
+      end
+      check(dut.coarse_code == 4'd8 && dut.mid_code == 3'd5
+            && dut.integ == before_integ - 13'd1 + 13'd1600,
+            $sformatf("band handover down: band %0d mid %0d integ %0d from %0d", dut.coarse_code,
+                      dut.mid_code, dut.integ, before_integ));
+      @(posedge upd_clk);
+      #10;
+      check(coarse == 4'd8 && mid == 3'd5, $sformatf("bank after the band handover: band %0d mid %0d",
+                                                    coarse, mid));
+    end
+    forced = 1;
+    write_reg(CODE, {4'd0, 3'd5, 4'd15, 3'd7, 7'd59, 3'd7});
+    write_reg(STATE, {11'd0, 3'd6, 7'd1, 3'd0});
+    cycles(40);
+    check(dut.coarse_code == 4'd15 && dut.mid_code == 3'd7 && dut.integ > 13'd3840,
+          $sformatf("no handover above band 15 mid 7: band %0d mid %0d integ %0d", dut.coarse_code,
+                    dut.mid_code, dut.integ));
+    forced = 0;
+    write_reg(CODE, {4'd0, 3'd5, 4'd0, 3'd0, 7'd4, 3'd0});
     write_reg(STATE, {11'd0, 3'd0, 7'd1, 3'd0});
     cycles(40);
-    check(dut.mid_code == 3'd0 && dut.fine < 7'd4, "no handover below mid 0");
+    check(dut.coarse_code == 4'd0 && dut.mid_code == 3'd0 && dut.fine < 7'd4,
+          $sformatf("no handover below band 0 mid 0: band %0d mid %0d fine %0d", dut.coarse_code,
+                    dut.mid_code, dut.fine));
 
     // Searches and lock on the DCO law
     search_case(16, 1.0);
