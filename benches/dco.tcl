@@ -64,7 +64,7 @@ proc main {} {
     set stored [dco::corner_ranges $corner]
     set codes [list [code 0 15 7 64 enable 0]]
     for {set pvt 0} {$pvt < 8} {incr pvt} {
-        lappend codes [expect [code $pvt 15 7 64] $stored] [expect [code $pvt 8 4 16] $stored]
+        lappend codes [expect [code $pvt 15 7 64] $stored] [expect [code $pvt 10 2 0] $stored]
         if {$pvt < 7} { lappend codes [expect [code $pvt 0 0 0] $stored] }
     }
     lappend codes [code 7 0 0 0 enable 0] [expect [code 7 0 0 0] $stored]
@@ -85,7 +85,7 @@ proc main {} {
     }
     set scales [dco::pvt_scale $points 0]
 
-    puts "# corner $corner, settings (pvt, GHz at coarse 15 mid 7 fine 64, at coarse 8 mid 4 fine 16, at coarse 0 mid 0 fine 0)"
+    puts "# corner $corner, settings (pvt, GHz at coarse 15 mid 7 fine 64, at coarse 10 mid 2 fine 0, at coarse 0 mid 0 fine 0)"
     dict for {pvt end} $ends {
         puts [format "# setting %d  %.4f  %.4f  %.4f" $pvt [expr {[dict get $end f_low] / 1e9}] \
             [expr {[dict get $end probe] / 1e9}] [expr {[dict get $end f_high] / 1e9}]]

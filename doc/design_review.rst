@@ -665,3 +665,9 @@ second reader then checked the revised budgets against the specification and the
      - ``bandwidth_mhz`` is the bandwidth in use at all five N with the spread's and the fine gain's
        uncertainties; the tone points gate nothing.
      - ``model`` bench at every corner.
+   * - G6
+     - Calibrated at one end of the temperature range, tracking lost lock after 10 to 29 °C, as the mid bank spans
+       5% against the ring's 25 to 34%.
+     - major
+     - Band handover, recovery gear, PVT probe at band 10.
+     - ``model`` drift case, row ``temperature_drift``.

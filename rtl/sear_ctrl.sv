@@ -238,6 +238,12 @@ module sear_ctrl (
   assign residue = code[2:0];
   assign at_stop = fine == 7'd0 || fine == 7'd64;
 
+  // The code at an end of the whole coarse range of the PVT setting
+  logic coarse_end;
+
+  assign coarse_end = (fine == 7'd64 && mid_code == 3'd7 && coarse_code == 4'd15)
+                      || (fine == 7'd0 && mid_code == 3'd0 && coarse_code == 4'd0);
+
   // Gears
   // Gear g has Kp = 16 LSB >> g and Ki = 2 LSB >> g, each held at its final value from the GEAR
   // register, so the last gear is the one at which both have arrived.
@@ -676,7 +682,12 @@ module sear_ctrl (
             lock_next = 1'b0;
             slip = lock_ref;
             stop_next = '0;
-            if (!ctrl_manual) begin
+            // Drift that ran the code off an end of the setting's coarse range after lock can only be
+            // followed at another PVT setting, so the calibration starts again from the PVT search. The
+            // mid search would end at the same end and set cal_fail.
+            if (!ctrl_manual && ever_locked && coarse_end) begin
+              state_next = START;
+            end else if (!ctrl_manual) begin
               state_next = MID_SEARCH;
               step_next = '0;
               timer_next = '0;

@@ -93,7 +93,7 @@ test logic-bench-rtl {the bench on the RTL prints one line per case and a failur
     lassign [run_logic_bench {}] status log
     list $status [case_lines $log] [expr {[failures_figure $log] == [fail_lines $log]}] \
         [regexp -line {^envelope corner scale} $log]
-} -result {0 15 1 1}
+} -result {0 16 1 1}
 
 test logic-bench-prbs-slip {a PRBS stepped once a cycle fails R7 and only R7} -setup {
     file delete -force $work
@@ -153,6 +153,25 @@ test logic-bench-no-phase-count {without the phase count a loop slipping cycles 
     list $status [failures_figure $log] [regexp -line {^case R2_real_loss FAIL lock held 4 us, DCO 0\.25% slower} $log] \
         [regexp -line {^R2_real_loss: decisions stuck early.*lock fell 0\.\d+ us} $log]
 } -result {0 1 1 1}
+
+test logic-bench-no-recovery {without the recovery gear a band handover 3 LSB off drops lock and fails S2_band_drift} -setup {
+    file delete -force $work
+    file mkdir [file join $work bench]
+    set folder [rtl_variant unrecovered "        recovery <= RECOVERY_CYCLES;" "        recovery <= '0;"]
+} -body {
+    lassign [run_logic_bench {} --rtl $folder --cases {S2_band_drift}] status log
+    list $status [failures_figure $log] \
+        [regexp -line {^case S2_band_drift FAIL lock fell \d+ times?, .*BANDSTEP written 217; first fall .* after a band handover} $log]
+} -result {0 1 1}
+
+test logic-bench-no-restart {without the PVT restart a drift past the coarse range ends in cal_fail and fails S2_band_end} -setup {
+    file delete -force $work
+    file mkdir [file join $work bench]
+    set folder [rtl_variant unrestarted "if (!ctrl_manual && ever_locked && coarse_end) begin" "if (1'b0) begin"]
+} -body {
+    lassign [run_logic_bench {} --rtl $folder --cases {S2_band_end}] status log
+    list $status [failures_figure $log] [regexp -line {^(case S2_band_end FAIL|S2_band_end: also) cal_fail set} $log]
+} -result {0 1 1}
 
 test logic-bench-no-verilator {without Verilator the bench fails and prints no failures figure} -setup {
     file delete -force $work

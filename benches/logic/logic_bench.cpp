@@ -1253,6 +1253,55 @@ void codeRegister() {
     conclude(outcome);
 }
 
+// A slow ramp of the DCO law, counting the steps of one code field (the handovers) and describing the first fall
+// of lock
+struct Ramp {
+    Loop& loop;
+    std::function<int(const Code&)> field;
+    std::function<void(double)> apply;
+    std::string handover;
+    double rate;
+    double begin;
+    int last;
+    bool wasLocked;
+    double moved = 0, worstError = 0, lastHandover = -1;
+    int ups = 0, downs = 0;
+    std::string firstFall;
+
+    Ramp(Loop& loopValue, std::function<int(const Code&)> fieldValue, std::function<void(double)> applyValue,
+         const std::string& handoverName, double rateValue)
+        : loop(loopValue), field(fieldValue), apply(applyValue), handover(handoverName), rate(rateValue),
+          begin(loopValue.time), last(fieldValue(loopValue.outputs())), wasLocked(loopValue.lock()) {}
+
+    // total in fine LSB of code, then hold cycles at the end
+    void run(double total, long hold) {
+        long steps = long(std::fabs(total) / rate);
+        for (long k = 0; k < steps + hold; k++) {
+            if (k < steps) moved += total > 0 ? rate : -rate;
+            apply(moved);
+            loop.untilRising();
+            if (loop.lock()) worstError = std::max(worstError, std::fabs(loop.phaseError));
+            Code now = loop.outputs();
+            int value = field(now);
+            if (value > last) ups++;
+            if (value < last) downs++;
+            if (value != last) lastHandover = loop.time;
+            if (wasLocked && !loop.lock() && firstFall.empty())
+                firstFall = format(
+                    "first fall %.2f us into the drift, %s, at PVT %d band %d mid %d fine %d, phase error %.2f ps, "
+                    "STATUS state %d",
+                    (loop.time - begin) * 1e6,
+                    lastHandover < 0
+                        ? ("no " + handover + " before it").c_str()
+                        : format("%.3f us after a %s", (loop.time - lastHandover) * 1e6, handover.c_str()).c_str(),
+                    now.pvt, now.coarse, now.mid, loop.codeRegister.units(), loop.phaseError * 1e12,
+                    statusState(loop.status()));
+            wasLocked = loop.lock();
+            last = value;
+        }
+    }
+};
+
 // S2 and P2: slow drift across the fine range hands over to the mid bank
 // The first ramp runs toward the end of the band's reach with more room and stops 8 LSB short of it; the second
 // runs back past the start toward the other end, again 8 LSB short, so that both directions hand over and the
@@ -1292,46 +1341,20 @@ void drift() {
 
         int falls = loop.lockFalls;
         double begin = loop.time;
-        int downs = 0, ups = 0;
-        double worstError = 0;
-        int mid = loop.outputs().mid;
-        double drifted = 0;
-        double lastHandover = -1;
-        std::string firstFall;
-        bool wasLocked = loop.lock();
-        auto ramp = [&](double total, long hold) {
-            long steps = long(std::fabs(total) / rate);
-            for (long k = 0; k < steps + hold; k++) {
-                if (k < steps) drifted += total > 0 ? rate : -rate;
-                loop.law.scale = scale0 * (1 + drifted * lsb);
-                loop.untilRising();
-                if (loop.lock()) worstError = std::max(worstError, std::fabs(loop.phaseError));
-                int now = loop.outputs().mid;
-                if (now < mid) downs++;
-                if (now > mid) ups++;
-                if (now != mid) lastHandover = loop.time;
-                if (wasLocked && !loop.lock() && firstFall.empty())
-                    firstFall = format(
-                        "first fall %.2f us into the drift, %s, at mid %d fine %d, phase error %.2f ps, "
-                        "STATUS state %d",
-                        (loop.time - begin) * 1e6,
-                        lastHandover < 0 ? "no handover before it"
-                                         : format("%.3f us after a handover", (loop.time - lastHandover) * 1e6).c_str(),
-                        now, loop.codeRegister.units(), loop.phaseError * 1e12, statusState(loop.status()));
-                wasLocked = loop.lock();
-                mid = now;
-            }
-        };
-        ramp(first, 2500);
-        int downsFirst = downs, upsFirst = ups;
-        ramp(second, 2500);
+        Ramp ramp(loop, [](const Code& now) { return now.mid; },
+                  [&loop, scale0, lsb](double moved) { loop.law.scale = scale0 * (1 + moved * lsb); }, "handover", rate);
+        ramp.run(first, 2500);
+        int downsFirst = ramp.downs, upsFirst = ramp.ups;
+        ramp.run(second, 2500);
+        int downs = ramp.downs, ups = ramp.ups;
         int downsSecond = downs - downsFirst, upsSecond = ups - upsFirst;
+        double worstError = ramp.worstError;
         bool downward = first > 0;
         double high = loop.lockHighTime(begin, loop.time);
         if (loop.lockFalls > falls)
             outcome.misses.push_back(format("lock fell %d time%s, high %.1f of %.1f us, %s; %s", loop.lockFalls - falls,
                                             loop.lockFalls - falls > 1 ? "s" : "", high * 1e6,
-                                            (loop.time - begin) * 1e6, where.c_str(), firstFall.c_str()));
+                                            (loop.time - begin) * 1e6, where.c_str(), ramp.firstFall.c_str()));
         if ((downward ? downsFirst : upsFirst) == 0 || (downward ? upsSecond : downsSecond) == 0)
             outcome.misses.push_back(
                 format("no handover in one direction (%d down, %d up), %s", downs, ups, where.c_str()));
@@ -1354,14 +1377,16 @@ void bandDrift() {
     int runs = 0;
     const double rate = 1.0 / 512;
     const double margin = 16;
-    // the overlap fits write BANDSTEP with their own value, the typical runs keep the reset value
-    for (const char* name : {"typical", "low_overlap", "high_overlap", "typical"}) {
+    // The overlap fits write BANDSTEP with their own value and the typical runs keep the reset value, but for
+    // the last, which writes 3 LSB over the fit's own value, more than any pair of bands of the dco bench leaves
+    for (const char* name : {"typical", "low_overlap", "high_overlap", "typical", "typical"}) {
         const Fit& fit = fitNamed(name);
         Law unit = makeLaw(fit, 1.0);
         double scale = targetPeriod(16) / unit.bandCentre(4, 7);
         double jitter = runs == 3 ? noiseJitter : 0;
-        bool written = std::string(name) != "typical";
-        int bandstep = int(std::lround(8 * (unit.tc - 5 * unit.tm) / unit.tf));
+        bool offset = runs == 4;
+        bool written = std::string(name) != "typical" || offset;
+        int bandstep = int(std::lround(8 * (unit.tc - 5 * unit.tm) / unit.tf)) + (offset ? 24 : 0);
         Start start{&fit, scale, 16, seedOf(13, runs++), jitter};
         Loop loop(makeLaw(fit, scale), start.seed, jitter);
         std::string where = describe(start) + (jitter > 0 ? format(", noise %.0f fs", jitter * 1e15) : ", noiseless");
@@ -1387,48 +1412,19 @@ void bandDrift() {
 
         int falls = loop.lockFalls;
         double begin = loop.time;
-        int ups = 0, downs = 0;
-        double worstError = 0;
-        int band = loop.outputs().coarse;
-        double moved = 0;
-        double lastHandover = -1;
-        std::string firstFall;
-        bool wasLocked = loop.lock();
-        auto ramp = [&](double total, long hold) {
-            long steps = long(std::fabs(total) / rate);
-            for (long k = 0; k < steps + hold; k++) {
-                if (k < steps) moved += total > 0 ? rate : -rate;
-                loop.law.scale = scale0 / (1 + moved * lsb);
-                loop.untilRising();
-                if (loop.lock()) worstError = std::max(worstError, std::fabs(loop.phaseError));
-                Code now = loop.outputs();
-                if (now.coarse > band) ups++;
-                if (now.coarse < band) downs++;
-                if (now.coarse != band) lastHandover = loop.time;
-                if (wasLocked && !loop.lock() && firstFall.empty())
-                    firstFall = format(
-                        "first fall %.2f us into the drift, %s, at PVT %d band %d mid %d fine %d, phase error %.2f ps, "
-                        "STATUS state %d",
-                        (loop.time - begin) * 1e6,
-                        lastHandover < 0
-                            ? "no band handover before it"
-                            : format("%.3f us after a band handover", (loop.time - lastHandover) * 1e6).c_str(),
-                        now.pvt, now.coarse, now.mid, loop.codeRegister.units(), loop.phaseError * 1e12,
-                        statusState(loop.status()));
-                wasLocked = loop.lock();
-                band = now.coarse;
-            }
-        };
-        ramp(rise, 2500);
-        int upsFirst = ups, downsFirst = downs;
-        ramp(-fall, 2500);
-        int upsSecond = ups - upsFirst, downsSecond = downs - downsFirst;
+        Ramp ramp(loop, [](const Code& now) { return now.coarse; },
+                  [&loop, scale0, lsb](double moved) { loop.law.scale = scale0 / (1 + moved * lsb); }, "band handover",
+                  rate);
+        ramp.run(rise, 2500);
+        int upsFirst = ramp.ups, downsFirst = ramp.downs;
+        ramp.run(-fall, 2500);
+        int upsSecond = ramp.ups - upsFirst, downsSecond = ramp.downs - downsFirst;
         double high = loop.lockHighTime(begin, loop.time);
         if (loop.lockFalls > falls || high < (loop.time - begin) * (1 - 1e-9))
             outcome.misses.push_back(format("lock fell %d time%s, high %.1f of %.1f us, %s; %s", loop.lockFalls - falls,
                                             loop.lockFalls - falls == 1 ? "" : "s", high * 1e6,
                                             (loop.time - begin) * 1e6, where.c_str(),
-                                            firstFall.empty() ? "lock low from the start" : firstFall.c_str()));
+                                            ramp.firstFall.empty() ? "lock low from the start" : ramp.firstFall.c_str()));
         if (upsFirst < 2 || downsSecond < 2)
             outcome.misses.push_back(format("%d band handovers up on the rise and %d down on the fall, %s", upsFirst,
                                             downsSecond, where.c_str()));
@@ -1437,9 +1433,58 @@ void bandDrift() {
                    "down on the rise, %d up and %d down on the fall, ends at band %d, over %.0f us, worst phase error "
                    "in lock %.2f ps",
                    where.c_str(), code.pvt, code.coarse, code.mid, code.units(), rise, -fall, upsFirst, downsFirst,
-                   upsSecond, downsSecond, loop.outputs().coarse, (loop.time - begin) * 1e6, worstError * 1e12));
+                   upsSecond, downsSecond, loop.outputs().coarse, (loop.time - begin) * 1e6, ramp.worstError * 1e12));
     }
     outcome.notes.push_back("drift of 1/512 fine LSB of period a reference cycle, each ramp followed by 10 us held");
+    conclude(outcome);
+}
+
+// S2: drift past the end of the coarse range recalibrates
+// From lock at N = 16, the typical fit's period grows at 1/256 fine LSB a cycle until the code has passed band 0,
+// mid 0 by 64 LSB, and then holds. The band handovers carry the code to band 0, lock falls at the fine end stop,
+// and the logic calibrates again from the PVT search. The case passes when lock returns within 10 us of the fall
+// at a stronger PVT setting without cal_fail, and holds to the end.
+void bandEnd() {
+    Outcome outcome{"S2_band_end", {}, {}};
+    const Fit& fit = fitNamed("typical");
+    Start start{&fit, 1.0, 16, seedOf(14, 0), 0};
+    Loop loop(makeLaw(fit, 1.0), start.seed, 0);
+    std::string where = describe(start);
+    if (lockAndHold(loop, 16, 12e-6, 1) < 0) {
+        outcome.misses.push_back(format("no lock in 12 us, %s", where.c_str()));
+    } else {
+        loop.cycles(1250);
+        Code code = loop.codeRegister;
+        double scale0 = loop.law.scale;
+        double lsb = loop.law.tf / loop.law.period(code.pvt, code.coarse, code.mid, code.units(), 0) * scale0 *
+                     loop.law.s[code.pvt];
+        // the scale stretches the whole period, so the code falls by less than the stretch in LSB
+        double span = code.coarse * loop.law.tc / loop.law.tf + code.mid * fit.midToFine + code.units() + 64;
+        double stretch = span / (1 - span * lsb);
+        int falls = loop.lockFalls;
+        Ramp ramp(loop, [](const Code& now) { return now.pvt; },
+                  [&loop, scale0, lsb](double moved) { loop.law.scale = scale0 * (1 + moved * lsb); }, "PVT change",
+                  1.0 / 256);
+        ramp.run(stretch, 5000);
+        double fell = loop.lockFalls > falls ? loop.lastLockFall : -1;
+        double returned = fell >= 0 && loop.lastLockRise > fell ? loop.lastLockRise - fell : -1;
+        Code end = loop.outputs();
+        if (fell < 0) outcome.misses.push_back(format("lock never fell past the coarse range, %s", where.c_str()));
+        if (loop.lockFalls - falls > 1)
+            outcome.misses.push_back(format("lock fell %d times, %s", loop.lockFalls - falls, where.c_str()));
+        if (fell >= 0 && (returned < 0 || returned > 10e-6))
+            outcome.misses.push_back(format("lock did not return within 10 us of the fall, %s", where.c_str()));
+        if (loop.calFailTime >= 0) outcome.misses.push_back(format("cal_fail set, %s", where.c_str()));
+        if (end.pvt <= code.pvt)
+            outcome.misses.push_back(format("ends at PVT %d from PVT %d, %s", end.pvt, code.pvt, where.c_str()));
+        if (!loop.lock()) outcome.misses.push_back(format("lock low at the end, %s", where.c_str()));
+        outcome.notes.push_back(format("%s: from PVT %d band %d mid %d fine %d, code down by %.0f LSB; lock fell "
+                                       "%.1f us into the ramp at PVT %d, returned %.2f us later, ends at PVT %d band %d "
+                                       "mid %d fine %d",
+                                       where.c_str(), code.pvt, code.coarse, code.mid, code.units(), span,
+                                       (fell - ramp.begin) * 1e6, code.pvt, returned * 1e6, end.pvt, end.coarse,
+                                       end.mid, end.units()));
+    }
     conclude(outcome);
 }
 
@@ -1572,10 +1617,10 @@ int temperatureDrift(const char* file) {
         int losses = loop.lockFalls - falls;
         std::printf("temperature %s: N %d, law %s to %s over %ld cycles and %ld held, calibrated at PVT %d band %d "
                     "mid %d fine %d, lock at %.2f us; bands %d up %d down, mid steps %d up %d down; ends at PVT %d "
-                    "band %d mid %d fine %d, lock %d; %d lock losses%s; worst phase error in lock %.2f ps\n",
+                    "band %d mid %d fine %d, lock %d, cal_fail %d; %d lock losses%s; worst phase error in lock %.2f ps\n",
                     item.name.c_str(), item.n, item.from.c_str(), item.to.c_str(), item.ramp, item.hold, start.pvt,
                     start.coarse, start.mid, start.units(), sequence.lockTime * 1e6, bandUp, bandDown, midUp, midDown,
-                    end.pvt, end.coarse, end.mid, end.units(), loop.lock(), losses, lossNote.c_str(),
+                    end.pvt, end.coarse, end.mid, end.units(), loop.lock(), loop.calFail(), losses, lossNote.c_str(),
                     worstError * 1e12);
         std::printf("temperature_case %s losses %d first_loss %.6f worst_error_ps %.3f band_steps %d %d\n",
                     item.name.c_str(), losses, firstLoss, worstError * 1e12, bandUp, bandDown);
@@ -1611,7 +1656,8 @@ void printEnvelope() {
 int main(int argc, char** argv) {
     const std::set<std::string> known = {
         "R1_bands", "S6_P4", "sequence", "R1_cal_fail", "R2_lock_hold", "R2_pattern", "R2_ndiv", "R2_ref_stop",
-        "R2_real_loss", "R7_selection", "R8_code", "S2_P2_drift", "S2_band_drift", "S4_end_stop", "cal_fail_stop"};
+        "R2_real_loss", "R7_selection", "R8_code", "S2_P2_drift", "S2_band_drift", "S2_band_end", "S4_end_stop",
+        "cal_fail_stop"};
     std::set<std::string> only;
     bool noiseGiven = false;
     if (argc == 3 && std::string(argv[1]) == "--temperature") return temperatureDrift(argv[2]);
@@ -1655,6 +1701,7 @@ int main(int argc, char** argv) {
     if (wanted("R8_code")) codeRegister();
     if (wanted("S2_P2_drift")) drift();
     if (wanted("S2_band_drift")) bandDrift();
+    if (wanted("S2_band_end")) bandEnd();
     if (wanted("S4_end_stop")) endStop();
     if (wanted("cal_fail_stop")) calFailStop();
 

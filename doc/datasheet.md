@@ -69,18 +69,18 @@ Inside SEAR the analog core (`spice/sear_analog.spice`) and the logic (`rtl/sear
 
 The register port is synchronous to `clk_ref`, the buffered reference. A write takes `reg_wdata` on the rising edge
 at which `reg_we` is high, so the host drives the port from the reference's clock domain; our benches change it on
-the falling edge. Bits not listed read 0.
+the falling edge. Writes are taken from the third `clk_ref` rising edge after `rst_n` rises. Bits not listed read 0.
 
 | Address | Register | Bits | Reset | Content |
 |---|---|---|---|---|
 | 0 | CTRL | 0 enable, 1 rss_en, 2 manual, 3 restart | 0x3 | restart is a strobe and reads 0 |
 | 1 | NDIV | 4:0 | 16 | N, 14 to 18; other values are refused |
-| 2 | GEAR | 3:0 final Kp shift, 7:4 final Ki shift | 0x63 | final Kp = 16 LSB >> shift, Ki = 2 LSB >> shift; shifts above 6 are refused |
-| 3 | CODE | 2:0 frac, 9:3 fine, 12:10 mid, 16:13 coarse, 19:17 pvt | manual code pvt 4, coarse 8, mid 4, fine 32.0 | written: the manual code; read: the live code |
+| 2 | GEAR | 3:0 final Kp shift, 7:4 final Ki shift | 0x63 | final Kp = 1 LSB >> Kp shift, Ki = 1 LSB >> Ki shift (0x63 gives 1/8 and 1/64 LSB); shifts above 6 are refused |
+| 3 | CODE | 2:0 frac, 9:3 fine, 12:10 mid, 16:13 coarse, 19:17 pvt | manual code pvt 4, coarse 10, mid 2, fine 32.0 | written: the manual code; read: the live code |
 | 4 | STATE | 2:0 sigma-delta, 9:3 PRBS, 12:10 integrator 1/64 LSB bits | 0, 0x7F, 0 | written: loads the loop state; read: the live state |
 | 5 | MIDSTEP | 8:0 | 260 | mid step in fine LSB with three fractional bits (32.5 LSB) |
 | 6 | STATUS | 0 lock, 1 cal_fail, 5:2 state, 13:6 slips | 0 | a write clears slips |
-| 7 | | | | reads 0 |
+| 7 | BANDSTEP | 8:0 | 194 | band handover offset, a band step less the step from mid 2 to mid 7, in fine LSB with three fractional bits (24.25 LSB) |
 
 With the reset values SEAR runs the whole sequence by itself and locks at N = 16 (4 GHz). Setting CTRL.enable or
 CTRL.restart, or clearing CTRL.manual, starts the sequence at the PVT search. CTRL.manual holds the DCO at the CODE
@@ -126,7 +126,8 @@ two-flop synchroniser on `clk_ref`. While `rst_n` is low the ring is held and `c
 the release the logic starts the ring and searches for the PVT setting, the band and the mid code, which takes
 about 2.65 µs at N = 16, and then acquires phase until `lock` rises, at 3.50 µs in the run of
 `doc/plots/lock_reset.png` (`model` bench, tt, model, `signoff sim` of 5c30603). A ratio other
-than 16 is written to NDIV, at any time after the release. A write clears `lock` and starts the sequence again. The
+than 16 is written to NDIV from the third `clk_ref` rising edge with `rst_n` high. A write on the first two is
+lost. A write clears `lock` and starts the sequence again. The
 specification allows 5 µs from reset to lock. The worst lock time of the model over N = 14 to 18 and two start
 phases was 3.63 µs at tt, 3.77 µs at slow and 3.56 µs at fast (`model` bench, model, clean-clone CI run of
 ac6cf3c), and the logic bench's worst over its envelope of DCO fits was 4.11 µs (`doc/logic.md`). Until `lock` is
@@ -139,11 +140,21 @@ it puts on the ring, so the ring sees equal loads whatever each buffer drives. T
 phases at 4 GHz stays within 2.12 ps of a period over 8 for 20 mismatch seeds at slow (`phases` bench, transistors,
 clean-clone CI run of ac6cf3c), against the specification's 3 ps.
 
-**Loss of lock.** `lock` falls on a slipped cycle (a count error of two in 64 cycles), on a fine code held at an
-end stop, or when the decisions stay one-sided for 240 cycles. The logic then restarts the mid search, or the band
-search when the frequency is off by more than a band, and raises `lock` again by itself. The reference watchdog
-clears `lock` when no reference edge comes for 64 `clk_cnt` cycles, and the sequence restarts when the reference
-returns.
+**Loss of lock.** `lock` falls on a slipped cycle (a count error of two in 64 cycles, or of two counts since `lock`
+rose), on a fine code held at an end stop, or when the decisions stay one-sided for 240 cycles. The logic then
+restarts the mid search, or the band search when the frequency is off by more than a band, and raises `lock` again
+by itself. During those searches `clk_out` runs at the search codes, away from N × 250 MHz, for up to about 3 µs.
+The reference watchdog clears `lock` when no reference edge comes for 64 `clk_cnt` cycles, and the sequence
+restarts when the reference returns.
+
+**Temperature after calibration.** In lock the logic follows supply and temperature with the fine array, the mid
+bank and the bands of the PVT setting chosen at calibration, which it keeps. The ring's period at a fixed code
+moves by 25 to 34% from -40 to 125 °C, more than one setting's bands can always follow. Calibrated at either end of the range, lock held while
+the temperature moved at least 115 °C toward the other end, at every N and corner, and over the whole range in 16
+of 30 runs (`model` bench drift case, `signoff sim` of commit ca634f0, `doc/logic.md`). The runs calibrate at the
+ends only. Past that reach the fine code meets an end stop of the coarse range and `lock` falls. The logic then
+calibrates again from the PVT search and locks at another setting within about 4 µs, during which `clk_out` runs
+at the search codes.
 
 **cal_fail.** `cal_fail` rises when the target N × 250 MHz lies beyond what the banks reach at the chosen
 setting, after at most one retry in the neighbouring band. The sequencer then stops with the code held, `lock` low

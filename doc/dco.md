@@ -96,14 +96,17 @@ buffers hold 64. Ring nodes carry a 6 µm wire and the code lines (the PVT lines
 
 Bench `dco` (`signoff sim signoff/sear.toml dco --corner X`), transistors, with the eight out_buf copies each driving
 10 fF, code lines driven by PWL edges of 20 ps through 1 kΩ, `wire_scale = 1`, 4 ps maximum step. The first run
-measures every setting at coarse 15 mid 7 fine 64 (the slowest code), at coarse 8 mid 4 fine 16 (the PVT search
-probe) and at coarse 0 mid 0 fine 0 (the fastest code), and starts the ring from `dco_en` at the weakest and the
+measures every setting at coarse 15 mid 7 fine 64 (the slowest code), at coarse 10 mid 2 fine 0 (the PVT search
+probe; coarse 8 mid 4 fine 16 in the run of the table) and at coarse 0 mid 0 fine 0 (the fastest code), and starts the ring from `dco_en` at the weakest and the
 strongest setting; the strongest setting's fastest code is read in the window that starts it. The second run
 measures the 16 bands at the setting chosen for N = 16, from band 15 down with each band's two ends one after the
 other (band 15's slowest and band 0's fastest code are that setting's range ends from the first run), and, for
 each N, fine 0 and fine 64 at the band and mid step that the period law gives for N × 250 MHz. The N = 16 codes,
 the mid step above and the supply runs below follow the N = 16 band, so that only the mid and fine lines or the
-supply change between them. The fine LSB is that span over 64.
+supply change between them. The fine LSB is that span over 64. The band handover offset is the period step from
+one band to the next at mid 0, fine 0 and at mid 7, fine 64, less the step from mid 2 to mid 7 at fine 0 in the
+N = 16 band, in fine LSB of period (`bandstep_lsb_n16`, `bandstep_low_lsb`, `bandstep_high_lsb`). Its row is from
+`signoff sim` of the bench of commit ca634f0 at each corner.
 The target's place is linear in frequency across the setting's coarse range, and it counts as inside when it lies
 within the middle 70%. The figures are from the `.ci/run` on a clean clone of commit 48a3129.
 
@@ -122,6 +125,7 @@ within the middle 70%. The figures are from the `.ci/run` on a clean clone of co
 | fine_lsb_n16_mhz | 0.696 | 0.652 | 0.802 |
 | fine_lsb_n18_mhz | 0.783 | 0.754 | 0.882 |
 | mid step at N = 16 (fine LSB) | 32.5 | 32.8 | 32.5 |
+| band handover offset at N = 16, mean and range over the 30 pairs of adjacent band ends (fine LSB) | 24.2, 23.3 to 24.9 | 24.7, 23.5 to 25.9 | 23.9, 22.2 to 25.2 |
 | f_probe_max_ghz | 5.492 | 5.264 | 6.963 |
 | start from dco_en, weakest and strongest (periods to full swing) | 1.12, 1.25 | 1.12, 1.24 | 1.13, 1.25 |
 | start_ok | 1 | 1 | 1 |

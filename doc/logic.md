@@ -24,7 +24,7 @@ the one read in STATUS and written to the co-simulation state file.
 |---|---|---|---|
 | 0 | idle | DCO held (`dco_en` low), code at the first PVT probe | while CTRL.enable is 0 |
 | 1 | start | `dco_en` rises | 1 cycle |
-| 2 | PVT search | 3 binary steps on `pvt` at band 8, mid 4, fine 16 | 3 × (4 + 16) cycles |
+| 2 | PVT search | 3 binary steps on `pvt` at band 10, mid 2, fine 0 | 3 × (4 + 16) cycles |
 | 3 | band search | 4 binary steps on `coarse` at mid 1, fine 6 | 4 × (4 + 48) cycles |
 | 4 | mid search | 3 binary steps on `mid` at fine 10 | 3 × (4 + 128) cycles |
 | 5 | reach check | one count at the band's far end, only when the mid search ends at mid 0 or 7 | 4 + 64 cycles |
@@ -50,6 +50,13 @@ stage can reach:
 |---|---|---|
 | band | mid 1, fine 6 (38 LSB from the fast end of the band) | the band centre is at 144 of 288 LSB, a band step is 23 of 36 fins a node (184 LSB), half a 48-cycle count is 11 to 18 LSB |
 | mid | fine 10 | the fine centre is fine 32, a mid step is 32 LSB, half a 128-cycle count is 6 to 8 LSB |
+
+The PVT search places the target for tracking rather than for the band search. It keeps the strongest setting
+whose probe is still slower than the target, so the target lies up to one PVT step (9 to 19%, 3 to 6 bands) faster
+than the probe. After calibration the temperature can move the ring's period by 25 to 34% at a fixed code, and
+tracking then has only the bands of that setting (see Tracking). The probe therefore sits at band 10, mid 2,
+fine 0, about two bands above the middle of the coarse range, which leaves the target the most room toward both
+ends (`doc/notes/temperature-drift-reach.md`).
 
 A band probed at its centre (mid 4, fine 16) would leave the target up to a whole band step below the centre,
 40 LSB beyond the band's slow end at 36% overlap. With the probes above, the logic bench's 5,611 starts at
@@ -102,8 +109,27 @@ the DCO through the same output bank load. MIDSTEP resets to 32.5 LSB (260), the
 bench measures at tt and fast in the clean-clone CI run of 48a3129. At slow the same run reads 32.8 (`doc/dco.md`),
 so a handover at the reset value leaves about 0.3 LSB of error there. The model and the transistor benches write
 8 tm/tf from the corner's own law, and the logic bench's low_overlap fit, whose mid step is also 32.8, hands over
-at the reset value in S2_P2_drift without a loss of lock (logic bench of commit eda2e36). There is no handover
-beyond mid 0 or 7.
+at the reset value in S2_P2_drift without a loss of lock (logic bench of commit eda2e36).
+
+At mid 7 or mid 0 the same condition hands over to the band instead. The band steps by one toward that end, the
+mid code by five the other way (7 to 2, or 0 to 5), and the integrator moves back by BANDSTEP, the band step less
+the step from mid 2 to mid 7. At the top, for example, band 6, mid 7, fine 60 becomes band 7, mid 2, fine 35.75
+at the reset value. There is no handover beyond band 15 at mid 7 or band 0 at mid 0. BANDSTEP resets to 24.25 LSB
+(194), the mean of 24.2, 24.7 and 23.9 LSB that the `dco` bench measures at N = 16 at tt, slow and fast, and the
+pairs of adjacent bands spread from 22.2 to 25.9 (`bandstep_low_lsb`, `bandstep_high_lsb`, `dco` bench, runs of
+commit ca634f0). The linear law of the model puts the offset at 25.1 to 27.6 LSB. So a band handover can leave
+2 to 3 LSB for the integrator, which at the final Ki of 1/64 LSB would hold the decisions one-sided for 130 to
+200 cycles and move the phase by 100 ps or more. For 64 cycles after a band handover tracking therefore runs at
+gear 4 (Kp 1, Ki 1/8 LSB), which takes up 2 LSB in about 16 cycles.
+
+The reach of tracking is the coarse range of the PVT setting chosen at calibration, 1.54 to 1.63 at one setting,
+since the setting is held. The ring's period at a fixed code moves by 25 to 34% from -40 to 125 °C, so the
+temperature may move after calibration only as far as the target's place in the coarse range allows. The `model`
+bench's drift case calibrates at one end of the range and moves the law to the other end at N = 14 to 18. The
+least change at which lock fell was 115 °C at slow (N = 16, cooling from 125 °C), 117 °C at tt and 132 °C at fast (`model` bench, `signoff sim` of commit ca634f0 at each corner) (`doc/model.md`, Temperature drift). Lock held over the whole range
+in 16 of the 30 runs, always when warming from -40 °C at tt and fast. Every loss came at an end of the coarse
+range. There the mid search would end at the same end and set `cal_fail`, so an end stop at band 15, mid 7 or at
+band 0, mid 0 after lock has risen restarts the calibration from the PVT search instead (S2_band_end).
 
 Lock is judged over 64-cycle windows built from four 16-cycle blocks and evaluated at every block end once four
 blocks exist, so the window may reach back into acquisition.
@@ -111,11 +137,15 @@ blocks exist, so the window may reach back into acquisition.
 | Condition | Lock rises (all) | Lock falls (any) |
 |---|---|---|
 | counted `clk_cnt` edges against 16N | within 1 | 2 or more away |
+| counted `clk_cnt` edges since lock rose against N/4 a cycle | | 2 or more away |
 | decision balance over the 64 cycles | within ±16 | beyond ±48 at 12 block ends in a row |
 | fine code at an end stop (F = 0 or 64) | no cycle in the window | held 64 cycles, or 256 before the first lock |
 | state | tracking | |
 
-A count error of two is a slipped cycle and drops lock at once. A one-sided balance alone is not a loss, because
+A count error of two is a slipped cycle and drops lock at once. A frequency error too small for that, 0.25% for
+example, reads 0.6 counts in 64 cycles, and a loop that slips at it keeps its balance one-sided only for the half
+of each slip, about 200 cycles at N = 16. The count since lock rose catches it: a loop that holds the reference
+stays within one count of N/4 a cycle, whatever the window, and two counts are 8 DCO periods. A one-sided balance alone is not a loss, because
 DCO noise drives one-sided runs while the loop still holds the right count and a small phase error. At the final
 gears each decision moves the phase by about 0.08 ps, while white period jitter of 126 fs walks it by 0.5 ps rms a
 reference cycle at N = 16. The integrator then carries the tracking in slow swings, and a 64-cycle window can hold
@@ -124,7 +154,8 @@ which is 240 cycles of decisions nearly all of one sign. A loop that no longer h
 detector or a frequency step that the integrator cannot follow, stays one-sided and drops lock within 260 cycles
 (about 1 µs). The limit comes from the runs that the logic bench measures under noise (Balance under noise, below).
 
-A loss restarts the mid search, or the band search when the count error exceeds a band (N/2 counts). The
+A loss restarts the mid search, or the band search when the count error exceeds a band (N/2 counts), or the PVT
+search for an end stop at an end of the coarse range after lock has risen. The
 end-stop rule also applies in acquisition. An NDIV write clears lock and restarts the PVT search. The reference
 watchdog counts `clk_cnt` cycles since the last reference edge it saw. After 64 it clears `lock` at once, from
 the `clk_cnt` side, and the sequencer restarts the PVT search when the reference returns. STATUS.slips counts the
@@ -143,18 +174,19 @@ holds and `sel` stays at copy 0. Every ordered pair of consecutive selections oc
 ## Registers
 
 The register port is synchronous on `clk_ref`: a write takes `reg_wdata` on the rising edge at which `reg_we` is
-high, and `reg_rdata` shows the addressed register combinationally. Bits not listed read 0.
+high, and `reg_rdata` shows the addressed register combinationally. Writes are taken from the third `clk_ref`
+rising edge after `rst_n` rises. Bits not listed read 0.
 
 | Address | Register | Bits | Reset | Content |
 |---|---|---|---|---|
 | 0 | CTRL | 0 enable, 1 rss_en, 2 manual, 3 restart | 0x3 | restart is a strobe and reads 0 |
 | 1 | NDIV | 4:0 | 16 | N, 14 to 18; other values are refused |
 | 2 | GEAR | 3:0 final Kp shift, 7:4 final Ki shift | 0x63 | shifts above 6 are refused |
-| 3 | CODE | 2:0 frac, 9:3 fine, 12:10 mid, 16:13 coarse, 19:17 pvt | 4, 8, 4, 32.0 | written: the manual code; read: the live code |
+| 3 | CODE | 2:0 frac, 9:3 fine, 12:10 mid, 16:13 coarse, 19:17 pvt | 4, 10, 2, 32.0 | written: the manual code; read: the live code |
 | 4 | STATE | 2:0 sigma-delta, 9:3 PRBS, 12:10 integrator 1/64 LSB bits | 0, 0x7F, 0 | write: loads the loop state; read: the live state |
 | 5 | MIDSTEP | 8:0 | 260 | mid step in fine LSB with three fractional bits |
 | 6 | STATUS | 0 lock, 1 cal_fail, 5:2 state, 13:6 slips | 0 | a write clears slips |
-| 7 | | | | reads 0 |
+| 7 | BANDSTEP | 8:0 | 194 | band step less the step from mid 2 to mid 7, in fine LSB with three fractional bits |
 
 CTRL actions: enable 0 idles the sequencer and stops the DCO. Setting enable or the restart bit, or clearing
 manual, starts the sequence at the PVT search; setting manual (or restart with manual set) enters the manual state.
@@ -182,7 +214,7 @@ The divider samples its inputs on `c0`, one DCO period after the reference edge,
 falling edge, 2 ns away. The counter crosses into `clk_ref` as a 5-bit Gray word through two flops, so a sample
 taken during a change is off by one count at most; `clk_cnt` makes at most about 9 edges a reference cycle. The
 watchdog's alarm and its acknowledge are toggles through two-flop synchronisers. The reset state is the first PVT
-probe (pvt 4, band 8, mid 4, fine 16, dither 0, copy 0), DCO held, divider held at N = 16.
+probe (pvt 4, band 10, mid 2, fine 0, dither 0, copy 0), DCO held, divider held at N = 16.
 
 The detector registers `early_q` on the falling reference edge, so everything that depends on the decision has
 half a reference cycle before the next rising edge, against a full cycle for the rest of the `clk_ref` logic. We
@@ -263,17 +295,17 @@ figures. The machine was shared with other runs, and the same flow varied by abo
 | one site of padding, no via generation in detailed routing | first iteration only, 4.8 minutes | 742 | | |
 
 We keep one site of padding without the metrics reports, at 45% utilization. The figures below are from the
-`flow` bench of `signoff sim` at commit 37cf788.
+`flow` bench of `signoff sim` on the RTL of commit ca634f0.
 
 | Figure | Value |
 |---|---|
-| cells after synthesis | 2,872 |
-| die, core utilization | 30.3 µm square, 399 µm² of cells, 50% |
+| cells after synthesis | 3,142 |
+| die, core utilization | 30.3 µm square, 434 µm² of cells, 50% |
 | violations after detailed routing, antenna violations | 0, 0 |
-| setup slack, slow and fast library | 104 ps, 325 ps |
+| setup slack, slow and fast library | 109 ps, 328 ps |
 | hold slack, slow and fast library | 20 ps, 17 ps |
-| power in lock, typical library | 0.83 mW |
-| CPU time of the bench | 20.3 minutes on one thread, 15.2 of them in detailed routing |
+| power in lock, typical library | 0.86 mW |
+| CPU time of the bench | 11.9 minutes on one thread |
 
 The worst setup path at the slow library is the watchdog's count on `clk_cnt` at 1.8 GHz. On `clk_ref` the worst
 path has 570 ps to spare, now that `early_q` only selects between the two precomputed updates.
@@ -316,17 +348,17 @@ each `clk_ref` rising edge at which `preset` is high, once the reset synchronise
 
 | Mode | Names (required) | Optional | Writes, in order | Edges with preset high |
 |---|---|---|---|---|
-| reset | ndiv, rss_en | kp_final, ki_final (default 3, 6), midstep (260) | CTRL, GEAR, MIDSTEP, NDIV | 6 |
-| state | ndiv, pvt, coarse, mid, integ, sd, prbs, kp_shift, ki_shift, rss_en | midstep (260) | CTRL (manual), NDIV, GEAR, MIDSTEP, CODE, STATE | 8 |
+| reset | ndiv, rss_en | kp_final, ki_final (default 3, 6), midstep (260), bandstep (194) | CTRL, GEAR, MIDSTEP, BANDSTEP, NDIV | 7 |
+| state | ndiv, pvt, coarse, mid, integ, sd, prbs, kp_shift, ki_shift, rss_en | midstep (260), bandstep (194) | CTRL (manual), NDIV, GEAR, MIDSTEP, BANDSTEP, CODE, STATE | 9 |
 
-The edge counts include the two synchroniser edges, so a deck holds `preset` high over at least 8 `clk_ref` rising
-edges counted from the first one with `rst_n` high. In reset mode the NDIV write on the sixth edge starts the
-sequence, and later edges with `preset` high write nothing. In state mode the STATE write on the eighth edge loads
+The edge counts include the two synchroniser edges, so a deck holds `preset` high over at least 9 `clk_ref` rising
+edges counted from the first one with `rst_n` high. In reset mode the NDIV write on the seventh edge starts the
+sequence, and later edges with `preset` high write nothing. In state mode the STATE write on the ninth edge loads
 the loop, and it is repeated on every later edge with `preset` high, which holds the integrator, sigma-delta and
 PRBS at the written state. The first decision is applied on the first edge with `preset` low.
 
 Values: ndiv 14 to 18, rss_en 0 or 1, pvt 0 to 7, coarse 0 to 15, mid 0 to 7, integ 0 to 4096 (1/64 fine LSB), sd 0
-to 7, prbs 1 to 127, kp_shift, ki_shift, kp_final and ki_final 0 to 6, midstep 0 to 511. kp_shift and ki_shift are
+to 7, prbs 1 to 127, kp_shift, ki_shift, kp_final and ki_final 0 to 6, midstep and bandstep 0 to 511. kp_shift and ki_shift are
 the final gear that the state is handed over at. In state mode the wrapper drives its outputs from the start file
 (that code, the sigma-delta carry of sd and frac, the copy of prbs, `dco_en` high, divider running at ndiv) from time
 zero until `preset` has fallen and the output bank has taken the loaded state on `upd_clk`, so a transistor run
@@ -496,16 +528,18 @@ fine LSB at N = 16 (0.65 MHz), so it is the fit against which the noise corrects
 | R2_ref_stop | N = 16, in lock, reference stopped for 1 us | lock drops during the stop and rises again within 10 us of the reference's return |
 | R2_real_loss | N = 16, 126 fs, in lock, then decisions stuck early or late, or the DCO law stepped by 0.25% or 2% either way | lock drops within 260 cycles (1.04 us), or within 0.32 us for the 2% steps, and rises again within 10 us of the fall |
 | R7_selection | N = 14, 16, 18, 4000 cycles in lock | all 64 pairs of consecutive copies occur, every `sel` is one-hot with one update a cycle, and update intervals span 1 ± 7/N reference periods within 0.25/N |
-| R8_code | manual mode, CODE written with fine 0, 64 and 37 | CODE reads back the same codes and the code registers drive that many fine units |
+| R8_code | manual mode, CODE written with fine 0, 64 and 37; BANDSTEP read at reset and written | CODE reads back the same codes and the code registers drive that many fine units; BANDSTEP reads 194 at reset and then the value written, and MIDSTEP keeps its own |
 | S2_P2_drift | N = 16, fits typical, low_overlap, high_overlap, typical with 126 fs, and typical with MIDSTEP written to the fit's 259 | a period ramp of 1/2048 LSB a cycle toward the end with more room, 8 LSB short of it, then back past the start, 10 us held after each, hands over to the mid bank at least once in each direction with no loss of lock |
+| S2_band_drift | N = 16, the law scaled to put 4 GHz at band 7 of setting 4, fits typical (BANDSTEP at reset), low_overlap and high_overlap (BANDSTEP written to the fit's own), typical with 126 fs, and typical with BANDSTEP written 3 LSB above the fit's own | a ramp of 1/512 LSB a cycle up past two band handovers and 16 LSB beyond, then down past two band handovers, 10 us held after each, with no loss of lock |
+| S2_band_end | N = 16, typical fit, in lock, then the period stretched at 1/256 LSB a cycle until the code has passed band 0, mid 0 by 64 LSB | lock falls once at the end of the coarse range and returns within 10 us at a stronger PVT setting, without `cal_fail`, and holds to the end |
 | S4_end_stop | N = 14 and 16, targets at fine 3 and 6 of the fastest code and fine 58 and 61 of the slowest | lock within 12 us, no `cal_fail`, and lock held for 20 us |
 
 R2_lock_hold counts lock over 500 us, about 7,800 lock windows a run, and prints the runs of windows beyond ±48 in
 a row, so that every run shows the margin of the loss rule. The harness takes `--hold MICROSECONDS` and
 `--noise FEMTOSECONDS` (repeated) to change the hold time and the noise levels of R2_lock_hold for longer
-statistics. In R2_real_loss a 0.25% step (about 15 fine LSB) moves the count by under one in 64 cycles, so only
-the balance can catch it, and the integrator at 1/64 LSB a decision would need over 900 cycles to follow it while
-the phase slips by nanoseconds. A 2% step moves the count by five and is a slipped cycle at once. The drift of
+statistics. In R2_real_loss a 0.25% step (about 15 fine LSB) moves the count by under one in 64 cycles, and the
+integrator at 1/64 LSB a decision would need over 900 cycles to follow it while the phase slips by nanoseconds, so
+the balance or the count since lock must catch it. A 2% step moves the count by five and is a slipped cycle at once. The drift of
 S2_P2_drift, about 20 ppm a microsecond, is far faster than any temperature drift and still slow against the loop:
 its integrator follows it with a bias of 2 in 64 decisions.
 
@@ -537,26 +571,27 @@ one-sided, so the rule drops it within 260 cycles.
 
 ### Results
 
-Logic bench on the RTL of commit eda2e36, behavioural DCO law, no corner; Verilator 5.046, 14 cases, 32 s of CPU
-for the run and 7 s for the build, as recorded with that commit. On the RTL of 03f9237, which forms the decision's
-results for both values (Clocks and reset, above), the bench read 0 failures, and its per-case figures were not
-recorded.
+Logic bench of the commit after ca634f0, which adds the PVT restart, S2_band_end and S2_band_drift's run at
+BANDSTEP 3 LSB over the fit, behavioural DCO law, no corner; Verilator 5.046, 16 cases, 48 s of CPU for the run
+and 9 s for the build. The cases before S2_band_end read as on ca634f0.
 
 | Case | Result | Figures |
 |---|---|---|
 | R1_bands | pass | 5,611 starts, 15 of 15 band boundaries crossed |
-| S6_P4 | pass | after the mid search the target needs fine 10.1 to 57.2 over N = 14 to 18 |
-| sequence | pass | worst lock time 4.09 us at N = 14, 4.11 at 15, 4.03 at 16, 4.11 at 17, 4.05 at 18 |
+| S6_P4 | pass | after the mid search the target needs fine 10.5 to 56.6 over N = 14 to 18 |
+| sequence | pass | worst lock time 4.22 us at N = 14, 4.11 at 15, 4.10 at 16, 4.05 at 17, 3.98 at 18 |
 | R1_cal_fail | pass | 100 starts |
 | cal_fail_stop | pass | `cal_fail` 2.95 us after reset at the latest |
-| R2_lock_hold | pass | locked 500 of 500 us in all nine runs. Phase error in lock 0.32 to 0.39 ps rms without noise, 1.9 to 2.4 ps at 99 fs and 2.9 to 3.8 ps at 126 fs; longest run of windows beyond ±48 is 3 at 99 fs and 4 at 126 fs |
+| R2_lock_hold | pass | locked 500 of 500 us in all nine runs. Phase error in lock 0.29 to 0.32 ps rms without noise, 2.2 to 2.6 ps at 99 fs and 3.2 to 4.3 ps at 126 fs; longest run of windows beyond ±48 is 4 at 99 fs and 7 at 126 fs |
 | R2_pattern | pass | 20 of 20 us locked |
-| R2_ndiv | pass | relock 3.84 us after the write at worst |
-| R2_ref_stop | pass | lock fell 0.066 us into the stop and returned 3.77 us after the reference |
-| R2_real_loss | pass | lock fell 237 cycles (0.95 us) after the decisions stuck early and 205 after they stuck late, 237 and 221 cycles after the 0.25% steps (slower, faster), and 29 cycles (0.12 us) after either 2% step; lock returned 2.5 to 4.6 us after the fall |
+| R2_ndiv | pass | relock 3.90 us after the write at worst |
+| R2_ref_stop | pass | lock fell 0.066 us into the stop and returned 3.51 us after the reference |
+| R2_real_loss | pass | lock fell 237 cycles (0.95 us) after the decisions stuck early or late, 205 and 109 cycles after the 0.25% steps (slower, faster), and 29 cycles (0.12 us) after either 2% step; lock returned 2.4 to 4.6 us after the fall |
 | R7_selection | pass | 64 of 64 pairs, intervals 1 - 7.00/N to 1 + 7.00/N at every N |
 | R8_code | pass | |
-| S2_P2_drift | pass | 3 or 4 handovers in each direction in every run, no loss; worst phase error in lock 1.7 to 3.7 ps without noise and 29.7 ps at 126 fs |
+| S2_P2_drift | pass | 2 to 4 handovers in each direction in every run, no loss; worst phase error in lock 1.4 to 2.9 ps without noise and 23.9 ps at 126 fs |
+| S2_band_drift | pass | two band handovers each way in every run, no loss; worst phase error in lock 3.5 to 5.0 ps with BANDSTEP matched, 19.8 ps at 3 LSB off and 21.7 ps at 126 fs |
+| S2_band_end | pass | from PVT 3 band 9, lock fell at band 0 mid 0 and returned 3.63 us later at PVT 6 |
 | S4_end_stop | pass | 8 starts |
 
 ### Tests

@@ -342,6 +342,48 @@ present a point is uncertain by 0.05 to 1.1 of transfer, as one seed measures th
 | `tone_n16_*mhz_transfer`, `_transfer_uncertainty`, `_linear`, `_spread_ps` | a tone point, its uncertainty, the linearised \|H\| and the spread there |
 | `fine_gain_uncertainty_n*_pct` | the fine gain's uncertainty as a share of tf |
 
+## Temperature drift
+
+The drift case asks whether lock holds while the die's temperature moves from one end of -40 to 125 °C to the
+other after calibration. At the corner's process and supply the bench fits the DCO law at -40 and at 125 °C as it
+fits the corner's own (the setting sweep and the law over the coarse range, with the corner header's `.temp`
+changed, the corner's own law standing for its end). Each run calibrates from reset on one end's law, with MIDSTEP
+and BANDSTEP at their reset values, holds lock for 1250 cycles, and then moves every code's period linearly to the
+other end's law over a million reference cycles (33 °C in 800 µs, about a ninth of the integrator's slew at the
+final gear) and holds it for 2500 more. The ring carries the white period jitter measured at the corner. Runs
+cover N = 14 to 18, warming from -40 °C and cooling from 125 °C, with fixed seeds.
+
+A million cycles of the deck would take days, so these runs go to the event-driven loop of the logic bench
+(`benches/logic/logic_bench.cpp` with `--temperature`), which runs the same RTL around the law in Verilator at
+about 7 µs of CPU a reference cycle. Its detector has no offset and its blocks no delay, which move the loop by
+a few ps and not the reach. The bench prints each run's lock losses after the first lock, the temperature change
+at the first one, and its band handovers, and `drift_lock_losses`, the sum over the ten runs, is the row's figure.
+
+| Figure | Meaning |
+|---|---|
+| `drift_n*_warming_losses`, `drift_n*_cooling_losses` | lock losses of the run |
+| `drift_n*_*_first_loss_degc` | temperature change at the first loss, printed only where there is one |
+| `drift_n*_*_band_steps` | changes of the band over the run, the searches after a loss included |
+| `drift_lock_losses` | losses of all ten runs |
+| `drift_reach_degc` | least temperature change at a first loss, 165 where no run lost lock |
+| `drift_worst_error_ps` | largest phase error at the detector while `lock` was high |
+| `drift_cpu_min` | CPU of the Verilator build and the runs |
+
+The `model` bench of `signoff sim` at each corner on commit ca634f0 read the table below, and the same runs on the
+RTL of the next commit, which restarts the PVT search after such a loss, read the same losses and reaches. Every
+loss came at an end of the coarse range of the setting chosen at calibration (`doc/logic.md`, Tracking).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| laws fitted at -40 and 125 °C, setting | 2 and 4 | 4 and 6 | 1 and 3 |
+| runs that held lock over the whole range, warming / cooling | 5 / 0 | 3 / 1 | 5 / 2 |
+| `drift_reach_degc` | 117.3 (N = 17, cooling) | 115.3 (N = 16, cooling) | 132.3 (N = 14, cooling) |
+| `drift_lock_losses` | 5 | 6 | 3 |
+| `drift_worst_error_ps` | 20.9 | 38.6 | 40.5 |
+| white period jitter in the runs | 96 fs | 119 fs | 74 fs |
+| `dco_cpu_min` of the bench, the two laws' sweeps included | 14.0 | 9.6 | 13.3 |
+| `drift_cpu_min` | 0.97 | 0.90 | 0.99 |
+
 ## Results
 
 Figures of the `model` bench from the `.ci/run` on a clean clone of commit ac6cf3c, model with the DCO law fitted

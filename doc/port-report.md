@@ -66,7 +66,7 @@ one DCO period apart.
 | Addition | Paper | SEAR | Reason on ASAP7 at 0.7 V over the corners |
 |---|---|---|---|
 | PVT bank | none. Closed-loop voltage scaling of its supply takes out process and temperature (section 1). | Every driver and cross-coupled device of a stage is a fixed part plus three binary legs, each with its own source switch. Eight settings span 2.42:1 at tt (`dco` bench, transistors, clean-clone CI run of 48a3129). | Without the bank the ring covered 2.99 to 5.23 GHz at tt, 2.17 to 3.70 at slow and 3.88 to 7.19 at fast (`dco` bench, tt, slow and fast, transistors, before the bank, `doc/notes/dco-corner-coverage.md`), and the banks alone would need 2.37:1 at tt. With it the DCO covers 1.85 to 7.43 GHz at tt, 1.37 to 5.42 at slow and 2.33 to 9.79 at fast (`dco` bench, transistors, clean-clone CI run of ac6cf3c). The legs change drive and not load, so the band ratios stay and the fine LSB at N = 16 moves only -6% at slow and +15% at fast against tt (`dco` bench, clean-clone CI run of 48a3129). The second reference, *A 0.4-1.6GHz Spur-Free Bang-Bang Digital PLL in 65nm with a D-Flip-Flop Based Frequency Subtractor Circuit*, enables parallel ring stages after calibration for the same reason ("DCO Implementation and BBPLL Test Results"). |
-| Mid bank | none | Three binary bits of 4, 8 and 16 fins a node. A mid step is four fine units on every node, 32.5 LSB at N = 16 tt (`dco` bench, clean-clone CI run of 48a3129). | A band step is 23 of the 36 mid and fine fins of a node (184 LSB), far beyond the 64 fine units. With the mid bank adjacent bands overlap by 36.9% at tt (`dco` bench, transistors, clean-clone CI run of ac6cf3c) against the specification's 20%. In tracking, a fine code within 4 LSB of an end steps the mid code by one and moves the integrator back by MIDSTEP in the same update, so supply and temperature drift never reach a fine end stop. The `logic` bench case S2_P2_drift hands over 3 or 4 times each way with no loss of lock (Verilator, behavioural DCO law, as `doc/logic.md` gives it). |
+| Mid bank | none | Three binary bits of 4, 8 and 16 fins a node. A mid step is four fine units on every node, 32.5 LSB at N = 16 tt (`dco` bench, clean-clone CI run of 48a3129). | A band step is 23 of the 36 mid and fine fins of a node (184 LSB), far beyond the 64 fine units. With the mid bank adjacent bands overlap by 36.9% at tt (`dco` bench, transistors, clean-clone CI run of ac6cf3c) against the specification's 20%. In tracking, a fine code within 4 LSB of an end steps the mid code by one and moves the integrator back by MIDSTEP in the same update, and at mid 0 or 7 it steps the band instead and the mid code by five the other way. Drift then reaches a fine end stop only at an end of the chosen setting's coarse range: calibrated at one end of -40 to 125 °C, lock held for at least 115 °C of change toward the other end, and over the whole range in 16 of 30 runs (`model` bench drift case, `doc/logic.md`). The `logic` bench cases S2_P2_drift and S2_band_drift hand over each way with no loss of lock (Verilator, behavioural DCO law, as `doc/logic.md` gives it). |
 | Retimed copy 0 (`c0`) | Seven flops clocked by the DCO make eight phases from the reference (section 3.2, Fig. 7). | Ten flops on `ph_s`. `c0` is the reference retimed by the first, and `c1` to `c9` follow one period apart. `c0` to `c7` are selectable, `c8` ends pulse 7, and `c9` is `upd_clk` for the logic's output bank. | Every copy comes from an identical flop on one clock net, so copy k rises k periods after `c0`. The paper notes that spacing away from the DCO period degrades the suppression (section 3.2). Used as copy 0, the raw reference would lead `c1` by the 121 to 153 ps from the reference edge to the sampling edge at tt plus the flop's delay, not by a period of 222 to 286 ps. The worst copy spacing error is 3.84, 5.54 and 2.79 ps at tt, slow and fast, on `c0` to `c1`, because `c0` also carries the divider's restart flop (`rss` bench, transistors, commit 9580967, outside CI). `c0` restarts the divider, so the first `fb` edge after the restart meets the reference edge within one DCO period. |
 | Counted searches | The frequency acquisition mode counts DCO edges in a phase accumulator and adjusts the one array through a multi-bit PFD (section 2.1). | PVT setting, band and mid code by three binary searches counting `clk_cnt` (DCO divided by 4) over 16, 48 and 128 reference cycles. | The bang-bang detector gives only a sign and cannot pull in an error beyond the fine range, and the right setting moves with the corner (for N = 16 it is setting 3 at tt, 6 at slow and 1 at fast, `dco` bench, clean-clone CI run of 48a3129), so the code must be found at start-up. Counting `fb` gives one count a reference cycle, so 32 cycles resolve 3.1%, about a whole band step. On `clk_cnt` half a 48-cycle count is 11 to 18 LSB against a 184 LSB band step, and half a 128-cycle count 6 to 8 LSB against a 32.5 LSB mid step. After the mid search the `logic` bench's 5,611 starts leave the target at fine 10.1 to 57.2 (Verilator, behavioural DCO law, as `doc/logic.md` gives it). |
 
