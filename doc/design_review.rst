@@ -666,8 +666,8 @@ second reader then checked the revised budgets against the specification and the
        uncertainties; the tone points gate nothing.
      - ``model`` bench at every corner.
    * - G6
-     - Calibrated at one end of the temperature range, tracking lost lock after 10 to 29 °C, as the mid bank spans
-       5% against the ring's 25 to 34%.
+     - Calibrated at one end of the temperature range, lock fell after 10 to 29 °C, as the mid bank spans 5% and
+       the ring moves 25 to 34%.
      - major
      - Band handover, recovery gear, PVT probe at band 10.
-     - ``model`` drift case, row ``temperature_drift``.
+     - ``model`` drift case.

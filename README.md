@@ -41,7 +41,7 @@ corner.
 | rss_chain | `spice/rss_chain.spice` | 114 |
 | rss_mux | `cells/rss_mux.sch` | 68 |
 | code_reg | `spice/code_reg.spice`, leaves `code_dff` and `code_latch` | 370 |
-| sear_ctrl | `rtl/sear_ctrl.sv` and its submodules | 3,142 cells after the flow's synthesis, 434 µm² placed on a 30.3 µm square die (`doc/logic.md`, Layout) |
+| sear_ctrl | `rtl/sear_ctrl.sv` and its submodules | 3,148 cells after the flow's synthesis, 436 µm² placed on a 30.3 µm square die (`doc/logic.md`, Layout) |
 
 The whole analog core is `spice/sear_analog.spice`. The design of each block is in `doc/`, and the design review
 with its cases is in `doc/design_review.rst`.

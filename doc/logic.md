@@ -295,16 +295,16 @@ figures. The machine was shared with other runs, and the same flow varied by abo
 | one site of padding, no via generation in detailed routing | first iteration only, 4.8 minutes | 742 | | |
 
 We keep one site of padding without the metrics reports, at 45% utilization. The figures below are from the
-`flow` bench of `signoff sim` on the RTL of commit ca634f0.
+`flow` bench of `signoff sim` on the RTL of commit 907019d.
 
 | Figure | Value |
 |---|---|
-| cells after synthesis | 3,142 |
-| die, core utilization | 30.3 µm square, 434 µm² of cells, 50% |
+| cells after synthesis | 3,148 |
+| die, core utilization | 30.3 µm square, 436 µm² of cells, 50% |
 | violations after detailed routing, antenna violations | 0, 0 |
-| setup slack, slow and fast library | 109 ps, 328 ps |
-| hold slack, slow and fast library | 20 ps, 17 ps |
-| power in lock, typical library | 0.86 mW |
+| setup slack, slow and fast library | 103 ps, 325 ps |
+| hold slack, slow and fast library | 8.5 ps, 13 ps |
+| power in lock, typical library | 0.92 mW |
 | CPU time of the bench | 11.9 minutes on one thread |
 
 The worst setup path at the slow library is the watchdog's count on `clk_cnt` at 1.8 GHz. On `clk_ref` the worst
@@ -571,7 +571,7 @@ one-sided, so the rule drops it within 260 cycles.
 
 ### Results
 
-Logic bench of the commit after ca634f0, which adds the PVT restart, S2_band_end and S2_band_drift's run at
+Logic bench of commit 907019d, which adds the PVT restart, S2_band_end and S2_band_drift's run at
 BANDSTEP 3 LSB over the fit, behavioural DCO law, no corner; Verilator 5.046, 16 cases, 48 s of CPU for the run
 and 9 s for the build. The cases before S2_band_end read as on ca634f0.
 

@@ -370,7 +370,7 @@ at the first one, and its band handovers, and `drift_lock_losses`, the sum over 
 | `drift_cpu_min` | CPU of the Verilator build and the runs |
 
 The `model` bench of `signoff sim` at each corner on commit ca634f0 read the table below, and the same runs on the
-RTL of the next commit, which restarts the PVT search after such a loss, read the same losses and reaches. Every
+RTL of commit 907019d, which restarts the PVT search after such a loss, read the same losses and reaches. Every
 loss came at an end of the coarse range of the setting chosen at calibration (`doc/logic.md`, Tracking).
 
 | Figure | tt | slow | fast |
