@@ -143,18 +143,18 @@ clean-clone CI run of ac6cf3c), against the specification's 3 ps.
 **Loss of lock.** `lock` falls on a slipped cycle (a count error of two in 64 cycles, or of two counts since `lock`
 rose), on a fine code held at an end stop, or when the decisions stay one-sided for 240 cycles. The logic then
 restarts the mid search, or the band search when the frequency is off by more than a band, and raises `lock` again
-by itself. During those searches `clk_out` runs at the search codes, away from N × 250 MHz, for up to about 3 µs.
-The reference watchdog clears `lock` when no reference edge comes for 64 `clk_cnt` cycles, and the sequence
-restarts when the reference returns.
+by itself. During those searches `clk_out` runs at the search codes, away from N × 250 MHz, until `lock` rises. The
+reference watchdog clears `lock` when no reference edge comes for 64 `clk_cnt` cycles, and the sequence restarts
+when the reference returns.
 
 **Temperature after calibration.** In lock the logic follows supply and temperature with the fine array, the mid
-bank and the bands of the PVT setting chosen at calibration, which it keeps. The ring's period at a fixed code
-moves by 25 to 34% from -40 to 125 °C, more than one setting's bands can always follow. Calibrated at either end of the range, lock held while
-the temperature moved at least 115 °C toward the other end, at every N and corner, and over the whole range in 16
-of 30 runs (`model` bench drift case, `signoff sim` of commit ca634f0, `doc/logic.md`). The runs calibrate at the
-ends only. Past that reach the fine code meets an end stop of the coarse range and `lock` falls. The logic then
-calibrates again from the PVT search and locks at another setting within about 4 µs, during which `clk_out` runs
-at the search codes.
+bank and the bands of the PVT setting chosen at calibration, which it keeps. The ring's period at a fixed code moves
+by 25 to 34% from -40 to 125 °C, more than one setting's bands can always follow. Calibrated at either end of the
+range, lock held while the temperature moved at least 115 °C toward the other end, at every N and corner, and over
+the whole range in 16 of 30 runs (`model` bench drift case, `signoff sim` of commit ca634f0, `doc/logic.md`). The
+runs calibrate at the ends only. Past that reach the fine code meets an end stop of the coarse range and `lock`
+falls. The logic then calibrates again from the PVT search and locks at another setting, 3.6 µs later in the logic
+bench's S2_band_end, during which `clk_out` runs at the search codes.
 
 **cal_fail.** `cal_fail` rises when the target N × 250 MHz lies beyond what the banks reach at the chosen
 setting, after at most one retry in the neighbouring band. The sequencer then stops with the code held, `lock` low

@@ -125,11 +125,12 @@ gear 4 (Kp 1, Ki 1/8 LSB), which takes up 2 LSB in about 16 cycles.
 The reach of tracking is the coarse range of the PVT setting chosen at calibration, 1.54 to 1.63 at one setting,
 since the setting is held. The ring's period at a fixed code moves by 25 to 34% from -40 to 125 °C, so the
 temperature may move after calibration only as far as the target's place in the coarse range allows. The `model`
-bench's drift case calibrates at one end of the range and moves the law to the other end at N = 14 to 18. The
-least change at which lock fell was 115 °C at slow (N = 16, cooling from 125 °C), 117 °C at tt and 132 °C at fast (`model` bench, `signoff sim` of commit ca634f0 at each corner) (`doc/model.md`, Temperature drift). Lock held over the whole range
-in 16 of the 30 runs, always when warming from -40 °C at tt and fast. Every loss came at an end of the coarse
-range. There the mid search would end at the same end and set `cal_fail`, so an end stop at band 15, mid 7 or at
-band 0, mid 0 after lock has risen restarts the calibration from the PVT search instead (S2_band_end).
+bench's drift case calibrates at one end of the range and moves the law to the other end at N = 14 to 18. The least
+change at which lock fell was 115 °C at slow (N = 16, cooling from 125 °C), 117 °C at tt and 132 °C at fast (`model`
+bench, `signoff sim` of commit ca634f0 at each corner, `doc/model.md`). Lock held over the whole range in 16 of the
+30 runs, always when warming from -40 °C at tt and fast. Every loss came at an end of the coarse range. There the
+mid search would end at the same end and set `cal_fail`, so an end stop at band 15, mid 7 or at band 0, mid 0 after
+lock has risen restarts the calibration from the PVT search instead (S2_band_end).
 
 Lock is judged over 64-cycle windows built from four 16-cycle blocks and evaluated at every block end once four
 blocks exist, so the window may reach back into acquisition.
@@ -143,23 +144,24 @@ blocks exist, so the window may reach back into acquisition.
 | state | tracking | |
 
 A count error of two is a slipped cycle and drops lock at once. A frequency error too small for that, 0.25% for
-example, reads 0.6 counts in 64 cycles, and a loop that slips at it keeps its balance one-sided only for the half
-of each slip, about 200 cycles at N = 16. The count since lock rose catches it: a loop that holds the reference
-stays within one count of N/4 a cycle, whatever the window, and two counts are 8 DCO periods. A one-sided balance alone is not a loss, because
-DCO noise drives one-sided runs while the loop still holds the right count and a small phase error. At the final
-gears each decision moves the phase by about 0.08 ps, while white period jitter of 126 fs walks it by 0.5 ps rms a
-reference cycle at N = 16. The integrator then carries the tracking in slow swings, and a 64-cycle window can hold
-64 decisions of one sign. The balance therefore drops lock only when it is beyond ±48 at 12 block ends in a row,
-which is 240 cycles of decisions nearly all of one sign. A loop that no longer holds the reference, with a stuck
-detector or a frequency step that the integrator cannot follow, stays one-sided and drops lock within 260 cycles
-(about 1 µs). The limit comes from the runs that the logic bench measures under noise (Balance under noise, below).
+example, reads 0.6 counts in 64 cycles, and a loop that slips at it keeps its balance one-sided only for the half of
+each slip, about 200 cycles at N = 16. The count since lock rose catches it: a loop that holds the reference stays
+within one count of N/4 a cycle, whatever the window, and two counts are 8 DCO periods. A one-sided balance alone is
+not a loss, because DCO noise drives one-sided runs while the loop still holds the right count and a small phase
+error. At the final gears each decision moves the phase by about 0.08 ps, while white period jitter of 126 fs walks
+it by 0.5 ps rms a reference cycle at N = 16. The integrator then carries the tracking in slow swings, and a
+64-cycle window can hold 64 decisions of one sign. The balance therefore drops lock only when it is beyond ±48 at 12
+block ends in a row, which is 240 cycles of decisions nearly all of one sign. A loop that no longer holds the
+reference, with a stuck detector or a frequency step that the integrator cannot follow, stays one-sided and drops
+lock within 260 cycles (about 1 µs). The limit comes from the runs that the logic bench measures under noise
+(Balance under noise, below).
 
 A loss restarts the mid search, or the band search when the count error exceeds a band (N/2 counts), or the PVT
-search for an end stop at an end of the coarse range after lock has risen. The
-end-stop rule also applies in acquisition. An NDIV write clears lock and restarts the PVT search. The reference
-watchdog counts `clk_cnt` cycles since the last reference edge it saw. After 64 it clears `lock` at once, from
-the `clk_cnt` side, and the sequencer restarts the PVT search when the reference returns. STATUS.slips counts the
-losses of a set lock. In manual mode a loss clears lock but starts no search.
+search for an end stop at an end of the coarse range after lock has risen. The end-stop rule also applies in
+acquisition. An NDIV write clears lock and restarts the PVT search. The reference watchdog counts `clk_cnt` cycles
+since the last reference edge it saw. After 64 it clears `lock` at once, from the `clk_cnt` side, and the sequencer
+restarts the PVT search when the reference returns. STATUS.slips counts the losses of a set lock. In manual mode a
+loss clears lock but starts no search.
 
 ## Sigma-delta and copy selection
 

@@ -26,11 +26,12 @@ this kept the same reach with a worst phase error in lock of 28 ps, and every lo
 range.
 
 The full range is out of reach with a fixed PVT setting. One direction needs the 25 to 34%, and the coarse range
-at one setting spans 54 to 63%. Which direction is needed depends on the temperature at calibration, which the
-logic does not know. A target centred in the coarse range keeps about 24 to 28% each way, and the PVT setting
-places it only within one PVT step (9 to 19%) of the centre. The probe at band 10, mid 2 puts the target's
-window where the least reach over N and corners is largest. Handing over between PVT settings would need the
-step between settings to 0.03%, against the 1% to which the bench knows it.
+at one setting spans a period ratio of 1.54 to 1.63. Which direction is needed depends on the temperature at
+calibration, which the logic does not know. A target centred in the coarse range keeps about 24 to 28% each way,
+and the PVT setting places it only within one PVT step (9 to 19%) of the centre. The probe at band 10, mid 2 puts
+the target's window where the least reach over N and corners is largest. Handing over between PVT settings would
+need the ratio of adjacent settings to about 0.03% (2 fine LSB), while it moves by up to 0.7% from corner to
+corner (`doc/dco.md`).
 
 Past the reach, an end stop after lock used to restart the mid search, which ended at the same end and set
 `cal_fail`, so the sequencer stopped with `clk_out` at a search code. An end stop at an end of the coarse range
