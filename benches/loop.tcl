@@ -122,36 +122,59 @@ proc code {pvt coarse mid fine {dither 0}} {
 
 # The codes run as two sweeps at once, the first half and the second, each in a folder of its own; the
 # results come back in the order of the codes. The transistor benches wait on these sweeps before their
-# long runs, so splitting them shortens the benches, not their CPU time.
-# The DCO sweeps run with this header, the corner's unless a sweep at another temperature sets its own
-proc measure_codes {folder codes lengths {settle auto} args} {
+# long runs, so splitting them shortens the benches, not their CPU time. start_codes returns the two runs, with
+# the corner's header unless another is given, and finish_codes waits for them.
+proc start_codes {folder codes lengths {settle auto} args} {
+    set header $::env(SIGNOFF_HEADER)
+    if {[dict exists $args -header]} {
+        set header [dict get $args -header]
+        set args [dict remove $args -header]
+    }
     if {[llength $lengths] == 1} { set lengths [lrepeat [llength $codes] $lengths] }
     set half [expr {([llength $codes] + 1) / 2}]
     set runs {}
     foreach part {a b} first [list 0 $half] last [list [expr {$half - 1}] end] {
         set these [lrange $codes $first $last]
         set settles [expr {$settle eq "auto" ? [::dco::settles $these] : [lrepeat [llength $these] $settle]}]
-        lappend runs [::dco::start $::dco_header $::env(SIGNOFF_NETLIST) [file join $folder $part] $these \
+        lappend runs [::dco::start $header $::env(SIGNOFF_NETLIST) [file join $folder $part] $these \
             -window [lmap settle $settles length [lrange $lengths $first $last] {expr {$settle + $length}}] \
             -settle $settles {*}$args]
     }
+    return $runs
+}
+
+proc finish_codes {runs} {
     return [concat {*}[lmap run $runs {::dco::finish $run}]]
 }
 
-# Ends of the coarse range at every PVT setting; each setting's period scale against setting 0
-proc setting_sweep {folder} {
+proc measure_codes {folder codes lengths {settle auto} args} {
+    return [finish_codes [start_codes $folder $codes $lengths $settle {*}$args]]
+}
+
+# Codes with the frequency expected at them from the slow corner's range, and their windows sized from it and
+# the wire scale, which hold at every corner and temperature
+proc expecting {codes} {
+    return [lmap code $codes {dict set code expected [::dco::expected_frequency $code]}]
+}
+
+proc slow_lengths {codes} {
+    return [lmap code $codes {::dco::window_length [dict get $code expected]}]
+}
+
+# Ends of the coarse range at every PVT setting; each setting's period scale against setting 0. In this order
+# the two halves take about the same time.
+proc setting_codes {} {
     set codes {}
-    set lengths {}
-    # in this order the two halves take about the same time; each window is sized from the slow corner's
-    # range and the wire scale
-    foreach pvt {0 3 4 7 1 2 5 6} {
-        foreach code [list [code $pvt 15 7 64] [code $pvt 0 0 0]] {
-            dict set code expected [::dco::expected_frequency $code]
-            lappend codes $code
-            lappend lengths [::dco::window_length [dict get $code expected]]
-        }
-    }
-    set results [measure_codes $folder $codes $lengths auto -step 4e-12]
+    foreach pvt {0 3 4 7 1 2 5 6} { lappend codes [code $pvt 15 7 64] [code $pvt 0 0 0] }
+    return [expecting $codes]
+}
+
+proc setting_sweep {folder} {
+    set codes [setting_codes]
+    return [setting_result [measure_codes $folder $codes [slow_lengths $codes] auto -step 4e-12]]
+}
+
+proc setting_result {results} {
     set ranges {}
     foreach {low high} $results {
         dict set ranges [dict get $low code pvt] \
@@ -162,13 +185,17 @@ proc setting_sweep {folder} {
 }
 
 # Law over the whole coarse range at one setting, for the searches
-proc band_fit {folder pvt} {
+proc band_codes {pvt} {
     set codes {}
     foreach coarse {0 5 10 15} { lappend codes [code $pvt $coarse 4 32] }
     # the dither point follows the code it differs from by the dither alone
     lappend codes [code $pvt 8 0 32] [code $pvt 8 7 32] [code $pvt 8 4 0] [code $pvt 8 4 64] \
         [code $pvt 8 4 32] [code $pvt 8 4 32 1]
-    return [with_dither [measure_codes $folder $codes 0.85e-9 auto -step 4e-12]]
+    return $codes
+}
+
+proc band_fit {folder pvt} {
+    return [with_dither [measure_codes $folder [band_codes $pvt] 0.85e-9 auto -step 4e-12]]
 }
 
 # Law around one code, for the loop's gain; 2 ps steps, as the gains are small differences. The fine
@@ -213,7 +240,9 @@ proc with_dither {points} {
     if {$index < 1} { error "no dither point after its pair" }
     set on [lindex $points $index]
     set off [lindex $points [expr {$index - 1}]]
-    if {[dict replace [dict get $on code] dither 0] ne [dict get $off code]} {
+    set fields {pvt coarse mid fine}
+    if {[dict get $on code dither] != 1 || [dict get $off code dither] != 0
+        || [lmap key $fields {dict get $on code $key}] ne [lmap key $fields {dict get $off code $key}]} {
         error "the dither point does not follow the code it differs from"
     }
     dict set fit td [expr {[dict get $on period] - [dict get $off period]}]
@@ -597,16 +626,41 @@ proc header_at {temperature folder} {
     return $file
 }
 
-# Law over the coarse range at another temperature, with every setting's scale, fitted as the corner's own
-proc law_at {temperature folder} {
-    set ::dco_header [header_at $temperature $folder]
-    set sweep [setting_sweep [file join $folder settings]]
-    lassign [::bands::nearest_setting [dict get $sweep ranges] [expr {16 * $::fref}]] setting
-    set law [law [band_fit [file join $folder bands] $setting] [dict get $sweep scales]]
-    set ::dco_header $::env(SIGNOFF_HEADER)
-    note "DCO law at $temperature degC, setting $setting: [dict map {key value} $law {
-        expr {$key eq "scales" ? [lmap x $value {format %.4f $x}] : [format %.4g $value]}}]"
-    return $law
+# Laws over the coarse range at the ends of the temperature range that the corner's own law does not stand for,
+# with every setting's scale, fitted as the corner's own at its setting for N = 16. Their sweeps run beside the
+# model runs, which shortens the bench, not its CPU time, and finish_laws waits for them.
+set drift_started {}
+proc start_laws {folder setting} {
+    foreach temperature $::temperature_ends {
+        if {$temperature == $::env(SIGNOFF_TEMP)} continue
+        set where [file join $folder t$temperature]
+        set header [header_at $temperature $where]
+        set settings [setting_codes]
+        set bands [expecting [band_codes $setting]]
+        dict set ::drift_started $temperature [dict create setting $setting \
+            settings [start_codes [file join $where settings] $settings [slow_lengths $settings] auto \
+                -step 4e-12 -header $header] \
+            bands [start_codes [file join $where bands] $bands [slow_lengths $bands] auto -step 4e-12 \
+                -header $header]]
+    }
+}
+
+proc finish_laws {corner_law} {
+    set laws {}
+    foreach temperature $::temperature_ends name {cold hot} {
+        if {![dict exists $::drift_started $temperature]} {
+            dict set laws $name $corner_law
+            continue
+        }
+        set runs [dict get $::drift_started $temperature]
+        set sweep [setting_result [finish_codes [dict get $runs settings]]]
+        set law [law [with_dither [finish_codes [dict get $runs bands]]] [dict get $sweep scales]]
+        note "DCO law at $temperature degC, setting [dict get $runs setting]: [dict map {key value} $law {
+            expr {$key eq "scales" ? [lmap x $value {format %.4f $x}] : [format %.4g $value]}}]"
+        dict set laws $name $law
+    }
+    set ::drift_started {}
+    return $laws
 }
 
 proc law_line {name law} {
@@ -614,19 +668,10 @@ proc law_line {name law} {
         [join [lmap scale [dict get $law scales] {format %.6f $scale}]]"
 }
 
-# Runs the drift cases at N = 14 to 18 both ways and prints their figures; corner_law is the law at the
-# corner's own temperature, used where that is one end
-proc temperature_drift {folder corner_law jitter} {
+# Runs the drift cases at N = 14 to 18 both ways on the laws at the two ends and prints their figures
+proc temperature_drift {folder laws jitter} {
     global temperature_ends drift_ramp drift_hold
     file mkdir $folder
-    set laws {}
-    foreach temperature $temperature_ends name {cold hot} {
-        if {$temperature == $::env(SIGNOFF_TEMP)} {
-            dict set laws $name $corner_law
-        } else {
-            dict set laws $name [law_at $temperature [file join $folder t$temperature]]
-        }
-    }
     set span [expr {[lindex $temperature_ends 1] - [lindex $temperature_ends 0]}]
     set lines [list "# generated by benches/loop.tcl (model bench, temperature drift) at $::env(SIGNOFF_CORNER)"]
     dict for {name law} $laws { lappend lines [law_line $name $law] }
@@ -643,34 +688,21 @@ proc temperature_drift {folder corner_law jitter} {
     set binary [::event_loop::build [file join $::root rtl] $folder]
     set log [::event_loop::timed $folder prlimit --cpu=3600 $binary --temperature [file join $folder cases.txt]]
     write_text [file join $folder drift.log] $log
-    set total 0
-    set reach $span
-    set worst 0.0
-    foreach name $names {
-        if {![regexp -line "^temperature_case $name losses (\\d+) first_loss (\\S+) worst_error_ps (\\S+) band_steps (\\d+) (\\d+)\$" \
-                $log -> losses first error up down]
-            || ![string is double -strict $first] || ![string is double -strict $error]} {
-            error "the drift run printed no result for $name, see [file join $folder drift.log]"
-        }
-        if {![regexp -line "^temperature $name: .*\$" $log line]} { error "the drift run printed no line for $name" }
-        note [string range $line [string length "temperature "] end]
-        figure drift_${name}_losses $losses %d
-        if {$losses > 0} {
-            set change [expr {$first * $span}]
-            figure drift_${name}_first_loss_degc $change %.1f
-            set reach [expr {min($reach, $change)}]
-        }
-        figure drift_${name}_band_steps [expr {$up + $down}] %d
-        incr total $losses
-        set worst [expr {max($worst, $error)}]
+    if {[catch {::event_loop::drift_results $log $names $span} results]} {
+        error "$results, see [file join $folder drift.log]"
     }
-    if {![regexp -line {^temperature cases (\d+)$} $log -> count] || $count != [llength $names]} {
-        error "the drift run did not finish its cases, see [file join $folder drift.log]"
+    dict for {name result} [dict get $results cases] {
+        note "$name: [dict get $result line]"
+        figure drift_${name}_losses [dict get $result losses] %d
+        if {[dict get $result first_loss_degc] ne ""} {
+            figure drift_${name}_first_loss_degc [dict get $result first_loss_degc] %.1f
+        }
+        figure drift_${name}_band_steps [dict get $result band_steps] %d
     }
-    figure drift_lock_losses $total %d
-    figure drift_reach_degc $reach %.1f
-    figure drift_worst_error_ps $worst %.2f
-    return $total
+    figure drift_lock_losses [dict get $results total] %d
+    figure drift_reach_degc [dict get $results reach_degc] %.1f
+    figure drift_worst_error_ps [dict get $results worst_error_ps] %.2f
+    return [dict get $results total]
 }
 
 # Main
@@ -706,7 +738,6 @@ if {$mode eq "step"} {
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_TEMP PDK_ROOT} {
     required $name
 }
-set dco_header $::env(SIGNOFF_HEADER)
 
 # Maximum time step outside the paced windows. With 4 ps the transistor error at tt moved by up to 0.87 ps
 # in a cycle against 2 ps, the period in place ran 0.12% long, and fast runs stopped at 23 and 26 ns; with
@@ -756,6 +787,11 @@ proc stop_unlocked {run n phase} {
     note "N = $n, start phase $phase: no lock in $::reset_cycles cycles (sequencer state [dict get $run state],\
         cal_fail [dict get $run cal_fail]); the bench stops here, and lock_time_us, the noise and the\
         bandwidth are not printed"
+    # the sweeps for the drift case end before the bench does, and their CPU counts
+    dict for {temperature runs} $::drift_started {
+        catch {finish_codes [dict get $runs settings]}
+        catch {finish_codes [dict get $runs bands]}
+    }
     cpu_figures
     exit 0
 }
@@ -771,6 +807,7 @@ if {$mode eq "model"} {
     # stops the bench here, before any transistor run.
     set first [reset_run $global 16 0.0 [file join $dir model first_n16]]
     if {[dict get $first locked_at] eq ""} { stop_unlocked $first 16 0.0 }
+    start_laws [file join $dir drift] $setting16
     note [format "first run from reset, N = 16: lock at %.3f us, settled at pvt %d coarse %d mid %d fine %d" \
         [expr {[dict get $first locked_at] * 1e6}] {*}[lmap key {pvt coarse mid fine} {dict get $first $key}]]
 
@@ -941,10 +978,10 @@ if {$mode eq "model"} {
 
     # Temperature drift after calibration: at the corner's process and supply, the sequencer calibrates from
     # reset on the law fitted at one end of the temperature range and locks, and the law then moves linearly to
-    # the other end's fit, 165 degC at 33 degC a 800 us (a million reference cycles), with the ring's white period
+    # the other end's fit, 165 degC at 33 degC in 800 us (a million reference cycles), with the ring's white period
     # jitter. The runs go to the event-driven loop of the logic bench, because a million cycles of the model deck
     # would take days. A lock loss in any run is a miss.
-    set drift [temperature_drift [file join $dir drift] $global $jitter]
+    set drift [temperature_drift [file join $dir drift] [finish_laws $global] $jitter]
     cpu_figures
     exit 0
 }

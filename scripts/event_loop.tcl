@@ -47,3 +47,38 @@ proc ::event_loop::build {rtl folder} {
     if {$status || ![file executable $binary]} { error "Verilator build failed:\n[string range $log end-3000 end]" }
     return $binary
 }
+
+# Results of a drift run (logic_bench --temperature) for the named cases, whose ramps span span degC: a dict of
+# cases (name to losses, first_loss_degc, empty without a loss, band_steps, worst_error_ps and the run's line),
+# total losses, reach_degc (the least change at a first loss, span without one) and worst_error_ps. A case
+# without its lines, a garbled figure or a run that did not finish every case is an error.
+proc ::event_loop::drift_results {log names span} {
+    set cases {}
+    set total 0
+    set reach $span
+    set worst 0.0
+    foreach name $names {
+        set pattern "^temperature_case $name losses (\\d+) first_loss (\\S+) worst_error_ps (\\S+) band_steps (\\d+) (\\d+)\$"
+        if {![regexp -line $pattern $log -> losses first error up down]
+            || ![string is double -strict $first] || ![string is double -strict $error] || $error < 0} {
+            error "the drift run printed no result for $name"
+        }
+        if {![regexp -line "^temperature $name: (.*)\$" $log -> line]} { error "the drift run printed no line for $name" }
+        set change ""
+        if {$losses > 0} {
+            if {$first < 0 || $first > 1} { error "the drift run gives $name a first loss at $first of the way" }
+            set change [expr {$first * $span}]
+            set reach [expr {min($reach, $change)}]
+        } elseif {$first != -1} {
+            error "the drift run gives $name no loss but a first one at $first"
+        }
+        dict set cases $name [dict create losses $losses first_loss_degc $change band_steps [expr {$up + $down}] \
+            worst_error_ps $error line $line]
+        incr total $losses
+        set worst [expr {max($worst, $error)}]
+    }
+    if {![regexp -line {^temperature cases (\d+)$} $log -> count] || $count != [llength $names]} {
+        error "the drift run did not finish its cases"
+    }
+    return [dict create cases $cases total $total reach_degc $reach worst_error_ps $worst]
+}

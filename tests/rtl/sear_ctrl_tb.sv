@@ -194,6 +194,38 @@ module sear_ctrl_tb;
     check(data === expected, $sformatf("%s: read %h, expected %h", what, data, expected));
   endtask
 
+  // Band handover from band 9, up from mid 7 on early decisions or down from mid 0 on late ones: the band
+  // steps by one, mid by five the other way and the integrator back by BANDSTEP (25.0 LSB, 1600)
+  task automatic band_handover(input logic up);
+    logic [12:0] before_integ;
+    logic [3:0]  band;
+    logic [2:0]  to_mid;
+    forced = up ? 1 : 0;
+    write_reg(CODE, up ? {4'd0, 3'd5, 4'd9, 3'd7, 7'd59, 3'd7} : {4'd0, 3'd5, 4'd9, 3'd0, 7'd4, 3'd1});
+    write_reg(STATE, up ? {11'd0, 3'd6, 7'd1, 3'd0} : {11'd0, 3'd0, 7'd1, 3'd0});
+    before_integ = dut.integ;
+    while (dut.coarse_code == 4'd9) begin
+      before_integ = dut.integ;
+      cycles(1);
+    end
+    band = up ? 4'd10 : 4'd8;
+    to_mid = up ? 3'd2 : 3'd5;
+    check(dut.coarse_code == band && dut.mid_code == to_mid
+          && dut.integ == (up ? before_integ + 13'd1 - 13'd1600 : before_integ - 13'd1 + 13'd1600),
+          $sformatf("band handover %s: band %0d mid %0d integ %0d from %0d", up ? "up" : "down",
+                    dut.coarse_code, dut.mid_code, dut.integ, before_integ));
+    @(posedge upd_clk);
+    #10;
+    check(coarse == band && mid == to_mid && row == rows_after(dut.fine),
+          $sformatf("bank after the band handover %s: band %0d mid %0d row %b", up ? "up" : "down", coarse,
+                    mid, row));
+  endtask
+
+  function automatic logic [7:0] rows_after(input logic [6:0] fine);
+    for (int r = 0; r < 8; r++)
+      rows_after[r] = (r < fine[6:3]);
+  endfunction
+
   task automatic cycles(input int count);
     repeat (count) @(posedge clk_ref);
     #10;
@@ -411,44 +443,8 @@ module sear_ctrl_tb;
     end
 
     // Tracking handover to the band at the mid ends, at BANDSTEP 25.0 LSB (written above)
-    forced = 1;
-    write_reg(CODE, {4'd0, 3'd5, 4'd9, 3'd7, 7'd59, 3'd7});
-    write_reg(STATE, {11'd0, 3'd6, 7'd1, 3'd0});
-    begin
-      logic [12:0] before_integ;
-      before_integ = dut.integ;
-      while (dut.coarse_code == 4'd9) begin
-        before_integ = dut.integ;
-        cycles(1);
-      end
-      check(dut.coarse_code == 4'd10 && dut.mid_code == 3'd2
-            && dut.integ == before_integ + 13'd1 - 13'd1600,
-            $sformatf("band handover up: band %0d mid %0d integ %0d from %0d", dut.coarse_code,
-                      dut.mid_code, dut.integ, before_integ));
-      @(posedge upd_clk);
-      #10;
-      check(coarse == 4'd10 && mid == 3'd2 && row == 8'h0F,
-            $sformatf("bank after the band handover: band %0d mid %0d row %b", coarse, mid, row));
-    end
-    forced = 0;
-    write_reg(CODE, {4'd0, 3'd5, 4'd9, 3'd0, 7'd4, 3'd1});
-    write_reg(STATE, {11'd0, 3'd0, 7'd1, 3'd0});
-    begin
-      logic [12:0] before_integ;
-      before_integ = dut.integ;
-      while (dut.coarse_code == 4'd9) begin
-        before_integ = dut.integ;
-        cycles(1);
-      end
-      check(dut.coarse_code == 4'd8 && dut.mid_code == 3'd5
-            && dut.integ == before_integ - 13'd1 + 13'd1600,
-            $sformatf("band handover down: band %0d mid %0d integ %0d from %0d", dut.coarse_code,
-                      dut.mid_code, dut.integ, before_integ));
-      @(posedge upd_clk);
-      #10;
-      check(coarse == 4'd8 && mid == 3'd5, $sformatf("bank after the band handover: band %0d mid %0d",
-                                                    coarse, mid));
-    end
+    band_handover(1'b1);
+    band_handover(1'b0);
     forced = 1;
     write_reg(CODE, {4'd0, 3'd5, 4'd15, 3'd7, 7'd59, 3'd7});
     write_reg(STATE, {11'd0, 3'd6, 7'd1, 3'd0});

@@ -346,8 +346,10 @@ present a point is uncertain by 0.05 to 1.1 of transfer, as one seed measures th
 
 The drift case asks whether lock holds while the die's temperature moves from one end of -40 to 125 °C to the
 other after calibration. At the corner's process and supply the bench fits the DCO law at -40 and at 125 °C as it
-fits the corner's own (the setting sweep and the law over the coarse range, with the corner header's `.temp`
-changed, the corner's own law standing for its end). Each run calibrates from reset on one end's law, with MIDSTEP
+fits the corner's own, from the setting sweep and the law over the coarse range at the corner's setting for
+N = 16, with the corner header's `.temp` changed and windows sized from the slow corner's ranges. The corner's own
+law stands for its own end. These sweeps start once the first run from reset has locked and run beside the
+model runs. Each run calibrates from reset on one end's law, with MIDSTEP
 and BANDSTEP at their reset values, holds lock for 1250 cycles, and then moves every code's period linearly to the
 other end's law over a million reference cycles (33 °C in 800 µs, about a ninth of the integrator's slew at the
 final gear) and holds it for 2500 more. The ring carries the white period jitter measured at the corner. Runs

@@ -31,6 +31,7 @@ figure the record does not hold.
 | ac6cf3c | 2.91 | 52.2 (about 57) | about 108 | 94.3 / 82.3 / 52.1 | 420 passed, 0 failed |
 | 52b5fcd | 2.63 | 71.9 (72) | about 135 | 92.5 / 78.8 / 47.7 | 445 passed, 0 failed |
 | 26cb008 | 3.10 | 68.8 (69.0) | about 152 | 93.4 / 84.8 / 55.3 | - |
+| b329b0c | 2.38 | 64.3 (64.4) | about 105 | 87.6 / 76.3 / 51.0 | 478 passed, 0 failed |
 
 Two runs of the same code (6e5112c and 1d1047f) differ by about 5% after conversion. The sign-off of 48a3129 shared
 its cores with runs outside CI, which inflates its figure. Since 52b5fcd the sign-off ends with the planted faults,
@@ -75,4 +76,8 @@ the worst `dco` and `flow` runs read 12.2 and 27.7 CPU minutes at 1.4.
 
 The latest figures are in the CPU table that `make check` prints at the end of every CI run.
 
-Latest clean-clone CI run recorded here: 26cb008.
+In b329b0c the runs took 464 CPU minutes, 58 on each of the 8 cores, and ended 60.7 minutes in, so the
+sign-off was bound by its total CPU rather than by its longest run. The `model` bench there carries the DCO laws
+of the temperature drift case, one or two a corner, 1 to 5 CPU minutes.
+
+Latest clean-clone CI run recorded here: b329b0c.
